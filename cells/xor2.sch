@@ -1,0 +1,168 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------
+* xor2.sch        pass-gate XOR with restored output
+* ------------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {xor2  pass-gate xnor and output inverter} -160 -420 0 0 0.4 0.4 {}
+T {Each device carries its own format line with ad, as, pd and ps,
+because the kit symbols leave the junction areas out.} -160 -380 0 0 0.2 0.2 {}
+C {ipin.sym} -160 -300 0 0 {name=p1 lab=A}
+C {ipin.sym} -160 -260 0 0 {name=p2 lab=B}
+C {opin.sym} -160 -220 0 0 {name=p3 lab=Y}
+C {iopin.sym} -160 -180 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -160 -140 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -260 0 0 {name=MP1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+ad=0.204p as=0.204p pd=1.88u ps=1.88u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 100 -290 0 1 {name=lMP1S lab=VDD}
+C {lab_pin.sym} 100 -230 0 1 {name=lMP1D lab=AB}
+C {lab_pin.sym} 60 -260 0 0 {name=lMP1G lab=A}
+C {lab_pin.sym} 100 -260 0 1 {name=lMP1B lab=VDD}
+T {1.5x nmos for equal edges} 40 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 60 0 0 {name=MN1
+l=0.13u
+w=0.4u
+ng=1
+m=1
+ad=0.136p as=0.136p pd=1.48u ps=1.48u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 100 30 0 1 {name=lMN1D lab=AB}
+C {lab_pin.sym} 100 90 0 1 {name=lMN1S lab=VSS}
+C {lab_pin.sym} 60 60 0 0 {name=lMN1G lab=A}
+C {lab_pin.sym} 100 60 0 1 {name=lMN1B lab=VSS}
+T {unit nmos} 40 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -260 0 0 {name=MP2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+ad=0.204p as=0.204p pd=1.88u ps=1.88u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 360 -290 0 1 {name=lMP2S lab=VDD}
+C {lab_pin.sym} 360 -230 0 1 {name=lMP2D lab=BB}
+C {lab_pin.sym} 320 -260 0 0 {name=lMP2G lab=B}
+C {lab_pin.sym} 360 -260 0 1 {name=lMP2B lab=VDD}
+T {1.5x nmos for equal edges} 300 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 60 0 0 {name=MN2
+l=0.13u
+w=0.4u
+ng=1
+m=1
+ad=0.136p as=0.136p pd=1.48u ps=1.48u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 360 30 0 1 {name=lMN2D lab=BB}
+C {lab_pin.sym} 360 90 0 1 {name=lMN2S lab=VSS}
+C {lab_pin.sym} 320 60 0 0 {name=lMN2G lab=B}
+C {lab_pin.sym} 360 60 0 1 {name=lMN2B lab=VSS}
+T {unit nmos} 300 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -260 0 0 {name=MP3
+l=0.13u
+w=0.6u
+ng=1
+m=1
+ad=0.204p as=0.204p pd=1.88u ps=1.88u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 -290 0 1 {name=lMP3S lab=B}
+C {lab_pin.sym} 620 -230 0 1 {name=lMP3D lab=XN}
+C {lab_pin.sym} 580 -260 0 0 {name=lMP3G lab=AB}
+C {lab_pin.sym} 620 -260 0 1 {name=lMP3B lab=VDD}
+T {unit pass gate} 560 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN3
+l=0.13u
+w=0.4u
+ng=1
+m=1
+ad=0.136p as=0.136p pd=1.48u ps=1.48u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 620 30 0 1 {name=lMN3D lab=XN}
+C {lab_pin.sym} 620 90 0 1 {name=lMN3S lab=B}
+C {lab_pin.sym} 580 60 0 0 {name=lMN3G lab=A}
+C {lab_pin.sym} 620 60 0 1 {name=lMN3B lab=VSS}
+T {unit pass gate} 560 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -260 0 0 {name=MP4
+l=0.13u
+w=0.6u
+ng=1
+m=1
+ad=0.204p as=0.204p pd=1.88u ps=1.88u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 880 -290 0 1 {name=lMP4S lab=BB}
+C {lab_pin.sym} 880 -230 0 1 {name=lMP4D lab=XN}
+C {lab_pin.sym} 840 -260 0 0 {name=lMP4G lab=A}
+C {lab_pin.sym} 880 -260 0 1 {name=lMP4B lab=VDD}
+T {unit pass gate} 820 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 60 0 0 {name=MN4
+l=0.13u
+w=0.4u
+ng=1
+m=1
+ad=0.136p as=0.136p pd=1.48u ps=1.48u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 880 30 0 1 {name=lMN4D lab=XN}
+C {lab_pin.sym} 880 90 0 1 {name=lMN4S lab=BB}
+C {lab_pin.sym} 840 60 0 0 {name=lMN4G lab=AB}
+C {lab_pin.sym} 880 60 0 1 {name=lMN4B lab=VSS}
+T {unit pass gate} 820 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -260 0 0 {name=MP5
+l=0.13u
+w=0.6u
+ng=1
+m=1
+ad=0.204p as=0.204p pd=1.88u ps=1.88u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1140 -290 0 1 {name=lMP5S lab=VDD}
+C {lab_pin.sym} 1140 -230 0 1 {name=lMP5D lab=Y}
+C {lab_pin.sym} 1100 -260 0 0 {name=lMP5G lab=XN}
+C {lab_pin.sym} 1140 -260 0 1 {name=lMP5B lab=VDD}
+T {1.5x nmos for equal edges} 1080 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 60 0 0 {name=MN5
+l=0.13u
+w=0.4u
+ng=1
+m=1
+ad=0.136p as=0.136p pd=1.48u ps=1.48u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+}
+C {lab_pin.sym} 1140 30 0 1 {name=lMN5D lab=Y}
+C {lab_pin.sym} 1140 90 0 1 {name=lMN5S lab=VSS}
+C {lab_pin.sym} 1100 60 0 0 {name=lMN5G lab=XN}
+C {lab_pin.sym} 1140 60 0 1 {name=lMN5B lab=VSS}
+T {unit nmos} 1080 105 0 0 0.2 0.2 {}

@@ -1,0 +1,181 @@
+.. ===========================================================================
+.. datasheet.rst               Orgat clock generator datasheet
+.. ===========================================================================
+
+Orgat clock generator
+=====================
+
+1 Description
+-------------
+
+Orgat is a per-tile clock generator for SG13G2 with sg13_lv devices at
+1.2 V. It multiplies a 25 MHz reference by an integer N from 4 to 8 and
+delivers 100 to 200 MHz with a 50 % duty. It is an all-digital PLL in which
+one ring delay line of 16 stages serves as the time base of the TDC and as
+the oscillator of the DCO, after the technique of "An All-Digital PLL for
+Frequency Multiplication by 4 to 1022 With Seven-Cycle Lock Time" (IEEE
+Journal of Solid-State Circuits, 2003), sections II-B to II-F. Phase is
+measured and produced in one unit, the ring's stage delay t_d (1 LSB), so the
+loop gain in LSB does not depend on process, voltage or temperature.
+
+The ring runs from its own PMOS-pass regulator at about 0.95 V. Two capture
+banks sample the ring's taps and two lap counters on the reference (CKI) and
+feedback (CKR) edges, and the controller turns these samples into time
+stamps. The controller measures one reference period in LSB (C), loads the
+half-period code H = C/2N into the DCO, applies one phase shift, and then
+tracks with a proportional-integral loop. The DCO counts laps of the ring,
+adds the tap offset and a dithered fraction, and picks the target tap through
+a 16:1 transmission-gate multiplexer. Everything clocked at ring or output
+rate is transistors. The controller is synthesisable SystemVerilog clocked by
+the falling edge of CKI.
+
+2 Ports
+-------
+
+The top-level ports are listed below. The register port is synchronous to
+the falling edge of REF_CLK.
+
+============================== ========= ==============================================
+Port                           Direction Description
+============================== ========= ==============================================
+VDD, VSS                       supply    1.2 V +-5 %
+REF_CLK                        input     25 MHz reference
+RST_N                          input     asynchronous reset, active low
+CLK_OUT                        output    N x 25 MHz, drives sg13g2_buf_8 and 100 fF
+LOCK                           output    phase error within +-150 ps
+REG_WE, REG_ADDR[2:0]          input     register write enable and address
+REG_WDATA[15:0]                input     register write data
+REG_RDATA[15:0]                output    register read data
+============================== ========= ==============================================
+
+3 Registers
+-----------
+
+The register map is given below. Fields not listed read 0.
+
+==== ======= ======= ============================================== ======
+Addr Name    Bits    Field                                          Reset
+==== ======= ======= ============================================== ======
+0    CTRL    0       EN                                             1
+             1       MODE (0 one-shot, 1 fallback)                  0
+             2       AUTORELOCK                                     1
+             3       RESTART (write 1, reads 0)                     0
+             7:4     N, 4 to 8 (clamped)                            8
+1    LOOP    7:0     KI, 2^-16 code per LSB                         127
+             14:8    KP, 2^-11 code per LSB                         45
+             15      OVERRIDE (else the table for N)                0
+2    TRIM    11:0    signed offset added to the phase error, LSB    0
+3    STATUS  0       LOCK                                           read
+             1       CAL_FAIL
+             5:2     STATE
+             7:6     band
+             15:8    loss-of-lock count (saturates)
+4    COUNT   11:0    C                                              read
+5    CODE    14:0    H, 8 integer and 7 fraction bits               read
+6    SETTLE  11:0    regulator wait in reference cycles             1400
+             13:12   band preset                                    0
+             14      band preset enable                             0
+             15      warm start into tracking                       0
+7    PRESET  14:0    start code for H (0 takes the acquisition)     0
+==== ======= ======= ============================================== ======
+
+STATE reads 0 OFF, 1 SETTLE, 2 BAND, 3 ACQUIRE, 4 SHIFT, 5 SKIP, 6 TRACK,
+7 FALLBACK and 8 CALFAIL. The band preset, its enable and the warm start
+are bring-up and simulation aids. With SETTLE = 0 the regulator is taken as
+settled.
+
+4 Operation
+-----------
+
+4.1 Start-up
+   After RST_N the sequencer enables the regulator and waits SETTLE
+   reference cycles, which must cover seven time constants of the reference
+   filter (56 us, 1400 cycles). It then starts the ring. The ring is held in
+   one state while START is low, and after START one pair of wavefronts
+   runs, with P0 the first tap to rise. The lap counters leave reset with
+   START, and the ring is never stopped while the loop runs.
+
+4.2 Band search
+   C is measured in band 0 (fastest). While C is above 900 the band steps
+   to a slower one. C below 544 in band 0, or above 900 in band 3, sets
+   CAL_FAIL and CLK_OUT stays stopped. The window keeps H = C/2N at or above
+   34 LSB at N = 8, so every half period spans at least two lap edges.
+
+4.3 Time stamps
+   A stamp is 16 laps plus the tap position, modulo 4080. The tap position
+   is the leading end of the run of ones in the 16 captured taps. The lap
+   comes from one of two 8-bit LFSR lap counters, one clocked by stage 0 and
+   one by stage 8. Counter A is taken for tap positions 4 to 11, counter B
+   for 12 to 15, and counter B plus one for 0 to 3, so a counter is never
+   read while it changes. A feedback stamp is used only when the feedback
+   bank's toggle bit changed since the last cycle.
+
+4.4 Acquisition
+   H = C/2N (or PRESET on the first acquisition) is loaded and the DCO and
+   fbdiv are released. On the next valid phase error e one phase shift is
+   applied. A lead L is removed by delaying the feedback by L. A lag L is
+   removed by dropping m = ceil(L/P) counts in fbdiv once (P = 2H, m <= N/2)
+   and delaying by mP - L. A delay D is applied as an offset of D/n on H for
+   one reference cycle, with n = 2N - round(D/H) the number of lengthened
+   half periods that fit in that cycle. The next error, which shows only
+   part of the shift, is skipped.
+
+4.5 Tracking
+   The proportional part is a kick of Kp e applied as a one-cycle offset of
+   H, and the integral part adds Ki e to an integrator with 16 fraction bits
+   whose top bits are H. A lag (e > 0) shortens the following half periods.
+   Kp is about 0.352 and 2N Ki about 0.031 for every N.
+
+4.6 Fallback mode
+   With MODE = 1 the one-shot steps are dropped. Each cycle the sign of e
+   moves a code (the feedback period with one fraction bit) by one code LSB,
+   and a kick of the same sign starts at 1 LSB, doubles after four equal
+   signs up to C/16 and returns to 1 LSB on a change of sign.
+
+4.7 Lock detection
+   LOCK rises when the sum of four consecutive errors lies within
+   +-4(110 ps/t_d - 0.5) LSB and each of them within +-W, with t_d = 40 ns/C
+   and W = 150 ps/t_d. It falls when four consecutive errors lie outside
+   +-W. With AUTORELOCK set a loss of lock starts a new acquisition.
+
+4.8 DCO
+   The DCO makes one CKO edge each half period. At an arming edge (a rising
+   edge of CA, the copy of stage 0) the tap register advances by H[3:0] plus
+   the carry of a 7-bit fraction accumulator, and the lap down-counter is
+   loaded with H[7:4] plus the tap carry. The target tap fires through the
+   multiplexer at 14 + SEL stage delays after its arming edge, inside one of
+   two arm windows re-timed by P10 and by the next CA edge, and the toggle
+   flop made of two static latches gives CKO. HI is latched two to three
+   lap edges after each REQ toggle. HF is used unlatched, because a
+   half-changed HF moves one edge by at most 1 LSB.
+
+5 Blocks
+--------
+
+Every block is one file. Leaf cells are xschem schematics in cells/, netlisted
+into build/cells by ``make cells``, and blocks are SPICE subcircuits in spice/.
+The table gives the device count of each block (an instance with m > 1
+counts once).
+
+============ ========== ==============================================================
+Block        Devices    Contents
+============ ========== ==============================================================
+ldo          17         beta-multiplier reference, 2 MOhm and 4 pF filter, pass device
+ring         130        16 stages, 2-bit MIM band, tap buffers, CA and CB copies
+lapcount     256        two 8-bit LFSR lap counters
+capture      391        33 TSPC flops and a tapered clock buffer, used twice
+dco          1051       lap down-counter, tap adder, fraction accumulator, 16:1 mux
+fbdiv        314        divide by N with M dropped counts
+iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer replica
+============ ========== ==============================================================
+
+6 Results
+---------
+
+RESULTS_PLACEHOLDER
+
+7 Open items
+------------
+
+What is not met or not built yet stands in the pending list of the sign-off
+configuration, which CI prints after every run.

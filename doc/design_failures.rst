@@ -1,0 +1,167 @@
+.. ===========================================================================
+.. design_failures.rst         Design failures met and their fixes
+.. ===========================================================================
+
+Design failures
+===============
+
+Each note gives what failed in simulation, the cause and the fix. All runs
+were on schematics with junction areas and estimated wire loads.
+
+1 Leaf cells
+------------
+
+1.1 inv4 too slow
+   At 1.6/2.4 um the inverter gave 60 to 75 ps edges alone and 110 ps behind a
+   shared driver, from self-loading and a slow input edge. It was resized to
+   3.6/6.4 um in four fingers, which gives 38/40 ps from a kit inv_2.
+
+1.2 dffs set failed with the clock high
+   With CK high the internal node stayed low and the output pull-up fought the
+   pull-down of QB. A device that lifts the node while set is asserted was
+   added (16 to 17 transistors).
+
+1.3 Missing symbol went unnoticed
+   xschem exits 0 on a missing symbol and writes a device without pins. The
+   Makefile now checks every netlist for one subcircuit and for pinless
+   instances.
+
+1.4 Kit symbols drop junction areas
+   The kit's MOS symbols put no ad, as, pd or ps in the netlist. Every
+   instance now carries its own format line with the kit's pre-layout values.
+
+2 Ring and regulator
+--------------------
+
+2.1 Pulse shrank every lap
+   With symmetric stage sizes the start gates slowed the main edge, so the
+   pulse between the main and reset edges shrank and the ring would have
+   stopped. The main edge is now slightly faster and stage 0 trims the pulse
+   once a lap.
+
+2.2 Pulse grew too fast
+   Too much skew grew the pulse by five stage delays a lap, and stage 0 then
+   waited on its cross input (a 230 ps stage). The skew was cut to 3.6 against
+   3.2 um PMOS.
+
+2.3 Cross input too late
+   Taking stage 0's cross input from node 6 left too little margin and the
+   stage slowed past 100 ps. The input now comes from node 4.
+
+2.4 Only eight tap positions
+   A forced reset always lands an odd number of stages behind the main edge,
+   so taps that are all one inverter cover only eight positions. Even nodes
+   now use an inverting tap and odd nodes a two-stage tap. This mix is the
+   source of the tap error that grows to about 25 ps at ff.
+
+2.5 MOS band capacitors
+   MOS capacitors added more load when switched off than when on. They were
+   replaced by MIM capacitors switched at their ground end.
+
+2.6 Regulator in dropout at ss
+   The first reference asked for 1.08 V at ss, which is dropout at 1.14 V.
+   The reference was lowered to about 0.60 V and the pass device doubled.
+   About 110 mV is still left across it at ss, where rejection falls to -5 dB
+   at 2 MHz. This is open.
+
+2.7 Copy buffer lag
+   The CA and CB copy buffers lagged their taps by about 100 ps. Skewing each
+   stage toward its rising edge brought the lag to about 30 ps.
+
+3 Lap counters and capture
+--------------------------
+
+3.1 Slow counters
+   Counters of four-stage TSPC flops with the reset in the output stage
+   settled in 160 to 210 ps at tt, so a capture at position 4 read a wrong
+   lap. The counter flops (cap_dffr, cap_dffs) now take Q from the third stage
+   with the reset device alone on Q, and CA is driven harder.
+
+3.2 Slow reset release
+   An inv1 and inv4 driving 16 reset gates released in 100 ps, leaving about
+   40 ps before the first CA edge. Reset now comes from one inv4 with the
+   reset devices on Q only.
+
+3.3 Decoder rejected real codes
+   The long setup of a TSPC flop for a falling D leaves runs of 9 to 11 ones.
+   The decoder now works from the leading end of the run, clears one bubble
+   and accepts runs of 4 to 12.
+
+3.4 Slow capture clock
+   inv1 and inv4 into 33 flop clocks gave a 143 ps clock edge. A four-stage
+   taper gives 60 ps at tt.
+
+3.5 Counter windows at ss and 44.4 ps
+   At ss with the shortest allowed t_d the counters settle in 3.2 t_d, so
+   captures at positions 4 and 12 caught them mid-change. Moving the windows
+   one tap later (A for positions 5 to 12) clears it in the same run. This is
+   open until the controller takes the new windows.
+
+4 DCO and divider
+-----------------
+
+4.1 Heavily loaded lap clock
+   CA drove 25 flop clocks and arrived about 300 ps late, so ARMQ missed its
+   re-timing and half periods came out as 25 and 57 LSB. The DCO now buffers
+   CA internally and the ring sees one inverter.
+
+4.2 Re-timing too early
+   Buffer plus TSPC clock-to-Q put ARMQ about 280 ps after CA, more than
+   4 t_d. The windows are now re-timed by P10 and by the next CA edge, and the
+   target fires at 14 + SEL t_d.
+
+4.3 Toggle flop duty
+   The TSPC toggle flop's output fell about 30 ps later than it rose, so half
+   periods alternated by half an LSB. It is now two static latches with 2 ps
+   of skew.
+
+4.4 Slow lap-counter decode
+   At t_d = 44 ps the decode of ARM from the count took 650 ps, nearly a lap.
+   ARM is now decoded from the next count and registered, with the extra lap
+   of the tap carry folded into the load value.
+
+4.5 Half periods at 44 ps
+   At t_d = 44 ps half periods are still off by up to 0.74 LSB, from the
+   output's rise and fall skew and the slow settling of the bare four-level
+   tap multiplexer. Restoring inverters inside the tree are the next step.
+   This is open.
+
+5 Controller
+------------
+
+5.1 One-edge datapath
+   The first version computed everything on one edge, including a divider,
+   and arrived 117 ns after a 40 ns clock at the slow corner. It now works in
+   two stages with reciprocal tables and a short near-error path for the
+   proportional kick.
+
+5.2 Shift size
+   An offset of D/(2N) fell short because only (C - D)/H lengthened half
+   periods fit in one reference period. A 385 LSB lead left -140 LSB. The
+   offset is now D/n with n = 2N - round(D/H), which leaves -9 LSB.
+
+5.3 Fallback limit cycle
+   Doubling the kick on the bare sign overshot, because up to 1.5 kicks were
+   still on their way to the feedback edge. The sign is now taken after the
+   kicks in flight.
+
+5.4 Reset test passed by accident
+   CKI ran before RST_N fell, so flops left out of the reset took values
+   anyway. The bench now asserts RST_N before the first clock edge.
+
+5.5 Wide co-simulation ports
+   Ports wider than 32 bits hang the Icarus shim of ngspice 45. The wrapper
+   splits its vectors into ports of 32 bits or fewer.
+
+6 Input and output buffers
+--------------------------
+
+6.1 Replica built from a flop
+   A flop clocked by the reference gives a CKI rising edge only every second
+   cycle. The replica copies the flop's stages with D held low and the output
+   stage's clock device held on.
+
+6.2 Replica too fast
+   The first replica tied the data transistor's gate to VDD, where the real
+   flop's node floats and droops, so the replica was 5 to 9 ps fast. The
+   first stage is now copied too.

@@ -1,0 +1,870 @@
+`timescale 1ps/1ps
+// ============================================================================
+// orgat_ctrl.sv             Sequencer, loop controller and register block
+// ============================================================================
+
+module orgat_ctrl
+  import orgat_pkg::*;
+(
+  input  logic        RST_N,
+  input  logic        CKI,
+  input  logic [31:0] REFQ,
+  input  logic        REFTG,
+  input  logic [31:0] FBQ,
+  input  logic        FBTG,
+  input  logic        REG_WE,
+  input  logic [2:0]  REG_ADDR,
+  input  logic [15:0] REG_WDATA,
+  output logic        LDO_EN,
+  output logic        START,
+  output logic [1:0]  BAND,
+  output logic        DRSTN,
+  output logic [7:0]  HI,
+  output logic [6:0]  HF,
+  output logic        REQ,
+  output logic [3:0]  N,
+  output logic [2:0]  M,
+  output logic        LOCK,
+  output logic        CAL_FAIL,
+  output logic [15:0] REG_RDATA
+);
+
+  // ==========================================================================
+  // Registers
+  // ==========================================================================
+  //
+  //   addr  name    bits    field                                  reset
+  //   0     CTRL    0       EN                                     1
+  //                 1       MODE (0 one-shot, 1 fallback)          0
+  //                 2       AUTORELOCK                             1
+  //                 3       RESTART (write 1, reads 0)             0
+  //                 7:4     N (4 .. 8, clamped)                    8
+  //   1     LOOP    7:0     KI, 2^-16 code per LSB                 127
+  //                 14:8    KP, 2^-11 code per LSB                 45
+  //                 15      OVERRIDE (else the table for N)        0
+  //   2     TRIM    11:0    signed offset added to e, LSB          0
+  //   3     STATUS  0       LOCK                                   read
+  //                 1       CAL_FAIL
+  //                 5:2     STATE
+  //                 7:6     BAND
+  //                 15:8    loss-of-lock count (saturates)
+  //   4     COUNT   11:0    C                                      read
+  //   5     CODE    14:0    {HI, HF}                               read
+  //   6     SETTLE  11:0    regulator wait, reference cycles       1400
+  //                 13:12   band preset                            0
+  //                 14      band preset enable                     0
+  //                 15      warm start into tracking               0
+  //   7     PRESET  14:0    start code, integer.7 (0 = from C)     0
+
+  logic               ctrl_en;
+  logic               ctrl_mode;
+  logic               ctrl_autorelock;
+  logic [3:0]         ctrl_n;
+  logic [6:0]         loop_kp;
+  logic [7:0]         loop_ki;
+  logic               loop_override;
+  logic signed [11:0] trim;
+  logic [11:0]        settle_cycles;
+  logic [1:0]         settle_band;
+  logic               settle_band_en;
+  logic               settle_track;
+  logic [14:0]        preset;
+
+  // ==========================================================================
+  // State
+  // ==========================================================================
+
+  state_t             state;
+  logic [11:0]        settle_count;
+  logic [1:0]         meas_age;
+  logic               first_load;
+
+  // captures
+  logic               ref_tg_last;
+  logic               fb_tg_last;
+  logic               ref_fresh_last;
+  logic [11:0]        ref_stamp_last;
+  logic [11:0]        fb_stamp_last;
+  logic               error_held;
+  logic [11:0]        count_c;
+  logic               count_ok;
+
+  // loop
+  logic [14:0]        code_base;
+  logic [14:0]        code_out;
+  logic [23:0]        integ;
+  logic signed [19:0] trim_kp;
+
+  // fallback
+  logic [7:0]         kick_size;
+  logic signed [8:0]  kick_last;
+  logic signed [8:0]  kick_half;
+  logic [2:0]         sign_run;
+  logic [1:0]         sign_last;
+  logic [1:0]         slip;
+  logic signed [12:0] e_last;
+  logic               e_last_ok;
+  logic               near_taken;
+
+  // lock detector
+  logic signed [12:0] e_hist0;
+  logic signed [12:0] e_hist1;
+  logic signed [12:0] e_hist2;
+  logic [2:0]         window_hist;
+  logic [1:0]         hist_fill;
+  logic [2:0]         outside_run;
+  logic [7:0]         loss_count;
+
+  localparam logic [1:0] SIGN_NONE = 2'b00;
+  localparam logic [1:0] SIGN_LAG  = 2'b01;
+  localparam logic [1:0] SIGN_LEAD = 2'b11;
+
+  assign HI = code_out[14:7];
+  assign HF = code_out[6:0];
+
+  // ==========================================================================
+  // Helpers
+  // ==========================================================================
+
+  function automatic logic [14:0] clamp_code(input logic signed [21:0] value);
+    if (value < CODE_MIN)
+      clamp_code = 15'(CODE_MIN);
+    else if (value > CODE_MAX)
+      clamp_code = 15'(CODE_MAX);
+    else
+      clamp_code = 15'(value);
+  endfunction
+
+  function automatic logic [23:0] clamp_integ(input logic signed [25:0] value);
+    if (value < (CODE_MIN << 9))
+      clamp_integ = 24'(CODE_MIN << 9);
+    else if (value > ((CODE_MAX << 9) | 511))
+      clamp_integ = 24'((CODE_MAX << 9) | 511);
+    else
+      clamp_integ = 24'(value);
+  endfunction
+
+  function automatic logic [3:0] clamp_n(input logic [3:0] value);
+    if (value < 4'd4)
+      clamp_n = 4'd4;
+    else if (value > 4'd8)
+      clamp_n = 4'd8;
+    else
+      clamp_n = value;
+  endfunction
+
+  // ==========================================================================
+  // Captures
+  // ==========================================================================
+
+  // Only the proportional kick and the band search act on this edge's
+  // captures. The captures arrive half a reference period before the edge,
+  // too late for the full stamp arithmetic, so every other use takes the
+  // stamps held from the edge before.
+
+  logic [11:0]        ref_stamp;
+  logic [11:0]        fb_stamp;
+  logic               ref_fresh;
+  logic               fb_fresh;
+  logic               e_ok;
+  logic [11:0]        c_now;
+  logic               c_now_ok;
+  logic               near_found;
+  logic signed [7:0]  e_near;
+
+  assign ref_stamp = stamp_of(REFQ);
+  assign fb_stamp  = stamp_of(FBQ);
+  assign ref_fresh = REFTG ^ ref_tg_last;
+  assign fb_fresh  = FBTG ^ fb_tg_last;
+
+  // The feedback bank is read only when its toggle moved since the last edge.
+  // Its Q bits settle before TG, so a stamp that lands too late is read on
+  // the next edge instead of half-written.
+  assign e_ok = fb_fresh & ref_fresh;
+
+  // C needs two captures taken after the ring started in its present band
+  assign c_now    = stamp_diff(ref_stamp, ref_stamp_last);
+  assign c_now_ok = ref_fresh & ref_fresh_last & START & (meas_age != 2'd0);
+
+  assign {near_found, e_near} = near_error(FBQ, REFQ);
+
+  // ---- held error -----------------------------------------------------------
+  logic signed [13:0] e_sum;
+  logic signed [12:0] e_held;
+
+  assign e_sum  = 14'(stamp_wrap(fb_stamp_last, ref_stamp_last)) + 14'(trim);
+  assign e_held = (e_sum > 14'sd2047) ? 13'sd2047 : (e_sum < -14'sd2047) ? -13'sd2047 : 13'(e_sum);
+
+  // ==========================================================================
+  // Tracker
+  // ==========================================================================
+
+  logic [6:0]         kp;
+  logic [7:0]         ki;
+  logic signed [8:0]  e_kick;
+  logic signed [20:0] prop;
+  logic signed [21:0] kick_code;
+  logic [23:0]        integ_track;
+
+  assign kp = loop_override ? loop_kp : kp_table(N);
+  assign ki = loop_override ? loop_ki : ki_table(N);
+
+  // Beyond three laps the kick saturates in the direction of the held error.
+  assign e_kick      = near_found ? 9'(e_near) : (e_held < 0) ? -9'sd80 : 9'sd80;
+  assign prop        = e_kick * $signed({1'b0, kp}) + 21'(trim_kp) + 21'sd8;
+  assign kick_code   = -22'(prop >>> 4);
+  assign integ_track = clamp_integ($signed({2'b00, integ}) - e_held * $signed({1'b0, ki}));
+
+  logic [14:0]        integ_base;
+  logic [14:0]        track_base;
+
+  assign integ_base  = integ[23:9];
+  assign track_base  = integ_track[23:9];
+
+  // ==========================================================================
+  // Fallback phase detector
+  // ==========================================================================
+
+  // A jump of more than C/2 between two errors is a cycle slip. The slip
+  // direction is kept and the error held at +/-C/2 until the phase returns.
+  logic signed [12:0] c_half;
+  logic signed [12:0] c_quarter;
+  logic               wrap_up;
+  logic               wrap_down;
+  logic [1:0]         slip_next;
+  logic signed [12:0] e_fall;
+
+  assign c_half    = $signed({2'b00, count_c[11:1]});
+  assign c_quarter = $signed({3'b000, count_c[11:2]});
+  assign wrap_up   = e_last_ok && (e_last > c_quarter) && (e_held < -c_quarter);
+  assign wrap_down = e_last_ok && (e_last < -c_quarter) && (e_held > c_quarter);
+
+  always_comb begin
+    slip_next = slip;
+    if (wrap_up)
+      slip_next = (slip == SIGN_LEAD) ? SIGN_NONE : SIGN_LAG;
+    else if (wrap_down)
+      slip_next = (slip == SIGN_LAG) ? SIGN_NONE : SIGN_LEAD;
+
+    if (slip_next == SIGN_LAG)
+      e_fall = c_half;
+    else if (slip_next == SIGN_LEAD)
+      e_fall = -c_half;
+    else if (e_held > c_half)
+      e_fall = c_half;
+    else if (e_held < -c_half)
+      e_fall = -c_half;
+    else
+      e_fall = e_held;
+  end
+
+  // ==========================================================================
+  // Fallback step
+  // ==========================================================================
+
+  // The sign is taken after the kicks still on their way to the feedback
+  // edge, because doubling on the bare sign overshoots into a limit cycle of
+  // several tens of LSB. This edge's error serves within three laps and
+  // without a slip. The held error serves otherwise, unless it already did
+  // on its own edge.
+  logic signed [12:0] e_near_trim;
+  logic [1:0]         slip_now;
+  logic               near_valid;
+  logic               fall_decide;
+  logic signed [12:0] e_pred;
+  logic [1:0]         sign_now;
+  logic [7:0]         kick_cap;
+  logic [7:0]         kick_double;
+  logic [12:0]        fall_step;
+
+  assign e_near_trim = 13'(e_near) + 13'(trim);
+  assign slip_now    = error_held ? slip_next : slip;
+  assign near_valid  = e_ok && near_found && (slip_now == SIGN_NONE);
+  assign fall_decide = near_valid || (error_held && !near_taken);
+  assign e_pred      = near_valid ? e_near_trim + 13'(kick_last >>> 1)
+                                  : e_fall + 13'(kick_last) + 13'(kick_half);
+  assign sign_now    = (e_pred > 0) ? SIGN_LAG : (e_pred < 0) ? SIGN_LEAD : SIGN_NONE;
+
+  assign kick_cap    = (count_c[11:4] == 8'd0) ? 8'd1 : count_c[11:4];
+  assign kick_double = ({kick_size, 1'b0} > {1'b0, kick_cap}) ? kick_cap : {kick_size[6:0], 1'b0};
+  assign fall_step   = step_4n(N);
+
+  // ---- both outcomes, so the sign only selects --------------------------------
+  logic [2:0]         run_lag;
+  logic [2:0]         run_lead;
+  logic [7:0]         kick_lag;
+  logic [7:0]         kick_lead;
+  logic [23:0]        integ_lag;
+  logic [23:0]        integ_lead;
+  logic [14:0]        code_lag;
+  logic [14:0]        code_lead;
+
+  assign run_lag    = (sign_last != SIGN_LAG)  ? 3'd1 : (sign_run == 3'd4) ? 3'd4 : sign_run + 3'd1;
+  assign run_lead   = (sign_last != SIGN_LEAD) ? 3'd1 : (sign_run == 3'd4) ? 3'd4 : sign_run + 3'd1;
+  assign kick_lag   = (sign_last != SIGN_LAG)  ? 8'd1 : (sign_run != 3'd4) ? kick_size : kick_double;
+  assign kick_lead  = (sign_last != SIGN_LEAD) ? 8'd1 : (sign_run != 3'd4) ? kick_size : kick_double;
+  assign integ_lag  = clamp_integ($signed({2'b00, integ}) - $signed({13'd0, fall_step}));
+  assign integ_lead = clamp_integ($signed({2'b00, integ}) + $signed({13'd0, fall_step}));
+  assign code_lag   = clamp_code($signed({7'd0, integ_lag[23:9]})
+                                 - 22'((23'(kick_lag) * 23'(recip_2n(N))) >> 9));
+  assign code_lead  = clamp_code($signed({7'd0, integ_lead[23:9]})
+                                 + 22'((23'(kick_lead) * 23'(recip_2n(N))) >> 9));
+
+  logic [2:0]         run_next;
+  logic [7:0]         kick_next;
+  logic signed [8:0]  kick_signed;
+  logic [23:0]        integ_fall;
+  logic [14:0]        fall_code;
+  logic [14:0]        fall_base;
+
+  assign fall_base = integ_fall[23:9];
+
+  always_comb begin
+    case (sign_now)
+      SIGN_LAG: begin
+        run_next    = run_lag;
+        kick_next   = kick_lag;
+        kick_signed = -$signed({1'b0, kick_lag});
+        integ_fall  = integ_lag;
+        fall_code   = code_lag;
+      end
+      SIGN_LEAD: begin
+        run_next    = run_lead;
+        kick_next   = kick_lead;
+        kick_signed = $signed({1'b0, kick_lead});
+        integ_fall  = integ_lead;
+        fall_code   = code_lead;
+      end
+      default: begin
+        run_next    = 3'd0;
+        kick_next   = 8'd1;
+        kick_signed = 9'sd0;
+        integ_fall  = integ;
+        fall_code   = integ_base;
+      end
+    endcase
+  end
+
+  // ==========================================================================
+  // Lock detector
+  // ==========================================================================
+
+  logic signed [12:0] e_lock;
+  logic [11:0]        abs_e;
+  logic signed [14:0] sum4;
+  logic [14:0]        abs_sum;
+  logic               in_window;
+  logic               sum_ok;
+  logic               lock_rise;
+  logic [2:0]         outside_next;
+  logic               lock_fall;
+
+  assign e_lock  = (state == ST_FALLBACK) ? e_fall : e_held;
+  assign abs_e   = (e_lock < 0) ? 12'(-e_lock) : 12'(e_lock);
+  assign sum4    = 15'(e_lock) + 15'(e_hist0) + 15'(e_hist1) + 15'(e_hist2);
+  assign abs_sum = (sum4 < 0) ? 15'(-sum4) : 15'(sum4);
+
+  assign in_window = 22'(abs_e) * 22'(W_E_SCALE) <= 22'(count_c) * 22'(W_C_SCALE);
+  assign sum_ok    = 25'(abs_sum) * 25'(S_E_SCALE) + 25'(S_OFFSET) <= 25'(count_c) * 25'(S_C_SCALE);
+
+  assign lock_rise    = !LOCK && (hist_fill == 2'd3) && in_window && (&window_hist) && sum_ok;
+  assign outside_next = in_window ? 3'd0 : (outside_run == 3'd4) ? 3'd4 : outside_run + 3'd1;
+  assign lock_fall    = LOCK && (outside_next == 3'd4);
+
+  // ==========================================================================
+  // One-shot phase shift
+  // ==========================================================================
+
+  logic               lag;
+  logic [10:0]        abs_e_shift;
+  logic [17:0]        l_code;
+  logic [17:0]        p1;
+  logic [17:0]        p2;
+  logic [17:0]        p3;
+  logic [17:0]        p4;
+  logic [2:0]         m_need;
+  logic [2:0]         m_max;
+  logic [2:0]         m_shift;
+  logic [18:0]        d_shift;
+
+  assign lag         = (e_held > 0);
+  assign abs_e_shift = (e_held < 0) ? 11'(-e_held) : 11'(e_held);
+  assign l_code      = {abs_e_shift, 7'd0};
+  assign p1          = {2'b00, code_base, 1'b0};
+  assign p2          = {1'b0, code_base, 2'b00};
+  assign p3          = p1 + p2;
+  assign p4          = {code_base, 3'b000};
+  assign m_max       = N[3:1];
+
+  always_comb begin
+    if (p1 >= l_code)
+      m_need = 3'd1;
+    else if (p2 >= l_code)
+      m_need = 3'd2;
+    else if (p3 >= l_code)
+      m_need = 3'd3;
+    else if (p4 >= l_code)
+      m_need = 3'd4;
+    else
+      m_need = 3'd0;
+
+    // a lead delays the feedback by the whole error
+    m_shift = 3'd0;
+    d_shift = 19'(l_code);
+
+    if (lag) begin
+      if (m_need != 3'd0 && m_need <= m_max) begin
+        m_shift = m_need;
+        d_shift = 19'(m_need * {1'b0, p1}) - 19'(l_code);
+      end else if (count_ok && {1'b0, count_c, 7'd0} > 20'(l_code)) begin
+        // Beyond N/2 dropped counts the lag is taken as a lead on the next
+        // reference edge. This occurs only for odd N.
+        d_shift = 19'({count_c, 7'd0}) - 19'(l_code);
+      end else begin
+        m_shift = m_max;
+        d_shift = (20'(m_max * {1'b0, p1}) > 20'(l_code))
+                ? 19'(m_max * {1'b0, p1}) - 19'(l_code) : 19'd0;
+      end
+    end
+  end
+
+  // The offset lasts one reference period, which holds n = 2N - D/H of the
+  // lengthened half periods rather than 2N. D is divided by that n, because
+  // D/2N would fall short of the delay by D^2/(C + D).
+  logic [3:0]         d_halves;
+  logic [4:0]         n_shift;
+  logic [33:0]        shift_product;
+  logic [14:0]        shift_offset;
+
+  always_comb begin
+    d_halves = 4'd0;
+    for (int j = 0; j < 8; j++)
+      if ({d_shift, 1'b0} >= 20'((2 * j + 1) * code_base))
+        d_halves = 4'(j + 1);
+    if (d_halves > N)
+      d_halves = N;
+  end
+
+  assign n_shift       = {N, 1'b0} - 5'(d_halves);
+  assign shift_product = 34'(d_shift) * 34'(recip_n(n_shift));
+  assign shift_offset  = (shift_product[33:16] > 18'h7fff) ? 15'h7fff : shift_product[30:16];
+
+  // ==========================================================================
+  // Sequencer and loop
+  // ==========================================================================
+
+  logic               we_ctrl;
+  logic               restart_written;
+  logic [3:0]         n_written;
+  logic               restart_req;
+  logic               loop_active;
+  logic               load_wanted;
+  logic               load;
+  logic               use_preset;
+  logic [3:0]         load_n;
+  logic               load_mode;
+  logic [25:0]        acquire_product;
+  logic [14:0]        acquire_code;
+
+  state_t             state_d;
+  logic [11:0]        settle_count_d;
+  logic               ldo_en_d;
+  logic               start_d;
+  logic [1:0]         band_d;
+  logic               drstn_d;
+  logic [3:0]         n_d;
+  logic [2:0]         m_d;
+  logic               lock_d;
+  logic               req_toggle;
+  logic               error_drop;
+  logic [14:0]        code_base_d;
+  logic [14:0]        code_out_d;
+  logic [23:0]        integ_d;
+  logic [7:0]         kick_size_d;
+  logic signed [8:0]  kick_last_d;
+  logic signed [8:0]  kick_half_d;
+  logic [2:0]         sign_run_d;
+  logic [1:0]         sign_last_d;
+  logic [1:0]         slip_d;
+  logic               e_last_ok_d;
+  logic               history_clear;
+  logic               history_push;
+  logic [7:0]         loss_count_d;
+
+  assign we_ctrl         = REG_WE && (REG_ADDR == REG_CTRL);
+  assign n_written       = clamp_n(REG_WDATA[7:4]);
+  assign restart_written = REG_WDATA[3];
+  assign restart_req     = we_ctrl && (restart_written || n_written != ctrl_n
+                                       || REG_WDATA[1] != ctrl_mode);
+  assign loop_active     = (state == ST_ACQUIRE) || (state == ST_SHIFT) || (state == ST_SKIP)
+                        || (state == ST_TRACK) || (state == ST_FALLBACK);
+  assign load_n          = we_ctrl ? n_written : ctrl_n;
+  assign load_mode       = we_ctrl ? REG_WDATA[1] : ctrl_mode;
+
+  // H = C / 2N
+  assign acquire_product = 26'(count_c) * 26'(recip_2n(load_n));
+  assign acquire_code    = clamp_code(22'(acquire_product >> 9));
+
+  always_comb begin
+    state_d        = state;
+    settle_count_d = settle_count;
+    ldo_en_d       = LDO_EN;
+    start_d        = START;
+    band_d         = BAND;
+    drstn_d        = DRSTN;
+    n_d            = N;
+    m_d            = 3'd0;
+    lock_d         = LOCK;
+    req_toggle     = 1'b0;
+    error_drop     = 1'b0;
+    code_base_d    = code_base;
+    code_out_d     = code_base;
+    integ_d        = integ;
+    kick_size_d    = kick_size;
+    kick_last_d    = 9'sd0;
+    kick_half_d    = kick_last >>> 1;
+    sign_run_d     = sign_run;
+    sign_last_d    = sign_last;
+    slip_d         = slip;
+    e_last_ok_d    = e_last_ok;
+    history_clear  = 1'b0;
+    history_push   = 1'b0;
+    loss_count_d   = loss_count;
+    load_wanted    = 1'b0;
+
+    // ---- sequence ---------------------------------------------------------
+    case (state)
+      ST_OFF: begin
+        state_d        = ST_SETTLE;
+        ldo_en_d       = 1'b1;
+        settle_count_d = 12'd0;
+      end
+
+      ST_SETTLE: begin
+        settle_count_d = settle_count + 12'd1;
+        if (settle_count >= settle_cycles) begin
+          start_d = 1'b1;
+          if (settle_band_en) begin
+            band_d  = settle_band;
+            state_d = ST_ACQUIRE;
+          end else begin
+            band_d  = 2'd0;
+            state_d = ST_BAND;
+          end
+        end
+      end
+
+      ST_BAND: begin
+        if (c_now_ok) begin
+          if (c_now > 12'(C_MAX)) begin
+            if (BAND == 2'd3)
+              state_d = ST_CALFAIL;
+            else
+              band_d = BAND + 2'd1;
+          end else if (c_now < 12'(C_MIN)) begin
+            state_d = ST_CALFAIL;
+          end else begin
+            state_d = ST_ACQUIRE;
+          end
+        end
+      end
+
+      ST_ACQUIRE: load_wanted = 1'b1;
+
+      ST_SHIFT: begin
+        if (error_held) begin
+          code_out_d = clamp_code(22'(code_base) + 22'(shift_offset));
+          m_d        = m_shift;
+          req_toggle = 1'b1;
+          error_drop = 1'b1;
+          state_d    = ST_SKIP;
+        end
+      end
+
+      // Neither error around the shift holds all of it, because the held one
+      // predates the shift and the next one holds half.
+      ST_SKIP: begin
+        req_toggle = 1'b1;
+        error_drop = 1'b1;
+        state_d    = ST_TRACK;
+      end
+
+      ST_TRACK: begin
+        if (error_held) begin
+          integ_d      = integ_track;
+          history_push = 1'b1;
+        end
+        code_base_d = error_held ? track_base : integ_base;
+        code_out_d  = e_ok ? clamp_code($signed({7'd0, code_base_d}) + kick_code) : code_base_d;
+        req_toggle  = 1'b1;
+      end
+
+      ST_FALLBACK: begin
+        if (error_held) begin
+          slip_d       = slip_next;
+          e_last_ok_d  = 1'b1;
+          history_push = 1'b1;
+        end
+        if (fall_decide) begin
+          sign_last_d  = sign_now;
+          sign_run_d   = run_next;
+          kick_size_d  = kick_next;
+          kick_last_d  = kick_signed;
+          integ_d      = integ_fall;
+          code_out_d   = fall_code;
+        end else begin
+          code_out_d   = integ_base;
+        end
+        code_base_d = fall_decide ? fall_base : integ_base;
+        req_toggle  = 1'b1;
+      end
+
+      ST_CALFAIL: begin
+        if (we_ctrl && restart_written) begin
+          band_d  = 2'd0;
+          state_d = ST_BAND;
+        end
+      end
+
+      default: state_d = ST_OFF;
+    endcase
+
+    // ---- lock and relock --------------------------------------------------
+    if (history_push) begin
+      if (lock_rise)
+        lock_d = 1'b1;
+      if (lock_fall) begin
+        lock_d = 1'b0;
+        if (loss_count != 8'hff)
+          loss_count_d = loss_count + 8'd1;
+        if (ctrl_autorelock)
+          load_wanted = 1'b1;
+      end
+    end
+
+    if (loop_active && restart_req)
+      load_wanted = 1'b1;
+
+    // ---- acquisition ------------------------------------------------------
+    // PRESET serves only the first acquisition after the sequencer starts,
+    // because a later one may follow a change of N.
+    use_preset = first_load && (preset != 15'd0);
+    load       = ctrl_en && load_wanted && (use_preset || count_ok);
+    if (load_wanted && !load)
+      state_d = ST_ACQUIRE;
+
+    if (load) begin
+      code_base_d   = use_preset ? preset : acquire_code;
+      code_out_d    = code_base_d;
+      integ_d       = {code_base_d, 9'd0};
+      n_d           = load_n;
+      m_d           = 3'd0;
+      drstn_d       = 1'b1;
+      lock_d        = 1'b0;
+      req_toggle    = 1'b1;
+      error_drop    = 1'b1;
+      history_clear = 1'b1;
+      slip_d        = SIGN_NONE;
+      e_last_ok_d   = 1'b0;
+      sign_last_d   = SIGN_NONE;
+      sign_run_d    = 3'd0;
+      kick_size_d   = 8'd1;
+      kick_half_d   = 9'sd0;
+      if (load_mode)
+        state_d = ST_FALLBACK;
+      else if (settle_track)
+        state_d = ST_TRACK;
+      else
+        state_d = ST_SHIFT;
+    end
+
+    // ---- disable ----------------------------------------------------------
+    if (!ctrl_en) begin
+      state_d       = ST_OFF;
+      ldo_en_d      = 1'b0;
+      start_d       = 1'b0;
+      band_d        = 2'd0;
+      drstn_d       = 1'b0;
+      lock_d        = 1'b0;
+      m_d           = 3'd0;
+      req_toggle    = 1'b0;
+      code_out_d    = code_out;
+      history_clear = 1'b1;
+    end
+  end
+
+  // ==========================================================================
+  // Flops
+  // ==========================================================================
+
+  always_ff @(negedge CKI or negedge RST_N) begin
+    if (!RST_N) begin
+      ctrl_en         <= 1'b1;
+      ctrl_mode       <= 1'b0;
+      ctrl_autorelock <= 1'b1;
+      ctrl_n          <= N_RESET;
+      loop_kp         <= 7'd45;
+      loop_ki         <= 8'd127;
+      loop_override   <= 1'b0;
+      trim            <= 12'sd0;
+      settle_cycles   <= SETTLE_RESET;
+      settle_band     <= 2'd0;
+      settle_band_en  <= 1'b0;
+      settle_track    <= 1'b0;
+      preset          <= 15'd0;
+    end else if (REG_WE) begin
+      case (REG_ADDR)
+        REG_CTRL: begin
+          ctrl_en         <= REG_WDATA[0];
+          ctrl_mode       <= REG_WDATA[1];
+          ctrl_autorelock <= REG_WDATA[2];
+          ctrl_n          <= n_written;
+        end
+        REG_LOOP: begin
+          loop_ki       <= REG_WDATA[7:0];
+          loop_kp       <= REG_WDATA[14:8];
+          loop_override <= REG_WDATA[15];
+        end
+        REG_TRIM:   trim <= REG_WDATA[11:0];
+        REG_SETTLE: begin
+          settle_cycles  <= REG_WDATA[11:0];
+          settle_band    <= REG_WDATA[13:12];
+          settle_band_en <= REG_WDATA[14];
+          settle_track   <= REG_WDATA[15];
+        end
+        REG_PRESET: preset <= REG_WDATA[14:0];
+        default: ;
+      endcase
+    end
+  end
+
+  always_ff @(negedge CKI or negedge RST_N) begin
+    if (!RST_N) begin
+      state          <= ST_OFF;
+      settle_count   <= 12'd0;
+      meas_age       <= 2'd0;
+      first_load     <= 1'b1;
+      ref_tg_last    <= 1'b0;
+      fb_tg_last     <= 1'b0;
+      ref_fresh_last <= 1'b0;
+      ref_stamp_last <= 12'd0;
+      fb_stamp_last  <= 12'd0;
+      error_held     <= 1'b0;
+      count_c        <= 12'd0;
+      count_ok       <= 1'b0;
+      LDO_EN         <= 1'b0;
+      START          <= 1'b0;
+      BAND           <= 2'd0;
+      DRSTN          <= 1'b0;
+      REQ            <= 1'b0;
+      N              <= N_RESET;
+      M              <= 3'd0;
+      LOCK           <= 1'b0;
+      CAL_FAIL       <= 1'b0;
+      code_base      <= 15'(CODE_MIN);
+      code_out       <= 15'(CODE_MIN);
+      integ          <= 24'(CODE_MIN << 9);
+      trim_kp        <= 20'sd0;
+      kick_size      <= 8'd1;
+      kick_last      <= 9'sd0;
+      kick_half      <= 9'sd0;
+      sign_run       <= 3'd0;
+      sign_last      <= SIGN_NONE;
+      slip           <= SIGN_NONE;
+      e_last         <= 13'sd0;
+      e_last_ok      <= 1'b0;
+      near_taken     <= 1'b0;
+      e_hist0        <= 13'sd0;
+      e_hist1        <= 13'sd0;
+      e_hist2        <= 13'sd0;
+      window_hist    <= 3'd0;
+      hist_fill      <= 2'd0;
+      outside_run    <= 3'd0;
+      loss_count     <= 8'd0;
+    end else begin
+      state          <= state_d;
+      settle_count   <= settle_count_d;
+      first_load     <= (state_d == ST_OFF) || (first_load && !load);
+      ref_tg_last    <= REFTG;
+      fb_tg_last     <= FBTG;
+      ref_fresh_last <= ref_fresh;
+      ref_stamp_last <= ref_stamp;
+      fb_stamp_last  <= fb_stamp;
+      error_held     <= e_ok && !error_drop;
+      trim_kp        <= trim * $signed({1'b0, kp});
+
+      // measurement restarts with the ring or a new band
+      if ((start_d && !START) || band_d != BAND || !start_d) begin
+        meas_age <= 2'd0;
+        count_ok <= 1'b0;
+      end else begin
+        if (START && meas_age != 2'd3)
+          meas_age <= meas_age + 2'd1;
+        if (c_now_ok) begin
+          count_c  <= c_now;
+          count_ok <= 1'b1;
+        end
+      end
+
+      LDO_EN     <= ldo_en_d;
+      START      <= start_d;
+      BAND       <= band_d;
+      DRSTN      <= drstn_d;
+      N          <= n_d;
+      M          <= m_d;
+      LOCK       <= lock_d;
+      CAL_FAIL   <= (state_d == ST_CALFAIL);
+      code_base  <= code_base_d;
+      code_out   <= code_out_d;
+      integ      <= integ_d;
+      kick_size  <= kick_size_d;
+      kick_last  <= kick_last_d;
+      kick_half  <= kick_half_d;
+      sign_run   <= sign_run_d;
+      sign_last  <= sign_last_d;
+      slip       <= slip_d;
+      e_last_ok  <= e_last_ok_d;
+      loss_count <= loss_count_d;
+
+      // one toggle hands HI, HF, N and M over together
+      if (req_toggle)
+        REQ <= ~REQ;
+
+      near_taken <= (state == ST_FALLBACK) && near_valid;
+      if (state == ST_FALLBACK && error_held)
+        e_last <= e_held;
+
+      if (history_clear) begin
+        hist_fill   <= 2'd0;
+        window_hist <= 3'd0;
+        outside_run <= 3'd0;
+      end else if (history_push) begin
+        e_hist2     <= e_hist1;
+        e_hist1     <= e_hist0;
+        e_hist0     <= e_lock;
+        window_hist <= {window_hist[1:0], in_window};
+        outside_run <= outside_next;
+        if (hist_fill != 2'd3)
+          hist_fill <= hist_fill + 2'd1;
+      end
+    end
+  end
+
+  // ==========================================================================
+  // Read port
+  // ==========================================================================
+
+  always_comb begin
+    case (REG_ADDR)
+      REG_CTRL:   REG_RDATA = {8'd0, ctrl_n, 1'b0, ctrl_autorelock, ctrl_mode, ctrl_en};
+      REG_LOOP:   REG_RDATA = {loop_override, loop_kp, loop_ki};
+      REG_TRIM:   REG_RDATA = 16'(trim);
+      REG_STATUS: REG_RDATA = {loss_count, BAND, state, CAL_FAIL, LOCK};
+      REG_COUNT:  REG_RDATA = {4'd0, count_c};
+      REG_CODE:   REG_RDATA = {1'b0, code_out};
+      REG_SETTLE: REG_RDATA = {settle_track, settle_band_en, settle_band, settle_cycles};
+      default:    REG_RDATA = {1'b0, preset};
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,566 @@
+`timescale 1ps/1ps
+// ============================================================================
+// ctrl_unit_tb.sv           Self-checking unit testbench for orgat_ctrl
+// ============================================================================
+
+module ctrl_unit_tb;
+  import orgat_pkg::*;
+
+  localparam realtime T_REF  = 40000.0;
+  localparam realtime T_CLKQ = 150.0;
+
+  // ==========================================================================
+  // DUT
+  // ==========================================================================
+
+  logic        rst_n;
+  logic        cki   = 1'b0;
+  logic [31:0] refq  = 32'd0;
+  logic        reftg = 1'b0;
+  logic [31:0] fbq   = 32'd0;
+  logic        fbtg  = 1'b0;
+  logic        reg_we    = 1'b0;
+  logic [2:0]  reg_addr  = 3'd0;
+  logic [15:0] reg_wdata = 16'd0;
+
+  logic        ldo_en;
+  logic        start;
+  logic [1:0]  band;
+  logic        drstn;
+  logic [7:0]  hi;
+  logic [6:0]  hf;
+  logic        req;
+  logic [3:0]  n;
+  logic [2:0]  m;
+  logic        lock;
+  logic        cal_fail;
+  logic [15:0] reg_rdata;
+
+  orgat_ctrl dut (
+    .RST_N(rst_n), .CKI(cki), .REFQ(refq), .REFTG(reftg), .FBQ(fbq), .FBTG(fbtg),
+    .REG_WE(reg_we), .REG_ADDR(reg_addr), .REG_WDATA(reg_wdata),
+    .LDO_EN(ldo_en), .START(start), .BAND(band), .DRSTN(drstn), .HI(hi), .HF(hf),
+    .REQ(req), .N(n), .M(m), .LOCK(lock), .CAL_FAIL(cal_fail), .REG_RDATA(reg_rdata)
+  );
+
+  wire [14:0] code  = {hi, hf};
+  wire [62:0] outs  = {ldo_en, start, band, drstn, hi, hf, req, n, m, lock, cal_fail, reg_rdata};
+
+  always #(T_REF / 2) cki = ~cki;
+
+  // ==========================================================================
+  // Bookkeeping
+  // ==========================================================================
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %0t ps: %s", $realtime, what);
+    end
+  endtask
+
+  // ==========================================================================
+  // Ring, lap counters and captures
+  // ==========================================================================
+
+  logic [7:0] lfsr_at [0:254];
+  real        td [0:3];
+  bit         ring_on   = 1'b0;
+  real        ring_base = 0.0;
+  realtime    ring_t0   = 0.0;
+  logic [1:0] ring_band = 2'd0;
+
+  initial begin
+    lfsr_at[0] = 8'h01;
+    for (int i = 1; i < 255; i++)
+      lfsr_at[i] = {lfsr_at[i - 1][6:0],
+                    lfsr_at[i - 1][7] ^ lfsr_at[i - 1][5] ^ lfsr_at[i - 1][4] ^ lfsr_at[i - 1][3]};
+  end
+
+  function automatic longint ring_count(input realtime t);
+    if (!ring_on) return 0;
+    return longint'($floor(ring_base + (t - ring_t0) / td[ring_band]));
+  endfunction
+
+  // Bank word for the ring count n. The stamp it encodes is (n + 16) mod 4080
+  // because counter A steps on the first rise of P0. old_a and old_b give a
+  // counter that has not yet stepped where the encoder must not read it.
+  function automatic logic [31:0] bank_of(input longint count, input bit old_a, input bit old_b);
+    int          position;
+    int          lap;
+    logic [15:0] taps;
+    logic [7:0]  a;
+    logic [7:0]  b;
+    position = int'(count % 16);
+    lap      = int'((count / 16 + 1) % 255);
+    taps     = 16'd0;
+    for (int k = 0; k < 8; k++)
+      taps[(position - k + 16) % 16] = 1'b1;
+    a = lfsr_at[lap];
+    if (old_a && position < 4)
+      a = lfsr_at[(lap + 254) % 255];
+    b = (position >= 8) ? lfsr_at[lap] : lfsr_at[(lap + 254) % 255];
+    if (old_b && position >= 8 && position < 12)
+      b = lfsr_at[(lap + 254) % 255];
+    return {b, a, taps};
+  endfunction
+
+  function automatic int stamp_expected(input longint count);
+    return int'((count + 16) % STAMP_MOD);
+  endfunction
+
+  always @(posedge start) begin
+    ring_on   = 1'b1;
+    ring_base = 0.0;
+    ring_t0   = $realtime;
+    ring_band = band;
+  end
+
+  always @(negedge start) ring_on = 1'b0;
+
+  always @(band) begin
+    if (ring_on) begin
+      ring_base = ring_base + ($realtime - ring_t0) / td[ring_band];
+      ring_t0   = $realtime;
+    end
+    ring_band = band;
+  end
+
+  // reference capture on CKI
+  longint ref_count;
+  longint ref_count_last;
+
+  always @(posedge cki) begin
+    ref_count_last = ref_count;
+    ref_count      = ring_count($realtime);
+    #(T_CLKQ);
+    refq  = ring_on ? bank_of(ref_count, 1'b0, 1'b0) : 32'h0101_0000;
+    reftg = ~reftg;
+  end
+
+  // Feedback capture a fixed offset from each CKI rise while DRSTN is high
+  // (open loop). A negative offset is a lead on the next reference edge.
+  realtime fb_offset  = 0.0;
+  bit      fb_enable  = 1'b0;
+  longint  fb_count;
+  int      fb_edges   = 0;
+
+  always @(posedge cki) begin
+    if (drstn && fb_enable) begin
+      if (fb_offset >= 0.0)
+        #(fb_offset);
+      else
+        #(T_REF + fb_offset);
+      fb_count = ring_count($realtime);
+      #(T_CLKQ);
+      fbq  = bank_of(fb_count, 1'b0, 1'b0);
+      fbtg = ~fbtg;
+      fb_edges++;
+    end
+  end
+
+  // ==========================================================================
+  // Sequences
+  // ==========================================================================
+
+  int edge_count = 0;
+  always @(negedge cki) if (rst_n) edge_count++;
+
+  task automatic write_reg(input logic [2:0] addr, input logic [15:0] data);
+    reg_we    = 1'b1;
+    reg_addr  = addr;
+    reg_wdata = data;
+    @(negedge cki);
+    #1;
+    reg_we    = 1'b0;
+    reg_addr  = REG_STATUS;
+  endtask
+
+  task automatic read_reg(input logic [2:0] addr, output logic [15:0] data);
+    reg_addr = addr;
+    #1;
+    data = reg_rdata;
+    reg_addr = REG_STATUS;
+  endtask
+
+  task automatic reset_dut(input real td0, input real td1, input real td2, input real td3);
+    td[0] = td0; td[1] = td1; td[2] = td2; td[3] = td3;
+    fb_enable = 1'b0;
+    fb_edges  = 0;
+    rst_n     = 1'b0;
+    reg_we    = 1'b0;
+    reg_addr  = REG_STATUS;
+    repeat (2) @(negedge cki);
+    @(posedge cki);
+    rst_n      = 1'b1;
+    edge_count = 0;
+  endtask
+
+  task automatic wait_edges(input int count);
+    repeat (count) @(negedge cki);
+    #1;
+  endtask
+
+  // Warm start: SETTLE on edge 1, PRESET on edge 2, START after edge 2 and
+  // DRSTN after edge 3. Each write placed ahead of them delays all by one edge.
+  task automatic warm_start(input logic [1:0] band_sel, input bit track, input logic [14:0] code0,
+                            input int writes_before = 0);
+    write_reg(REG_SETTLE, {track, 1'b1, band_sel, 12'd0});
+    write_reg(REG_PRESET, {1'b0, code0});
+    check(start && !drstn && edge_count == 2 + writes_before, "warm start: START after edge 2");
+    wait_edges(1);
+    check(drstn && code == code0 && edge_count == 3 + writes_before,
+          "warm start: DRSTN and PRESET after edge 3");
+  endtask
+
+  // ==========================================================================
+  // Encoder
+  // ==========================================================================
+
+  task automatic test_encoder();
+    int laps [5] = '{0, 1, 100, 253, 254};
+    logic [31:0]        word;
+    int                 got;
+    int                 expect_stamp;
+    logic [8:0]         near;
+    logic signed [12:0] full;
+
+    foreach (laps[i]) begin
+      for (int position = 0; position < 16; position++) begin
+        longint count = longint'(laps[i]) * 16 + position - 16 + 4080;
+        expect_stamp = stamp_expected(count);
+        for (int variant = 0; variant < 3; variant++) begin
+          word = bank_of(count, variant == 1, variant == 2);
+          got  = stamp_of(word);
+          check(got == expect_stamp,
+                $sformatf("stamp lap %0d position %0d variant %0d: %0d, expected %0d",
+                          laps[i], position, variant, got, expect_stamp));
+        end
+      end
+    end
+
+    // the shallow near error agrees with the stamp difference within 3 laps
+    for (int base = 4000; base < 4200; base += 13) begin
+      for (int delta = -47; delta <= 47; delta += 5) begin
+        near = near_error(bank_of(base + delta, 1'b0, 1'b1), bank_of(base, 1'b1, 1'b0));
+        full = stamp_wrap(stamp_of(bank_of(base + delta, 1'b0, 1'b0)),
+                          stamp_of(bank_of(base, 1'b0, 1'b0)));
+        check(near[8] && $signed(near[7:0]) == full && full == delta,
+              $sformatf("near error at %0d%+0d: %0d, stamps %0d",
+                        base, delta, $signed(near[7:0]), full));
+      end
+    end
+    near = near_error(bank_of(4200, 1'b0, 1'b0), bank_of(4000, 1'b0, 1'b0));
+    check(!near[8], "near error not found beyond three laps");
+
+    // run lengths of 7 and 9 keep the leading end
+    check(tap_position(16'h0FE0) == 4'd11, "run of 7 ones");
+    check(tap_position(16'h8FF8) == 4'd15 || tap_position(16'h8FF8) == 4'd11,
+          "two runs resolve to one leading end");
+    check(tap_position(16'b0000_0011_1111_1110) == 4'd9, "run of 9 ones");
+
+    // single bubbles
+    check(tap_position(16'b0000_1110_1111_0000) == 4'd11, "bubble inside the run");
+    check(tap_position(16'b0000_0000_1111_1111 ^ 16'h0400) == 4'd7, "bubble among the zeros");
+    got = tap_position(16'b0000_0101_1111_1100);
+    check(got == 9 || got == 10, "bubble next to the leading end moves it at most 1 LSB");
+    got = tap_position(16'b0000_0010_1111_1100);
+    check(got == 7 || got == 8, "bubble behind the leading end moves it at most 1 LSB");
+
+    // wrap of the stamp count
+    check(stamp_of(bank_of(4079 - 16, 1'b0, 1'b0)) == 12'd4079, "last stamp 4079");
+    check(stamp_of(bank_of(4080 - 16, 1'b0, 1'b0)) == 12'd0, "stamp wraps to 0");
+    check(stamp_diff(12'd5, 12'd4075) == 12'd10, "difference across the wrap");
+    check(stamp_wrap(12'd10, 12'd4070) == 13'sd20, "signed difference +20 across the wrap");
+    check(stamp_wrap(12'd4070, 12'd10) == -13'sd20, "signed difference -20 across the wrap");
+    check(stamp_wrap(12'd2100, 12'd0) == -13'sd1980, "signed difference wraps at 2040");
+    check(stamp_wrap(12'd2039, 12'd0) == 13'sd2039, "signed difference below 2040 kept");
+  endtask
+
+  // ==========================================================================
+  // Reset
+  // ==========================================================================
+
+  bit  watch_x = 1'b0;
+  int  x_seen  = 0;
+
+  always @(outs or rst_n)
+    if (watch_x && $isunknown(outs)) x_seen++;
+
+  // RST_N falls before the first CKI edge, so every flop left out of the
+  // reset is still unknown. The captures stay unknown through the reset.
+  task automatic test_reset();
+    td = '{50.0, 50.0, 50.0, 50.0};
+    refq  = 32'hxxxx_xxxx;
+    fbq   = 32'hxxxx_xxxx;
+    reftg = 1'bx;
+    fbtg  = 1'bx;
+    #1;
+    rst_n = 1'b0;
+    #1;
+    watch_x = 1'b1;
+    check(!$isunknown(outs), "outputs known as soon as RST_N falls");
+    #(T_REF * 1.8);
+    refq  = 32'h0101_0000;
+    fbq   = 32'h0101_0000;
+    reftg = 1'b0;
+    fbtg  = 1'b0;
+    check(!ldo_en && !start && !drstn && !lock && !cal_fail && n == 4'd8 && m == 3'd0,
+          "reset values of the outputs");
+    @(posedge cki);
+    rst_n = 1'b1;
+    repeat (12) @(negedge cki);
+    #1;
+    check(x_seen == 0, $sformatf("no unknown output after reset (%0d seen)", x_seen));
+    check(ldo_en && !start && !drstn, "regulator on and ring held while SETTLE runs");
+    watch_x = 1'b0;
+  endtask
+
+  // ==========================================================================
+  // Band search and calibration failure
+  // ==========================================================================
+
+  task automatic test_band_search();
+    logic [15:0] value;
+    int          c_expect;
+    int          start_edge;
+
+    reset_dut(30.0, 39.0, 50.7, 65.9);
+    write_reg(REG_SETTLE, 16'd2);
+    @(posedge start);
+    #1;
+    start_edge = edge_count;
+    check(band == 2'd0, "band search starts in band 0");
+    wait_edges(2);
+    check(band == 2'd1, $sformatf("band 0 measured too fast, step to 1 (band %0d)", band));
+    wait_edges(2);
+    check(band == 2'd2, $sformatf("band 1 measured too fast, step to 2 (band %0d)", band));
+    check(!drstn, "DCO held during the band search");
+    wait_edges(2);
+    c_expect = int'(ref_count - ref_count_last);
+    check(!drstn && dut.state == ST_ACQUIRE, "band 2 fits");
+    wait_edges(1);
+    check(drstn && band == 2'd2 && edge_count == start_edge + 7, "DCO released one edge later");
+    read_reg(REG_COUNT, value);
+    check(value == 16'(c_expect) && c_expect >= 787 && c_expect <= 790,
+          $sformatf("C = %0d, expected %0d", value, c_expect));
+    check(code == 15'((c_expect * 4096) >> 9), $sformatf("H = C/2N, code %0d", code));
+    check(!cal_fail, "no CAL_FAIL when a band fits");
+  endtask
+
+  task automatic test_cal_fail_slow();
+    reset_dut(100.0, 130.0, 169.0, 220.0);
+    write_reg(REG_SETTLE, 16'd0);
+    @(posedge start);
+    wait_edges(3);
+    check(cal_fail && band == 2'd0, "CAL_FAIL when band 0 is already too slow");
+    wait_edges(8);
+    check(cal_fail && !drstn, "CLK_OUT stays stopped after CAL_FAIL");
+  endtask
+
+  task automatic test_cal_fail_fast();
+    logic [15:0] value;
+    reset_dut(20.0, 26.0, 33.8, 43.9);
+    write_reg(REG_SETTLE, 16'd0);
+    @(posedge start);
+    wait_edges(9);
+    check(cal_fail && band == 2'd3, "CAL_FAIL when band 3 is still too fast");
+    check(!drstn, "DCO held after CAL_FAIL");
+    read_reg(REG_STATUS, value);
+    check(value[1] && value[5:2] == 4'(ST_CALFAIL), "STATUS shows CAL_FAIL");
+  endtask
+
+  // ==========================================================================
+  // One-shot phase shift
+  // ==========================================================================
+
+  task automatic test_shift(input realtime offset, input string label);
+    localparam logic [14:0] CODE0 = 15'd6400;   // H = 50, P = 100 LSB at C = 800
+    longint error_lsb;
+    longint l_code;
+    longint m_expect;
+    longint d_expect;
+    int     halves;
+    int     n_halves;
+    int     code_expect;
+    bit     req_before;
+
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = offset;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b0, CODE0);
+
+    // first valid error, applied on the edge after
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    error_lsb = fb_count - ref_count;
+    if (error_lsb < 0) begin
+      m_expect = 0;
+      d_expect = -error_lsb * 128;
+    end else begin
+      l_code   = error_lsb * 128;
+      m_expect = (l_code + 2 * CODE0 - 1) / (2 * CODE0);
+      d_expect = m_expect * 2 * CODE0 - l_code;
+    end
+    halves = 0;
+    for (int j = 0; j < 8; j++)
+      if (2 * d_expect >= (2 * j + 1) * CODE0) halves = j + 1;
+    n_halves    = 16 - ((halves > 8) ? 8 : halves);
+    code_expect = CODE0 + int'((d_expect * longint'($rtoi(65536.0 / n_halves + 0.5))) >>> 16);
+    check((offset < 0) == (error_lsb < 0), $sformatf("%s: sign of e (%0d)", label, error_lsb));
+    check(code == CODE0 && m == 3'd0, $sformatf("%s: nothing applied on the measuring edge", label));
+
+    req_before = req;
+    wait_edges(1);
+    check(code == 15'(code_expect), $sformatf("%s: e %0d, code %0d, expected %0d",
+                                              label, error_lsb, code, code_expect));
+    check(m == 3'(m_expect), $sformatf("%s: M %0d, expected %0d", label, m, m_expect));
+    check(req != req_before, $sformatf("%s: REQ toggled with the shift", label));
+
+    // the shift lasts one reference cycle
+    req_before = req;
+    wait_edges(1);
+    check(code == CODE0 && m == 3'd0 && req != req_before,
+          $sformatf("%s: offset and M removed on the next toggle", label));
+    wait_edges(1);
+    check(dut.state == ST_TRACK, $sformatf("%s: tracking after the skipped errors", label));
+  endtask
+
+  // ==========================================================================
+  // Tracking sign and lock
+  // ==========================================================================
+
+  task automatic test_track_sign(input realtime offset, input string label);
+    localparam logic [14:0] CODE0 = 15'd6400;
+    longint error_lsb;
+    int     integ_expect;
+    int     code_expect;
+
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = offset;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b1, CODE0);
+    check(dut.state == ST_TRACK, $sformatf("%s: warm start straight into tracking", label));
+
+    // the kick acts on the measuring edge, the integrator one edge later
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    error_lsb   = fb_count - ref_count;
+    code_expect = int'(CODE0) - ((int'(error_lsb) * 45 + 8) >>> 4);
+    check(code == 15'(code_expect), $sformatf("%s: e %0d, code %0d, expected %0d",
+                                              label, error_lsb, code, code_expect));
+    if (offset > 0)
+      check(code < CODE0, $sformatf("%s: lag kick shortens", label));
+    else
+      check(code > CODE0, $sformatf("%s: lead kick lengthens", label));
+
+    integ_expect = (int'(CODE0) << 9) - int'(error_lsb) * 127;
+    wait_edges(1);
+    check(dut.integ == 24'(integ_expect), $sformatf("%s: integrator %0d, expected %0d",
+                                                    label, dut.integ, integ_expect));
+    if (offset > 0)
+      check(dut.integ < (CODE0 << 9), $sformatf("%s: lag shortens the integrator", label));
+    else
+      check(dut.integ > (CODE0 << 9), $sformatf("%s: lead lengthens the integrator", label));
+  endtask
+
+  task automatic test_lock();
+    logic [15:0] value;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 130.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b1, 15'd6400);
+
+    // e of 2 or 3 is inside W = 3 but four of them sum past 6
+    wait (fb_edges == 1);
+    wait_edges(8);
+    check(!lock, "LOCK stays low while the sum of four errors is too large");
+
+    fb_offset = 20.0;
+    wait_edges(5);
+    check(lock, "LOCK after four errors inside the window");
+
+    // 3 ns late is outside W = 3 LSB at C = 800
+    fb_offset = 3000.0;
+    wait_edges(4);
+    check(lock, "LOCK held through three errors outside W");
+    wait_edges(1);
+    check(!lock, "LOCK falls on the fourth error outside W");
+    read_reg(REG_STATUS, value);
+    check(value[15:8] == 8'd1, "loss of lock counted");
+    check(dut.state == ST_TRACK, "relock restarts acquisition (warm start goes to tracking)");
+  endtask
+
+  task automatic test_change_n();
+    bit req_before;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 20.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b0, 15'd6400);
+    wait_edges(4);
+    req_before = req;
+    write_reg(REG_CTRL, 16'h0075);
+    check(n == 4'd7 && req != req_before, "N reaches the output with one REQ toggle");
+    check(code == 15'((int'(dut.count_c) * 4681) >> 9),
+          $sformatf("H = C/2N for the new N (code %0d, C %0d)", code, dut.count_c));
+    check(dut.state == ST_SHIFT, "write of N starts acquisition at once");
+  endtask
+
+  task automatic test_fallback();
+    logic [23:0] integ_before;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 600.0;
+    fb_enable = 1'b1;
+    write_reg(REG_CTRL, 16'h0087);
+    warm_start(2'd2, 1'b0, 15'd6400, 1);
+    check(dut.state == ST_FALLBACK, "MODE 1 enters fallback");
+    // within three laps the error acts on its own edge
+    integ_before = dut.integ;
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    check(dut.integ == integ_before - 24'd2048, "fallback: lag moves the code one step down");
+    check(code < 15'd6400, "fallback: lag kick shortens");
+    wait_edges(5);
+    check(dut.kick_size == 8'd4, $sformatf("fallback: kick doubles after four equal signs (%0d)",
+                                           dut.kick_size));
+  endtask
+
+  // ==========================================================================
+  // Run
+  // ==========================================================================
+
+  initial begin
+    test_encoder();
+    test_reset();
+    test_band_search();
+    test_cal_fail_slow();
+    test_cal_fail_fast();
+    test_shift(-510.0, "lead 10 LSB");
+    test_shift(2010.0, "lag 40 LSB");
+    test_shift(15010.0, "lag 300 LSB");
+    test_track_sign(310.0, "tracking lag");
+    test_track_sign(-310.0, "tracking lead");
+    test_lock();
+    test_change_n();
+    test_fallback();
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+  initial begin
+    #(T_REF * 2000);
+    $display("FAIL timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1);
+  end
+
+endmodule
