@@ -13,16 +13,16 @@ C {iopin.sym} -200 -140 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MP1
 l=0.13u
-w=0.8u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.272p
-as=0.272p
-pd=2.28u
-ps=2.28u
+ad=0.102p
+as=0.102p
+pd=1.28u
+ps=1.28u
 }
 C {lab_pin.sym} 120 -50 0 0 {name=l5 sig_type=std_logic lab=M1}
 C {lab_pin.sym} 80 -80 0 0 {name=l6 sig_type=std_logic lab=A}
@@ -47,16 +47,16 @@ C {lab_pin.sym} 120 90 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 60 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=MP2
 l=0.13u
-w=1.2u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.408p
-as=0.408p
-pd=3.08u
-ps=3.08u
+ad=0.51p
+as=0.51p
+pd=3.68u
+ps=3.68u
 }
 C {lab_pin.sym} 340 -50 0 0 {name=l13 sig_type=std_logic lab=M2}
 C {lab_pin.sym} 300 -80 0 0 {name=l14 sig_type=std_logic lab=M1}
@@ -64,16 +64,16 @@ C {lab_pin.sym} 340 -110 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 -80 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=MN2
 l=0.13u
-w=1.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.544p
-as=0.544p
-pd=3.88u
-ps=3.88u
+ad=0.272p
+as=0.272p
+pd=2.28u
+ps=2.28u
 }
 C {lab_pin.sym} 340 30 0 0 {name=l17 sig_type=std_logic lab=M2}
 C {lab_pin.sym} 300 60 0 0 {name=l18 sig_type=std_logic lab=M1}
@@ -81,16 +81,16 @@ C {lab_pin.sym} 340 90 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 60 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -80 0 0 {name=MP3
 l=0.13u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.04p
-as=2.04p
-pd=12.68u
-ps=12.68u
+ad=1.7p
+as=1.7p
+pd=10.68u
+ps=10.68u
 }
 C {lab_pin.sym} 560 -50 0 0 {name=l21 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 520 -80 0 0 {name=l22 sig_type=std_logic lab=M2}
@@ -98,16 +98,16 @@ C {lab_pin.sym} 560 -110 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 560 -80 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 60 0 0 {name=MN3
 l=0.13u
-w=2u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.68p
-as=0.68p
-pd=4.68u
-ps=4.68u
+ad=0.85p
+as=0.85p
+pd=5.68u
+ps=5.68u
 }
 C {lab_pin.sym} 560 30 0 0 {name=l25 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 520 60 0 0 {name=l26 sig_type=std_logic lab=M2}
@@ -117,6 +117,7 @@ T {Sizes
 Three stages from a small input, so nodes 0 and 8 carry little extra
 load. The last stage drives about 25 fF (eight flip-flop clocks and
 the DCO).
-Each stage is skewed toward the device that makes the rising output
-(MP1, MN2, MP3). That keeps the rise of Y within about 30 ps of the
-matching tap. With balanced stages it lagged by about 100 ps.} -40 160 0 0 0.25 0.25 {}
+The stages are close to balanced, so the rise of Y lags the matching
+tap by about 100 ps at tt. The DCO's arm windows are timed from that
+lag: with stages skewed to a 30 ps lag the DCO's toggle flop never
+switched at tt or ss.} -40 160 0 0 0.25 0.25 {}

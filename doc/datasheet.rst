@@ -172,7 +172,47 @@ iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer repl
 6 Results
 ---------
 
-RESULTS_PLACEHOLDER
+All figures in this section come from schematics with junction areas and
+estimated wire loads. Nothing is extracted, and the real-number model and the
+jitter script are not built yet, so no model or random-jitter figure is given.
+
+6.1 Ring and regulator
+   The regulator-and-ring bench (benches/ring.sp through the blocks bench)
+   gave the stage delays below. The ss and ff columns are hand runs of the
+   same bench at those corners.
+
+   ============================== ============== ============== ==============
+   Figure                         tt             ss 1.14 V 125 C ff 1.26 V -40 C
+   ============================== ============== ============== ==============
+   VRING (V)                      0.958          1.031          0.870
+   t_d band 0/1/2/3 (ps)          60.4/77.8/     62.5/82.7/     63.1/78.7/
+                                  100.6/118.0    109.4/130.0    98.9/114.2
+   Band with C in 544 to 900      0              0              0
+   t_d per 10 mV of VRING (ps)    1.83           1.44           2.45
+   Ring current, band 0 (uA)      437            455            379
+   Tap error, band 0 (ps)         -11 to +9      -17 to +18     -25 to +23
+   Rejection at 2 MHz (dB)        -24.1          -5.0           -29.9
+   ============================== ============== ============== ==============
+
+6.2 Captures and counters
+   The capture bench sweeps one edge over a lap into both banks. The skew
+   between the two banks' internal clocks over 10 mismatch samples at tt was
+   1.4 to 17.4 ps (limit 40 ps). The counters settle 101 ps after their clock
+   at tt and 143 ps at ss. At ss with t_d = 44.4 ps the stamp sweep failed at
+   positions 4 and 12, which is open (pending ``counter-windows``).
+
+6.3 DCO and divider
+   With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)
+   every half period was HI or HI + 1 within 0.22 LSB at N = 4 and 8, and the
+   mean over a dither cycle matched H within 0.0005 LSB. The first CKO edge
+   comes 40.2 t_d after the first CA edge that follows RSTN. fbdiv gave the
+   expected counts with one drop of M per REQ toggle, with 179 to 200 ps from
+   CKF to CKR. At t_d = 44 ps half periods are off by up to 0.74 LSB, which is
+   open (pending ``dco-fast-band``).
+
+6.4 Closed loop
+   LOOP_PLACEHOLDER
+
 
 7 Open items
 ------------

@@ -64,9 +64,16 @@ were on schematics with junction areas and estimated wire loads.
    About 110 mV is still left across it at ss, where rejection falls to -5 dB
    at 2 MHz. This is open.
 
-2.7 Copy buffer lag
-   The CA and CB copy buffers lagged their taps by about 100 ps. Skewing each
-   stage toward its rising edge brought the lag to about 30 ps.
+2.7 Copy buffer skew broke the DCO
+   The CA and CB copy buffers lagged their taps by about 100 ps, and skewing
+   each stage toward its rising edge brought the lag to about 30 ps. With the
+   faster copy the DCO's toggle flop never switched at tt or ss_hot (a 0.48 V
+   glitch on CKO in the loop bench's DCO fit), while it ran at ff_cold. The
+   DCO's arm windows had been timed with the slower copy. The copy was put
+   back to its balanced sizes, which made CKO run at tt and ss_hot in the
+   same fit. The counters then settle close to tap position 4, where the
+   stamp rule starts to use counter A, so the DCO's windows should be
+   re-timed before the copy is made fast again.
 
 3 Lap counters and capture
 --------------------------

@@ -30,8 +30,10 @@ The table lists the failing case, its severity, the fix and what covers it.
      - blocks rows
      - Integrator with 16 fraction bits, H with 7 fraction bits, one step of H moves the feedback
        period by 1/8 LSB at N = 8.
-     - Controller unit bench case that e = +1 and e = -1 move the integrator and H in opposite
-       directions. ``loop.static_error_ps`` at ss_hot (pending until that corner locks).
+     - Controller unit bench cases of a 310 ps lag and lead in tracking, which check the kick's
+       sign and the integrator's step against the expected value. The model assertion for
+       e = +-1 (``model``) and ``loop.static_error_ps`` at ss_hot on the extracted ring
+       (``drawn-ring``) are pending.
    * - 2
      - Fallback with a 1 LSB kick needed 320 to 500 cycles to remove the phase left after the
        frequency ramp, and at N = 8 the code step exceeded the kick so the swing grew.

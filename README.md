@@ -23,7 +23,33 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The first complete loop is built with every analog block as first-cut
+transistors, but it does not lock yet. The table gives the figures at the
+typical corner (tt, 1.2 V, 25 C) with the run that made each one. Every figure
+comes from schematics with junction areas and estimated wire loads; nothing is
+extracted yet, and no figure comes from the real-number model, which is not
+built yet.
+
+| Figure | tt | Run | Limit |
+|---|---|---|---|
+| Lock | not reached | loop bench, settling run: LOCK never rose | loop.locked = 1 |
+| Lock cycles | no value | loop bench, settling run | 10 (stretch 7) |
+| Largest error after lock | no value | loop bench, settling run | 150 ps |
+| Static error, REF_CLK to CLK_OUT | 1168 ps, drifting late | loop bench, ten-cycle run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
+| Period jitter, peak-to-peak | 433 ps | loop bench, ten-cycle run | 300 ps at ss_hot |
+| Power at 200 MHz | 2.79 mW | loop bench, ten-cycle run | 18 mW |
+| Output edges per reference cycle | 8 in each of 10 cycles | loop bench, ten-cycle run | N = 8 |
+| First correction | right sign | loop bench, ten-cycle run | |
+| t_d, band 0 / 1 / 2 / 3 | 60.4 / 77.8 / 100.6 / 118.0 ps | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band |
+| Capture skew, 10 mismatch samples | 17.4 ps worst | capture bench | 40 ps |
+| Ten-cycle deck | 2650 devices | loop bench | budget 1500 |
+
+The ten-cycle run starts in lock with CKR about 300 ps late and drifts late,
+because the transistor DCO's half periods average about 0.8 LSB longer than
+its code (38.1 to 44.4 LSB around H = 41.9). The settling run, with the
+behavioural ring, DCO, counters and fbdiv, brings the error at the ports from
+2 ns to about +150 ps but LOCK does not rise. Every unmet row and every part
+not built yet is listed in `signoff/pending`.
 
 ## Set-up and run
 
