@@ -630,7 +630,7 @@ CTRL_BITS = (["LDO_EN", "START", "BAND1", "BAND0", "DRSTN", "REQ"] + bus("N", 4)
 CTRL_PATH = BRIDGE + COSIM_DELAY + CTRL_EDGE / 2 + 25e-12
 
 
-def ten_deck(corner, ring, band, fit, state, shift=0.0, stop=None):
+def ten_deck(corner, ring, band, fit, state, shift=0.0, stop=None, raw="ten.raw"):
     vdd = corner["vdd"]
     td = ring[band]["td"]
     code = code_of(td)
@@ -687,7 +687,7 @@ def ten_deck(corner, ring, band, fit, state, shift=0.0, stop=None):
     vectors = (["v(REF_CLK)", "v(CKI)", "v(xtop.CKR)", "v(xtop.CKO)", "v(CLK_OUT)", "v(LOCK)",
                 "v(xtop.VRING)", "v(DRSTN)", "i(vdd)", "i(vdda)"]
                + [f"v({node})" for node in bus("HI", 8) + bus("HF", 7)])
-    deck += control(corner, plan["stop"], vectors, "ten.raw")
+    deck += control(corner, plan["stop"], vectors, raw)
     return deck, parameters, plan, code
 
 
@@ -877,7 +877,8 @@ def main():
         # DRSTN, so the run is started once up to the first comparison and
         # the reference edges are then moved to give the wanted lag.
         deck, parameters, start_plan, code = ten_deck(corner, ring, band, fit, state,
-                                                      stop=ten_plan["compare"] + 3e-9)
+                                                      stop=ten_plan["compare"] + 3e-9,
+                                                      raw="ten_start.raw")
         runs["ten_start"] = Run(corner, "ten_start", deck)
         compile_top(runs["ten_start"].folder, "orgat_ten", parameters)
 

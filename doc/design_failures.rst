@@ -172,3 +172,31 @@ were on schematics with junction areas and estimated wire loads.
    The first replica tied the data transistor's gate to VDD, where the real
    flop's node floats and droops, so the replica was 5 to 9 ps fast. The
    first stage is now copied too.
+
+7 Loop bench
+------------
+
+7.1 Operating point with the transistor DCO
+   The DC operating point failed whenever the transistor DCO was in the
+   deck, because its dynamic nodes leave the matrix singular. The logic
+   supplies now ramp up from 0 V over 200 ps, and the regulator sits on its
+   own supply with initial conditions from a separate operating point.
+
+7.2 Ring fit on the wrong supply
+   A first ring fit started from the unloaded regulator and gave t_d = 41.8 ps
+   at VRING = 1.11 V, against 59.7 ps at 0.96 V under load. The fit is now
+   repeated from the operating point under the ring's own current until VRING
+   agrees within 10 mV.
+
+7.3 Counter edges lost in co-simulation
+   With the behavioural ring and counters inside d_cosim, a 1 ps delay cut
+   the time step at every tap event and scrambled counter edges, and a 25 ps
+   delay let an input event between two output batches cancel a batch, which
+   lost one counter edge and put a stamp one lap off. The ring and counters
+   should leave d_cosim. This is open.
+
+7.4 Pre-run wrote the wrong file
+   The ten-cycle pre-run, which places REF_CLK so that CKR starts 300 ps
+   late, wrote its waveforms under the name of the main run, so the bench
+   stopped before the main run at every corner of the first CI run. The deck
+   writer now takes the file name.
