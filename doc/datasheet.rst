@@ -177,22 +177,28 @@ estimated wire loads. Nothing is extracted, and the real-number model and the
 jitter script are not built yet, so no model or random-jitter figure is given.
 
 6.1 Ring and regulator
-   The regulator-and-ring bench (benches/ring.sp through the blocks bench)
-   gave the stage delays below. The ss and ff columns are hand runs of the
-   same bench at those corners.
+   The blocks bench runs the regulator-and-ring deck (benches/ring.sp) at
+   each corner. The table gives its figures from the CI run of this
+   revision.
 
    ============================== ============== ============== ==============
-   Figure                         tt             ss 1.14 V 125 C ff 1.26 V -40 C
+   Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
-   VRING (V)                      0.958          1.031          0.870
-   t_d band 0/1/2/3 (ps)          60.4/77.8/     62.5/82.7/     63.1/78.7/
-                                  100.6/118.0    109.4/130.0    98.9/114.2
+   VRING (V)                      0.958          1.032          0.870
+   t_d band 0 (ps)                60.1           62.2           62.7
+   t_d band 1 (ps)                77.5           82.4           78.4
+   t_d band 2 (ps)                100.3          109.2          98.6
+   t_d band 3 (ps)                117.7          129.7          113.9
    Band with C in 544 to 900      0              0              0
-   t_d per 10 mV of VRING (ps)    1.83           1.44           2.45
-   Ring current, band 0 (uA)      437            455            379
-   Tap error, band 0 (ps)         -11 to +9      -17 to +18     -25 to +23
+   Ring current, band 0 (uA)      437            454            379
+   Tap error, band 0 (ps)         -10.7 to +9.2  -16.1 to +17.8 -24.0 to +23.1
    Rejection at 2 MHz (dB)        -24.1          -5.0           -29.9
+   VRING step for 60 mV VDD (mV)  1.6            12.6           4.9
    ============================== ============== ============== ==============
+
+   The stage delay moves 1.83 ps per 10 mV of VRING in band 0 at tt (hand
+   run of the same deck). The 60 mV step is read 40 ns after the step, which
+   does not show the slow part of the regulator's response.
 
 6.2 Captures and counters
    The capture bench sweeps one edge over a lap into both banks. The skew
@@ -211,7 +217,29 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    open (pending ``dco-fast-band``).
 
 6.4 Closed loop
-   LOOP_PLACEHOLDER
+   The loop bench runs the specification's two-run form at N = 8. The
+   settling run has the behavioural ring, DCO, lap counters and fbdiv
+   (model/loop_behav.sv) fitted to transistor runs of the ring, DCO and
+   divider at the same corner, with the regulator, both captures and iobuf
+   as transistors and the controller through d_cosim. It starts from the
+   preset code C/2N with CKR 2 ns late and runs 14 reference cycles. The
+   ten-cycle run has every analog block as transistors and starts in
+   tracking with CKR about 300 ps late. The table gives the figures of the
+   settling runs of the CI run of this revision and of ten-cycle runs of the
+   same bench code.
+
+   ============================== ============== ============== ==============
+   Figure                         tt             ss_hot         ff_cold
+   ============================== ============== ============== ==============
+   LOCK in the settling run       edge 9, held   never          edge 9, held
+   Largest error after lock (ps)  143            no value       142
+   Ten-cycle run at tt (hand run)  8 edges a cycle, right sign, 1168 ps static, 433 ps jitter, 2.79 mW
+   ============================== ============== ============== ==============
+
+   The settling run at ss_hot swings between about -2 ns and +1.3 ns and
+   does not settle. The ten-cycle deck holds 2650 devices, against a budget
+   of 1500, because the DCO (1051) and fbdiv (314) are well over their
+   shares. The lock transient at tt is in doc/lock_transient.png.
 
 
 7 Open items

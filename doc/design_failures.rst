@@ -133,6 +133,20 @@ were on schematics with junction areas and estimated wire loads.
    tap multiplexer. Restoring inverters inside the tree are the next step.
    This is open.
 
+4.6 Half periods on the ring's own taps
+   With taps from the transistor ring the half periods spread by about
+   +-2 LSB. The selected tap drives the bare four-level multiplexer alone,
+   and even taps (one small inverter, 108 to 117 ps rise) reach CKO about
+   120 ps later than odd taps (two stages, 30 ps rise), so every dither step
+   that flips the tap parity gains or loses about 2 LSB. The shortest tap
+   pulses also leave runt pulses at the multiplexer output, which lost one
+   toggle. A run with every tap buffered at the DCO input and a driver after
+   the second multiplexer level removed the lost toggle and halved the error
+   (-1.35 to +1.20 LSB), in a diagnosis deck outside the project. The even
+   taps still need a rise time close to the odd ones, and the arm windows
+   need re-timing, because CKP trails its tap by 6 to 9 LSB and reaches the
+   closing edge of ARM_B with less than 1 LSB of margin. This is open.
+
 5 Controller
 ------------
 

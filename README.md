@@ -24,31 +24,34 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 ## Results
 
 The first complete loop is built with every analog block as first-cut
-transistors, but it does not lock yet. The table gives the figures at the
-typical corner (tt, 1.2 V, 25 C) with the run that made each one. Every figure
-comes from schematics with junction areas and estimated wire loads; nothing is
-extracted yet, and no figure comes from the real-number model, which is not
-built yet.
+transistors. The table gives the figures at the typical corner (tt, 1.2 V,
+25 C) and the run that made each one. The runs are those of the loop, blocks
+and capture benches under `signoff` in the CI of this revision (the settling,
+blocks and capture runs) and a run of the same loop bench code at the same
+corner (the ten-cycle run). Every figure comes from schematics with junction
+areas and estimated wire loads. Nothing is extracted yet, and no figure comes
+from the real-number model, which is not built yet.
 
 | Figure | tt | Run | Limit |
 |---|---|---|---|
-| Lock | not reached | loop bench, settling run: LOCK never rose | loop.locked = 1 |
-| Lock cycles | no value | loop bench, settling run | 10 (stretch 7) |
-| Largest error after lock | no value | loop bench, settling run | 150 ps |
-| Static error, REF_CLK to CLK_OUT | 1168 ps, drifting late | loop bench, ten-cycle run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
+| Lock | 1 (settling run held LOCK; ten-cycle run: 8 output edges in every cycle, first correction of the right sign) | loop bench, both runs (`loop.locked`) | 1 |
+| Lock cycles | 9 reference edges | loop bench, settling run | 10 (stretch 7) |
+| Largest error after lock | 143 ps | loop bench, settling run | 150 ps |
+| Static error, REF_CLK to CLK_OUT | 1168 ps | loop bench, ten-cycle run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
 | Period jitter, peak-to-peak | 433 ps | loop bench, ten-cycle run | 300 ps at ss_hot |
 | Power at 200 MHz | 2.79 mW | loop bench, ten-cycle run | 18 mW |
-| Output edges per reference cycle | 8 in each of 10 cycles | loop bench, ten-cycle run | N = 8 |
-| First correction | right sign | loop bench, ten-cycle run | |
-| t_d, band 0 / 1 / 2 / 3 | 60.4 / 77.8 / 100.6 / 118.0 ps | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band |
+| t_d, band 0 / 1 / 2 / 3 | 60.1 / 77.5 / 100.3 / 117.7 ps | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band |
 | Capture skew, 10 mismatch samples | 17.4 ps worst | capture bench | 40 ps |
-| Ten-cycle deck | 2650 devices | loop bench | budget 1500 |
+| Ten-cycle deck | 2650 devices (72 in bench kit cells) | loop bench | budget 1500 |
+| Loop bench wall time | settling run 3204 s, ten-cycle pre-run and run 4088 s | loop bench | |
 
-The ten-cycle run starts in lock with CKR about 300 ps late and drifts late,
-because the transistor DCO's half periods average about 0.8 LSB longer than
-its code (38.1 to 44.4 LSB around H = 41.9). The settling run, with the
-behavioural ring, DCO, counters and fbdiv, brings the error at the ports from
-2 ns to about +150 ps but LOCK does not rise. Every unmet row and every part
+The settling run (behavioural ring, DCO, counters and fbdiv fitted at the
+corner, transistor regulator, captures and iobuf, the controller through
+d_cosim) starts from the preset code with CKR 2 ns late and raises LOCK at
+the ninth reference edge at tt and ff_cold; at ss_hot it swings by about
++-2 ns and does not lock. The ten-cycle run (a hand run of the same deck at tt) keeps 8 output edges in every cycle and corrects with the right sign, but drifts late, because the transistor DCO's half periods spread by about +-2 LSB on the ring's own taps. The lock transient at tt is
+[doc/lock_transient.png](doc/lock_transient.png), made by
+`benches/plot_lock.py` from the settling run. Every unmet row and every part
 not built yet is listed in `signoff/pending`.
 
 ## Set-up and run
@@ -79,4 +82,12 @@ Other tools: ngspice 45 with the XSPICE d_cosim shim for Icarus, Icarus
 Verilog 13, xschem, Yosys (with read_slang), Python 3 with numpy, pytest and
 matplotlib, and the IHP SG13G2 kit.
 
-CI_TIME_PLACEHOLDER
+## CI time
+
+On this 8-core machine a whole `.ci/run` of the previous revision took
+58 min, with the loop bench stopping at every corner before its ten-cycle
+run. With the ten-cycle runs the loop bench's longest path is the fits
+(about 10 min under load), the ten-cycle pre-run (about 8 min) and the
+ten-cycle run (about 68 min at tt), so a whole run is expected to take about
+95 min. This is above the specification's aim of 30 min, because the
+ten-cycle deck holds 2650 devices.
