@@ -30,6 +30,12 @@ SETTLE_CYCLES  = 14
 TEN_CYCLES     = 10
 SETTLE_LAG     = 2e-9
 TEN_LAG        = 300e-12
+
+# The ten-cycle run takes about 85 min at tt and 100 min at ff_cold, so three
+# of them do not fit in CI's two hours beside the rest. It is made at tt alone
+# until the deck is cut to its budget, and the rows it feeds at the other
+# corners stay unmeasured and pending.
+TEN_CORNERS    = ("tt",)
 REF_EDGE       = 100e-12
 CTRL_EDGE      = 50e-12
 MAX_STEP       = 20e-12
@@ -863,7 +869,11 @@ def main():
         runs["settle"] = run
         log(f"settling run: preset code {code / 128:.4f}, "
             f"{count_transistors(deck, deck_sources(corner, ['ldo', 'capture', 'iobuf']))} transistors")
-    if arguments.only in (None, "ten"):
+    ten_here = arguments.only == "ten" or (arguments.only is None
+                                           and corner["name"] in TEN_CORNERS)
+    if not ten_here and arguments.only is None:
+        log(f"ten-cycle run: not made at {corner['name']}, only at {', '.join(TEN_CORNERS)}")
+    if ten_here:
         deck, parameters, ten_plan, code = ten_deck(corner, ring, band, fit, state,
                                                     stop=None)
         blocks = ["ldo", "ring", "lapcount", "capture", "dco", "fbdiv", "iobuf", "orgat_top"]

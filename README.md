@@ -84,10 +84,9 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of the previous revision took
-58 min, with the loop bench stopping at every corner before its ten-cycle
-run. With the ten-cycle runs the loop bench's longest path is the fits
-(about 10 min under load), the ten-cycle pre-run (about 8 min) and the
-ten-cycle run (about 68 min at tt), so a whole run is expected to take about
-95 min. This is above the specification's aim of 30 min, because the
-ten-cycle deck holds 2650 devices.
+On this 8-core machine a whole `.ci/run` of an earlier revision took 58 min,
+with the loop bench stopping at every corner before its ten-cycle run. The
+ten-cycle run alone takes about 85 min at tt and 100 min at ff_cold, so CI
+makes it at tt only, and a whole run is expected to take about 110 min. The
+specification's aim is 30 min. The deck has to come down to its budget of
+1500 devices before the ten-cycle run can be made at every corner.
