@@ -178,8 +178,7 @@ jitter script are not built yet, so no model or random-jitter figure is given.
 
 6.1 Ring and regulator
    The blocks bench runs the regulator-and-ring deck (benches/ring.sp) at
-   each corner. The table gives its figures from the CI run of this
-   revision.
+   each corner. The table gives its figures from the same CI run.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
@@ -224,17 +223,24 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    as transistors and the controller through d_cosim. It starts from the
    preset code C/2N with CKR 2 ns late and runs 14 reference cycles. The
    ten-cycle run has every analog block as transistors and starts in
-   tracking with CKR about 300 ps late. The table gives the figures of the
-   settling runs of the CI run of this revision and of ten-cycle runs of the
-   same bench code.
+   tracking with CKR about 300 ps late. The table gives the settling-run
+   figures of the CI run of the revision before the bench's ten-cycle
+   changes, whose settling runs are the same as here.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
    LOCK in the settling run       edge 9, held   never          edge 9, held
    Largest error after lock (ps)  143            no value       142
-   Ten-cycle run at tt (hand run)  8 edges a cycle, right sign, 1168 ps static, 433 ps jitter, 2.79 mW
+   Ten-cycle run                  made           not made       not made
    ============================== ============== ============== ==============
+
+   A hand run of the ten-cycle deck at tt, before the bench took over its
+   start step, kept 8 output edges in every reference cycle and made its
+   first correction with the right sign, but drifted late (mean error
+   1168 ps over cycles 5 to 10, 433 ps peak-to-peak period jitter, 2.79 mW).
+   The ten-cycle run is made at tt only, because it takes about 85 min there
+   and 100 min at ff_cold.
 
    The settling run at ss_hot swings between about -2 ns and +1.3 ns and
    does not settle. The ten-cycle deck holds 2650 devices, against a budget

@@ -25,25 +25,26 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 
 The first complete loop is built with every analog block as first-cut
 transistors. The table gives the figures at the typical corner (tt, 1.2 V,
-25 C) and the run that made each one. The runs are those of the loop, blocks
-and capture benches under `signoff` in the CI of this revision (the settling,
-blocks and capture runs) and a run of the same loop bench code at the same
-corner (the ten-cycle run). Every figure comes from schematics with junction
-areas and estimated wire loads. Nothing is extracted yet, and no figure comes
-from the real-number model, which is not built yet.
+25 C) and the run that made each one. The settling, blocks and capture
+figures come from a whole CI run of the revision before the loop bench's
+ten-cycle changes, whose settling, blocks and capture runs are the same as
+here. The ten-cycle figures come from a hand run of the ten-cycle deck at tt.
+The bench has not yet printed `locked` in one piece. Every figure comes from
+schematics with junction areas and estimated wire loads. Nothing is extracted
+yet, and no figure comes from the real-number model, which is not built yet.
 
 | Figure | tt | Run | Limit |
 |---|---|---|---|
-| Lock | 1 (settling run held LOCK; ten-cycle run: 8 output edges in every cycle, first correction of the right sign) | loop bench, both runs (`loop.locked`) | 1 |
+| Lock | settling run held LOCK from edge 9; ten-cycle run kept 8 output edges in every cycle and corrected with the right sign | loop bench, both runs (`loop.locked`) | 1 |
 | Lock cycles | 9 reference edges | loop bench, settling run | 10 (stretch 7) |
 | Largest error after lock | 143 ps | loop bench, settling run | 150 ps |
-| Static error, REF_CLK to CLK_OUT | 1168 ps | loop bench, ten-cycle run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
-| Period jitter, peak-to-peak | 433 ps | loop bench, ten-cycle run | 300 ps at ss_hot |
-| Power at 200 MHz | 2.79 mW | loop bench, ten-cycle run | 18 mW |
+| Static error, REF_CLK to CLK_OUT | 1168 ps, drifting late | ten-cycle deck, hand run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
+| Period jitter, peak-to-peak | 433 ps | ten-cycle deck, hand run | 300 ps at ss_hot |
+| Power at 200 MHz | 2.79 mW | ten-cycle deck, hand run | 18 mW |
 | t_d, band 0 / 1 / 2 / 3 | 60.1 / 77.5 / 100.3 / 117.7 ps | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band |
 | Capture skew, 10 mismatch samples | 17.4 ps worst | capture bench | 40 ps |
 | Ten-cycle deck | 2650 devices (72 in bench kit cells) | loop bench | budget 1500 |
-| Loop bench wall time | settling run 3204 s, ten-cycle pre-run and run 4088 s | loop bench | |
+| Wall time | settling run 3204 s (CI), ten-cycle run 4088 s (hand run) | loop bench | |
 
 The settling run (behavioural ring, DCO, counters and fbdiv fitted at the
 corner, transistor regulator, captures and iobuf, the controller through
