@@ -87,8 +87,9 @@ The table lists the failing case, its severity, the fix and what covers it.
      - blocks a row
      - Kicks are applied as a one-cycle offset of H, which the DCO's accumulator spreads over the
        2N half periods, and the slow band is held at 73.5 ps or less.
-     - ``loop.period_jitter_pp_ps`` at every corner it runs (the row binds at ss_hot). The ring
-       bench prints the tap spacing (tap nonlinearity).
+     - ``loop.period_jitter_pp_ps`` of the ten-cycle run, which is made at tt only until the
+       deck meets its budget, so the row at ss_hot is pending. The ring bench prints the tap
+       spacing (tap nonlinearity).
    * - 10
      - Flops were undercounted and a 16-cycle transistor loop took 63 min a corner.
      - blocks CI
@@ -131,4 +132,5 @@ The table lists the failing case, its severity, the fix and what covers it.
      - blocks a row
      - fbdiv is fed from CLK_OUT through a replica of the input buffer, and only the fbdiv replica
        stays in the CKI path. Port error is measured between REF_CLK and CLK_OUT.
-     - iobuf bench offset, ``loop.static_error_ps``.
+     - iobuf bench offset, and the loop bench's error between REF_CLK and CLK_OUT
+       (``static_error_schematic_ps`` until the ring is extracted).
