@@ -239,8 +239,10 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    start step, kept 8 output edges in every reference cycle and made its
    first correction with the right sign, but drifted late (mean error
    1168 ps over cycles 5 to 10, 433 ps peak-to-peak period jitter, 2.79 mW).
-   The ten-cycle run is made at tt only, because it takes about 85 min there
-   and 100 min at ff_cold.
+   A hand run of the same deck at ss_hot gave 4 to 10 output edges a cycle
+   and a first correction of the wrong sign, because the transistor DCO
+   misses and adds fires at that corner (2.34 mW). The ten-cycle run is made
+   at tt only, because it takes about 85 min there and 100 min at ff_cold.
 
    The settling run at ss_hot swings between about -2 ns and +1.3 ns and
    does not settle. The ten-cycle deck holds 2650 devices, against a budget
