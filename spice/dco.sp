@@ -11,10 +11,10 @@
 
 * ---- Lap clock -------------------------------------------------------------
 
-* The ring sees one inv1 and one flop on CA. ARMQ and SEL get their own
-* light clock branch (CAF). ARMQ must reach the P10 flop within 10 t_d, and
-* the bare tgate tree needs most of the 14 t_d before the earliest fire to
-* settle after a SEL change.
+* The ring sees one inv1 on CA. ARMQ and SEL get their own light clock
+* branch (CAF). ARMQ must reach the P10 flop within 10 t_d, and the tgate
+* tree needs most of the 14 t_d before the earliest fire to settle after a
+* SEL change.
 xcab    CA      CAB                VDD VSS  inv1
 xcaf    CAB     CAF                VDD VSS  inv4
 xcas    CAB     CAS                VDD VSS  inv4
@@ -168,25 +168,77 @@ xsp2    SELB2  SELP2   VDD VSS  inv1
 xsb3    SEL3   SELB3   VDD VSS  inv1
 xsp3    SELB3  SELP3   VDD VSS  inv1
 
+* ---- Tap buffers -----------------------------------------------------------
+
+* Every tap sees one inv1 gate whatever SEL is, so the capture banks see
+* the same tap timing. The even taps come from a single weak inverter in
+* the ring and cannot charge the transmission-gate tree on their own. The
+* first inverter is lightly loaded because a heavy load makes its delay
+* follow the tap edge rate, which differs between even and odd taps.
+xtb0   P0    TB0    VDD VSS  inv1
+xtb1   P1    TB1    VDD VSS  inv1
+xtb2   P2    TB2    VDD VSS  inv1
+xtb3   P3    TB3    VDD VSS  inv1
+xtb4   P4    TB4    VDD VSS  inv1
+xtb5   P5    TB5    VDD VSS  inv1
+xtb6   P6    TB6    VDD VSS  inv1
+xtb7   P7    TB7    VDD VSS  inv1
+xtb8   P8    TB8    VDD VSS  inv1
+xtb9   P9    TB9    VDD VSS  inv1
+xtb10  P10   TB10   VDD VSS  inv1
+xtb11  P11   TB11   VDD VSS  inv1
+xtb12  P12   TB12   VDD VSS  inv1
+xtb13  P13   TB13   VDD VSS  inv1
+xtb14  P14   TB14   VDD VSS  inv1
+xtb15  P15   TB15   VDD VSS  inv1
+
+xtd0   TB0   TD0    VDD VSS  inv1
+xtd1   TB1   TD1    VDD VSS  inv1
+xtd2   TB2   TD2    VDD VSS  inv1
+xtd3   TB3   TD3    VDD VSS  inv1
+xtd4   TB4   TD4    VDD VSS  inv1
+xtd5   TB5   TD5    VDD VSS  inv1
+xtd6   TB6   TD6    VDD VSS  inv1
+xtd7   TB7   TD7    VDD VSS  inv1
+xtd8   TB8   TD8    VDD VSS  inv1
+xtd9   TB9   TD9    VDD VSS  inv1
+xtd10  TB10  TD10   VDD VSS  inv1
+xtd11  TB11  TD11   VDD VSS  inv1
+xtd12  TB12  TD12   VDD VSS  inv1
+xtd13  TB13  TD13   VDD VSS  inv1
+xtd14  TB14  TD14   VDD VSS  inv1
+xtd15  TB15  TD15   VDD VSS  inv1
+
 * ---- Tap multiplexer -------------------------------------------------------
 
 * input j is tap (j + 14) mod 16
-xmx10   P14   P15   SELP0  SELB0  MX10  VDD VSS  tgmux2
-xmx11   P0    P1    SELP0  SELB0  MX11  VDD VSS  tgmux2
-xmx12   P2    P3    SELP0  SELB0  MX12  VDD VSS  tgmux2
-xmx13   P4    P5    SELP0  SELB0  MX13  VDD VSS  tgmux2
-xmx14   P6    P7    SELP0  SELB0  MX14  VDD VSS  tgmux2
-xmx15   P8    P9    SELP0  SELB0  MX15  VDD VSS  tgmux2
-xmx16   P10   P11   SELP0  SELB0  MX16  VDD VSS  tgmux2
-xmx17   P12   P13   SELP0  SELB0  MX17  VDD VSS  tgmux2
+xmx10   TD14   TD15   SELP0  SELB0  MX10  VDD VSS  tgmux2
+xmx11   TD0    TD1    SELP0  SELB0  MX11  VDD VSS  tgmux2
+xmx12   TD2    TD3    SELP0  SELB0  MX12  VDD VSS  tgmux2
+xmx13   TD4    TD5    SELP0  SELB0  MX13  VDD VSS  tgmux2
+xmx14   TD6    TD7    SELP0  SELB0  MX14  VDD VSS  tgmux2
+xmx15   TD8    TD9    SELP0  SELB0  MX15  VDD VSS  tgmux2
+xmx16   TD10   TD11   SELP0  SELB0  MX16  VDD VSS  tgmux2
+xmx17   TD12   TD13   SELP0  SELB0  MX17  VDD VSS  tgmux2
 
 xmx20   MX10  MX11  SELP1  SELB1  MX20  VDD VSS  tgmux2
 xmx21   MX12  MX13  SELP1  SELB1  MX21  VDD VSS  tgmux2
 xmx22   MX14  MX15  SELP1  SELB1  MX22  VDD VSS  tgmux2
 xmx23   MX16  MX17  SELP1  SELB1  MX23  VDD VSS  tgmux2
 
-xmx30   MX20  MX21  SELP2  SELB2  MX30  VDD VSS  tgmux2
-xmx31   MX22  MX23  SELP2  SELB2  MX31  VDD VSS  tgmux2
+* The tree is cut after the second level. Four passive levels are too
+* slow to follow the shortest tap low phase (about 5 t_d at the odd taps).
+xmb20   MX20  MB20   VDD VSS  inv1
+xmb21   MX21  MB21   VDD VSS  inv1
+xmb22   MX22  MB22   VDD VSS  inv1
+xmb23   MX23  MB23   VDD VSS  inv1
+xmd20   MB20  MD20   VDD VSS  inv4
+xmd21   MB21  MD21   VDD VSS  inv4
+xmd22   MB22  MD22   VDD VSS  inv4
+xmd23   MB23  MD23   VDD VSS  inv4
+
+xmx30   MD20  MD21  SELP2  SELB2  MX30  VDD VSS  tgmux2
+xmx31   MD22  MD23  SELP2  SELB2  MX31  VDD VSS  tgmux2
 
 xmx40   MX30  MX31  SELP3  SELB3  MUXO  VDD VSS  tgmux2
 
@@ -196,12 +248,13 @@ xckp    CKPB   CKP     VDD VSS  inv1
 * ---- Arm windows and toggle flop -------------------------------------------
 
 * The windows are ARMQ re-timed by P10 (ARM_A, 10 to 26 t_d after the arming
-* edge) and by the next CA edge (ARM_B, 16 to 32 t_d). The target tap fires at
-* 14 + SEL t_d, so SEL < 8 falls in ARM_A and SEL >= 8 in ARM_B, at least
-* 3 t_d inside either. ARM_B closes on the raw CA edge, ahead of the SEL
-* change that follows CAF, so the mux glitch at a new SEL toggles nothing.
-xarma   ARMQ   P10  RSTN  ARM_A  VDD VSS  dffr
-xarmbq  ARMQ   CA   RSTN  ARM_B  VDD VSS  dffr
+* edge) and by the next P0 (ARM_B, 16 to 32 t_d), both taken from their tap
+* buffers. The target tap fires at 14 + SEL t_d and reaches CKP about 7 t_d
+* later, so SEL < 8 falls in ARM_A and SEL >= 8 in ARM_B. ARM_B still closes
+* ahead of the SEL change that follows CAF, so the mux glitch at a new SEL
+* toggles nothing.
+xarma   ARMQ   TD10 RSTN  ARM_A  VDD VSS  dffr
+xarmbq  ARMQ   TD0  RSTN  ARM_B  VDD VSS  dffr
 
 xarms   ARM_A  ARM_B  SELP3  SELB3  ARMSEL  VDD VSS  tgmux2
 xtgld   CKOQ   ARMSEL  TOGGLE      VDD VSS  xor2
