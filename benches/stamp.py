@@ -8,6 +8,7 @@ import sys
 
 TAPS = 16
 MIN_RUN = 4
+LAP_SPLIT = 7
 LAPS = 255
 STAMPS = 16 * LAPS
 
@@ -85,11 +86,11 @@ def decode(q_bits):
     lap_a = lap_index(_word(bits[16:24]))
     lap_b = lap_index(_word(bits[24:32]))
 
-    # Counter A turns over just after position 0 and counter B just after 8,
-    # so each is read only in the half lap where it is settled.
-    if 4 <= position < 12:
+    # Counter A turns over up to 6.7 t_d after position 0 and counter B as
+    # much after 8, so each is read only in the half lap where it is settled.
+    if LAP_SPLIT <= position < LAP_SPLIT + 8:
         lap = lap_a
-    elif position >= 12:
+    elif position >= LAP_SPLIT + 8:
         lap = lap_b
     else:
         lap = (lap_b + 1) % LAPS

@@ -135,17 +135,24 @@ were on schematics with junction areas and estimated wire loads.
 
 4.6 Half periods on the ring's own taps
    With taps from the transistor ring the half periods spread by about
-   +-2 LSB. The selected tap drives the bare four-level multiplexer alone,
-   and even taps (one small inverter, 108 to 117 ps rise) reach CKO about
+   +-2 LSB. The selected tap drove the bare four-level multiplexer alone,
+   and even taps (one small inverter, 108 to 117 ps rise) reached CKO about
    120 ps later than odd taps (two stages, 30 ps rise), so every dither step
-   that flips the tap parity gains or loses about 2 LSB. The shortest tap
-   pulses also leave runt pulses at the multiplexer output, which lost one
-   toggle. A run with every tap buffered at the DCO input and a driver after
-   the second multiplexer level removed the lost toggle and halved the error
-   (-1.35 to +1.20 LSB), in a diagnosis deck outside the project. The even
-   taps still need a rise time close to the odd ones, and the arm windows
-   need re-timing, because CKP trails its tap by 6 to 9 LSB and reaches the
-   closing edge of ARM_B with less than 1 LSB of margin. This is open.
+   that flipped the tap parity gained or lost about 2 LSB. The shortest tap
+   pulses also left runt pulses at the multiplexer output, which lost one
+   toggle. Every tap is now buffered by two inv1 at the DCO input, the tree
+   is restored by an inv1 and inv4 after its second level, and ARM_B is
+   re-timed by P0's buffer instead of the raw CA edge, which gives the late
+   fires of SEL 14 and 15 about 0.5 LSB more room. Hand runs of the
+   ring-and-DCO deck (benches/ring_dco.sp, static H = 41.875, 75 ns) gave
+   no lost toggle at tt and ff_cold and half periods within -0.73 to
+   +0.86 LSB (tt) and -0.71 to +1.12 LSB (ff_cold) of HI or HI + 1 once
+   VRING had settled. At ss_hot three toggles were lost in the first 43 ns,
+   while VRING settled from initial conditions taken at tt, and none after.
+   Note that CKP still trails its tap by about 7 LSB, so the fires of SEL 14
+   and 15 reach CKP up to 1.5 LSB after ARM_B falls. They toggle because the
+   toggle flop's data path lags ARMSEL by a few gates, which is a margin
+   that no bench measures yet.
 
 5 Controller
 ------------

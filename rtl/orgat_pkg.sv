@@ -426,11 +426,14 @@ package orgat_pkg;
     lfsr_next = {state[6:0], state[7] ^ state[5] ^ state[4] ^ state[3]};
   endfunction
 
-  // Counter A moves just after position 0 and B just after position 8, so
-  // each is read only in the half lap where it is settled. B is one lap
-  // behind at positions 0 to 3.
+  // Counter A settles 2.6 to 4.7 t_d after P0 over the corners (up to 6.7 t_d
+  // at ss with t_d = 44 ps) and B as much after P8, so A is read at positions
+  // 7 to 14 and B elsewhere. B is one lap behind at positions 0 to 6.
+  localparam logic [3:0] LAP_SPLIT = 4'd7;
+
   function automatic logic [7:0] lap_counter(input logic [31:0] bank, input logic [3:0] position);
-    lap_counter = (position >= 4'd4 && position < 4'd12) ? bank[23:16] : bank[31:24];
+    lap_counter = (position >= LAP_SPLIT && position < LAP_SPLIT + 4'd8) ? bank[23:16]
+                                                                         : bank[31:24];
   endfunction
 
   // Bank word {B[7:0], A[7:0], P[15:0]} to a stamp 16*lap + position, which
@@ -440,7 +443,7 @@ package orgat_pkg;
     logic [7:0] lap;
     position = tap_position(bank[15:0]);
     lap      = lap_index(lap_counter(bank, position));
-    if (position < 4'd4)
+    if (position < LAP_SPLIT)
       lap = (lap == 8'(LAP_LAST)) ? 8'd0 : lap + 8'd1;
     stamp_of = {lap, position};
   endfunction
@@ -486,8 +489,8 @@ package orgat_pkg;
       found = 1'b0;
     end
 
-    if (p_fb < 4'd4)  laps = laps + 4'sd1;
-    if (p_ref < 4'd4) laps = laps - 4'sd1;
+    if (p_fb < LAP_SPLIT)  laps = laps + 4'sd1;
+    if (p_ref < LAP_SPLIT) laps = laps - 4'sd1;
     error = 9'(laps) * 9'sd16 + $signed({5'd0, p_fb}) - $signed({5'd0, p_ref});
     near_error = {found, error[7:0]};
   endfunction

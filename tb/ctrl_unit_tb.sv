@@ -102,10 +102,10 @@ module ctrl_unit_tb;
     for (int k = 0; k < 8; k++)
       taps[(position - k + 16) % 16] = 1'b1;
     a = lfsr_at[lap];
-    if (old_a && position < 4)
+    if (old_a && position < 7)
       a = lfsr_at[(lap + 254) % 255];
     b = (position >= 8) ? lfsr_at[lap] : lfsr_at[(lap + 254) % 255];
-    if (old_b && position >= 8 && position < 12)
+    if (old_b && position >= 8 && position < 15)
       b = lfsr_at[(lap + 254) % 255];
     return {b, a, taps};
   endfunction

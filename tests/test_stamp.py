@@ -29,15 +29,15 @@ def run(position, length=8):
 def word(lap, position, a_turned=True, b_turned=False, taps=None):
     """Capture word as the hardware leaves it at this lap and position.
 
-    Counter A may or may not have turned over in positions 0..3, and counter
-    B in positions 8..11. The flags pick which.
+    Counter A may or may not have turned over in positions 0..6, and counter
+    B in positions 8..14. The flags pick which.
     """
-    if position < 4:
+    if position < 7:
         a = lap if a_turned else lap - 1
         b = lap - 1
     elif position < 8:
         a, b = lap, lap - 1
-    elif position < 12:
+    elif position < 15:
         a = lap
         b = lap if b_turned else lap - 1
     else:
@@ -88,15 +88,15 @@ def test_counter_in_transition_is_ignored(position):
 
 
 def test_counter_a_read_in_middle_window():
-    good = word(50, 6)
+    good = word(50, 9)
     wrong_a = good[:16] + bits(STATES[51], 8) + good[24:]
-    assert stamp.decode(wrong_a) == 16 * 51 + 6
+    assert stamp.decode(wrong_a) == 16 * 51 + 9
 
 
 def test_counter_b_read_near_wrap():
-    good = word(50, 14)
+    good = word(50, 15)
     wrong_b = good[:24] + bits(STATES[49], 8)
-    assert stamp.decode(wrong_b) == 16 * 49 + 14
+    assert stamp.decode(wrong_b) == 16 * 49 + 15
     early = word(50, 2)
     assert stamp.decode(early) == 16 * 50 + 2
     wrong_early = early[:24] + bits(STATES[50], 8)
