@@ -105,9 +105,12 @@ settled.
    A stamp is 16 laps plus the tap position, modulo 4080. The tap position
    is the leading end of the run of ones in the 16 captured taps. The lap
    comes from one of two 8-bit LFSR lap counters, one clocked by stage 0 and
-   one by stage 8. Counter A is taken for tap positions 4 to 11, counter B
-   for 12 to 15, and counter B plus one for 0 to 3, so a counter is never
-   read while it changes. A feedback stamp is used only when the feedback
+   one by stage 8. Counter A is taken for tap positions 7 to 14, counter B
+   for 15, and counter B plus one for 0 to 6, so a counter is never read
+   while it changes. The loop bench's fits put counter A's outputs 2.6
+   (ff_cold), 3.7 (tt) and 4.7 t_d (ss_hot, 298 ps) after P0 in band 0 on
+   the schematic. At ss the 298 ps would be 6.7 t_d at the shortest allowed
+   t_d of 44 ps, which still leaves 0.3 t_d. A feedback stamp is used only when the feedback
    bank's toggle bit changed since the last cycle.
 
 4.4 Acquisition
@@ -142,9 +145,11 @@ settled.
    The DCO makes one CKO edge each half period. At an arming edge (a rising
    edge of CA, the copy of stage 0) the tap register advances by H[3:0] plus
    the carry of a 7-bit fraction accumulator, and the lap down-counter is
-   loaded with H[7:4] plus the tap carry. The target tap fires through the
-   multiplexer at 14 + SEL stage delays after its arming edge, inside one of
-   two arm windows re-timed by P10 and by the next CA edge, and the toggle
+   loaded with H[7:4] plus the tap carry. Every tap is buffered at the DCO
+   input, so even and odd taps drive the multiplexer alike, and the tree is
+   restored after its second level. The target tap fires at 14 + SEL stage
+   delays after its arming edge and reaches CKP about 7 t_d later, inside
+   one of two arm windows re-timed by the buffered P10 and P0. The toggle
    flop made of two static latches gives CKO. HI is latched two to three
    lap edges after each REQ toggle. HF is used unlatched, because a
    half-changed HF moves one edge by at most 1 LSB.
@@ -164,7 +169,7 @@ ldo          17         beta-multiplier reference, 2 MOhm and 4 pF filter, pass 
 ring         130        16 stages, 2-bit MIM band, tap buffers, CA and CB copies
 lapcount     256        two 8-bit LFSR lap counters
 capture      391        33 TSPC flops and a tapered clock buffer, used twice
-dco          1051       lap down-counter, tap adder, fraction accumulator, 16:1 mux
+dco          1131       lap down-counter, tap adder, fraction accumulator, 16:1 mux
 fbdiv        314        divide by N with M dropped counts
 iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer replica
 ============ ========== ==============================================================

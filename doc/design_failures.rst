@@ -98,11 +98,16 @@ were on schematics with junction areas and estimated wire loads.
    inv1 and inv4 into 33 flop clocks gave a 143 ps clock edge. A four-stage
    taper gives 60 ps at tt.
 
-3.5 Counter windows at ss and 44.4 ps
-   At ss with the shortest allowed t_d the counters settle in 3.2 t_d, so
-   captures at positions 4 and 12 caught them mid-change. Moving the windows
-   one tap later (A for positions 5 to 12) clears it in the same run. This is
-   open until the controller takes the new windows.
+3.5 Counter windows at ss
+   Counter A was read at positions 4 to 11 and counter B elsewhere. The
+   loop bench's fits put counter A's outputs 4.7 t_d after P0 at ss_hot, and
+   the behavioural counters of the settling run, which round that down to
+   whole stage delays, changed exactly at position 4. Stamps taken there
+   were a lap off, so the settling run at ss_hot swung by about +-2 ns and
+   never locked. The encoder now reads counter A at positions 7 to 14 and
+   counter B elsewhere, which leaves 2.3 t_d at ss_hot in band 0 and 0.3 t_d
+   at ss with the shortest allowed t_d of 44 ps. The settling run at ss_hot
+   then locked from the fifth reference edge.
 
 4 DCO and divider
 -----------------
