@@ -183,7 +183,8 @@ jitter script are not built yet, so no model or random-jitter figure is given.
 
 6.1 Ring and regulator
    The blocks bench runs the regulator-and-ring deck (benches/ring.sp) at
-   each corner. The table gives its figures from the same CI run.
+   each corner. The table gives its figures from a whole CI run of an
+   earlier revision with the same ring and regulator.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
@@ -214,11 +215,20 @@ jitter script are not built yet, so no model or random-jitter figure is given.
 6.3 DCO and divider
    With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)
    every half period was HI or HI + 1 within 0.22 LSB at N = 4 and 8, and the
-   mean over a dither cycle matched H within 0.0005 LSB. The first CKO edge
-   comes 40.2 t_d after the first CA edge that follows RSTN. fbdiv gave the
+   mean over a dither cycle matched H within 0.0005 LSB. fbdiv gave the
    expected counts with one drop of M per REQ toggle, with 179 to 200 ps from
-   CKF to CKR. At t_d = 44 ps half periods are off by up to 0.74 LSB, which is
-   open (pending ``dco-fast-band``).
+   CKF to CKR. These runs were made before the tap buffers were added. At
+   t_d = 44 ps half periods were off by up to 0.74 LSB, which is open
+   (pending ``dco-fast-band``).
+
+   On the ring's own taps (benches/ring_dco.sp, static H = 41.875, hand
+   runs) no toggle was lost at tt and ff_cold, and every half period was
+   HI or HI + 1 within -0.73 to +0.86 LSB (tt) and -0.71 to +1.12 LSB
+   (ff_cold) once VRING had settled. At ss_hot three toggles were lost in
+   the first 43 ns while VRING settled from initial conditions taken at tt,
+   and none after. The loop bench's own DCO fit at tt gave half periods of
+   41.8 to 43.2 LSB for H = 42.2, so the DCO runs about 0.2 to 0.5 LSB a
+   half period slow.
 
 6.4 Closed loop
    The loop bench runs the specification's two-run form at N = 8. The
@@ -228,31 +238,34 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    as transistors and the controller through d_cosim. It starts from the
    preset code C/2N with CKR 2 ns late and runs 14 reference cycles. The
    ten-cycle run has every analog block as transistors and starts in
-   tracking with CKR about 300 ps late. The table gives the settling-run
-   figures of the CI run of the revision before the bench's ten-cycle
-   changes, whose settling runs are the same as here.
+   tracking with CKR about 300 ps late. The table gives the figures of hand
+   runs of the loop bench at each corner, of the revision that CI runs.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
-   LOCK in the settling run       edge 9, held   never          edge 9, held
-   Largest error after lock (ps)  143            no value       142
-   Ten-cycle run                  made           not made       not made
+   LOCK in the settling run       edge 9, held   edge 5, held   edge 8, held
+   Largest error after lock (ps)  124.7          91.5           80.4
+   Settling run wall time (s)     2511           2118           2327
+   Ten-cycle run                  8 edges every  not made       not made
+                                  cycle, right
+                                  sign
+   Period jitter (ps p-p)         292.3
+   Power (mW)                     3.10
    ============================== ============== ============== ==============
 
-   A hand run of the ten-cycle deck at tt, before the bench took over its
-   start step, kept 8 output edges in every reference cycle and made its
-   first correction with the right sign, but drifted late (mean error
-   1168 ps over cycles 5 to 10, 433 ps peak-to-peak period jitter, 2.79 mW).
-   A hand run of the same deck at ss_hot gave 4 to 10 output edges a cycle
-   and a first correction of the wrong sign, because the transistor DCO
-   misses and adds fires at that corner (2.34 mW). The ten-cycle run is made
-   at tt only, because it takes about 85 min there and 100 min at ff_cold.
-
-   The settling run at ss_hot swings between about -2 ns and +1.3 ns and
-   does not settle. The ten-cycle deck holds 2650 devices, against a budget
-   of 1500, because the DCO (1051) and fbdiv (314) are well over their
-   shares. The lock transient at tt is in doc/lock_transient.png.
+   In both runs the one-shot shift of a 2 ns lag lands in two reference
+   cycles. The error reads -2.0 to -2.5 ns for one cycle after the drop in
+   fbdiv, before the DCO's delay of the rest has reached the output, so
+   lock comes at the fifth to ninth edge rather than the sixth. The
+   ten-cycle run starts with CKR 348 ps late and corrects with the right
+   sign, but the output drifts late by up to 2.3 ns over the first five
+   cycles, because the transistor DCO runs slow against its code, and turns
+   back as the integrator follows (mean error 1968 ps over cycles 5 to 10).
+   The ten-cycle run is made at tt only, because its pre-run and run took
+   4835 s. The deck holds 2730 devices, against a budget of 1500, because
+   the DCO (1131) and fbdiv (314) are well over their shares. The lock
+   transient at tt is in doc/lock_transient.png.
 
 
 7 Open items

@@ -25,32 +25,37 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 
 The first complete loop is built with every analog block as first-cut
 transistors. The table gives the figures at the typical corner (tt, 1.2 V,
-25 C) and the run that made each one. The settling, blocks and capture
-figures come from a whole CI run of the revision before the loop bench's
-ten-cycle changes, whose settling, blocks and capture runs are the same as
-here. The ten-cycle figures come from a hand run of the ten-cycle deck at tt.
-The bench has not yet printed `locked` in one piece. Every figure comes from
-schematics with junction areas and estimated wire loads. Nothing is extracted
-yet, and no figure comes from the real-number model, which is not built yet.
+25 C) and the run that made each one. The loop figures come from hand runs
+of the loop bench (`signoff sim signoff/orgat.toml loop --corner tt`) of the
+revision that CI runs. The blocks and capture figures come from a whole CI
+run of an earlier revision with the same ring, regulator and captures. Every
+figure comes from schematics with junction areas and estimated wire loads.
+Nothing is extracted yet, and no figure comes from the real-number model,
+which is not built yet.
 
 | Figure | tt | Run | Limit |
 |---|---|---|---|
-| Lock | settling run held LOCK from edge 9; ten-cycle run kept 8 output edges in every cycle and corrected with the right sign | loop bench, both runs (`loop.locked`) | 1 |
+| Lock | 1: the settling run held LOCK to its end, and the ten-cycle run kept 8 output edges in every cycle and corrected with the right sign | loop bench, both runs (`loop.locked`) | 1 |
 | Lock cycles | 9 reference edges | loop bench, settling run | 10 (stretch 7) |
-| Largest error after lock | 143 ps | loop bench, settling run | 150 ps |
-| Static error, REF_CLK to CLK_OUT | 1168 ps, drifting late | ten-cycle deck, hand run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
-| Period jitter, peak-to-peak | 433 ps | ten-cycle deck, hand run | 300 ps at ss_hot |
-| Power at 200 MHz | 2.79 mW | ten-cycle deck, hand run | 18 mW |
+| Largest error after lock | 124.7 ps | loop bench, settling run | 150 ps |
+| Static error, REF_CLK to CLK_OUT | 1968 ps, drifting back after a slow start | loop bench, ten-cycle run (`static_error_schematic_ps`) | 120 ps at ss_hot on the extracted ring |
+| Period jitter, peak-to-peak | 292.3 ps | loop bench, ten-cycle run | 300 ps at ss_hot |
+| Power at 200 MHz | 3.10 mW | loop bench, ten-cycle run | 18 mW |
 | t_d, band 0 / 1 / 2 / 3 | 60.1 / 77.5 / 100.3 / 117.7 ps | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band |
 | Capture skew, 10 mismatch samples | 17.4 ps worst | capture bench | 40 ps |
-| Ten-cycle deck | 2650 devices (72 in bench kit cells) | loop bench | budget 1500 |
-| Wall time | settling run 3204 s (CI), ten-cycle run 4088 s (hand run) | loop bench | |
+| Ten-cycle deck | 2730 devices (72 in bench kit cells) | loop bench | budget 1500 |
+| Wall time | settling run 2511 s, ten-cycle pre-run and run 4835 s | loop bench | |
 
 The settling run (behavioural ring, DCO, counters and fbdiv fitted at the
 corner, transistor regulator, captures and iobuf, the controller through
-d_cosim) starts from the preset code with CKR 2 ns late and raises LOCK at
-the ninth reference edge at tt and ff_cold; at ss_hot it swings by about
-+-2 ns and does not lock. The ten-cycle run (a hand run of the same deck at tt) keeps 8 output edges in every cycle and corrects with the right sign, but drifts late, because the transistor DCO's half periods spread by about +-2 LSB on the ring's own taps. The lock transient at tt is
+d_cosim) starts from the preset code with CKR 2 ns late. It holds LOCK from
+the ninth reference edge at tt, the fifth at ss_hot and the eighth at
+ff_cold, with the largest error after lock 124.7, 91.5 and 80.4 ps (hand
+runs of the loop bench at each corner). The ten-cycle run is made at tt
+only, because it takes about 80 min. It starts in tracking with CKR 348 ps
+late and corrects with the right sign, but the transistor DCO runs slightly
+slow against its code, so the output drifts up to 2.3 ns late before the
+integrator turns it. The lock transient at tt is
 [doc/lock_transient.png](doc/lock_transient.png), made by
 `benches/plot_lock.py` from the settling run. Every unmet row and every part
 not built yet is listed in `signoff/pending`.
