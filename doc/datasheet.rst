@@ -254,10 +254,11 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    Power (mW)                     3.10
    ============================== ============== ============== ==============
 
-   In both runs the one-shot shift of a 2 ns lag lands in two reference
-   cycles. The error reads -2.0 to -2.5 ns for one cycle after the drop in
-   fbdiv, before the DCO's delay of the rest has reached the output, so
-   lock comes at the fifth to ninth edge rather than the sixth. The
+   After the one-shot shift of the 2 ns lag the settling run reads -2.0 to
+   -2.5 ns for one cycle at every corner, as if the drop in fbdiv landed a
+   cycle before the DCO's delay of the rest. This has not been traced in
+   the waveforms yet, and it puts lock at the fifth to ninth edge rather
+   than the sixth. The
    ten-cycle run starts with CKR 348 ps late and corrects with the right
    sign, but the output drifts late by up to 2.3 ns over the first five
    cycles, because the transistor DCO runs slow against its code, and turns
