@@ -254,11 +254,13 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    Power (mW)                     3.10
    ============================== ============== ============== ==============
 
-   After the one-shot shift of the 2 ns lag the settling run reads -2.0 to
-   -2.5 ns for one cycle at every corner, as if the drop in fbdiv landed a
-   cycle before the DCO's delay of the rest. This has not been traced in
-   the waveforms yet, and it puts lock at the fifth to ninth edge rather
-   than the sixth. The
+   The one-shot delay is spread over the 16 half periods that follow the
+   controller's falling CKI edge (109 to 150 ns in the settling run at tt),
+   so the comparison at 125 ns sees part of the delay and none of the drop
+   in fbdiv. CKR then reads 3.2 ns late, which the port error shows as
+   -2.5 ns because it wraps at half the output period, and the next
+   comparison reads -0.2 ns. This puts lock at the fifth to ninth edge
+   rather than the sixth. The
    ten-cycle run starts with CKR 348 ps late and corrects with the right
    sign, but the output drifts late by up to 2.3 ns over the first five
    cycles, because the transistor DCO runs slow against its code, and turns
