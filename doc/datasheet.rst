@@ -227,8 +227,7 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    (ff_cold) once VRING had settled. At ss_hot three toggles were lost in
    the first 43 ns while VRING settled from initial conditions taken at tt,
    and none after. The loop bench's own DCO fit at tt gave half periods of
-   41.8 to 43.2 LSB for H = 42.2, so the DCO runs about 0.2 to 0.5 LSB a
-   half period slow.
+   41.8 to 43.2 LSB for H = 42.2 (mean 42.4).
 
 6.4 Closed loop
    The loop bench runs the specification's two-run form at N = 8. The
@@ -263,8 +262,10 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    rather than the sixth. The
    ten-cycle run starts with CKR 348 ps late and corrects with the right
    sign, but the output drifts late by up to 2.3 ns over the first five
-   cycles, because the transistor DCO runs slow against its code, and turns
-   back as the integrator follows (mean error 1968 ps over cycles 5 to 10).
+   cycles and turns back as the integrator follows (mean error 1968 ps over
+   cycles 5 to 10). VRING sits at 0.956 V in the whole deck against 0.965 V
+   in the ring fit, so the ring runs about 2.5 % slower than fitted, and
+   the code settles near 41.19 against the preset 42.23.
    The ten-cycle run is made at tt only, because its pre-run and run took
    4835 s. The deck holds 2730 devices, against a budget of 1500, because
    the DCO (1131) and fbdiv (314) are well over their shares. The lock

@@ -53,9 +53,10 @@ the ninth reference edge at tt, the fifth at ss_hot and the eighth at
 ff_cold, with the largest error after lock 124.7, 91.5 and 80.4 ps (hand
 runs of the loop bench at each corner). The ten-cycle run is made at tt
 only, because it takes about 80 min. It starts in tracking with CKR 348 ps
-late and corrects with the right sign, but the transistor DCO runs slightly
-slow against its code, so the output drifts up to 2.3 ns late before the
-integrator turns it. The lock transient at tt is
+late and corrects with the right sign. Its ring runs about 2.5 % slower
+than the ring fit, because VRING sits 9 mV lower in the whole deck, so the
+preset code is too long and the output drifts up to 2.3 ns late before the
+integrator follows. The lock transient at tt is
 [doc/lock_transient.png](doc/lock_transient.png), made by
 `benches/plot_lock.py` from the settling run. Every unmet row and every part
 not built yet is listed in `signoff/pending`.
