@@ -26,8 +26,8 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 The first complete loop is built with every analog block as first-cut
 transistors. The table gives the figures at the typical corner (tt, 1.2 V,
 25 C) and the run that made each one. The loop figures come from hand runs
-of the loop bench (`signoff sim signoff/orgat.toml loop --corner tt`) of the
-revision that CI runs. The blocks and capture figures come from a whole CI
+of the loop bench (`signoff sim signoff/orgat.toml loop --corner tt`), and a
+whole CI run of the same revision printed the same figures. The blocks and capture figures come from a whole CI
 run of an earlier revision with the same ring, regulator and captures. Every
 figure comes from schematics with junction areas and estimated wire loads.
 Nothing is extracted yet, and no figure comes from the real-number model,
@@ -91,9 +91,10 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of an earlier revision took 58 min,
-with the loop bench stopping at every corner before its ten-cycle run. The
-ten-cycle run alone takes about 85 min at tt and 100 min at ff_cold, so CI
-makes it at tt only, and a whole run is expected to take about 110 min. The
-specification's aim is 30 min. The deck has to come down to its budget of
-1500 devices before the ten-cycle run can be made at every corner.
+On this 8-core machine a whole `.ci/run` on a clean clone with an empty HOME
+took 5068 s (84.5 min) for the revision whose loop figures are in the table,
+and ended SIGNOFF OPEN with every failing row on the pending list. The loop
+bench at tt sets that time, because its ten-cycle pre-run and run take about
+80 min, so CI makes them at tt only. The specification's aim is 30 min. The
+deck has to come down to its budget of 1500 devices before the ten-cycle run
+can be made at every corner.
