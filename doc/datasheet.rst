@@ -238,7 +238,8 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    preset code C/2N with CKR 2 ns late and runs 14 reference cycles. The
    ten-cycle run has every analog block as transistors and starts in
    tracking with CKR about 300 ps late. The table gives the figures of hand
-   runs of the loop bench at each corner, of the revision that CI runs.
+   runs of the loop bench at each corner. A whole CI run of the same
+   revision printed the same figures, with wall times within 5 %.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
