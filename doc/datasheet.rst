@@ -239,7 +239,7 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    ten-cycle run has every analog block as transistors and starts in
    tracking with CKR about 300 ps late. The table gives the figures of hand
    runs of the loop bench at each corner. A whole CI run of the same
-   revision printed the same figures, with wall times within 5 %.
+   revision printed the same figures, with wall times within 6 %.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
