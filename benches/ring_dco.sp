@@ -3,6 +3,8 @@ ring_dco testbench, DCO half periods on the transistor ring at H = 41.875
 * ring_dco.sp            DCO half periods on the ring's own taps
 * ============================================================================
 
+* The ss_hot and ff_cold runs swap the three .lib sections, .temp, vdd and
+* vringpre (1.02 V at ss_hot, 0.88 V at ff_cold).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -148,7 +148,7 @@ were on schematics with junction areas and estimated wire loads.
    toggle. Every tap is now buffered by two inv1 at the DCO input, the tree
    is restored by an inv1 and inv4 after its second level, and ARM_B is
    re-timed by P0's buffer instead of the raw CA edge, which gives the late
-   fires of SEL 14 and 15 about 0.5 LSB more room. Hand runs of the
+   fires of SEL 14 and 15 0.3 to 0.6 LSB more room at tt. Hand runs of the
    ring-and-DCO deck (benches/ring_dco.sp, static H = 41.875, 75 ns) gave
    no lost toggle at tt and ff_cold and half periods within -0.73 to
    +0.86 LSB (tt) and -0.71 to +1.12 LSB (ff_cold) of HI or HI + 1 once
