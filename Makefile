@@ -45,6 +45,7 @@ unit: cells rtl-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells rtl
+	test -n "$(CONFIGS)"
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------
@@ -57,9 +58,12 @@ $(RTL_DIR)/ctrl_unit_tb.vvp: $(RTL_SRC) tb/ctrl_unit_tb.sv | $(RTL_DIR)
 	$(PYTHON) rtl/gen_lfsr_table.py --check
 	iverilog -g2012 -Wall -s ctrl_unit_tb -o $@ $(RTL_SRC) tb/ctrl_unit_tb.sv
 
+# The log is written first and shown after, so vvp's exit status is kept. A
+# bench that ran no check fails too.
 rtl-test: rtl
-	vvp -n $(RTL_DIR)/ctrl_unit_tb.vvp | tee $(RTL_DIR)/ctrl_unit_tb.log
-	grep -q '^[0-9]* passed, 0 failed$$' $(RTL_DIR)/ctrl_unit_tb.log
+	vvp -n $(RTL_DIR)/ctrl_unit_tb.vvp > $(RTL_DIR)/ctrl_unit_tb.log; \
+	    status=$$?; cat $(RTL_DIR)/ctrl_unit_tb.log; exit $$status
+	grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(RTL_DIR)/ctrl_unit_tb.log
 
 $(RTL_DIR):
 	mkdir -p $@

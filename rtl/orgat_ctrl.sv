@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ps/1ps
 // ============================================================================
 // orgat_ctrl.sv             Sequencer, loop controller and register block
@@ -50,7 +51,7 @@ module orgat_ctrl
   //                 15:8    loss-of-lock count (saturates)
   //   4     COUNT   11:0    C                                      read
   //   5     CODE    14:0    {HI, HF}                               read
-  //   6     SETTLE  11:0    regulator wait, reference cycles       1400
+  //   6     SETTLE  11:0    regulator wait, reference cycles       2400
   //                 13:12   band preset                            0
   //                 14      band preset enable                     0
   //                 15      warm start into tracking               0
@@ -77,7 +78,11 @@ module orgat_ctrl
   state_t             state;
   logic [11:0]        settle_count;
   logic [1:0]         meas_age;
+  logic [4:0]         recover_count;
   logic               first_load;
+  logic               fb_armed;
+  logic [1:0]         fb_wait;
+  logic [1:0]         fb_restarts;
 
   // captures
   logic               ref_tg_last;
@@ -99,7 +104,6 @@ module orgat_ctrl
   logic [7:0]         kick_size;
   logic signed [8:0]  kick_last;
   logic signed [8:0]  kick_half;
-  logic [2:0]         sign_run;
   logic [1:0]         sign_last;
   logic [1:0]         slip;
   logic signed [12:0] e_last;
@@ -112,7 +116,7 @@ module orgat_ctrl
   logic signed [12:0] e_hist2;
   logic [2:0]         window_hist;
   logic [1:0]         hist_fill;
-  logic [2:0]         outside_run;
+  logic               history_hold;
   logic [7:0]         loss_count;
 
   localparam logic [1:0] SIGN_NONE = 2'b00;
@@ -203,16 +207,23 @@ module orgat_ctrl
   logic [7:0]         ki;
   logic signed [8:0]  e_kick;
   logic signed [20:0] prop;
+  logic signed [21:0] kick_raw;
   logic signed [21:0] kick_code;
   logic [23:0]        integ_track;
 
   assign kp = loop_override ? loop_kp : kp_table(N);
   assign ki = loop_override ? loop_ki : ki_table(N);
 
-  // Beyond three laps the kick saturates in the direction of the held error.
+  // Beyond three laps the kick saturates in the direction of the held error,
+  // and it is left out when that error was dropped.
+  logic               kick_valid;
+
+  assign kick_valid  = e_ok && (near_found || error_held);
   assign e_kick      = near_found ? 9'(e_near) : (e_held < 0) ? -9'sd80 : 9'sd80;
   assign prop        = e_kick * $signed({1'b0, kp}) + 21'(trim_kp) + 21'sd8;
-  assign kick_code   = -22'(prop >>> 4);
+  assign kick_raw    = -22'(prop >>> 4);
+  assign kick_code   = (kick_raw > 22'sd128) ? 22'(KICK_LIMIT)
+                     : (kick_raw < -22'sd128) ? -22'(KICK_LIMIT) : kick_raw;
   assign integ_track = clamp_integ($signed({2'b00, integ}) - e_held * $signed({1'b0, ki}));
 
   logic [14:0]        integ_base;
@@ -290,8 +301,6 @@ module orgat_ctrl
   assign fall_step   = step_4n(N);
 
   // ---- both outcomes, so the sign only selects --------------------------------
-  logic [2:0]         run_lag;
-  logic [2:0]         run_lead;
   logic [7:0]         kick_lag;
   logic [7:0]         kick_lead;
   logic [23:0]        integ_lag;
@@ -299,10 +308,8 @@ module orgat_ctrl
   logic [14:0]        code_lag;
   logic [14:0]        code_lead;
 
-  assign run_lag    = (sign_last != SIGN_LAG)  ? 3'd1 : (sign_run == 3'd4) ? 3'd4 : sign_run + 3'd1;
-  assign run_lead   = (sign_last != SIGN_LEAD) ? 3'd1 : (sign_run == 3'd4) ? 3'd4 : sign_run + 3'd1;
-  assign kick_lag   = (sign_last != SIGN_LAG)  ? 8'd1 : (sign_run != 3'd4) ? kick_size : kick_double;
-  assign kick_lead  = (sign_last != SIGN_LEAD) ? 8'd1 : (sign_run != 3'd4) ? kick_size : kick_double;
+  assign kick_lag   = (sign_last != SIGN_LAG)  ? 8'd1 : kick_double;
+  assign kick_lead  = (sign_last != SIGN_LEAD) ? 8'd1 : kick_double;
   assign integ_lag  = clamp_integ($signed({2'b00, integ}) - $signed({13'd0, fall_step}));
   assign integ_lead = clamp_integ($signed({2'b00, integ}) + $signed({13'd0, fall_step}));
   assign code_lag   = clamp_code($signed({7'd0, integ_lag[23:9]})
@@ -310,7 +317,6 @@ module orgat_ctrl
   assign code_lead  = clamp_code($signed({7'd0, integ_lead[23:9]})
                                  + 22'((23'(kick_lead) * 23'(recip_2n(N))) >> 9));
 
-  logic [2:0]         run_next;
   logic [7:0]         kick_next;
   logic signed [8:0]  kick_signed;
   logic [23:0]        integ_fall;
@@ -322,21 +328,18 @@ module orgat_ctrl
   always_comb begin
     case (sign_now)
       SIGN_LAG: begin
-        run_next    = run_lag;
         kick_next   = kick_lag;
         kick_signed = -$signed({1'b0, kick_lag});
         integ_fall  = integ_lag;
         fall_code   = code_lag;
       end
       SIGN_LEAD: begin
-        run_next    = run_lead;
         kick_next   = kick_lead;
         kick_signed = $signed({1'b0, kick_lead});
         integ_fall  = integ_lead;
         fall_code   = code_lead;
       end
       default: begin
-        run_next    = 3'd0;
         kick_next   = 8'd1;
         kick_signed = 9'sd0;
         integ_fall  = integ;
@@ -349,27 +352,34 @@ module orgat_ctrl
   // Lock detector
   // ==========================================================================
 
+  // Each edge of TRACK and FALLBACK enters its own error, so LOCK rises on the
+  // falling edge after the fourth. A cycle without a fresh feedback stamp, an
+  // error beyond three laps or a remembered slip is outside every window.
+  logic               e_good;
   logic signed [12:0] e_lock;
   logic [11:0]        abs_e;
   logic signed [14:0] sum4;
   logic [14:0]        abs_sum;
   logic               in_window;
   logic               sum_ok;
+  logic               e_far;
+  logic               sum_far;
   logic               lock_rise;
-  logic [2:0]         outside_next;
   logic               lock_fall;
 
-  assign e_lock  = (state == ST_FALLBACK) ? e_fall : e_held;
+  assign e_good  = e_ok && near_found && ((state != ST_FALLBACK) || (slip_now == SIGN_NONE));
+  assign e_lock  = e_good ? e_near_trim : 13'sd0;
   assign abs_e   = (e_lock < 0) ? 12'(-e_lock) : 12'(e_lock);
   assign sum4    = 15'(e_lock) + 15'(e_hist0) + 15'(e_hist1) + 15'(e_hist2);
   assign abs_sum = (sum4 < 0) ? 15'(-sum4) : 15'(sum4);
 
-  assign in_window = 22'(abs_e) * 22'(W_E_SCALE) <= 22'(count_c) * 22'(W_C_SCALE);
+  assign in_window = e_good && (22'(abs_e) * 22'(W_E_SCALE) <= 22'(count_c) * 22'(W_C_SCALE));
   assign sum_ok    = 25'(abs_sum) * 25'(S_E_SCALE) + 25'(S_OFFSET) <= 25'(count_c) * 25'(S_C_SCALE);
+  assign e_far     = !e_good || (22'(abs_e) * 22'(F_E_SCALE) > 22'(count_c) * 22'(F_C_SCALE));
+  assign sum_far   = 25'(abs_sum) * 25'(F_E_SCALE) > 25'(count_c) * 25'(F_C_SCALE);
 
-  assign lock_rise    = !LOCK && (hist_fill == 2'd3) && in_window && (&window_hist) && sum_ok;
-  assign outside_next = in_window ? 3'd0 : (outside_run == 3'd4) ? 3'd4 : outside_run + 3'd1;
-  assign lock_fall    = LOCK && (outside_next == 3'd4);
+  assign lock_rise = !LOCK && (hist_fill == 2'd3) && in_window && (&window_hist) && sum_ok;
+  assign lock_fall = LOCK && (e_far || ((hist_fill == 2'd3) && sum_far));
 
   // ==========================================================================
   // One-shot phase shift
@@ -465,6 +475,9 @@ module orgat_ctrl
   logic               load_mode;
   logic [25:0]        acquire_product;
   logic [14:0]        acquire_code;
+  logic               recovered;
+  logic               shift_made;
+  logic               fb_timeout;
 
   state_t             state_d;
   logic [11:0]        settle_count_d;
@@ -483,7 +496,6 @@ module orgat_ctrl
   logic [7:0]         kick_size_d;
   logic signed [8:0]  kick_last_d;
   logic signed [8:0]  kick_half_d;
-  logic [2:0]         sign_run_d;
   logic [1:0]         sign_last_d;
   logic [1:0]         slip_d;
   logic               e_last_ok_d;
@@ -500,6 +512,10 @@ module orgat_ctrl
                         || (state == ST_TRACK) || (state == ST_FALLBACK);
   assign load_n          = we_ctrl ? n_written : ctrl_n;
   assign load_mode       = we_ctrl ? REG_WDATA[1] : ctrl_mode;
+
+  // VRING droops when the ring starts, so the band search and the first
+  // acquisition from C wait until it has recovered
+  assign recovered       = (recover_count == 5'(START_RECOVER));
 
   // H = C / 2N
   assign acquire_product = 26'(count_c) * 26'(recip_2n(load_n));
@@ -523,7 +539,6 @@ module orgat_ctrl
     kick_size_d    = kick_size;
     kick_last_d    = 9'sd0;
     kick_half_d    = kick_last >>> 1;
-    sign_run_d     = sign_run;
     sign_last_d    = sign_last;
     slip_d         = slip;
     e_last_ok_d    = e_last_ok;
@@ -531,6 +546,7 @@ module orgat_ctrl
     history_push   = 1'b0;
     loss_count_d   = loss_count;
     load_wanted    = 1'b0;
+    shift_made     = 1'b0;
 
     // ---- sequence ---------------------------------------------------------
     case (state)
@@ -555,7 +571,7 @@ module orgat_ctrl
       end
 
       ST_BAND: begin
-        if (c_now_ok) begin
+        if (c_now_ok && recovered) begin
           if (c_now > 12'(C_MAX)) begin
             if (BAND == 2'd3)
               state_d = ST_CALFAIL;
@@ -577,6 +593,7 @@ module orgat_ctrl
           m_d        = m_shift;
           req_toggle = 1'b1;
           error_drop = 1'b1;
+          shift_made = 1'b1;
           state_d    = ST_SKIP;
         end
       end
@@ -590,12 +607,11 @@ module orgat_ctrl
       end
 
       ST_TRACK: begin
-        if (error_held) begin
-          integ_d      = integ_track;
-          history_push = 1'b1;
-        end
+        if (error_held)
+          integ_d = integ_track;
+        history_push = !history_hold;
         code_base_d = error_held ? track_base : integ_base;
-        code_out_d  = e_ok ? clamp_code($signed({7'd0, code_base_d}) + kick_code) : code_base_d;
+        code_out_d  = kick_valid ? clamp_code($signed({7'd0, code_base_d}) + kick_code) : code_base_d;
         req_toggle  = 1'b1;
       end
 
@@ -603,11 +619,10 @@ module orgat_ctrl
         if (error_held) begin
           slip_d       = slip_next;
           e_last_ok_d  = 1'b1;
-          history_push = 1'b1;
         end
+        history_push = !history_hold;
         if (fall_decide) begin
           sign_last_d  = sign_now;
-          sign_run_d   = run_next;
           kick_size_d  = kick_next;
           kick_last_d  = kick_signed;
           integ_d      = integ_fall;
@@ -620,6 +635,7 @@ module orgat_ctrl
       end
 
       ST_CALFAIL: begin
+        drstn_d = 1'b0;
         if (we_ctrl && restart_written) begin
           band_d  = 2'd0;
           state_d = ST_BAND;
@@ -645,11 +661,27 @@ module orgat_ctrl
     if (loop_active && restart_req)
       load_wanted = 1'b1;
 
+    // ---- missing feedback -------------------------------------------------
+    // Four cycles without a feedback stamp after a release or a shift reset
+    // the DCO and start the acquisition again, three times at most.
+    fb_timeout = fb_armed && loop_active && !fb_fresh && (fb_wait == 2'(FB_WAIT - 1));
+    if (fb_timeout) begin
+      load_wanted   = 1'b0;
+      drstn_d       = 1'b0;
+      lock_d        = 1'b0;
+      m_d           = 3'd0;
+      history_clear = 1'b1;
+      if (fb_restarts == 2'(FB_RESTARTS))
+        state_d = ST_CALFAIL;
+      else
+        state_d = ST_ACQUIRE;
+    end
+
     // ---- acquisition ------------------------------------------------------
     // PRESET serves only the first acquisition after the sequencer starts,
     // because a later one may follow a change of N.
     use_preset = first_load && (preset != 15'd0);
-    load       = ctrl_en && load_wanted && (use_preset || count_ok);
+    load       = ctrl_en && load_wanted && (use_preset || (count_ok && (recovered || !first_load)));
     if (load_wanted && !load)
       state_d = ST_ACQUIRE;
 
@@ -667,7 +699,6 @@ module orgat_ctrl
       slip_d        = SIGN_NONE;
       e_last_ok_d   = 1'b0;
       sign_last_d   = SIGN_NONE;
-      sign_run_d    = 3'd0;
       kick_size_d   = 8'd1;
       kick_half_d   = 9'sd0;
       if (load_mode)
@@ -743,7 +774,11 @@ module orgat_ctrl
       state          <= ST_OFF;
       settle_count   <= 12'd0;
       meas_age       <= 2'd0;
+      recover_count  <= 5'd0;
       first_load     <= 1'b1;
+      fb_armed       <= 1'b0;
+      fb_wait        <= 2'd0;
+      fb_restarts    <= 2'd0;
       ref_tg_last    <= 1'b0;
       fb_tg_last     <= 1'b0;
       ref_fresh_last <= 1'b0;
@@ -768,7 +803,6 @@ module orgat_ctrl
       kick_size      <= 8'd1;
       kick_last      <= 9'sd0;
       kick_half      <= 9'sd0;
-      sign_run       <= 3'd0;
       sign_last      <= SIGN_NONE;
       slip           <= SIGN_NONE;
       e_last         <= 13'sd0;
@@ -779,7 +813,7 @@ module orgat_ctrl
       e_hist2        <= 13'sd0;
       window_hist    <= 3'd0;
       hist_fill      <= 2'd0;
-      outside_run    <= 3'd0;
+      history_hold   <= 1'b0;
       loss_count     <= 8'd0;
     end else begin
       state          <= state_d;
@@ -791,6 +825,30 @@ module orgat_ctrl
       ref_stamp_last <= ref_stamp;
       fb_stamp_last  <= fb_stamp;
       error_held     <= e_ok && !error_drop;
+      history_hold   <= load;
+
+      if (!start_d || !START)
+        recover_count <= 5'd0;
+      else if (!recovered)
+        recover_count <= recover_count + 5'd1;
+
+      if (state_d == ST_OFF || state_d == ST_BAND) begin
+        fb_armed    <= 1'b0;
+        fb_restarts <= 2'd0;
+      end else if (load || shift_made) begin
+        fb_armed    <= 1'b1;
+        fb_wait     <= 2'd0;
+      end else if (fb_timeout) begin
+        fb_armed    <= 1'b0;
+        fb_restarts <= fb_restarts + 2'd1;
+      end else if (fb_armed) begin
+        if (fb_fresh) begin
+          fb_armed    <= 1'b0;
+          fb_restarts <= 2'd0;
+        end else begin
+          fb_wait     <= fb_wait + 2'd1;
+        end
+      end
       trim_kp        <= trim * $signed({1'b0, kp});
 
       // measurement restarts with the ring or a new band
@@ -820,7 +878,6 @@ module orgat_ctrl
       kick_size  <= kick_size_d;
       kick_last  <= kick_last_d;
       kick_half  <= kick_half_d;
-      sign_run   <= sign_run_d;
       sign_last  <= sign_last_d;
       slip       <= slip_d;
       e_last_ok  <= e_last_ok_d;
@@ -837,13 +894,11 @@ module orgat_ctrl
       if (history_clear) begin
         hist_fill   <= 2'd0;
         window_hist <= 3'd0;
-        outside_run <= 3'd0;
       end else if (history_push) begin
         e_hist2     <= e_hist1;
         e_hist1     <= e_hist0;
         e_hist0     <= e_lock;
         window_hist <= {window_hist[1:0], in_window};
-        outside_run <= outside_next;
         if (hist_fill != 2'd3)
           hist_fill <= hist_fill + 2'd1;
       end
@@ -868,3 +923,5 @@ module orgat_ctrl
   end
 
 endmodule
+
+`default_nettype wire

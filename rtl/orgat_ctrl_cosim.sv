@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ps/1ps
 // ============================================================================
 // orgat_ctrl_cosim.sv       Vector adapter for the ngspice d_cosim instance
@@ -65,3 +66,5 @@ module orgat_ctrl_cosim (
   );
 
 endmodule
+
+`default_nettype wire

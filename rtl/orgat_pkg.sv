@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ps/1ps
 // ============================================================================
 // orgat_pkg.sv              Controller constants, gain tables and stamp encoder
@@ -27,17 +28,28 @@ package orgat_pkg;
   localparam int INTEG_FRAC     = 16;
 
   // Lock windows with t_d = 40 ns / C, reduced to small integers:
-  // |e| <= 150 ps / t_d is 800 |e| <= 3 C, and |sum of four| <=
-  // 4 (110 ps / t_d - 0.5) is 1000 |sum| + 2000 <= 11 C.
+  // |e| <= W = 150 ps / t_d is 800 |e| <= 3 C, |sum of four| <=
+  // 4 (110 ps / t_d - 0.5) is 1000 |sum| + 2000 <= 11 C, and a value
+  // outside 4 W is 200 |value| > 3 C.
   localparam int W_E_SCALE      = 800;
   localparam int W_C_SCALE      = 3;
   localparam int S_E_SCALE      = 1000;
   localparam int S_OFFSET       = 2000;
   localparam int S_C_SCALE      = 11;
+  localparam int F_E_SCALE      = 200;
+  localparam int F_C_SCALE      = 3;
+
+  // tracking kick limit, one LSB of H (2N LSB of feedback delay at every N)
+  localparam int KICK_LIMIT     = 128;
+
+  // feedback watchdog and ring start
+  localparam int FB_WAIT        = 4;      // reference cycles without a feedback stamp
+  localparam int FB_RESTARTS    = 3;      // restarts before CAL_FAIL
+  localparam int START_RECOVER  = 16;     // cycles after START before C is used
 
   // register reset values
   localparam logic [3:0]  N_RESET      = 4'd8;
-  localparam logic [11:0] SETTLE_RESET = 12'd1400;   // 7 time constants of 20 kHz
+  localparam logic [11:0] SETTLE_RESET = 12'd2400;   // 7.4 time constants of 12.9 us
 
   // ==========================================================================
   // Registers and states
@@ -68,25 +80,32 @@ package orgat_pkg;
   // Tracker gains by N
   // ==========================================================================
 
-  // KP is Kp/(2N) in 2^-11 code units per LSB, so Kp = 0.352 for every N
+  // Kp = 0.27 and 2N*Ki = 0.012 for every N, set with the sampled loop as
+  // built. A kick lasts from one falling CKI edge to the next, so half of it
+  // lands after the next comparison, and the integrator acts one cycle later
+  // on the held error. That gives 1.68 to 1.72 MHz and at most 1.15 dB at
+  // every N, and up to 1.81 MHz when the DCO's request synchroniser moves a
+  // further 12 % of a kick past the comparison.
+
+  // KP is Kp/(2N) in 2^-11 code units per LSB
   function automatic logic [6:0] kp_table(input logic [3:0] n);
     case (n)
-      4'd4:    kp_table = 7'd90;
-      4'd5:    kp_table = 7'd72;
-      4'd6:    kp_table = 7'd60;
-      4'd7:    kp_table = 7'd51;
-      default: kp_table = 7'd45;
+      4'd4:    kp_table = 7'd69;
+      4'd5:    kp_table = 7'd55;
+      4'd6:    kp_table = 7'd46;
+      4'd7:    kp_table = 7'd40;
+      default: kp_table = 7'd35;
     endcase
   endfunction
 
-  // KI is Ki in 2^-16 code units per LSB, so 2N*Ki = 0.031 for every N
+  // KI is Ki in 2^-16 code units per LSB
   function automatic logic [7:0] ki_table(input logic [3:0] n);
     case (n)
-      4'd4:    ki_table = 8'd254;
-      4'd5:    ki_table = 8'd203;
-      4'd6:    ki_table = 8'd169;
-      4'd7:    ki_table = 8'd145;
-      default: ki_table = 8'd127;
+      4'd4:    ki_table = 8'd98;
+      4'd5:    ki_table = 8'd79;
+      4'd6:    ki_table = 8'd66;
+      4'd7:    ki_table = 8'd56;
+      default: ki_table = 8'd49;
     endcase
   endfunction
 
@@ -512,3 +531,5 @@ package orgat_pkg;
   endfunction
 
 endpackage
+
+`default_nettype wire

@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ps/1ps
 // ============================================================================
 // ctrl_unit_tb.sv           Self-checking unit testbench for orgat_ctrl
@@ -82,9 +83,19 @@ module ctrl_unit_tb;
                     lfsr_at[i - 1][7] ^ lfsr_at[i - 1][5] ^ lfsr_at[i - 1][4] ^ lfsr_at[i - 1][3]};
   end
 
+  // A start droop slows the ring by droop_factor for droop_time after START.
+  // It is meant for runs that stay in one band during the droop.
+  real     droop_factor = 1.0;
+  realtime droop_time   = 0.0;
+
   function automatic longint ring_count(input realtime t);
+    realtime run;
     if (!ring_on) return 0;
-    return longint'($floor(ring_base + (t - ring_t0) / td[ring_band]));
+    run = t - ring_t0;
+    if (run < droop_time)
+      return longint'($floor(ring_base + run / (td[ring_band] * droop_factor)));
+    return longint'($floor(ring_base + droop_time / (td[ring_band] * droop_factor)
+                           + (run - droop_time) / td[ring_band]));
   endfunction
 
   // Bank word for the ring count n. The stamp it encodes is (n + 16) mod 4080
@@ -190,6 +201,8 @@ module ctrl_unit_tb;
 
   task automatic reset_dut(input real td0, input real td1, input real td2, input real td3);
     td[0] = td0; td[1] = td1; td[2] = td2; td[3] = td3;
+    droop_factor = 1.0;
+    droop_time   = 0.0;
     fb_enable = 1'b0;
     fb_edges  = 0;
     rst_n     = 1'b0;
@@ -336,7 +349,10 @@ module ctrl_unit_tb;
     #1;
     start_edge = edge_count;
     check(band == 2'd0, "band search starts in band 0");
-    wait_edges(2);
+    wait_edges(START_RECOVER);
+    check(band == 2'd0 && dut.state == ST_BAND,
+          $sformatf("no band decision while VRING recovers (band %0d)", band));
+    wait_edges(1);
     check(band == 2'd1, $sformatf("band 0 measured too fast, step to 1 (band %0d)", band));
     wait_edges(2);
     check(band == 2'd2, $sformatf("band 1 measured too fast, step to 2 (band %0d)", band));
@@ -345,7 +361,8 @@ module ctrl_unit_tb;
     c_expect = int'(ref_count - ref_count_last);
     check(!drstn && dut.state == ST_ACQUIRE, "band 2 fits");
     wait_edges(1);
-    check(drstn && band == 2'd2 && edge_count == start_edge + 7, "DCO released one edge later");
+    check(drstn && band == 2'd2 && edge_count == start_edge + START_RECOVER + 6,
+          "DCO released one edge later");
     read_reg(REG_COUNT, value);
     check(value == 16'(c_expect) && c_expect >= 787 && c_expect <= 790,
           $sformatf("C = %0d, expected %0d", value, c_expect));
@@ -357,7 +374,9 @@ module ctrl_unit_tb;
     reset_dut(100.0, 130.0, 169.0, 220.0);
     write_reg(REG_SETTLE, 16'd0);
     @(posedge start);
-    wait_edges(3);
+    wait_edges(START_RECOVER);
+    check(!cal_fail, "no CAL_FAIL while VRING recovers");
+    wait_edges(1);
     check(cal_fail && band == 2'd0, "CAL_FAIL when band 0 is already too slow");
     wait_edges(8);
     check(cal_fail && !drstn, "CLK_OUT stays stopped after CAL_FAIL");
@@ -368,7 +387,7 @@ module ctrl_unit_tb;
     reset_dut(20.0, 26.0, 33.8, 43.9);
     write_reg(REG_SETTLE, 16'd0);
     @(posedge start);
-    wait_edges(9);
+    wait_edges(START_RECOVER + 9);
     check(cal_fail && band == 2'd3, "CAL_FAIL when band 3 is still too fast");
     check(!drstn, "DCO held after CAL_FAIL");
     read_reg(REG_STATUS, value);
@@ -453,7 +472,7 @@ module ctrl_unit_tb;
     @(negedge cki);
     #1;
     error_lsb   = fb_count - ref_count;
-    code_expect = int'(CODE0) - ((int'(error_lsb) * 45 + 8) >>> 4);
+    code_expect = int'(CODE0) - ((int'(error_lsb) * 35 + 8) >>> 4);
     check(code == 15'(code_expect), $sformatf("%s: e %0d, code %0d, expected %0d",
                                               label, error_lsb, code, code_expect));
     if (offset > 0)
@@ -461,7 +480,7 @@ module ctrl_unit_tb;
     else
       check(code > CODE0, $sformatf("%s: lead kick lengthens", label));
 
-    integ_expect = (int'(CODE0) << 9) - int'(error_lsb) * 127;
+    integ_expect = (int'(CODE0) << 9) - int'(error_lsb) * 49;
     wait_edges(1);
     check(dut.integ == 24'(integ_expect), $sformatf("%s: integrator %0d, expected %0d",
                                                     label, dut.integ, integ_expect));
@@ -469,6 +488,18 @@ module ctrl_unit_tb;
       check(dut.integ < (CODE0 << 9), $sformatf("%s: lag shortens the integrator", label));
     else
       check(dut.integ > (CODE0 << 9), $sformatf("%s: lead lengthens the integrator", label));
+  endtask
+
+  // At C = 800 the rise needs |e| <= 3 and |sum of four| <= 6.8, and the fall
+  // comes with |e| > 12 or |sum of four| > 12. The offsets below give one
+  // exact e each, because the ring keeps its phase against CKI.
+  task automatic lock_on(input string label, input bit track = 1'b1);
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, track, 15'd6400);
+    wait_edges(track ? 6 : 10);
+    check(lock, $sformatf("%s: LOCK with e = 0", label));
   endtask
 
   task automatic test_lock();
@@ -483,19 +514,64 @@ module ctrl_unit_tb;
     wait_edges(8);
     check(!lock, "LOCK stays low while the sum of four errors is too large");
 
-    fb_offset = 20.0;
-    wait_edges(5);
-    check(lock, "LOCK after four errors inside the window");
-
-    // 3 ns late is outside W = 3 LSB at C = 800
-    fb_offset = 3000.0;
+    // the first edge after the load is left out, then four errors raise LOCK
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b1, 15'd6400);
     wait_edges(4);
-    check(lock, "LOCK held through three errors outside W");
+    check(!lock, "LOCK low after three errors in the history");
     wait_edges(1);
-    check(!lock, "LOCK falls on the fourth error outside W");
+    check(lock, "LOCK on the falling edge after the fourth error");
+
+    // e = 4 is outside W and inside 4W: the sum of four passes 12 on the fourth
+    fb_offset = 210.0;
+    wait_edges(3);
+    check(lock, "LOCK held while the sum of the last four is within 4W");
+    wait_edges(1);
+    check(!lock, "LOCK falls when the sum of four is outside 4W");
     read_reg(REG_STATUS, value);
     check(value[15:8] == 8'd1, "loss of lock counted");
     check(dut.state == ST_TRACK, "relock restarts acquisition (warm start goes to tracking)");
+
+    // TRIM gives three errors of -3 and then one of +13, whose sum of four
+    // is +4, so only the single error is outside 4W
+    lock_on("single");
+    write_reg(REG_TRIM, -16'sd3);
+    wait_edges(2);
+    write_reg(REG_TRIM, 16'sd13);
+    check(lock, "LOCK held with a sum of -9 and errors of -3");
+    wait_edges(1);
+    check(!lock, "LOCK falls on one error outside 4W");
+
+    // 3 ns is beyond three laps
+    lock_on("far");
+    fb_offset = 3010.0;
+    wait_edges(1);
+    check(!lock, "LOCK falls on one error beyond three laps");
+
+    // e = 3 sits on W: four of them stay locked
+    lock_on("edge");
+    fb_offset = 160.0;
+    wait_edges(8);
+    check(lock, "LOCK held with e = 3 on every edge");
+
+    // one cycle without a stamp keeps LOCK low until four good errors follow
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b1, 15'd6400);
+    wait_edges(2);
+    fb_enable = 1'b0;
+    @(posedge cki);
+    #1;
+    fb_enable = 1'b1;
+    wait_edges(1);
+    check(!dut.window_hist[0] && dut.hist_fill == 2'd2, "a missing stamp enters the history as outside");
+    wait_edges(3);
+    check(!lock, "LOCK low with the missing stamp among the last four");
+    wait_edges(1);
+    check(lock, "LOCK after four good errors");
   endtask
 
   task automatic test_change_n();
@@ -513,10 +589,14 @@ module ctrl_unit_tb;
     check(dut.state == ST_SHIFT, "write of N starts acquisition at once");
   endtask
 
+  // The open loop keeps e constant, so the sign taken after the kicks still
+  // on their way is the lag until the pending half of the last kick passes e.
   task automatic test_fallback();
     logic [23:0] integ_before;
+    int          kicks [7] = '{1, 2, 4, 8, 16, 32, 1};
+    int          capped;
     reset_dut(50.0, 50.0, 50.0, 50.0);
-    fb_offset = 600.0;
+    fb_offset = 610.0;
     fb_enable = 1'b1;
     write_reg(REG_CTRL, 16'h0087);
     warm_start(2'd2, 1'b0, 15'd6400, 1);
@@ -528,9 +608,221 @@ module ctrl_unit_tb;
     #1;
     check(dut.integ == integ_before - 24'd2048, "fallback: lag moves the code one step down");
     check(code < 15'd6400, "fallback: lag kick shortens");
-    wait_edges(5);
-    check(dut.kick_size == 8'd4, $sformatf("fallback: kick doubles after four equal signs (%0d)",
-                                           dut.kick_size));
+    foreach (kicks[i]) begin
+      check(dut.kick_size == 8'(kicks[i]),
+            $sformatf("fallback: kick %0d on edge %0d of e = 12, expected %0d",
+                      dut.kick_size, i + 1, kicks[i]));
+      if (i < 6)
+        check(dut.kick_last == -9'(kicks[i]), $sformatf("fallback: lag kick %0d is negative", i + 1));
+      wait_edges(1);
+    end
+
+    // doubling stops at C/16 = 50
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 2010.0;
+    fb_enable = 1'b1;
+    write_reg(REG_CTRL, 16'h0087);
+    warm_start(2'd2, 1'b0, 15'd6400, 1);
+    wait (fb_edges == 1);
+    capped = 0;
+    repeat (12) begin
+      @(negedge cki);
+      #1;
+      if (dut.kick_size > 8'd50) capped = -1000;
+      if (dut.kick_size == 8'd50) capped++;
+    end
+    check(capped > 0, $sformatf("fallback: kick reaches C/16 and stays below it (%0d)", capped));
+
+    // a lead lengthens with the same doubling
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    write_reg(REG_CTRL, 16'h0087);
+    write_reg(REG_TRIM, -16'sd12);
+    warm_start(2'd2, 1'b0, 15'd6400, 2);
+    integ_before = dut.integ;
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    check(dut.integ == integ_before + 24'd2048 && dut.kick_last == 9'sd1,
+          "fallback: lead moves the code one step up with a kick of +1");
+    wait_edges(1);
+    check(dut.kick_last == 9'sd2 && code > 15'd6400, "fallback: lead kick doubles to +2");
+  endtask
+
+  // ==========================================================================
+  // Start-up wait and ring start droop
+  // ==========================================================================
+
+  task automatic test_settle_reset();
+    logic [15:0] value;
+    int          start_edge;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    read_reg(REG_SETTLE, value);
+    check(value[11:0] >= 12'd2300, $sformatf("SETTLE resets to %0d, at least 2300", value[11:0]));
+    @(posedge start);
+    start_edge = edge_count;
+    check(start_edge == int'(value[11:0]) + 2,
+          $sformatf("START after %0d edges with SETTLE %0d", start_edge, value[11:0]));
+  endtask
+
+  // A first C 4 % low (534) would fail band 0, the recovered one (555) fits
+  task automatic test_start_droop();
+    logic [15:0] value;
+    reset_dut(72.0, 93.6, 121.7, 158.2);
+    droop_factor = 1.04;
+    droop_time   = 8 * T_REF;
+    write_reg(REG_SETTLE, 16'd2);
+    @(posedge start);
+    wait_edges(3);
+    check(dut.count_ok && dut.count_c < 12'(C_MIN),
+          $sformatf("C measured low during the droop (%0d)", dut.count_c));
+    wait_edges(START_RECOVER - 2);
+    check(!cal_fail && band == 2'd0 && dut.state == ST_ACQUIRE,
+          $sformatf("band 0 taken with the recovered C (band %0d, state %0d)", band, dut.state));
+    read_reg(REG_COUNT, value);
+    check(value >= 16'd554 && value <= 16'd556, $sformatf("recovered C = %0d", value));
+    wait_edges(1);
+    check(drstn && code == 15'((int'(value) * 4096) >> 9), "first acquisition uses the recovered C");
+  endtask
+
+  // ==========================================================================
+  // Gains and kick limit
+  // ==========================================================================
+
+  task automatic test_gain_table();
+    real kp_lsb;
+    real ki_lsb;
+    for (int n = 4; n <= 8; n++) begin
+      kp_lsb = 2.0 * n * kp_table(4'(n)) / 2048.0;
+      ki_lsb = 2.0 * n * ki_table(4'(n)) / 65536.0;
+      check(kp_lsb > 0.265 && kp_lsb < 0.275, $sformatf("N = %0d: Kp = %0.4f", n, kp_lsb));
+      check(ki_lsb > 0.0117 && ki_lsb < 0.0123, $sformatf("N = %0d: 2N*Ki = %0.5f", n, ki_lsb));
+    end
+  endtask
+
+  // Kp e is limited to 2N LSB of feedback delay, one LSB (128) of code
+  // Beyond three laps the kick needs the held error, so it comes one edge later
+  task automatic kick_case(input realtime offset, input logic [15:0] loop_word, input int kick,
+                           input bit far, input string label);
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = offset;
+    fb_enable = 1'b1;
+    write_reg(REG_LOOP, loop_word);
+    warm_start(2'd2, 1'b1, 15'd6400, 1);
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    if (far) begin
+      check(code == 15'd6400, $sformatf("%s: no kick without a held error (code %0d)", label, code));
+      wait_edges(1);
+    end
+    check(code == 15'(int'(dut.integ[23:9]) + kick),
+          $sformatf("%s: code %0d, expected %0d", label, code, int'(dut.integ[23:9]) + kick));
+  endtask
+
+  task automatic test_kick_limit();
+    kick_case(1010.0, 16'h0000, -((20 * 35 + 8) >>> 4), 1'b0, "kick of 20 LSB inside the limit");
+    kick_case(3010.0, 16'h0000, -128, 1'b1, "lag beyond three laps: kick limited to -2N LSB");
+    kick_case(-2990.0, 16'h0000, 128, 1'b1, "lead beyond three laps: kick limited to +2N LSB");
+    kick_case(1010.0, 16'hff31, -128, 1'b0, "OVERRIDE Kp = 0.99: kick of 20 LSB limited");
+  endtask
+
+  // ==========================================================================
+  // Missing feedback
+  // ==========================================================================
+
+  int drstn_falls = 0;
+  always @(negedge drstn) drstn_falls++;
+
+  // Feedback stops while locked. LOCK falls on the first edge without a
+  // stamp, AUTORELOCK loads again, and every four edges without a stamp reset
+  // the DCO for a new acquisition. The fourth time-out sets CAL_FAIL.
+  task automatic test_feedback_stops();
+    int fall_edge;
+    lock_on("feedback stops");
+    fb_enable = 1'b0;
+    wait_edges(1);
+    check(!lock, "LOCK falls on the first edge without a feedback stamp");
+    check(dut.state == ST_TRACK && dut.fb_armed, "relock armed the feedback watchdog");
+    drstn_falls = 0;
+    wait_edges(3);
+    check(drstn && drstn_falls == 0, "DCO kept for three edges without a stamp");
+    wait_edges(1);
+    check(!drstn && drstn_falls == 1 && dut.state == ST_ACQUIRE,
+          "fourth edge without a stamp restarts the acquisition");
+    wait_edges(1);
+    check(drstn, "DCO released again on the next edge");
+    wait_edges(10);
+    check(drstn_falls == 3 && !cal_fail, "three restarts without CAL_FAIL");
+    wait_edges(4);
+    check(cal_fail && !drstn && !lock, "CAL_FAIL after the third restart also times out");
+    wait_edges(4);
+    check(cal_fail && !drstn && drstn_falls == 4, "CAL_FAIL holds the DCO in reset");
+
+    // RESTART leaves CAL_FAIL for the band search
+    fb_enable = 1'b1;
+    write_reg(REG_CTRL, 16'h008d);
+    check(!cal_fail && dut.state == ST_BAND, "RESTART leaves CAL_FAIL for the band search");
+  endtask
+
+  // One-shot start without feedback: ST_SHIFT gives up after four edges
+  task automatic test_shift_waits();
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    drstn_falls = 0;
+    warm_start(2'd2, 1'b0, 15'd6400);
+    wait_edges(3);
+    check(dut.state == ST_SHIFT && drstn, "ST_SHIFT waits for a feedback stamp");
+    wait_edges(1);
+    check(dut.state == ST_ACQUIRE && !drstn && drstn_falls == 1, "ST_SHIFT times out after four edges");
+
+    // a stamp after the restart clears the count, and the shift follows
+    fb_enable = 1'b1;
+    wait_edges(1);
+    check(drstn && dut.state == ST_SHIFT, "acquisition loads again");
+    wait_edges(2);
+    check(dut.state == ST_SKIP && dut.fb_restarts == 2'd0, "shift made once the feedback returns");
+    wait_edges(2);
+    check(dut.state == ST_TRACK && !cal_fail, "tracking after the shift");
+  endtask
+
+  // Feedback lost right after a shift: the watchdog armed by the shift fires
+  task automatic test_lost_after_shift();
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 510.0;
+    fb_enable = 1'b1;
+    drstn_falls = 0;
+    warm_start(2'd2, 1'b0, 15'd6400);
+    wait (dut.state == ST_SKIP);
+    fb_enable = 1'b0;
+    #1;
+    wait_edges(3);
+    check(drstn && drstn_falls == 0, "no restart within three edges of the shift");
+    wait_edges(1);
+    check(!drstn && drstn_falls == 1, "restart on the fourth edge after the shift without a stamp");
+  endtask
+
+  // ==========================================================================
+  // Relock after a write of N
+  // ==========================================================================
+
+  // Write edge w loads, the shift is made on w + 2 from the error of w + 1,
+  // the error of w + 3 holds half of it, and w + 4 is the first error that
+  // enters the lock history. LOCK rises on w + 7.
+  task automatic test_relock_edges(input logic [15:0] ctrl_word, input string label);
+    int write_edge;
+    lock_on(label, 1'b0);
+    write_reg(REG_CTRL, ctrl_word);
+    write_edge = edge_count;
+    check(!lock && dut.state == ST_SHIFT, $sformatf("%s: write edge loads", label));
+    wait_edges(2);
+    check(dut.state == ST_SKIP, $sformatf("%s: shift on the second edge", label));
+    wait_edges(4);
+    check(!lock, $sformatf("%s: LOCK low on the sixth edge", label));
+    wait_edges(1);
+    check(lock && edge_count == write_edge + 7,
+          $sformatf("%s: LOCK on the seventh edge after the write (%0d)", label, edge_count - write_edge));
   endtask
 
   // ==========================================================================
@@ -551,16 +843,27 @@ module ctrl_unit_tb;
     test_lock();
     test_change_n();
     test_fallback();
+    test_settle_reset();
+    test_start_droop();
+    test_gain_table();
+    test_kick_limit();
+    test_feedback_stops();
+    test_shift_waits();
+    test_lost_after_shift();
+    test_relock_edges(16'h0075, "N 8 to 7");
+    test_relock_edges(16'h004d, "RESTART at N 4");
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
     $finish;
   end
 
   initial begin
-    #(T_REF * 2000);
+    #(T_REF * 20000);
     $display("FAIL timeout");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1);
   end
 
 endmodule
+
+`default_nettype wire

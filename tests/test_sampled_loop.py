@@ -1,0 +1,140 @@
+# ============================================================================
+# test_sampled_loop.py   Sampled-loop bandwidth and peaking
+# ============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import sampled_loop  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+# ---- Known answers ----------------------------------------------------------
+
+def test_one_cycle_known_case():
+    bandwidth, peaking = sampled_loop.bandwidth_peaking(0.30, 0.020, "one")
+    assert bandwidth == pytest.approx(1.78, abs=0.01)
+    assert peaking == pytest.approx(1.22, abs=0.03)
+
+
+def test_first_gains_one_cycle():
+    bandwidth, peaking = sampled_loop.bandwidth_peaking(0.352, 0.031, "one")
+    assert bandwidth == pytest.approx(2.24, abs=0.01)
+    assert peaking == pytest.approx(1.36, abs=0.03)
+
+
+def test_split_latency_widens_and_peaks():
+    one = sampled_loop.bandwidth_peaking(0.30, 0.020, "one")
+    split = sampled_loop.bandwidth_peaking(0.30, 0.020, "split")
+    assert split[0] == pytest.approx(2.00, abs=0.01)
+    assert split[1] == pytest.approx(1.56, abs=0.03)
+    assert split[0] > one[0] and split[1] > one[1]
+
+
+def test_split_share_moves_bandwidth():
+    early = sampled_loop.bandwidth_peaking(0.28, 0.012, "split", split=0.6)
+    late = sampled_loop.bandwidth_peaking(0.28, 0.012, "split", split=0.4)
+    assert early[0] < late[0]
+    assert sampled_loop.bandwidth_peaking(0.28, 0.012, "split", split=1.0)[0] < early[0]
+
+
+def _stepped_response(kp, ki2n, latency, split, freq, cycles=4000):
+    """|T| from a cycle-by-cycle run of the loop's recurrence, in dB."""
+    output = np.zeros(cycles + 1)
+    reference = np.zeros(cycles + 1)
+    reference[0] = 1.0
+    period = np.zeros(cycles + 1)
+    kick = np.zeros(cycles + 1)
+    error = np.zeros(cycles + 1)
+    for k in range(cycles):
+        error[k] = output[k] - reference[k]
+        kick[k] = -kp * error[k]
+        if latency == "one":
+            period[k] = period[k - 1] - ki2n * error[k]
+            output[k + 1] = output[k] + period[k] + kick[k]
+        else:
+            period[k] = period[k - 1] - ki2n * error[k - 1]
+            output[k + 1] = (output[k] + split * (period[k] + kick[k])
+                             + (1 - split) * (period[k - 1] + kick[k - 1]))
+    phase = np.exp(-2j * np.pi * np.outer(freq, np.arange(cycles + 1)) / sampled_loop.F_REF)
+    return 20 * np.log10(np.abs(phase @ output))
+
+
+@pytest.mark.parametrize("latency, split", [("one", 0.5), ("split", 0.5), ("split", 0.38)])
+def test_transfer_matches_a_run_of_the_loop(latency, split):
+    freq, level = sampled_loop.closed_loop(0.27, 0.012, latency, split, points=500)
+    pick = freq[[20, 60, 70, 150, 400]]
+    run = _stepped_response(0.27, 0.012, latency, split, pick)
+    assert run == pytest.approx(level[[20, 60, 70, 150, 400]], abs=0.02)
+
+
+def test_fields_to_gains():
+    kp, ki2n = sampled_loop.gains_of_fields(45, 127, 8)
+    assert kp == pytest.approx(0.3516, abs=1e-4)
+    assert ki2n == pytest.approx(0.0310, abs=1e-4)
+    kp4, ki4 = sampled_loop.gains_of_fields(45, 127, 4)
+    assert kp4 == pytest.approx(kp / 2) and ki4 == pytest.approx(ki2n / 2)
+
+
+# ---- The controller's table -------------------------------------------------
+
+def test_package_table_meets_the_row():
+    table = sampled_loop.read_table(ROOT / "rtl" / "orgat_pkg.sv")
+    assert sorted(table) == [4, 5, 6, 7, 8]
+    for n, fields in table.items():
+        kp, ki2n = sampled_loop.gains_of_fields(fields["kp_table"], fields["ki_table"], n)
+        bandwidth, peaking = sampled_loop.bandwidth_peaking(kp, ki2n, "split")
+        assert 1.6 <= bandwidth <= 1.9, n
+        assert peaking <= 1.5, n
+
+
+def test_command_line(capsys):
+    assert sampled_loop.main(["--kp", "0.30", "--ki2n", "0.020", "--latency", "one"]) == 0
+    out = capsys.readouterr().out
+    assert "bandwidth_mhz = 1.78" in out
+    assert "peaking_db = 1.2" in out
+
+
+# ---- Bad inputs ---------------------------------------------------------------
+
+def test_unstable_gains_fail():
+    with pytest.raises(ValueError, match="unstable"):
+        sampled_loop.bandwidth_peaking(1.9, 0.5, "split")
+
+
+@pytest.mark.parametrize("kp, ki2n", [(0.0, 0.012), (0.28, -0.01)])
+def test_non_positive_gains_fail(kp, ki2n):
+    with pytest.raises(ValueError):
+        sampled_loop.bandwidth_peaking(kp, ki2n, "one")
+
+
+def test_unknown_latency_fails():
+    with pytest.raises(ValueError, match="latency"):
+        sampled_loop.bandwidth_peaking(0.28, 0.012, "two")
+
+
+@pytest.mark.parametrize("n", [3, 9])
+def test_n_out_of_range_fails(n):
+    with pytest.raises(ValueError):
+        sampled_loop.gains_of_fields(36, 49, n)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(ValueError, match="kp_table"):
+        sampled_loop.read_table(CASES / "gain_table_garbled.sv")
+
+
+def test_missing_package_fails():
+    with pytest.raises(FileNotFoundError):
+        sampled_loop.read_table(CASES / "no_such_package.sv")
+
+
+def test_command_line_needs_gains():
+    with pytest.raises(SystemExit):
+        sampled_loop.main([])
