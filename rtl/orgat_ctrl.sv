@@ -148,6 +148,17 @@ module orgat_ctrl
       clamp_integ = 24'(value);
   endfunction
 
+  // Part of a kick that lands after the next comparison, rounded away from
+  // zero because N + 1 of its 2N half periods follow the comparison. An
+  // arithmetic shift would take +1 as 0 and -1 as -1, and that bias holds
+  // the fallback loop in a limit cycle of +-4 LSB after lock.
+  function automatic logic signed [8:0] kick_tail(input logic signed [8:0] kick);
+    logic [9:0] size;
+    size      = (kick < 0) ? 10'(-kick) : 10'(kick);
+    size      = (size + 10'd1) >> 1;
+    kick_tail = (kick < 0) ? -$signed(9'(size)) : $signed(9'(size));
+  endfunction
+
   function automatic logic [3:0] clamp_n(input logic [3:0] value);
     if (value < 4'd4)
       clamp_n = 4'd4;
@@ -292,7 +303,7 @@ module orgat_ctrl
   assign slip_now    = error_held ? slip_next : slip;
   assign near_valid  = e_ok && near_found && (slip_now == SIGN_NONE);
   assign fall_decide = near_valid || (error_held && !near_taken);
-  assign e_pred      = near_valid ? e_near_trim + 13'(kick_last >>> 1)
+  assign e_pred      = near_valid ? e_near_trim + 13'(kick_tail(kick_last))
                                   : e_fall + 13'(kick_last) + 13'(kick_half);
   assign sign_now    = (e_pred > 0) ? SIGN_LAG : (e_pred < 0) ? SIGN_LEAD : SIGN_NONE;
 
@@ -475,6 +486,11 @@ module orgat_ctrl
   logic               load_mode;
   logic [25:0]        acquire_product;
   logic [14:0]        acquire_code;
+  logic [17:0]        n_ratio;
+  logic [35:0]        scaled_product;
+  logic [23:0]        integ_scaled;
+  logic [14:0]        tracked_code;
+  logic               use_tracked;
   logic               recovered;
   logic               shift_made;
   logic               fb_timeout;
@@ -521,6 +537,16 @@ module orgat_ctrl
   assign acquire_product = 26'(count_c) * 26'(recip_2n(load_n));
   assign acquire_code    = clamp_code(22'(acquire_product >> 9));
 
+  // A write while locked takes the tracked H times N_old / N_new instead.
+  // C is one count with +-1 LSB of quantisation, which leaves up to 1 LSB
+  // per cycle of frequency error after the shift, and the integrator takes
+  // tens of cycles to remove it. Ten fraction bits of H are kept for the
+  // product, far below the 2^-7 of the code.
+  assign n_ratio         = 18'({N, 1'b0}) * 18'(recip_2n(load_n));
+  assign scaled_product  = 36'(integ[23:6]) * 36'(n_ratio);
+  assign integ_scaled    = (load_n == N) ? integ : clamp_integ(26'(scaled_product >> 10));
+  assign tracked_code    = integ_scaled[23:9];
+
   always_comb begin
     state_d        = state;
     settle_count_d = settle_count;
@@ -538,7 +564,7 @@ module orgat_ctrl
     integ_d        = integ;
     kick_size_d    = kick_size;
     kick_last_d    = 9'sd0;
-    kick_half_d    = kick_last >>> 1;
+    kick_half_d    = kick_tail(kick_last);
     sign_last_d    = sign_last;
     slip_d         = slip;
     e_last_ok_d    = e_last_ok;
@@ -680,15 +706,16 @@ module orgat_ctrl
     // ---- acquisition ------------------------------------------------------
     // PRESET serves only the first acquisition after the sequencer starts,
     // because a later one may follow a change of N.
-    use_preset = first_load && (preset != 15'd0);
-    load       = ctrl_en && load_wanted && (use_preset || (count_ok && (recovered || !first_load)));
+    use_preset  = first_load && (preset != 15'd0);
+    use_tracked = !use_preset && LOCK && loop_active && restart_req && !(history_push && lock_fall);
+    load        = ctrl_en && load_wanted && (use_preset || (count_ok && (recovered || !first_load)));
     if (load_wanted && !load)
       state_d = ST_ACQUIRE;
 
     if (load) begin
-      code_base_d   = use_preset ? preset : acquire_code;
+      code_base_d   = use_preset ? preset : use_tracked ? tracked_code : acquire_code;
       code_out_d    = code_base_d;
-      integ_d       = {code_base_d, 9'd0};
+      integ_d       = use_tracked ? integ_scaled : {code_base_d, 9'd0};
       n_d           = load_n;
       m_d           = 3'd0;
       drstn_d       = 1'b1;

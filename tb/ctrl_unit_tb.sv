@@ -582,11 +582,42 @@ module ctrl_unit_tb;
     warm_start(2'd2, 1'b0, 15'd6400);
     wait_edges(4);
     req_before = req;
+    check(!lock, "N written while LOCK is low");
     write_reg(REG_CTRL, 16'h0075);
     check(n == 4'd7 && req != req_before, "N reaches the output with one REQ toggle");
     check(code == 15'((int'(dut.count_c) * 4681) >> 9),
           $sformatf("H = C/2N for the new N (code %0d, C %0d)", code, dut.count_c));
     check(dut.state == ST_SHIFT, "write of N starts acquisition at once");
+  endtask
+
+  // A write while locked scales the tracked H by N_old / N_new, and a write
+  // that keeps N keeps it. PRESET 6410 against C = 800 sets the two apart
+  // (6410 * 16 / 14 = 7325.7, C / 14 = 7314.3). The open loop holds e = 0, so
+  // the integrator keeps the preset.
+  task automatic test_change_n_locked();
+    longint integ_expect;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b1, 15'd6410);
+    wait_edges(6);
+    check(lock && dut.integ == 24'(6410 << 9), "locked with the integrator at PRESET");
+    integ_expect = ((longint'(6410) << 9) * (16 * 4681)) >> 16;
+    write_reg(REG_CTRL, 16'h0075);
+    check(n == 4'd7 && dut.integ == 24'(integ_expect) && code == 15'(integ_expect >> 9),
+          $sformatf("N 8 to 7 while locked: code %0d, expected %0d from the tracked H", code,
+                    integ_expect >> 9));
+    check(code != 15'((int'(dut.count_c) * 4681) >> 9), "N 8 to 7 while locked: not C/2N");
+
+    // RESTART keeps N
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    warm_start(2'd2, 1'b1, 15'd6410);
+    wait_edges(6);
+    write_reg(REG_CTRL, 16'h008d);
+    check(n == 4'd8 && dut.integ == 24'(6410 << 9) && code == 15'd6410 && dut.state == ST_TRACK,
+          $sformatf("RESTART while locked keeps the tracked H (code %0d)", code));
   endtask
 
   // The open loop keeps e constant, so the sign taken after the kicks still
@@ -648,6 +679,31 @@ module ctrl_unit_tb;
           "fallback: lead moves the code one step up with a kick of +1");
     wait_edges(1);
     check(dut.kick_last == 9'sd2 && code > 15'd6400, "fallback: lead kick doubles to +2");
+
+    // Half of a 1 LSB kick is taken as 1 LSB in either sign, so e = +1 and
+    // e = -1 both rest after one step and one kick.
+    fallback_unit_error(1, "lag");
+    fallback_unit_error(-1, "lead");
+  endtask
+
+  task automatic fallback_unit_error(input int error_lsb, input string label);
+    logic [23:0] integ_after;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 10.0;
+    fb_enable = 1'b1;
+    write_reg(REG_CTRL, 16'h0087);
+    write_reg(REG_TRIM, 16'(error_lsb));
+    warm_start(2'd2, 1'b0, 15'd6400, 2);
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    check(dut.kick_last == 9'(-error_lsb) && dut.kick_size == 8'd1,
+          $sformatf("fallback %s of 1 LSB: first kick %0d", label, dut.kick_last));
+    integ_after = dut.integ;
+    wait_edges(1);
+    check(dut.kick_last == 9'sd0 && dut.integ == integ_after && dut.sign_last == 2'b00,
+          $sformatf("fallback %s of 1 LSB: rests on the second edge (kick %0d, size %0d)",
+                    label, dut.kick_last, dut.kick_size));
   endtask
 
   // ==========================================================================
@@ -842,6 +898,7 @@ module ctrl_unit_tb;
     test_track_sign(-310.0, "tracking lead");
     test_lock();
     test_change_n();
+    test_change_n_locked();
     test_fallback();
     test_settle_reset();
     test_start_droop();
