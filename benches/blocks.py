@@ -2,12 +2,16 @@
 # ============================================================================
 # blocks.py                    Block measurements at one corner
 # ============================================================================
-"""Runs the regulator-and-ring bench at the corner that signoff names.
+"""Block runs at the corner that signoff names, one function a run.
 
 Under signoff the kit models come from $SIGNOFF_HEADER and the cells from
-$SIGNOFF_NETLIST. Without those variables it runs at tt on build/cells.
+$SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Without those
+variables it runs at tt on build/cells in build/run/blocks. A crossing is
+run by hand with its own header in $SIGNOFF_HEADER.
 """
 
+import json
+import math
 import os
 import re
 import shutil
@@ -18,16 +22,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# ---- Regulator presets -------------------------------------------------------
-
-# Settled node voltages of the regulator at each process corner, taken from
-# runs of the same bench, so the transient needs no start-up.
-PRESETS = {
-    "tt": {"vringpre": 0.951, "vfpre": 0.598, "vpgpre": 0.645, "racload": 2190},
-    "ss": {"vringpre": 1.030, "vfpre": 0.644, "vpgpre": 0.544, "racload": 2550},
-    "ff": {"vringpre": 0.858, "vfpre": 0.549, "vpgpre": 0.742, "racload": 1430},
-}
-
 KIT_HEADER_TT = """.lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
@@ -35,18 +29,17 @@ KIT_HEADER_TT = """.lib {models}/cornerMOSlv.lib mos_tt
 .param vdd=1.2
 """
 
-# Figures taken over from the ring bench, with the names they are printed as
-FIGURES = [(f"td_ps_band{band}", f"td_band{band}_ps") for band in range(4)] + [
-    ("vring_v_band0", "vring_v"),
-    ("iring_ua_band0", "iring_band0_ua"),
-    ("inl_min_ps_band0", "tap_inl_min_ps"),
-    ("inl_max_ps_band0", "tap_inl_max_ps"),
-    ("run_min_band0", "run_min_taps"),
-    ("run_max_band0", "run_max_taps"),
-    ("start_p0_first", "start_p0_first"),
-    ("psrr_2mhz_db", "psrr_2mhz_db"),
-    ("line_step_dvring_mv", "line_step_mv"),
-]
+# ---- Constants -------------------------------------------------------------
+
+T_REF_PS = 40000.0
+COUNT_MIN, COUNT_MAX = 544, 900
+RIPPLE_MV = 10.0
+RIPPLE_HZ = 2e6
+SETTLE_TAUS = 7
+
+# The first operating point only has to put VRING within the load
+# regulation of its final value, so any load near the ring's will do.
+RLOAD_START = 2000.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -55,69 +48,45 @@ class BenchError(RuntimeError):
     pass
 
 
-def corner_setup():
-    """Header, netlist, run folder and process of this run."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    if header and netlist:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header_text = Path(header).read_text()
-    else:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise BenchError("PDK_ROOT is not set")
-        models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
-        netlist = str(ROOT / "build/cells/all.spice")
-        folder = ROOT / "build/run/blocks"
-        header_text = KIT_HEADER_TT.format(models=models)
-        process = "tt"
-    if process not in PRESETS:
-        raise BenchError(f"no regulator presets for process '{process}'")
-    cells = Path(netlist).read_text()
-    if ".subckt ring_" not in cells.lower():
-        raise BenchError(f"{netlist} holds no ring cells")
-    folder.mkdir(parents=True, exist_ok=True)
-    return header_text, netlist, folder, process
+# ============================================================================
+# Figures
+# ============================================================================
+
+def sensitivity_pct_per_mv(td_ps, td_plus_ps, td_minus_ps, step_mv=10.0):
+    """Fractional delay change per mV of VRING, from rings at +-step_mv."""
+    if td_ps <= 0 or step_mv <= 0:
+        raise BenchError("sensitivity needs a positive delay and step")
+    slope = (td_minus_ps - td_plus_ps) / (2 * step_mv)
+    if slope <= 0:
+        raise BenchError("the ring did not slow down at the lower VRING")
+    return 100 * slope / td_ps
 
 
-def write_deck(folder, header_text, netlist, process):
-    pdk_root = os.environ["PDK_ROOT"]
-    stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    presets = PRESETS[process]
-    lines = ["* Orgat block bench, regulator and ring", header_text.rstrip()]
-    if ".param vdd" not in header_text:
-        lines.append(f".param vdd={os.environ.get('SIGNOFF_VDD', '1.2')}")
-    lines += [
-        f".include {stdcells}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice/ldo.sp'}",
-        f".include {ROOT / 'spice/ring.sp'}",
-    ]
-    lines += [f".param {name:<9}= {value}" for name, value in presets.items()]
-    lines += [f".include {ROOT / 'benches/ring.sp'}", ".end", ""]
-    deck = folder / "ring_corner.sp"
-    deck.write_text("\n".join(lines))
-    return deck
+def ring_tie_ps(sens_pct_per_mv, psrr_db, ripple_mv=RIPPLE_MV, freq_hz=RIPPLE_HZ):
+    """Peak-to-peak time interval error of the ring from a supply ripple.
+
+    psrr_db is the VRING response to VDD (negative when it rejects)."""
+    if psrr_db > 0:
+        raise BenchError(f"the regulator amplifies the ripple ({psrr_db:.1f} dB)")
+    delay_pp = sens_pct_per_mv / 100 * ripple_mv * 10 ** (psrr_db / 20)
+    return delay_pp / (2 * math.pi * freq_hz) * 1e12
 
 
-def run(deck, folder):
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    log = folder / "ring_corner.log"
-    start = time.time()
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                stdout=out, stderr=subprocess.STDOUT)
-    wall = time.time() - start
-    text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed ({result.returncode}), see {log}")
-    return text, wall
+def chosen_band(td_ps):
+    """First band, from band 0, whose count C = T_ref / t_d lies in the window."""
+    for band, td in enumerate(td_ps):
+        if td > 0 and COUNT_MIN <= T_REF_PS / td <= COUNT_MAX:
+            return band
+    return -1
 
 
-def parse(text):
+def settle_cycles(tau_us, taus=SETTLE_TAUS, t_ref_ns=T_REF_PS / 1000):
+    if tau_us <= 0:
+        raise BenchError("filter time constant must be positive")
+    return math.ceil(taus * tau_us * 1000 / t_ref_ns)
+
+
+def parse_figures(text):
     values = {}
     for line in text.splitlines():
         match = re.match(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", line)
@@ -126,23 +95,183 @@ def parse(text):
     return values
 
 
+def require(values, names, run):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{run} printed no " + ", ".join(missing))
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+class Corner:
+    def __init__(self):
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise BenchError("PDK_ROOT is not set")
+        self.pdk_root = Path(pdk_root)
+        if header and netlist:
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = Path(header).read_text()
+            self.netlist = Path(netlist).resolve()
+        else:
+            models = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models"
+            self.folder = ROOT / "build/run/blocks"
+            self.header = KIT_HEADER_TT.format(models=models)
+            self.netlist = ROOT / "build/cells/all.spice"
+        if ".param vdd" not in self.header:
+            vdd = os.environ.get("SIGNOFF_VDD")
+            if not vdd:
+                raise BenchError("the header gives no vdd and SIGNOFF_VDD is not set")
+            self.header = self.header.rstrip() + f"\n.param vdd={vdd}\n"
+        if ".subckt ring_" not in self.netlist.read_text().lower():
+            raise BenchError(f"{self.netlist} holds no ring cells")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.wall = {}
+
+    def deck(self, name, title, blocks, params, bench):
+        stdcells = self.pdk_root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        lines = [title, self.header.rstrip(), f".include {stdcells}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'spice' / block}.sp" for block in blocks]
+        lines += [f".param {key:<10} = {value:.6g}" for key, value in params.items()]
+        lines += [f".include {ROOT / 'benches' / bench}", ".end", ""]
+        (self.folder / f"{name}.sp").write_text("\n".join(lines))
+
+    def run(self, name):
+        shutil.copy(self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+                    self.folder / ".spiceinit")
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        log = self.folder / f"{name}.log"
+        start = time.time()
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                    env=env, stdout=out, stderr=subprocess.STDOUT)
+        self.wall[name] = time.time() - start
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed ({result.returncode}), see {log}")
+        for line in text.splitlines():
+            if line.startswith("ERROR"):
+                raise BenchError(f"{name}: {line}")
+        return parse_figures(text)
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def regulator_op(corner, rload):
+    """The regulator's own operating point under a resistive load."""
+    corner.deck("ldo_op", "* Orgat regulator bench, operating point", ["ldo"],
+                {"rload": rload, "rload_slow": rload, "full": 0}, "ldo_reg.sp")
+    values = corner.run("ldo_op")
+    require(values, ["op_vring_v", "op_pass_margin_mv"], "regulator operating point")
+    return values
+
+
+def ring_run(corner, vring, iload):
+    """Ring in every band on the regulator, with rings at VRING +- 10 mV."""
+    corner.deck("ring", "* Orgat regulator and ring bench", ["ldo", "ring"],
+                {"vring_op": vring, "iload": iload}, "ring.sp")
+    values = corner.run("ring")
+    names = []
+    for band in range(4):
+        names += [f"{name}_band{band}" for name in
+                  ("td_ps", "td_plus10mv_ps", "td_minus10mv_ps", "iring_ua",
+                   "vring_run_v", "inl_min_ps", "inl_max_ps", "run_min", "run_max")]
+    names += ["start_p0_first", "start_p0_delay_ps"]
+    require(values, names, "ring run")
+    return values
+
+
+def regulator_run(corner, rload, rload_slow):
+    """Loop, supply rejection, filter, output impedance and the 60 mV step."""
+    corner.deck("ldo", "* Orgat regulator bench", ["ldo"],
+                {"rload": rload, "rload_slow": rload_slow, "full": 1}, "ldo_reg.sp")
+    values = corner.run("ldo")
+    require(values, ["op_vring_v", "op_pass_margin_mv", "load_reg_mv", "phase_margin_deg",
+                     "loop_ugf_khz", "line_reg_v_per_v", "psrr_2mhz_db", "filter_tau_us",
+                     "zout_dc_ohm", "zout_2mhz_ohm", "line_step_mv"], "regulator run")
+    return values
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
 def main():
     try:
-        header_text, netlist, folder, process = corner_setup()
-        deck = write_deck(folder, header_text, netlist, process)
-        text, wall = run(deck, folder)
-        values = parse(text)
-        missing = [name for name, _ in FIGURES if name not in values]
-        if missing:
-            raise BenchError("ring bench printed no " + ", ".join(missing))
+        corner = Corner()
+        start = regulator_op(corner, RLOAD_START)
+        vring_start = start["op_vring_v"]
+        ring = ring_run(corner, vring_start, vring_start / RLOAD_START)
+
+        # The ring's own current at the regulator's VRING, in band 0 and band 3
+        iring = [ring[f"iring_ua_band{band}"] * 1e-6 for band in range(4)]
+        if min(iring) <= 0:
+            raise BenchError("the ring drew no current")
+        regulator = regulator_run(corner, vring_start / iring[0], vring_start / iring[3])
+
+        td = [ring[f"td_ps_band{band}"] for band in range(4)]
+        sens = [sensitivity_pct_per_mv(td[band], ring[f"td_plus10mv_ps_band{band}"],
+                                       ring[f"td_minus10mv_ps_band{band}"]) for band in range(4)]
+        band = chosen_band(td)
+        used = max(band, 0)
+        tie = ring_tie_ps(sens[used], regulator["psrr_2mhz_db"])
     except (BenchError, OSError, KeyError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 
+    figures = {}
+    for index in range(4):
+        figures[f"td_band{index}_ps"] = td[index]
+    figures["band_chosen"] = band
+    figures["vring_v"] = regulator["op_vring_v"]
+    figures["vring_ring_run_v"] = ring["vring_run_v_band0"]
+    figures["iring_band0_ua"] = ring["iring_ua_band0"]
+    figures["iring_band3_ua"] = ring["iring_ua_band3"]
+    figures["tap_inl_min_ps"] = ring["inl_min_ps_band0"]
+    figures["tap_inl_max_ps"] = ring["inl_max_ps_band0"]
+    figures["run_min_taps"] = ring["run_min_band0"]
+    figures["run_max_taps"] = ring["run_max_band0"]
+    figures["start_p0_first"] = ring["start_p0_first"]
+    figures["pass_margin_mv"] = regulator["op_pass_margin_mv"]
+    figures["phase_margin_deg"] = regulator["phase_margin_deg"]
+    figures["loop_ugf_khz"] = regulator["loop_ugf_khz"]
+    figures["psrr_2mhz_db"] = regulator["psrr_2mhz_db"]
+    figures["ring_sens_pct_per_mv"] = sens[used]
+    figures["load_reg_mv"] = abs(regulator["load_reg_mv"])
+    figures["line_reg_v_per_v"] = regulator["line_reg_v_per_v"]
+    figures["line_step_mv"] = regulator["line_step_mv"]
+    figures["ring_tie_ps"] = tie
+    figures["filter_tau_us"] = regulator["filter_tau_us"]
+    figures["settle_cycles"] = settle_cycles(regulator["filter_tau_us"])
+
+    params = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "source": "schematic",
+        "td_ps": td,
+        "band": band,
+        "sens_pct_per_mv": sens,
+        "psrr_2mhz_db": regulator["psrr_2mhz_db"],
+        "zout_dc_ohm": regulator["zout_dc_ohm"],
+        "zout_2mhz_ohm": regulator["zout_2mhz_ohm"],
+        "line_reg_v_per_v": regulator["line_reg_v_per_v"],
+        "vring_v": regulator["op_vring_v"],
+        "iring_ua": [value * 1e6 for value in iring],
+        "filter_tau_us": regulator["filter_tau_us"],
+        "loop_ugf_khz": regulator["loop_ugf_khz"],
+    }
+    (corner.folder / "blocks_params.json").write_text(json.dumps(params, indent=2) + "\n")
+
     print("# regulator-and-ring run (schematic)")
-    for source, name in FIGURES:
-        print(f"{name} = {values[source]:.6g}")
-    print(f"ring_wall_s = {wall:.0f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, wall in corner.wall.items():
+        print(f"{name}_wall_s = {wall:.0f}")
     return 0
 
 

@@ -22,14 +22,16 @@ import measure  # noqa: E402
 # Conditions
 # ============================================================================
 
-N_OUT          = 8
+N_DEFAULT      = 8
 T_REF          = 40e-9
 C_LOW          = 544
 C_HIGH         = 900
-SETTLE_CYCLES  = 14
+ONE_SHOT_LIMIT = 10
+SETTLE_CYCLES  = ONE_SHOT_LIMIT + 6
 TEN_CYCLES     = 10
 SETTLE_LAG     = 2e-9
 TEN_LAG        = 300e-12
+LOCK_BOUND     = 150e-12
 
 # The ten-cycle run takes about 85 min at tt and 100 min at ff_cold, so three
 # of them do not fit in CI's two hours beside the rest. It is made at tt alone
@@ -44,9 +46,7 @@ POWER_UP       = 200e-12
 
 # d_cosim output latency, longer than the largest step so that an output is
 # placed directly and no step is cut back. At 1 ps every tap edge cuts a step
-# and the outputs of ngspice-45's Icarus shim arrive out of order. Note that
-# an input event between two output batches in one step can still cancel the
-# first batch (one counter edge in 135 ns at tt).
+# and the outputs of ngspice-45's Icarus shim arrive out of order.
 COSIM_DELAY    = 25e-12
 
 # one capture D input 2 fF each, two banks, DCO mux 1 fF, wire 3 fF
@@ -55,17 +55,39 @@ CLOCK_LOAD     = 25e-15
 PIN_LOAD       = 3e-15
 WIRE           = 3e-15
 
-# reference timeline: two short set-up cycles, then the 40 ns grid from R2
+# reference timeline: two short set-up cycles, then the 40 ns grid from R3
 T_RST          = 0.1e-9
 T_R0           = 0.3e-9
+T_F0           = 0.8e-9
 T_R1           = 1.3e-9
 T_F1           = 1.8e-9
 T_R2           = 5.0e-9
 
-ROOT     = pathlib.Path.cwd()
+# first guess of the ring's load on the regulator, refined by the fits
+R_RING_GUESS   = 2200.0
+VRING_GUESS    = 1.0
+VRING_LOW      = 0.5
+
+# regulator settled from a supply ramp: 2 us ramp, 100 us run, which covers
+# seven of the reference filter's slowest time constants (12.9 us)
+LDO_RAMP       = 2e-6
+LDO_SETTLE     = 100e-6
+LDO_STEP       = 10e-9
+
+# controller activity for its power estimate: the fraction of cells that
+# switch in a reference cycle while tracking
+CTRL_ACTIVITY  = 0.15
+F_CTRL         = 25e6
+CTRL_LOAD      = 4e-15
+CTRL_VDD       = 1.2
+
+BENCHES  = pathlib.Path(__file__).resolve().parent
+ROOT     = BENCHES.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"))
 KIT      = PDK_ROOT / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+LIBERTY  = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+FRAGMENTS = ["loop_supply.sp", "loop_reference.sp"]
 RTL      = [ROOT / "rtl" / "orgat_pkg.sv", ROOT / "rtl" / "orgat_ctrl.sv",
             ROOT / "model" / "loop_behav.sv"]
 
@@ -79,7 +101,7 @@ def log(text):
 
 
 # ============================================================================
-# Corner
+# Corner and bench parameters
 # ============================================================================
 
 def corner_from_environment():
@@ -95,7 +117,6 @@ def corner_from_environment():
         "header":  pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
         "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
         "dir":     pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        "seed":    int(os.environ.get("SIGNOFF_SEED") or 1),
     }
     for key in ("header", "netlist"):
         if not corner[key].is_file():
@@ -105,125 +126,96 @@ def corner_from_environment():
     return corner
 
 
-# ============================================================================
-# Deck helpers
-# ============================================================================
-
-def si(value):
-    return f"{value:.6g}"
-
-
-def bus(name, count, first=0):
-    return [f"{name}{index}" for index in range(first, first + count)]
-
-
-def rail(bit):
-    return "VDD" if bit else "VSS"
-
-
-def preamble(corner, title, blocks, power_up=False):
-    lines = [title,
-             f".include {corner['header']}",
-             f".include {STDCELLS}",
-             f".include {corner['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / block}.sp" for block in blocks]
-    lines += [f".temp {si(corner['temp'])}",
-              ".option klu",
-              ".options method=trap",
-              "",
-              "* ---- Supplies " + "-" * 62]
-    if power_up:
-        # The dynamic nodes of the DCO leave no operating point at full
-        # supply, so the logic supplies ramp up from zero while the
-        # regulator, on its own source, holds its loaded operating point.
-        supply = f"PWL(0 0 {si(POWER_UP)} {si(corner['vdd'])})"
-    else:
-        supply = si(corner["vdd"])
-    lines += [f"vdd    VDD   0  {supply}",
-              f"vdda   VDDA  0  {si(corner['vdd'])}",
-              f"vddb   VDDB  0  {supply}",
-              "vss    VSS   0  0",
-              ""]
-    return lines
+def bench_arguments(argv=None):
+    """N and the settling run's start lag, from the command line or from
+    LOOP_N and LOOP_LAG_PS."""
+    try:
+        n = int(os.environ.get("LOOP_N") or N_DEFAULT)
+        lag_ps = float(os.environ.get("LOOP_LAG_PS") or SETTLE_LAG * 1e12)
+    except ValueError:
+        raise BenchError("LOOP_N or LOOP_LAG_PS is not a number") from None
+    parser = argparse.ArgumentParser(description="Orgat loop bench at one corner")
+    parser.add_argument("--only", choices=["settle", "ten"], help="run one of the two loop runs")
+    parser.add_argument("--n", type=int, default=n, help="multiplication factor N, 4 to 8")
+    parser.add_argument("--lag-ps", type=float, default=lag_ps,
+                        help="CKR behind CKI at the settling run's first comparison, ps; "
+                             "any value is taken modulo the reference period")
+    arguments = parser.parse_args(argv)
+    if not 4 <= arguments.n <= 8:
+        raise BenchError(f"N = {arguments.n} is outside 4 to 8")
+    if not math.isfinite(arguments.lag_ps):
+        raise BenchError("the start lag is not a number")
+    return arguments
 
 
-def pwl(edges, vdd, ramp):
-    """PWL points for a list of (time, level) steps from a low start."""
-    points = ["0 0"]
-    level = 0.0
-    for when, high in edges:
-        target = vdd if high else 0.0
-        if target == level:
-            continue
-        points.append(f"{si(when)} {si(level)}")
-        points.append(f"{si(when + ramp)} {si(target)}")
-        level = target
-    return "PWL(" + " ".join(points) + ")"
+def ctrl_word(n):
+    """CTRL: EN, one-shot mode, AUTORELOCK and N."""
+    return 0x0001 | 0x0004 | (n << 4)
 
 
-def driven(name, node, edges, vdd, ramp=REF_EDGE):
-    """A PWL behind a kit buffer on the bench supply."""
-    return [f"v{name}  {name}_src  0  {pwl(edges, vdd, ramp)}",
-            f"x{name}buf  {node}  {name}_src  VDDB  VSS  sg13g2_buf_1"]
+def code_of(td, n):
+    """PRESET and HI/HF code for N: H = C/(2N) with 7 fraction bits."""
+    return int(round(T_REF / td / (2 * n) * 128))
 
 
-def loads(nodes, value, comment, tag="w"):
-    lines = [f"* {comment}"]
-    lines += [f"c{tag}_{node}  {node}  VSS  {si(value)}" for node in nodes]
-    return lines
-
-
-# Starting points for the regulator's operating point, which does not
-# converge from zero. They only guide the solver.
-LDO_GUESS = {"VF": 0.67, "VR": 0.67, "PG": 0.5, "NB": 0.41, "PB": 0.4}
-
-
-LDO_NODES = ["NB", "PB", "RS", "SU", "VR", "VX", "VF", "TAIL", "PD1", "PG", "FB"]
-
-
-def ldo_nodeset(instance, output):
-    guesses = [f"v({output})=1.0"]
-    guesses += [f"v({instance}.{node})={value}" for node, value in LDO_GUESS.items()]
-    return [".nodeset " + " ".join(guesses)]
-
-
-def ldo_ic(instance, output, state):
-    """Regulator nodes at their loaded operating point, for a powered-up run."""
-    values = [f"v({output})={state['VRING']:.6f}"]
-    values += [f"v({instance}.{node})={state[node]:.6f}" for node in LDO_NODES]
-    return [".ic " + " ".join(values)]
-
-
-def control(corner, stop, vectors, raw):
-    return ["",
-            ".control",
-            "set num_threads=1",
-            f"set rndseed={corner['seed']}",
-            "save " + " ".join(vectors),
-            f"tran {si(MAX_STEP)} {si(stop)} 0 {si(MAX_STEP)}",
-            f"write {raw}",
-            "quit",
-            ".endc",
-            ".end",
-            ""]
+def wrapped_lag(lag):
+    """A lag taken into [-T_REF/2, T_REF/2)."""
+    return (lag + T_REF / 2) % T_REF - T_REF / 2
 
 
 # ============================================================================
 # Runs
 # ============================================================================
 
-class Run:
-    """One ngspice process in its own folder."""
+def parameter_lines(corner, values, stop=None, step=MAX_STEP):
+    lines = [f"* {'loop_param.sp':<23}Parameters of this run", "",
+             f".temp {corner['temp']:g}"]
+    common = {"vsup": corner["vdd"], "vdd_start": corner["vdd"], "t_up": POWER_UP,
+              "t_ramp": REF_EDGE, "tap_load": TAP_LOAD, "clock_load": CLOCK_LOAD,
+              "wire": WIRE, "pin_load": PIN_LOAD, "bridge": BRIDGE, "ctrl_edge": CTRL_EDGE,
+              "cosim_delay": COSIM_DELAY}
+    common.update(values)
+    if stop is not None:
+        common.update(t_stop=stop, t_step=step)
+    lines += [f".param {name:<12} = {value:.9g}" for name, value in common.items()]
+    if stop is not None:
+        lines += [".csparam t_stop = {t_stop}", ".csparam t_step = {t_step}"]
+    return lines + [""]
 
-    def __init__(self, corner, name, deck):
+
+def state_lines(state, places, kind):
+    """The regulator's operating point as .ic or .nodeset for each
+    (instance, output) pair. Every node of the instance is taken from the
+    operating point, whatever its name."""
+    lines = [f"* {'ldo_state.sp':<23}Regulator operating point"]
+    for instance, output in places:
+        values = [f"v({output})={state['vring']:.6f}"]
+        values += [f"v({instance}.{node})={value:.6f}" for node, value in state["nodes"].items()]
+        for start in range(0, len(values), 6):
+            lines.append(f".{kind} " + " ".join(values[start:start + 6]))
+    return lines + [""]
+
+
+class Run:
+    """One ngspice process on one plain deck in its own folder."""
+
+    def __init__(self, corner, name, deck, raw, parameters, state=None):
         self.name = name
         self.folder = corner["dir"] / name
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.folder.mkdir(parents=True)
         shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", self.folder / ".spiceinit")
-        (self.folder / f"{name}.sp").write_text("\n".join(deck))
-        self.raw = self.folder / f"{name}.raw"
+        shutil.copy(BENCHES / deck, self.folder / deck)
+        links = {"corner_header.sp": corner["header"], "corner_netlist.sp": corner["netlist"],
+                 "stdcells.sp": STDCELLS, "spice": ROOT / "spice"}
+        links.update({fragment: BENCHES / fragment for fragment in FRAGMENTS})
+        for link, target in links.items():
+            (self.folder / link).symlink_to(target)
+        (self.folder / "loop_param.sp").write_text("\n".join(parameters))
+        (self.folder / "ldo_state.sp").write_text("\n".join(state or [""]))
+        self.deck = deck
+        self.raw = self.folder / raw
         self.process = None
         self.wall = None
 
@@ -231,7 +223,7 @@ class Run:
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         self.log_file = open(self.folder / f"{self.name}.log", "w")
         self.started = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-b", f"{self.name}.sp"], cwd=self.folder,
+        self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=self.folder,
                                         env=environment, stdout=self.log_file,
                                         stderr=subprocess.STDOUT)
         return self
@@ -240,7 +232,7 @@ class Run:
         code = self.process.wait()
         self.wall = time.monotonic() - self.started
         self.log_file.close()
-        text = (self.folder / f"{self.name}.log").read_text(errors="replace")
+        text = self.log_text()
         errors = [line for line in text.splitlines()
                   if line.lower().startswith("error") or "event is in the past" in line]
         if code != 0 or errors or not self.raw.is_file():
@@ -248,18 +240,24 @@ class Run:
             raise BenchError(f"{self.name} run failed ({detail}), see {self.folder}")
         return measure.read_raw(self.raw)
 
+    def log_text(self):
+        return (self.folder / f"{self.name}.log").read_text(errors="replace")
+
     def run(self):
         return self.start().wait()
 
 
 def compile_top(folder, top, parameters):
-    arguments = ["iverilog", "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")]
+    arguments = ["iverilog", "-g2012", "-s", top, "-o", str(folder / "loop.vvp")]
     arguments += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
     arguments += [str(path) for path in RTL]
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed for {top}: {result.stderr.strip()}")
-    return f"{top}.vvp"
+
+
+def bits(prefix, value, count):
+    return {f"{prefix}{bit}": value >> bit & 1 for bit in range(count)}
 
 
 # ============================================================================
@@ -302,60 +300,46 @@ def ramp_time(waves, node, vdd, edge="rise"):
 # Fits on transistors
 # ============================================================================
 
-def ldo_op(corner, resistance):
-    """Operating point of the regulator under a resistive load."""
-    deck = preamble(corner, "* Orgat loop bench: regulator operating point", ["ldo"])
-    deck += ["xldo  VDDA  VDDA  VRING  VSS  ldo",
-             *ldo_nodeset("xldo", "VRING"),
-             f"rload  VRING  VSS  {si(resistance)}",
-             ".control",
-             "op",
-             "print v(VRING) " + " ".join(f"v(xldo.{node})" for node in LDO_NODES),
-             "quit",
-             ".endc",
-             ".end"]
-    run = Run(corner, "ldo_op", deck)
-    run.start()
-    run.process.wait()
-    run.log_file.close()
-    state = {}
-    for line in (run.folder / "ldo_op.log").read_text(errors="replace").splitlines():
-        name, equals, value = line.partition("=")
-        name = name.strip().lower()
-        if equals and name.startswith("v("):
-            key = name[2:-1].split(".")[-1].upper()
-            try:
-                state[key] = float(value)
-            except ValueError:
-                pass
-    missing = [node for node in ["VRING"] + LDO_NODES if node not in state]
-    if missing:
-        raise BenchError(f"regulator operating point lacks {missing}, see {run.folder}")
-    log(f"regulator: VRING {state['VRING']:.4f} V at {state['VRING'] / resistance * 1e3:.3f} mA")
-    return state
+def ldo_op(corner, resistance, name="ldo_op"):
+    """Operating point of the regulator under a resistive load, every node
+    of the instance read back by name from the raw file. Where the operating
+    point finds no solution, the regulator is settled from a supply ramp."""
+    parameters = parameter_lines(corner, {"r_ring": resistance, "vring_guess": VRING_GUESS})
+    try:
+        waves = Run(corner, name, "loop_ldo.sp", "ldo_op.raw", parameters).run()
+        if "v(vring)" not in {key.lower() for key in waves}:
+            raise BenchError("no VRING in the operating point")
+        point = 0
+    except (BenchError, measure.MeasureError) as error:
+        log(f"regulator: no operating point ({error}), settling it from a supply ramp")
+        parameters = parameter_lines(corner, {"r_ring": resistance, "t_ramp_up": LDO_RAMP},
+                                     LDO_SETTLE, LDO_STEP)
+        waves = Run(corner, f"{name}_ramp", "loop_ldo_ramp.sp", "ldo_ramp.raw",
+                    parameters).run()
+        point = -1
+    nodes = {}
+    for key, values in waves.items():
+        name_lower = key.lower()
+        if name_lower.startswith("v(xldo.") and "#" not in name_lower:
+            nodes[name_lower[len("v(xldo."):-1]] = float(values[point])
+    if not nodes or "v(vring)" not in {key.lower() for key in waves}:
+        raise BenchError("the regulator's operating point holds no regulator nodes")
+    vring = float(waves["v(VRING)"][point])
+    if not VRING_LOW <= vring <= corner["vdd"]:
+        raise BenchError(f"the regulator settles at VRING {vring:.4f} V")
+    log(f"regulator: VRING {vring:.4f} V at {vring / resistance * 1e3:.3f} mA, "
+        f"{len(nodes)} nodes of the instance taken")
+    return {"vring": vring, "nodes": nodes, "resistance": resistance}
 
 
-def ring_fit(corner, state=None, name="ring_fit"):
+def ring_fit(corner, state, name="ring_fit"):
     vdd = corner["vdd"]
     stop = 12e-9
-    deck = preamble(corner, "* Orgat loop bench: ring fit in every band", ["ldo", "ring"],
-                    power_up=state is not None)
-    deck += ["* ---- Start " + "-" * 65]
-    deck += driven("start", "START", [(T_R0, 1)], vdd)
-    vectors = ["v(START)"]
-    for band in range(4):
-        taps = bus(f"p{band}_", 16)
-        deck += ["", f"* ---- Band {band} " + "-" * 63,
-                 f"xldo{band}  VDDA  VDDA  vreg{band}  VSS  ldo",
-                 *(ldo_ic(f"xldo{band}", f"vreg{band}", state) if state
-                   else ldo_nodeset(f"xldo{band}", f"vreg{band}")),
-                 f"vring{band}  vreg{band}  vr{band}  0",
-                 f"xring{band}  START  {rail(band & 1)}  {rail(band >> 1)}  " + "  ".join(taps)
-                 + f"  ca{band}  cb{band}  vr{band}  VDD  VSS  ring"]
-        deck += loads(taps, TAP_LOAD, "two capture inputs, the DCO mux and wire")
-        deck += loads([f"ca{band}", f"cb{band}"], CLOCK_LOAD, "counter and DCO clock inputs")
-        vectors += [f"v(p{band}_0)", f"v(ca{band})", f"v(vr{band})", f"i(vring{band})"]
-    waves = Run(corner, name, deck + control(corner, stop, vectors, f"{name}.raw")).run()
+    parameters = parameter_lines(corner, {"vdd_start": 0.0, "t_r0": T_R0}, stop)
+    places = [(f"xldo{band}", f"vreg{band}") for band in range(4)]
+    run = Run(corner, name, "loop_ring.sp", "ring_fit.raw", parameters,
+              state_lines(state, places, "ic"))
+    waves = run.run()
 
     start = first_after(edges(waves, "START", vdd), 0)
     bands = []
@@ -386,67 +370,34 @@ def ring_fit(corner, state=None, name="ring_fit"):
     return bands, chosen
 
 
-def settled_ring_fit(corner, attempts=4):
-    """Ring fits repeated from the regulator's operating point under the
-    ring's own current, until that current and VRING agree."""
-    ring, band = ring_fit(corner, name="ring_start")
+def settled_ring_fit(corner, attempts=5):
+    """Regulator operating points and ring fits in turn, each operating
+    point under the current the last fit drew, until VRING agrees."""
+    resistance = R_RING_GUESS
     for attempt in range(attempts):
-        resistance = ring[band]["vring"] / ring[band]["current"]
-        state = ldo_op(corner, resistance)
+        state = ldo_op(corner, resistance, name=f"ldo_op{attempt}")
         ring, band = ring_fit(corner, state, name=f"ring_fit{attempt}")
-        if abs(ring[band]["vring"] - state["VRING"]) < 0.01:
+        if abs(ring[band]["vring"] - state["vring"]) < 0.01:
             return ring, band, state
+        resistance = ring[band]["vring"] / ring[band]["current"]
     raise BenchError(f"VRING did not settle in {attempts} ring fits")
 
 
-def code_of(td):
-    """PRESET and HI/HF code for N_OUT: H = C/(2N) with 7 fraction bits."""
-    return int(round(T_REF / td / (2 * N_OUT) * 128))
-
-
-def delay_fit(corner, ring, band, state):
+def delay_fit(corner, ring, band, state, n):
     """Counter, DCO, divider and iobuf delays on transistors."""
     vdd = corner["vdd"]
     td = ring[band]["td"]
-    code = code_of(td)
+    code = code_of(td, n)
     hi, hf = code >> 7, code & 127
     t_drstn = 3e-9
-    t_ref = 1e-9
+    t_edge = 1e-9
     stop = t_drstn + 32 * td + 5 * (hi + 1) * td + 1e-9
-
-    taps = bus("P", 16)
-    lap_bits = bus("A", 8) + bus("B", 8)
-    deck = preamble(corner, "* Orgat loop bench: counter, DCO, divider and iobuf delays",
-                    ["ldo", "ring", "lapcount", "dco", "fbdiv", "iobuf"], power_up=True)
-    deck += ["* ---- Stimulus " + "-" * 62]
-    deck += driven("start", "START", [(0.5e-9, 1)], vdd)
-    deck += driven("drstn", "DRSTN", [(t_drstn, 1)], vdd)
-    deck += driven("ref", "REF_CLK", [(t_ref, 1), (t_ref + 2e-9, 0)], vdd)
-    deck += ["",
-             "* ---- Blocks " + "-" * 64,
-             "xldo  VDDA  VDDA  VRING  VSS  ldo",
-             *ldo_ic("xldo", "VRING", state),
-             f"xring  START  {rail(band & 1)}  {rail(band >> 1)}  " + "  ".join(taps)
-             + "  CA  CB  VRING  VDD  VSS  ring",
-             "xlap  CA  CB  START  " + "  ".join(lap_bits) + "  VDD  VSS  lapcount",
-             "xdco  " + "  ".join(taps) + "  CA  CB  "
-             + "  ".join(rail(hi >> bit & 1) for bit in range(8)) + "  "
-             + "  ".join(rail(hf >> bit & 1) for bit in range(7))
-             + "  VSS  DRSTN  CKO  VDD  VSS  dco",
-             "xfb  CKF  " + "  ".join(rail(N_OUT >> bit & 1) for bit in range(4))
-             + "  VSS  VSS  VSS  VSS  DRSTN  CKR  VDD  VSS  fbdiv",
-             "xio  REF_CLK  CKO  CKI  CLK_OUT  CKF  VDD  VSS  iobuf",
-             "",
-             "* ---- Loads " + "-" * 65,
-             "xtree  TREE  CLK_OUT  VDDB  VSS  sg13g2_buf_8",
-             "cout  CLK_OUT  VSS  100f",
-             "ctree  TREE  VSS  20f"]
-    deck += loads(taps, TAP_LOAD - 1e-15, "two capture inputs and wire")
-    deck += loads(lap_bits, TAP_LOAD - 1e-15, "two capture inputs and wire")
-    deck += loads(["CKI", "CKR"], 8e-15, "capture clock buffer and wire")
-    vectors = ["v(START)", "v(DRSTN)", "v(REF_CLK)", "v(CKI)", "v(P0)", "v(P8)", "v(CA)",
-               "v(A1)", "v(CKO)", "v(CLK_OUT)", "v(CKF)", "v(CKR)"]
-    waves = Run(corner, "delay_fit", deck + control(corner, stop, vectors, "delay_fit.raw")).run()
+    values = {"vdd_start": 0.0, "t_start": 0.5e-9, "t_drstn": t_drstn, "t_edge": t_edge,
+              **bits("band", band, 2), **bits("hi", hi, 8), **bits("hf", hf, 7), **bits("n", n, 4)}
+    run = Run(corner, "delay_fit", "loop_delay.sp", "delay_fit.raw",
+              parameter_lines(corner, values, stop),
+              state_lines(state, [("xldo", "VRING")], "ic"))
+    waves = run.run()
 
     ca = edges(waves, "CA", vdd)
     p8 = edges(waves, "P8", vdd)
@@ -470,8 +421,9 @@ def delay_fit(corner, ring, band, state):
         "ckr_ramp": ramp_time(waves, "CKR", vdd, "rise"),
         "cko_to_ckf": first_after(ckf, first) - first,
         "t_ckr": float(ckr[0]) - last_before(ckf, float(ckr[0])),
-        "ref_rise": first_after(edges(waves, "CKI", vdd), t_ref) - first_after(edges(waves, "REF_CLK", vdd), 0),
-        "ref_fall": (first_after(edges(waves, "CKI", vdd, "fall"), t_ref)
+        "ref_rise": (first_after(edges(waves, "CKI", vdd), t_edge)
+                     - first_after(edges(waves, "REF_CLK", vdd), 0)),
+        "ref_fall": (first_after(edges(waves, "CKI", vdd, "fall"), t_edge)
                      - first_after(edges(waves, "REF_CLK", vdd, "fall"), 0)),
         "code": code,
     }
@@ -488,47 +440,41 @@ def delay_fit(corner, ring, band, state):
 # ============================================================================
 
 def timeline(td, fit, lag, start_path, drstn_path, cycles, tail, shift=0.0):
-    """Rising edges on a 40 ns grid from R2, with the START and DRSTN falling
-    edges placed so that the first feedback edge is lag behind the reference
-    at the captures. START moves by up to a lap to set the ring phase, and
-    DRSTN sits 0.3 lap after a CA edge so the DCO arms two CA edges later.
-    A measured start error is removed by shift: whole laps move DRSTN to
-    another CA edge and the rest moves the ring's start."""
+    """Reference edges that put the first feedback edge lag behind the
+    reference at the captures. START moves by up to a lap to set the ring
+    phase, and DRSTN sits 0.3 lap after a CA edge so the DCO arms FIRST_ARM
+    CA edges later. A lag is taken modulo the reference period, so DRSTN
+    always falls in the cycle before the comparison, and that cycle is
+    stretched when the comparison is too close to R2 for it. A measured
+    start error is removed by shift."""
     lap = 16 * td
-    rise = [T_R0, T_R1] + [T_R2 + k * T_REF for k in range(cycles + 2)]
-    compare = rise[3]
     to_ckr = 8 * td - fit["t_ca"] + fit["t_out"] + fit["cko_to_ckf"] + fit["t_ckr"]
-    arm = compare + fit["ref_rise"] + lag - to_ckr
+    to_drstn = (fit["first_arm"] - 0.3) * lap + fit["ref_fall"] + drstn_path
 
-    laps = round(shift / lap)
+    # DRSTN's falling reference edge relative to the comparison edge
+    offset = fit["ref_rise"] + lag + shift - to_ckr - to_drstn
+    offset = (offset + 0.25e-9) % T_REF - T_REF - 0.25e-9
+    compare = max(T_R2 + T_REF, T_R2 + 1e-9 - offset)
+    f2 = compare + offset
+    arm = f2 + to_drstn
+
     to_ca = fit["ref_fall"] + start_path + fit["t_start"] + fit["t_ca"]
-    f1 = T_F1 + (arm + shift - laps * lap - (T_F1 + to_ca)) % lap
-    armed_after = arm + shift - (fit["first_arm"] - 0.3) * lap
-    f2 = armed_after - fit["ref_fall"] - drstn_path
-    if not rise[2] + 1e-9 < f2 < compare - 0.25e-9:
-        raise BenchError(f"a lag of {lag * 1e12:.0f} ps needs DRSTN {(compare - f2) * 1e12:.0f} ps "
-                         "before the comparison edge, which the reference cannot give")
-
-    steps = []
-    fall = {0: T_R0 + 0.5e-9, 1: f1, 2: f2}
-    for index, when in enumerate(rise):
-        steps.append((when, 1))
-        steps.append((fall.get(index, when + T_REF / 2), 0))
-    stop = rise[2] + cycles * T_REF + tail
-    steps = [(when, level) for when, level in steps if when < stop]
+    f1 = T_F1 + (arm - (T_F1 + to_ca)) % lap
+    stop = compare + (cycles - 1) * T_REF + tail
+    values = {"t_rst": T_RST, "t_r0": T_R0, "t_f0": T_F0, "t_r1": T_R1, "t_f1": f1,
+              "t_r2": T_R2, "t_f2": f2, "t_r3": compare, "t_ref": T_REF}
     log(f"timeline: START edge {f1 * 1e9:.3f} ns, DRSTN edge {f2 * 1e9:.3f} ns, "
         f"first comparison {compare * 1e9:.3f} ns, stop {stop * 1e9:.3f} ns")
-    return {"steps": steps, "compare": compare, "stop": stop, "rise": rise}
+    return {"values": values, "compare": compare, "stop": stop}
 
 
 # ============================================================================
 # Settling run
 # ============================================================================
 
-def settle_deck(corner, ring, band, fit):
-    vdd = corner["vdd"]
+def settle_run(corner, ring, band, fit, state, n, lag):
     td = ring[band]["td"]
-    code = code_of(td)
+    code = code_of(td, n)
     settle_word = (1 << 14) | (band << 12)
 
     # Tap ramps are a whole number of t_d, so every ramp ends where another
@@ -542,166 +488,80 @@ def settle_deck(corner, ring, band, fit):
     t_ckr = fit["t_ckr"] - BRIDGE - COSIM_DELAY - fit["ckr_ramp"] / 2
     if min(t_start, t_out, t_ckr) < 0:
         raise BenchError("a fitted delay is shorter than the bridges in front of it")
-    parameters = {
-        "TD0": si(ring[0]["td"] * 1e12), "TD1": si(ring[1]["td"] * 1e12),
-        "TD2": si(ring[2]["td"] * 1e12), "TD3": si(ring[3]["td"] * 1e12),
-        "T_START": si(t_start * 1e12), "T_CA": 0, "T_CQ": si(t_cq * 1e12),
-        "FIRST_ARM": fit["first_arm"], "T_OUT": si(t_out * 1e12), "T_CKR": si(t_ckr * 1e12),
-        "SETTLE_WORD": settle_word, "PRESET_WORD": code,
+    model = {
+        "TD0": f"{ring[0]['td'] * 1e12:.6g}", "TD1": f"{ring[1]['td'] * 1e12:.6g}",
+        "TD2": f"{ring[2]['td'] * 1e12:.6g}", "TD3": f"{ring[3]['td'] * 1e12:.6g}",
+        "T_START": f"{t_start * 1e12:.6g}", "T_CA": 0, "T_CQ": f"{t_cq * 1e12:.6g}",
+        "FIRST_ARM": fit["first_arm"], "T_OUT": f"{t_out * 1e12:.6g}",
+        "T_CKR": f"{t_ckr * 1e12:.6g}",
+        "CTRL_WORD": ctrl_word(n), "SETTLE_WORD": settle_word, "PRESET_WORD": code,
     }
-    log(f"settling run: P0 to counter outputs {(ring[band]['t_ca'] + fit['t_cq']) / td:.2f} t_d "
-        f"on transistors, {t_cq / td:.0f} t_d in the model")
+    log(f"settling run: N {n}, start lag {lag * 1e12:.0f} ps, P0 to counter outputs "
+        f"{(ring[band]['t_ca'] + fit['t_cq']) / td:.2f} t_d on transistors, "
+        f"{t_cq / td:.0f} t_d in the model")
     log("settling run: model delays (ps) " + ", ".join(
-        f"{key} {value}" for key, value in parameters.items() if key.startswith("T")))
+        f"{key} {value}" for key, value in model.items() if key.startswith("T")))
 
     # CA is the P0 event in the model, ahead of P0 at the captures by the latency
     timing = dict(fit, t_start=ring[band]["t_start"], t_ca=-latency)
-    plan = timeline(td, timing, SETTLE_LAG, BRIDGE, BRIDGE, SETTLE_CYCLES, 3e-9)
+    plan = timeline(td, timing, lag, BRIDGE, BRIDGE, SETTLE_CYCLES, T_REF / (2 * n) + 0.5e-9)
     resistance = ring[band]["vring"] / ring[band]["current"]
-
-    taps = bus("P", 16)
-    lap_bits = bus("A", 8) + bus("B", 8)
-    ref_q, fb_q = bus("RQ", 32), bus("FQ", 32)
-    deck = preamble(corner, "* Orgat loop bench: settling run", ["ldo", "capture", "iobuf"])
-    deck += ["* ---- Reference and reset " + "-" * 51]
-    deck += driven("ref", "REF_CLK", plan["steps"], vdd)
-    deck += driven("rst", "RST_N", [(T_RST, 1)], vdd)
-    deck += ["",
-             "* ---- Regulator " + "-" * 60,
-             "* The run starts from the regulator's operating point, so EN is held",
-             "* high and the controller's LDO_EN only drives its own load.",
-             "xldo  VDDA  VDDA  VRING  VSS  ldo",
-             *ldo_nodeset("xldo", "VRING"),
-             "* plain resistor drawing the behavioural ring's fitted current",
-             f"rring  VRING  VSS  {si(resistance)}",
-             "",
-             "* ---- Captures and iobuf " + "-" * 52,
-             "xcapr  CKI  " + "  ".join(taps + lap_bits + ref_q) + "  RTG  VDD  VSS  capture",
-             "xcapf  CKR  " + "  ".join(taps + lap_bits + fb_q) + "  FTG  VDD  VSS  capture",
-             "xio  REF_CLK  CKO  CKI  CLK_OUT  CKF  VDD  VSS  iobuf",
-             "xtree  TREE  CLK_OUT  VDDB  VSS  sg13g2_buf_8",
-             "cout  CLK_OUT  VSS  100f",
-             "ctree  TREE  VSS  20f",
-             ""]
-    deck += loads(taps + lap_bits, WIRE, "wire estimate")
-    deck += loads(["CKO", "CKR", "CKI", "CKF"], WIRE, "wire estimate")
-    deck += loads(ref_q + fb_q + ["RTG", "FTG", "CKI", "CKF", "RST_N"], PIN_LOAD + 5e-15,
-                  "controller input gate and wire", "g")
-    deck += ["",
-             "* ---- Controller and behavioural blocks " + "-" * 37,
-             f".model to_logic adc_bridge in_low={si(vdd / 2)} in_high={si(vdd / 2)}"
-             f" rise_delay={si(BRIDGE)} fall_delay={si(BRIDGE)}",
-             f".model tap_edge dac_bridge out_low=0 out_high={si(vdd)} out_undef={si(vdd / 2)}"
-             f" t_rise={si(tap_ramp)} t_fall={si(tap_ramp)}",
-             f".model cko_edge dac_bridge out_low=0 out_high={si(vdd)} out_undef={si(vdd / 2)}"
-             f" t_rise={si(fit['cko_ramp'])} t_fall={si(fit['cko_ramp'])}",
-             f".model ckr_edge dac_bridge out_low=0 out_high={si(vdd)} out_undef={si(vdd / 2)}"
-             f" t_rise={si(fit['ckr_ramp'])} t_fall={si(fit['ckr_ramp'])}",
-             f".model ctrl_edge dac_bridge out_low=0 out_high={si(vdd)} out_undef={si(vdd / 2)}"
-             f" t_rise={si(CTRL_EDGE)} t_fall={si(CTRL_EDGE)}",
-             f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"orgat_settle.vvp\"]"
-             f" delay={si(COSIM_DELAY)}"]
-    inputs_analog = ["RST_N", "CKI", "CKF", "RTG", "FTG"] + ref_q[::-1] + fb_q[::-1]
-    inputs = [f"d_{node.lower()}" for node in inputs_analog]
-    taps_out = [f"d_{node.lower()}" for node in taps[::-1]]
-    laps_out = [f"d_{node.lower()}" for node in (bus("B", 8)[::-1] + bus("A", 8)[::-1])]
-    ctl_out = ["d_cko", "d_ckr", "d_ldo_en_b", "d_lock_b", "d_cal_fail_b"]
-    deck += [f"ain  [{' '.join(inputs_analog)}]  [{' '.join(inputs)}]  to_logic",
-             f"alogic  [{' '.join(inputs)}]  [{' '.join(taps_out + laps_out + ctl_out)}]  loop_logic",
-             f"atap  [{' '.join(taps_out)}]  [{' '.join(taps[::-1])}]  tap_edge",
-             f"alap  [{' '.join(laps_out)}]  [{' '.join(bus('B', 8)[::-1] + bus('A', 8)[::-1])}]  tap_edge",
-             "acko  [d_cko]  [CKO]  cko_edge",
-             "ackr  [d_ckr]  [CKR]  ckr_edge",
-             "actl  [d_ldo_en_b d_lock_b d_cal_fail_b]  [ldo_en_b lock_b cal_fail_b]  ctrl_edge",
-             "* controller outputs through kit inverters",
-             "xinv_ldo_en  LDO_EN  ldo_en_b  VDDB  VSS  sg13g2_inv_1",
-             "xinv_lock  LOCK  lock_b  VDDB  VSS  sg13g2_inv_1",
-             "xinv_cal_fail  CAL_FAIL  cal_fail_b  VDDB  VSS  sg13g2_inv_1"]
-    deck += loads(["LDO_EN", "LOCK", "CAL_FAIL"], PIN_LOAD, "kit gate input", "g")
-    vectors = ["v(REF_CLK)", "v(CKI)", "v(CKR)", "v(CKO)", "v(CLK_OUT)", "v(LOCK)",
-               "v(CAL_FAIL)", "v(VRING)", "v(P0)"]
-    deck += control(corner, plan["stop"], vectors, "settle.raw")
-    return deck, parameters, plan, code
+    values = dict(plan["values"], r_ring=resistance, tap_ramp=tap_ramp,
+                  cko_ramp=fit["cko_ramp"], ckr_ramp=fit["ckr_ramp"])
+    run = Run(corner, "settle", "settle.sp", "settle.raw",
+              parameter_lines(corner, values, plan["stop"]),
+              state_lines(state, [("xldo", "VRING")], "nodeset"))
+    compile_top(run.folder, "orgat_settle", model)
+    plan.update(code=code, td=td, tap_ramp=tap_ramp, n=n, t_cq=t_cq)
+    return run, plan
 
 
 # ============================================================================
 # Ten-cycle transistor run
 # ============================================================================
 
-CTRL_BITS = (["LDO_EN", "START", "BAND1", "BAND0", "DRSTN", "REQ"] + bus("N", 4)[::-1]
-             + bus("M", 3)[::-1] + bus("HI", 8)[::-1] + bus("HF", 7)[::-1] + ["LOCK", "CAL_FAIL"])
-
 # CKI falling edge to a controller output at its block: bridge, d_cosim,
 # half the ramp and the kit inverter
 CTRL_PATH = BRIDGE + COSIM_DELAY + CTRL_EDGE / 2 + 25e-12
 
+TEN_BLOCKS = ["ldo", "ring", "lapcount", "capture", "dco", "fbdiv", "iobuf", "orgat_top"]
 
-def ten_deck(corner, ring, band, fit, state, shift=0.0, stop=None, raw="ten.raw"):
-    vdd = corner["vdd"]
+
+def ten_run(corner, ring, band, fit, state, n, code, name, shift=0.0, tail=None):
     td = ring[band]["td"]
-    code = code_of(td)
     settle_word = (1 << 15) | (1 << 14) | (band << 12)
-    parameters = {"SETTLE_WORD": settle_word, "PRESET_WORD": code}
+    model = {"CTRL_WORD": ctrl_word(n), "SETTLE_WORD": settle_word, "PRESET_WORD": code}
     timing = dict(fit, t_start=ring[band]["t_start"], t_ca=max(ring[band]["t_ca"], 0))
     plan = timeline(td, timing, TEN_LAG, CTRL_PATH, CTRL_PATH, TEN_CYCLES + 1, 0.5e-9, shift)
-    if stop:
-        plan["stop"] = stop
+    if tail is not None:
+        plan["stop"] = plan["compare"] + tail
+        log(f"{name}: stop {plan['stop'] * 1e9:.3f} ns")
+    values = dict(plan["values"], vdd_start=0.0)
+    run = Run(corner, name, "ten.sp", "ten.raw",
+              parameter_lines(corner, values, plan["stop"]),
+              state_lines(state, [("xtop.xldo", "xtop.VRING")], "ic"))
+    compile_top(run.folder, "orgat_ten", model)
+    plan.update(code=code, td=td, n=n)
+    return run, plan
 
-    ref_q, fb_q = bus("RQ", 32), bus("FQ", 32)
-    controls = ["START", "BAND0", "BAND1", "DRSTN"] + bus("HI", 8) + bus("HF", 7) + ["REQ"] \
-        + bus("N", 4) + bus("M", 3)
-    deck = preamble(corner, "* Orgat loop bench: ten-cycle transistor run",
-                    ["ldo", "ring", "lapcount", "capture", "dco", "fbdiv", "iobuf", "orgat_top"],
-                    power_up=True)
-    deck += ["* ---- Reference and reset " + "-" * 51]
-    deck += driven("ref", "REF_CLK", plan["steps"], vdd)
-    deck += driven("rst", "RST_N", [(T_RST, 1)], vdd)
-    deck += ["",
-             "* ---- Orgat " + "-" * 65,
-             "* The run starts from the regulator's operating point, so its EN is held",
-             "* high and the controller's LDO_EN only drives its own load.",
-             "xtop  REF_CLK  CLK_OUT  VDDA  " + "  ".join(controls) + "  CKI  RTG  FTG  "
-             + "  ".join(ref_q + fb_q) + "  VDDA  VDD  VSS  orgat_top",
-             *ldo_ic("xtop.xldo", "xtop.VRING", state),
-             "xtree  TREE  CLK_OUT  VDDB  VSS  sg13g2_buf_8",
-             "cout  CLK_OUT  VSS  100f",
-             "ctree  TREE  VSS  20f",
-             ""]
-    deck += loads(CTRL_BITS, WIRE, "wire estimate")
-    deck += loads(ref_q + fb_q + ["RTG", "FTG", "CKI", "RST_N"], PIN_LOAD + 5e-15,
-                  "controller input gate and wire", "g")
-    deck += loads(["LDO_EN", "LOCK", "CAL_FAIL"], PIN_LOAD, "kit gate input", "k")
 
-    inputs_analog = ["RST_N", "CKI", "RTG", "FTG"] + ref_q[::-1] + fb_q[::-1]
-    inputs = [f"d_{node.lower()}" for node in inputs_analog]
-    outputs = [f"d_{node.lower()}_b" for node in CTRL_BITS]
-    inverted = [f"{node.lower()}_b" for node in CTRL_BITS]
-    deck += ["",
-             "* ---- Controller " + "-" * 59,
-             f".model to_logic adc_bridge in_low={si(vdd / 2)} in_high={si(vdd / 2)}"
-             f" rise_delay={si(BRIDGE)} fall_delay={si(BRIDGE)}",
-             f".model ctrl_edge dac_bridge out_low=0 out_high={si(vdd)} out_undef={si(vdd / 2)}"
-             f" t_rise={si(CTRL_EDGE)} t_fall={si(CTRL_EDGE)}",
-             f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"orgat_ten.vvp\"]"
-             f" delay={si(COSIM_DELAY)}",
-             f"ain  [{' '.join(inputs_analog)}]  [{' '.join(inputs)}]  to_logic",
-             f"alogic  [{' '.join(inputs)}]  [{' '.join(outputs)}]  loop_logic",
-             f"actl  [{' '.join(outputs)}]  [{' '.join(inverted)}]  ctrl_edge",
-             "* controller outputs through kit inverters"]
-    deck += [f"xinv_{node.lower()}  {node}  {node.lower()}_b  VDDB  VSS  sg13g2_inv_1"
-             for node in CTRL_BITS]
-    vectors = (["v(REF_CLK)", "v(CKI)", "v(xtop.CKR)", "v(xtop.CKO)", "v(CLK_OUT)", "v(LOCK)",
-                "v(xtop.VRING)", "v(DRSTN)", "i(vdd)", "i(vdda)"]
-               + [f"v({node})" for node in bus("HI", 8) + bus("HF", 7)])
-    deck += control(corner, plan["stop"], vectors, raw)
-    return deck, parameters, plan, code
+def measured_lap(waves, vdd, plan):
+    """The ring's lap in the deck itself, from the P0 edges of the last
+    reference cycle before the first comparison."""
+    p0 = edges(waves, "xtop.P0", vdd)
+    window = p0[(p0 > plan["compare"] - T_REF) & (p0 < plan["compare"])]
+    if window.size < 5:
+        raise BenchError(f"{window.size} P0 edges in the cycle before the first comparison")
+    return float(np.median(np.diff(window)))
 
 
 # ============================================================================
 # Transistor count
 # ============================================================================
 
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+def is_transistor(model):
+    """A kit MOS device, by the kit's naming."""
+    return model.startswith("sg13_") and model.endswith(("_nmos", "_pmos"))
 
 
 def spice_lines(text):
@@ -740,7 +600,7 @@ def count_transistors(deck_lines, sources):
     memo = {}
 
     def count(model):
-        if model in DEVICES:
+        if is_transistor(model):
             return 1
         if model not in subckts:
             return 0
@@ -763,6 +623,146 @@ def deck_sources(corner, blocks):
 # Figures
 # ============================================================================
 
+# The controller takes an edge's error on the falling CKI edge of the same
+# cycle and raises LOCK there with the fourth, so the first of the four lies
+# three edges before the last reference edge ahead of LOCK's rise (the fourth
+# edge counted back from the rise).
+LOCK_EDGES = 3
+
+
+def lock_figures(ref, errors, lock_rises, lock_falls, lock_final, bound=LOCK_BOUND):
+    """Lock edge, error after lock and the port check, from the comparison
+    edges, the port error at each of them and LOCK's crossings.
+
+    LOCK is judged against the first edge after which every port error stays
+    within bound, which is the last edge outside it. A LOCK that rose before
+    that edge, fell again or is low at the end fails.
+    """
+    ref = np.asarray(ref, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref.size != errors.size or ref.size < LOCK_EDGES + 1:
+        raise BenchError(f"{ref.size} comparison edges against {errors.size} errors")
+    settled = measure.settled_cycle(errors, bound)
+    result = {"settled": settled, "rose": False, "held": False, "early": False,
+              "lock_cycles": None, "error_after_lock": None, "ok": False}
+    rises = np.asarray(lock_rises, dtype=float)
+    if rises.size == 0:
+        return result
+    lock_time = float(rises[0])
+    before = np.flatnonzero(ref < lock_time)
+    if before.size == 0 or before[-1] - LOCK_EDGES < 0:
+        raise BenchError(f"LOCK rose at {lock_time:.4g} s, before four comparisons")
+    first = int(before[-1]) - LOCK_EDGES
+    falls = np.asarray(lock_falls, dtype=float)
+    result.update(rose=True, lock_time=lock_time, first=first, lock_cycles=first + 1,
+                  error_after_lock=float(np.max(np.abs(errors[first:]))),
+                  held=bool(falls[falls > lock_time].size == 0 and lock_final))
+    result["early"] = settled is None or (settled > 0 and lock_time < ref[settled - 1])
+    result["ok"] = result["held"] and not result["early"]
+    return result
+
+
+def lfsr_next(word):
+    return ((word << 1) & 0xFF) | ((word >> 7 ^ word >> 5 ^ word >> 4 ^ word >> 3) & 1)
+
+
+def lap_problems(p0, td, tolerance=0.25):
+    """Ring laps that are not 16 t_d of the fitted band."""
+    laps = np.diff(np.asarray(p0, dtype=float)) / td
+    return [f"ring lap {index} of {value:.2f} t_d at {p0[index + 1] * 1e9:.3f} ns"
+            for index, value in enumerate(laps) if abs(value - 16) > tolerance]
+
+
+def counter_problems(words, name):
+    """Counter words taken once a lap that do not follow the LFSR."""
+    problems = []
+    for index in range(1, len(words)):
+        if words[index] != lfsr_next(words[index - 1]):
+            problems.append(f"counter {name} read {words[index]:#04x} after "
+                            f"{words[index - 1]:#04x} at lap {index}")
+    return problems
+
+
+def half_period_problems(cko, td, codes, n):
+    """CKO half periods outside what the codes the controller sent allow.
+    A lost toggle doubles a half period and an extra one leaves a sliver.
+    The one-shot delay is spread over 2N half periods, so each may grow by
+    up to H/N."""
+    low = 0.6 * min(codes) - 2
+    high = max(codes) * (1 + 1 / n) + 2
+    halves = np.diff(np.asarray(cko, dtype=float)) / td
+    return [f"CKO half period {value:.2f} t_d at {cko[index + 1] * 1e9:.3f} ns "
+            f"outside {low:.1f} to {high:.1f}"
+            for index, value in enumerate(halves) if not low <= value <= high]
+
+
+def divider_problems(cko_rise, ckr_rise, n):
+    """CKO periods between CKR rising edges outside N - N/2 to N."""
+    problems = []
+    cko_rise = np.asarray(cko_rise, dtype=float)
+    for index in range(1, len(ckr_rise)):
+        count = int(np.sum((cko_rise > ckr_rise[index - 1]) & (cko_rise <= ckr_rise[index])))
+        if not n - n // 2 <= count <= n:
+            problems.append(f"{count} CKO periods between CKR edges at "
+                            f"{ckr_rise[index] * 1e9:.3f} ns")
+    return problems
+
+
+def codes_from_log(text):
+    """Codes (HI + HF/128) the controller sent, from the run log."""
+    codes = []
+    for line in text.splitlines():
+        fields = line.split()
+        if "REQ" in fields and "HI" in fields and "HF" in fields:
+            try:
+                hi = fields[fields.index("HI") + 1]
+                hf = fields[fields.index("HF") + 1]
+            except IndexError:
+                raise BenchError(f"unreadable request line: {line.strip()}") from None
+            # the controller's outputs are unknown until its reset
+            if hi.lower() == "x" and hf.lower() == "x":
+                continue
+            try:
+                codes.append(int(hi) + int(hf) / 128)
+            except ValueError:
+                raise BenchError(f"unreadable request line: {line.strip()}") from None
+    return codes
+
+
+def word_at(waves, names, moments, vdd):
+    t = waves["time"]
+    words = np.zeros(len(moments), dtype=int)
+    for bit, name in enumerate(names):
+        words += (np.interp(moments, t, waves[f"v({name})"]) > vdd / 2).astype(int) << bit
+    return [int(word) for word in words]
+
+
+def behavioural_problems(waves, vdd, plan, log_text):
+    """Edges of the behavioural ring, counters, DCO and divider against
+    their fitted periods."""
+    td, n = plan["td"], plan["n"]
+    p0 = edges(waves, "P0", vdd)
+    p8 = edges(waves, "P8", vdd)
+    problems = lap_problems(p0, td)
+    settle = plan["t_cq"] + plan["tap_ramp"] + td
+    problems += counter_problems(word_at(waves, [f"A{bit}" for bit in range(8)],
+                                        p0[:-1] + settle, vdd), "A")
+    problems += counter_problems(word_at(waves, [f"B{bit}" for bit in range(8)],
+                                        p8[:-1] + settle, vdd), "B")
+    codes = codes_from_log(log_text) + [plan["code"] / 128]
+    cko = edges(waves, "CKO", vdd, "both")
+    cko_rise = edges(waves, "CKO", vdd)
+    ckr_rise = edges(waves, "CKR", vdd)
+    if cko_rise.size < 2 * n or ckr_rise.size < 2:
+        problems.append(f"{cko_rise.size} CKO and {ckr_rise.size} CKR edges")
+    else:
+        problems += half_period_problems(cko, td, codes, n)
+        problems += divider_problems(cko_rise, ckr_rise, n)
+    log(f"settling run: {p0.size} ring laps, {cko_rise.size} CKO and {ckr_rise.size} CKR "
+        f"periods checked, codes {min(codes):.3f} to {max(codes):.3f}")
+    return problems
+
+
 def comparison_edges(waves, vdd, plan, count):
     ref = edges(waves, "REF_CLK", vdd)
     chosen = ref[ref > plan["compare"] - 1e-9][:count]
@@ -771,32 +771,41 @@ def comparison_edges(waves, vdd, plan, count):
     return chosen
 
 
-def settle_figures(waves, vdd, plan):
+def first_feedback_error(waves, vdd, plan, ckr_node):
+    """First CKR rising edge after DRSTN against the nearest CKI rising edge."""
+    cki = edges(waves, "CKI", vdd)
+    ckr = edges(waves, ckr_node, vdd)
+    first = first_after(ckr, plan["values"]["t_f2"])
+    return first - cki[np.argmin(np.abs(cki - first))]
+
+
+def settle_figures(waves, vdd, plan, log_text):
     ref = comparison_edges(waves, vdd, plan, SETTLE_CYCLES)
     out = edges(waves, "CLK_OUT", vdd)
     errors = measure.phase_errors(ref, out, T_REF / 2)
-    cki = edges(waves, "CKI", vdd)
-    ckr = edges(waves, "CKR", vdd)
-    first_cki = first_after(cki, plan["compare"] - 1e-9)
-    first_ckr = first_after(ckr, plan["compare"] - 5e-9)
-    log("settling run: first CKR vs CKI %.0f ps" % ((first_ckr - first_cki) * 1e12))
+    log("settling run: first CKR vs CKI %.0f ps"
+        % (first_feedback_error(waves, vdd, plan, "CKR") * 1e12))
     log("settling run: error REF_CLK vs CLK_OUT by cycle (ps) "
         + " ".join(f"{value * 1e12:.0f}" for value in errors))
 
     lock = waves["v(LOCK)"]
     rises = measure.crossings(waves["time"], lock, vdd / 2, "rise")
     falls = measure.crossings(waves["time"], lock, vdd / 2, "fall")
-    if rises.size == 0:
+    result = lock_figures(ref, errors, rises, falls, lock[-1] > vdd / 2)
+    settled = result["settled"]
+    log("settling run: every port error within 150 ps from edge "
+        + (str(settled + 1) if settled is not None else "none"))
+    if not result["rose"]:
         log("settling run: LOCK never rose")
-        return {"held": False, "lock_cycles": None, "error_after_lock": None, "errors": errors}
-    lock_time = float(rises[0])
-    held = falls[falls > lock_time].size == 0 and lock[-1] > vdd / 2
-    last_edge = int(np.flatnonzero(ref < lock_time)[-1])
-    first_of_four = last_edge - 3
-    after = errors[max(first_of_four, 0):]
-    result = {"held": held, "lock_cycles": first_of_four + 1,
-              "error_after_lock": abs(measure.worst(after)), "errors": errors}
-    log(f"settling run: LOCK rose at {lock_time * 1e9:.2f} ns, held to the end: {held}")
+    else:
+        log(f"settling run: LOCK rose at {result['lock_time'] * 1e9:.2f} ns, first of its "
+            f"four errors at edge {result['lock_cycles']}, held to the end: {result['held']}, "
+            f"before the port errors settled: {result['early']}")
+
+    problems = behavioural_problems(waves, vdd, plan, log_text)
+    for problem in problems[:10]:
+        log(f"settling run: {problem}")
+    result["edges_ok"] = not problems
     return result
 
 
@@ -811,20 +820,19 @@ def code_at(waves, moment, vdd):
 
 
 def ten_figures(waves, vdd, plan):
+    n = plan["n"]
     ref = comparison_edges(waves, vdd, plan, TEN_CYCLES + 1)
     out = edges(waves, "CLK_OUT", vdd)
     errors = measure.phase_errors(ref[:TEN_CYCLES], out, T_REF / 2)
     log("ten-cycle run: error REF_CLK vs CLK_OUT by cycle (ps) "
         + " ".join(f"{value * 1e12:.0f}" for value in errors))
 
-    offset = T_REF / (2 * N_OUT)
+    offset = T_REF / (2 * n)
     counts = [int(np.sum((out >= ref[k] - offset) & (out < ref[k + 1] - offset)))
               for k in range(TEN_CYCLES)]
     log("ten-cycle run: CLK_OUT edges by cycle " + " ".join(str(count) for count in counts))
 
-    cki = edges(waves, "CKI", vdd)
-    ckr = edges(waves, "xtop.CKR", vdd)
-    first_error = first_after(ckr, plan["compare"] - 5e-9) - first_after(cki, plan["compare"] - 1e-9)
+    first_error = first_feedback_error(waves, vdd, plan, "xtop.CKR")
     correction = plan["compare"] + T_REF / 2
     before = code_at(waves, correction - 2e-9, vdd)
     after = code_at(waves, correction + 2e-9, vdd)
@@ -837,98 +845,197 @@ def ten_figures(waves, vdd, plan):
     start, stop = float(ref[0]), float(ref[TEN_CYCLES])
     drawn = -waves["i(vdd)"] - waves["i(vdda)"]
     power = measure.mean_power(waves["time"], drawn, vdd, start, stop)
-    return {"counts_ok": all(count == N_OUT for count in counts), "right_sign": bool(right_sign),
-            "static_error": abs(mean), "jitter": measure.period_jitter_pp(out),
-            "power": power}
+    return {"counts_ok": all(count == n for count in counts), "right_sign": bool(right_sign),
+            "static_error": abs(mean), "jitter": measure.period_jitter_pp(out[out > ref[0]]),
+            "power": power, "errors": errors}
+
+
+# ============================================================================
+# Controller power estimate
+# ============================================================================
+
+def synthesised_cells(folder):
+    """Cell counts of orgat_ctrl mapped onto the kit's standard cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    report = folder / "stat.txt"
+    sources = " ".join(str(path) for path in RTL[:2])
+    script = (f"read_slang {sources} --top orgat_ctrl; synth -top orgat_ctrl -flatten; "
+              f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; opt_clean; "
+              f"tee -o {report} stat -liberty {LIBERTY}")
+    with open(folder / "yosys.log", "w") as output:
+        result = subprocess.run(["yosys", "-q", "-p", script], stdout=output,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not report.is_file():
+        raise BenchError(f"yosys failed on orgat_ctrl, see {folder}")
+    return stat_cells(report.read_text())
+
+
+def stat_cells(text):
+    cells = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[-1].startswith("sg13g2_") and fields[0].isdigit():
+            cells[fields[-1]] = int(fields[0])
+    if not cells:
+        raise BenchError("the synthesis report lists no kit cells")
+    return cells
+
+
+def liberty_energies(text):
+    """Per cell, the mean internal energy of one output transition (J) at the
+    second slew and load of each table, and the leakage (W)."""
+    cells = {}
+    name, tables, leakage = None, [], 0.0
+    lines = iter(text.splitlines())
+    for line in lines:
+        stripped = line.strip()
+        if stripped.startswith("cell (") or stripped.startswith("cell("):
+            if name:
+                cells[name] = (float(np.mean(tables)) * 1e-12 if tables else 0.0, leakage)
+            name = stripped.split("(", 1)[1].split(")", 1)[0].strip().strip('"')
+            tables, leakage = [], 0.0
+        elif name and stripped.startswith("cell_leakage_power"):
+            leakage = float(stripped.split(":")[1].strip(" ;")) * 1e-12
+        elif name and (stripped.startswith("rise_power") or stripped.startswith("fall_power")):
+            rows = []
+            for inner in lines:
+                inner = inner.strip()
+                if inner.startswith("values"):
+                    inner = inner.split("(", 1)[1]
+                    while True:
+                        row = inner.strip(' \\);"')
+                        if row:
+                            rows.append([float(value) for value in row.replace('"', "").split(",")
+                                         if value.strip()])
+                        if inner.rstrip().endswith(");"):
+                            break
+                        inner = next(lines).strip()
+                    break
+            if rows:
+                row = rows[min(1, len(rows) - 1)]
+                tables.append(row[min(1, len(row) - 1)])
+    if name:
+        cells[name] = (float(np.mean(tables)) * 1e-12 if tables else 0.0, leakage)
+    return cells
+
+
+def controller_power(folder, liberty=LIBERTY):
+    """Estimate of orgat_ctrl's supply power at 25 MHz from its synthesised
+    cells. Flops see two clock transitions a cycle and the other cells
+    CTRL_ACTIVITY output transitions, each with its internal energy and half
+    of CTRL_LOAD charged to CTRL_VDD (two gate inputs and wire)."""
+    cells = synthesised_cells(folder)
+    if not pathlib.Path(liberty).is_file():
+        raise BenchError(f"no Liberty at {liberty}")
+    energies = liberty_energies(pathlib.Path(liberty).read_text())
+    missing = [cell for cell in cells if cell not in energies]
+    if missing:
+        raise BenchError(f"cells {missing} are not in {liberty}")
+    dynamic = leakage = 0.0
+    for cell, count in cells.items():
+        energy, leak = energies[cell]
+        energy += 0.5 * CTRL_LOAD * CTRL_VDD ** 2
+        activity = 2.0 if cell.startswith(("sg13g2_df", "sg13g2_dl", "sg13g2_sdf")) \
+            else CTRL_ACTIVITY
+        dynamic += count * activity * energy * F_CTRL
+        leakage += count * leak
+    log(f"controller estimate: {sum(cells.values())} cells from Yosys on the kit's typical "
+        f"Liberty, {dynamic * 1e3:.3f} mW switching at {F_CTRL / 1e6:.0f} MHz with activity "
+        f"{CTRL_ACTIVITY} and {CTRL_LOAD * 1e15:.0f} fF a cell (flops clocked every cycle), "
+        f"{leakage * 1e6:.3f} uW leakage")
+    return dynamic + leakage
 
 
 # ============================================================================
 # Main
 # ============================================================================
 
-def main():
-    parser = argparse.ArgumentParser(description="Orgat loop bench at one corner")
-    parser.add_argument("--only", choices=["settle", "ten"], help="run one of the two loop runs")
-    arguments = parser.parse_args()
+def deck_lines(deck):
+    lines = (BENCHES / deck).read_text().splitlines()
+    for fragment in FRAGMENTS:
+        lines += (BENCHES / fragment).read_text().splitlines()
+    return lines
 
+
+def main(argv=None):
+    arguments = bench_arguments(argv)
+    n = arguments.n
+    settle_lag = wrapped_lag(arguments.lag_ps * 1e-12)
     corner = corner_from_environment()
     corner["dir"].mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    log(f"corner {corner['name']}: {vdd} V, {corner['temp']} C, schematic with wire estimates")
+    log(f"corner {corner['name']}: {vdd} V, {corner['temp']} C, schematic with wire estimates, "
+        f"N {n}")
 
     # block fits
     ring, band, state = settled_ring_fit(corner)
-    fit = delay_fit(corner, ring, band, state)
+    fit = delay_fit(corner, ring, band, state, n)
 
-    # decks
-    runs = {}
+    # runs
+    runs, plans = {}, {}
     if arguments.only in (None, "settle"):
-        deck, parameters, settle_plan, code = settle_deck(corner, ring, band, fit)
-        run = Run(corner, "settle", deck)
-        compile_top(run.folder, "orgat_settle", parameters)
-        runs["settle"] = run
-        log(f"settling run: preset code {code / 128:.4f}, "
-            f"{count_transistors(deck, deck_sources(corner, ['ldo', 'capture', 'iobuf']))} transistors")
+        runs["settle"], plans["settle"] = settle_run(corner, ring, band, fit, state, n,
+                                                     settle_lag)
+        transistors = count_transistors(deck_lines("settle.sp"),
+                                        deck_sources(corner, ["ldo", "capture", "iobuf"]))
+        log(f"settling run: preset code {plans['settle']['code'] / 128:.4f}, "
+            f"{transistors} transistors")
     ten_here = arguments.only == "ten" or (arguments.only is None
                                            and corner["name"] in TEN_CORNERS)
     if not ten_here and arguments.only is None:
         log(f"ten-cycle run: not made at {corner['name']}, only at {', '.join(TEN_CORNERS)}")
     if ten_here:
-        deck, parameters, ten_plan, code = ten_deck(corner, ring, band, fit, state,
-                                                    stop=None)
-        blocks = ["ldo", "ring", "lapcount", "capture", "dco", "fbdiv", "iobuf", "orgat_top"]
-        transistors = count_transistors(deck, deck_sources(corner, blocks))
-        bench_cells = count_transistors([line for line in deck if "sg13g2_" in line],
+        fit_code = code_of(ring[band]["td"], n)
+        lines = deck_lines("ten.sp")
+        transistors = count_transistors(lines, deck_sources(corner, TEN_BLOCKS))
+        bench_cells = count_transistors([line for line in lines if "sg13g2_" in line],
                                         deck_sources(corner, []))
-        log(f"ten-cycle run: preset code {code / 128:.4f}, {transistors} transistors, "
-            f"{bench_cells} of them in the bench's kit cells")
+        log(f"ten-cycle run: {transistors} transistors, {bench_cells} of them in the "
+            "bench's kit cells")
 
-        # The first error depends on where the transistor DCO arms after
-        # DRSTN, so the run is started once up to the first comparison and
-        # the reference edges are then moved to give the wanted lag.
-        deck, parameters, start_plan, code = ten_deck(corner, ring, band, fit, state,
-                                                      stop=ten_plan["compare"] + 3e-9,
-                                                      raw="ten_start.raw")
-        runs["ten_start"] = Run(corner, "ten_start", deck)
-        compile_top(runs["ten_start"].folder, "orgat_ten", parameters)
+        # The pre-run goes up to the first comparison. It gives the ring's lap
+        # in this deck, for the preset code, and the first error, which
+        # depends on where the transistor DCO arms after DRSTN.
+        runs["ten_start"], plans["ten_start"] = ten_run(
+            corner, ring, band, fit, state, n, fit_code, "ten_start", tail=3e-9)
 
-    # both runs side by side, one thread each
+    # the settling run and the ten-cycle pre-run side by side, one thread each
     for run in runs.values():
         run.start()
-    results = {}
-    failures = []
+    results, failures = {}, {}
     if "ten_start" in runs:
         try:
             waves = runs["ten_start"].wait()
-            cki = edges(waves, "CKI", vdd)
-            ckr = edges(waves, "xtop.CKR", vdd)
-            first = (first_after(ckr, start_plan["compare"] - 5e-9)
-                     - first_after(cki, start_plan["compare"] - 1e-9))
+            plan = plans["ten_start"]
+            lap = measured_lap(waves, vdd, plan)
+            code = code_of(lap / 16, n)
+            first = first_feedback_error(waves, vdd, plan, "xtop.CKR")
+            log(f"ten-cycle start: lap {lap * 1e12:.1f} ps in the deck against "
+                f"{16 * ring[band]['td'] * 1e12:.1f} ps in the ring fit, start code "
+                f"{code / 128:.4f} against {fit_code / 128:.4f}")
             log(f"ten-cycle start: first CKR vs CKI {first * 1e12:.0f} ps, moved by "
                 f"{(TEN_LAG - first) * 1e12:.0f} ps")
-            deck, parameters, ten_plan, code = ten_deck(corner, ring, band, fit, state,
-                                                        shift=TEN_LAG - first)
-            runs["ten"] = Run(corner, "ten", deck)
-            compile_top(runs["ten"].folder, "orgat_ten", parameters)
+            runs["ten"], plans["ten"] = ten_run(corner, ring, band, fit, state, n, code, "ten",
+                                                shift=TEN_LAG - first)
             runs["ten"].start()
-        except BenchError as error:
-            failures.append(str(error))
+        except (BenchError, measure.MeasureError) as error:
+            failures["ten_start"] = str(error)
     for name, run in runs.items():
-        if name == "ten_start":
+        if name == "ten_start" or run.process is None:
             continue
         try:
             results[name] = run.wait()
         except BenchError as error:
-            failures.append(str(error))
+            failures[name] = str(error)
         log(f"{name} run: wall time {run.wall:.0f} s")
     if failures:
-        raise BenchError("; ".join(failures))
-    ten_wall = runs["ten"].wall + runs["ten_start"].wall if "ten" in runs else None
+        raise BenchError("; ".join(failures.values()))
 
     # figures
     settle = ten = None
     if "settle" in results:
-        settle = settle_figures(results["settle"], vdd, settle_plan)
+        settle = settle_figures(results["settle"], vdd, plans["settle"],
+                                runs["settle"].log_text())
         log("settling run (behavioural ring, DCO, counters and fbdiv; schematic regulator, "
             "captures and iobuf):")
         if settle["lock_cycles"] is not None:
@@ -936,19 +1043,26 @@ def main():
             log(f"error_after_lock_ps = {settle['error_after_lock'] * 1e12:.1f}")
         log(f"settle_wall_s = {runs['settle'].wall:.0f}")
     if "ten" in results:
-        ten = ten_figures(results["ten"], vdd, ten_plan)
+        ten = ten_figures(results["ten"], vdd, plans["ten"])
+        controller = controller_power(corner["dir"] / "ctrl_power")
         log("ten-cycle run (every analog block on schematic transistors):")
         # The row is stated on the extracted ring, so the figure keeps its own
         # name while the ring is a schematic and the row stays unmeasured.
         log(f"static_error_schematic_ps = {ten['static_error'] * 1e12:.1f}")
         log(f"period_jitter_pp_ps = {ten['jitter'] * 1e12:.1f}")
-        log(f"power_mw = {ten['power'] * 1e3:.3f}")
+        log(f"power_transistors_mw = {ten['power'] * 1e3:.3f}")
+        log(f"power_controller_estimate_mw = {controller * 1e3:.3f}")
+        log(f"power_mw = {(ten['power'] + controller) * 1e3:.3f}")
         log(f"transistors = {transistors}")
-        log(f"ten_wall_s = {ten_wall:.0f}")
+        log(f"ten_wall_s = {runs['ten'].wall + runs['ten_start'].wall:.0f}")
     if settle and ten:
-        locked = settle["held"] and ten["counts_ok"] and ten["right_sign"]
+        locked = settle["ok"] and ten["counts_ok"] and ten["right_sign"]
         log("settling and ten-cycle runs together:")
         log(f"locked = {int(locked)}")
+    elif settle:
+        log(f"settling run alone holds lock on its port errors: {int(settle['ok'])}")
+    if settle and not settle["edges_ok"]:
+        raise BenchError("the behavioural blocks lost or gained an edge in the settling run")
     return 0
 
 

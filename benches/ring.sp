@@ -3,28 +3,28 @@
 * ring.sp                Regulator and ring delay line bench
 * ============================================================================
 
-* Included after a corner header that gives the kit models, the cells, the
-* ldo and ring subcircuits, .param vdd, .temp and the regulator presets
-* vringpre, vfpre, vpgpre and racload (benches/blocks.py writes it).
+* Included after a header that gives the kit models, the cells, the ldo
+* and ring subcircuits, .param vdd, .temp, the regulator's own VRING under
+* the ring's load (vring_op) and that load as a current (iload).
 .csparam vdd = {vdd}
 
 * ---- Supplies --------------------------------------------------------------
 
 * The regulator, the tap buffers and the bench drivers each have their own
 * source so their currents can be read apart.
-vddl   VDDL  0  PWL(0 {vdd} 1 {vdd})
-vddr   VDDR  0  PWL(0 {vdd} 1 {vdd})
-vddk   VDDK  0  PWL(0 {vdd} 1 {vdd})
+vddl   VDDL  0  {vdd}
+vddr   VDDR  0  {vdd}
+vddk   VDDK  0  {vdd}
 vss    VSS   0  0
 
 * Ideal ring supplies for the VRING sensitivity, 10 mV either side of the
-* preset VRING
-vrhi   VRHI  0  {vringpre + 0.01}
-vrlo   VRLO  0  {vringpre - 0.01}
+* regulator's VRING
+vrhi   VRHI  0  {vring_op + 0.01}
+vrlo   VRLO  0  {vring_op - 0.01}
 
 * ---- Drivers ---------------------------------------------------------------
 
-ven    ENI   0  PWL(0 {vdd} 1 {vdd})
+ven    ENI   0  {vdd}
 vst    STI   0  PWL(0 0 300p 0 360p {vdd})
 vb0    BI0   0  0
 vb1    BI1   0  0
@@ -49,9 +49,13 @@ xringl START BAND0 BAND1
 + L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15
 + CAL CBL VRLO VDDR VSS  ring
 
-* Stands in for the mean ring current where the ring is held (supply
-* rejection and enable runs), and is lifted to 1 GOhm for the ring runs
-rac    VRING VSS {racload}
+* Holds the regulator at its loaded operating point while the ring is
+* held, and hands the load to the ring as it starts. It draws iload at
+* vring_op and falls with VRING as a resistor does, because a fixed
+* current drives VRING negative while the operating point is searched.
+* With the decoupling on VRING a 10 % error in iload moves VRING by
+* under 1 mV in a run.
+bload  VRING VSS I = {iload / vring_op} * v(VRING) * max(0, min(1, (360e-12 - time) / 60e-12))
 
 * ---- Loads -----------------------------------------------------------------
 
@@ -125,54 +129,24 @@ ccbh   CBH VSS 25f
 ccal   CAL VSS 25f
 ccbl   CBL VSS 25f
 
-.ic v(VRING)={vringpre} v(xldo.VF)={vfpre} v(xldo.PG)={vpgpre}
-
-* The operating point with every ring held does not converge from scratch,
-* so the rest state and the bias core are given as hints
-.nodeset v(VRING)={vringpre} v(xldo.VF)={vfpre} v(xldo.PG)={vpgpre} v(xldo.VR)={vfpre}
-+ v(xldo.NB)=0.41
-.nodeset v(xring.N0)={vringpre} v(xring.N1)=0 v(xring.N2)={vringpre} v(xring.N3)=0
-+ v(xring.N4)={vringpre} v(xring.N5)=0 v(xring.N6)={vringpre} v(xring.N7)=0
-+ v(xring.N8)={vringpre} v(xring.N9)={vringpre} v(xring.N10)=0 v(xring.N11)={vringpre}
-+ v(xring.N12)=0 v(xring.N13)={vringpre} v(xring.N14)=0 v(xring.N15)={vringpre}
-+ v(xringh.N0)={vringpre + 0.01} v(xringh.N1)=0 v(xringh.N2)={vringpre + 0.01} v(xringh.N3)=0
-+ v(xringh.N4)={vringpre + 0.01} v(xringh.N5)=0 v(xringh.N6)={vringpre + 0.01} v(xringh.N7)=0
-+ v(xringh.N8)={vringpre + 0.01} v(xringh.N9)={vringpre + 0.01} v(xringh.N10)=0 v(xringh.N11)={vringpre + 0.01}
-+ v(xringh.N12)=0 v(xringh.N13)={vringpre + 0.01} v(xringh.N14)=0 v(xringh.N15)={vringpre + 0.01}
-+ v(xringl.N0)={vringpre - 0.01} v(xringl.N1)=0 v(xringl.N2)={vringpre - 0.01} v(xringl.N3)=0
-+ v(xringl.N4)={vringpre - 0.01} v(xringl.N5)=0 v(xringl.N6)={vringpre - 0.01} v(xringl.N7)=0
-+ v(xringl.N8)={vringpre - 0.01} v(xringl.N9)={vringpre - 0.01} v(xringl.N10)=0 v(xringl.N11)={vringpre - 0.01}
-+ v(xringl.N12)=0 v(xringl.N13)={vringpre - 0.01} v(xringl.N14)=0 v(xringl.N15)={vringpre - 0.01}
+* The operating point holds the rings at their rest state and VRING at
+* the regulator's own value, because at ss -40 C the held rings leave
+* nodes too weakly driven for the solver (the regulator alone converges).
+.ic v(VRING)={vring_op}
+.ic v(xring.N0)={vring_op} v(xring.N1)=0 v(xring.N2)={vring_op} v(xring.N3)=0 v(xring.N4)={vring_op} v(xring.N5)=0 v(xring.N6)={vring_op} v(xring.N7)=0
++ v(xring.N8)={vring_op} v(xring.N9)={vring_op} v(xring.N10)=0 v(xring.N11)={vring_op} v(xring.N12)=0 v(xring.N13)={vring_op} v(xring.N14)=0 v(xring.N15)={vring_op}
+.ic v(xringh.N0)={vring_op + 0.01} v(xringh.N1)=0 v(xringh.N2)={vring_op + 0.01} v(xringh.N3)=0 v(xringh.N4)={vring_op + 0.01} v(xringh.N5)=0 v(xringh.N6)={vring_op + 0.01} v(xringh.N7)=0
++ v(xringh.N8)={vring_op + 0.01} v(xringh.N9)={vring_op + 0.01} v(xringh.N10)=0 v(xringh.N11)={vring_op + 0.01} v(xringh.N12)=0 v(xringh.N13)={vring_op + 0.01} v(xringh.N14)=0 v(xringh.N15)={vring_op + 0.01}
+.ic v(xringl.N0)={vring_op - 0.01} v(xringl.N1)=0 v(xringl.N2)={vring_op - 0.01} v(xringl.N3)=0 v(xringl.N4)={vring_op - 0.01} v(xringl.N5)=0 v(xringl.N6)={vring_op - 0.01} v(xringl.N7)=0
++ v(xringl.N8)={vring_op - 0.01} v(xringl.N9)={vring_op - 0.01} v(xringl.N10)=0 v(xringl.N11)={vring_op - 0.01} v(xringl.N12)=0 v(xringl.N13)={vring_op - 0.01} v(xringl.N14)=0 v(xringl.N15)={vring_op - 0.01}
 
 .option klu method=trap
 
 .control
 set num_threads=1
 save all @n.xldo.xmpp.nsg13_lv_pmos[ids]
-
-* ---- Supply rejection ------------------------------------------------------
-
-* Run first, while the operating point still converges from the hints
-alter @vddl[acmag] = 1
-alter @vddr[acmag] = 1
-alter @vddk[acmag] = 1
-ac dec 20 10k 100meg
-let psrr_10k = 1
-let psrr_2m = 1
-meas ac psrr_10k find vdb(vring) at=10k
-meas ac psrr_2m find vdb(vring) at=2meg
-meas ac psrr_worst max vdb(vring)
-if psrr_2m > 0
-  echo "ERROR supply rejection run failed"
-  quit 1
-end
-echo "psrr_10khz_db = $&psrr_10k"
-echo "psrr_2mhz_db = $&psrr_2m"
-echo "psrr_worst_db = $&psrr_worst"
-alter rac = 1g
-alter @vddl[acmag] = 0
-alter @vddr[acmag] = 0
-alter @vddk[acmag] = 0
+let vth = vdd / 2
+set vth = "$&vth"
 
 * ---- Bands -----------------------------------------------------------------
 
@@ -183,15 +157,16 @@ foreach band 0 1 2 3
   let vbit1 = bit1 * vdd
   alter vb0 dc = $&vbit0
   alter vb1 dc = $&vbit1
-  * Long enough for seven laps at 80 ps a stage in band 0, the slow corner
-  let tstop = 1e-9 + 7.6 * 16 * 80e-12 * 1.3^$band
+
+  * Seven laps at 85 ps a stage in band 0 and 1.3 times more a band
+  let tstop = 1e-9 + 7.6 * 16 * 85e-12 * 1.3^$band
   tran 5p $&tstop 0 10p
 
   * Lap from P0 rises 3 to 7
   let r3 = -1
   let r7 = -1
-  meas tran r3 when v(p0)=0.6 rise=3
-  meas tran r7 when v(p0)=0.6 rise=7
+  meas tran r3 when v(p0)=$vth rise=3
+  meas tran r7 when v(p0)=$vth rise=7
   if r3 < 0 or r7 < 0
     echo "ERROR ring did not complete 7 laps in band $band"
     quit 1
@@ -204,22 +179,20 @@ foreach band 0 1 2 3
   let rh7 = -1
   let rl3 = -1
   let rl7 = -1
-  meas tran rh3 when v(h0)=0.6 rise=3
-  meas tran rh7 when v(h0)=0.6 rise=7
-  meas tran rl3 when v(l0)=0.6 rise=3
-  meas tran rl7 when v(l0)=0.6 rise=7
+  meas tran rh3 when v(h0)=$vth rise=3
+  meas tran rh7 when v(h0)=$vth rise=7
+  meas tran rl3 when v(l0)=$vth rise=3
+  meas tran rl7 when v(l0)=$vth rise=7
   if rh3 < 0 or rh7 < 0 or rl3 < 0 or rl7 < 0
     echo "ERROR sensitivity rings did not complete 7 laps in band $band"
     quit 1
   end
   let tdh = (rh7 - rh3) / 64 * 1e12
   let tdl = (rl7 - rl3) / 64 * 1e12
-  let sens = (tdl - tdh) / 2
   echo "td_plus10mv_ps_band$band = $&tdh"
   echo "td_minus10mv_ps_band$band = $&tdl"
-  echo "td_sens_ps_per_10mv_band$band = $&sens"
 
-  * Mean ring current from the ideal supplies, at the preset VRING
+  * Mean ring current from the ideal supplies, at the regulator's VRING
   meas tran ihi avg i(vrhi) from=$&r3 to=$&r7
   meas tran ilo avg i(vrlo) from=$&r3 to=$&r7
   let iring = -(ihi + ilo) / 2 * 1e6
@@ -230,23 +203,20 @@ foreach band 0 1 2 3
   meas tran vrmax max v(vring) from=$&r3 to=$&r7
   meas tran vrmin min v(vring) from=$&r3 to=$&r7
   meas tran ipass avg @n.xldo.xmpp.nsg13_lv_pmos[ids] from=$&r3 to=$&r7
-  meas tran iddl avg i(vddl) from=$&r3 to=$&r7
   meas tran iddr avg i(vddr) from=$&r3 to=$&r7
   let vrpp_mv = (vrmax - vrmin) * 1e3
   let ipass_ua = ipass * 1e6
-  let iddl_ua = -iddl * 1e6
   let iddr_ua = -iddr * 1e6 / 3
-  echo "vring_v_band$band = $&vrmean"
+  echo "vring_run_v_band$band = $&vrmean"
   echo "vring_ripple_mv_band$band = $&vrpp_mv"
   echo "ipass_ua_band$band = $&ipass_ua"
-  echo "idd_ldo_ua_band$band = $&iddl_ua"
   echo "idd_taps_ua_band$band = $&iddr_ua"
 
   * Tap spacing in lap 4, P15 to P0 wraps into lap 5
   let tp = vector(17)
   foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let rt = -1
-    meas tran rt when v(p$tap)=0.6 rise=4
+    meas tran rt when v(p$tap)=$vth rise=4
     if rt < 0
       echo "ERROR tap $tap did not rise four times in band $band"
       quit 1
@@ -254,13 +224,15 @@ foreach band 0 1 2 3
     let tp[$tap] = rt
   end
   let rt = -1
-  meas tran rt when v(p0)=0.6 rise=5
+  meas tran rt when v(p0)=$vth rise=5
+  if rt < 0
+    echo "ERROR tap 0 did not rise five times in band $band"
+    quit 1
+  end
   let tp[16] = rt
   let spacing = (tp[1,16] - tp[0,15]) * 1e12
   let inl = (tp[0,15] - tp[0] - vector(16) * lap / 16) * 1e12
   let inl = inl - mean(inl)
-  echo "spacing_ps_band$band = $&spacing"
-  echo "inl_ps_band$band = $&inl"
   let smin = vecmin(spacing)
   let smax = vecmax(spacing)
   let imin = vecmin(inl)
@@ -274,9 +246,13 @@ foreach band 0 1 2 3
   let rca = -1
   let rcb = -1
   let rp8 = -1
-  meas tran rca when v(ca)=0.6 rise=4
-  meas tran rcb when v(cb)=0.6 rise=4
-  meas tran rp8 when v(p8)=0.6 rise=4
+  meas tran rca when v(ca)=$vth rise=4
+  meas tran rcb when v(cb)=$vth rise=4
+  meas tran rp8 when v(p8)=$vth rise=4
+  if rca < 0 or rcb < 0 or rp8 < 0
+    echo "ERROR counter copies did not rise four times in band $band"
+    quit 1
+  end
   let ca_p0 = (rca - tp[0]) * 1e12
   let cb_p8 = (rcb - rp8) * 1e12
   echo "ca_minus_p0_ps_band$band = $&ca_p0"
@@ -290,7 +266,7 @@ foreach band 0 1 2 3
     let ones = 0
     foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran vk find v(p$tap) at=$&tk
-      if vk > 0.6
+      if vk > $vth
         let ones = ones + 1
       end
     end
@@ -307,9 +283,9 @@ foreach band 0 1 2 3
   * Start-up, band 0 only: P0 must lead every other tap
   if $band = 0
     let first = 1
-    meas tran f0 when v(p0)=0.6 rise=1
+    meas tran f0 when v(p0)=$vth rise=1
     foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran ft when v(p$tap)=0.6 rise=1
+      meas tran ft when v(p$tap)=$vth rise=1
       if ft < f0
         let first = 0
       end
@@ -317,7 +293,7 @@ foreach band 0 1 2 3
     let rest = 0
     foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran vk find v(p$tap) at=250p
-      if vk > 0.6
+      if vk > $vth
         let rest = rest + 2^$tap
       end
     end
@@ -328,40 +304,4 @@ foreach band 0 1 2 3
   end
 end
 
-* ---- Line step -------------------------------------------------------------
-
-* 60 mV on every VDD source at 10 ns, band 0
-let vstep = vdd + 0.06
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter @vddl[pwl] = [ 0 $&vdd 10n $&vdd 10.1n $&vstep 1 $&vstep ]
-alter @vddr[pwl] = [ 0 $&vdd 10n $&vdd 10.1n $&vstep 1 $&vstep ]
-alter @vddk[pwl] = [ 0 $&vdd 10n $&vdd 10.1n $&vstep 1 $&vstep ]
-tran 5p 50n 0 10p
-meas tran vbefore avg v(vring) from=6n to=10n
-meas tran vafter avg v(vring) from=45n to=50n
-meas tran vpeak max v(vring) from=10n to=50n
-let line_mv = (vafter - vbefore) * 1e3
-let peak_mv = (vpeak - vbefore) * 1e3
-echo "line_step_vring_before_v = $&vbefore"
-echo "line_step_dvring_mv = $&line_mv"
-echo "line_step_peak_mv = $&peak_mv"
-
-* ---- Enable ----------------------------------------------------------------
-
-* VRING starts from 0 V into rac while the ring stays held, so a coarse
-* step is enough
-alterparam vringpre = 0
-reset
-alter @vst[pwl] = [ 0 0 1 0 ]
-alter @ven[pwl] = [ 0 0 20n 0 20.1n $&vdd 1 $&vdd ]
-tran 50p 2u 0 200p
-meas tran vfinal avg v(vring) from=1.9u to=2u
-let v95 = 0.95 * vfinal
-meas tran t95 when v(vring)=$&v95 rise=1
-let ten_ns = (t95 - 20e-9) * 1e9
-echo "enable_vring_final_v = $&vfinal"
-echo "enable_to_95pct_ns = $&ten_ns"
-
 .endc
-

@@ -13,16 +13,16 @@ C {iopin.sym} -200 -140 0 0 {name=p3 lab=VRING}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MP
 l=0.13u
-w=4.2u
+w=6.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.428p
-as=1.428p
-pd=9.08u
-ps=9.08u
+ad=2.142p
+as=2.142p
+pd=13.28u
+ps=13.28u
 }
 C {lab_pin.sym} 120 -50 0 0 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 -80 0 0 {name=l6 sig_type=std_logic lab=A}
@@ -30,16 +30,16 @@ C {lab_pin.sym} 120 -110 0 0 {name=l7 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 120 -80 0 0 {name=l8 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MN
 l=0.13u
-w=2.9u
+w=4.35u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.986p
-as=0.986p
-pd=6.48u
-ps=6.48u
+ad=1.479p
+as=1.479p
+pd=9.38u
+ps=9.38u
 }
 C {lab_pin.sym} 120 30 0 0 {name=l9 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 60 0 0 {name=l10 sig_type=std_logic lab=A}

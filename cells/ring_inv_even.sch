@@ -13,16 +13,16 @@ C {iopin.sym} -200 -140 0 0 {name=p3 lab=VRING}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MP
 l=0.13u
-w=3.2u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.088p
-as=1.088p
-pd=7.08u
-ps=7.08u
+ad=1.632p
+as=1.632p
+pd=10.28u
+ps=10.28u
 }
 C {lab_pin.sym} 120 -50 0 0 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 -80 0 0 {name=l6 sig_type=std_logic lab=A}
@@ -30,16 +30,16 @@ C {lab_pin.sym} 120 -110 0 0 {name=l7 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 120 -80 0 0 {name=l8 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MN
 l=0.13u
-w=2.2u
+w=3.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.748p
-as=0.748p
-pd=5.08u
-ps=5.08u
+ad=1.122p
+as=1.122p
+pd=7.28u
+ps=7.28u
 }
 C {lab_pin.sym} 120 30 0 0 {name=l9 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 60 0 0 {name=l10 sig_type=std_logic lab=A}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 120 90 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 60 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {Sizes
 MN carries the main edge (output falls), MP the reset edge.
-Against ring_inv_odd the PMOS is 0.4 um narrower, so the main edge
+Against ring_inv_odd the PMOS is 0.6 um narrower, so the main edge
 runs slightly faster than the reset edge and the pulse only grows
 between the trims at stage 0.
 Minimum length: a 0.26 um channel gave about 1.7 times the delay in

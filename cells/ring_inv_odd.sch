@@ -13,16 +13,16 @@ C {iopin.sym} -200 -140 0 0 {name=p3 lab=VRING}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MP
 l=0.13u
-w=3.6u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.224p
-as=1.224p
-pd=7.88u
-ps=7.88u
+ad=1.836p
+as=1.836p
+pd=11.48u
+ps=11.48u
 }
 C {lab_pin.sym} 120 -50 0 0 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 -80 0 0 {name=l6 sig_type=std_logic lab=A}
@@ -30,16 +30,16 @@ C {lab_pin.sym} 120 -110 0 0 {name=l7 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 120 -80 0 0 {name=l8 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MN
 l=0.13u
-w=2.2u
+w=3.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.748p
-as=0.748p
-pd=5.08u
-ps=5.08u
+ad=1.122p
+as=1.122p
+pd=7.28u
+ps=7.28u
 }
 C {lab_pin.sym} 120 30 0 0 {name=l9 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 60 0 0 {name=l10 sig_type=std_logic lab=A}
@@ -48,4 +48,6 @@ C {lab_pin.sym} 120 60 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {Sizes
 MP carries the main edge (output rises), MN the reset edge.
 MP is wider than in ring_inv_even for the same reason, and its width
-sets the odd steps equal to the even ones in band 0.} -40 160 0 0 0.25 0.25 {}
+sets the odd steps equal to the even ones in band 0.
+Every stage is 1.5 times the width of the first ring's, so the tap,
+band and wire loads take a smaller share of the band 0 delay.} -40 160 0 0 0.25 0.25 {}

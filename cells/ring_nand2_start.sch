@@ -14,16 +14,16 @@ C {iopin.sym} -200 -110 0 0 {name=p4 lab=VRING}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MPA
 l=0.13u
-w=3.6u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.224p
-as=1.224p
-pd=7.88u
-ps=7.88u
+ad=1.836p
+as=1.836p
+pd=11.48u
+ps=11.48u
 }
 C {lab_pin.sym} 120 -50 0 0 {name=l6 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 -80 0 0 {name=l7 sig_type=std_logic lab=A}
@@ -31,16 +31,16 @@ C {lab_pin.sym} 120 -110 0 0 {name=l8 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 120 -80 0 0 {name=l9 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=MPB
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.102p
-as=0.102p
-pd=1.28u
-ps=1.28u
+ad=0.153p
+as=0.153p
+pd=1.58u
+ps=1.58u
 }
 C {lab_pin.sym} 340 -50 0 0 {name=l10 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 300 -80 0 0 {name=l11 sig_type=std_logic lab=B}
@@ -48,16 +48,16 @@ C {lab_pin.sym} 340 -110 0 0 {name=l12 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 340 -80 0 0 {name=l13 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNA
 l=0.13u
-w=2.2u
+w=3.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.748p
-as=0.748p
-pd=5.08u
-ps=5.08u
+ad=1.122p
+as=1.122p
+pd=7.28u
+ps=7.28u
 }
 C {lab_pin.sym} 120 30 0 0 {name=l14 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 60 0 0 {name=l15 sig_type=std_logic lab=A}
@@ -65,16 +65,16 @@ C {lab_pin.sym} 120 90 0 0 {name=l16 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 120 60 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=MNB
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.68p
-as=0.68p
-pd=4.68u
-ps=4.68u
+ad=1.02p
+as=1.02p
+pd=6.68u
+ps=6.68u
 }
 C {lab_pin.sym} 340 30 0 0 {name=l18 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 300 60 0 0 {name=l19 sig_type=std_logic lab=B}

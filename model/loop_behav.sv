@@ -1,3 +1,4 @@
+`default_nettype none
 // ============================================================================
 // loop_behav.sv            Behavioural ring, counters, DCO and fbdiv
 // ============================================================================
@@ -109,6 +110,7 @@ module orgat_dco_behav #(
     reg        arm_q, arm_a, arm_b;
     reg  [7:0] sum_fraction;
     reg  [4:0] sum_target;
+    reg        released;
     wire       tap_clock = P[(sel + 4'd8) % 16];
 
     initial begin
@@ -122,10 +124,19 @@ module orgat_dco_behav #(
         arm_q     = 1'b0;
         arm_a     = 1'b0;
         arm_b     = 1'b0;
+        released  = 1'b0;
     end
 
-    // HI latch, open during reset
-    always @(*) if (!RSTN) hi_held = HI;
+    // HI latch, open during reset and up to the first CA edge after RSTN
+    // rises, where the transistor DCO's reset synchroniser releases RN
+    always @(*) if (!released) hi_held = HI;
+
+    always @(posedge CA or negedge RSTN) begin
+        if (!RSTN)
+            released <= 1'b0;
+        else
+            released <= 1'b1;
+    end
 
     always @(negedge RSTN) begin
         CKO       <= #(T_OUT) 1'b0;
@@ -236,13 +247,18 @@ endmodule
 
 // ---- Register writes after reset -------------------------------------------
 
-// One write on each of the first two CKI falling edges after RST_N rises,
-// sampled by the controller on that same edge.
+// One write on each of the first three CKI falling edges after RST_N rises,
+// sampled by the controller on that same edge. SETTLE must land on the first
+// edge, where the sequencer leaves OFF, and PRESET before the acquisition.
+// CTRL lands on the acquisition edge itself, where the controller takes a
+// written N for the code, fbdiv and its gains.
 module orgat_reg_writer #(
     parameter [2:0]  ADDR0 = 3'd6,
     parameter [15:0] DATA0 = 16'h0000,
     parameter [2:0]  ADDR1 = 3'd7,
-    parameter [15:0] DATA1 = 16'h0000
+    parameter [15:0] DATA1 = 16'h0000,
+    parameter [2:0]  ADDR2 = 3'd0,
+    parameter [15:0] DATA2 = 16'h0085
 ) (
     input             RST_N,
     input             CKI,
@@ -255,13 +271,13 @@ module orgat_reg_writer #(
     always @(negedge CKI or negedge RST_N) begin
         if (!RST_N)
             step <= 2'd0;
-        else if (step != 2'd2)
+        else if (step != 2'd3)
             step <= step + 2'd1;
     end
 
-    assign REG_WE    = (step != 2'd2);
-    assign REG_ADDR  = (step == 2'd0) ? ADDR0 : ADDR1;
-    assign REG_WDATA = (step == 2'd0) ? DATA0 : DATA1;
+    assign REG_WE    = (step != 2'd3);
+    assign REG_ADDR  = (step == 2'd0) ? ADDR0 : (step == 2'd1) ? ADDR1 : ADDR2;
+    assign REG_WDATA = (step == 2'd0) ? DATA0 : (step == 2'd1) ? DATA1 : DATA2;
 endmodule
 
 // ---- Settling run ----------------------------------------------------------
@@ -277,6 +293,7 @@ module orgat_settle #(
     parameter integer FIRST_ARM   = 2,
     parameter real    T_OUT       = 80.0,
     parameter real    T_CKR       = 60.0,
+    parameter [15:0]  CTRL_WORD   = 16'h0085,
     parameter [15:0]  SETTLE_WORD = 16'h4000,
     parameter [15:0]  PRESET_WORD = 16'h0000
 ) (
@@ -310,7 +327,8 @@ module orgat_settle #(
 
     orgat_reg_writer #(
         .ADDR0 (3'd6), .DATA0 (SETTLE_WORD),
-        .ADDR1 (3'd7), .DATA1 (PRESET_WORD)
+        .ADDR1 (3'd7), .DATA1 (PRESET_WORD),
+        .ADDR2 (3'd0), .DATA2 (CTRL_WORD)
     ) writer (
         .RST_N (RST_N), .CKI (CKI),
         .REG_WE (REG_WE), .REG_ADDR (REG_ADDR), .REG_WDATA (REG_WDATA)
@@ -369,6 +387,7 @@ endmodule
 // ---- Ten-cycle transistor run ----------------------------------------------
 
 module orgat_ten #(
+    parameter [15:0] CTRL_WORD   = 16'h0085,
     parameter [15:0] SETTLE_WORD = 16'hc000,
     parameter [15:0] PRESET_WORD = 16'h0000
 ) (
@@ -394,7 +413,8 @@ module orgat_ten #(
 
     orgat_reg_writer #(
         .ADDR0 (3'd6), .DATA0 (SETTLE_WORD),
-        .ADDR1 (3'd7), .DATA1 (PRESET_WORD)
+        .ADDR1 (3'd7), .DATA1 (PRESET_WORD),
+        .ADDR2 (3'd0), .DATA2 (CTRL_WORD)
     ) writer (
         .RST_N (RST_N), .CKI (CKI),
         .REG_WE (REG_WE), .REG_ADDR (REG_ADDR), .REG_WDATA (REG_WDATA)
@@ -428,3 +448,5 @@ module orgat_ten #(
     always @(REQ)  $display("loop: %0.0f ps REQ HI %0d HF %0d N %0d M %0d", $realtime, HI, HF, N, M);
     always @(LOCK) $display("loop: %0.0f ps LOCK %0d", $realtime, LOCK);
 endmodule
+
+`default_nettype wire

@@ -6,39 +6,53 @@
 
 * ---- Bias core -------------------------------------------------------------
 
-* Beta multiplier. Its current is set by RS and the 1:8 ratio of MNA to
-* MNB, not by VDD.
-* MPC, MPD: long channel for mirror accuracy at 1.14 V headroom
-xmpc   NB   PB   VDD  VDD  sg13_lv_pmos w=1u  l=1u   ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd   PB   PB   VDD  VDD  sg13_lv_pmos w=1u  l=1u   ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MNA, MNB: W/L 2 near weak inversion at about 9 uA, long for matching
-xmna   NB   NB   VSS  VSS  sg13_lv_nmos w=2u  l=1u   ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnb   PB   NB   RS   VSS  sg13_lv_nmos w=2u  l=1u   ng=1 m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Beta multiplier, about 9 uA at tt (6 uA at -40 C, 16 uA at 125 C).
+* MPD, MPC: wide and 2 um long, so the diode needs little headroom at 1.14 V
+xmpd   PB   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpc   NB   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* MNA, MNB: 1:8 in weak inversion, ~0.38 V on NB
+xmna   NB   NB   VSS  VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnb   NBC  NB   RS   VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * RS: about 13 kOhm, sets the PTAT current
 xrs    RS   VSS  VSS  rppd w=0.5u l=25u m=1 b=0
+
+* MNC holds the drain of MNB about 0.35 V, whatever VDD does. Without it
+* the drain of MNB follows PB and the core current moves by about 70 %
+* per volt of VDD at 125 C.
+* MNC: wide for a low gate-source voltage, so MNB keeps its headroom
+xmnc   PB   VCAS NBC  VSS  sg13_lv_nmos w=10u l=0.5u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* MPK: core copy into two diodes, ~0.7 V on VCAS
+xmpk   VCAS PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* MNK1: wide, keeps VCAS low enough for MNC to stay saturated at ss hot
+xmnk1  VCAS VCAS VK   VSS  sg13_lv_nmos w=16u l=1u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* MNK2: as MNA, so VK sits one NB above ground
+xmnk2  VK   VK   VSS  VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---- Enable and start-up ---------------------------------------------------
 
 * MPEN: minimum size, only holds the mirror off
 xmpen  PB   EN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * MPSU takes its source from EN, so the start-up path is dead while the
-* regulator is off. Long and weak, so MNSU wins once NB is up.
-xmpsu  SU   NB   EN   VDD  sg13_lv_pmos w=0.3u l=2u   ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* regulator is off. MNSU must hold SU near 0 V once NB is up, because a
+* few hundred mV on SU lets MNST leak from PB at ff and VRING then
+* follows VDD by 0.1 V/V.
+* MPSU: 8 um long, weak
+xmpsu  SU   NB   EN   VDD  sg13_lv_pmos w=0.3u l=8u   ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * MNSU: strong against MPSU
-xmnsu  SU   NB   VSS  VSS  sg13_lv_nmos w=1u  l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnsu  SU   NB   VSS  VSS  sg13_lv_nmos w=4u  l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * MNST: weak kick, long channel to limit the start-up current
-xmnst  PB   SU   VSS  VSS  sg13_lv_nmos w=0.3u l=1u  ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmnst  PB   SU   VSS  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ---- Reference -------------------------------------------------------------
 
-* The PTAT current drops across RR and a weak-inversion diode (CTAT). The
-* PTAT part is left dominant on purpose, so VRING rises at the slow hot
-* corner where the ring is slowest. Note that only about 110 mV then
-* remains across the pass device at 1.14 V, which puts it in triode.
-* MPE: copy of the core current, same size as MPD
-xmpe   VR   PB   VDD  VDD  sg13_lv_pmos w=1u  l=1u   ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* RR: about 37 kOhm, sets VR to about 0.60 V at tt
-xrr    VR   VX   VSS  rppd w=0.5u l=70u m=1 b=0
+* The PTAT core current drops across RR and a weak-inversion diode. The
+* diode's slope wins slightly, so VR is about 13 mV higher at -40 C than
+* at 125 C, and VRING about 25 mV. The diode also tracks the process, so
+* VRING is highest at ss, where the ring is slowest.
+* MPE: core copy, 9 uA
+xmpe   VR   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* RR: about 10 kOhm, sets the PTAT share of VR (~0.37 V at tt)
+xrr    VR   VX   VSS  rppd w=0.5u l=20u m=1 b=0
 * MNV: W/L 20 for weak inversion and a negative temperature slope
 xmnv   VX   VX   VSS  VSS  sg13_lv_nmos w=10u l=0.5u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
@@ -50,45 +64,54 @@ xcf    VF   VSS  cap_cmim w=51.5e-6 l=51.5e-6 m=1
 
 * ---- Error amplifier -------------------------------------------------------
 
-* The core moves with VDD, and through the tail that ripple reaches the
-* pass device unfiltered. RT and CT (about 330 kOhm, 0.9 pF) filter the tail
-* gate above 500 kHz, which gains about 6 dB of rejection at 2 MHz.
-xrt    NB   NBF  VSS  rhigh w=0.5u l=100u m=1 b=0
-xct    NBF  VSS  cap_cmim w=25e-6 l=25e-6 m=1
-* MNT: twice the core device, tail of about 18 uA
-xmnt   TAIL NBF  VSS  VSS  sg13_lv_nmos w=2u  l=1u   ng=1 m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* MN1, MN2: wide for gm in weak inversion, 0.5 um for matching
-xmn1   PD1  FB   TAIL VSS  sg13_lv_nmos w=4u  l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn2   PG   VF   TAIL VSS  sg13_lv_nmos w=4u  l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* MPD1: dummy diode that matches the drain voltage of MN1 to MN2
-xmpd1  PD1  PD1  VDD  VDD  sg13_lv_pmos w=1u  l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MPDI: diode of the pass mirror, unit of MPP
-xmpdi  PG   PG   VDD  VDD  sg13_lv_pmos w=2u  l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The output PG is a high-impedance node between the PMOS mirror on VDD
+* and the NMOS pair, so the gate follows VDD and the loop gain is 35 to
+* 45 dB. The pair's inputs sit at 0.34 to 0.41 V, so it runs in weak
+* inversion from a small tail.
+* MNT: 0.15 of the core, ~1.4 uA tail at tt
+xmnt   TAIL NB   VSS  VSS  sg13_lv_nmos w=0.6u l=2u  ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* MN1, MN2: wide for a low gate-source voltage, 1 um for matching
+xmn1   PD1  FBA  TAIL VSS  sg13_lv_nmos w=10u l=1u   ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmn2   PG   VF   TAIL VSS  sg13_lv_nmos w=10u l=1u   ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* MPL1, MPL2: mirror load on VDD, 1 um for output resistance at PG
+xmpl1  PD1  PD1  VDD  VDD  sg13_lv_pmos w=4u  l=1u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpl2  PG   PD1  VDD  VDD  sg13_lv_pmos w=4u  l=1u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * MPOFF: minimum size, holds the pass device off
 xmpoff PG   EN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
+* Zero-volt source in the feedback path, where the regulator bench
+* injects its loop-gain signal
+vloop  FBA  FB   0
+
+* ---- Compensation ----------------------------------------------------------
+
+* CC ties PG to VDD. It sets the dominant pole (UGF 40 to 90 kHz,
+* below the output pole of the decoupling), and it keeps the gate on
+* VDD at 2 MHz, where the pass device's gate-drain capacitance would
+* otherwise pull it toward VRING.
+* MCC: PMOS gate on PG, about 170 pF, with its well on VDD so that PG
+* sees no well capacitance to ground, 260 x 100 um2
+xmcc   VDD  PG   VDD  VDD  sg13_lv_pmos w=10u l=10u  ng=1 m=260 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
 * ---- Pass device -----------------------------------------------------------
 
-* The gate is a diode node tied to VDD, so it follows supply ripple and the
-* pass device acts as a current source. The loop pole at PG stays well above
-* the output pole set by CD.
-* MPP: 80 units of MPDI, so the pair is balanced near the ring current.
-* 0.5 um for output resistance at about 0.25 V drop (tt).
-xmpp   VRING PG  VDD  VDD  sg13_lv_pmos w=2u  l=0.5u ng=1 m=80 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* MPP: 2 mm at 0.25 um, 0.42 to 0.55 mA. The kit's vdss levels off
+* near 90 mV cold and 150 mV hot, so the 50 mV margin at 1.14 V is set
+* by VRING, not by the width.
+xmpp   VRING PG  VDD  VDD  sg13_lv_pmos w=10u l=0.25u ng=1 m=200 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * ---- Feedback divider ------------------------------------------------------
 
-* The pair never steers the mirror fully off, so with the ring held and only
-* this divider as load VRING rises well above its loaded value.
-* R1 about 8.3 kOhm, R2 about 16.7 kOhm, VRING = 1.5 VF, 40 uA
-xr1    VRING FB  VSS  rppd w=0.5u l=16u m=1 b=0
-xr2    FB   VSS  VSS  rppd w=0.5u l=32u m=1 b=0
+* R1 about 21 kOhm, R2 about 16 kOhm, VRING = 2.33 VF, ~24 uA
+xr1    VRING FB  VSS  rppd w=0.5u l=40u m=1 b=0
+xr2    FB   VSS  VSS  rppd w=0.5u l=30u m=1 b=0
 
 * ---- Decoupling ------------------------------------------------------------
 
-* CD: 60 pF. The ring draws about 27 fC per stage delay, far below what
-* would move VRING by 1 mV, and the output pole sits near 1 MHz.
-xcd    VRING VSS cap_cmim w=100e-6 l=100e-6 m=4
+* The 2 MHz rejection rests on this capacitance against the pass
+* device's output resistance (about 3 kOhm at ss cold), so it is large.
+* MCD: about 1.4 nF of NMOS gate in inversion, 1200 x 100 um2
+xcd    VSS  VRING VSS VSS sg13_lv_nmos w=10u l=10u  ng=1 m=1200 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * ---- Wire estimates --------------------------------------------------------
 

@@ -1,0 +1,116 @@
+# =============================================================================
+# test_blocks.py  known-answer tests of the block bench figures
+# =============================================================================
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+from blocks import BenchError  # noqa: E402
+
+
+# ---- Ring sensitivity --------------------------------------------------------
+
+def test_sensitivity_known_answer():
+    # 2 ps over 20 mV on 65 ps
+    assert blocks.sensitivity_pct_per_mv(65.0, 64.0, 66.0) == pytest.approx(0.15385, rel=1e-4)
+
+
+def test_sensitivity_step_scales():
+    assert blocks.sensitivity_pct_per_mv(65.0, 64.0, 66.0, step_mv=5.0) == pytest.approx(
+        2 * blocks.sensitivity_pct_per_mv(65.0, 64.0, 66.0))
+
+
+def test_sensitivity_swapped_rings_fail():
+    with pytest.raises(BenchError):
+        blocks.sensitivity_pct_per_mv(65.0, 66.0, 64.0)
+
+
+def test_sensitivity_bad_delay_fails():
+    with pytest.raises(BenchError):
+        blocks.sensitivity_pct_per_mv(0.0, 64.0, 66.0)
+
+
+# ---- Ripple TIE ------------------------------------------------------------
+
+def test_tie_known_answer():
+    # 0.3 %/mV and 30 dB give 75 ps for 10 mV at 2 MHz
+    assert blocks.ring_tie_ps(0.3, -30.0) == pytest.approx(75.49, abs=0.05)
+
+
+def test_tie_follows_rejection_sign():
+    assert blocks.ring_tie_ps(0.3, -36.0206) == pytest.approx(blocks.ring_tie_ps(0.3, -30.0) / 2, rel=1e-4)
+
+
+def test_tie_amplifying_regulator_fails():
+    with pytest.raises(BenchError):
+        blocks.ring_tie_ps(0.3, 3.0)
+
+
+# ---- Band choice -----------------------------------------------------------
+
+def test_band_first_in_window():
+    # C = 500, 667, 889, 1000
+    assert blocks.chosen_band([80.0, 60.0, 45.0, 40.0]) == 1
+
+
+def test_band_both_orders():
+    assert blocks.chosen_band([40.0, 70.0]) == 1
+    assert blocks.chosen_band([70.0, 40.0]) == 0
+
+
+def test_band_window_edges():
+    assert blocks.chosen_band([40000.0 / 544]) == 0
+    assert blocks.chosen_band([40000.0 / 543]) == -1
+    assert blocks.chosen_band([40000.0 / 901]) == -1
+
+
+def test_band_none_fits():
+    assert blocks.chosen_band([100.0, 130.0, 169.0, 220.0]) == -1
+
+
+# ---- Settle count ------------------------------------------------------------
+
+def test_settle_known_answer():
+    # seven of 12.9 us at 40 ns
+    assert blocks.settle_cycles(12.9) == 2258
+
+
+def test_settle_bad_tau_fails():
+    with pytest.raises(BenchError):
+        blocks.settle_cycles(0.0)
+
+
+# ---- Log parsing -----------------------------------------------------------
+
+def test_parse_good_log():
+    values = blocks.parse_figures((CASES / "blocks_ring_good.log").read_text())
+    assert values["td_ps_band0"] == pytest.approx(66.7346)
+    assert values["start_p0_delay_ps"] == pytest.approx(-12.5)
+    assert values["inl_max_ps_band0"] == pytest.approx(15.0)
+    assert "r3" not in values
+
+
+def test_parse_garbled_log_leaves_figures_out():
+    values = blocks.parse_figures((CASES / "blocks_ring_garbled.log").read_text())
+    assert values == {}
+    with pytest.raises(BenchError):
+        blocks.require(values, ["td_ps_band0"], "ring run")
+
+
+def test_require_names_the_missing_figure():
+    values = blocks.parse_figures((CASES / "blocks_ring_good.log").read_text())
+    with pytest.raises(BenchError, match="iring_ua_band3"):
+        blocks.require(values, ["td_ps_band0", "iring_ua_band3"], "ring run")
+
+
+def test_parse_empty_input():
+    assert blocks.parse_figures("") == {}
+    assert math.isfinite(blocks.ring_tie_ps(0.25, -29.0))

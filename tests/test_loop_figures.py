@@ -1,0 +1,343 @@
+# =============================================================================
+# test_loop_figures.py  known-answer tests of the loop bench's figure code
+# =============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from loop import BenchError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+T = loop.T_REF
+
+
+# =============================================================================
+# Lock edge, error after lock and the port check
+# =============================================================================
+
+def comparison(errors_ps):
+    ref = 45 * NS + T * np.arange(len(errors_ps))
+    return ref, np.asarray(errors_ps, dtype=float) * PS
+
+
+def lock_after(ref, first):
+    """LOCK's rise for four errors from edge index first: the controller
+    raises it on the falling CKI edge after the fourth, plus the output path."""
+    return [ref[first + loop.LOCK_EDGES] + T / 2 + 0.2 * NS]
+
+
+SETTLING = [2000, -800, 300, 120, 90, -60, 40, 30, 20, -10, 15, 5, -20, 10, 0, 5]
+
+
+def test_lock_on_time():
+    ref, errors = comparison(SETTLING)
+    result = loop.lock_figures(ref, errors, lock_after(ref, 3), [], True)
+    assert result["settled"] == 3
+    assert result["lock_cycles"] == 4
+    assert result["error_after_lock"] == pytest.approx(120 * PS)
+    assert result["held"] and not result["early"] and result["ok"]
+
+
+def test_first_of_four_counts():
+    # 240 ps on the first of the four edges must be reported, not 60 ps
+    errors_ps = [2000, -800, 300, 400, 240, 60, 40, 30, 20, -10, 15, 5, -20, 10, 0, 5]
+    ref, errors = comparison(errors_ps)
+    result = loop.lock_figures(ref, errors, lock_after(ref, 4), [], True)
+    assert result["lock_cycles"] == 5
+    assert result["error_after_lock"] == pytest.approx(240 * PS)
+
+
+def test_lock_one_edge_early():
+    # LOCK one edge early takes in the 300 ps of edge 3, which the error
+    # after lock shows, while the port errors had settled before it rose
+    ref, errors = comparison(SETTLING)
+    result = loop.lock_figures(ref, errors, lock_after(ref, 2), [], True)
+    assert result["lock_cycles"] == 3
+    assert result["error_after_lock"] == pytest.approx(300 * PS)
+    assert not result["early"]
+
+
+def test_lock_one_edge_late():
+    ref, errors = comparison(SETTLING)
+    result = loop.lock_figures(ref, errors, lock_after(ref, 4), [], True)
+    assert result["lock_cycles"] == 5
+    assert result["error_after_lock"] == pytest.approx(90 * PS)
+    assert not result["early"] and result["ok"]
+
+
+def test_lock_before_the_port_errors_settle_fails():
+    # 400 ps on the edge after the one whose falling edge raised LOCK
+    bad = 4 + loop.LOCK_EDGES
+    errors_ps = SETTLING[:bad] + [400] + SETTLING[bad + 1:]
+    ref, errors = comparison(errors_ps)
+    result = loop.lock_figures(ref, errors, lock_after(ref, 3), [], True)
+    assert result["settled"] == bad + 1
+    assert result["error_after_lock"] == pytest.approx(400 * PS)
+    assert result["early"] and not result["ok"]
+    # one edge later LOCK rises after that edge, so the port check passes,
+    # and the 400 ps is still among the errors after lock
+    late = loop.lock_figures(ref, errors, lock_after(ref, 4), [], True)
+    assert not late["early"] and late["ok"]
+    assert late["error_after_lock"] == pytest.approx(400 * PS)
+
+
+def test_error_after_lock_either_order():
+    for tail in ([-130, 90], [90, -130]):
+        ref, errors = comparison(SETTLING[:14] + tail)
+        result = loop.lock_figures(ref, errors, lock_after(ref, 3), [], True)
+        assert result["error_after_lock"] == pytest.approx(130 * PS)
+
+
+def test_port_error_leaving_the_window_fails():
+    ref, errors = comparison(SETTLING[:15] + [-200])
+    result = loop.lock_figures(ref, errors, lock_after(ref, 3), [], True)
+    assert result["settled"] is None
+    assert result["error_after_lock"] == pytest.approx(200 * PS)
+    assert result["early"] and not result["ok"]
+
+
+def test_lock_falling_or_low_at_the_end_fails():
+    ref, errors = comparison(SETTLING)
+    rise = lock_after(ref, 3)
+    fallen = loop.lock_figures(ref, errors, rise, [rise[0] + 3 * T], True)
+    assert not fallen["held"] and not fallen["ok"]
+    low = loop.lock_figures(ref, errors, rise, [], False)
+    assert not low["held"] and not low["ok"]
+    # a fall before the rise is the reset level, not a loss of lock
+    before = loop.lock_figures(ref, errors, rise, [1 * NS], True)
+    assert before["held"] and before["ok"]
+
+
+def test_no_lock():
+    ref, errors = comparison(SETTLING)
+    result = loop.lock_figures(ref, errors, [], [], False)
+    assert not result["rose"] and not result["ok"] and result["lock_cycles"] is None
+
+
+def test_lock_inputs_refused():
+    ref, errors = comparison(SETTLING)
+    with pytest.raises(BenchError):
+        loop.lock_figures(ref[:-1], errors, lock_after(ref, 3), [], True)
+    with pytest.raises(BenchError):
+        loop.lock_figures(ref, errors, [ref[2] + T / 2], [], True)
+
+
+# =============================================================================
+# Edges of the behavioural blocks
+# =============================================================================
+
+TD = 60 * PS
+
+
+def test_laps():
+    p0 = 1 * NS + 16 * TD * np.arange(40)
+    assert loop.lap_problems(p0, TD) == []
+    lost = loop.lap_problems(np.delete(p0, 17), TD)
+    assert len(lost) == 1 and "32.00 t_d" in lost[0]
+    extra = loop.lap_problems(np.sort(np.append(p0, p0[5] + 7 * TD)), TD)
+    assert len(extra) == 2
+
+
+def lfsr_words(count, start=1):
+    words = [start]
+    for _ in range(count - 1):
+        words.append(loop.lfsr_next(words[-1]))
+    return words
+
+
+def test_lfsr_sequence():
+    words = lfsr_words(300)
+    # x^8 + x^6 + x^5 + x^4 + 1 is maximal: 255 states, then the start again
+    assert len(set(words[:255])) == 255
+    assert words[255] == words[0]
+    assert words[:4] == [0x01, 0x02, 0x04, 0x08]
+    assert loop.lfsr_next(0x80) == 0x01
+    assert loop.lfsr_next(0x28) == 0x50
+    assert loop.lfsr_next(0xA8) == 0x51
+
+
+def test_counter_words():
+    words = lfsr_words(30)
+    assert loop.counter_problems(words, "A") == []
+    assert len(loop.counter_problems(words[:10] + words[11:], "A")) == 1
+    assert len(loop.counter_problems(words[:10] + [words[9]] + words[10:], "B")) == 1
+
+
+def test_half_periods():
+    code = 42.0
+    cko = 2 * NS + code * TD * np.arange(60)
+    assert loop.half_period_problems(cko, TD, [code], 8) == []
+    lost = loop.half_period_problems(np.delete(cko, 30), TD, [code], 8)
+    assert len(lost) == 1 and "84.00 t_d" in lost[0]
+    # the sliver is caught, the 39 t_d left of that half period is a legal one
+    extra = loop.half_period_problems(np.sort(np.append(cko, cko[10] + 3 * TD)), TD, [code], 8)
+    assert len(extra) == 1 and "3.00 t_d" in extra[0]
+    # a one-shot delay of H/N on each half period stays inside
+    stretched = 2 * NS + code * (1 + 1 / 8) * TD * np.arange(20)
+    assert loop.half_period_problems(stretched, TD, [code], 8) == []
+
+
+def test_divider_counts():
+    cko = 2 * NS + 84 * TD * np.arange(100)
+    for n in (8, 4):
+        ckr = cko[::n] + 10 * PS
+        assert loop.divider_problems(cko, ckr, n) == []
+        assert len(loop.divider_problems(cko, np.delete(ckr, 3), n)) == 1
+        extra = loop.divider_problems(cko, np.sort(np.append(ckr, cko[2 * n + 1])), n)
+        assert len(extra) == 1 and extra[0].startswith("1 CKO periods")
+    # a drop of N/2 counts is allowed once, more is not
+    ckr = np.concatenate((cko[:17:8], cko[20::8])) + 10 * PS
+    assert loop.divider_problems(cko, ckr, 8) == []
+    ckr = np.concatenate((cko[:17:8], cko[19::8])) + 10 * PS
+    assert len(loop.divider_problems(cko, ckr, 8)) == 1
+
+
+def test_codes_from_log():
+    codes = loop.codes_from_log((CASES / "loop_settle_log.txt").read_text())
+    assert codes == pytest.approx([42 + 5 / 128, 41 + 96 / 128])
+
+
+def test_codes_from_garbled_log():
+    with pytest.raises(BenchError):
+        loop.codes_from_log((CASES / "loop_garbled_log.txt").read_text())
+
+
+# =============================================================================
+# Timeline over the reference period
+# =============================================================================
+
+FIT = {"t_ca": -60 * PS, "t_out": 237 * PS, "cko_to_ckf": 248 * PS, "t_ckr": 88 * PS,
+       "first_arm": 2, "ref_rise": 307 * PS, "ref_fall": 316 * PS, "t_start": 62 * PS}
+
+
+def first_feedback(plan, td):
+    """CKR's first edge from the timeline's own DRSTN and ring phase."""
+    lap = 16 * td
+    values = plan["values"]
+    to_ca = FIT["ref_fall"] + loop.BRIDGE + FIT["t_start"] + FIT["t_ca"]
+    drstn = values["t_f2"] + FIT["ref_fall"] + loop.BRIDGE
+    ca = values["t_f1"] + to_ca + lap * np.arange(200)
+    arm = ca[ca > drstn][FIT["first_arm"] - 1]
+    return arm + 8 * td - FIT["t_ca"] + FIT["t_out"] + FIT["cko_to_ckf"] + FIT["t_ckr"]
+
+
+@pytest.mark.parametrize("lag_ns", [-20, -13.3, -5, -1, 0, 0.3, 2, 2.6, 3, 4, 11.7, 19.9])
+def test_every_start_phase(lag_ns):
+    td = 59.5 * PS
+    plan = loop.timeline(td, FIT, lag_ns * NS, loop.BRIDGE, loop.BRIDGE, 16, 3 * NS)
+    values = plan["values"]
+    assert loop.T_R2 + 1 * NS <= values["t_f2"] < plan["compare"] - 0.25 * NS
+    assert loop.T_F1 <= values["t_f1"] < loop.T_F1 + 16 * td
+    assert values["t_f1"] + 0.2 * NS < values["t_r2"]
+    lag = first_feedback(plan, td) - (plan["compare"] + FIT["ref_rise"])
+    assert loop.wrapped_lag(lag - lag_ns * NS) == pytest.approx(0, abs=0.05 * PS)
+
+
+def test_default_lag_keeps_the_grid():
+    plan = loop.timeline(59.5 * PS, FIT, 2 * NS, loop.BRIDGE, loop.BRIDGE, 16, 3 * NS)
+    assert plan["compare"] == pytest.approx(45 * NS)
+    assert plan["stop"] == pytest.approx(648 * NS)
+
+
+def test_wrapped_lag():
+    assert loop.wrapped_lag(25 * NS) == pytest.approx(-15 * NS)
+    assert loop.wrapped_lag(-20 * NS) == pytest.approx(-20 * NS)
+    assert loop.wrapped_lag(20 * NS) == pytest.approx(-20 * NS)
+    assert loop.wrapped_lag(-3 * NS) == pytest.approx(-3 * NS)
+
+
+# =============================================================================
+# Bench parameters and written files
+# =============================================================================
+
+def test_ctrl_word_and_code():
+    assert loop.ctrl_word(8) == 0x85
+    assert loop.ctrl_word(5) == 0x55
+    assert loop.code_of(59.47 * PS, 8) == 5381
+    assert loop.code_of(59.47 * PS, 4) == 10762
+
+
+def test_arguments(monkeypatch):
+    monkeypatch.delenv("LOOP_N", raising=False)
+    monkeypatch.delenv("LOOP_LAG_PS", raising=False)
+    arguments = loop.bench_arguments([])
+    assert arguments.n == 8 and arguments.lag_ps == pytest.approx(2000)
+    monkeypatch.setenv("LOOP_N", "5")
+    monkeypatch.setenv("LOOP_LAG_PS", "-12500")
+    arguments = loop.bench_arguments([])
+    assert arguments.n == 5 and arguments.lag_ps == pytest.approx(-12500)
+    assert loop.bench_arguments(["--n", "7"]).n == 7
+    with pytest.raises(BenchError):
+        loop.bench_arguments(["--n", "9"])
+    with pytest.raises(BenchError):
+        loop.bench_arguments(["--lag-ps", "nan"])
+    monkeypatch.setenv("LOOP_N", "eight")
+    with pytest.raises(BenchError):
+        loop.bench_arguments([])
+
+
+def test_state_lines_take_every_node():
+    state = {"vring": 0.9591, "nodes": {"nb": 0.412, "amp.out": 0.7, "xcd.1": 0.9591}}
+    lines = loop.state_lines(state, [("xtop.xldo", "xtop.VRING")], "ic")
+    text = " ".join(lines)
+    assert "v(xtop.VRING)=0.959100" in text
+    assert "v(xtop.xldo.nb)=0.412000" in text
+    assert "v(xtop.xldo.amp.out)=0.700000" in text
+    assert all(line.startswith(("*", ".ic")) for line in lines if line)
+    both = loop.state_lines(state, [("xldo0", "vreg0"), ("xldo1", "vreg1")], "nodeset")
+    text = " ".join(both)
+    assert "v(xldo0.nb)=0.412000" in text and "v(xldo1.nb)=0.412000" in text
+    assert "v(vreg1)=0.959100" in text
+    assert all(line.startswith(("*", ".nodeset")) for line in both if line)
+
+
+def test_parameter_lines():
+    corner = {"temp": -40.0, "vdd": 1.26}
+    lines = loop.parameter_lines(corner, {"t_f2": 44.16e-9}, stop=648e-9)
+    assert ".temp -40" in lines
+    assert any(line.startswith(".param vsup") and line.endswith("1.26") for line in lines)
+    assert any(line.startswith(".param t_f2") and "4.416e-08" in line for line in lines)
+    assert ".csparam t_stop = {t_stop}" in lines
+    assert not any("csparam" in line for line in loop.parameter_lines(corner, {}))
+
+
+# =============================================================================
+# Controller power estimate
+# =============================================================================
+
+def test_stat_cells():
+    cells = loop.stat_cells((CASES / "loop_yosys_stat.txt").read_text())
+    assert cells == {"sg13g2_nand2_1": 8, "sg13g2_dfrbpq_1": 4}
+    with pytest.raises(BenchError):
+        loop.stat_cells((CASES / "loop_garbled_log.txt").read_text())
+
+
+def test_liberty_energies():
+    energies = loop.liberty_energies((CASES / "loop_cells.lib").read_text())
+    energy, leakage = energies["sg13g2_nand2_1"]
+    assert energy == pytest.approx(0.020e-12)
+    assert leakage == pytest.approx(100e-12)
+    energy, leakage = energies["sg13g2_dfrbpq_1"]
+    assert energy == pytest.approx(0.050e-12)
+    assert leakage == pytest.approx(1000e-12)
+
+
+def test_controller_power(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "synthesised_cells",
+                        lambda folder: {"sg13g2_nand2_1": 8, "sg13g2_dfrbpq_1": 4})
+    power = loop.controller_power(tmp_path, CASES / "loop_cells.lib")
+    load = 0.5 * loop.CTRL_LOAD * 1.2 ** 2
+    dynamic = (8 * loop.CTRL_ACTIVITY * (0.020e-12 + load) + 4 * 2 * (0.050e-12 + load)) * 25e6
+    assert power == pytest.approx(dynamic + 8 * 100e-12 + 4 * 1000e-12)
+    monkeypatch.setattr(loop, "synthesised_cells", lambda folder: {"sg13g2_nokit_1": 1})
+    with pytest.raises(BenchError):
+        loop.controller_power(tmp_path, CASES / "loop_cells.lib")
