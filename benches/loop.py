@@ -482,12 +482,20 @@ def settle_run(corner, ring, band, fit, state, n, lag):
     # This halves the breakpoints that set the run time.
     tap_ramp = max(1, round(ring[band]["ramp"] / td)) * td
     latency = COSIM_DELAY + tap_ramp / 2
-    t_start = ring[band]["t_start"] - BRIDGE - latency
     t_cq = max(1, math.floor((ring[band]["t_ca"] + fit["t_cq"]) / td)) * td
     t_out = fit["t_out"] + tap_ramp / 2 - fit["cko_ramp"] / 2
     t_ckr = fit["t_ckr"] - BRIDGE - COSIM_DELAY - fit["ckr_ramp"] / 2
-    if min(t_start, t_out, t_ckr) < 0:
+    if min(t_out, t_ckr) < 0:
         raise BenchError("a fitted delay is shorter than the bridges in front of it")
+
+    # At ff_cold the ring's START to P0 delay is shorter than the bridge and
+    # d_cosim latency, so the behavioural ring starts late by the difference.
+    # That moves every tap and counter alike, which the loop measures away.
+    t_start = ring[band]["t_start"] - BRIDGE - latency
+    if t_start < 0:
+        log(f"settling run: START to P0 {ring[band]['t_start'] * 1e12:.1f} ps is shorter than "
+            f"the bridges, so the behavioural ring starts {-t_start * 1e12:.1f} ps late")
+        t_start = 0.0
     model = {
         "TD0": f"{ring[0]['td'] * 1e12:.6g}", "TD1": f"{ring[1]['td'] * 1e12:.6g}",
         "TD2": f"{ring[2]['td'] * 1e12:.6g}", "TD3": f"{ring[3]['td'] * 1e12:.6g}",
