@@ -21,6 +21,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dco_sweep  # noqa: E402
 
 KIT_HEADER_TT = """.lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
@@ -198,6 +200,54 @@ def regulator_run(corner, rload, rload_slow):
     return values
 
 
+def iobuf_run(corner, vdd):
+    """Input buffer, CLK_OUT driver and replica paths with their loads."""
+    corner.deck("iobuf", "* Orgat iobuf bench, path delays", ["iobuf"], {"vsup": vdd},
+                "iobuf_paths.sp")
+    values = corner.run("iobuf")
+    require(values, ["static_offset_ps", "ref_cki_rise_ps", "iobuf_power_uw"], "iobuf run")
+    return values
+
+
+def model_params(corner, td, sens, band, regulator, ring, dco, iobuf, vdd):
+    """Parameters of the real-number model at this corner, from the runs above."""
+    return {
+        "corner":                       os.environ.get("SIGNOFF_CORNER", "tt"),
+        "td_band0_ps":                  td[0],
+        "td_band1_ps":                  td[1],
+        "td_band2_ps":                  td[2],
+        "td_band3_ps":                  td[3],
+        "ring_s_pct_per_mv":            sens[band],
+        "psrr_2mhz_db":                 regulator["psrr_2mhz_db"],
+        "zout_ohm":                     regulator["zout_dc_ohm"],
+        "line_v_per_v":                 regulator["line_reg_v_per_v"],
+        "vring_v":                      regulator["op_vring_v"],
+        "iring_band0_ua":               ring["iring_ua_band0"],
+        "ref_tau_us":                   regulator["filter_tau_us"],
+        "vdd_v":                        vdd,
+        "dco_half_error_min_lsb":       dco["error_min"],
+        "dco_half_error_max_lsb":       dco["error_max"],
+        "dco_req_latency_half_periods": dco["latency"],
+        "dco_direct_vdd_ps_per_mv":     dco["direct_slope"],
+        "static_offset_ps":             iobuf["static_offset_ps"],
+    }
+
+
+def model_run(corner, params):
+    """The real-number model's figure cases, or None with the reason logged."""
+    path = corner.folder / "model_params.json"
+    path.write_text(json.dumps(params, indent=2) + "\n")
+    start = time.time()
+    result = subprocess.run([sys.executable, str(ROOT / "model/run_model.py"), str(path),
+                             "--folder", str(corner.folder / "model")],
+                            capture_output=True, text=True)
+    corner.wall["model"] = time.time() - start
+    if result.returncode != 0:
+        print(result.stdout + result.stderr, file=sys.stderr)
+        return None
+    return result.stdout
+
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -221,7 +271,15 @@ def main():
         band = chosen_band(td)
         used = max(band, 0)
         tie = ring_tie_ps(sens[used], regulator["psrr_2mhz_db"])
-    except (BenchError, OSError, KeyError) as error:
+
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        dco = dco_sweep.run(corner.header, corner.netlist, corner.folder / "dco", vdd)
+        iobuf = iobuf_run(corner, vdd)
+        model = None
+        if "per_n" in dco:
+            model = model_run(corner, model_params(corner, td, sens, used, regulator, ring,
+                                                   dco, iobuf, vdd))
+    except (BenchError, dco_sweep.SweepError, OSError, KeyError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 
@@ -270,6 +328,16 @@ def main():
     print("# regulator-and-ring run (schematic)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("# ring-and-DCO runs at the H of every N (schematic)")
+    print("\n".join(dco_sweep.figure_lines(dco)))
+    print("# iobuf run (schematic, fbdiv replaced by one toggle flop)")
+    print(f"static_offset_ps = {iobuf['static_offset_ps']:.6g}")
+    print(f"iobuf_power_uw = {iobuf['iobuf_power_uw']:.6g}")
+    if model is None:
+        # Left unprinted, so the model's rows show as not measured
+        print("# real-number model: no figures, see the log above")
+    else:
+        print(model.rstrip())
     for name, wall in corner.wall.items():
         print(f"{name}_wall_s = {wall:.0f}")
     return 0

@@ -49,6 +49,13 @@ POWER_UP       = 200e-12
 # and the outputs of ngspice-45's Icarus shim arrive out of order.
 COSIM_DELAY    = 25e-12
 
+# The regulator's loop crosses over near 64 kHz, so over a 450 ns run its
+# pass device only gives the current of its starting point, and the rest
+# comes from the decoupling. The starting point must therefore be taken
+# under the ring's own current: a 13 % shortfall (57 uA at tt) drooped VRING
+# by 12 mV in the ten-cycle run and slowed the ring by 4.6 %.
+CURRENT_MATCH  = 0.002
+
 # one capture D input 2 fF each, two banks, DCO mux 1 fF, wire 3 fF
 TAP_LOAD       = 8e-15
 CLOCK_LOAD     = 25e-15
@@ -372,15 +379,18 @@ def ring_fit(corner, state, name="ring_fit"):
 
 def settled_ring_fit(corner, attempts=5):
     """Regulator operating points and ring fits in turn, each operating
-    point under the current the last fit drew, until VRING agrees."""
+    point under the current the last fit drew, until VRING and the current
+    agree."""
     resistance = R_RING_GUESS
     for attempt in range(attempts):
         state = ldo_op(corner, resistance, name=f"ldo_op{attempt}")
         ring, band = ring_fit(corner, state, name=f"ring_fit{attempt}")
-        if abs(ring[band]["vring"] - state["vring"]) < 0.01:
+        current = state["vring"] / resistance
+        mismatch = abs(ring[band]["current"] - current) / ring[band]["current"]
+        if abs(ring[band]["vring"] - state["vring"]) < 0.01 and mismatch < CURRENT_MATCH:
             return ring, band, state
         resistance = ring[band]["vring"] / ring[band]["current"]
-    raise BenchError(f"VRING did not settle in {attempts} ring fits")
+    raise BenchError(f"VRING and the ring's current did not settle in {attempts} ring fits")
 
 
 def delay_fit(corner, ring, band, state, n):

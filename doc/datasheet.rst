@@ -18,16 +18,18 @@ Journal of Solid-State Circuits, 2003), sections II-B to II-F. Phase is
 measured and produced in one unit, the ring's stage delay t_d (1 LSB), so the
 loop gain in LSB does not depend on process, voltage or temperature.
 
-The ring runs from its own PMOS-pass regulator at about 0.95 V. Two capture
-banks sample the ring's taps and two lap counters on the reference (CKI) and
-feedback (CKR) edges, and the controller turns these samples into time
-stamps. The controller measures one reference period in LSB (C), loads the
-half-period code H = C/2N into the DCO, applies one phase shift, and then
-tracks with a proportional-integral loop. The DCO counts laps of the ring,
-adds the tap offset and a dithered fraction, and picks the target tap through
-a 16:1 transmission-gate multiplexer. Everything clocked at ring or output
-rate is transistors. The controller is synthesisable SystemVerilog clocked by
-the falling edge of CKI.
+The ring runs from its own PMOS-pass regulator, which sets VRING between
+about 0.79 V (ff_cold) and 0.94 V (ss_hot), so that band 0 gives a stage
+delay near 70 ps at every corner. Two capture banks sample the ring's taps
+and two lap counters on the reference (CKI) and feedback (CKR) edges, and
+the controller turns these samples into time stamps. The controller
+measures one reference period in LSB (C), loads the half-period code
+H = C/2N into the DCO, applies one phase shift, and then tracks with a
+proportional-integral loop. The DCO counts laps of the ring, adds the tap
+offset and a dithered fraction, and picks the target tap through a 16:1
+transmission-gate multiplexer. Everything clocked at ring or output rate is
+transistors. The controller is synthesisable SystemVerilog clocked by the
+falling edge of CKI.
 
 2 Ports
 -------
@@ -72,16 +74,19 @@ Addr Name    Bits    Field                                          Reset
              15:8    loss-of-lock count (saturates)
 4    COUNT   11:0    C                                              read
 5    CODE    14:0    H, 8 integer and 7 fraction bits               read
-6    SETTLE  11:0    regulator wait in reference cycles             1400
+6    SETTLE  11:0    regulator wait in reference cycles             2400
              13:12   band preset                                    0
              14      band preset enable                             0
              15      warm start into tracking                       0
 7    PRESET  14:0    start code for H (0 takes the acquisition)     0
 ==== ======= ======= ============================================== ======
 
-STATE reads 0 OFF, 1 SETTLE, 2 BAND, 3 ACQUIRE, 4 SHIFT, 5 SKIP, 6 TRACK,
-7 FALLBACK and 8 CALFAIL. The band preset, its enable and the warm start
-are bring-up and simulation aids. With SETTLE = 0 the regulator is taken as
+KP and KI act only while OVERRIDE is set. Out of reset the tracker takes its
+gains from the table for N in 4.5, and the two fields hold the first
+controller's gains, which are too high for the latency of this DCO. STATE
+reads 0 OFF, 1 SETTLE, 2 BAND, 3 ACQUIRE, 4 SHIFT, 5 SKIP, 6 TRACK,
+7 FALLBACK and 8 CALFAIL. The band preset, its enable and the warm start are
+bring-up and simulation aids. With SETTLE = 0 the regulator is taken as
 settled.
 
 4 Operation
@@ -89,17 +94,24 @@ settled.
 
 4.1 Start-up
    After RST_N the sequencer enables the regulator and waits SETTLE
-   reference cycles, which must cover seven time constants of the reference
-   filter (56 us, 1400 cycles). It then starts the ring. The ring is held in
-   one state while START is low, and after START one pair of wavefronts
-   runs, with P0 the first tap to rise. The lap counters leave reset with
-   START, and the ring is never stopped while the loop runs.
+   reference cycles. The reset value of 2400 cycles (96 us) covers seven
+   time constants of the reference filter at its slowest, which need 2204
+   cycles (12.59 us at ss, -40 C with worst-case resistors, from a hand run
+   of the regulator deck on the schematic). The sequencer
+   then raises START. The ring is held in one state while START is low, and
+   after START one pair of wavefronts runs, with P0 the first tap to rise.
+   The lap counters leave reset with START, and the ring is never stopped
+   while the loop runs. VRING droops when the ring starts, so the band
+   search and the first acquisition from C wait 16 reference cycles after
+   START. Note that the regulator's own settling from EN and its recovery
+   from the ring's start take longer than both waits at ss, -40 C (6.1).
 
 4.2 Band search
    C is measured in band 0 (fastest). While C is above 900 the band steps
-   to a slower one. C below 544 in band 0, or above 900 in band 3, sets
-   CAL_FAIL and CLK_OUT stays stopped. The window keeps H = C/2N at or above
-   34 LSB at N = 8, so every half period spans at least two lap edges.
+   to a slower one. C below 544, or above 900 in band 3, sets CAL_FAIL and
+   CLK_OUT stays stopped. The window keeps H = C/2N at or above 34 LSB at
+   N = 8, so every half period spans at least two lap edges. A write of
+   RESTART in CALFAIL starts the band search again.
 
 4.3 Time stamps
    A stamp is 16 laps plus the tap position, modulo 4080. The tap position
@@ -107,11 +119,11 @@ settled.
    comes from one of two 8-bit LFSR lap counters, one clocked by stage 0 and
    one by stage 8. Counter A is taken for tap positions 7 to 14, counter B
    for 15, and counter B plus one for 0 to 6, so a counter is never read
-   while it changes. The loop bench's fits put counter A's outputs 2.6
-   (ff_cold), 3.7 (tt) and 4.7 t_d (ss_hot, 298 ps) after P0 in band 0 on
-   the schematic. At ss the 298 ps would be 6.7 t_d at the shortest allowed
-   t_d of 44 ps, which still leaves 0.3 t_d. A feedback stamp is used only when the feedback
-   bank's toggle bit changed since the last cycle.
+   while it changes. On the previous ring the loop bench's fits put counter
+   A's outputs 2.6 (ff_cold), 3.7 (tt) and 4.7 t_d (ss_hot, 298 ps) after
+   P0 in band 0. At the shortest allowed t_d of 44 ps the 298 ps would be
+   6.7 t_d, which still leaves 0.3 t_d. A feedback stamp is used only when
+   the feedback bank's toggle bit changed since the last cycle.
 
 4.4 Acquisition
    H = C/2N (or PRESET on the first acquisition) is loaded and the DCO and
@@ -121,27 +133,76 @@ settled.
    and delaying by mP - L. A delay D is applied as an offset of D/n on H for
    one reference cycle, with n = 2N - round(D/H) the number of lengthened
    half periods that fit in that cycle. The next error, which shows only
-   part of the shift, is skipped.
+   part of the shift, is skipped, and the first error that shows the whole
+   shift enters the lock history.
+
+   A write of N, MODE or RESTART while the loop runs starts these steps at
+   once. While LOCK is low the new H comes from the stored C. While LOCK is
+   high the tracked H is loaded, scaled by N_old/N_new, because C is a
+   single count with +-1 LSB of quantisation and the tracked H is not. A
+   RESTART while locked therefore keeps the tracked H and does not measure
+   C again.
 
 4.5 Tracking
    The proportional part is a kick of Kp e applied as a one-cycle offset of
    H, and the integral part adds Ki e to an integrator with 16 fraction bits
    whose top bits are H. A lag (e > 0) shortens the following half periods.
-   Kp is about 0.352 and 2N Ki about 0.031 for every N.
+   The kick is limited to +-2N LSB of feedback delay (one LSB of H), so no
+   half period in tracking is shortened by more than one LSB.
+
+   A correction reaches the feedback edge late. The DCO's request crosses a
+   three-flop synchroniser on the lap clock and a latch that opens for the
+   next lap, so a new code takes effect 2 to 4 laps after the request, and
+   fbdiv takes M only at a reload after its own synchroniser. A kick of
+   2N LSB at 1 LSB a half period needs all 2N half periods, so about half of
+   it lands after the next comparison. The gains are set for this split
+   latency. The table gives them with the bandwidth and peaking of the
+   sampled loop (model/sampled_loop.py, Python).
+
+   === ==== ==== ======= ======= ============== ============
+   N   KP   KI   Kp      2N Ki   Bandwidth MHz  Peaking dB
+   === ==== ==== ======= ======= ============== ============
+   4   69   98   0.2695  0.0120  1.688          1.13
+   5   55   79   0.2686  0.0121  1.682          1.15
+   6   46   66   0.2695  0.0121  1.689          1.14
+   7   40   56   0.2734  0.0120  1.716          1.11
+   8   35   49   0.2734  0.0120  1.716          1.11
+   === ==== ==== ======= ======= ============== ============
+
+   With the synchroniser at its slowest the sampled loop gives 1.77 to
+   1.81 MHz and 1.14 to 1.18 dB. The first controller's gains give 2.50 MHz
+   and 1.89 dB with this latency.
 
 4.6 Fallback mode
    With MODE = 1 the one-shot steps are dropped. Each cycle the sign of e
-   moves a code (the feedback period with one fraction bit) by one code LSB,
-   and a kick of the same sign starts at 1 LSB, doubles after four equal
-   signs up to C/16 and returns to 1 LSB on a change of sign.
+   moves a code (the feedback period with one fraction bit) by one code
+   LSB, which is half an LSB of the feedback period for every N. A kick of
+   the same sign starts at 1 LSB, doubles from the second equal sign
+   (1, 2, 4, 8 LSB) up to C/16 and returns to 1 LSB on a change of sign.
+   The sign is taken from the error predicted after the kicks still on
+   their way to the feedback edge, with the part of the last kick that
+   lands after the comparison rounded away from zero. The error saturates
+   at +-C/2 with the direction of a slip remembered, so its sign shows a
+   frequency error.
 
 4.7 Lock detection
    LOCK rises when the sum of four consecutive errors lies within
    +-4(110 ps/t_d - 0.5) LSB and each of them within +-W, with t_d = 40 ns/C
-   and W = 150 ps/t_d. It falls when four consecutive errors lie outside
-   +-W. With AUTORELOCK set a loss of lock starts a new acquisition.
+   and W = 150 ps/t_d. It rises on the falling CKI edge that takes the
+   fourth error. It falls when the sum of four consecutive errors lies
+   outside +-4W, when one error lies outside +-4W (a slip), or when a cycle
+   has no fresh feedback stamp. With AUTORELOCK set a loss of lock starts a
+   new acquisition.
 
-4.8 DCO
+4.8 Missing edges and restarts
+   A cycle in TRACK or FALLBACK without a fresh feedback stamp counts as an
+   error outside every window. If no feedback stamp arrives within four
+   reference cycles after the DCO is released or a shift is made, the DCO
+   is reset and the acquisition starts again. After three such restarts the
+   next time-out sets CAL_FAIL. The controller is clocked by the reference,
+   so LOCK keeps its last value while REF_CLK is stopped.
+
+4.9 DCO
    The DCO makes one CKO edge each half period. At an arming edge (a rising
    edge of CA, the copy of stage 0) the tap register advances by H[3:0] plus
    the carry of a 7-bit fraction accumulator, and the lap down-counter is
@@ -150,22 +211,24 @@ settled.
    restored after its second level. The target tap fires at 14 + SEL stage
    delays after its arming edge and reaches CKP about 7 t_d later, inside
    one of two arm windows re-timed by the buffered P10 and P0. The toggle
-   flop made of two static latches gives CKO. HI is latched two to three
-   lap edges after each REQ toggle. HF is used unlatched, because a
-   half-changed HF moves one edge by at most 1 LSB.
+   flop made of two static latches gives CKO. HI is latched 2 to 4 laps
+   after each REQ toggle. HF is used unlatched, because a half-changed HF
+   moves one edge by at most 1 LSB.
 
 5 Blocks
 --------
 
 Every block is one file. Leaf cells are xschem schematics in cells/, netlisted
 into build/cells by ``make cells``, and blocks are SPICE subcircuits in spice/.
-The table gives the device count of each block (an instance with m > 1
-counts once).
+The table gives the transistor count of each block (an instance with m > 1
+counts once, and MOS capacitors count).
 
 ============ ========== ==============================================================
 Block        Devices    Contents
 ============ ========== ==============================================================
-ldo          17         beta-multiplier reference, 2 MOhm and 4 pF filter, pass device
+ldo          23         cascoded beta-multiplier reference, 2 MOhm and 4 pF filter,
+                        error amplifier, 170 pF gate capacitor, 2 mm pass device,
+                        1.4 nF MOS decoupling
 ring         130        16 stages, 2-bit MIM band, tap buffers, CA and CB copies
 lapcount     256        two 8-bit LFSR lap counters
 capture      391        33 TSPC flops and a tapered clock buffer, used twice
@@ -174,43 +237,89 @@ fbdiv        314        divide by N with M dropped counts
 iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer replica
 ============ ========== ==============================================================
 
+5.1 Regulator
+   A cascoded beta multiplier gives the core current, and the drain of its
+   degenerated NMOS is held near 0.35 V, so the current does not follow
+   VDD. The reference is that current through a resistor and a
+   weak-inversion diode, about 25 mV higher cold than hot at ss, filtered
+   to a 20 kHz corner. The error amplifier is an NMOS pair with a PMOS
+   mirror load on VDD, so its output PG is a high-impedance node and the
+   pass gate is held relative to VDD. A 170 pF MOS capacitor from PG to VDD
+   sets the dominant pole (unity gain at 40 to 90 kHz). The pass device is
+   2 mm wide at 0.25 um. About 1.4 nF of NMOS gate decoupling sits on
+   VRING. At 2 MHz the loop has no gain left, and the rejection rests on the
+   pass device's output resistance against the decoupling and on the gate's
+   tie to VDD. The decoupling takes 120,000 um2 and the compensation
+   26,000 um2, for which no area budget is set yet.
+
+5.2 Ring
+   Band 0 is made fast by stages 1.5 times wider than in the first ring and
+   narrow band switches (0.3 and 0.6 um) with band capacitors of 2.6 and
+   3.9 um. The tap buffers, tap loads and wire estimates are those of the
+   first ring.
+
 6 Results
 ---------
 
-All figures in this section come from schematics with junction areas and
-estimated wire loads. Nothing is extracted, and the real-number model and the
-jitter script are not built yet, so no model or random-jitter figure is given.
+Every figure in this section comes from schematics with junction areas and
+estimated wire loads, or from the real-number model where it says so.
+Nothing is extracted. The jitter script is not built yet, so no random
+jitter figure is given, and the period jitter below is that of a noiseless
+run.
 
 6.1 Ring and regulator
-   The blocks bench runs the regulator-and-ring deck (benches/ring.sp) at
-   each corner. The table gives its figures from a whole CI run of an
-   earlier revision with the same ring and regulator.
+   The blocks bench runs the regulator-and-ring decks on the schematic. The
+   corners were run with ``signoff sim`` on this revision, and the
+   crossings by hand with the same decks. The table gives the figures.
 
-   ============================== ============== ============== ==============
-   Figure                         tt             ss_hot         ff_cold
-   ============================== ============== ============== ==============
-   VRING (V)                      0.958          1.032          0.870
-   t_d band 0 (ps)                60.1           62.2           62.7
-   t_d band 1 (ps)                77.5           82.4           78.4
-   t_d band 2 (ps)                100.3          109.2          98.6
-   t_d band 3 (ps)                117.7          129.7          113.9
-   Band with C in 544 to 900      0              0              0
-   Ring current, band 0 (uA)      437            454            379
-   Tap error, band 0 (ps)         -10.7 to +9.2  -16.1 to +17.8 -24.0 to +23.1
-   Rejection at 2 MHz (dB)        -24.1          -5.0           -29.9
-   VRING step for 60 mV VDD (mV)  1.6            12.6           4.9
-   ============================== ============== ============== ==============
+   ============================== ========== ========== ========== ========== ==========
+   Figure                         tt         ss_hot     ff_cold    ss -40 C   ff 125 C
+                                                                   1.14 V     1.14 V
+   ============================== ========== ========== ========== ========== ==========
+   t_d band 0 (ps)                70.0       66.7       71.6       67.5       55.6
+   t_d band 1 (ps)                90.4       84.1       90.8       87.3       68.4
+   t_d band 2 (ps)                116.5      109.8      114.5      115.6      85.2
+   t_d band 3 (ps)                138.5      133.5      134.1      140.1      100.3
+   Band chosen, C                 0, 571     0, 600     0, 559     0, 593     0, 720
+   VRING (V)                      0.856      0.935      0.791      0.959      0.798
+   Ring current, band 0 (uA)      446        499        415        510        535
+   Tap error, band 0 (ps)         -28.6      -12.1      -41.7      -14.2      -21.6
+                                  +26.9      +9.9       +40.5      +11.6      +20.5
+   Pass margin (mV)               227        55.9       373        86.4       187.7
+   Phase margin (deg)             54.0       60.8       50.4       69.7       60.3
+   Rejection at 2 MHz (dB)        -38.7      -35.5      -39.1      -32.0      -38.9
+   Ring sensitivity (%/mV)        0.383      0.292      0.441      0.382      0.297
+   Load regulation (mV)           0.12       0.06       0.10       0.09       0.03
+   Line regulation (V/V)          0.029      0.042      0.023      0.032      0.032
+   VRING step, 60 mV VDD (mV)     1.66       2.36       1.34       1.83       1.40
+   Ring TIE, 2 MHz ripple (ps)    35.6       39.2       38.8       76.4       26.9
+   ============================== ========== ========== ========== ========== ==========
 
-   The stage delay moves 1.83 ps per 10 mV of VRING in band 0 at tt (hand
-   run of the same deck). The 60 mV step is read 40 ns after the step, which
-   does not show the slow part of the regulator's response.
+   The pass margin is the pass device's drain-source voltage above the kit
+   model's saturation voltage at the corner's VDD. At 1.14 V it is 168 mV
+   at tt and 254 mV at ff, -40 C (hand operating-point runs). Load
+   regulation is taken from band 3 to band 0, and the VRING step is read
+   after the reference filter has settled. The ring TIE is the ring's own
+   time interval error for a 10 mV peak-to-peak ripple at 2 MHz, from the
+   rejection and the ring sensitivity. The bands step by 1.23 to 1.29
+   times. The regulator and ring runs take about 2.2 to 2.5 min a corner.
+
+   The following are not met or not measured yet. Started from EN, the
+   regulator overshoots to 1.13 V and settles within 1 mV only after about
+   305 us at ss, -40 C, because with only its divider as load the phase
+   margin is 14 deg there (18 deg at ff, -40 C). The 0.5 mA step at START
+   pulls VRING to about 0.37 V at ss, -40 C, and it recovers in about 43 us
+   (with a behavioural ring as load). Both are longer than the waits of
+   4.1. The tap error reaches +-41 ps at ff_cold, and band 0 gives C = 559
+   there, 15 above the lower end of the band window.
 
 6.2 Captures and counters
    The capture bench sweeps one edge over a lap into both banks. The skew
    between the two banks' internal clocks over 10 mismatch samples at tt was
-   1.4 to 17.4 ps (limit 40 ps). The counters settle 101 ps after their clock
-   at tt and 143 ps at ss. At ss with t_d = 44.4 ps the stamp sweep failed at
-   positions 4 and 12, which is open (pending ``counter-windows``).
+   1.4 to 17.4 ps (limit 40 ps) in a CI run of an earlier revision. The
+   counters settle 101 ps after their clock at tt and 143 ps at ss. At ss
+   with t_d = 44.4 ps the stamp sweep failed at positions 4 and 12 with the
+   earlier counter windows, and it has not been repeated with those of 4.3.
 
 6.3 DCO and divider
    With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)
@@ -218,35 +327,115 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    mean over a dither cycle matched H within 0.0005 LSB. fbdiv gave the
    expected counts with one drop of M per REQ toggle, with 179 to 200 ps from
    CKF to CKR. These runs were made before the tap buffers were added. At
-   t_d = 44 ps half periods were off by up to 0.74 LSB, which is open
-   (pending ``dco-fast-band``).
+   t_d = 44 ps half periods were off by up to 0.74 LSB, and this has not
+   been run again.
 
    On the ring's own taps (benches/ring_dco.sp, static H = 41.875, hand
-   runs) no toggle was lost at tt and ff_cold, and every half period was
-   HI or HI + 1 within -0.73 to +0.86 LSB (tt) and -0.71 to +1.12 LSB
-   (ff_cold) once VRING had settled. At ss_hot three toggles were lost in
-   the first 43 ns while VRING settled from initial conditions taken at tt,
-   and none after. The loop bench's own DCO fit at tt gave half periods of
-   41.8 to 43.2 LSB for H = 42.2 (mean 42.4).
+   runs) the present ring at tt gave t_d = 70.1 ps and 24 CKO edges in
+   75 ns, none lost or extra, with half periods of 41.23 to 42.46 LSB. On
+   the previous ring no toggle was lost at tt and ff_cold, and every half
+   period was HI or HI + 1 within -0.73 to +0.86 LSB (tt) and -0.71 to
+   +1.12 LSB (ff_cold) once VRING had settled. At ss_hot three toggles
+   were lost in the first 43 ns while VRING settled from initial conditions
+   taken at tt, and none after.
 
-6.4 Closed loop
-   The loop bench runs the specification's two-run form at N = 8. The
-   settling run has the behavioural ring, DCO, lap counters and fbdiv
-   (model/loop_behav.sv) fitted to transistor runs of the ring, DCO and
-   divider at the same corner, with the regulator, both captures and iobuf
-   as transistors and the controller through d_cosim. It starts from the
-   preset code C/2N with CKR 2 ns late and runs 14 reference cycles. The
-   ten-cycle run has every analog block as transistors and starts in
-   tracking with CKR about 300 ps late. The table gives the figures of hand
-   runs of the loop bench at each corner. A whole CI run of the same
-   revision printed the same figures, with wall times within 6 %.
+6.4 Real-number model
+   The model (model/orgat_model.sv) holds timing models of the ring,
+   regulator, captures, DCO and divider around the real orgat_ctrl, and its
+   assertions check lock against the true error, period safety and the code
+   range. The blocks bench runs it with the parameters it measures at each
+   corner, and those figures are printed by the CI run. The table gives the
+   model's figures with the typed tt test parameters of its own unit tests
+   (the first ring's figures, with 24 dB of rejection at 2 MHz), which are
+   not a corner of this design.
+
+   =============================== ======= ======= ======= ======= =======
+   Figure (model, test parameters) N = 4   N = 5   N = 6   N = 7   N = 8
+   =============================== ======= ======= ======= ======= =======
+   Fallback lock from 10 % (us)    8.42    8.34    8.67    8.25    8.77
+   Bandwidth (MHz)                 1.787   1.785   1.777   1.794   1.781
+   Peaking (dB)                    1.16    1.24    1.00    1.06    1.19
+   =============================== ======= ======= ======= ======= =======
+
+   With the same parameters the 2 MHz ripple gives 194.1 ps of TIE at
+   24 dB of rejection and 107 ps at 30 dB. A whole run of the model's
+   runner takes 2 min 19 s on one core.
+
+   The model leaves out the following: lap counters that have not settled
+   (the taps are a clean thermometer code), tap error at the captures (the
+   DCO's tap error is an even and odd pattern sized from the DCO bench),
+   the regulator's loop dynamics (a VDD step passes through the line
+   sensitivity at once, and the ring's start causes no droop), the
+   frequency dependence of the ripple rejection, changes in the
+   REF_CLK-to-CKI and CLK_OUT-to-CKR delays, a ring that starts with other
+   than one wavefront pair, the DCO's arm windows (no toggle is lost) and
+   fbdiv's own clock (it counts on CLK_OUT). Its noise is white and is off
+   in the figure cases.
+
+6.5 Logic bench and reset test
+   The controller's self-checking bench (tb/logic_tb.sv) closes its loops
+   around the model in Icarus and takes about 5 min. It uses one fixed set
+   of tt parameters from the first ring, with a line regulation of
+   0.05 V/V. It reported 115 failed checks in 14 of its 68 cases. The
+   reset test (tb/reset_tb.sv) found no unknown output. The controller's
+   unit bench passes 763 checks. The table lists the cases.
+
+   ============================================ ======================================
+   Case                                         Result
+   ============================================ ======================================
+   One-shot, N = 5 to 8, from C and from PRESET LOCK at edge 7 after release, every
+                                                edge within 120 ps after
+   Start phases over the reference period       14 of 16 pass
+   Fallback from +-10 %, every N                lock in 7.1 to 8.9 us, except
+                                                fallback_fast_n7
+   CKR at T_ref/2 +- 200 ps                     pass
+   Feedback stopped while locked                LOCK falls on the first missing edge,
+                                                4 acquisitions, then CAL_FAIL
+   Ring that fits no band (C = 352 and 1227)    CAL_FAIL, no CLK_OUT edge
+   10^5 locked edges with noise                 no false fall, worst error 129 ps
+   Registers                                    pass
+   One-shot, N = 4                              fails, overshoot (see below)
+   Start phase 25 ns at N = 5 and 8             fails, shift split over two
+                                                comparisons, LOCK after edges 12, 13
+   Relock N 4 to 5                              fails, 180 ps at edge 6, LOCK after
+                                                edge 11
+   60 mV supply step                            fails, LOCK stands with up to 778 ps,
+                                                then falls
+   Capture skew 60 ps, and two fallback cases   fail, LOCK stands with 154 to 172 ps
+   OVERRIDE with KI = 0                         fails, the model's integrator
+                                                assertion fires (a model fault)
+   10 % fast PRESET below CODE_MIN (34 LSB)     fails, loaded unclamped
+   ============================================ ======================================
+
+   At N = 4 a shift code meant to last 4 half periods lasts 5, because the
+   next REQ arrives 122 ps after the fifth half period starts, so the shift
+   gives 370 LSB of delay against 296. The supply step case uses the line
+   regulation of the first regulator. With the fallback sign flipped (the
+   logic fault) 29 cases fail against 14, and every fallback case that
+   passes without the fault fails with it.
+
+6.6 Closed loop
+   The loop bench runs the specification's two-run form at N = 8 on plain
+   ngspice decks. The settling run has the behavioural ring, DCO, lap
+   counters and fbdiv (model/loop_behav.sv) fitted to transistor runs of
+   the ring, DCO and divider at the same corner, with the regulator, both
+   captures and iobuf as transistors (851 transistors in the deck) and the
+   controller through d_cosim. It starts from the preset code C/2N with CKR
+   2 ns late and runs 16 reference cycles. The ten-cycle run has every
+   analog block as transistors and starts in tracking with CKR about 300 ps
+   late. Its preset is taken from the lap time measured in a pre-run of the
+   same deck. The table gives the figures of hand runs of the loop bench at
+   each corner. The tt figures are those of the previous revision, with the
+   previous regulator and ring, a 14-cycle settling run and a preset from a
+   separate ring fit.
 
    ============================== ============== ============== ==============
-   Figure                         tt             ss_hot         ff_cold
+   Figure                         tt (previous   ss_hot         ff_cold
+                                  revision)
    ============================== ============== ============== ==============
-   LOCK in the settling run       edge 9, held   edge 5, held   edge 8, held
-   Largest error after lock (ps)  124.7          91.5           80.4
-   Settling run wall time (s)     2511           2118           2327
+   LOCK in the settling run       edge 9, held   edge 4, held   edge 4, held
+   Largest error after lock (ps)  124.7          96.7           70.6
+   Settling run wall time (s)     2511           1576           1744
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
@@ -254,27 +443,30 @@ jitter script are not built yet, so no model or random-jitter figure is given.
    Power (mW)                     3.10
    ============================== ============== ============== ==============
 
-   The one-shot delay is spread over the 16 half periods that follow the
-   controller's falling CKI edge (109 to 150 ns in the settling run at tt),
-   so the comparison at 125 ns sees part of the delay and none of the drop
-   in fbdiv. CKR then reads 3.2 ns late, which the port error shows as
-   -2.5 ns because it wraps at half the output period, and the next
-   comparison reads -0.2 ns. This puts lock at the fifth to ninth edge
-   rather than the sixth. The
-   ten-cycle run starts with CKR 348 ps late and corrects with the right
-   sign, but the output drifts late by up to 2.3 ns over the first five
-   cycles and turns back as the integrator follows (mean error 1968 ps over
-   cycles 5 to 10). VRING sits at 0.956 V in the whole deck against 0.965 V
-   in the ring fit, so the ring runs about 2.5 % slower than fitted, and
-   the code settles near 41.19 against the preset 42.23.
-   The ten-cycle run is made at tt only, because its pre-run and run took
-   4835 s. The deck holds 2730 devices, against a budget of 1500, because
-   the DCO (1131) and fbdiv (314) are well over their shares. The lock
-   transient at tt is in doc/lock_transient.png.
+   In both settling runs the first two port errors carry the 2 ns start
+   lag, the third falls within the one-shot shift, and from the fourth edge
+   every error stays within 97 ps at ss_hot and 71 ps at ff_cold. At
+   ff_cold the ring's START-to-P0 delay (92 ps) is shorter than the bridge
+   and d_cosim latency, so the behavioural ring starts late by the
+   difference, which moves every tap and counter alike. Hand runs at tt
+   with the previous regulator and ring, made while the bench was repaired,
+   locked at edge 4 with 86.2 ps at N = 8 and at edge 4 with 85.9 ps at
+   N = 5.
 
+   The previous revision's ten-cycle run drifted up to 2.3 ns late, because
+   its regulator left VRING 9 mV lower in the whole deck than in the ring
+   fit. The ten-cycle deck now holds 2736 transistors (72 of them in the
+   bench's kit cells). Its pre-run at tt measured a lap of 1121.7 ps against
+   1122.7 ps in the ring fit and gave the start code 35.6641 against
+   35.6250. The power figure above leaves out the controller, whose power
+   at 25 MHz is estimated at about 0.55 mW from its synthesised netlist on
+   the kit's typical Liberty (activity 0.15, 4 fF a cell). The ten-cycle
+   run is made at tt only, because its pre-run takes about 6 min and the
+   run about 80 min. The lock transient at tt is in doc/lock_transient.png.
 
 7 Open items
 ------------
 
-What is not met or not built yet stands in the pending list of the sign-off
+Every row of the specification that is not met or not measured, and every
+part not built yet, stands in the pending list of the sign-off
 configuration, which CI prints after every run.

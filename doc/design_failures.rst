@@ -61,8 +61,9 @@ were on schematics with junction areas and estimated wire loads.
 2.6 Regulator in dropout at ss
    The first reference asked for 1.08 V at ss, which is dropout at 1.14 V.
    The reference was lowered to about 0.60 V and the pass device doubled.
-   About 110 mV is still left across it at ss, where rejection falls to -5 dB
-   at 2 MHz. This is open.
+   About 110 mV was still left across it at ss, where rejection fell to
+   -5 dB at 2 MHz. It was replaced by the present regulator, whose own
+   failures follow in 2.8 to 2.10.
 
 2.7 Copy buffer skew broke the DCO
    The CA and CB copy buffers lagged their taps by about 100 ps, and skewing
@@ -74,6 +75,44 @@ were on schematics with junction areas and estimated wire loads.
    same fit. The counters then settle close to tap position 4, where the
    stamp rule starts to use counter A, so the DCO's windows should be
    re-timed before the copy is made fast again.
+
+2.8 Reference followed VDD
+   In the new regulator the drain of the beta multiplier's degenerated NMOS
+   sat on the PMOS diode node. At 125 C the core current moved by 70 % per
+   volt of VDD, and VRING followed VDD by 0.12 to 0.19 V/V. A cascode biased
+   from two stacked diodes now holds that drain near 0.35 V, and VRING
+   follows VDD by 0.023 to 0.042 V/V.
+
+2.9 Start-up leak at ff
+   At ff, -40 C and 1.26 V the start-up node SU sat at 0.32 V, so MNST
+   leaked current from the core and VRING followed VDD by 0.10 V/V. MPSU
+   was lengthened to 8 um and MNSU widened to 4 um, which hold SU near 0 V
+   once the core runs.
+
+2.10 Rejection at 2 MHz
+   With a high-impedance amplifier the loop crosses over below the
+   decoupling's output pole, so at 2 MHz only the pass device's output
+   resistance (2.7 to 7 kOhm) against the decoupling and the gate's tie to
+   VDD reject the ripple. 60 pF of decoupling gave -3.6 dB, and a zero
+   resistor in the compensation loosened the gate's tie. The compensation
+   now runs straight from PG to VDD (170 pF) with 1.4 nF of decoupling,
+   which gives -32 to -39 dB at every corner and crossing.
+
+2.11 Smaller tap buffers
+   Band 0 had to become faster, because at ss, -40 C it gave 98 ps and no
+   band fitted. Shrinking the tap buffers for that skewed even against odd
+   taps by +-38 ps at ss_hot. The buffers were kept, and band 0 gained its speed from 1.5 times
+   wider stages and narrower band switches instead.
+
+2.12 uic emptied the decoupling
+   A transient with ``uic`` set the internal gate node of the MOS
+   decoupling to 0 V, so the run started with the capacitor discharged. The
+   regulator runs now start from ``.ic`` without ``uic``.
+
+2.13 Ring bench operating point at ss, -40 C
+   The pseudo-transient operating point of the ring bench drove VRING to
+   -1.8 V at ss, -40 C. The preload on VRING is now a resistor-like source
+   released at START, and the ring's rest state is given as ``.ic``.
 
 3 Lap counters and capture
 --------------------------
@@ -186,6 +225,37 @@ were on schematics with junction areas and estimated wire loads.
    Ports wider than 32 bits hang the Icarus shim of ngspice 45. The wrapper
    splits its vectors into ports of 32 bits or fewer.
 
+5.6 Fallback limit cycle after lock
+   The fallback sign adds the part of the last kick that lands after the
+   next comparison, and that part was taken with a plain arithmetic right
+   shift. The shift turns +1 into 0 and -1 into -1, and that bias held the
+   fallback loop in a limit cycle of +-4 LSB after lock at N = 5 and 6. The
+   part is now rounded away from zero, because N + 1 of the kick's 2N half
+   periods follow the comparison.
+
+5.7 Relock from a single count of C
+   After a write of N the new H came from one count of C, which carries
+   +-1 LSB of quantisation. Relock took 8 to 13 edges and kept 150 to
+   300 ps of error while the integrator removed the frequency error. A
+   write of N while LOCK is high now loads the tracked H scaled by
+   N_old/N_new, and the first error that shows the whole shift enters the
+   lock history. Relock from N = 4 to 5 still fails in the logic bench
+   (180 ps at edge 6), so this is open.
+
+5.8 Fallback kick waited four equal signs
+   The fallback kick stayed at 1 LSB until four equal signs had been seen,
+   a rule added against a fallback oscillation that raised LOCK. With the
+   sign taken after the kicks in flight (5.3) and LOCK needing each of four
+   errors within W, the wait was no longer needed, and it slowed the phase
+   pull-in. The kick now doubles from the second equal sign (1, 2, 4,
+   8 LSB).
+
+5.9 One-shot overshoot at N = 4
+   The logic bench's one-shot case at N = 4 overshoots. A shift code meant
+   to last 4 half periods lasts 5, because the next REQ arrives 122 ps after
+   the fifth half period starts, so the shift gives 370 LSB of delay
+   against 296. This is seen and not yet mended.
+
 6 Input and output buffers
 --------------------------
 
@@ -226,3 +296,21 @@ were on schematics with junction areas and estimated wire loads.
    late, wrote its waveforms under the name of the main run, so the bench
    stopped before the main run at every corner of the first CI run. The deck
    writer now takes the file name.
+
+7.5 Lock edge counted one edge early
+   While the loop bench was repaired, its rule for the first of the four
+   errors behind LOCK counted from one edge too early. At tt it put the
+   -2011 ps error of the third edge among the four, so the error after lock
+   read about 2 ns and LOCK was judged early although the loop had locked.
+   The edge is now a named constant checked against the controller (the
+   first of the four errors is three edges before the last reference edge
+   ahead of LOCK's rise), and unit tests cover LOCK raised one edge early
+   and one edge late. The same run then gave lock at edge 4 with 86.2 ps.
+
+7.6 Ring start shorter than the bridges at ff_cold
+   The settling run at ff_cold stopped before it ran, because the ring's
+   START-to-P0 delay (92 ps) was shorter than the bridge and d_cosim latency
+   in front of the behavioural ring. The behavioural ring now starts late by
+   the difference. That shifts every tap and counter alike, which the loop
+   measures away, and the bench logs the shift. The run then locked at
+   edge 4 with 70.6 ps.

@@ -134,3 +134,209 @@ The table lists the failing case, its severity, the fix and what covers it.
        stays in the CKI path. Port error is measured between REF_CLK and CLK_OUT.
      - iobuf bench offset, and the loop bench's error between REF_CLK and CLK_OUT
        (``static_error_schematic_ps`` until the ring is extracted).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read again at the level of its netlists, its
+controller, its benches and their figure code, and its settling run was
+repeated at other N and start phases and its block benches at the corner
+crossings. The findings continue the numbering above. Where a finding is
+still open, the key of its row in the pending list of the sign-off
+configuration is named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The regulator did not regulate. Its amplifier drove a diode-connected gate, the output
+       impedance was 236 to 311 Ohm, and the loop deck's extra 33 uA put VRING 9 mV low, which
+       made the ten-cycle run drift 2.3 ns.
+     - blocks rows
+     - A high-impedance amplifier sets the pass gate relative to VDD, with a 170 pF gate capacitor
+       to VDD for the dominant pole and about 1.4 nF of MOS decoupling on VRING.
+     - Regulator-and-ring run of the blocks bench at every corner: ``load_reg_mv``,
+       ``line_reg_v_per_v``, ``phase_margin_deg``, ``line_step_mv`` read after settling.
+       Logic bench case with a 60 mV supply step.
+   * - 18
+     - A 2 MHz ripple was rejected by 5 dB at ss_hot, about 1.2 ns of TIE, because the pass device
+       sat in triode and the reference rose with temperature.
+     - blocks a row
+     - A 2 mm pass device at 0.25 um held in saturation, a reference about 25 mV higher cold than
+       hot, band 0 made faster by 1.5x wider stages and narrower band switches.
+     - ``psrr_2mhz_db``, ``ring_sens_pct_per_mv``, ``pass_margin_mv`` and ``ring_tie_ps`` at
+       every corner, and ``blocks.ripple_tie_ps`` from the model. Crossings recorded by hand.
+       The decoupling fault in the sign-off configuration.
+   * - 19
+     - LOCK stayed high and ST_SHIFT waited forever when the feedback stopped.
+     - blocks reliability
+     - A cycle without a fresh feedback stamp counts as outside every window. Four such cycles
+       restart the acquisition, and a fourth time-out after three restarts sets CAL_FAIL.
+     - Controller unit bench, logic bench case with the feedback stopped.
+   * - 20
+     - LOCK stood with 176 and 180 ps of true error with 60 ps of skew between the capture paths.
+     - blocks a row
+     - LOCK falls on a four-edge sum outside +-4W, on one error outside +-4W, or on a missing
+       stamp.
+     - Controller unit bench, logic bench case with 60 ps of skew, model assertion on the
+       four-edge mean of the true error.
+   * - 21
+     - The loop bench could count from the wrong one of the four errors behind LOCK.
+     - blocks a row
+     - The edge is a named constant checked against the controller, and the bench finds lock from
+       the port errors alone and fails if LOCK rose before them.
+     - Unit tests of the figure code with LOCK one edge early and one edge late.
+   * - 22
+     - The controller's unit bench missed 10 of 14 planted faults.
+     - blocks reliability
+     - A closed-loop logic bench around the real-number model.
+     - Logic bench and the logic fault (fallback sign flipped).
+   * - 23
+     - Relock after a change of N took 8 to 13 edges and kept 150 to 300 ps of error, because H
+       came from a single count of C with +-1 LSB of quantisation.
+     - margin
+     - The first error that shows the whole shift enters the lock history, and a write of N while
+       locked loads the tracked H times N_old/N_new. This is a change of the architecture, which
+       was reviewed (rows 42 to 44).
+     - Controller unit bench, logic bench case N 8 to 7 to 4 to 5. Six of 24 transitions still
+       miss on the model (``relock-shift``).
+   * - 24
+     - The ten-cycle run's preset came from a separate ring fit 2.5 % away from the deck.
+     - blocks rows
+     - The preset comes from the lap time measured in the ten-cycle deck's own pre-run.
+     - Loop bench log: lap in the deck against the ring fit, and the start code.
+   * - 25
+     - The ten-cycle deck has about 2,730 devices, so it runs at tt only and CI takes 85 min.
+     - blocks CI and rows
+     - Not made yet.
+     - ``loop-deck-size``.
+   * - 26
+     - HF reaches the DCO unlatched while HI is latched later, so a step of H across an integer
+       moves one half period by a whole LSB.
+     - blocks a row
+     - Not made yet.
+     - ``dco-h-edge``.
+   * - 27
+     - The DCO's arm windows have no closing margin and depend on an absolute lag of CA.
+     - blocks rows
+     - Not made yet.
+     - ``dco-arm-windows``.
+   * - 28
+     - Counter A settles 6.7 t_d after P0 at the fastest allowed t_d and is read from position 7.
+     - blocks rows
+     - Not made yet. Band 0 now runs at 67 to 72 ps at every corner, so the fastest case is no
+       longer reached in band 0.
+     - ``counter-windows``.
+   * - 29
+     - fbdiv clocks eight flops from CKF while the replica in the CKI path sees one gate.
+     - margin
+     - Not made yet.
+     - ``fbdiv-ckf-load``.
+   * - 30
+     - The tracking kick saturated at +-80 LSB and shortened half periods by 3.5 LSB at N = 4.
+     - margin
+     - KICK is limited to +-2N LSB.
+     - Controller unit bench, model period-safety assertion.
+   * - 31
+     - power_mw left the controller out.
+     - margin
+     - The loop bench adds an estimate from the synthesised netlist and prints both parts.
+     - Loop bench log.
+   * - 32
+     - A lap-counter edge was lost on its way out of d_cosim in the settling run.
+     - blocks rows
+     - The bench counts the behavioural blocks' edges and fails on a lost or extra one.
+     - Loop bench, settling run.
+   * - 33
+     - The tracker's gains gave 2.24 MHz and more against 1.5 to 2 MHz.
+     - blocks a row
+     - The DCO cannot finish a correction before the next comparison without a circuit change,
+       so the gains are set for the split latency (Kp 0.27, 2N Ki 0.012).
+     - ``blocks.bandwidth_mhz`` and ``blocks.peaking_db`` from the model at every N and corner.
+   * - 34
+     - At ss, -40 C, 1.14 V no band fitted (band 0 at 98 ps).
+     - blocks every row at a legal condition
+     - The new reference and faster band 0 give 67.5 ps there.
+     - Regulator-and-ring run at the crossing, recorded by hand.
+   * - 35
+     - The blocks bench seeded the regulator by process, so a crossing measured another corner's
+       VRING.
+     - hides failures
+     - The blocks bench finds the operating point at its own corner.
+     - Blocks bench.
+   * - 36
+     - At ff, 125 C, 1.14 V the regulator was in dropout.
+     - blocks a row at a legal condition
+     - As row 18. The pass device keeps 188 mV of margin there.
+     - Regulator-and-ring run at the crossing, recorded by hand.
+   * - 37
+     - SETTLE covered 4.4 filter time constants, and C was taken before VRING recovered from the
+       ring's start.
+     - margin
+     - SETTLE resets to 2,400 cycles, and C is taken 16 cycles after START. The new regulator
+       needs about 305 us to settle from EN and about 43 us to recover from the ring's start at
+       ss -40 C, longer than both.
+     - ``regulator-start``, ``ring-start-droop``.
+   * - 38
+     - The loop bench ran at N = 8 whatever it was told.
+     - hides failures
+     - N is written through the register port and taken as a bench parameter.
+     - Settling runs at N = 5 and 8 made by hand; N = 4, 6 and 7 not yet (``loop-other-n``).
+   * - 39
+     - The behavioural DCO took a stale code on its first half period.
+     - blocks rows
+     - Its latch stays open until the first lap-clock edge after DRSTN, as on transistors.
+     - Behavioural against transistor DCO through the code change, by hand at tt.
+   * - 40
+     - Start lags beyond about 2.6 ns could not be set.
+     - hides failures
+     - Any lag over the reference period is taken.
+     - A 12 ns lag run by hand over 100 ns; other phases are covered by the logic bench.
+   * - 41
+     - The settling run ended one to four edges after LOCK rose.
+     - hides failures
+     - The settling run lasts 16 reference cycles, and staying in lock is judged on the port
+       errors.
+     - Loop bench, settling run.
+
+The write of N while locked (row 23) changed the architecture, and it was
+reviewed by working transitions through the real-number model before it was
+kept. The review found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - LOCK being high does not mean the integrator has settled. After a 0.1 % step in ring speed
+       (about 0.3 mV of VRING), a write of N 8 to 7 two edges later loads a tracked H 9 code steps
+       short, the true error stays beyond 150 ps until the eleventh edge, and LOCK is still low at
+       the twentieth. Over steps of 0.05 to 0.2 % the new load passed 14 of 36 cases against 23
+       for C/2N.
+     - margin
+     - Not made yet. Taking C over four reference periods (+-1/4 LSB) and dropping the tracked
+       path is the proposed fix.
+     - A model case with a ring step before a write of N (``relock-ring-step``).
+   * - 43
+     - The architecture, the datasheet and row 5 still described a write as starting from the
+       stored C, and RESTART while locked no longer measures C again.
+     - low
+     - The datasheet describes the tracked load.
+     - Documents.
+   * - 44
+     - The relock figures could not be reproduced from the repository, because the model's runner
+       has no change-of-N case.
+     - low
+     - The logic bench carries the case N 8 to 7 to 4 to 5.
+     - Logic bench.

@@ -45,6 +45,10 @@ class FigureError(RuntimeError):
     pass
 
 
+class NotLocked(FigureError):
+    """A run that did not hold lock to its end."""
+
+
 # ============================================================================
 # Parameters
 # ============================================================================
@@ -112,8 +116,17 @@ def lock_time_us(edges, start_ps, window_ps=LOCK_WINDOW_PS, hold=LOCK_HOLD_EDGES
         elif not good:
             first = None
     if first is None or len(edges) - first < hold:
-        raise FigureError("the loop did not hold lock to the end of the run")
+        raise NotLocked("the loop did not hold lock to the end of the run")
     return (edges[first][0] - start_ps) * 1e-6
+
+
+def lock_time_or_bound_us(edges, start_ps):
+    """Lock time, or the run's length where the loop did not hold lock, which
+    the true lock time can only exceed. The second value says which."""
+    try:
+        return lock_time_us(edges, start_ps), True
+    except NotLocked:
+        return (edges[-1][0] - start_ps) * 1e-6, False
 
 
 def worst(values):
@@ -312,6 +325,7 @@ def start_time(text):
 
 def fallback_figure(model, n_value):
     times = []
+    unlocked = []
     for sign in FALLBACK_SIGNS:
         for phase in FALLBACK_PHASES:
             name = f"fallback_n{n_value}_{'p' if sign > 0 else 'm'}{int(phase * 8)}"
@@ -319,10 +333,13 @@ def fallback_figure(model, n_value):
                                     f"+phase={phase}"])
             try:
                 require_checks(name, text, ["lock", "code"])
-                times.append(lock_time_us(parse_edges(text), start_time(text)))
+                value, locked = lock_time_or_bound_us(parse_edges(text), start_time(text))
             except FigureError as error:
                 raise FigureError(f"{name}: {error}") from error
-    return worst(times)
+            times.append(value)
+            if not locked:
+                unlocked.append(name)
+    return worst(times), unlocked
 
 
 def transfer_figures(model, n_value):
@@ -378,9 +395,13 @@ def figures(params, folder, cases, rtl=RTL):
     lines = [f"# model figures at corner {params['corner']}, real-number model with the "
              f"parameters of {params['source']}"]
     if "fallback" in cases:
-        values = [fallback_figure(model, n_value) for n_value in N_VALUES]
+        results = [fallback_figure(model, n_value) for n_value in N_VALUES]
         lines.append("# fallback_lock_us for N = " + ", ".join(map(str, N_VALUES)))
-        lines += [f"fallback_lock_us = {value:.3f}" for value in values]
+        for n_value, (value, unlocked) in zip(N_VALUES, results):
+            if unlocked:
+                lines.append(f"# N = {n_value}: no lock held to the end of "
+                             f"{', '.join(unlocked)}, so the run's length is printed")
+            lines.append(f"fallback_lock_us = {value:.3f}")
     if "transfer" in cases:
         values = [transfer_figures(model, n_value) for n_value in N_VALUES]
         lines.append("# bandwidth_mhz and peaking_db for N = " + ", ".join(map(str, N_VALUES)))

@@ -271,3 +271,18 @@ def test_ten_cycle_start_shows_the_lag(tmp_path, capsys):
     assert len(errors) == 10
     assert errors[0] == pytest.approx(280.0, abs=2.0)
     assert abs(errors[-1]) < errors[0] / 2
+
+
+def test_lock_bound_is_the_run_length_when_lock_is_not_held():
+    errors = [400.0] * 60
+    edges = edge_sequence(errors, [True] * 60)
+    value, locked = run_model.lock_time_or_bound_us(edges, start_ps=1000.0)
+    assert not locked
+    assert value == pytest.approx((edges[-1][0] - 1000.0) * 1e-6)
+
+
+def test_lock_bound_gives_the_lock_time_when_lock_is_held():
+    errors = [400.0] * 44 + [20.0] * 96
+    value, locked = run_model.lock_time_or_bound_us(edge_sequence(errors, [True] * 140), 1000.0)
+    assert locked
+    assert value == pytest.approx(44 * 0.04)

@@ -1,0 +1,823 @@
+#!/usr/bin/env python3
+# ============================================================================
+# dco_sweep.py                 Ring and DCO at the H of every N
+# ============================================================================
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "ring_dco_n.sp"
+LIMITS = ROOT / "signoff" / "orgat.limits.toml"
+
+
+# ============================================================================
+# Conditions
+# ============================================================================
+
+T_REF          = 40e-9
+N_VALUES       = (4, 5, 6, 7, 8)
+C_LOW          = 544
+C_HIGH         = 900
+H_LOW          = 25
+H_HIGH         = 125
+FRACTION       = 128
+TOLERANCE_PCT  = 0.5
+RESOLUTION_PCT = 0.1
+
+# Window length. With each end moved back by its tap error, the ends carry
+# about half an LSB of the ring's own spacing, 0.06 % of 800 LSB.
+SPAN_LSB       = 800
+
+EXTRA_HALVES   = 8
+T_RAMP         = 200e-12
+T_EDGE         = 100e-12
+T_START        = 20e-12
+DVDD           = 0.01
+R_GUESS        = 2000.0
+R_OPEN         = 1e12
+WORKERS        = 2
+
+# The regulator's operating point under a resistor is not its state under
+# the ring's pulsed current, and VRING then settles over about 30 ns (3 mV
+# and 0.7 % of t_d at tt on the first regulator). Every measured run
+# therefore starts from the last point of a warm-up run, ring running.
+WARM_TIME      = 50e-9
+WARM_KEEP      = 3 * 16 * 90e-12
+PRE_LAPS       = 12
+
+
+class SweepError(RuntimeError):
+    """A run or a measurement that cannot give its figure."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# ============================================================================
+# Codes
+# ============================================================================
+
+def code_of(td, n):
+    """HI and HF for H = C/(2N) with seven fraction bits."""
+    if not td > 0 or n <= 0:
+        raise SweepError(f"no code for t_d {td!r} and N {n!r}")
+    word = int(round(T_REF / td / (2 * n) * FRACTION))
+    return word // FRACTION, word % FRACTION
+
+
+def code_value(hi, hf):
+    return hi + hf / FRACTION
+
+
+def band_choice(counts):
+    """Band the sequencer settles in, from C of each band in order, or None."""
+    for band, count in enumerate(counts):
+        if count > C_HIGH and band < 3:
+            continue
+        return band if C_LOW <= count <= C_HIGH else None
+    return None
+
+
+def fraction_states(first, hf, count):
+    """Accumulator ahead of each of count armings, from first."""
+    states = [int(first)]
+    for _ in range(count - 1):
+        states.append((states[-1] + hf) % FRACTION)
+    return np.array(states)
+
+
+def select_cover(hi, hf, count):
+    """Fewest distinct selects that count half periods visit, over every
+    accumulator start."""
+    fewest = 16
+    for first in range(FRACTION):
+        tap, state, seen = 0, first, {0}
+        for _ in range(count):
+            total = state + hf
+            tap = (tap + hi + (total >= FRACTION)) % 16
+            state = total % FRACTION
+            seen.add(tap)
+        fewest = min(fewest, len(seen))
+    return fewest
+
+
+# ============================================================================
+# Figure code
+# ============================================================================
+
+def checked_edges(edges, minimum=2):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < minimum:
+        raise SweepError(f"{edges.size} edges, at least {minimum} needed")
+    if not np.all(np.isfinite(edges)):
+        raise SweepError("edge times hold NaN or infinite values")
+    if np.any(np.diff(edges) <= 0):
+        raise SweepError("edge times are not in increasing order")
+    return edges
+
+
+def toggle_faults(halves, h):
+    """Lost and extra toggles in a list of half periods (any unit, h in it).
+
+    Half periods are merged until they make at least half of h. A merged
+    piece of m half periods' length holds m - 1 lost toggles, and every
+    piece merged into another is an extra toggle."""
+    if not h > 0:
+        raise SweepError(f"half period {h!r} is not positive")
+    halves = np.asarray(halves, dtype=float)
+    if halves.size == 0 or np.any(halves <= 0) or not np.all(np.isfinite(halves)):
+        raise SweepError("half periods must be positive and finite")
+    lost = extra = 0
+    total, pieces = 0.0, 0
+    for value in halves:
+        total += value
+        pieces += 1
+        if total >= 0.5 * h:
+            lost += max(int(round(total / h)) - 1, 0)
+            extra += pieces - 1
+            total, pieces = 0.0, 0
+    return lost, extra + pieces
+
+
+def half_period_errors(edges, td, hi, states):
+    """Half-period errors in LSB against the code.
+
+    states[k] is the accumulator ahead of the arming that placed edge k.
+    The half period from edge k to k + 1 is HI plus the carry of that
+    arming's addition, which shows as a fall from states[k] to states[k + 1]."""
+    edges = checked_edges(edges)
+    states = np.asarray(states)
+    if states.size != edges.size:
+        raise SweepError(f"{states.size} accumulator states for {edges.size} edges")
+    if not td > 0:
+        raise SweepError(f"t_d {td!r} is not positive")
+    carry = (states[1:] < states[:-1]).astype(float)
+    return np.diff(edges) / td - (hi + carry)
+
+
+def mean_frequency(edges, td, states):
+    """Mean frequency of a clock whose every edge ends one DCO half period.
+
+    The two ends of the window sit at different points of the dither, so
+    each is moved onto the code's straight line by its accumulator state
+    before the half periods are counted."""
+    edges = checked_edges(edges)
+    states = np.asarray(states, dtype=float)
+    if states.size != edges.size:
+        raise SweepError(f"{states.size} accumulator states for {edges.size} edges")
+    if not td > 0:
+        raise SweepError(f"t_d {td!r} is not positive")
+    span = edges[-1] - edges[0] + td * (states[-1] - states[0]) / FRACTION
+    return (edges.size - 1) / (2 * span)
+
+
+def line_spread(edges, td, states):
+    """Peak-to-peak distance in LSB of the corrected edges from their line."""
+    edges = checked_edges(edges, 3)
+    corrected = edges + td * np.asarray(states, dtype=float) / FRACTION
+    index = np.arange(edges.size)
+    slope = (corrected[-1] - corrected[0]) / index[-1]
+    residual = (corrected - corrected[0] - slope * index) / td
+    return float(residual.max() - residual.min())
+
+
+def tap_errors(delays, kinds):
+    """Deviation of every delay from the median of its kind."""
+    delays = np.asarray(delays, dtype=float)
+    kinds = np.asarray(kinds)
+    if delays.size != kinds.size or delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise SweepError("delays and kinds differ in length, are empty or not finite")
+    errors = np.empty_like(delays)
+    for kind in np.unique(kinds):
+        mask = kinds == kind
+        errors[mask] = delays[mask] - np.median(delays[mask])
+    return errors
+
+
+def frequency_error_pct(frequency, n):
+    target = n / T_REF
+    return (frequency - target) / target * 100
+
+
+def reached(errors_pct, faults, tolerance=TOLERANCE_PCT):
+    """The N whose error is within the tolerance and whose edges are whole."""
+    if set(errors_pct) != set(faults):
+        raise SweepError("frequency errors and toggle counts name different N")
+    return sorted(n for n, error in errors_pct.items()
+                  if math.isfinite(error) and abs(error) <= tolerance and faults[n] == (0, 0))
+
+
+def first_changed(halves, old, new):
+    """Index of the first half period nearer the new code than the old one."""
+    if old == new:
+        raise SweepError("the old and new codes are equal")
+    halves = np.asarray(halves, dtype=float)
+    nearer = np.abs(halves - new) < np.abs(halves - old)
+    if not nearer.any():
+        raise SweepError("no half period took the new code")
+    return int(np.flatnonzero(nearer)[0])
+
+
+def supply_slope(delays, supplies, groups):
+    """Least-squares slope of delay on supply with one intercept per group."""
+    delays = np.asarray(delays, dtype=float)
+    supplies = np.asarray(supplies, dtype=float)
+    groups = np.asarray(groups)
+    if not delays.size == supplies.size == groups.size or delays.size == 0:
+        raise SweepError("delays, supplies and groups differ in length or are empty")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(supplies))):
+        raise SweepError("delays or supplies hold NaN or infinite values")
+    across = along = 0.0
+    for group in np.unique(groups):
+        mask = groups == group
+        x = supplies[mask] - supplies[mask].mean()
+        y = delays[mask] - delays[mask].mean()
+        across += float(np.sum(x * x))
+        along += float(np.sum(x * y))
+    if across <= 0:
+        raise SweepError("no group was seen at two supplies")
+    return along / across
+
+
+def combine(figures):
+    """Sweep figures from the figures of each N."""
+    if not figures:
+        raise SweepError("no run gave figures")
+    runs = [figures[n] for n in sorted(figures)]
+    errors = np.concatenate([one["errors"] for one in runs])
+    if errors.size == 0:
+        raise SweepError("no half period was measured")
+    steady = [one["steady"] for one in runs]
+    direct = np.concatenate([one["direct"][mask] for one, mask in zip(runs, steady)])
+    toggle = np.concatenate([one["toggle"][mask] for one, mask in zip(runs, steady)])
+    supply = np.concatenate([one["supply"][mask] for one, mask in zip(runs, steady)])
+    groups = np.concatenate([np.asarray(one["groups"])[mask] + 64 * one["n"]
+                             for one, mask in zip(runs, steady)])
+    hit = reached({one["n"]: one["error_pct"] for one in runs},
+                  {one["n"]: tuple(one["faults"]) for one in runs})
+    return {
+        "n_reached":    len(hit),
+        "reached":      hit,
+        "per_n":        {one["n"]: one for one in runs},
+        "error_min":    float(errors.min()),
+        "error_max":    float(errors.max()),
+        "latency":      max(one["latency"] for one in runs),
+        "lost":         sum(one["faults"][0] for one in runs),
+        "extra":        sum(one["faults"][1] for one in runs),
+        "selects":      len(set(np.concatenate([one["selects"] for one in runs]).tolist())),
+        "bound_pct":    max((one["bound_pct"] for one in runs if tuple(one["faults"]) == (0, 0)),
+                            default=None),
+        "direct_slope": grouped_slope(direct, supply, groups) * 1e12 / 1e3,
+        "toggle_slope": grouped_slope(toggle, supply, groups) * 1e12 / 1e3,
+    }
+
+
+def grouped_slope(delays, supplies, groups):
+    """Supply slope per select and edge direction, or per edge direction
+    alone where no select was seen on both sides of the step."""
+    try:
+        return supply_slope(delays, supplies, groups)
+    except SweepError:
+        log("no select was seen on both sides of the supply step; the slope is "
+            "taken per edge direction alone")
+        return supply_slope(delays, supplies, np.asarray(groups) % 2)
+
+
+# ============================================================================
+# Corner
+# ============================================================================
+
+def signoff_header(corner, models):
+    """The model header in the form signoff writes it."""
+    process = corner["process"]
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+             f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+             f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+             f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+             f".include {models}/sg13g2_bondpad.lib",
+             ".option seed=1 ",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SweepError("PDK_ROOT is not set")
+    kit = pathlib.Path(pdk_root) / "ihp-sg13g2"
+    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise SweepError(f"no ihp-sg13g2 kit under {pdk_root}")
+    return kit
+
+
+def named_corner(name):
+    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    for corner in corners:
+        if corner.get("name") == name:
+            return corner
+    raise SweepError(f"{LIMITS} has no corner {name!r}")
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def si(value):
+    return f"{value:.6g}"
+
+
+def read_run(path):
+    """Waveforms of one run, or SweepError."""
+    try:
+        return measure.read_raw(path)
+    except measure.MeasureError as error:
+        raise SweepError(str(error)) from None
+
+
+class Run:
+    """One ngspice process of the deck in its own folder."""
+
+    def __init__(self, folder, name, header_text, netlist, parameters, state=None):
+        kit = kit_root()
+        self.name = name
+        self.folder = pathlib.Path(folder) / name
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", self.folder / ".spiceinit")
+        stdcells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        (self.folder / "corner.spice").write_text(
+            header_text.rstrip() + f"\n.include {stdcells}\n.include {netlist}\n")
+        lines = [f".param {key:<9}= {si(value) if isinstance(value, float) else value}"
+                 for key, value in parameters.items()]
+        if state:
+            lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()))
+        (self.folder / "ring_dco_n.param").write_text("\n".join(lines) + "\n")
+        self.raw = self.folder / "ring_dco_n.raw"
+        self.process = None
+        self.wall = None
+
+    def start(self):
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.log_file = open(self.folder / "ring_dco_n.log", "w")
+        self.started = time.monotonic()
+        self.process = subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=self.folder,
+                                        env=environment, stdout=self.log_file,
+                                        stderr=subprocess.STDOUT)
+        return self
+
+    def wait(self):
+        code = self.process.wait()
+        self.wall = time.monotonic() - self.started
+        self.log_file.close()
+        text = (self.folder / "ring_dco_n.log").read_text(errors="replace")
+        errors = [line for line in text.splitlines()
+                  if line.lower().startswith("error") or "timestep too small" in line.lower()
+                  or "simulation(s) aborted" in line.lower()]
+        if code != 0 or errors or not self.raw.is_file():
+            detail = "; ".join(errors[:3]) or f"exit {code}"
+            raise SweepError(f"{self.name} failed ({detail}), see {self.folder}")
+        return read_run(self.raw)
+
+    def run(self):
+        return self.start().wait()
+
+
+def base_parameters(band, stop, mode=1, r_hold=R_OPEN):
+    return {"mode": mode, "band": band, "r_hold": float(r_hold),
+            "hi_code": 0, "hf_code": 0, "hi_start": 0, "hf_start": 0,
+            "t_ramp": T_RAMP, "t_edge": T_EDGE, "t_start": T_START,
+            "t_drstn": float(stop + 1e-9), "t_req": float(stop + 1e-9),
+            "t_step": float(stop + 1e-9), "dvdd": DVDD, "t_stop": float(stop), "t_keep": 0.0,
+            "started": 1 if mode == 1 else 0}
+
+
+def regulator_nodes(waves):
+    """Regulator nodes of an operating point."""
+    state = {}
+    for name, values in waves.items():
+        node = name[2:-1] if name.lower().startswith("v(") else ""
+        lower = node.lower()
+        if lower == "vring" or (lower.startswith("xldo.") and not lower.endswith(".dt")):
+            state[node] = float(values[0])
+    if "vring" not in {node.lower() for node in state} or len(state) < 2:
+        raise SweepError("the operating point holds no regulator nodes")
+    return state
+
+
+def regulator_state(setup, band, load, tag):
+    """Regulator at its operating point under a resistor, the ring held."""
+    parameters = base_parameters(band, 1e-9, mode=0, r_hold=load)
+    run = Run(setup["folder"], f"op_{tag}", setup["header"], setup["netlist"], parameters)
+    waves = run.run()
+    setup["walls"].append(run.wall)
+    return regulator_nodes(waves)
+
+
+def warm_state(setup, band, state, tag):
+    """Ring and regulator nodes at the last point of a warm-up run, and the
+    ring's laps at its end."""
+    parameters = base_parameters(band, T_START + WARM_TIME, mode=2)
+    parameters["t_keep"] = T_START + WARM_TIME - WARM_KEEP
+    run = Run(setup["folder"], f"warm_{tag}", setup["header"], setup["netlist"],
+              parameters, state)
+    waves = run.run()
+    setup["walls"].append(run.wall)
+    snapshot = {}
+    for name, values in waves.items():
+        node = name[2:-1] if name.lower().startswith("v(") else ""
+        lower = node.lower()
+        if lower in ("vring", "vringr") or (lower.startswith(("xldo.", "xring."))
+                                            and not lower.endswith(".dt")):
+            snapshot[node] = float(values[-1])
+    if not any(node.lower().startswith("xring.") for node in snapshot):
+        raise SweepError(f"the warm-up run holds no ring nodes, see {setup['folder']}")
+    return snapshot, ring_figures(waves, setup["vdd"], 0)
+
+
+def ring_run(setup, band, state, laps_time, tag):
+    """t_d, mean VRING and ring current from the warm state, DCO in reset."""
+    stop = T_START + PRE_LAPS * laps_time
+    run = Run(setup["folder"], f"td_{tag}", setup["header"], setup["netlist"],
+              base_parameters(band, stop), state)
+    waves = run.run()
+    setup["walls"].append(run.wall)
+    return ring_figures(waves, setup["vdd"], 1)
+
+
+def time_mean(t, values, start, stop):
+    inside = (t >= start) & (t <= stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    points = np.interp(times, t, values)
+    return float(np.trapezoid(points, times) / (stop - start))
+
+
+def ring_figures(waves, vdd, skip, start=None, stop=None):
+    try:
+        return lap_figures(waves, vdd, skip, start, stop)
+    except measure.MeasureError as error:
+        raise SweepError(f"ring laps: {error}") from None
+
+
+def lap_figures(waves, vdd, skip, start, stop):
+    t = waves["time"]
+    p0 = measure.clock_edges(t, waves["v(P0)"], vdd)
+    if start is not None:
+        p0 = p0[(p0 >= start) & (p0 <= stop)]
+    else:
+        p0 = p0[skip:]
+    if p0.size < 3:
+        raise SweepError(f"{p0.size} ring laps to measure, at least 3 needed")
+    laps = p0.size - 1
+    td = (p0[-1] - p0[0]) / (16 * laps)
+    inside = (t >= p0[0]) & (t <= p0[-1])
+    current = time_mean(t, waves["i(vsense)"], p0[0], p0[-1])
+    vring = time_mean(t, waves["v(VRING)"], p0[0], p0[-1])
+    if not current > 0:
+        raise SweepError(f"the ring draws {current:.4g} A from VRING")
+    return {"td": float(td), "current": float(current), "vring": float(vring),
+            "laps": laps, "vring_span": float(np.ptp(waves["v(VRING)"][inside]))}
+
+
+def settled_band(setup):
+    """Sequencer's band, its t_d and the state the measured runs start from.
+
+    A warm-up run from the regulator's operating point under a guessed load
+    finds the band and the ring's current. The operating point is then
+    taken again under the ring's own current and warmed up once more,
+    because a regulator with a slow loop otherwise drifts for microseconds
+    (1 mV in 100 ns for a 4 % load error)."""
+    state = regulator_state(setup, 0, R_GUESS, "b0")
+    counts = []
+    for band in range(4):
+        snapshot, ring = warm_state(setup, band, state, f"b{band}")
+        counts.append(T_REF / ring["td"])
+        log(f"band {band} after {WARM_TIME * 1e9:.0f} ns: t_d {ring['td'] * 1e12:.2f} ps, "
+            f"C {counts[-1]:.1f}, VRING {ring['vring']:.4f} V, ring {ring['current'] * 1e3:.3f} mA")
+        if counts[-1] <= C_HIGH:
+            break
+    band = band_choice(counts)
+    if band is None:
+        return None, counts, None, None
+
+    load = ring["vring"] / ring["current"]
+    state = regulator_state(setup, band, load, f"b{band}_load")
+    snapshot, ring = warm_state(setup, band, state, f"b{band}_load")
+    ring = ring_run(setup, band, snapshot, 16 * ring["td"], f"b{band}")
+    log(f"band {band} measured: t_d {ring['td'] * 1e12:.3f} ps, C {T_REF / ring['td']:.2f}, "
+        f"VRING {ring['vring']:.4f} V (span {ring['vring_span'] * 1e3:.2f} mV), ring "
+        f"{ring['current'] * 1e3:.4f} mA against {ring['vring'] / load * 1e3:.4f} mA in the "
+        f"operating point")
+    return band, counts, snapshot, ring
+
+
+def plan(n, td, band, count=None):
+    """Codes and timeline of the run at N."""
+    hi, hf = code_of(td, n)
+    start_hi, start_hf = code_of(td, n + 1 if n < N_VALUES[-1] else n - 1)
+    h, h_start = code_value(hi, hf), code_value(start_hi, start_hf)
+    if not H_LOW <= h <= H_HIGH:
+        raise SweepError(f"N = {n}: H = {h:.3f} is outside {H_LOW} to {H_HIGH}")
+    lap = 16 * td
+    count = count or math.ceil(SPAN_LSB / h) + 1
+    t_drstn = T_START + 3 * lap
+    t_req = t_drstn + 3 * lap + 1.5 * h_start * td
+    settle = t_req + 6 * lap + 3 * h * td
+    stop = settle + (count + 1) * h * td
+    parameters = base_parameters(band, stop)
+    parameters.update({"hi_code": hi, "hf_code": hf, "hi_start": start_hi, "hf_start": start_hf,
+                       "t_drstn": t_drstn, "t_req": t_req,
+                       "t_step": settle + 0.5 * count * h * td})
+    return {"n": n, "hi": hi, "hf": hf, "h": h, "h_start": h_start, "count": count,
+            "td": td, "parameters": parameters}
+
+
+def plan_all(td, band):
+    """Runs at every N. Where a few more half periods let one run visit every
+    select whatever its start, the cheapest such run is lengthened, and
+    otherwise the five runs together are left to cover the selects."""
+    steps = [plan(n, td, band) for n in N_VALUES]
+    if any(select_cover(step["hi"], step["hf"], step["count"]) == 16 for step in steps):
+        return steps
+    best = None
+    for index, step in enumerate(steps):
+        for count in range(step["count"] + 1, step["count"] + EXTRA_HALVES + 1):
+            if select_cover(step["hi"], step["hf"], count) == 16:
+                cost = (count - step["count"]) * step["h"]
+                if best is None or cost < best[0]:
+                    best = (cost, index, count)
+                break
+    if best is not None:
+        steps[best[1]] = plan(steps[best[1]]["n"], td, band, best[2])
+    return steps
+
+
+def bits_at(waves, names, moments, vdd):
+    t = waves["time"]
+    value = np.zeros(len(moments), dtype=int)
+    for weight, name in enumerate(names):
+        value += (np.interp(moments, t, waves[name]) > vdd / 2).astype(int) << weight
+    return value
+
+
+def node_edges(waves, select, before, vdd):
+    """Crossing of the ring node behind tap select just before a moment."""
+    t = waves["time"]
+    node = waves[f"v(xring.N{select})"]
+    level = 0.5 * float(np.interp(before, t, waves["v(VRING)"]))
+    edge = "fall" if select % 2 == 0 else "rise"
+    crossings = measure.crossings(t, node, level, edge)
+    crossings = crossings[crossings < before]
+    if crossings.size == 0:
+        raise SweepError(f"ring node {select} has no {edge} edge before {before:.4g} s")
+    return float(crossings[-1])
+
+
+def analyse(waves, step, vdd):
+    """Figures of one run at one N."""
+    try:
+        return run_figures(waves, step, vdd)
+    except measure.MeasureError as error:
+        raise SweepError(f"N = {step['n']}: {error}") from None
+
+
+def run_figures(waves, step, vdd):
+    t = waves["time"]
+    n, hi, hf, h = step["n"], step["hi"], step["hf"], step["h"]
+    parameters = step["parameters"]
+    out = measure.clock_edges(t, waves["v(CLK_OUT)"], vdd, "both")
+    ckp = measure.clock_edges(t, waves["v(xdco.CKP)"], vdd, "rise")
+    req = measure.clock_edges(t, waves["v(REQ)"], vdd, "rise")
+    req = req[req > parameters["t_req"]]
+    if req.size == 0:
+        raise SweepError(f"N = {n}: REQ never toggled at the DCO")
+
+    # request latency
+    after = out[out > req[0]]
+    if after.size < 3:
+        raise SweepError(f"N = {n}: {after.size} CLK_OUT edges after the request")
+    before = out[out <= req[0]]
+    if before.size == 0:
+        raise SweepError(f"N = {n}: no CLK_OUT edge before the request")
+    halves = np.diff(np.concatenate([before[-1:], after])) / step["td"]
+    changed = first_changed(halves, step["h_start"], h)
+    latency = changed + 1
+
+    # Window from the edge after the first changed one to the end. A lost
+    # toggle leaves fewer half periods than planned, and is counted below.
+    edges = after[changed + 1:]
+    if edges.size < 4:
+        raise SweepError(f"N = {n}: {edges.size - 1} half periods in the window, "
+                         f"{step['count']} planned")
+    ring = ring_figures(waves, vdd, 0, edges[0], edges[-1])
+    td = ring["td"]
+
+    # tap and accumulator state behind every edge
+    toggles = np.array([ckp[ckp < edge][-1] if np.any(ckp < edge) else np.nan for edge in edges])
+    if np.any(~np.isfinite(toggles)):
+        raise SweepError(f"N = {n}: a CLK_OUT edge has no tap edge before it")
+    selects = bits_at(waves, [f"v(xdco.SEL{bit})" for bit in range(4)], toggles, vdd)
+
+    # F read 10 t_d ahead of a tap edge is past the arming that placed it
+    # and ahead of the next one, so it is the state the next edge starts from.
+    states = bits_at(waves, [f"v(xdco.F{bit})" for bit in range(7)], toggles - 10 * td, vdd)
+    model = fraction_states((states[0] - hf) % FRACTION, hf, edges.size)
+    mismatches = int(np.sum(model[1:] != states[:-1]))
+
+    halves_lsb = np.diff(edges) / td
+    lost, extra = toggle_faults(halves_lsb, h)
+
+    # direct path delays on both sides of the supply step
+    nodes = np.array([node_edges(waves, select, toggle, vdd)
+                      for select, toggle in zip(selects, toggles)])
+    supply = np.interp(edges, t, waves["v(VDD)"])
+    supply_start = np.interp(nodes, t, waves["v(VDD)"])
+    steady = np.abs(supply - supply_start) < 0.1 * DVDD
+
+    # The tap error is taken up to the first lost or extra toggle, after
+    # which the accumulator no longer follows the edges, and without the
+    # half period across the supply step.
+    errors = half_period_errors(edges, td, hi, model)
+    whole = np.cumprod((halves_lsb > 0.5 * h) & (halves_lsb < 1.5 * h)).astype(bool)
+    errors = errors[whole & steady[:-1] & steady[1:] & (np.abs(np.diff(supply)) < 0.1 * DVDD)]
+    rising = np.interp(edges + 50e-12, t, waves["v(CLK_OUT)"]) > vdd / 2
+
+    # Each edge is moved back by its own tap error, the deviation of its
+    # delay from the ring node that fired it, so the window's two ends carry
+    # only the ring's own spacing. The supply step's few picoseconds are
+    # removed with it.
+    direct = edges - nodes
+    tap_error = tap_errors(direct, rising)
+    placed = edges - tap_error
+    frequency = mean_frequency(placed, td, model)
+    counted = mean_frequency(edges, td, model)
+    spread = line_spread(placed, td, model)
+    bound = spread * td / (placed[-1] - placed[0]) * 100
+    return {"n": n, "hi": hi, "hf": hf, "h": h, "td": td, "vring": ring["vring"],
+            "error_pct": frequency_error_pct(frequency, n), "bound_pct": bound,
+            "counted_pct": frequency_error_pct(counted, n),
+            "tap_spread": line_spread(edges, td, model),
+            "faults": (lost, extra), "latency": latency, "errors": errors,
+            "selects": selects, "mismatches": mismatches,
+            "direct": direct, "toggle": edges - toggles, "supply": supply,
+            "steady": steady, "groups": selects * 2 + rising, "count": edges.size - 1}
+
+
+def header_vdd(header_text):
+    """vdd of a corner header."""
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header_text,
+                       re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise SweepError(f"the corner header gives vdd {len(found)} times, once needed")
+    try:
+        vdd = float(found[0])
+    except ValueError:
+        raise SweepError(f"the corner header's vdd {found[0]!r} is not a number") from None
+    if not 0.5 < vdd < 2.0:
+        raise SweepError(f"the corner header's vdd {vdd} V is not a supply of this kit")
+    return vdd
+
+
+def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
+    """Ring and DCO at the H of every N at one corner, from transistors."""
+    vdd = header_vdd(header_text) if vdd is None else vdd
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not pathlib.Path(netlist).is_file():
+        raise SweepError(f"netlist {netlist} is missing")
+    if not DECK.is_file():
+        raise SweepError(f"deck {DECK} is missing")
+    setup = {"header": header_text, "netlist": pathlib.Path(netlist).resolve(),
+             "folder": folder, "vdd": float(vdd), "walls": []}
+    started = time.monotonic()
+
+    band, counts, state, ring = settled_band(setup)
+    result = {"counts": counts, "band": band}
+    if band is None:
+        log("no band puts C in its range: " + ", ".join(f"{count:.0f}" for count in counts))
+        result.update({"n_reached": 0, "wall_s": time.monotonic() - started,
+                       "core_s": sum(setup["walls"])})
+        return result
+    td = ring["td"]
+    steps = plan_all(td, band)
+
+    pending = list(steps)
+    running = []
+    figures = {}
+    try:
+        while pending or running:
+            while pending and len(running) < workers:
+                step = pending.pop(0)
+                running.append((step, Run(folder, f"n{step['n']}", header_text, setup["netlist"],
+                                          step["parameters"], state).start()))
+            step, process = running.pop(0)
+            waves = process.wait()
+            setup["walls"].append(process.wall)
+            figures[step["n"]] = analyse(waves, step, setup["vdd"])
+            report(step, figures[step["n"]], process.wall)
+    except BaseException:
+        for _, process in running:
+            process.process.kill()
+            process.process.wait()
+        raise
+
+    result.update(combine(figures))
+    result.update({"td": td, "c": T_REF / td, "wall_s": time.monotonic() - started,
+                   "core_s": sum(setup["walls"])})
+    return result
+
+
+def report(step, one, wall):
+    if one["bound_pct"] > RESOLUTION_PCT:
+        log(f"N = {step['n']}: the mean frequency is known to {one['bound_pct']:.3f} % only")
+    log(f"N = {step['n']}: H {step['h']:.4f}, {one['count']} half periods, t_d "
+        f"{one['td'] * 1e12:.3f} ps, error {one['error_pct']:+.4f} % (within "
+        f"{one['bound_pct']:.3f} %; {one['counted_pct']:+.4f} % from the edges alone, "
+        f"{one['tap_spread']:.2f} LSB of tap error), lost {one['faults'][0]}, "
+        f"extra {one['faults'][1]}, latency {one['latency']}, accumulator mismatches "
+        f"{one['mismatches']}, wall {wall:.0f} s")
+
+
+def figure_lines(result):
+    """Figure lines of a result, 'name = number' each."""
+    lines = [f"n_reached = {result['n_reached']}"]
+    if "per_n" not in result:
+        return lines
+    lines.append(f"dco_band = {result['band']}")
+    for n, one in result["per_n"].items():
+        lines.append(f"freq_error_pct_n{n} = {one['error_pct']:.4f}")
+    lines.append(f"dco_td_ps = {result['td'] * 1e12:.3f}")
+    if result["bound_pct"] is not None:
+        lines.append(f"dco_freq_bound_pct = {result['bound_pct']:.4f}")
+    lines += [f"dco_half_error_min_lsb = {result['error_min']:.3f}",
+              f"dco_half_error_max_lsb = {result['error_max']:.3f}",
+              f"dco_req_latency_half_periods = {result['latency']}",
+              f"dco_lost_toggles = {result['lost']}",
+              f"dco_extra_toggles = {result['extra']}",
+              f"dco_selects_used = {result['selects']}",
+              f"dco_direct_vdd_ps_per_mv = {result['direct_slope']:.4f}",
+              f"dco_toggle_vdd_ps_per_mv = {result['toggle_slope']:.4f}",
+              f"dco_wall_s = {result['wall_s']:.0f}",
+              f"dco_core_s = {result['core_s']:.0f}"]
+    return lines
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="Ring and DCO at the H of every N")
+    parser.add_argument("--corner", help="corner of the locked limits, when signoff sets none")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "cells" / "all.spice"),
+                        help="leaf-cell netlist, when signoff sets none")
+    parser.add_argument("--folder", help="run folder, when signoff sets none")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
+    arguments = parser.parse_args()
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        header_text = pathlib.Path(header).read_text()
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "dco"
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        name = os.environ.get("SIGNOFF_CORNER", "")
+    else:
+        name = arguments.corner or "tt"
+        corner = named_corner(name)
+        models = kit_root() / "libs.tech" / "ngspice" / "models"
+        header_text = signoff_header(corner, models)
+        netlist = arguments.netlist
+        folder = pathlib.Path(arguments.folder or ROOT / "build" / "dco_sweep" / name)
+        vdd = float(corner["vdd"])
+    log(f"corner {name}: ring and DCO at the H of every N (schematic with wire estimates)")
+    result = run(header_text, netlist, folder, vdd, arguments.workers)
+    for line in figure_lines(result):
+        print(line, flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SweepError, measure.MeasureError, OSError) as error:
+        print(f"dco_sweep: {error}", file=sys.stderr)
+        sys.exit(1)

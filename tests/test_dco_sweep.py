@@ -1,0 +1,459 @@
+# =============================================================================
+# test_dco_sweep.py  known-answer tests of the ring-and-DCO figures
+# =============================================================================
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dco_sweep  # noqa: E402
+from dco_sweep import SweepError  # noqa: E402
+
+TD = 60e-12
+
+
+def dco_edges(hi, hf, first_state, count, td=TD, start=1e-9):
+    """Edges of an ideal DCO and the accumulator ahead of each arming."""
+    states = [first_state]
+    edges = [start]
+    for _ in range(count):
+        total = states[-1] + hf
+        states.append(total % 128)
+        edges.append(edges[-1] + td * (hi + (total >= 128)))
+    return np.array(edges), np.array(states)
+
+
+# ---- Codes --------------------------------------------------------------------
+
+def test_code_is_c_over_2n():
+    # C = 40 ns / 60 ps = 666.67, H(8) = 41.667, H(4) = 83.333
+    assert dco_sweep.code_of(TD, 8) == (41, 85)
+    assert dco_sweep.code_of(TD, 4) == (83, 43)
+    assert dco_sweep.code_value(*dco_sweep.code_of(TD, 4)) == pytest.approx(
+        2 * dco_sweep.code_value(*dco_sweep.code_of(TD, 8)), abs=1 / 128)
+
+
+def test_code_refuses_nonsense():
+    with pytest.raises(SweepError):
+        dco_sweep.code_of(0.0, 8)
+    with pytest.raises(SweepError):
+        dco_sweep.code_of(TD, 0)
+
+
+def test_band_is_the_first_with_c_at_most_900():
+    assert dco_sweep.band_choice([700]) == 0
+    assert dco_sweep.band_choice([1100, 950, 700]) == 2
+    assert dco_sweep.band_choice([1000, 600]) == 1
+    assert dco_sweep.band_choice([1000, 500]) is None
+    assert dco_sweep.band_choice([950, 980, 990, 1000]) is None
+    assert dco_sweep.band_choice([500]) is None
+
+
+def test_fraction_states_wrap():
+    assert dco_sweep.fraction_states(100, 40, 4).tolist() == [100, 12, 52, 92]
+
+
+def test_select_cover():
+    assert dco_sweep.select_cover(8, 0, 20) == 2
+    assert dco_sweep.select_cover(1, 0, 15) == 16
+    assert dco_sweep.select_cover(1, 0, 14) == 15
+    # 83 + 25/128: three taps a step and four on a carry close a cycle of five
+    assert dco_sweep.select_cover(83, 25, 14) == 5
+
+
+def test_plan_lengthens_one_run_to_visit_every_select():
+    # at 60 ps no run of the plain length visits all 16 selects, and N = 6
+    # does with 2 more half periods
+    plain = [dco_sweep.plan(n, 60e-12, 0) for n in dco_sweep.N_VALUES]
+    assert all(dco_sweep.select_cover(step["hi"], step["hf"], step["count"]) < 16
+               for step in plain)
+    steps = dco_sweep.plan_all(60e-12, 0)
+    assert [step["count"] - old["count"] for step, old in zip(steps, plain)] == [0, 0, 2, 0, 0]
+    assert dco_sweep.select_cover(steps[2]["hi"], steps[2]["hf"], steps[2]["count"]) == 16
+    for step in steps:
+        assert step["count"] * step["h"] >= dco_sweep.SPAN_LSB
+        parameters = step["parameters"]
+        assert parameters["t_drstn"] < parameters["t_req"] < parameters["t_step"] \
+            < parameters["t_stop"]
+
+
+def test_plan_refuses_h_out_of_range():
+    with pytest.raises(SweepError):
+        dco_sweep.plan(8, 120e-12, 0)
+
+
+# ---- Frequency ----------------------------------------------------------------
+
+def test_mean_frequency_removes_the_dither_at_every_window_start():
+    hi, hf = 41, 85
+    h = hi + hf / 128
+    edges, states = dco_edges(hi, hf, 0, 60)
+    naive_worst = 0.0
+    for first in range(30):
+        window = slice(first, first + 13)
+        frequency = dco_sweep.mean_frequency(edges[window], TD, states[window])
+        assert frequency == pytest.approx(1 / (2 * h * TD), rel=1e-9)
+        naive = 12 / (2 * (edges[window][-1] - edges[window][0]))
+        naive_worst = max(naive_worst, abs(naive * 2 * h * TD - 1))
+    # without the correction a 12-edge window is off by up to 1 LSB in 500
+    assert naive_worst > 5e-4
+
+
+def test_mean_frequency_known_200_mhz():
+    hi, hf = dco_sweep.code_of(TD, 8)
+    edges, states = dco_edges(hi, hf, 17, 40)
+    frequency = dco_sweep.mean_frequency(edges, TD, states)
+    # H = 5333/128 against C/16 = 41.6667, so the code is 0.0064 % fast
+    assert dco_sweep.frequency_error_pct(frequency, 8) == pytest.approx(0.0064, abs=2e-4)
+
+
+def test_frequency_error_sign_and_scale():
+    assert dco_sweep.frequency_error_pct(201e6, 8) == pytest.approx(0.5)
+    assert dco_sweep.frequency_error_pct(199e6, 8) == pytest.approx(-0.5)
+    assert dco_sweep.frequency_error_pct(100.5e6, 4) == pytest.approx(0.5)
+    assert dco_sweep.frequency_error_pct(100e6, 8) == pytest.approx(-50.0)
+
+
+def test_line_spread_sees_one_displaced_edge():
+    edges, states = dco_edges(55, 3, 90, 20)
+    assert dco_sweep.line_spread(edges, TD, states) == pytest.approx(0.0, abs=1e-9)
+    edges[7] += 0.4 * TD
+    assert dco_sweep.line_spread(edges, TD, states) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_tap_errors_per_kind():
+    delays = np.array([800, 860, 900, 805, 895, 905]) * 1e-12
+    kinds = np.array([0, 0, 1, 0, 1, 1])
+    errors = dco_sweep.tap_errors(delays, kinds)
+    assert errors * 1e12 == pytest.approx([-5, 55, 0, 0, -5, 5])
+    with pytest.raises(SweepError):
+        dco_sweep.tap_errors(delays[:3], kinds)
+
+
+def test_tap_errors_removed_from_the_window_ends():
+    hi, hf = 55, 3
+    edges, states = dco_edges(hi, hf, 90, 16)
+    late = edges.copy()
+    late[[0, -1]] += np.array([-0.9, 0.8]) * TD
+    counted = dco_sweep.mean_frequency(late, TD, states)
+    assert abs(counted * 2 * (hi + hf / 128) * TD - 1) > 1e-3
+    placed = late - np.concatenate([[-0.9 * TD], np.zeros(15), [0.8 * TD]])
+    assert dco_sweep.mean_frequency(placed, TD, states) == pytest.approx(
+        1 / (2 * (hi + hf / 128) * TD), rel=1e-9)
+
+
+# ---- Half periods -------------------------------------------------------------
+
+def test_half_period_errors_known_and_signed():
+    edges, states = dco_edges(47, 19, 120, 25)
+    assert np.max(np.abs(dco_sweep.half_period_errors(edges, TD, 47, states))) < 1e-9
+    late = edges.copy()
+    late[5] += 0.3 * TD
+    errors = dco_sweep.half_period_errors(late, TD, 47, states)
+    assert errors[4] == pytest.approx(0.3)
+    assert errors[5] == pytest.approx(-0.3)
+    assert np.sum(np.abs(errors) > 1e-9) == 2
+
+
+def test_half_period_errors_need_the_right_states():
+    edges, states = dco_edges(47, 19, 120, 25)
+    shifted = np.roll(states, 1)
+    errors = dco_sweep.half_period_errors(edges, TD, 47, shifted)
+    assert np.max(np.abs(errors)) == pytest.approx(1.0)
+
+
+def test_toggle_faults():
+    halves = np.full(12, 50.0)
+    assert dco_sweep.toggle_faults(halves, 50.0) == (0, 0)
+    lost = np.concatenate([halves[:5], [100.0], halves[7:]])
+    assert dco_sweep.toggle_faults(lost, 50.0) == (1, 0)
+    two_lost = np.concatenate([halves[:5], [150.0], halves[8:]])
+    assert dco_sweep.toggle_faults(two_lost, 50.0) == (2, 0)
+    extra = np.concatenate([halves[:5], [15.0, 35.0], halves[6:]])
+    assert dco_sweep.toggle_faults(extra, 50.0) == (0, 1)
+    runt = np.concatenate([halves[:5], [49.0, 1.0], halves[6:]])
+    assert dco_sweep.toggle_faults(runt, 50.0) == (0, 1)
+    tail = np.concatenate([halves, [10.0]])
+    assert dco_sweep.toggle_faults(tail, 50.0) == (0, 1)
+    # one LSB of dither is no fault
+    assert dco_sweep.toggle_faults(np.array([41.0, 42.0, 41.0, 42.0]), 41.66) == (0, 0)
+
+
+def test_reached_needs_error_and_whole_edges():
+    errors = {4: 0.49, 5: -0.49, 6: 0.51, 7: -0.51, 8: 0.0}
+    faults = {4: (0, 0), 5: (0, 0), 6: (0, 0), 7: (0, 0), 8: (0, 1)}
+    assert dco_sweep.reached(errors, faults) == [4, 5]
+    faults[8] = (0, 0)
+    assert dco_sweep.reached(errors, faults) == [4, 5, 8]
+    errors[8] = math.nan
+    assert dco_sweep.reached(errors, faults) == [4, 5]
+    with pytest.raises(SweepError):
+        dco_sweep.reached({4: 0.0}, {5: (0, 0)})
+
+
+def test_first_changed_half_period():
+    halves = [47.1, 47.5, 46.8, 48.1, 53.96, 55.25, 54.35]
+    assert dco_sweep.first_changed(halves, 47.15, 55.02) == 4
+    assert dco_sweep.first_changed(halves, 55.02, 47.15) == 0
+    with pytest.raises(SweepError):
+        dco_sweep.first_changed(halves, 47.15, 47.15)
+    with pytest.raises(SweepError):
+        dco_sweep.first_changed(halves[:4], 47.15, 55.02)
+
+
+# ---- Supply sensitivity -------------------------------------------------------
+
+def test_supply_slope_per_group_in_both_step_directions():
+    slope = -0.5e-12 / 1e-3
+    # group 0 at 800 ps seen mostly low, group 1 at 900 ps mostly high, so a
+    # fit without intercepts per group would rise with the supply
+    supplies = np.array([1.20, 1.20, 1.20, 1.21, 1.20, 1.21, 1.21, 1.21])
+    groups = np.array([0, 0, 0, 0, 1, 1, 1, 1])
+    base = np.where(groups == 0, 800e-12, 900e-12)
+    delays = base + slope * (supplies - 1.2)
+    assert dco_sweep.supply_slope(delays, supplies, groups) == pytest.approx(slope)
+    assert np.polyfit(supplies, delays, 1)[0] > 0
+    down = 2.41 - supplies
+    assert dco_sweep.supply_slope(base + slope * (down - 1.2), down, groups) == pytest.approx(slope)
+    assert dco_sweep.supply_slope(base + 2 * slope * (supplies - 1.2), supplies, groups) \
+        == pytest.approx(2 * slope)
+
+
+def test_grouped_slope_falls_back_to_edge_direction():
+    slope = -0.5e-12 / 1e-3
+    supplies = np.array([1.20, 1.20, 1.21, 1.21])
+    groups = np.array([2, 5, 4, 7])
+    delays = np.where(groups % 2, 820e-12, 800e-12) + slope * (supplies - 1.2)
+    assert dco_sweep.grouped_slope(delays, supplies, groups) == pytest.approx(slope)
+    with pytest.raises(SweepError):
+        dco_sweep.grouped_slope(delays[:2], supplies[:2], groups[:2])
+
+
+def test_supply_slope_needs_a_group_at_two_supplies():
+    with pytest.raises(SweepError):
+        dco_sweep.supply_slope([1e-9, 2e-9], [1.2, 1.21], [0, 1])
+    with pytest.raises(SweepError):
+        dco_sweep.supply_slope([1e-9, math.nan], [1.2, 1.21], [0, 0])
+    with pytest.raises(SweepError):
+        dco_sweep.supply_slope([], [], [])
+
+
+# ---- Sweep summary ------------------------------------------------------------
+
+def one_run(n, errors, latency, bound, error_pct=0.0, faults=(0, 0)):
+    supply = np.array([1.2, 1.2, 1.21, 1.21])
+    delay = 800e-12 - 0.4e-12 / 1e-3 * (supply - 1.2)
+    return {"n": n, "errors": np.array(errors), "latency": latency, "bound_pct": bound,
+            "error_pct": error_pct, "faults": faults, "selects": np.array([n, n + 1]),
+            "direct": delay, "toggle": delay / 2, "supply": supply,
+            "steady": np.array([True, True, True, True]), "groups": np.zeros(4, dtype=int)}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_combine_takes_the_worst_in_either_order(swap):
+    first = {"errors": [-0.9, 0.2], "latency": 3, "bound": 0.05, "error_pct": 0.1}
+    second = {"errors": [-0.1, 0.7], "latency": 1, "bound": 0.08, "error_pct": 0.6}
+    if swap:
+        first, second = second, first
+    figures = {4: one_run(4, first["errors"], first["latency"], first["bound"], first["error_pct"]),
+               5: one_run(5, second["errors"], second["latency"], second["bound"],
+                          second["error_pct"])}
+    summary = dco_sweep.combine(figures)
+    assert summary["error_min"] == pytest.approx(-0.9)
+    assert summary["error_max"] == pytest.approx(0.7)
+    assert summary["latency"] == 3
+    assert summary["bound_pct"] == pytest.approx(0.08)
+    assert summary["reached"] == ([5] if swap else [4])
+    assert summary["lost"] == 0 and summary["extra"] == 0
+    assert summary["selects"] == 3
+    assert summary["direct_slope"] == pytest.approx(-0.4)
+    assert summary["toggle_slope"] == pytest.approx(-0.2)
+
+
+def test_combine_leaves_runs_with_lost_toggles_out_of_the_bound():
+    whole = one_run(4, [0.1], 1, 0.05)
+    broken = one_run(5, [0.2], 1, 9.0, error_pct=-13.0, faults=(2, 0))
+    summary = dco_sweep.combine({4: whole, 5: broken})
+    assert summary["bound_pct"] == pytest.approx(0.05)
+    assert summary["lost"] == 2
+    assert summary["n_reached"] == 1
+    summary = dco_sweep.combine({5: broken})
+    assert summary["bound_pct"] is None
+    assert all("bound" not in line for line in dco_sweep.figure_lines(
+        dict(summary, band=0, td=TD, wall_s=1.0, core_s=1.0)))
+
+
+def test_combine_refuses_nothing():
+    with pytest.raises(SweepError):
+        dco_sweep.combine({})
+
+
+def test_vdd_from_the_corner_header():
+    header = ".lib models/cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd=1.14\n"
+    assert dco_sweep.header_vdd(header) == pytest.approx(1.14)
+    with pytest.raises(SweepError):
+        dco_sweep.header_vdd(".temp 125\n")
+    with pytest.raises(SweepError):
+        dco_sweep.header_vdd(header + ".param vdd=1.26\n")
+    with pytest.raises(SweepError):
+        dco_sweep.header_vdd(".param vdd=1.1.4\n")
+
+
+def test_figure_lines_without_a_band():
+    assert dco_sweep.figure_lines({"n_reached": 0, "band": None}) == ["n_reached = 0"]
+
+
+# ---- Missing and garbled inputs -----------------------------------------------
+
+@pytest.mark.parametrize("name", ["dco_garbled.raw", "dco_empty.raw", "dco_missing.raw"])
+def test_bad_run_files_fail(name):
+    assert name != "dco_missing.raw" or not (CASES / name).exists()
+    with pytest.raises(SweepError):
+        dco_sweep.read_run(CASES / name)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [2e-9, 1e-9, 3e-9], [1e-9, math.nan, 3e-9]])
+def test_bad_edge_lists_fail(edges):
+    with pytest.raises(SweepError):
+        dco_sweep.mean_frequency(edges, TD, np.zeros(len(edges)))
+
+
+def test_states_must_match_the_edges():
+    edges, states = dco_edges(41, 85, 0, 10)
+    with pytest.raises(SweepError):
+        dco_sweep.mean_frequency(edges, TD, states[:-1])
+    with pytest.raises(SweepError):
+        dco_sweep.half_period_errors(edges, TD, 41, states[1:])
+    with pytest.raises(SweepError):
+        dco_sweep.toggle_faults([50.0, -1.0], 50.0)
+
+
+def test_run_without_its_vectors_fails():
+    step = dco_sweep.plan(8, TD, 0)
+    waves = dco_sweep.measure.Waveforms(time=np.linspace(0, 1e-9, 5), **{"v(P0)": np.zeros(5)})
+    with pytest.raises(SweepError):
+        dco_sweep.analyse(waves, step, 1.2)
+
+
+# ---- Whole run ----------------------------------------------------------------
+
+def square(t, rises, falls, low, high, ramp=20e-12):
+    """A waveform that ramps up at each rise and down at each fall."""
+    times = sorted([(when, 1) for when in rises] + [(when, 0) for when in falls])
+    level = np.zeros_like(t)
+    state = 0.0
+    start = 0.0
+    for when, target in times:
+        level = np.where(t >= start, np.where(t < when, state, level), level)
+        ramp_part = np.clip((t - when) / ramp, 0, 1)
+        level = np.where(t >= when, state + (target - state) * ramp_part, level)
+        state, start = float(target), when + ramp
+    level = np.where(t >= start, state, level)
+    return low + (high - low) * level
+
+
+def bus(t, changes, bits, vdd):
+    """Bits of a word that takes value v from each change time on."""
+    vectors = []
+    for bit in range(bits):
+        level = np.zeros_like(t)
+        for when, value in changes:
+            level = np.where(t >= when, vdd * (value >> bit & 1), level)
+        vectors.append(level)
+    return vectors
+
+
+def synthetic_run(late_edge=None, late_lsb=0.0):
+    """A ring-and-DCO run built from the DCO's own rules, with its answers."""
+    vdd, td, n = 1.2, TD, 8
+    step = dco_sweep.plan(n, td, 0)
+    parameters = step["parameters"]
+    t = np.arange(0, parameters["t_stop"], 2e-12)
+    lap = 16 * td
+    laps = int(parameters["t_stop"] / lap) + 2
+    base = 0.2e-9
+
+    # ring nodes and P0
+    waves = dco_sweep.measure.Waveforms(time=t)
+    for node in range(16):
+        main = [base + (node + 16 * m) * td for m in range(laps)]
+        reset = [when + 8 * td for when in main]
+        rises, falls = (reset, main) if node % 2 == 0 else (main, reset)
+        waves[f"v(xring.N{node})"] = square(t, rises, falls, 0.0, 0.95)
+    p0 = [base + 16 * m * td + 30e-12 for m in range(laps)]
+    waves["v(P0)"] = square(t, p0, [when + 8 * td for when in p0], 0.0, vdd)
+    waves["v(VRING)"] = np.full_like(t, 0.95)
+    waves["i(vsense)"] = np.full_like(t, 0.45e-3)
+    supply = np.where(t >= parameters["t_step"], vdd + dco_sweep.DVDD, vdd)
+    waves["v(VDD)"] = supply
+
+    # DCO edges: start code until the request has passed, then the run's code
+    req = parameters["t_req"] + 50e-12
+    waves["v(REQ)"] = square(t, [req], [], 0.0, vdd)
+    codes = [(step["hi"], step["hf"]), (parameters["hi_start"], parameters["hf_start"])]
+    position, state, tap = 48, 0, 0
+    ring_times, selects, states, halves = [], [], [], []
+    while base + position * td + 1e-9 < parameters["t_stop"]:
+        ring_times.append(base + position * td)
+        selects.append(tap)
+        hi, hf = codes[0] if ring_times[-1] > req + 4 * lap else codes[1]
+        total = state + hf
+        state = total % 128
+        states.append(state)
+        halves.append(hi + (total >= 128))
+        position += halves[-1]
+        tap = position % 16
+    ring_times = np.array(ring_times)
+    ckp = ring_times + 400e-12
+    delay = 380e-12 - 0.5e-12 / 1e-3 * (np.interp(ckp, t, supply) - vdd)
+    out = ckp + delay
+    if late_edge is not None:
+        out[late_edge] += late_lsb * td
+    edges_up = out[0::2]
+    edges_down = out[1::2]
+    waves["v(CLK_OUT)"] = square(t, edges_up, edges_down, 0.0, vdd)
+    waves["v(xdco.CKP)"] = square(t, ckp, ckp + 4 * td, 0.0, vdd)
+    for bit, vector in enumerate(bus(t, [(when + 100e-12, value) for when, value in
+                                         zip(np.concatenate([[0.0], ckp[:-1]]), selects)],
+                                     4, vdd)):
+        waves[f"v(xdco.SEL{bit})"] = vector
+    for bit, vector in enumerate(bus(t, [(when - 15 * td, value) for when, value in
+                                         zip(ckp, states)], 7, vdd)):
+        waves[f"v(xdco.F{bit})"] = vector
+    first_new = int(np.flatnonzero(ring_times > req + 4 * lap)[0])
+    latency = int(np.sum((out > req) & (np.arange(out.size) <= first_new + 1)))
+    return waves, step, latency
+
+
+def test_whole_run_known_answers():
+    waves, step, latency = synthetic_run()
+    figures = dco_sweep.analyse(waves, step, 1.2)
+    h = step["h"]
+    assert figures["error_pct"] == pytest.approx(
+        dco_sweep.frequency_error_pct(1 / (2 * h * TD), 8), abs=0.002)
+    assert figures["faults"] == (0, 0)
+    assert figures["mismatches"] == 0
+    assert np.max(np.abs(figures["errors"])) < 0.05
+    assert figures["latency"] == latency
+    assert figures["td"] == pytest.approx(TD, rel=1e-4)
+    summary = dco_sweep.combine({8: figures})
+    assert summary["direct_slope"] == pytest.approx(-0.5, abs=0.02)
+    assert summary["toggle_slope"] == pytest.approx(-0.5, abs=0.02)
+
+
+def test_whole_run_sees_a_late_edge_with_its_sign():
+    waves, step, _ = synthetic_run()
+    clean = dco_sweep.analyse(waves, step, 1.2)
+    waves, step, _ = synthetic_run(late_edge=20, late_lsb=0.6)
+    late = dco_sweep.analyse(waves, step, 1.2)
+    worst = int(np.argmax(late["errors"]))
+    assert late["errors"][worst] == pytest.approx(0.6, abs=0.05)
+    assert late["errors"][worst + 1] == pytest.approx(-0.6, abs=0.05)
+    assert late["error_pct"] == pytest.approx(clean["error_pct"], abs=0.01)
