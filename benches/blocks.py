@@ -241,7 +241,7 @@ def model_run(corner, params):
     result = subprocess.run([sys.executable, str(ROOT / "model/run_model.py"), str(path),
                              "--folder", str(corner.folder / "model")],
                             capture_output=True, text=True)
-    corner.wall["model"] = time.time() - start
+    corner.wall["model_runner"] = time.time() - start
     if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
         return None
