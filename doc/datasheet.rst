@@ -316,12 +316,47 @@ run.
 6.2 Captures and counters
    The capture bench sweeps one edge over a lap into both banks. The skew
    between the two banks' internal clocks over 10 mismatch samples at tt was
-   1.4 to 17.4 ps (limit 40 ps) in a CI run of an earlier revision. The
+   1.4 to 17.4 ps (limit 40 ps) in the CI run of this revision, as in the
+   earlier ones, because the bench drives the banks from its own sources. The
    counters settle 101 ps after their clock at tt and 143 ps at ss. At ss
    with t_d = 44.4 ps the stamp sweep failed at positions 4 and 12 with the
    earlier counter windows, and it has not been repeated with those of 4.3.
 
 6.3 DCO and divider
+   The blocks bench runs the transistor regulator, ring and DCO with the
+   CLK_OUT driver and its clock-tree load at the code H = C/2N of every N,
+   with C from the ring's own t_d in the chosen band. Each run counts 14 to
+   23 half periods, enough to use every tap select over the five runs. The
+   table gives the figures of runs of the blocks bench on this revision at
+   each corner (schematic).
+
+   =============================== ========== ========== ==========
+   Figure                          tt         ss_hot     ff_cold
+   =============================== ========== ========== ==========
+   N reached (of 5)                5          5          5
+   Frequency error, N = 4 (%)      -0.052     +0.002     -0.018
+   Frequency error, N = 5 (%)      -0.056     -0.026     -0.033
+   Frequency error, N = 6 (%)      -0.032     -0.024     -0.010
+   Frequency error, N = 7 (%)      -0.024     -0.024     -0.029
+   Frequency error, N = 8 (%)      +0.000     -0.010     -0.034
+   Half period against code (LSB)  -1.13      -2.88      -0.86
+                                   +0.98      +2.10      +0.92
+   Lost or extra toggles           0          0          0
+   Selects used                    16         15         16
+   Request latency (half periods)  4          4          4
+   CLK_OUT delay on VDD (ps/mV)    -1.59      -1.87      -0.91
+   Static offset, iobuf (ps)       +15.6      +21.5      +11.7
+   Wall time, DCO runs (s)         1149       887        1182
+   =============================== ========== ========== ==========
+
+   The frequency is counted in half periods, with each end edge moved back
+   by its dither state and its own tap delay. The runs start from a running
+   ring, because a regulator started from its operating point drifted the
+   ring by 0.2 to 0.7 % during a run. The half-period error against the
+   code is the DCO's tap error, which the model takes as its own. The
+   static offset comes from the iobuf run with fbdiv replaced by one toggle
+   flop, so fbdiv's eight-flop load on CKF is not in it.
+
    With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)
    every half period was HI or HI + 1 within 0.22 LSB at N = 4 and 8, and the
    mean over a dither cycle matched H within 0.0005 LSB. fbdiv gave the
@@ -343,11 +378,52 @@ run.
    The model (model/orgat_model.sv) holds timing models of the ring,
    regulator, captures, DCO and divider around the real orgat_ctrl, and its
    assertions check lock against the true error, period safety and the code
-   range. The blocks bench runs it with the parameters it measures at each
-   corner, and those figures are printed by the CI run. The table gives the
-   model's figures with the typed tt test parameters of its own unit tests
-   (the first ring's figures, with 24 dB of rejection at 2 MHz), which are
-   not a corner of this design.
+   range. The blocks bench runs it with the parameters it measures at the
+   same corner. The table gives the model's figures from runs of the blocks
+   bench on this revision. A fallback figure of about 60 us is the length
+   of a run in which the loop did not hold lock, so the true lock time is
+   longer.
+
+   =============================== ========== ========== ==========
+   Figure (model)                  tt         ss_hot     ff_cold
+   =============================== ========== ========== ==========
+   Fallback lock, N = 4 (us)       60.0       60.0       60.0
+   Fallback lock, N = 5 (us)       60.0       60.0       60.0
+   Fallback lock, N = 6 (us)       60.0       60.0       60.0
+   Fallback lock, N = 7 (us)       60.0       60.0       60.0
+   Fallback lock, N = 8 (us)       60.0       60.0       20.0
+   Bandwidth, N = 4 (MHz)          2.128      2.006      2.106
+   Bandwidth, N = 5 (MHz)          1.869      2.071      1.916
+   Bandwidth, N = 6 (MHz)          1.858      1.909      1.932
+   Bandwidth, N = 7 (MHz)          1.840      1.741      1.878
+   Bandwidth, N = 8 (MHz)          1.887      1.876      1.952
+   Peaking, worst over N (dB)      1.22       1.23       1.12
+   Ripple TIE at N = 8 (ps)        86.2       58.6       64.6
+   TIE without ripple (ps p-p)     233.0      366.6      195.9
+   =============================== ========== ========== ==========
+
+   The bandwidth misses 2 MHz at N = 4 and 5, although the gain table was
+   set for 1.68 to 1.72 MHz on the sampled loop, and the fallback loop does
+   not hold lock. Both appeared when the model took the blocks bench's own
+   parameters, whose DCO tap error (6.3) is 6 to 30 times the typed 0.15
+   LSB and whose stages are 70 ps. The cause has not been traced yet. A
+   likely one is that each error then carries up to 3 LSB of tap error
+   beside the quantisation, while the lock rule's windows are about 2 LSB.
+   At N = 8 a 10 % fast start from C = 570 also puts H below CODE_MIN
+   (34 LSB), where the model's code-range assertion fires. The model's
+   lock-mean assertion (LOCK high while the four-edge mean of the true
+   error exceeds 150 ps) fired in every fallback run at tt and ss_hot and
+   in 61 of 80 at ff_cold, and in no tracking run. The model's DCO tap
+   error is a fixed even and odd pattern that the captures do not see, so
+   it can bias the true error by its own size, and this has not been
+   traced yet. The
+   ripple TIE is the part that repeats with the 2 MHz ripple, and it meets
+   150 ps at every corner.
+
+   The model's earlier figures, with the typed tt test parameters of its
+   own unit tests (the first ring's figures, with 24 dB of rejection at
+   2 MHz), are given below for comparison. They are not a corner of this
+   design.
 
    =============================== ======= ======= ======= ======= =======
    Figure (model, test parameters) N = 4   N = 5   N = 6   N = 7   N = 8
@@ -424,45 +500,47 @@ run.
    2 ns late and runs 16 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
-   same deck. The table gives the figures of hand runs of the loop bench at
-   each corner. The tt figures are those of the previous revision, with the
-   previous regulator and ring, a 14-cycle settling run and a preset from a
-   separate ring fit.
+   same deck. The table gives the figures that the whole CI run of this
+   revision printed.
 
    ============================== ============== ============== ==============
-   Figure                         tt (previous   ss_hot         ff_cold
-                                  revision)
+   Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
-   LOCK in the settling run       edge 9, held   edge 4, held   edge 4, held
-   Largest error after lock (ps)  124.7          96.7           70.6
-   Settling run wall time (s)     2511           1576           1744
+   LOCK in the settling run       edge 4, held   edge 4, held   edge 4, held
+   Largest error after lock (ps)  36.0           97.9           98.9
+   Settling run wall time (s)     2199           1918           2122
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
-   Period jitter (ps p-p)         292.3
-   Power (mW)                     3.10
+   Static error (ps)              95.9
+   Period jitter (ps p-p)         181.5
+   Power (mW)                     3.34
    ============================== ============== ============== ==============
 
-   In both settling runs the first two port errors carry the 2 ns start
+   In every settling run the first two port errors carry the 2 ns start
    lag, the third falls within the one-shot shift, and from the fourth edge
-   every error stays within 97 ps at ss_hot and 71 ps at ff_cold. At
-   ff_cold the ring's START-to-P0 delay (92 ps) is shorter than the bridge
-   and d_cosim latency, so the behavioural ring starts late by the
-   difference, which moves every tap and counter alike. Hand runs at tt
-   with the previous regulator and ring, made while the bench was repaired,
-   locked at edge 4 with 86.2 ps at N = 8 and at edge 4 with 85.9 ps at
-   N = 5.
+   every error stays within the figure above. At tt the errors from the
+   fourth edge were -36, -29, -22, -15, -8, -1, 7, 14, 21, 29, 36, -27 and
+   -20 ps. At ff_cold the ring's START-to-P0 delay (92 ps) is shorter than
+   the bridge and d_cosim latency, so the behavioural ring starts late by
+   the difference, which moves every tap and counter alike.
 
-   The previous revision's ten-cycle run drifted up to 2.3 ns late, because
-   its regulator left VRING 9 mV lower in the whole deck than in the ring
-   fit. The ten-cycle deck now holds 2736 transistors (72 of them in the
-   bench's kit cells). Its pre-run at tt measured a lap of 1121.7 ps against
-   1122.7 ps in the ring fit and gave the start code 35.6641 against
-   35.6250. The power figure above leaves out the controller, whose power
-   at 25 MHz is estimated at about 0.55 mW from its synthesised netlist on
-   the kit's typical Liberty (activity 0.15, 4 fF a cell). The ten-cycle
-   run is made at tt only, because its pre-run takes about 6 min and the
-   run about 80 min. The lock transient at tt is in doc/lock_transient.png.
+   The ten-cycle deck holds 2736 transistors (72 of them in the bench's kit
+   cells). Its pre-run at tt measured a lap of 1119.7 ps against 1123.0 ps
+   in the ring fit and gave the start code 35.7266 against 35.6172. The
+   first comparison saw CKR 307 ps late and moved the code to 35.6562, and
+   the port errors of the ten cycles were 304, 270, 166, 111, 89, 136, 148,
+   78, 74 and 50 ps. The static error is the mean of cycles 5 to 10 at tt
+   on the schematic ring (the specification's row is stated at ss_hot on
+   the extracted ring). The period jitter covers every output period after
+   the first comparison of a noiseless run, so it holds the dither, the
+   corrections and the tap error, and no random jitter. The power is the
+   mean supply power of the transistors (2.79 mW) plus an estimate of the
+   controller's (0.55 mW, from its synthesised netlist on the kit's typical
+   Liberty with an activity of 0.15 and 4 fF a cell). The ten-cycle pre-run
+   took about 6 min and the run 3066 s (ten_wall_s 3416 s with the pre-run),
+   so the run is made at tt only. The lock transient at tt is in
+   doc/lock_transient.png.
 
 7 Open items
 ------------

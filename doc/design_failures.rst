@@ -314,3 +314,14 @@ were on schematics with junction areas and estimated wire loads.
    the difference. That shifts every tap and counter alike, which the loop
    measures away, and the bench logs the shift. The run then locked at
    edge 4 with 70.6 ps.
+
+7.7 Regulator started under the wrong current
+   The first ten-cycle run with the new regulator drifted late by 190 to
+   610 ps more each reference cycle, lost one output edge in the sixth
+   cycle and printed locked = 0 at tt. VRING fell by 12 mV over the
+   445 ns run. The regulator's starting point had been taken under 0.389 mA
+   while the ring drew 0.447 mA, and the bench accepted it because VRING
+   agreed within 10 mV. The loop crosses over near 64 kHz, so over the run
+   the pass device kept its starting current and the 58 uA difference came
+   from the decoupling. The ring fits are now repeated until the current
+   also agrees within 0.2 %.

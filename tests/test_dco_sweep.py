@@ -312,7 +312,7 @@ def test_figure_lines_without_a_band():
 
 # ---- Missing and garbled inputs -----------------------------------------------
 
-@pytest.mark.parametrize("name", ["dco_garbled.raw", "dco_empty.raw", "dco_missing.raw"])
+@pytest.mark.parametrize("name", ["dco_garbled_raw.txt", "dco_empty_raw.txt", "dco_missing_raw.txt"])
 def test_bad_run_files_fail(name):
     assert name != "dco_missing.raw" or not (CASES / name).exists()
     with pytest.raises(SweepError):

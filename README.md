@@ -26,32 +26,35 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 
 The figures below come from schematics with junction areas and estimated
 wire loads, or from the real-number model where the run says so. Nothing
-is extracted yet, and the random-jitter script is not built. The regulator
-and ring were run at every corner through `signoff sim` and at the
-crossings by hand, and the loop bench's settling run by hand at ss_hot and
-ff_cold. The tt loop figures and the capture skew are those of the previous
-revision and are marked previous. Each figure, with its run and
-conditions, is in the datasheet section named in the last column.
+is extracted yet, and the random-jitter script is not built. Unless a cell
+says otherwise, every figure was printed by the whole CI run of this
+revision (`signoff run signoff/orgat.toml`). The crossings were run by
+hand. Each figure, with its run and conditions, is in the datasheet
+section named in the last column.
 
 | Figure | Result | Run | Limit | Datasheet |
 |---|---|---|---|---|
 | VRING | 0.79 to 0.94 V over the corners | blocks bench, regulator-and-ring run | | 6.1 |
 | t_d, band 0 | 66.7 to 71.6 ps over the corners | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band | 6.1 |
 | Rejection at 2 MHz | -32.0 to -39.1 dB, corners and crossings | blocks bench, regulator-and-ring run | | 6.1 |
-| Ring TIE, 10 mV at 2 MHz | 76.4 ps worst (ss, -40 C, 1.14 V) | blocks bench, regulator-and-ring run | budget 95 ps | 6.1 |
+| Ring TIE, 10 mV at 2 MHz | 76.4 ps worst (ss, -40 C, 1.14 V, by hand) | blocks bench, regulator-and-ring run | budget 95 ps | 6.1 |
 | Pass margin | 55.9 mV worst (ss_hot) | blocks bench, regulator-and-ring run | budget 50 mV | 6.1 |
 | Regulator start from EN | about 305 us at ss, -40 C | hand run | SETTLE, 96 us | 6.1 |
-| Capture skew, 10 mismatch samples | 17.4 ps worst at tt | capture bench, previous | 40 ps | 6.2 |
-| Fallback lock from 10 % | 8.25 to 8.77 us over N | model, typed tt test parameters | 12 us | 6.4 |
-| Bandwidth, peaking | 1.777 to 1.794 MHz, 1.00 to 1.24 dB | model, typed tt test parameters | 1.5 to 2 MHz, 2 dB | 6.4 |
-| Ripple TIE | 194.1 ps at 24 dB of rejection | model, typed tt test parameters | 150 ps | 6.4 |
+| N reached | 5 of 5 at every corner | blocks bench, ring-and-DCO runs | 5 | 6.3 |
+| DCO tap error | -2.9 to +2.1 LSB worst (ss_hot) | blocks bench, ring-and-DCO runs | | 6.3 |
+| Fallback lock from 10 % | no lock held within 60 us at most N (20 us at N = 8, ff_cold) | model, blocks bench | 12 us | 6.4 |
+| Bandwidth | 1.74 to 2.13 MHz, above 2 MHz at N = 4 or 5 at every corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
+| Peaking | 1.23 dB worst | model, blocks bench | 2 dB | 6.4 |
+| Ripple TIE | 86.2 ps worst (tt) | model, blocks bench | 150 ps | 6.4 |
 | Logic bench | 115 failed checks in 14 of 68 cases | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
-| Lock cycles | 4 (ss_hot, ff_cold), 9 (tt, previous) | loop bench, settling run | 10 (stretch 7) | 6.6 |
-| Largest error after lock | 96.7 ps (ss_hot), 70.6 ps (ff_cold), 124.7 ps (tt, previous) | loop bench, settling run | 150 ps | 6.6 |
-| Ten-cycle run at tt | right count and sign (previous) | loop bench, ten-cycle run | | 6.6 |
-| Period jitter, peak-to-peak | 292.3 ps at tt (previous) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.10 mW at tt, controller left out (previous) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Capture skew, 10 mismatch samples | 17.4 ps worst at tt | capture bench | 40 ps | 6.2 |
+| Lock cycles | 4 at every corner | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Largest error after lock | 36.0 ps (tt), 97.9 ps (ss_hot), 98.9 ps (ff_cold) | loop bench, settling run | 150 ps | 6.6 |
+| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 304 to 50 ps | loop bench, ten-cycle run | | 6.6 |
+| Static error, REF_CLK to CLK_OUT | 95.9 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps`) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
+| Period jitter, peak-to-peak | 181.5 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
+| Power at 200 MHz | 3.34 mW at tt (2.79 mW transistors, 0.55 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2736 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
@@ -88,10 +91,14 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of the previous revision, on a
-clean clone with an empty HOME, took 5068 s (84.5 min) and ended SIGNOFF
-OPEN with every failing row on the pending list. The loop bench's
-ten-cycle run at tt still sets that time, because its pre-run and run take
-about 6 and 80 min, so CI makes them at tt only. The specification's aim
-is 30 min. The ten-cycle deck has to come down to its budget before the
-run can be made at every corner.
+On this 8-core machine a whole `.ci/run` of this revision, on a clean
+clone with an empty HOME, took about 83 min, of which `make test` took
+4850 s (80.8 min), and ended SIGNOFF OPEN with every failing row on the
+pending list and both faults caught. The sign-off's rows took 60 min and
+the faults 21 min after them, because each fault runs the blocks or logic
+bench again. The loop bench's ten-cycle run at tt sets the first part: its
+pre-run and run take about 6 and 51 min, so CI makes them at tt only. The
+specification's aim is 30 min. The ten-cycle deck has to come down to its
+budget before the run can be made at every corner. The commits after
+that run change only the documents, the wording of the pending list and
+the names of two test inputs, and CI was not run again on them.
