@@ -308,23 +308,6 @@ def main():
     figures["filter_tau_us"] = regulator["filter_tau_us"]
     figures["settle_cycles"] = settle_cycles(regulator["filter_tau_us"])
 
-    params = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-        "source": "schematic",
-        "td_ps": td,
-        "band": band,
-        "sens_pct_per_mv": sens,
-        "psrr_2mhz_db": regulator["psrr_2mhz_db"],
-        "zout_dc_ohm": regulator["zout_dc_ohm"],
-        "zout_2mhz_ohm": regulator["zout_2mhz_ohm"],
-        "line_reg_v_per_v": regulator["line_reg_v_per_v"],
-        "vring_v": regulator["op_vring_v"],
-        "iring_ua": [value * 1e6 for value in iring],
-        "filter_tau_us": regulator["filter_tau_us"],
-        "loop_ugf_khz": regulator["loop_ugf_khz"],
-    }
-    (corner.folder / "blocks_params.json").write_text(json.dumps(params, indent=2) + "\n")
-
     print("# regulator-and-ring run (schematic)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
