@@ -17,25 +17,25 @@ CONTROLLER = ["rtl/orgat_pkg.sv", "rtl/orgat_ctrl.sv"]
 MODEL      = ["model/orgat_model.sv"]
 
 # The controller bench has no corner, so the model runs with one fixed
-# typical parameter set, the tt values that the model's own tests use.
+# parameter set, typed in from the blocks bench, tt, schematic.
 MODEL_PARAMS = {
-    "td_band0_ps":                  60.1,
-    "td_band1_ps":                  77.5,
-    "td_band2_ps":                  100.3,
-    "td_band3_ps":                  117.7,
-    "ring_s_pct_per_mv":            0.3,
-    "psrr_2mhz_db":                 -24.0,
-    "zout_ohm":                     270.0,
-    "line_v_per_v":                 0.05,
-    "vring_v":                      0.951,
-    "iring_band0_ua":               150.0,
-    "ref_tau_us":                   8.0,
+    "td_band0_ps":                  70.01,
+    "td_band1_ps":                  90.43,
+    "td_band2_ps":                  116.53,
+    "td_band3_ps":                  138.53,
+    "ring_s_pct_per_mv":            0.3825,
+    "psrr_2mhz_db":                 -38.65,
+    "zout_ohm":                     7.60,
+    "line_v_per_v":                 0.0289,
+    "vring_v":                      0.856,
+    "iring_band0_ua":               445.7,
+    "ref_tau_us":                   7.88,
     "vdd_v":                        1.2,
-    "dco_half_error_min_lsb":       -0.15,
-    "dco_half_error_max_lsb":       0.15,
-    "dco_req_latency_half_periods": 2,
-    "dco_direct_vdd_ps_per_mv":     -3.0,
-    "static_offset_ps":             -20.0,
+    "dco_half_error_min_lsb":       -1.127,
+    "dco_half_error_max_lsb":       0.984,
+    "dco_req_latency_half_periods": 4,
+    "dco_direct_vdd_ps_per_mv":     -1.59,
+    "static_offset_ps":             15.63,
 }
 
 BENCHES = {

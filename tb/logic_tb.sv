@@ -160,8 +160,9 @@ module logic_tb;
   int    case_asserts   = 0;
   string case_note      = "";
 
-  // +only=NAME runs that case alone (beside the acquisitions that measure C)
-  // and +trace=NAME adds the model's edge log to it.
+  // +only=NAME runs that case alone, beside the acquisitions that measure C
+  // and the preset start at N = 8 that measures the natural start error.
+  // +trace=NAME adds the model's edge log to it.
   string only  = "";
   string trace = "";
 
@@ -171,7 +172,8 @@ module logic_tb;
   end
 
   function automatic bit begin_case(input string name);
-    if (only != "" && name != only && name.substr(0, 14) != "oneshot_acquire")
+    if (only != "" && name != only && name.substr(0, 14) != "oneshot_acquire"
+        && name != "oneshot_preset_n8")
       return 1'b0;
     case_name      = name;
     case_failures  = 0;
@@ -637,14 +639,20 @@ module logic_tb;
                  worst_error(written + RELOCK_ERROR, ref_edges - 1))};
   endtask
 
-  task automatic case_n_change();
-    int steps [3] = '{7, 4, 5};
-    if (!begin_case("n_change_8_7_4_5")) return;
-    lock_at_n(8, 1'b0);
-    foreach (steps[i]) begin
-      write_reg(REG_CTRL, ctrl_word(steps[i], 1'b0, 1'b1, 1'b0));
-      check_relock(last_write_edge, $sformatf("N %0d", steps[i]));
-      check(ctrl_n == 4'(steps[i]), $sformatf("N output %0d, expected %0d", ctrl_n, steps[i]));
+  // The writes of N, held here because Icarus takes no array argument
+  int n_steps [$];
+
+  task automatic case_n_change(input int first);
+    string name;
+    name = $sformatf("n_change_%0d", first);
+    foreach (n_steps[i])
+      name = {name, $sformatf("_%0d", n_steps[i])};
+    if (!begin_case(name)) return;
+    lock_at_n(first, 1'b0);
+    foreach (n_steps[i]) begin
+      write_reg(REG_CTRL, ctrl_word(n_steps[i], 1'b0, 1'b1, 1'b0));
+      check_relock(last_write_edge, $sformatf("N %0d", n_steps[i]));
+      check(ctrl_n == 4'(n_steps[i]), $sformatf("N output %0d, expected %0d", ctrl_n, n_steps[i]));
     end
     end_case();
   endtask
@@ -809,7 +817,7 @@ module logic_tb;
     release_edge = ref_edges;
     wait_edges(2);
     expect_reg(REG_CTRL,   16'hffff, 16'h0085, "CTRL");
-    expect_reg(REG_LOOP,   16'hffff, 16'h2d7f, "LOOP");
+    expect_reg(REG_LOOP,   16'hffff, {1'b0, kp_table(N_RESET), ki_table(N_RESET)}, "LOOP");
     expect_reg(REG_TRIM,   16'hffff, 16'h0000, "TRIM");
     expect_reg(REG_STATUS, 16'hffc3, 16'h0000, "STATUS");
     expect_reg(REG_COUNT,  16'hffff, 16'h0000, "COUNT");
@@ -1064,7 +1072,12 @@ module logic_tb;
     case_half_period(1'b1, 1);
     case_half_period(1'b1, -1);
 
-    case_n_change();
+    n_steps = '{7, 4, 5};
+    case_n_change(8);
+    n_steps = '{6, 7, 5, 6, 8};
+    case_n_change(4);
+    n_steps = '{7, 4, 8, 5};
+    case_n_change(5);
     case_supply_step(8);
     case_supply_step(4);
     case_feedback_stop();

@@ -1,14 +1,18 @@
 # ============================================================================
-# test_logic.py          Figure parsing of the logic bench
+# test_logic.py          Logic bench figures and model parameters
 # ============================================================================
 
 import pathlib
+import re
 import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-import logic  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import logic      # noqa: E402
+import run_model  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -118,3 +122,19 @@ def test_case_results_reads_each_case_line():
 
 def test_case_results_misses_a_case_that_printed_nothing():
     assert "fallback_slow_n8" not in logic.case_results("logic_tb died before its cases\n")
+
+
+# ---- Model parameters -------------------------------------------------------
+
+def test_model_params_are_the_models_keys():
+    assert sorted(logic.MODEL_PARAMS) == sorted(run_model.REQUIRED_KEYS)
+    plusargs = logic.BENCHES["logic_tb"]["plusargs"]
+    for key in run_model.REQUIRED_KEYS:
+        assert sum(arg.startswith(f"+{key}=") for arg in plusargs) == 1
+
+
+def test_model_latency_is_the_controllers():
+    text = (ROOT / "rtl" / "orgat_pkg.sv").read_text()
+    found = re.search(r"localparam int DCO_LATENCY\s*=\s*(\d+);", text)
+    assert found is not None
+    assert logic.MODEL_PARAMS["dco_req_latency_half_periods"] == int(found.group(1))
