@@ -736,18 +736,30 @@ module orgat_model
   logic signed [12:0] e_before;
   logic               held_before;
   state_t             state_before;
+  logic [7:0]         ki_before;
 
   always @(posedge cki) begin
     integ_before = ctrl.integ;
     e_before     = ctrl.e_held;
     held_before  = ctrl.error_held;
     state_before = ctrl.state;
+    ki_before    = ctrl.ki;
   end
+
+  // KI = 0 (OVERRIDE) holds the integrator still, and so does its clamp in
+  // the direction of the error.
+  function automatic bit integ_free(input logic [23:0] value, input logic signed [12:0] e);
+    if (e > 0)
+      integ_free = value > 24'(CODE_MIN << 9);
+    else
+      integ_free = value < 24'((CODE_MAX << 9) | 511);
+  endfunction
 
   always @(negedge cki) begin
     #1;
     if (state_before == ST_TRACK && ctrl.state == ST_TRACK && held_before
-        && (e_before == 1 || e_before == -1)) begin
+        && (e_before == 1 || e_before == -1) && ki_before != 8'd0
+        && integ_free(integ_before, e_before)) begin
       integ_checks = integ_checks + 1;
       if (e_before == 1 ? ctrl.integ >= integ_before : ctrl.integ <= integ_before) begin
         fail_integ = fail_integ + 1;

@@ -19,10 +19,15 @@ POINTS = 25001
 
 # Latency models. "one" is the ideal loop, in which a correction made on the
 # falling CKI edge is complete before the next comparison. "split" is the DCO
-# as built: the H offset lasts from one falling CKI edge to the next, so half
-# of a kick lands before the next comparison and half after it, and the
-# integrator acts on the held error, one cycle later than the kick.
+# as built: a share of each kick lands before the next comparison and the
+# rest after it, and the integrator acts on the held error, one cycle later
+# than the kick. The share follows from N and the DCO's request latency.
 LATENCIES = ("one", "split")
+
+# Request latency of the DCO in half periods, counted from the one under way
+# at the REQ toggle. The ring-and-DCO runs of the blocks bench measured 4 at
+# tt, ss_hot and ff_cold (schematic).
+DCO_LATENCY = 4
 
 
 # ---- Gains ------------------------------------------------------------------
@@ -37,6 +42,21 @@ def gains_of_fields(kp_field, ki_field, n):
 
 
 # ---- Loop -------------------------------------------------------------------
+
+def dco_split(n, latency=DCO_LATENCY):
+    """Share of a correction that lands before the next comparison.
+
+    REQ toggles on the falling CKI edge, just after the DCO's N-th edge of
+    the cycle, and the DCO takes the new code for the half period that starts
+    latency - 1 edges later. The offset then lasts 2N half periods, of which
+    N - latency + 1 end at or before the feedback edge.
+    """
+    if n not in N_RANGE:
+        raise ValueError(f"N = {n} is outside 4 to 8")
+    if not 2 <= latency <= n + 1:
+        raise ValueError(f"a request latency of {latency} half periods is outside 2 to N + 1")
+    return (n - latency + 1) / (2 * n)
+
 
 def open_loop(kp, ki2n, latency, zinv, split=0.5):
     """Open-loop gain from error to feedback phase at the points zinv = z^-1."""
@@ -119,6 +139,17 @@ def read_table(package):
     return table
 
 
+def table_figures(table, latency=DCO_LATENCY):
+    """Gains, share, bandwidth and peaking of every N of a gain table."""
+    rows = {}
+    for n, fields in table.items():
+        kp, ki2n = gains_of_fields(fields["kp_table"], fields["ki_table"], n)
+        share = dco_split(n, latency)
+        bandwidth, peaking = bandwidth_peaking(kp, ki2n, "split", share)
+        rows[n] = (kp, ki2n, share, bandwidth, peaking)
+    return rows
+
+
 # ---- Command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -127,20 +158,30 @@ def main(argv=None):
     parser.add_argument("--kp", type=float, help="Kp, LSB of delay per LSB of error")
     parser.add_argument("--ki2n", type=float, help="2N*Ki, LSB of period per LSB of error")
     parser.add_argument("--latency", choices=LATENCIES, default="split")
-    parser.add_argument("--split", type=float, default=0.5,
+    parser.add_argument("--split", type=float,
                         help="share of a kick that lands before the next comparison")
+    parser.add_argument("--n", type=int, help="N, which sets the share with --dco-latency")
+    parser.add_argument("--dco-latency", type=int, default=DCO_LATENCY,
+                        help="DCO request latency in half periods")
     args = parser.parse_args(argv)
 
     if args.package:
-        print(f"latency {args.latency}, split {args.split}")
-        print(f"{'N':>2} {'KP':>4} {'KI':>4} {'Kp':>7} {'2N*Ki':>7} {'BW MHz':>7} {'peak dB':>7}")
-        for n, fields in read_table(args.package).items():
-            kp, ki2n = gains_of_fields(fields["kp_table"], fields["ki_table"], n)
-            bandwidth, peaking = bandwidth_peaking(kp, ki2n, args.latency, args.split)
-            print(f"{n:>2} {fields['kp_table']:>4} {fields['ki_table']:>4} {kp:7.4f} {ki2n:7.4f}"
-                  f" {bandwidth:7.3f} {peaking:7.2f}")
+        print(f"split latency, DCO request latency {args.dco_latency} half periods")
+        print(f"{'N':>2} {'KP':>4} {'KI':>4} {'Kp':>7} {'2N*Ki':>7} {'share':>6} {'BW MHz':>7}"
+              f" {'peak dB':>7}")
+        table = read_table(args.package)
+        for n, (kp, ki2n, share, bandwidth, peaking) in table_figures(table, args.dco_latency).items():
+            print(f"{n:>2} {table[n]['kp_table']:>4} {table[n]['ki_table']:>4} {kp:7.4f} {ki2n:7.4f}"
+                  f" {share:6.3f} {bandwidth:7.3f} {peaking:7.2f}")
     elif args.kp is not None and args.ki2n is not None:
-        bandwidth, peaking = bandwidth_peaking(args.kp, args.ki2n, args.latency, args.split)
+        share = 0.5
+        if args.split is not None:
+            share = args.split
+        elif args.latency == "split":
+            if args.n is None:
+                parser.error("the split latency needs --split or --n")
+            share = dco_split(args.n, args.dco_latency)
+        bandwidth, peaking = bandwidth_peaking(args.kp, args.ki2n, args.latency, share)
         print(f"bandwidth_mhz = {bandwidth:.3f}")
         print(f"peaking_db = {peaking:.2f}")
     else:

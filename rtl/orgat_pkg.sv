@@ -80,21 +80,21 @@ package orgat_pkg;
   // Tracker gains by N
   // ==========================================================================
 
-  // Kp = 0.27 and 2N*Ki = 0.012 for every N, set with the sampled loop as
-  // built. A kick lasts from one falling CKI edge to the next, so half of it
-  // lands after the next comparison, and the integrator acts one cycle later
-  // on the held error. That gives 1.68 to 1.72 MHz and at most 1.15 dB at
-  // every N, and up to 1.81 MHz when the DCO's request synchroniser moves a
-  // further 12 % of a kick past the comparison.
+  // 2N*Ki = 0.012 for every N, and Kp from 0.24 to 0.26, set with the
+  // sampled loop as built for 1.74 to 1.78 MHz and at most 1.47 dB. The DCO
+  // takes a new code on the fourth half period counted from the one under way
+  // at the REQ toggle, so only N - 3 of a kick's 2N half periods land before
+  // the next comparison (1/8 at N = 4, 5/16 at N = 8), and the integrator
+  // acts one cycle later on the held error.
 
   // KP is Kp/(2N) in 2^-11 code units per LSB
   function automatic logic [6:0] kp_table(input logic [3:0] n);
     case (n)
-      4'd4:    kp_table = 7'd69;
-      4'd5:    kp_table = 7'd55;
-      4'd6:    kp_table = 7'd46;
-      4'd7:    kp_table = 7'd40;
-      default: kp_table = 7'd35;
+      4'd4:    kp_table = 7'd62;
+      4'd5:    kp_table = 7'd51;
+      4'd6:    kp_table = 7'd43;
+      4'd7:    kp_table = 7'd38;
+      default: kp_table = 7'd33;
     endcase
   endfunction
 

@@ -5,6 +5,7 @@
 import cmath
 import math
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -286,3 +287,26 @@ def test_lock_bound_gives_the_lock_time_when_lock_is_held():
     value, locked = run_model.lock_time_or_bound_us(edge_sequence(errors, [True] * 140), 1000.0)
     assert locked
     assert value == pytest.approx(44 * 0.04)
+
+
+# ---- Integrator assertion --------------------------------------------------------
+
+def integ_counts(tmp_path, image, loop_word):
+    params = run_model.load_params(CASES / "model_params_tt.json")
+    result = subprocess.run(["vvp", "-n", str(image)] + run_model.plusargs(params)
+                            + [f"+loop={loop_word}"], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0 and "model_done" in result.stdout, result.stdout + result.stderr
+    return run_model.summary_counts(result.stdout)
+
+
+def test_integrator_assertion_holds_only_with_ki(tmp_path):
+    image = tmp_path / "integ.vvp"
+    sources = [ROOT / "rtl/orgat_pkg.sv", ROOT / "rtl/orgat_ctrl.sv", ROOT / "model/orgat_model.sv",
+               CASES / "model_integ_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources], check=True)
+    # OVERRIDE with KP = KI = 0, then KP = 0 and KI = 98, after lock on the table gains
+    held = integ_counts(tmp_path, image, "8000")
+    moving = integ_counts(tmp_path, image, "8062")
+    assert held["model_fail_integ"] == 0
+    assert moving["model_fail_integ"] == 0
+    assert 0 < held["model_integ_checks"] < moving["model_integ_checks"]

@@ -82,15 +82,40 @@ def test_fields_to_gains():
     assert kp4 == pytest.approx(kp / 2) and ki4 == pytest.approx(ki2n / 2)
 
 
+def test_dco_split_known_shares():
+    assert sampled_loop.dco_split(4, 4) == pytest.approx(0.125)
+    assert sampled_loop.dco_split(5, 4) == pytest.approx(0.2)
+    assert sampled_loop.dco_split(8, 4) == pytest.approx(0.3125)
+    assert sampled_loop.dco_split(8, 2) == pytest.approx(0.4375)
+    assert sampled_loop.dco_split(4, 5) == 0.0
+
+
+def test_dco_latency_explains_the_first_table_at_n4():
+    # KP 69 and KI 98 at N = 4: the one-edge wait gives 1.78 MHz, the DCO's
+    # four half periods 2.03 MHz
+    kp, ki2n = sampled_loop.gains_of_fields(69, 98, 4)
+    short = sampled_loop.bandwidth_peaking(kp, ki2n, "split", sampled_loop.dco_split(4, 2))
+    measured = sampled_loop.bandwidth_peaking(kp, ki2n, "split", sampled_loop.dco_split(4, 4))
+    assert short[0] == pytest.approx(1.783, abs=0.005)
+    assert measured[0] == pytest.approx(2.034, abs=0.005)
+    assert measured[1] == pytest.approx(1.25, abs=0.02)
+
+
+@pytest.mark.parametrize("n, latency", [(8, 1), (4, 6), (3, 4), (9, 4)])
+def test_dco_split_out_of_range_fails(n, latency):
+    with pytest.raises(ValueError):
+        sampled_loop.dco_split(n, latency)
+
+
 # ---- The controller's table -------------------------------------------------
 
 def test_package_table_meets_the_row():
     table = sampled_loop.read_table(ROOT / "rtl" / "orgat_pkg.sv")
     assert sorted(table) == [4, 5, 6, 7, 8]
-    for n, fields in table.items():
-        kp, ki2n = sampled_loop.gains_of_fields(fields["kp_table"], fields["ki_table"], n)
-        bandwidth, peaking = sampled_loop.bandwidth_peaking(kp, ki2n, "split")
-        assert 1.6 <= bandwidth <= 1.9, n
+    rows = sampled_loop.table_figures(table)
+    for n, (_, _, share, bandwidth, peaking) in rows.items():
+        assert share == pytest.approx((n - 3) / (2 * n)), n
+        assert 1.65 <= bandwidth <= 1.85, n
         assert peaking <= 1.5, n
 
 
@@ -99,6 +124,21 @@ def test_command_line(capsys):
     out = capsys.readouterr().out
     assert "bandwidth_mhz = 1.78" in out
     assert "peaking_db = 1.2" in out
+
+
+def test_command_line_takes_the_share_from_n(capsys):
+    assert sampled_loop.main(["--kp", "0.2695", "--ki2n", "0.01196", "--n", "4"]) == 0
+    assert "bandwidth_mhz = 2.03" in capsys.readouterr().out
+    assert sampled_loop.main(["--kp", "0.2695", "--ki2n", "0.01196", "--n", "4",
+                              "--dco-latency", "2"]) == 0
+    assert "bandwidth_mhz = 1.78" in capsys.readouterr().out
+
+
+def test_command_line_prints_the_table(capsys):
+    assert sampled_loop.main(["--package", str(ROOT / "rtl" / "orgat_pkg.sv")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "latency 4" in lines[0]
+    assert [line.split()[0] for line in lines[2:]] == ["4", "5", "6", "7", "8"]
 
 
 # ---- Bad inputs ---------------------------------------------------------------
@@ -138,3 +178,8 @@ def test_missing_package_fails():
 def test_command_line_needs_gains():
     with pytest.raises(SystemExit):
         sampled_loop.main([])
+
+
+def test_command_line_split_needs_a_share():
+    with pytest.raises(SystemExit):
+        sampled_loop.main(["--kp", "0.25", "--ki2n", "0.012"])
