@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -15,6 +16,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop_agreement  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -143,6 +145,9 @@ def bench_arguments(argv=None):
         raise BenchError("LOOP_N or LOOP_LAG_PS is not a number") from None
     parser = argparse.ArgumentParser(description="Orgat loop bench at one corner")
     parser.add_argument("--only", choices=["settle", "ten"], help="run one of the two loop runs")
+    parser.add_argument("--agreement", action="store_true",
+                        help="compare the model with the ten-cycle run already in the folder, "
+                             "without simulating")
     parser.add_argument("--n", type=int, default=n, help="multiplication factor N, 4 to 8")
     parser.add_argument("--lag-ps", type=float, default=lag_ps,
                         help="CKR behind CKI at the settling run's first comparison, ps; "
@@ -346,8 +351,10 @@ def ring_fit(corner, state, name="ring_fit"):
     places = [(f"xldo{band}", f"vreg{band}") for band in range(4)]
     run = Run(corner, name, "loop_ring.sp", "ring_fit.raw", parameters,
               state_lines(state, places, "ic"))
-    waves = run.run()
+    return ring_figures(run.run(), vdd, name, stop)
 
+
+def ring_figures(waves, vdd, name, stop=12e-9):
     start = first_after(edges(waves, "START", vdd), 0)
     bands = []
     for band in range(4):
@@ -407,8 +414,10 @@ def delay_fit(corner, ring, band, state, n):
     run = Run(corner, "delay_fit", "loop_delay.sp", "delay_fit.raw",
               parameter_lines(corner, values, stop),
               state_lines(state, [("xldo", "VRING")], "ic"))
-    waves = run.run()
+    return delay_figures(run.run(), vdd, td, code, t_edge)
 
+
+def delay_figures(waves, vdd, td, code, t_edge=1e-9):
     ca = edges(waves, "CA", vdd)
     p8 = edges(waves, "P8", vdd)
     cko = edges(waves, "CKO", vdd, "both")
@@ -423,6 +432,10 @@ def delay_fit(corner, ring, band, state, n):
     arm = last_before(ca, fire)
     first_arm = int(np.sum((ca > drstn) & (ca <= arm)))
     halves = np.diff(cko) / td
+    ckr_first = float(ckr[0])
+    clk_out = last_before(edges(waves, "CLK_OUT", vdd), ckr_first)
+    ref_rise = (first_after(edges(waves, "CKI", vdd), t_edge)
+                - first_after(edges(waves, "REF_CLK", vdd), 0))
     fit = {
         "t_cq": first_after(edges(waves, "A1", vdd), first_after(ca, start)) - first_after(ca, start),
         "first_arm": first_arm,
@@ -430,18 +443,21 @@ def delay_fit(corner, ring, band, state, n):
         "cko_ramp": ramp_time(waves, "CKO", vdd, "rise"),
         "ckr_ramp": ramp_time(waves, "CKR", vdd, "rise"),
         "cko_to_ckf": first_after(ckf, first) - first,
-        "t_ckr": float(ckr[0]) - last_before(ckf, float(ckr[0])),
-        "ref_rise": (first_after(edges(waves, "CKI", vdd), t_edge)
-                     - first_after(edges(waves, "REF_CLK", vdd), 0)),
+        "t_ckr": ckr_first - last_before(ckf, ckr_first),
+        "ref_rise": ref_rise,
         "ref_fall": (first_after(edges(waves, "CKI", vdd, "fall"), t_edge)
                      - first_after(edges(waves, "REF_CLK", vdd, "fall"), 0)),
         "code": code,
+        "static_offset": ref_rise - (ckr_first - clk_out),
     }
+    hi, hf = code >> 7, code & 127
     log(f"delay fit: code {hi}+{hf}/128, first arming on CA edge {first_arm} after DRSTN, "
         f"tap->CKO {fit['t_out'] * 1e12:.1f} ps, CKO->CKF {fit['cko_to_ckf'] * 1e12:.1f} ps, "
         f"CKF->CKR {fit['t_ckr'] * 1e12:.1f} ps, CA->A {fit['t_cq'] * 1e12:.1f} ps, "
         f"REF_CLK->CKI {fit['ref_rise'] * 1e12:.1f}/{fit['ref_fall'] * 1e12:.1f} ps")
     log("delay fit: half periods (LSB) " + " ".join(f"{value:.2f}" for value in halves))
+    log(f"delay fit: static offset {fit['static_offset'] * 1e12:.1f} ps "
+        "(REF_CLK->CKI less CLK_OUT->CKR)")
     return fit
 
 
@@ -865,7 +881,172 @@ def ten_figures(waves, vdd, plan):
     power = measure.mean_power(waves["time"], drawn, vdd, start, stop)
     return {"counts_ok": all(count == n for count in counts), "right_sign": bool(right_sign),
             "static_error": abs(mean), "jitter": measure.period_jitter_pp(out[out > ref[0]]),
-            "power": power, "errors": errors}
+            "power": power, "errors": errors, "first_error": first_error,
+            "correction": (before, after)}
+
+
+# ============================================================================
+# DCO timing in the ten-cycle run
+# ============================================================================
+
+LATENCIES      = (2, 3, 4)
+OFFSET_LIMIT   = 500e-12
+
+
+def ring_positions(cko, p0, t_out):
+    """Tap crossings of the CKO edges and the ring's phase (steps) at each,
+    interpolated between P0 edges."""
+    cko = np.asarray(cko, dtype=float) - t_out
+    p0 = np.asarray(p0, dtype=float)
+    cko = cko[(cko > p0[0]) & (cko < p0[-1])]
+    if cko.size < 3:
+        raise BenchError(f"{cko.size} CKO edges inside the ring's P0 edges")
+    return cko, 16 * np.interp(cko, p0, np.arange(p0.size))
+
+
+def half_period_errors(positions):
+    """Smallest and largest CKO half period off a whole number of steps.
+    CKO rises and falls through paths that differ by most of a step at tt,
+    so each polarity is first moved by its own mean offset, and every edge
+    is then taken to its nearest step."""
+    positions = np.asarray(positions, dtype=float)
+    if positions.size < 3:
+        raise BenchError(f"{positions.size} CKO edges, three needed")
+    placed = positions.copy()
+    for parity in (0, 1):
+        turns = np.exp(2j * np.pi * positions[parity::2])
+        placed[parity::2] -= np.angle(np.mean(turns)) / (2 * np.pi)
+    errors = np.diff(placed - np.round(placed))
+    return float(errors.min()), float(errors.max())
+
+
+# ============================================================================
+# Model from the same start
+# ============================================================================
+
+# Parameters that this bench does not measure. None acts on the ten-cycle
+# case: VDD is held at its corner value without ripple, VRING starts
+# settled, and with no output impedance or sensitivity the ring keeps the
+# t_d it is given. A finite output impedance would move VRING by the gap
+# between the deck's lap and the ring fit, and so the ring's t_d.
+UNMEASURED = {
+    "ring_s_pct_per_mv":        0.0,
+    "psrr_2mhz_db":             0.0,
+    "zout_ohm":                 0.0,
+    "line_v_per_v":             0.0,
+    "ref_tau_us":               1.0,
+    "dco_direct_vdd_ps_per_mv": 0.0,
+}
+
+
+def model_parameters(corner, ring, band, offset, dco):
+    """The model's parameter file for the ten-cycle case, from this bench's
+    fits at its corner and the ten-cycle run's static offset."""
+    parameters = {"corner": corner["name"]}
+    parameters.update({f"td_band{index}_ps": ring[index]["td"] * 1e12 for index in range(4)})
+    parameters.update(UNMEASURED)
+    parameters.update({
+        "vring_v":                      ring[band]["vring"],
+        "iring_band0_ua":               ring[0]["current"] * 1e6,
+        "vdd_v":                        corner["vdd"],
+        "dco_half_error_min_lsb":       dco["error_min"],
+        "dco_half_error_max_lsb":       dco["error_max"],
+        "dco_req_latency_half_periods": dco["latency"],
+        "static_offset_ps":             offset * 1e12,
+    })
+    return parameters
+
+
+def model_ten_errors(folder, parameters, td, code, lag, n):
+    """Port errors (ps) of the model's ten-cycle case from the given start."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "model_params.json"
+    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    command = [sys.executable, str(ROOT / "model" / "run_model.py"), str(path),
+               "--folder", str(folder / "model_ten"),
+               "--ten", f"{td * 1e12:.6f}", str(code), f"{lag * 1e12:.3f}", str(n)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "model_ten.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        detail = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise BenchError(f"the model's ten-cycle run failed ({detail}), see {folder}")
+    try:
+        return loop_agreement.model_errors(result.stdout)
+    except loop_agreement.AgreementError as error:
+        raise BenchError(f"model output: {error}") from None
+
+
+def model_codes(text):
+    """Codes (1/128 LSB) the model's controller sent after each falling CKI
+    edge of its ten-cycle case."""
+    codes = []
+    for line in text.splitlines():
+        if line.startswith("model_code "):
+            fields = line.split()
+            try:
+                codes.append(int(fields[2]))
+            except (IndexError, ValueError):
+                raise BenchError(f"unreadable model code line: {line.strip()}") from None
+    if not codes:
+        raise BenchError("the model's ten-cycle case printed no code")
+    return codes
+
+
+def model_agreement(corner, ring, band, fit, start, ten, waves):
+    """The model's ten-cycle case from the ten-cycle run's start, and the
+    agreement figure between the two. This bench does not measure the DCO's
+    request latency, so the model is run at every latency it takes and the
+    worst agreement is the figure."""
+    vdd, n = corner["vdd"], start["n"]
+    _, positions = ring_positions(edges(waves, "xtop.CKO", vdd, "both"),
+                                  edges(waves, "xtop.P0", vdd), fit["t_out"])
+    error_min, error_max = half_period_errors(positions)
+
+    # The static offset is taken in the deck itself, from the first port
+    # error less the first CKR lag, so that the model starts from the same
+    # error. At tt the delay fit's deck gave 40 ps less, which would start
+    # the model 40 ps low.
+    offset = ten["errors"][0] - ten["first_error"]
+    if abs(offset) > OFFSET_LIMIT:
+        raise BenchError(f"first port error {ten['errors'][0] * 1e12:.0f} ps and first CKR lag "
+                         f"{ten['first_error'] * 1e12:.0f} ps are not from one cycle")
+    transistors = np.asarray(ten["errors"]) * 1e12
+
+    log(f"model ten-cycle run (real-number model at {corner['name']} with this bench's own "
+        f"parameters in model_params.json) from the ten-cycle run's start: t_d "
+        f"{start['td'] * 1e12:.3f} ps from the lap in the deck, preset {start['code'] / 128:.4f}, "
+        f"first CKR {ten['first_error'] * 1e12:.1f} ps behind CKI, N {n}")
+    log(f"model ten-cycle run: t_d of every band, VRING {ring[band]['vring']:.4f} V and band 0 "
+        f"current {ring[0]['current'] * 1e6:.1f} uA from the ring fit, static offset "
+        f"{offset * 1e12:.1f} ps from the ten-cycle run's first comparison "
+        f"({fit['static_offset'] * 1e12:.1f} ps in the delay fit), half periods "
+        f"{error_min:+.3f} to {error_max:+.3f} LSB off a whole step from the ten-cycle run's "
+        "CKO edges")
+    log("model ten-cycle run: not measured by this bench and set without effect on the case: "
+        "ring sensitivity, supply rejection, output impedance and line regulation 0 (VRING and "
+        "VDD held, no ripple), filter time constant 1 us (the regulator starts settled), direct "
+        "path supply slope 0")
+    log("model ten-cycle run: request latency not measured by this bench, so the case is run "
+        f"at {', '.join(str(value) for value in LATENCIES)} half periods and the worst taken")
+
+    values = []
+    for latency in LATENCIES:
+        dco = {"latency": latency, "error_min": error_min, "error_max": error_max}
+        folder = corner["dir"] / f"model_latency{latency}"
+        model = model_ten_errors(folder, model_parameters(corner, ring, band, offset, dco),
+                                 start["td"], start["code"], ten["first_error"], n)
+        codes = model_codes((folder / "model_ten" / f"ten_n{n}.log").read_text())
+        try:
+            values.append(loop_agreement.agreement_pct(transistors, model))
+        except loop_agreement.AgreementError as error:
+            raise BenchError(str(error)) from None
+        log(f"ten-cycle run on schematic transistors against the model from the same start, "
+            f"latency {latency}, by cycle (ps): "
+            + " ".join(f"{a:.0f}/{b:.0f}" for a, b in zip(transistors, model))
+            + f", {values[-1]:.1f} %, model code {start['code'] / 128:.4f} -> "
+              f"{codes[0] / 128:.4f} at the first correction against "
+              f"{ten['correction'][0]:.4f} -> {ten['correction'][1]:.4f}")
+    return max(values)
 
 
 # ============================================================================
@@ -975,11 +1156,58 @@ def deck_lines(deck):
     return lines
 
 
+def run_parameters(path):
+    """The .param values of a run's loop_param.sp."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 3 and fields[0] == ".param":
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"unreadable parameter line in {path}: {line}") from None
+    return values
+
+
+def saved_plan(folder, n):
+    values = run_parameters(folder / "loop_param.sp")
+    missing = [name for name in ("t_r3", "t_f2") if name not in values]
+    if missing:
+        raise BenchError(f"{folder} holds no {', '.join(missing)}")
+    return {"compare": values["t_r3"], "values": values, "n": n}
+
+
+def agreement_from_folder(corner, n):
+    """The model agreement from the fits and ten-cycle runs already in the
+    corner's folder, without simulating them again."""
+    folder = corner["dir"]
+    vdd = corner["vdd"]
+    fits = sorted(folder.glob("ring_fit*/ring_fit.raw"),
+                  key=lambda path: int(path.parent.name[len("ring_fit"):]))
+    if not fits:
+        raise BenchError(f"no ring fit in {folder}")
+    ring, band = ring_figures(measure.read_raw(fits[-1]), vdd, fits[-1].parent.name)
+    fit = delay_figures(measure.read_raw(folder / "delay_fit" / "delay_fit.raw"), vdd,
+                        ring[band]["td"], code_of(ring[band]["td"], n))
+    plan = saved_plan(folder / "ten_start", n)
+    lap = measured_lap(measure.read_raw(folder / "ten_start" / "ten.raw"), vdd, plan)
+    start = {"td": lap / 16, "code": code_of(lap / 16, n), "n": n}
+    log(f"ten-cycle start: lap {lap * 1e12:.1f} ps in the deck, start code "
+        f"{start['code'] / 128:.4f}")
+    waves = measure.read_raw(folder / "ten" / "ten.raw")
+    ten = ten_figures(waves, vdd, saved_plan(folder / "ten", n))
+    agreement = model_agreement(corner, ring, band, fit, start, ten, waves)
+    log(f"agreement_pct = {agreement:.1f}")
+    return 0
+
+
 def main(argv=None):
     arguments = bench_arguments(argv)
     n = arguments.n
     settle_lag = wrapped_lag(arguments.lag_ps * 1e-12)
     corner = corner_from_environment()
+    if arguments.agreement:
+        return agreement_from_folder(corner, n)
     corner["dir"].mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
     log(f"corner {corner['name']}: {vdd} V, {corner['temp']} C, schematic with wire estimates, "
@@ -1033,6 +1261,7 @@ def main(argv=None):
                 f"{code / 128:.4f} against {fit_code / 128:.4f}")
             log(f"ten-cycle start: first CKR vs CKI {first * 1e12:.0f} ps, moved by "
                 f"{(TEN_LAG - first) * 1e12:.0f} ps")
+            start = {"td": lap / 16, "code": code, "n": n}
             runs["ten"], plans["ten"] = ten_run(corner, ring, band, fit, state, n, code, "ten",
                                                 shift=TEN_LAG - first)
             runs["ten"].start()
@@ -1073,6 +1302,12 @@ def main(argv=None):
         log(f"power_mw = {(ten['power'] + controller) * 1e3:.3f}")
         log(f"transistors = {transistors}")
         log(f"ten_wall_s = {runs['ten'].wall + runs['ten_start'].wall:.0f}")
+        try:
+            agreement = model_agreement(corner, ring, band, fit, start, ten, results["ten"])
+            log(f"agreement_pct = {agreement:.1f}")
+        except (BenchError, measure.MeasureError) as error:
+            failures["agreement"] = f"model agreement: {error}"
+            log(failures["agreement"])
     if settle and ten:
         locked = settle["ok"] and ten["counts_ok"] and ten["right_sign"]
         log("settling and ten-cycle runs together:")
@@ -1081,6 +1316,8 @@ def main(argv=None):
         log(f"settling run alone holds lock on its port errors: {int(settle['ok'])}")
     if settle and not settle["edges_ok"]:
         raise BenchError("the behavioural blocks lost or gained an edge in the settling run")
+    if failures:
+        raise BenchError("; ".join(failures.values()))
     return 0
 
 

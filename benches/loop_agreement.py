@@ -18,7 +18,7 @@ import measure  # noqa: E402
 
 CYCLES = 10
 TEN_LINE = "ten-cycle run: error REF_CLK vs CLK_OUT by cycle (ps)"
-MODEL_KEY = "ten_error_ps"
+MODEL_KEY = "model_ten_error_ps"
 
 
 class AgreementError(RuntimeError):

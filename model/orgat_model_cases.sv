@@ -203,42 +203,84 @@ module orgat_model_cases
   // Ten reference cycles from a warm start in tracking, as the transistor
   // run makes them: preset code, ring at the given t_d, regulator settled,
   // and the first feedback capture lag behind the reference capture.
+  localparam real TEN_FIRST_TOGGLE = 40.0;   // ring steps from its start to the first DCO edge
+
   task automatic ten_case();
     real    td;
     real    lag;
     integer code;
     integer band_index;
+    real    cki_rise;
     real    wanted;
+    real    restart;
+    real    captured;
     if (!$value$plusargs("td_ps=%f", td) || !$value$plusargs("preset=%d", code)
         || !$value$plusargs("lag_ps=%f", lag)) begin
       $display("model: ERROR the ten-cycle case needs +td_ps, +preset and +lag_ps");
       $fatal(1);
     end
     if (!$value$plusargs("band=%d", band_index))
-      band_index = 0;
-    model.vring_preset = 1'b1;
-    model.ring_scale   = 1.0;
-    model.ring_scale   = td / model.settled_delay(band_index);
+      band_index = expected_band();
+    if (band_index < 0) begin
+      $display("model: ERROR no band fits the settled ring");
+      $fatal(1);
+    end
+    model.vring_preset  = 1'b1;
+    model.ring_scale    = 1.0;
+    model.ring_scale    = td / model.settled_delay(band_index);
+    model.stage_last_ps = td;
+
+    // The transistor run releases the DCO a few ns ahead of the comparison,
+    // so that its first feedback edge is the one compared. A reference of
+    // fixed duty cycle cannot place its release there, so the ring is held
+    // instead and restarted where its first feedback capture lands the lag
+    // after the next CKI edge. The DCO's accumulator then starts from zero
+    // at its first edge, as on transistors.
+    model.ring_stalled = 1'b1;
     #(1000.0);
     rst_n = 1'b1;
     write_reg(REG_PRESET, 16'(code));
-    write_reg(REG_CTRL, ctrl_word(n_value, 1'b0, 1'b0));
+    write_reg(REG_CTRL, ctrl_word(n_value, 1'b0, 1'b1));
     write_reg(REG_SETTLE, {2'b11, 2'(band_index), 12'd0});
-
-    // After the first feedback capture the reference is moved so that CKI
-    // leads the second one by the lag.
     wait (model.drstn === 1'b1);
-    @(posedge model.ckr);
-    #1;
-    wanted = model.predict_capture(2 * n_value - 1) - lag - model.T_IN;
-    model.ref_phase_step(wanted - (model.ref_nominal + model.ref_phase_ps));
-    @(posedge ref_clk);
-    if ($realtime > wanted + 1.0 || $realtime < wanted - 1.0) begin
-      $display("model: ERROR the reference edge missed the start lag");
+
+    // restart time
+    cki_rise = model.ref_nominal + model.ref_phase_ps + model.T_IN;
+    wanted   = cki_rise + lag;
+    restart  = wanted - model.T_START - TEN_FIRST_TOGGLE * td
+             - model.output_delay(wanted) - model.tap_error(longint'(TEN_FIRST_TOGGLE))
+             - model.feedback_delay();
+    if (restart < $realtime) begin
+      $display("model: ERROR the ring restart for the start lag lies in the past");
       $fatal(1);
     end
-    model.edge_log = 1'b1;
-    $display("model_start %0.3f band %0d code %0.3f", $realtime, band_index, code / 128.0);
+    #(restart - $realtime);
+    model.ring_stalled = 1'b0;
+
+    // a negative lag puts the capture ahead of the reference edge
+    fork
+      begin
+        @(posedge ref_clk);
+        model.edge_log = 1'b1;
+        $display("model_start %0.3f band %0d code %0.3f", $realtime, band_index, code / 128.0);
+      end
+      begin
+        @(posedge model.ckr);
+        captured = $realtime;
+      end
+    join
+    if (captured > wanted + 1.0 || captured < wanted - 1.0) begin
+      $display("model: ERROR the first feedback capture missed the start lag by %0.1f ps",
+               captured - wanted);
+      $fatal(1);
+    end
+    fork
+      repeat (11) begin
+        @(negedge model.cki);
+        #1;
+        $display("model_code %0.3f %0d", $realtime, {model.hi, model.hf});
+      end
+    join_none
     wait_cycles(11);
     model.edge_log = 1'b0;
   endtask

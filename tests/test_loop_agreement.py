@@ -2,6 +2,7 @@
 # test_loop_agreement.py  known-answer tests of the model agreement figure
 # =============================================================================
 
+import json
 import pathlib
 import sys
 
@@ -11,27 +12,54 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import loop  # noqa: E402
 import loop_agreement  # noqa: E402
+import run_model  # noqa: E402
+from loop import BenchError  # noqa: E402
 from loop_agreement import AgreementError  # noqa: E402
 
+PS = 1e-12
+NS = 1e-9
+BASE = np.array([300, 150, 80, 40, 20, 10, 5, 0, 0, 0], dtype=float)
+
+
+# =============================================================================
+# Figure
+# =============================================================================
 
 def test_known_answer():
     transistors = loop_agreement.bench_errors((CASES / "loop_ten_bench.txt").read_text())
-    model = loop_agreement.model_errors((CASES / "loop_ten_model.txt").read_text())
-    assert transistors[0] == 300 and model[2] == 80
-    # largest difference 15 ps at the third cycle, against a 300 ps step
-    assert loop_agreement.agreement_pct(transistors, model) == pytest.approx(5.0)
+    model = loop_agreement.model_errors((CASES / "loop_ten_runner.txt").read_text())
+    assert transistors[0] == 300 and model[3] == 16
+    # largest difference 24 ps at the fourth cycle, against a 300 ps step
+    assert loop_agreement.agreement_pct(transistors, model) == pytest.approx(8.0, abs=1e-9)
+
+
+def test_offset_sequence():
+    # a model 45 ps late on every cycle is 15 % of the 300 ps step
+    assert loop_agreement.agreement_pct(BASE, BASE + 45) == pytest.approx(15.0, abs=1e-9)
+    assert loop_agreement.agreement_pct(BASE, BASE) == 0.0
 
 
 def test_difference_in_either_direction():
-    base = np.array([300, 150, 80, 40, 20, 10, 5, 0, 0, 0], dtype=float)
     for sign in (1, -1):
-        model = base.copy()
+        model = BASE.copy()
         model[4] += sign * 60
-        assert loop_agreement.agreement_pct(base, model) == pytest.approx(20.0)
+        assert loop_agreement.agreement_pct(BASE, model) == pytest.approx(20.0)
     # a negative step is scaled by its size
-    assert loop_agreement.agreement_pct(-base, -base + 30) == pytest.approx(10.0)
+    assert loop_agreement.agreement_pct(-BASE, -BASE + 30) == pytest.approx(10.0)
+
+
+def test_worst_cycle_in_either_order():
+    early, late = BASE.copy(), BASE.copy()
+    early[2] += 36
+    early[7] -= 12
+    late[2] -= 12
+    late[7] += 36
+    assert loop_agreement.agreement_pct(BASE, early) == pytest.approx(12.0)
+    assert loop_agreement.agreement_pct(BASE, late) == pytest.approx(12.0)
 
 
 def test_no_step_refused():
@@ -39,8 +67,13 @@ def test_no_step_refused():
         loop_agreement.agreement_pct(np.zeros(10), np.zeros(10))
 
 
-@pytest.mark.parametrize("name", ["loop_ten_model_short.txt", "loop_ten_model_garbled.txt",
-                                  "loop_ten_bench.txt"])
+# =============================================================================
+# Inputs
+# =============================================================================
+
+# loop_ten_model.txt carries the key that the model runner never printed
+@pytest.mark.parametrize("name", ["loop_ten_runner_short.txt", "loop_ten_runner_garbled.txt",
+                                  "loop_ten_model.txt", "loop_ten_bench.txt", "empty.txt"])
 def test_bad_model_output(name):
     with pytest.raises(AgreementError):
         loop_agreement.model_errors((CASES / name).read_text())
@@ -48,20 +81,132 @@ def test_bad_model_output(name):
 
 def test_bad_bench_output():
     with pytest.raises(AgreementError):
-        loop_agreement.bench_errors((CASES / "loop_ten_model.txt").read_text())
+        loop_agreement.bench_errors((CASES / "loop_ten_runner.txt").read_text())
     text = (CASES / "loop_ten_bench.txt").read_text().replace(" 95 ", " 9x5 ")
     with pytest.raises(AgreementError):
         loop_agreement.bench_errors(text)
     text = (CASES / "loop_ten_bench.txt").read_text().replace(" -3 0", "")
     with pytest.raises(AgreementError):
         loop_agreement.bench_errors(text)
+    with pytest.raises(AgreementError):
+        loop_agreement.agreement_pct(BASE, np.append(BASE[:9], np.nan))
 
 
 def test_command_line(capsys):
     code = loop_agreement.main([str(CASES / "loop_ten_bench.txt"),
-                                str(CASES / "loop_ten_model.txt")])
+                                str(CASES / "loop_ten_runner.txt")])
     assert code == 0
-    assert "agreement_pct = 5.0" in capsys.readouterr().out
+    assert "agreement_pct = 8.0" in capsys.readouterr().out
     assert loop_agreement.main([str(CASES / "loop_ten_bench.txt"),
                                 str(CASES / "missing.txt")]) == 1
     assert loop_agreement.main([]) == 2
+
+
+# =============================================================================
+# DCO timing in the ten-cycle run
+# =============================================================================
+
+TD = 70 * PS
+
+
+def test_half_period_errors():
+    # rising edges 0.3 step late, falling edges 0.45 early, and one tap
+    # error of +0.2 on edge 5
+    positions = 32 + np.cumsum([0] + [35, 36] * 20).astype(float)
+    positions[0::2] += 0.3
+    positions[1::2] -= 0.45
+    positions[5] += 0.2
+    low, high = loop.half_period_errors(positions)
+    assert low == pytest.approx(-0.2, abs=0.01)
+    assert high == pytest.approx(0.2, abs=0.01)
+    # the same edges in the other polarity order
+    low, high = loop.half_period_errors(positions[1:])
+    assert low == pytest.approx(-0.2, abs=0.01) and high == pytest.approx(0.2, abs=0.01)
+    with pytest.raises(BenchError):
+        loop.half_period_errors(positions[:2])
+
+
+def test_ring_positions():
+    lap = 16 * TD
+    p0 = 1 * NS + lap * np.arange(30)
+    t_out = 80 * PS
+    cko = p0[2] + np.array([0, 35, 71, 106, 142]) * TD + t_out
+    crossings, positions = loop.ring_positions(cko, p0, t_out)
+    assert np.diff(positions) == pytest.approx([35, 36, 35, 36])
+    assert positions[0] == pytest.approx(32)
+    assert crossings[0] == pytest.approx(p0[2])
+    with pytest.raises(BenchError):
+        loop.ring_positions(cko + lap * 40, p0, t_out)
+
+
+# =============================================================================
+# Model parameters and the model's run
+# =============================================================================
+
+CORNER = {"name": "tt", "vdd": 1.2}
+RING = [{"td": td * PS, "vring": 0.8563, "current": current * 1e-6}
+        for td, current in ((70.19, 446.8), (90.51, 441.5), (116.57, 435.1), (138.35, 430.9))]
+OFFSET = -41.4 * PS
+DCO = {"latency": 3, "error_min": -0.31, "error_max": 0.27}
+
+
+def test_model_parameters(tmp_path):
+    parameters = loop.model_parameters(CORNER, RING, 0, OFFSET, DCO)
+    assert parameters["td_band0_ps"] == pytest.approx(70.19)
+    assert parameters["td_band3_ps"] == pytest.approx(138.35)
+    assert parameters["iring_band0_ua"] == pytest.approx(446.8)
+    assert parameters["vring_v"] == pytest.approx(0.8563)
+    assert parameters["static_offset_ps"] == pytest.approx(-41.4)
+    assert parameters["dco_req_latency_half_periods"] == 3
+    assert parameters["dco_half_error_min_lsb"] == -0.31
+    assert parameters["zout_ohm"] == 0.0 and parameters["ring_s_pct_per_mv"] == 0.0
+
+    # the model runner takes the file whole
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(parameters))
+    loaded = run_model.load_params(path)
+    assert loaded["corner"] == "tt"
+    assert loaded["td_band1_ps"] == pytest.approx(90.51)
+
+
+def test_model_parameters_need_every_fit():
+    with pytest.raises(KeyError):
+        loop.model_parameters(CORNER, RING[:1] + [{}] + RING[2:], 0, OFFSET, DCO)
+    with pytest.raises(KeyError):
+        loop.model_parameters(CORNER, RING, 0, OFFSET, {"latency": 2})
+
+
+def typed_parameters():
+    parameters = json.loads((CASES / "model_params_tt.json").read_text())
+    parameters.pop("_comment")
+    return parameters
+
+
+@pytest.mark.parametrize("lag_ps", [300, -200])
+def test_model_starts_at_the_lag(tmp_path, lag_ps):
+    # first port error is the start lag plus the static offset (-20 ps)
+    errors = loop.model_ten_errors(tmp_path, typed_parameters(), 60.1 * PS, 5325,
+                                   lag_ps * PS, 8)
+    assert errors.size == 10
+    assert errors[0] == pytest.approx(lag_ps - 20, abs=1.0)
+    assert (tmp_path / "model_params.json").is_file()
+    # a late feedback edge shortens the code at the first correction
+    codes = loop.model_codes((tmp_path / "model_ten" / "ten_n8.log").read_text())
+    assert (codes[0] - 5325) * lag_ps < 0
+
+
+def test_model_codes():
+    text = "model_start 281000.000 band 0 code 41.602\nmodel_code 301181.000 5314\n" \
+           "model_edge 9 321000.000 0.000 1 255.706 0 4\nmodel_code 341181.000 5315\n"
+    assert loop.model_codes(text) == [5314, 5315]
+    with pytest.raises(BenchError):
+        loop.model_codes(text.replace("5315", "53l5"))
+    with pytest.raises(BenchError):
+        loop.model_codes("model_start 281000.000 band 0 code 41.602\n")
+
+
+def test_model_run_failure_is_reported(tmp_path):
+    parameters = typed_parameters()
+    parameters["td_band0_ps"] = -1.0
+    with pytest.raises(BenchError):
+        loop.model_ten_errors(tmp_path, parameters, 60.1 * PS, 5325, 300 * PS, 8)

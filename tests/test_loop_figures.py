@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+import measure  # noqa: E402
 from loop import BenchError  # noqa: E402
 
 PS = 1e-12
@@ -341,3 +342,83 @@ def test_controller_power(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "synthesised_cells", lambda folder: {"sg13g2_nokit_1": 1})
     with pytest.raises(BenchError):
         loop.controller_power(tmp_path, CASES / "loop_cells.lib")
+
+
+# =============================================================================
+# Delay fit and saved runs
+# =============================================================================
+
+def square(t, rises, falls=(), vdd=1.2, ramp=20 * PS):
+    """A logic wave that crosses vdd/2 at each given rise and fall."""
+    points = sorted([(moment, 1) for moment in rises] + [(moment, 0) for moment in falls])
+    times, levels, level = [0.0], [0.0], 0
+    for moment, new in points:
+        times += [moment - ramp / 2, moment + ramp / 2]
+        levels += [level * vdd, new * vdd]
+        level = new
+    times.append(t[-1])
+    levels.append(level * vdd)
+    return np.interp(t, times, levels)
+
+
+def delay_waves(clk_out_to_ckr=287 * PS, clk_out=True):
+    td = 70 * PS
+    lap = 16 * td
+    t = np.arange(0, 20 * NS, 1 * PS)
+    ca = 0.6 * NS + lap * np.arange(17)
+    p8 = ca + 8 * td
+    cko_rise = p8[4] + 71.5 * PS + 2 * 35.6 * td * np.arange(3)
+    cko_fall = cko_rise + 35.6 * td
+    ckf = cko_rise + 248 * PS
+    ckr = ckf[:1] + 189 * PS
+    waves = {"time": t}
+    waves["v(CA)"] = square(t, ca, ca + lap / 2)
+    waves["v(P8)"] = square(t, p8, p8 + lap / 2)
+    waves["v(CKO)"] = square(t, cko_rise, cko_fall)
+    waves["v(CKF)"] = square(t, ckf, ckf + 2 * NS)
+    waves["v(CKR)"] = square(t, ckr, ckr + 3 * NS)
+    waves["v(CLK_OUT)"] = square(t, ckr - clk_out_to_ckr if clk_out else [], [])
+    waves["v(DRSTN)"] = square(t, [3 * NS])
+    waves["v(START)"] = square(t, [0.5 * NS])
+    waves["v(A1)"] = square(t, [ca[0] + 112 * PS])
+    waves["v(REF_CLK)"] = square(t, [0.7 * NS], [10 * NS])
+    waves["v(CKI)"] = square(t, [1.007 * NS], [10.316 * NS])
+    return waves, td
+
+
+def test_delay_figures():
+    waves, td = delay_waves()
+    fit = loop.delay_figures(waves, 1.2, td, loop.code_of(td, 8))
+    assert fit["ref_rise"] == pytest.approx(307 * PS, abs=0.5 * PS)
+    assert fit["ref_fall"] == pytest.approx(316 * PS, abs=0.5 * PS)
+    assert fit["t_out"] == pytest.approx(71.5 * PS, abs=0.5 * PS)
+    assert fit["t_ckr"] == pytest.approx(189 * PS, abs=0.5 * PS)
+    # REF_CLK to CKI 307 ps less CLK_OUT to CKR 287 ps
+    assert fit["static_offset"] == pytest.approx(20 * PS, abs=0.5 * PS)
+    slow, _ = delay_waves(clk_out_to_ckr=347 * PS)
+    assert loop.delay_figures(slow, 1.2, td, 4559)["static_offset"] == \
+        pytest.approx(-40 * PS, abs=0.5 * PS)
+
+
+def test_delay_figures_without_clk_out():
+    waves, td = delay_waves(clk_out=False)
+    with pytest.raises((BenchError, measure.MeasureError)):
+        loop.delay_figures(waves, 1.2, td, 4559)
+
+
+def test_saved_plan(tmp_path):
+    lines = loop.parameter_lines({"temp": 25.0, "vdd": 1.2},
+                                 {"t_r3": 45e-9, "t_f2": 41.216e-9}, stop=445.5e-9)
+    (tmp_path / "loop_param.sp").write_text("\n".join(lines))
+    plan = loop.saved_plan(tmp_path, 8)
+    assert plan["compare"] == pytest.approx(45e-9)
+    assert plan["values"]["t_f2"] == pytest.approx(41.216e-9)
+    assert plan["values"]["t_stop"] == pytest.approx(445.5e-9)
+    assert plan["n"] == 8
+    (tmp_path / "loop_param.sp").write_text("\n".join(line for line in lines
+                                                      if "t_r3" not in line))
+    with pytest.raises(BenchError):
+        loop.saved_plan(tmp_path, 8)
+    (tmp_path / "loop_param.sp").write_text(".param t_r3 = 4.5e-8x\n")
+    with pytest.raises(BenchError):
+        loop.saved_plan(tmp_path, 8)
