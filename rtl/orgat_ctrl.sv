@@ -153,15 +153,20 @@ module orgat_ctrl
       clamp_integ = 24'(value);
   endfunction
 
-  // Part of a kick that lands after the next comparison, rounded away from
-  // zero because N + 1 of its 2N half periods follow the comparison. An
-  // arithmetic shift would take +1 as 0 and -1 as -1, and that bias holds
-  // the fallback loop in a limit cycle of +-4 LSB after lock.
-  function automatic logic signed [8:0] kick_tail(input logic signed [8:0] kick);
-    logic [9:0] size;
-    size      = (kick < 0) ? 10'(-kick) : 10'(kick);
-    size      = (size + 10'd1) >> 1;
-    kick_tail = (kick < 0) ? -$signed(9'(size)) : $signed(9'(size));
+  // Part of a kick that lands after the next comparison. The DCO takes a
+  // new code DCO_WAIT edges after the toggle, so N + DCO_WAIT of the kick's
+  // 2N half periods follow the comparison. The tail is rounded to the
+  // nearest LSB with halves away from zero, so that +1 and -1 give equal
+  // tails. A biased tail holds the fallback loop in a limit cycle.
+  localparam int DCO_WAIT = 3;
+
+  function automatic logic signed [8:0] kick_tail(input logic signed [8:0] kick,
+                                                  input logic [3:0] n);
+    logic [8:0]  size;
+    logic [26:0] share;
+    size      = (kick < 0) ? 9'(-kick) : 9'(kick);
+    share     = 27'(size) * 27'(n + 4'(DCO_WAIT)) * 27'(recip_2n(n)) + 27'd32768;
+    kick_tail = (kick < 0) ? -$signed(9'(share >> 16)) : $signed(9'(share >> 16));
   endfunction
 
   function automatic logic [3:0] clamp_n(input logic [3:0] value);
@@ -308,7 +313,7 @@ module orgat_ctrl
   assign slip_now    = error_held ? slip_next : slip;
   assign near_valid  = e_ok && near_found && (slip_now == SIGN_NONE);
   assign fall_decide = near_valid || (error_held && !near_taken);
-  assign e_pred      = near_valid ? e_near_trim + 13'(kick_tail(kick_last))
+  assign e_pred      = near_valid ? e_near_trim + 13'(kick_tail(kick_last, N))
                                   : e_fall + 13'(kick_last) + 13'(kick_half);
   assign sign_now    = (e_pred > 0) ? SIGN_LAG : (e_pred < 0) ? SIGN_LEAD : SIGN_NONE;
 
@@ -610,7 +615,7 @@ module orgat_ctrl
     integ_d        = integ;
     kick_size_d    = kick_size;
     kick_last_d    = 9'sd0;
-    kick_half_d    = kick_tail(kick_last);
+    kick_half_d    = kick_tail(kick_last, N);
     sign_last_d    = sign_last;
     slip_d         = slip;
     e_last_ok_d    = e_last_ok;

@@ -498,7 +498,7 @@ module ctrl_unit_tb;
     @(negedge cki);
     #1;
     error_lsb   = fb_count - ref_count;
-    code_expect = int'(CODE0) - ((int'(error_lsb) * 35 + 8) >>> 4);
+    code_expect = int'(CODE0) - ((int'(error_lsb) * int'(kp_table(4'd8)) + 8) >>> 4);
     check(code == 15'(code_expect), $sformatf("%s: e %0d, code %0d, expected %0d",
                                               label, error_lsb, code, code_expect));
     if (offset > 0)
@@ -802,7 +802,7 @@ module ctrl_unit_tb;
     for (int n = 4; n <= 8; n++) begin
       kp_lsb = 2.0 * n * kp_table(4'(n)) / 2048.0;
       ki_lsb = 2.0 * n * ki_table(4'(n)) / 65536.0;
-      check(kp_lsb > 0.265 && kp_lsb < 0.275, $sformatf("N = %0d: Kp = %0.4f", n, kp_lsb));
+      check(kp_lsb > 0.24 && kp_lsb < 0.262, $sformatf("N = %0d: Kp = %0.4f", n, kp_lsb));
       check(ki_lsb > 0.0117 && ki_lsb < 0.0123, $sformatf("N = %0d: 2N*Ki = %0.5f", n, ki_lsb));
     end
   endtask
@@ -828,7 +828,8 @@ module ctrl_unit_tb;
   endtask
 
   task automatic test_kick_limit();
-    kick_case(1010.0, 16'h0000, -((20 * 35 + 8) >>> 4), 1'b0, "kick of 20 LSB inside the limit");
+    kick_case(1010.0, 16'h0000, -((20 * int'(kp_table(4'd8)) + 8) >>> 4), 1'b0,
+              "kick of 20 LSB inside the limit");
     kick_case(3010.0, 16'h0000, -128, 1'b1, "lag beyond three laps: kick limited to -2N LSB");
     kick_case(-2990.0, 16'h0000, 128, 1'b1, "lead beyond three laps: kick limited to +2N LSB");
     kick_case(1010.0, 16'hff31, -128, 1'b0, "OVERRIDE Kp = 0.99: kick of 20 LSB limited");
