@@ -497,20 +497,37 @@ module logic_tb;
     end_case();
   endtask
 
-  // One-shot and fallback with the ring at the ends of band 0's window
-  task automatic case_ring_speed(input int n, input real scale, input bit mode, input real ratio);
-    int preset;
-    if (!begin_case($sformatf("ring_%0d_percent_%s_n%0d%s", int'(scale * 100.0),
+  // One-shot and fallback with the ring at the ends of band 0's window. The
+  // scale is taken from the model's own band 0 delay, so that the count
+  // lands 1 % inside the window at whatever corner the parameters are from.
+  function automatic real window_scale(input bit slow_end);
+    real td;
+    if (!$value$plusargs("td_band0_ps=%f", td) || td <= 0.0)
+      return 0.0;
+    return slow_end ? 0.99 * T_REF / (C_MIN * td) : 1.01 * T_REF / (C_MAX * td);
+  endfunction
+
+  task automatic case_ring_speed(input int n, input bit slow_end, input bit mode,
+                                 input real ratio);
+    int  preset;
+    real scale;
+    if (!begin_case($sformatf("ring_%s_end_%s_n%0d%s", pick(slow_end, "slow", "fast"),
                               pick(mode, "fallback", "oneshot"), n,
                               pick(ratio > 1.0, "_slow", pick(ratio < 1.0, "_fast", ""))))) return;
+    scale = window_scale(slow_end);
+    if (scale <= 0.0) begin
+      fail("no td_band0_ps plusarg to place the ring in band 0's window");
+      end_case();
+      return;
+    end
     quiet_reset();
     set_ring_scale(scale);
     preset = (ratio == 1.0) ? 0 : ideal_code(n, ratio);
     power_up(n, mode, 16'(preset), scale);
     if (mode)
-      fallback_lock($sformatf("ring scaled by %0.2f, preset %0d", scale, preset));
+      fallback_lock($sformatf("ring scaled by %0.3f, preset %0d", scale, preset));
     else
-      oneshot_lock(n, $sformatf("ring scaled by %0.2f, from C", scale));
+      oneshot_lock(n, $sformatf("ring scaled by %0.3f, from C", scale));
     end_case();
   endtask
 
@@ -1096,14 +1113,14 @@ module logic_tb;
     case_reg_override();
     case_reg_readback();
 
-    case_ring_speed(8, 0.75, 1'b0, 1.0);
-    case_ring_speed(4, 0.75, 1'b0, 1.0);
-    case_ring_speed(8, 1.2, 1'b0, 1.0);
-    case_ring_speed(4, 1.2, 1'b0, 1.0);
-    case_ring_speed(8, 0.75, 1'b1, 0.9);
-    case_ring_speed(8, 0.75, 1'b1, 1.1);
-    case_ring_speed(8, 1.2, 1'b1, 0.9);
-    case_ring_speed(8, 1.2, 1'b1, 1.1);
+    case_ring_speed(8, 1'b0, 1'b0, 1.0);
+    case_ring_speed(4, 1'b0, 1'b0, 1.0);
+    case_ring_speed(8, 1'b1, 1'b0, 1.0);
+    case_ring_speed(4, 1'b1, 1'b0, 1.0);
+    case_ring_speed(8, 1'b0, 1'b1, 0.9);
+    case_ring_speed(8, 1'b0, 1'b1, 1.1);
+    case_ring_speed(8, 1'b1, 1'b1, 0.9);
+    case_ring_speed(8, 1'b1, 1'b1, 1.1);
 
     case_noise(8, 1, NOISE_EDGES);
 
