@@ -63,8 +63,8 @@ Addr Name    Bits    Field                                          Reset
              2       AUTORELOCK                                     1
              3       RESTART (write 1, reads 0)                     0
              7:4     N, 4 to 8 (clamped)                            8
-1    LOOP    7:0     KI, 2^-16 code per LSB                         127
-             14:8    KP, 2^-11 code per LSB                         45
+1    LOOP    7:0     KI, 2^-16 code per LSB                         49
+             14:8    KP, 2^-11 code per LSB                         33
              15      OVERRIDE (else the table for N)                0
 2    TRIM    11:0    signed offset added to the phase error, LSB    0
 3    STATUS  0       LOCK                                           read
@@ -78,12 +78,12 @@ Addr Name    Bits    Field                                          Reset
              13:12   band preset                                    0
              14      band preset enable                             0
              15      warm start into tracking                       0
-7    PRESET  14:0    start code for H (0 takes the acquisition)     0
+7    PRESET  14:0    start code for H, clamped (0 acquires)         0
 ==== ======= ======= ============================================== ======
 
 KP and KI act only while OVERRIDE is set. Out of reset the tracker takes its
-gains from the table for N in 4.5, and the two fields hold the first
-controller's gains, which are too high for the latency of this DCO. STATE
+gains from the table for N in 4.5, and the two fields hold the table's gains
+for N = 8. A PRESET outside the code range is clamped to it when loaded. STATE
 reads 0 OFF, 1 SETTLE, 2 BAND, 3 ACQUIRE, 4 SHIFT, 5 SKIP, 6 TRACK,
 7 FALLBACK and 8 CALFAIL. The band preset, its enable and the warm start are
 bring-up and simulation aids. With SETTLE = 0 the regulator is taken as
@@ -152,26 +152,26 @@ settled.
 
    A correction reaches the feedback edge late. The DCO's request crosses a
    three-flop synchroniser on the lap clock and a latch that opens for the
-   next lap, so a new code takes effect 2 to 4 laps after the request, and
-   fbdiv takes M only at a reload after its own synchroniser. A kick of
-   2N LSB at 1 LSB a half period needs all 2N half periods, so about half of
-   it lands after the next comparison. The gains are set for this split
-   latency. The table gives them with the bandwidth and peaking of the
-   sampled loop (model/sampled_loop.py, Python).
+   next lap, so a new code takes effect 2 to 4 half periods after the
+   request (blocks bench, ring-and-DCO runs), and fbdiv takes M only at a
+   reload after its own synchroniser. A kick of 2N LSB at 1 LSB a half
+   period needs all 2N half periods, so with a latency of 4 half periods
+   only N - 3 of them land before the next comparison. The gains are set
+   for that split. The table gives them with the bandwidth and peaking of
+   the sampled loop (model/sampled_loop.py, Python) at a latency of 4.
 
-   === ==== ==== ======= ======= ============== ============
-   N   KP   KI   Kp      2N Ki   Bandwidth MHz  Peaking dB
-   === ==== ==== ======= ======= ============== ============
-   4   69   98   0.2695  0.0120  1.688          1.13
-   5   55   79   0.2686  0.0121  1.682          1.15
-   6   46   66   0.2695  0.0121  1.689          1.14
-   7   40   56   0.2734  0.0120  1.716          1.11
-   8   35   49   0.2734  0.0120  1.716          1.11
-   === ==== ==== ======= ======= ============== ============
+   === ==== ==== ======= ======= ======= ============== ============
+   N   KP   KI   Kp      2N Ki   Share   Bandwidth MHz  Peaking dB
+   === ==== ==== ======= ======= ======= ============== ============
+   4   62   98   0.2422  0.0120  0.125   1.751          1.47
+   5   51   79   0.2490  0.0121  0.200   1.753          1.39
+   6   43   66   0.2520  0.0121  0.250   1.738          1.35
+   7   38   56   0.2598  0.0120  0.286   1.775          1.27
+   8   33   49   0.2578  0.0120  0.312   1.737          1.27
+   === ==== ==== ======= ======= ======= ============== ============
 
-   With the synchroniser at its slowest the sampled loop gives 1.77 to
-   1.81 MHz and 1.14 to 1.18 dB. The first controller's gains give 2.50 MHz
-   and 1.89 dB with this latency.
+   At a latency of 3 the sampled loop gives 1.65 to 1.72 MHz, and at 2 it
+   gives 1.57 to 1.67 MHz, with at most 1.43 dB of peaking.
 
 4.6 Fallback mode
    With MODE = 1 the one-shot steps are dropped. Each cycle the sign of e
@@ -180,8 +180,10 @@ settled.
    the same sign starts at 1 LSB, doubles from the second equal sign
    (1, 2, 4, 8 LSB) up to C/16 and returns to 1 LSB on a change of sign.
    The sign is taken from the error predicted after the kicks still on
-   their way to the feedback edge, with the part of the last kick that
-   lands after the comparison rounded away from zero. The error saturates
+   their way to the feedback edge. The part of the last kick that lands
+   after the comparison is taken as the kick times (N + 3)/2N, for the
+   DCO's latency of 4 half periods, rounded to the nearest LSB with halves
+   away from zero. The error saturates
    at +-C/2 with the direction of a slip remembered, so its sign shows a
    frequency error.
 

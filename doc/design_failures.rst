@@ -198,6 +198,33 @@ were on schematics with junction areas and estimated wire loads.
    toggle flop's data path lags ARMSEL by a few gates, which is a margin
    that no bench measures yet.
 
+4.7 Device cuts lost toggles at ss_hot
+   The DCO was cut from 1131 to 915 devices with circuit changes only: F
+   and T clock-gated through a gate cell instead of hold multiplexers, one
+   enable inverter for the H latches, 16-transistor adders with the carry
+   buffered every third bit, TSPC flops for SEL and REQ, and a 3-bit lap
+   counter loaded from HI[6:4]. At tt its ring-and-DCO runs reached every N
+   with half periods within -1.12 to +0.99 LSB. At ss_hot it lost two
+   toggles at N = 4 and at N = 6 (blocks bench), so the cuts were not
+   taken. Which cut loses the toggles was not traced. A single rank of tap
+   buffers, with CKP and CKPB swapped at the toggle latches, was also tried
+   and dropped, because the behavioural DCO then differed from the
+   transistor DCO by 2.26 t_d at ss_hot against the check's 1.5 t_d.
+
+4.8 Half periods that depend on the select
+   With the blocks bench's own parameters the model's fallback loop never
+   held lock. The CLK_OUT edges of the ring-and-DCO runs, measured against
+   a straight-line fit to the ring, sit +40 to +49 ps late on even selects
+   and 57 to 73 ps early on odd selects at ss_hot (up to +-1.5 LSB), and
+   within -36 to +34 ps at tt. The feedback edge moves to another tap
+   almost every cycle, so the fallback's one-bit sign sees +-0.5 to
+   +-1.5 LSB of this pattern, which gives overshoot bursts with single
+   edges past 150 ps. With the pattern set to zero the model's fallback
+   locks within 6.7 to 11.5 us at tt. The captures see this error, because
+   CKR is taken from CLK_OUT, so it is not a hidden bias. The even and odd
+   tap paths must be matched in the DCO to close the fallback row. This is
+   open.
+
 5 Controller
 ------------
 
@@ -252,9 +279,55 @@ were on schematics with junction areas and estimated wire loads.
 
 5.9 One-shot overshoot at N = 4
    The logic bench's one-shot case at N = 4 overshoots. A shift code meant
-   to last 4 half periods lasts 5, because the next REQ arrives 122 ps after
-   the fifth half period starts, so the shift gives 370 LSB of delay
-   against 296. This is seen and not yet mended.
+   to last 4 half periods lasts 5, because the next REQ arrives 122 ps
+   after the fifth half period starts, so the shift gives 370 LSB of delay
+   against 296. This is open (5.10).
+
+5.10 Shift count from a rounded D/H
+   With the blocks bench's tt parameters in the model (a DCO latency of
+   4 half periods instead of the typed 2) the controller fails 57 of the
+   logic bench's 70 cases (678 failed checks), most of them in the one-shot
+   shift. The count of lengthened half periods, 2N - round(D/H), depends on
+   where the DCO's edges fall against CKI. A count taken as 2N less the
+   whole H in D plus the DCO edge's lead over its feedback stamp (about
+   460 ps), corrected for the latency, was tried together with an
+   acquisition from four counts and a six-edge LOCK rule in fallback. The
+   logic bench then failed 21 of 70 cases (359 checks). It was not kept.
+   The count still assumes one latency where the blocks bench measures 2
+   to 4 half periods (review row 46), and with it the model's ripple case
+   at ss_hot lost LOCK once and relocked, which gave 224.7 ps of ripple
+   TIE against 60.9 ps (5.14).
+
+5.11 Gains set for the wrong share of a kick
+   The sampled loop took half of each kick as landing before the next
+   comparison. With the DCO's measured latency of 4 half periods only
+   N - 3 of a kick's 2N half periods land before it, and the old table
+   then gives 1.87 to 2.03 MHz on the sampled loop, against 1.84 to
+   2.13 MHz in the model. KP was lowered to 62, 51, 43, 38 and 33 for
+   N = 4 to 8.
+
+5.12 Fallback kick tail at the DCO's latency
+   The fallback's predicted sign added half of the last kick as still on
+   its way. With the DCO's latency N + 3 of its 2N half periods follow the
+   comparison (7/8 at N = 4), so the kick kept doubling and overshot by up
+   to 6 LSB. The tail is now the kick times (N + 3)/2N, rounded to the
+   nearest LSB with halves away from zero. Fallback still does not hold
+   lock with the blocks bench's parameters (4.8).
+
+5.13 LOCK in fallback after four quiet edges
+   In fallback the loop still swings by a few LSB for some cycles after
+   four errors within W, and LOCK stands with true errors up to 565 ps in
+   the logic bench. Waiting for six edges in window was tried with 5.10
+   and not kept with it. This is open.
+
+5.14 LOCK fell under the ripple at ss_hot
+   In the model's ripple case at ss_hot (10 mV at 2 MHz, N = 8) the four
+   errors behind one edge summed to -11 LSB against 4W = 9 LSB, so LOCK
+   fell and a new acquisition moved the output by 1.8 ns. The quiet errors
+   there already span 374 ps, most of it the DCO's select-dependent half
+   periods (4.8), and whether the sum reaches 4W depends on the state the
+   loop settles into. The controller as kept does not reach it in this
+   case (60.9 ps), but the margin is about 2 LSB. This is open.
 
 6 Input and output buffers
 --------------------------
@@ -325,3 +398,20 @@ were on schematics with junction areas and estimated wire loads.
    the pass device kept its starting current and the 58 uA difference came
    from the decoupling. The ring fits are now repeated until the current
    also agrees within 0.2 %.
+
+7.8 Model's ten-cycle start skipped a comparison
+   The model's ten-cycle case moved the reference by 22 ns to set the
+   start lag, which skipped a falling CKI edge, so the first comparison
+   gave no kick and its errors read 280, 306 and 264 ps against 304, 270
+   and 166 ps on transistors. The ring is now held and restarted so that
+   the first feedback capture lands exactly the lag after a CKI edge, and
+   the case stops with an error if it misses by more than 1 ps.
+
+7.9 Ring-speed cases set for the first ring
+   The logic bench's cases at the ends of band 0's window scaled the ring
+   by 0.75 and 1.2, which suited the first ring's 60 ps. With the blocks
+   bench's 70 ps a ring 1.2 times slower gives C = 476, so CAL_FAIL was
+   the right answer and the case failed for the wrong reason. The scale is
+   now taken from the model's own band 0 delay, 1 % inside each end of the
+   window.
+

@@ -340,3 +340,70 @@ kept. The review found the following.
      - low
      - The logic bench carries the case N 8 to 7 to 4 to 5.
      - Logic bench.
+
+A new shift count, an acquisition from four counts, a six-edge LOCK rule in
+fallback, the fallback's kick tail and a new gain table in the controller,
+and a set of device cuts in the DCO, were reviewed by working cases through
+the controller, the model and the blocks bench's runs. The DCO cuts were not
+kept (rows 45 and 47), nor were the shift count, the four-count acquisition
+and the six-edge rule (row 46, and Design failures, sections 5.10 and 5.14).
+The review found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - A 3-bit lap counter loaded from HI[6:4] drops HI[7], but the one-shot offset D/n added
+       to H passes 127 at the fast end of the window (187.5 at N = 4, C = 900, with a 450 LSB
+       lead). At N = 5, C = 897 the model put out HI = 148 and 164, which that counter reads
+       as 20 and 36 LSB.
+     - blocks rows
+     - The cut was not taken. Taken again, it needs a fourth lap bit or a code capped below 128
+       with the rest of the shift carried into a second cycle.
+     - Logic-bench start phases near C = 900 and a DCO run at HI 126 to 130 (``dco-cuts``).
+   * - 46
+     - The new shift count takes the DCO's latency as 4 half periods, but the request crosses on
+       the lap clock, and the blocks bench measures 2 to 4 over N and corners. With the model at
+       latency 4 the start phases 15 to 35 ns at N = 5 lock late or keep 172 to 184 ps, at
+       latency 3 two phases at N = 5 never lock, and at latency 2 two phases at N = 8 fail too.
+     - blocks rows
+     - The count was not kept, and the count as built ignores the latency. The delivered delay
+       should not depend on it (the DCO carries the offset for exactly n half periods, or a
+       second shift takes what is left). Not made yet.
+     - Logic bench start-phase cases, listed misses (``shift-latency``).
+   * - 47
+     - The DCO with the cuts lost two toggles at ss_hot at N = 4 and N = 6 (CKP held low for
+       about five laps on select 13, and on selects 0 and 1), while the previous DCO lost none.
+     - blocks rows
+     - The cuts were not taken.
+     - Blocks bench, ring-and-DCO runs at ss_hot (``dco-cuts``).
+   * - 48
+     - The gain table is set at a latency of 4 half periods. At 3 the sampled loop gives 1.65 to
+       1.72 MHz and at 2 it gives 1.57 to 1.67 MHz, under the plan's 1.6 MHz budget at N = 4
+       and 5 though inside the specification. Peaking is 1.47 dB at N = 4 against a 1.5 dB
+       budget.
+     - margin
+     - Left as it is. A latency that no longer varies (row 46) removes it.
+     - Blocks bench, bandwidth and peaking at every N from the model.
+   * - 49
+     - The DCO's latency stood in three constants (DCO_WAIT, DCO_LATENCY and the sampled loop's
+       own), and the unit bench checks the shift count only at N = 8 with H = 50 by
+       recomputing the controller's own formula.
+     - low
+     - DCO_WAIT is now derived from DCO_LATENCY. A shift check against an edge model is not
+       built.
+     - Controller unit bench.
+   * - 50
+     - The plan asks for every correction to land before the next rising CKI edge, and the
+       controller takes N + 3 of a kick's 2N half periods as landing after it, in the kick
+       tail and in the gain table.
+     - low
+     - Kept, and the datasheet describes it. The split latency follows from the DCO's request
+       crossing.
+     - Documents.

@@ -94,10 +94,6 @@ module orgat_ctrl
   logic               error_held;
   logic [11:0]        count_c;
   logic               count_ok;
-  logic [11:0]        count_c1;
-  logic [11:0]        count_c2;
-  logic [11:0]        count_c3;
-  logic [2:0]         count_run;
 
   // loop
   logic [14:0]        code_base;
@@ -119,7 +115,7 @@ module orgat_ctrl
   logic signed [12:0] e_hist0;
   logic signed [12:0] e_hist1;
   logic signed [12:0] e_hist2;
-  logic [4:0]         window_hist;
+  logic [2:0]         window_hist;
   logic [1:0]         hist_fill;
   logic               history_hold;
   logic [7:0]         loss_count;
@@ -158,7 +154,7 @@ module orgat_ctrl
   // 2N half periods follow the comparison. The tail is rounded to the
   // nearest LSB with halves away from zero, so that +1 and -1 give equal
   // tails. A biased tail holds the fallback loop in a limit cycle.
-  localparam int DCO_WAIT = 3;
+  localparam int DCO_WAIT = DCO_LATENCY - 1;
 
   function automatic logic signed [8:0] kick_tail(input logic signed [8:0] kick,
                                                   input logic [3:0] n);
@@ -399,12 +395,7 @@ module orgat_ctrl
   assign e_far     = !e_good || (22'(abs_e) * 22'(F_E_SCALE) > 22'(count_c) * 22'(F_C_SCALE));
   assign sum_far   = 25'(abs_sum) * 25'(F_E_SCALE) > 25'(count_c) * 25'(F_C_SCALE);
 
-  // Fallback still swings by a few LSB for some cycles after four quiet
-  // errors, so there LOCK waits for six edges in window.
-  logic               settled;
-
-  assign settled   = (state != ST_FALLBACK) || (&window_hist);
-  assign lock_rise = !LOCK && (hist_fill == 2'd3) && in_window && (&window_hist[2:0]) && sum_ok && settled;
+  assign lock_rise = !LOCK && (hist_fill == 2'd3) && in_window && (&window_hist) && sum_ok;
   assign lock_fall = LOCK && (e_far || ((hist_fill == 2'd3) && sum_far));
 
   // ==========================================================================
@@ -464,45 +455,19 @@ module orgat_ctrl
     end
   end
 
-  // The offset is carried by the lengthened half periods that start between
-  // two falling CKI edges, n = 2N - j of them, and D is divided by that n.
-  // The DCO edges sit on the grid of the feedback edge, so j is the count of
-  // whole H in D plus that edge's lead over its stamp, which is the whole
-  // LSB below the lead and a half for the reference stamp's truncation. The
-  // DCO's latency moves both ends of the window DCO_LATENCY - 2 half periods
-  // later, past that many offsets at the start, which takes one H off j for
-  // every H they exceed. n then holds for every phase of the DCO against
-  // CKI, except within about half an LSB of a step of j.
-  logic [9:0]         lead_lsb;
-  logic [19:0]        lead_code;
-  logic [19:0]        d_reach;
-  logic [3:0]         reach_halves;
-  logic [4:0]         n_reach;
-  logic [23:0]        late_part;
-  logic [3:0]         late_halves;
+  // The offset lasts one reference period, which holds n = 2N - D/H of the
+  // lengthened half periods rather than 2N. D is divided by that n, because
+  // D/2N would fall short of the delay by D^2/(C + D).
   logic [3:0]         d_halves;
   logic [4:0]         n_shift;
   logic [33:0]        shift_product;
   logic [14:0]        shift_offset;
 
-  assign lead_lsb  = 10'((22'(count_c) * 22'(SHIFT_LEAD_SCALE)) >> 12);
-  assign lead_code = {3'd0, lead_lsb, 7'd0} + 20'd64;
-  assign d_reach   = 20'(d_shift) + lead_code;
-  assign late_part = 24'(DCO_LATENCY - 2) * 24'(d_shift);
-
   always_comb begin
-    reach_halves = 4'd0;
-    for (int j = 1; j <= 8; j++)
-      if (d_reach >= 20'(j * code_base))
-        reach_halves = 4'(j);
-    n_reach = {N, 1'b0} - 5'(reach_halves);
-
-    late_halves = 4'd0;
-    for (int k = 1; k <= 3; k++)
-      if (20'(k * code_base) > lead_code
-          && late_part > 24'(20'(k * code_base) - lead_code) * 24'(n_reach))
-        late_halves = 4'(k);
-    d_halves = (late_halves > reach_halves) ? 4'd0 : reach_halves - late_halves;
+    d_halves = 4'd0;
+    for (int j = 0; j < 8; j++)
+      if ({d_shift, 1'b0} >= 20'((2 * j + 1) * code_base))
+        d_halves = 4'(j + 1);
     if (d_halves > N)
       d_halves = N;
   end
@@ -525,6 +490,7 @@ module orgat_ctrl
   logic               use_preset;
   logic [3:0]         load_n;
   logic               load_mode;
+  logic [25:0]        acquire_product;
   logic [14:0]        acquire_code;
   logic [17:0]        n_ratio;
   logic [35:0]        scaled_product;
@@ -573,20 +539,9 @@ module orgat_ctrl
   // acquisition from C wait until it has recovered
   assign recovered       = (recover_count == 5'(START_RECOVER));
 
-  // H = C / 2N, from the last four counts where the ring has run that long
-  // in its band. A single count is +-1 LSB, which leaves up to 1 LSB a
-  // cycle of frequency error after the shift and holds e near 1.5 LSB until
-  // the integrator has removed it.
-  logic [13:0]        count_4;
-  logic               count_4_ok;
-  logic [13:0]        count_acquire;
-  logic [27:0]        acquire_product;
-
-  assign count_4         = 14'(count_c) + 14'(count_c1) + 14'(count_c2) + 14'(count_c3);
-  assign count_4_ok      = (count_run == 3'd4);
-  assign count_acquire   = count_4_ok ? count_4 : {count_c, 2'b00};
-  assign acquire_product = 28'(count_acquire) * 28'(recip_2n(load_n));
-  assign acquire_code    = clamp_code(22'(acquire_product >> 11));
+  // H = C / 2N
+  assign acquire_product = 26'(count_c) * 26'(recip_2n(load_n));
+  assign acquire_code    = clamp_code(22'(acquire_product >> 9));
 
   // A write while locked takes the tracked H times N_old / N_new instead.
   // C is one count with +-1 LSB of quantisation, which leaves up to 1 LSB
@@ -866,10 +821,6 @@ module orgat_ctrl
       error_held     <= 1'b0;
       count_c        <= 12'd0;
       count_ok       <= 1'b0;
-      count_c1       <= 12'd0;
-      count_c2       <= 12'd0;
-      count_c3       <= 12'd0;
-      count_run      <= 3'd0;
       LDO_EN         <= 1'b0;
       START          <= 1'b0;
       BAND           <= 2'd0;
@@ -894,7 +845,7 @@ module orgat_ctrl
       e_hist0        <= 13'sd0;
       e_hist1        <= 13'sd0;
       e_hist2        <= 13'sd0;
-      window_hist    <= 5'd0;
+      window_hist    <= 3'd0;
       hist_fill      <= 2'd0;
       history_hold   <= 1'b0;
       loss_count     <= 8'd0;
@@ -936,22 +887,14 @@ module orgat_ctrl
 
       // measurement restarts with the ring or a new band
       if ((start_d && !START) || band_d != BAND || !start_d) begin
-        meas_age  <= 2'd0;
-        count_ok  <= 1'b0;
-        count_run <= 3'd0;
+        meas_age <= 2'd0;
+        count_ok <= 1'b0;
       end else begin
         if (START && meas_age != 2'd3)
           meas_age <= meas_age + 2'd1;
         if (c_now_ok) begin
-          count_c   <= c_now;
-          count_ok  <= 1'b1;
-          count_c1  <= count_c;
-          count_c2  <= count_c1;
-          count_c3  <= count_c2;
-          if (count_run != 3'd4)
-            count_run <= count_run + 3'd1;
-        end else begin
-          count_run <= 3'd0;
+          count_c  <= c_now;
+          count_ok <= 1'b1;
         end
       end
 
@@ -984,12 +927,12 @@ module orgat_ctrl
 
       if (history_clear) begin
         hist_fill   <= 2'd0;
-        window_hist <= 5'd0;
+        window_hist <= 3'd0;
       end else if (history_push) begin
         e_hist2     <= e_hist1;
         e_hist1     <= e_hist0;
         e_hist0     <= e_lock;
-        window_hist <= {window_hist[3:0], in_window};
+        window_hist <= {window_hist[1:0], in_window};
         if (hist_fill != 2'd3)
           hist_fill <= hist_fill + 2'd1;
       end

@@ -42,13 +42,9 @@ package orgat_pkg;
   // tracking kick limit, one LSB of H (2N LSB of feedback delay at every N)
   localparam int KICK_LIMIT     = 128;
 
-  // A DCO edge leads its own feedback stamp by the CLK_OUT and fbdiv paths,
-  // about 460 ps, here as a fraction of the reference period in 2^-12. The
-  // one-shot shift counts its lengthened half periods from that edge.
-  localparam int SHIFT_LEAD_SCALE = 47;
-
   // The DCO puts a new code on the half period that starts DCO_LATENCY - 1
-  // edges after REQ, 4 in the ring-and-DCO runs of the blocks bench.
+  // edges after REQ. The blocks bench measures 2 to 4 over N and corners,
+  // because the request crosses on the lap clock, so the slowest is taken.
   localparam int DCO_LATENCY      = 4;
 
   // feedback watchdog and ring start

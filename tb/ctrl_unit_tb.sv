@@ -155,29 +155,23 @@ module ctrl_unit_tb;
   end
 
   // Feedback capture a fixed offset from each CKI rise while DRSTN is high
-  // (open loop). A negative offset is a lead on the next reference edge. A
-  // capture still waiting when the next test resets the controller is dropped.
+  // (open loop). A negative offset is a lead on the next reference edge.
   realtime fb_offset  = 0.0;
   bit      fb_enable  = 1'b0;
   longint  fb_count;
   int      fb_edges   = 0;
-  int      fb_run     = 0;
 
   always @(posedge cki) begin
-    int run;
     if (drstn && fb_enable) begin
-      run = fb_run;
       if (fb_offset >= 0.0)
         #(fb_offset);
       else
         #(T_REF + fb_offset);
-      if (run == fb_run) begin
-        fb_count = ring_count($realtime);
-        #(T_CLKQ);
-        fbq  = bank_of(fb_count, 1'b0, 1'b0);
-        fbtg = ~fbtg;
-        fb_edges++;
-      end
+      fb_count = ring_count($realtime);
+      #(T_CLKQ);
+      fbq  = bank_of(fb_count, 1'b0, 1'b0);
+      fbtg = ~fbtg;
+      fb_edges++;
     end
   end
 
@@ -211,7 +205,6 @@ module ctrl_unit_tb;
     droop_time   = 0.0;
     fb_enable = 1'b0;
     fb_edges  = 0;
-    fb_run++;
     rst_n     = 1'b0;
     reg_we    = 1'b0;
     reg_addr  = REG_STATUS;
@@ -236,17 +229,6 @@ module ctrl_unit_tb;
     wait_edges(1);
     check(drstn && code == code0 && edge_count == 3 + writes_before,
           "warm start: DRSTN and PRESET after edge 3");
-  endtask
-
-  // A PRESET outside the code range is loaded clamped
-  task automatic test_preset_clamp();
-    reset_dut(50.0, 50.0, 50.0, 50.0);
-    write_reg(REG_SETTLE, {1'b0, 1'b1, 2'd2, 12'd0});
-    write_reg(REG_PRESET, 16'(CODE_MIN - 300));
-    wait_edges(1);
-    check(drstn && code == 15'(CODE_MIN) && dut.integ == 24'(CODE_MIN << 9),
-          $sformatf("PRESET %0d loaded as code %0d, expected CODE_MIN %0d", CODE_MIN - 300, code,
-                    CODE_MIN));
   endtask
 
   // ==========================================================================
@@ -422,9 +404,8 @@ module ctrl_unit_tb;
     longint l_code;
     longint m_expect;
     longint d_expect;
-    longint lead;
     int     halves;
-    int     late;
+    int     n_halves;
     int     code_expect;
     bit     req_before;
 
@@ -446,18 +427,11 @@ module ctrl_unit_tb;
       m_expect = (l_code + 2 * CODE0 - 1) / (2 * CODE0);
       d_expect = m_expect * 2 * CODE0 - l_code;
     end
-    // whole H in D and the DCO edge's lead, less the offsets that the DCO's
-    // latency moves past the start of the window
-    lead   = ((longint'(dut.count_c) * SHIFT_LEAD_SCALE) >> 12) * 128 + 64;
     halves = 0;
-    for (int j = 1; j <= 8; j++)
-      if (d_expect + lead >= j * CODE0) halves = j;
-    late = 0;
-    for (int k = 1; k <= 3; k++)
-      if (k * CODE0 > lead && (DCO_LATENCY - 2) * d_expect > (k * CODE0 - lead) * (16 - halves))
-        late = k;
-    halves      = (late > halves) ? 0 : (halves - late > 8) ? 8 : halves - late;
-    code_expect = CODE0 + int'((d_expect * longint'($rtoi(65536.0 / (16 - halves) + 0.5))) >>> 16);
+    for (int j = 0; j < 8; j++)
+      if (2 * d_expect >= (2 * j + 1) * CODE0) halves = j + 1;
+    n_halves    = 16 - ((halves > 8) ? 8 : halves);
+    code_expect = CODE0 + int'((d_expect * longint'($rtoi(65536.0 / n_halves + 0.5))) >>> 16);
     check((offset < 0) == (error_lsb < 0), $sformatf("%s: sign of e (%0d)", label, error_lsb));
     check(code == CODE0 && m == 3'd0, $sformatf("%s: nothing applied on the measuring edge", label));
 
@@ -648,25 +622,6 @@ module ctrl_unit_tb;
 
   // The open loop keeps e constant, so the sign taken after the kicks still
   // on their way is the lag until the pending half of the last kick passes e.
-  // With e = 0 on every edge, fallback raises LOCK on the sixth error in
-  // window, so three edges end with three in window and LOCK still low
-  task automatic test_fallback_lock();
-    int waiting;
-    reset_dut(50.0, 50.0, 50.0, 50.0);
-    fb_offset = 10.0;
-    fb_enable = 1'b1;
-    write_reg(REG_CTRL, 16'h0087);
-    warm_start(2'd2, 1'b0, 15'd6400, 1);
-    waiting = 0;
-    repeat (12) begin
-      wait_edges(1);
-      if (!lock && dut.hist_fill == 2'd3 && (&dut.window_hist[2:0]))
-        waiting++;
-    end
-    check(lock && waiting == 3,
-          $sformatf("fallback: LOCK %b, %0d edges held back after four in window, expected 3", lock, waiting));
-  endtask
-
   task automatic test_fallback();
     logic [23:0] integ_before;
     int          kicks [7] = '{1, 2, 4, 8, 16, 32, 1};
@@ -770,7 +725,6 @@ module ctrl_unit_tb;
   // A first C 4 % low (534) would fail band 0, the recovered one (555) fits
   task automatic test_start_droop();
     logic [15:0] value;
-    int          count_4;
     reset_dut(72.0, 93.6, 121.7, 158.2);
     droop_factor = 1.04;
     droop_time   = 8 * T_REF;
@@ -784,12 +738,8 @@ module ctrl_unit_tb;
           $sformatf("band 0 taken with the recovered C (band %0d, state %0d)", band, dut.state));
     read_reg(REG_COUNT, value);
     check(value >= 16'd554 && value <= 16'd556, $sformatf("recovered C = %0d", value));
-    check(dut.count_4_ok && int'(dut.count_4) >= 4 * int'(value) - 3 && int'(dut.count_4) <= 4 * int'(value) + 3,
-          $sformatf("four recovered counts sum to %0d, C = %0d", dut.count_4, value));
-    count_4 = int'(dut.count_4);
     wait_edges(1);
-    check(drstn && code == 15'((count_4 * 4096) >> 11),
-          $sformatf("first acquisition from the four recovered counts (code %0d, sum %0d)", code, count_4));
+    check(drstn && code == 15'((int'(value) * 4096) >> 9), "first acquisition uses the recovered C");
   endtask
 
   // ==========================================================================
@@ -942,11 +892,7 @@ module ctrl_unit_tb;
     test_band_search();
     test_cal_fail_slow();
     test_cal_fail_fast();
-    test_preset_clamp();
     test_shift(-510.0, "lead 10 LSB");
-    test_shift(-1760.0, "lead 35 LSB");
-    test_shift(-2060.0, "lead 41 LSB");
-    test_shift(-12510.0, "lead 250 LSB, one H of offsets past the latency");
     test_shift(2010.0, "lag 40 LSB");
     test_shift(15010.0, "lag 300 LSB");
     test_track_sign(310.0, "tracking lag");
@@ -955,7 +901,6 @@ module ctrl_unit_tb;
     test_change_n();
     test_change_n_locked();
     test_fallback();
-    test_fallback_lock();
     test_settle_reset();
     test_start_droop();
     test_gain_table();
