@@ -381,10 +381,11 @@ run.
    regulator, captures, DCO and divider around the real orgat_ctrl, and its
    assertions check lock against the true error, period safety and the code
    range. The blocks bench runs it with the parameters it measures at the
-   same corner. The table gives the model's figures from runs of the blocks
-   bench on this revision. A fallback figure of about 60 us is the length
-   of a run in which the loop did not hold lock, so the true lock time is
-   longer.
+   same corner. The table gives the model's figures on this revision, run
+   by hand with the parameter files of blocks bench runs at each corner
+   (the blocks are those of the previous revision). A fallback figure of
+   about 60 us is the length of a run in which the loop did not hold lock,
+   so the true lock time is longer.
 
    =============================== ========== ========== ==========
    Figure (model)                  tt         ss_hot     ff_cold
@@ -392,35 +393,38 @@ run.
    Fallback lock, N = 4 (us)       60.0       60.0       60.0
    Fallback lock, N = 5 (us)       60.0       60.0       60.0
    Fallback lock, N = 6 (us)       60.0       60.0       60.0
-   Fallback lock, N = 7 (us)       60.0       60.0       60.0
-   Fallback lock, N = 8 (us)       60.0       60.0       20.0
-   Bandwidth, N = 4 (MHz)          2.128      2.006      2.106
-   Bandwidth, N = 5 (MHz)          1.869      2.071      1.916
-   Bandwidth, N = 6 (MHz)          1.858      1.909      1.932
-   Bandwidth, N = 7 (MHz)          1.840      1.741      1.878
-   Bandwidth, N = 8 (MHz)          1.887      1.876      1.952
-   Peaking, worst over N (dB)      1.22       1.23       1.12
-   Ripple TIE at N = 8 (ps)        86.2       58.6       64.6
-   TIE without ripple (ps p-p)     233.0      366.6      195.9
+   Fallback lock, N = 7 (us)       27.9       60.0       60.0
+   Fallback lock, N = 8 (us)       27.9       60.0       20.7
+   Bandwidth, N = 4 (MHz)          1.753      1.664      1.772
+   Bandwidth, N = 5 (MHz)          1.761      1.827      1.761
+   Bandwidth, N = 6 (MHz)          1.747      1.772      1.699
+   Bandwidth, N = 7 (MHz)          1.758      1.889      1.787
+   Bandwidth, N = 8 (MHz)          1.710      1.689      1.708
+   Peaking, worst over N (dB)      1.30       1.29       1.24
+   Ripple TIE at N = 8 (ps)        82.8       60.9       60.6
+   TIE without ripple (ps p-p)     238.3      374.2      195.5
+   Runs with a failed assertion    48         80         50
    =============================== ========== ========== ==========
 
-   The bandwidth misses 2 MHz at N = 4 and 5, although the gain table was
-   set for 1.68 to 1.72 MHz on the sampled loop, and the fallback loop does
-   not hold lock. Both appeared when the model took the blocks bench's own
-   parameters, whose DCO tap error (6.3) is 6 to 30 times the typed 0.15
-   LSB and whose stages are 70 ps. The cause has not been traced yet. A
-   likely one is that each error then carries up to 3 LSB of tap error
-   beside the quantisation, while the lock rule's windows are about 2 LSB.
-   At N = 8 a 10 % fast start from C = 570 also puts H below CODE_MIN
-   (34 LSB), where the model's code-range assertion fires. The model's
-   lock-mean assertion (LOCK high while the four-edge mean of the true
-   error exceeds 150 ps) fired in every fallback run at tt and ss_hot and
-   in 61 of 80 at ff_cold, and in no tracking run. The model's DCO tap
-   error is a fixed even and odd pattern that the captures do not see, so
-   it can bias the true error by its own size, and this has not been
-   traced yet. The
+   The bandwidth meets 1.5 to 2 MHz at every N and corner with the gain
+   table of 4.5. The earlier table, set for half of each kick landing
+   before the next comparison, gave up to 2.13 MHz at N = 4. The fallback
+   loop does not hold lock. The CLK_OUT edges of the ring-and-DCO runs sit
+   +40 to +49 ps late on even selects and 57 to 73 ps early on odd selects
+   at ss_hot, and within -36 to +34 ps at tt, against a straight-line fit
+   to the ring. The feedback edge moves to another tap almost every cycle,
+   so the fallback's one-bit sign sees +-0.5 to +-1.5 LSB of this pattern,
+   and overshoot bursts put single edges past 150 ps. The captures do see
+   this error, because CKR comes from CLK_OUT. With the pattern set to
+   zero the model's fallback locked within 6.7 to 11.5 us at tt, so the
+   even and odd tap paths of the DCO must be matched. Every failed
+   assertion is in a fallback run (the lock mean, and at N = 8 the code
+   range, where a 10 % fast start from C = 570 puts H below CODE_MIN). The
    ripple TIE is the part that repeats with the 2 MHz ripple, and it meets
-   150 ps at every corner.
+   150 ps at every corner. At ss_hot the four errors behind one edge come
+   within about 2 LSB of the sum that drops LOCK, so that in some start
+   states of the loop LOCK falls under the ripple and a new acquisition
+   moves the output (Design failures, section 5.14).
 
    The model's earlier figures, with the typed tt test parameters of its
    own unit tests (the first ring's figures, with 24 dB of rejection at
@@ -452,45 +456,52 @@ run.
 
 6.5 Logic bench and reset test
    The controller's self-checking bench (tb/logic_tb.sv) closes its loops
-   around the model in Icarus and takes about 5 min. It uses one fixed set
-   of tt parameters from the first ring, with a line regulation of
-   0.05 V/V. It reported 115 failed checks in 14 of its 68 cases. The
-   reset test (tb/reset_tb.sv) found no unknown output. The controller's
-   unit bench passes 763 checks. The table lists the cases.
+   around the model in Icarus and takes about 13 min. It runs the model
+   with the tt parameters of the blocks bench (t_d 70.0 ps, C 571, a DCO
+   latency of 4 half periods and half periods -1.13 to +0.98 LSB off the
+   code), typed into benches/logic.py. It reported 730 failed checks in 57
+   of its 70 cases. The reset test (tb/reset_tb.sv) found no unknown
+   output. The controller's unit bench passes 763 checks. The table lists
+   the cases.
 
    ============================================ ======================================
    Case                                         Result
    ============================================ ======================================
-   One-shot, N = 5 to 8, from C and from PRESET LOCK at edge 7 after release, every
-                                                edge within 120 ps after
-   Start phases over the reference period       14 of 16 pass
-   Fallback from +-10 %, every N                lock in 7.1 to 8.9 us, except
-                                                fallback_fast_n7
-   CKR at T_ref/2 +- 200 ps                     pass
-   Feedback stopped while locked                LOCK falls on the first missing edge,
-                                                4 acquisitions, then CAL_FAIL
-   Ring that fits no band (C = 352 and 1227)    CAL_FAIL, no CLK_OUT edge
-   10^5 locked edges with noise                 no false fall, worst error 129 ps
-   Registers                                    pass
-   One-shot, N = 4                              fails, overshoot (see below)
-   Start phase 25 ns at N = 5 and 8             fails, shift split over two
-                                                comparisons, LOCK after edges 12, 13
-   Relock N 4 to 5                              fails, 180 ps at edge 6, LOCK after
-                                                edge 11
-   60 mV supply step                            fails, LOCK stands with up to 778 ps,
-                                                then falls
-   Capture skew 60 ps, and two fallback cases   fail, LOCK stands with 154 to 172 ps
-   OVERRIDE with KI = 0                         fails, the model's integrator
-                                                assertion fires (a model fault)
-   10 % fast PRESET below CODE_MIN (34 LSB)     fails, loaded unclamped
+   One-shot, N = 4 to 8, from C and from PRESET fails, 1.9 to 4.5 ns left after
+                                                the shift
+   Start phases over the reference period       fails at every phase of N = 5 and 8,
+                                                80 ps to 4.6 ns left after the shift
+   Fallback from +-10 %, every N                3 of 10 pass, LOCK stands with up to
+                                                283 ps in the others
+   CKR at T_ref/2 +- 200 ps                     2 of 4 pass
+   Change of N (three sequences)                1 of 3 passes, N 7 to 5 locks at edge
+                                                11 with 281 ps
+   Feedback stopped while locked                fails, LOCK falls on the first missing
+                                                edge, then 4 acquisitions and CAL_FAIL
+   Ring that fits no band                       pass, CAL_FAIL, no CLK_OUT edge
+   Ring at the ends of band 0's window          2 of 8 pass
+   60 mV supply step                            fails, 527 and 647 ps while LOCK is
+                                                high
+   Capture skew 60 ps                           fails, 188 to 309 ps while LOCK is high
+   Registers                                    reset values, SETTLE and PRESET pass,
+                                                the other six fail
+   10^5 locked edges with noise                 fails, worst locked error 192 ps
    ============================================ ======================================
 
-   At N = 4 a shift code meant to last 4 half periods lasts 5, because the
-   next REQ arrives 122 ps after the fifth half period starts, so the shift
-   gives 370 LSB of delay against 296. The supply step case uses the line
-   regulation of the first regulator. With the fallback sign flipped (the
-   logic fault) 29 cases fail against 14, and every fallback case that
-   passes without the fault fails with it.
+   With the first ring's typed parameters (a DCO latency of 2 and 0.15 LSB
+   of tap error) the same controller failed 14 of 68 cases. Most of the
+   failures follow from two causes. The shift count 2N - round(D/H) takes
+   no account of the DCO's latency, so the one-shot shift leaves 1.9 to
+   4.5 ns, and the DCO's select-dependent half periods (6.4) hold the
+   fallback loop and the locked errors up to 2 LSB away from the code. A
+   controller that counted the shift from the DCO edge's lead and the
+   latency failed 21 of the 70 cases, and was not kept (Design failures,
+   sections 5.10 and 5.14). The 60 mV step moves the ring by about 3.8 LSB
+   a cycle through the regulator's line sensitivity and CLK_OUT by a
+   further 95 ps through the direct paths, so the first two errors after
+   the step exceed 150 ps before any correction can act. With the fallback
+   sign flipped (the logic fault) the fault's two cases, fallback_slow_n7
+   and fallback_slow_n8, fail, and both pass without it.
 
 6.6 Closed loop
    The loop bench runs the specification's two-run form at N = 8 on plain
@@ -543,6 +554,47 @@ run.
    took about 6 min and the run 3066 s (ten_wall_s 3416 s with the pre-run),
    so the run is made at tt only. The lock transient at tt is in
    doc/lock_transient.png.
+
+6.7 Crossings
+   The shortest bench of each block was run once by hand, outside CI, at
+   the crossings that the specification's ranges allow, on the previous
+   revision, whose blocks are those of this one. The first two are ss MOS
+   at 1.14 V and -40 C with wcs passives, and ff MOS at 1.14 V and 125 C
+   with bcs passives. The passive crossings are ss MOS with bcs passives at
+   1.14 V and 125 C, and ff MOS with wcs passives at 1.26 V and -40 C. The
+   table gives the figures (schematic, and model where it says so).
+
+   =============================== ============ ============ ============ ============
+   Figure                          ss, -40 C    ff, 125 C    ss, bcs      ff, wcs
+                                   1.14 V       1.14 V       passives     passives
+   =============================== ============ ============ ============ ============
+   t_d band 0 (ps), C              67.5, 593    55.6, 720    53.9, 742    85.1, 470
+   VRING (V)                       0.959        0.798        1.018        0.753
+   Pass margin (mV)                86.4         187.7        -30.8        411.3
+   Rejection at 2 MHz (dB)         -32.0        -38.9        -23.9        -41.2
+   Line regulation (V/V)           0.032        0.032        0.065        0.022
+   Ring TIE, 2 MHz ripple (ps)     76.4         26.9         118.7        34.1
+   Capture skew, 10 samples (ps)   27.4, one    15.5         not run      not run
+                                   sample fails
+   N reached (of 5)                no figure    5            not run      no band
+   Fallback lock (us, model)       no figure    9.4 to 22.3  not run      not run
+   Bandwidth (MHz, model)          no figure    1.80 to 1.94 not run      not run
+   Ripple TIE (ps, model)          no figure    57.6         not run      not run
+   Settling run, N = 8             no figure    edge 4,      not run      not run
+                                                88.5 ps
+   =============================== ============ ============ ============ ============
+
+   At ss, -40 C, 1.14 V the regulator and ring run, but the DC operating
+   points of the DCO sweep's warm-up, the loop bench's delay fit and one
+   capture sample do not converge, and ngspice's transient fallback leaves
+   the regulator off (VRING 0.05 V), so those benches give no figures. At
+   ff, 125 C, 1.14 V every row is met except fallback lock, which misses
+   12 us at N = 4, 5 and 8. With bcs passives at ss the reference lifts
+   VRING by 83 mV, which puts the pass device into triode, and with wcs
+   passives at ff it lowers VRING by 38 mV, so band 0 runs at 85.1 ps and
+   no band fits (CAL_FAIL). The reference must follow the passives less
+   closely before these crossings are met. The settling runs at tt for
+   N = 4 and N = 6 locked at edge 4 with 42.9 and 57.4 ps after lock.
 
 7 Open items
 ------------

@@ -326,8 +326,10 @@ were on schematics with junction areas and estimated wire loads.
    fell and a new acquisition moved the output by 1.8 ns. The quiet errors
    there already span 374 ps, most of it the DCO's select-dependent half
    periods (4.8), and whether the sum reaches 4W depends on the state the
-   loop settles into. The controller as kept does not reach it in this
-   case (60.9 ps), but the margin is about 2 LSB. This is open.
+   loop settles into. With the ripple started 0, 1, 2, 3, 5 and 8
+   reference cycles later, LOCK fell in 2 of the 6 runs with the tried
+   controller of 5.10 and in none with the controller as kept (59.1 to
+   66.2 ps), so the margin is about 2 LSB. This is open.
 
 6 Input and output buffers
 --------------------------

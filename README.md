@@ -41,12 +41,12 @@ section named in the last column.
 | Pass margin | 55.9 mV worst (ss_hot) | blocks bench, regulator-and-ring run | budget 50 mV | 6.1 |
 | Regulator start from EN | about 305 us at ss, -40 C | hand run | SETTLE, 96 us | 6.1 |
 | N reached | 5 of 5 at every corner | blocks bench, ring-and-DCO runs | 5 | 6.3 |
-| DCO tap error | -2.9 to +2.1 LSB worst (ss_hot) | blocks bench, ring-and-DCO runs | | 6.3 |
-| Fallback lock from 10 % | no lock held within 60 us at most N (20 us at N = 8, ff_cold) | model, blocks bench | 12 us | 6.4 |
-| Bandwidth | 1.74 to 2.13 MHz, above 2 MHz at N = 4 or 5 at every corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
-| Peaking | 1.23 dB worst | model, blocks bench | 2 dB | 6.4 |
-| Ripple TIE | 86.2 ps worst (tt) | model, blocks bench | 150 ps | 6.4 |
-| Logic bench | 115 failed checks in 14 of 68 cases | logic bench | 0 | 6.5 |
+| DCO tap error | -2.9 to +2.1 LSB worst (ss_hot), even and odd selects apart by up to 1.5 LSB | blocks bench, ring-and-DCO runs | | 6.3, 6.4 |
+| Fallback lock from 10 % | no lock held within 60 us at most N (20.7 us at N = 8, ff_cold) | model, blocks bench | 12 us | 6.4 |
+| Bandwidth | 1.66 to 1.89 MHz over every N and corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
+| Peaking | 1.30 dB worst | model, blocks bench | 2 dB | 6.4 |
+| Ripple TIE | 82.8 ps worst (tt) | model, blocks bench | 150 ps | 6.4 |
+| Logic bench | 730 failed checks in 57 of 70 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.4 ps worst at tt | capture bench | 40 ps | 6.2 |
 | Lock cycles | 4 at every corner | loop bench, settling run | 10 (stretch 7) | 6.6 |
