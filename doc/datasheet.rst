@@ -348,7 +348,7 @@ run.
    Request latency (half periods)  4          4          4
    CLK_OUT delay on VDD (ps/mV)    -1.59      -1.87      -0.91
    Static offset, iobuf (ps)       +15.6      +21.5      +11.7
-   Wall time, DCO runs (s)         1149       887        1182
+   Wall time, DCO runs (s)         2528       2011       2238
    =============================== ========== ========== ==========
 
    The frequency is counted in half periods, with each end edge moved back
@@ -381,9 +381,8 @@ run.
    regulator, captures, DCO and divider around the real orgat_ctrl, and its
    assertions check lock against the true error, period safety and the code
    range. The blocks bench runs it with the parameters it measures at the
-   same corner. The table gives the model's figures on this revision, run
-   by hand with the parameter files of blocks bench runs at each corner
-   (the blocks are those of the previous revision). A fallback figure of
+   same corner. The table gives the model's figures from the blocks bench
+   in the whole CI run of this revision. A fallback figure of
    about 60 us is the length of a run in which the loop did not hold lock,
    so the true lock time is longer.
 
@@ -521,13 +520,14 @@ run.
    ============================== ============== ============== ==============
    LOCK in the settling run       edge 4, held   edge 4, held   edge 4, held
    Largest error after lock (ps)  36.0           97.9           98.9
-   Settling run wall time (s)     2199           1918           2122
+   Settling run wall time (s)     3619           3193           3400
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
-   Static error (ps)              95.9
-   Period jitter (ps p-p)         181.5
-   Power (mW)                     3.34
+   Static error (ps)              85.8
+   Period jitter (ps p-p)         180.3
+   Power (mW)                     3.36
+   Model agreement (%)            48.3
    ============================== ============== ============== ==============
 
    In every settling run the first two port errors carry the 2 ns start
@@ -541,19 +541,32 @@ run.
    The ten-cycle deck holds 2736 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1119.7 ps against 1123.0 ps
    in the ring fit and gave the start code 35.7266 against 35.6172. The
-   first comparison saw CKR 307 ps late and moved the code to 35.6562, and
-   the port errors of the ten cycles were 304, 270, 166, 111, 89, 136, 148,
-   78, 74 and 50 ps. The static error is the mean of cycles 5 to 10 at tt
+   first comparison saw CKR 300 ps late and moved the code to 35.6641, and
+   the port errors of the ten cycles were 304, 270, 166, 111, 89, 74, 148,
+   79, 75 and 50 ps. The static error is the mean of cycles 5 to 10 at tt
    on the schematic ring (the specification's row is stated at ss_hot on
    the extracted ring). The period jitter covers every output period after
    the first comparison of a noiseless run, so it holds the dither, the
    corrections and the tap error, and no random jitter. The power is the
-   mean supply power of the transistors (2.79 mW) plus an estimate of the
-   controller's (0.55 mW, from its synthesised netlist on the kit's typical
-   Liberty with an activity of 0.15 and 4 fF a cell). The ten-cycle pre-run
-   took about 6 min and the run 3066 s (ten_wall_s 3416 s with the pre-run),
-   so the run is made at tt only. The lock transient at tt is in
-   doc/lock_transient.png.
+   mean supply power of the transistors (2.80 mW) plus an estimate of the
+   controller's (0.56 mW, from its synthesised netlist of 14029 cells on
+   the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
+   The ten-cycle pre-run and run took 5120 s together, so the run is made
+   at tt only. The lock transient at tt is in doc/lock_transient.png.
+
+   After the ten-cycle run the bench runs the model's ten-cycle case from
+   the same start: the same N, preset code and first CKR lag, t_d from the
+   lap in the deck, the ring fit's t_d of every band, VRING and current,
+   and the half periods of the run's own CKO edges (-0.39 to +0.57 LSB off a
+   whole step). The static offset (-3.0 ps) is taken from the run's first
+   comparison. The bench does not measure the DCO's request latency, so
+   the model is run at 2, 3 and 4 half periods and the worst is taken. The
+   model's errors were 304, 295, 182, 106, 98, -15, 13, -63, -72 and
+   -44 ps at a latency of 4, so the agreement is 48.3 % of the 304 ps
+   step. The model moved the code to 35.6484 at the first correction
+   against 35.6641 on transistors, and it has no source of the +86 ps
+   static error of the transistor loop, while it places CLK_OUT on whole
+   taps (70 ps, 23 % of the step).
 
 6.7 Crossings
    The shortest bench of each block was run once by hand, outside CI, at

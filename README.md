@@ -52,9 +52,10 @@ section named in the last column.
 | Lock cycles | 4 at every corner | loop bench, settling run | 10 (stretch 7) | 6.6 |
 | Largest error after lock | 36.0 ps (tt), 97.9 ps (ss_hot), 98.9 ps (ff_cold) | loop bench, settling run | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 304 to 50 ps | loop bench, ten-cycle run | | 6.6 |
-| Static error, REF_CLK to CLK_OUT | 95.9 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps`) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
-| Period jitter, peak-to-peak | 181.5 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.34 mW at tt (2.79 mW transistors, 0.55 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Model against transistors, phase step | 48.3 % at tt, largest cycle-by-cycle difference over the first error | loop bench, ten-cycle run and model | 20 % | 6.6 |
+| Static error, REF_CLK to CLK_OUT | 85.8 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps`) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
+| Period jitter, peak-to-peak | 180.3 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
+| Power at 200 MHz | 3.36 mW at tt (2.80 mW transistors, 0.56 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2736 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
