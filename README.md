@@ -92,14 +92,18 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of this revision, on a clean
-clone with an empty HOME, took about 83 min, of which `make test` took
-4850 s (80.8 min), and ended SIGNOFF OPEN with every failing row on the
-pending list and both faults caught. The sign-off's rows took 60 min and
-the faults 21 min after them, because each fault runs the blocks or logic
-bench again. The loop bench's ten-cycle run at tt sets the first part: its
-pre-run and run take about 6 and 51 min, so CI makes them at tt only. The
-specification's aim is 30 min. The ten-cycle deck has to come down to its
-budget before the run can be made at every corner. The commits after
-that run change only the documents, the wording of the pending list and
-the names of two test inputs, and CI was not run again on them.
+On this 8-core machine a whole `.ci/run` of 6c2aaf3, on a clean clone with
+an empty HOME, took about 130 min, of which the sign-off took 7762 s,
+and ended SIGNOFF OPEN with every failing row on the pending list and both
+faults caught. The sign-off's rows took 90 min (5400 s) and the faults
+39 min after them, because each fault runs the blocks or logic bench
+again. That is over the 95 min budget and over the 120 min at which CI
+stops. The loop bench at tt sets the first part: its settling run took
+3619 s and its ten-cycle pre-run and run 5120 s, side by side. The
+settling decks at ss_hot and ff_cold, unchanged but for the gain table,
+took 3193 and 3400 s against 1918 and 2122 s in the previous whole run,
+which took 83 min, so the machine ran about 1.6 times slower in this one.
+The specification's aim is 30 min. The ten-cycle deck has to come down to
+its budget before the run can be made at every corner, and CI time is
+listed in `signoff/pending`. The commits after that run change only the
+documents and the pending list.
