@@ -25,9 +25,20 @@ POINTS = 25001
 LATENCIES = ("one", "split")
 
 # Request latency of the DCO in half periods, counted from the one under way
-# at the REQ toggle. The ring-and-DCO runs of the blocks bench measured 4 at
-# tt, ss_hot and ff_cold (schematic).
-DCO_LATENCY = 4
+# at the REQ toggle, as the controller takes it (DCO_LATENCY in orgat_pkg.sv).
+PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "orgat_pkg.sv"
+
+
+def read_latency(package):
+    """DCO_LATENCY of the controller's package."""
+    text = pathlib.Path(package).read_text()
+    match = re.search(r"localparam int DCO_LATENCY\s*=\s*(\d+)\s*;", text)
+    if match is None:
+        raise ValueError(f"{package}: no DCO_LATENCY")
+    return int(match.group(1))
+
+
+DCO_LATENCY = read_latency(PACKAGE)
 
 
 # ---- Gains ------------------------------------------------------------------

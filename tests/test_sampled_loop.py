@@ -183,3 +183,17 @@ def test_command_line_needs_gains():
 def test_command_line_split_needs_a_share():
     with pytest.raises(SystemExit):
         sampled_loop.main(["--kp", "0.25", "--ki2n", "0.012"])
+
+
+def test_latency_read_from_package(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("package p;\n  localparam int DCO_LATENCY      = 3;\nendpackage\n")
+    assert sampled_loop.read_latency(package) == 3
+    assert sampled_loop.DCO_LATENCY == sampled_loop.read_latency(sampled_loop.PACKAGE)
+
+
+def test_latency_missing_from_package_fails(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("package p;\n  localparam int DCO_WAIT = 3;\nendpackage\n")
+    with pytest.raises(ValueError):
+        sampled_loop.read_latency(package)
