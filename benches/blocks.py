@@ -7,9 +7,12 @@
 Under signoff the kit models come from $SIGNOFF_HEADER and the cells from
 $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Without those
 variables it runs at tt on build/cells in build/run/blocks. A crossing is
-run by hand with its own header in $SIGNOFF_HEADER.
+run by hand with its own header in $SIGNOFF_HEADER. With --regulator it
+makes the regulator-and-ring runs alone and fails when a figure misses the
+regulator's own budget.
 """
 
+import argparse
 import json
 import math
 import os
@@ -38,6 +41,18 @@ COUNT_MIN, COUNT_MAX = 544, 900
 RIPPLE_MV = 10.0
 RIPPLE_HZ = 2e6
 SETTLE_TAUS = 7
+
+# The regulator's own budgets (architecture, Supply and Budgets): the ring's
+# 2 MHz TIE, saturation margin, phase margin, load and line regulation.
+RING_TIE_BUDGET_PS = 95.0
+PASS_MARGIN_MIN_MV = 50.0
+PHASE_MARGIN_MIN_DEG = 45.0
+LOAD_REG_MAX_MV = 2.0
+LINE_REG_MAX_V_PER_V = 0.05
+
+# The ten-cycle chain of the loop bench at tt sets the length of a whole
+# sign-off run, so this bench and its simulations yield the processor to it.
+NICE_BESIDE_TEN = 10
 
 # The first operating point only has to put VRING within the load
 # regulation of its final value, so any load near the ring's will do.
@@ -72,6 +87,25 @@ def ring_tie_ps(sens_pct_per_mv, psrr_db, ripple_mv=RIPPLE_MV, freq_hz=RIPPLE_HZ
         raise BenchError(f"the regulator amplifies the ripple ({psrr_db:.1f} dB)")
     delay_pp = sens_pct_per_mv / 100 * ripple_mv * 10 ** (psrr_db / 20)
     return delay_pp / (2 * math.pi * freq_hz) * 1e12
+
+
+def regulator_misses(figures):
+    """The regulator's budgets that its figures miss, one line each."""
+    checks = [
+        ("ring_tie_ps", "over its budget of", RING_TIE_BUDGET_PS, 1),
+        ("pass_margin_mv", "under its least of", PASS_MARGIN_MIN_MV, -1),
+        ("phase_margin_deg", "under its least of", PHASE_MARGIN_MIN_DEG, -1),
+        ("load_reg_mv", "over its budget of", LOAD_REG_MAX_MV, 1),
+        ("line_reg_v_per_v", "over its budget of", LINE_REG_MAX_V_PER_V, 1),
+    ]
+    misses = []
+    for name, words, bound, sign in checks:
+        if name not in figures:
+            raise BenchError(f"the regulator check has no {name}")
+        value = figures[name]
+        if sign * (value - bound) > 0:
+            misses.append(f"regulator: {name} {value:.4g} {words} {bound:g}")
+    return misses
 
 
 def chosen_band(td_ps):
@@ -252,36 +286,23 @@ def model_run(corner, params):
 # Main
 # ============================================================================
 
-def main():
-    try:
-        corner = Corner()
-        start = regulator_op(corner, RLOAD_START)
-        vring_start = start["op_vring_v"]
-        ring = ring_run(corner, vring_start, vring_start / RLOAD_START)
+def regulator_and_ring(corner):
+    """Regulator and ring runs, and the figures taken from them."""
+    start = regulator_op(corner, RLOAD_START)
+    vring_start = start["op_vring_v"]
+    ring = ring_run(corner, vring_start, vring_start / RLOAD_START)
 
-        # The ring's own current at the regulator's VRING, in band 0 and band 3
-        iring = [ring[f"iring_ua_band{band}"] * 1e-6 for band in range(4)]
-        if min(iring) <= 0:
-            raise BenchError("the ring drew no current")
-        regulator = regulator_run(corner, vring_start / iring[0], vring_start / iring[3])
+    # The ring's own current at the regulator's VRING, in band 0 and band 3
+    iring = [ring[f"iring_ua_band{band}"] * 1e-6 for band in range(4)]
+    if min(iring) <= 0:
+        raise BenchError("the ring drew no current")
+    regulator = regulator_run(corner, vring_start / iring[0], vring_start / iring[3])
 
-        td = [ring[f"td_ps_band{band}"] for band in range(4)]
-        sens = [sensitivity_pct_per_mv(td[band], ring[f"td_plus10mv_ps_band{band}"],
-                                       ring[f"td_minus10mv_ps_band{band}"]) for band in range(4)]
-        band = chosen_band(td)
-        used = max(band, 0)
-        tie = ring_tie_ps(sens[used], regulator["psrr_2mhz_db"])
-
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        dco = dco_sweep.run(corner.header, corner.netlist, corner.folder / "dco", vdd)
-        iobuf = iobuf_run(corner, vdd)
-        model = None
-        if "per_n" in dco:
-            model = model_run(corner, model_params(corner, td, sens, used, regulator, ring,
-                                                   dco, iobuf, vdd))
-    except (BenchError, dco_sweep.SweepError, OSError, KeyError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
+    td = [ring[f"td_ps_band{band}"] for band in range(4)]
+    sens = [sensitivity_pct_per_mv(td[band], ring[f"td_plus10mv_ps_band{band}"],
+                                   ring[f"td_minus10mv_ps_band{band}"]) for band in range(4)]
+    band = chosen_band(td)
+    used = max(band, 0)
 
     figures = {}
     for index in range(4):
@@ -304,13 +325,42 @@ def main():
     figures["load_reg_mv"] = abs(regulator["load_reg_mv"])
     figures["line_reg_v_per_v"] = regulator["line_reg_v_per_v"]
     figures["line_step_mv"] = regulator["line_step_mv"]
-    figures["ring_tie_ps"] = tie
+    figures["ring_tie_ps"] = ring_tie_ps(sens[used], regulator["psrr_2mhz_db"])
     figures["filter_tau_us"] = regulator["filter_tau_us"]
     figures["settle_cycles"] = settle_cycles(regulator["filter_tau_us"])
+    return figures, td, sens, used, regulator, ring
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--regulator", action="store_true",
+                        help="the regulator-and-ring runs alone, checked against their budgets")
+    arguments = parser.parse_args(argv)
+    os.nice(NICE_BESIDE_TEN)
+    try:
+        corner = Corner()
+        figures, td, sens, used, regulator, ring = regulator_and_ring(corner)
+        misses = regulator_misses(figures) if arguments.regulator else []
+        dco = iobuf = model = None
+        if not arguments.regulator:
+            vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+            dco = dco_sweep.run(corner.header, corner.netlist, corner.folder / "dco", vdd)
+            iobuf = iobuf_run(corner, vdd)
+            if "per_n" in dco:
+                model = model_run(corner, model_params(corner, td, sens, used, regulator, ring,
+                                                       dco, iobuf, vdd))
+    except (BenchError, dco_sweep.SweepError, OSError, KeyError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
 
     print("# regulator-and-ring run (schematic)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if arguments.regulator:
+        for line in misses:
+            print(line)
+        print(f"regulator: {len(misses)} budgets missed")
+        return 1 if misses else 0
     print("# ring-and-DCO runs at the H of every N (schematic)")
     print("\n".join(dco_sweep.figure_lines(dco)))
     print("# iobuf run (schematic, fbdiv replaced by one toggle flop)")

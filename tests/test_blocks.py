@@ -114,3 +114,38 @@ def test_require_names_the_missing_figure():
 def test_parse_empty_input():
     assert blocks.parse_figures("") == {}
     assert math.isfinite(blocks.ring_tie_ps(0.25, -29.0))
+
+
+# ---- Regulator budgets -------------------------------------------------------
+
+REGULATOR_GOOD = {"ring_tie_ps": 35.6, "pass_margin_mv": 80.0, "phase_margin_deg": 60.0,
+                  "load_reg_mv": 0.8, "line_reg_v_per_v": 0.03}
+
+
+def test_regulator_within_budgets():
+    assert blocks.regulator_misses(REGULATOR_GOOD) == []
+
+
+def test_regulator_tie_over_budget():
+    figures = dict(REGULATOR_GOOD, ring_tie_ps=96.0)
+    misses = blocks.regulator_misses(figures)
+    assert len(misses) == 1 and "ring_tie_ps" in misses[0]
+
+
+def test_regulator_margin_under_least():
+    # A lower bound: 49 mV misses and 51 mV passes
+    assert len(blocks.regulator_misses(dict(REGULATOR_GOOD, pass_margin_mv=49.0))) == 1
+    assert blocks.regulator_misses(dict(REGULATOR_GOOD, pass_margin_mv=51.0)) == []
+
+
+def test_regulator_line_over_budget_both_ways():
+    assert len(blocks.regulator_misses(dict(REGULATOR_GOOD, line_reg_v_per_v=0.06))) == 1
+    assert len(blocks.regulator_misses(dict(REGULATOR_GOOD, phase_margin_deg=40.0,
+                                            load_reg_mv=2.5))) == 2
+
+
+def test_regulator_missing_figure_fails():
+    figures = dict(REGULATOR_GOOD)
+    del figures["phase_margin_deg"]
+    with pytest.raises(blocks.BenchError):
+        blocks.regulator_misses(figures)
