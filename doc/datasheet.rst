@@ -306,6 +306,15 @@ run.
    rejection and the ring sensitivity. The bands step by 1.23 to 1.29
    times. The regulator and ring runs take about 2.2 to 2.5 min a corner.
 
+   With ``--regulator`` the blocks bench makes these runs alone and fails
+   when a figure misses one of the regulator's own budgets: 95 ps of ring
+   TIE, 50 mV of pass margin, 45 deg of phase margin, 2 mV of load
+   regulation and 0.05 V/V of line regulation. The sign-off's circuit
+   fault is judged this way at tt. With the decoupling placed at m = 12 in
+   place of 1200 the rejection falls to -11.2 dB and the ring TIE rises to
+   852 ps, against 35.6 ps on the clean regulator (hand runs of this
+   revision, schematic, about 4.5 min each).
+
    The following are not met or not measured yet. Started from EN, the
    regulator overshoots to 1.13 V and settles within 1 mV only after about
    305 us at ss, -40 C, because with only its divider as load the phase

@@ -172,7 +172,8 @@ configuration is named in the last column.
        hot, band 0 made faster by 1.5x wider stages and narrower band switches.
      - ``psrr_2mhz_db``, ``ring_sens_pct_per_mv``, ``pass_margin_mv`` and ``ring_tie_ps`` at
        every corner, and ``blocks.ripple_tie_ps`` from the model. Crossings recorded by hand.
-       The decoupling fault in the sign-off configuration.
+       The decoupling fault in the sign-off configuration, judged by the regulator-and-ring runs
+       at tt against the regulator's own budgets (``blocks.py --regulator``).
    * - 19
      - LOCK stayed high and ST_SHIFT waited forever when the feedback stopped.
      - blocks reliability
