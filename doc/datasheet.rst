@@ -331,7 +331,12 @@ run.
    earlier ones, because the bench drives the banks from its own sources. The
    counters settle 101 ps after their clock at tt and 143 ps at ss. At ss
    with t_d = 44.4 ps the stamp sweep failed at positions 4 and 12 with the
-   earlier counter windows, and it has not been repeated with those of 4.3.
+   earlier counter windows. With those of 4.3 the sweep was repeated at the
+   fastest allowed t_d (44.4 ps, C = 900) on the nominal sample by hand
+   (``signoff sim`` of the capture bench with the bench's t_d set to
+   44.4 ps, decoded by ``benches/stamp.py``). At ss_hot and at ss, -40 C,
+   1.14 V, 18 edges over positions 0 to 15 gave no stamp error, and counter
+   A settled 140 and 162 ps after P0 (3.2 and 3.7 t_d).
 
 6.3 DCO and divider
    The blocks bench runs the transistor regulator, ring and DCO with the
