@@ -16,8 +16,10 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import loop_agreement  # noqa: E402
 import measure  # noqa: E402
+import sampled_loop  # noqa: E402
 
 
 # ============================================================================
@@ -959,6 +961,7 @@ def model_parameters(corner, ring, band, offset, dco):
         "dco_half_error_max_lsb":       dco["error_max"],
         "dco_req_latency_half_periods": dco["latency"],
         "static_offset_ps":             offset * 1e12,
+        "capture_lead_ps":              dco["capture_lead"] * 1e12,
     })
     return parameters
 
@@ -998,7 +1001,49 @@ def model_codes(text):
     return codes
 
 
-def model_agreement(corner, ring, band, fit, start, ten, waves):
+def ring_gaps(waves, vdd, plan):
+    """Ring phase (LSB) from each of the ten CKI edges to its CKR edge,
+    interpolated between P0 edges."""
+    ref = comparison_edges(waves, vdd, plan, TEN_CYCLES)
+    cki = edges(waves, "CKI", vdd)
+    ckr = edges(waves, "xtop.CKR", vdd)
+    p0 = edges(waves, "xtop.P0", vdd)
+    cki = np.array([cki[np.argmin(np.abs(cki - moment))] for moment in ref])
+    ckr = np.array([ckr[np.argmin(np.abs(ckr - moment))] for moment in cki])
+    if cki[0] < p0[0] or ckr[-1] > p0[-1]:
+        raise BenchError("the ten-cycle captures lie outside the ring's P0 edges")
+    if np.max(np.abs(ckr - cki)) > T_REF / 4:
+        raise BenchError("a CKR edge lies more than a quarter period from its CKI edge")
+    phase = 16 * np.interp(np.concatenate([cki, ckr]), p0, np.arange(p0.size))
+    return phase[TEN_CYCLES:] - phase[:TEN_CYCLES]
+
+
+def sent_codes(waves, vdd, plan):
+    """Codes (1/128 LSB) on HI and HF after each of the ten falling CKI edges."""
+    ref = comparison_edges(waves, vdd, plan, TEN_CYCLES)
+    return [int(round(code_at(waves, moment + T_REF / 2 + 2e-9, vdd) * 128)) for moment in ref]
+
+
+def measured_capture_lead(waves, vdd, plan, start):
+    """Capture lead (s) of the ten-cycle run: the ring's phase between the
+    capture clocks less the tracker's error, decoded from its codes."""
+    fields = sampled_loop.read_table(sampled_loop.PACKAGE)[start["n"]]
+    codes = sent_codes(waves, vdd, plan)
+    try:
+        errors = loop_agreement.tracker_errors(codes, start["code"], fields["kp_table"],
+                                               fields["ki_table"])
+        gaps = ring_gaps(waves, vdd, plan)
+        lead = loop_agreement.capture_lead(gaps, errors)
+    except loop_agreement.AgreementError as error:
+        raise BenchError(f"capture lead: {error}") from None
+    log("ten-cycle run: ring phase CKI to CKR by cycle (LSB) "
+        + " ".join(f"{gap:.2f}" for gap in gaps) + ", tracker errors "
+        + " ".join(str(error) for error in errors) + f", capture lead {lead:.3f} LSB "
+        f"({lead * start['td'] * 1e12:.1f} ps)")
+    return lead * start["td"]
+
+
+def model_agreement(corner, ring, band, fit, start, ten, waves, plan):
     """The model's ten-cycle case from the ten-cycle run's start, and the
     agreement figure between the two. This bench does not measure the DCO's
     request latency, so the model is run at every latency it takes and the
@@ -1007,6 +1052,7 @@ def model_agreement(corner, ring, band, fit, start, ten, waves):
     _, positions = ring_positions(edges(waves, "xtop.CKO", vdd, "both"),
                                   edges(waves, "xtop.P0", vdd), fit["t_out"])
     error_min, error_max = half_period_errors(positions)
+    lead = measured_capture_lead(waves, vdd, plan, start)
 
     # The static offset is taken in the deck itself, from the first port
     # error less the first CKR lag, so that the model starts from the same
@@ -1027,7 +1073,7 @@ def model_agreement(corner, ring, band, fit, start, ten, waves):
         f"{offset * 1e12:.1f} ps from the ten-cycle run's first comparison "
         f"({fit['static_offset'] * 1e12:.1f} ps in the delay fit), half periods "
         f"{error_min:+.3f} to {error_max:+.3f} LSB off a whole step from the ten-cycle run's "
-        "CKO edges")
+        f"CKO edges, capture lead {lead * 1e12:.1f} ps from the ten-cycle run's stamps")
     log("model ten-cycle run: not measured by this bench and set without effect on the case: "
         "ring sensitivity, supply rejection, output impedance and line regulation 0 (VRING and "
         "VDD held, no ripple), filter time constant 1 us (the regulator starts settled), direct "
@@ -1037,7 +1083,8 @@ def model_agreement(corner, ring, band, fit, start, ten, waves):
 
     values = []
     for latency in LATENCIES:
-        dco = {"latency": latency, "error_min": error_min, "error_max": error_max}
+        dco = {"latency": latency, "error_min": error_min, "error_max": error_max,
+               "capture_lead": lead}
         folder = corner["dir"] / f"model_latency{latency}"
         model = model_ten_errors(folder, model_parameters(corner, ring, band, offset, dco),
                                  start["td"], start["code"], ten["first_error"], n)
@@ -1201,8 +1248,9 @@ def agreement_from_folder(corner, n):
     log(f"ten-cycle start: lap {lap * 1e12:.1f} ps in the deck, start code "
         f"{start['code'] / 128:.4f}")
     waves = measure.read_raw(folder / "ten" / "ten.raw")
-    ten = ten_figures(waves, vdd, saved_plan(folder / "ten", n))
-    agreement = model_agreement(corner, ring, band, fit, start, ten, waves)
+    plan = saved_plan(folder / "ten", n)
+    ten = ten_figures(waves, vdd, plan)
+    agreement = model_agreement(corner, ring, band, fit, start, ten, waves, plan)
     log(f"agreement_pct = {agreement:.1f}")
     return 0
 
@@ -1311,7 +1359,8 @@ def main(argv=None):
         log(f"transistors = {transistors}")
         log(f"ten_wall_s = {runs['ten'].wall + runs['ten_start'].wall:.0f}")
         try:
-            agreement = model_agreement(corner, ring, band, fit, start, ten, results["ten"])
+            agreement = model_agreement(corner, ring, band, fit, start, ten, results["ten"],
+                                        plans["ten"])
             log(f"agreement_pct = {agreement:.1f}")
         except (BenchError, measure.MeasureError) as error:
             failures["agreement"] = f"model agreement: {error}"

@@ -17,6 +17,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 CYCLES = 10
+KICK_ROUND = 8
+KICK_SHIFT = 4
+INTEG_BITS = 9
+ERROR_SPAN = 32
 TEN_LINE = "ten-cycle run: error REF_CLK vs CLK_OUT by cycle (ps)"
 MODEL_KEY = "model_ten_error_ps"
 
@@ -80,6 +84,48 @@ def agreement_pct(transistors, model):
     if step == 0:
         raise AgreementError("the ten-cycle run starts without a phase step")
     return float(100 * np.max(np.abs(transistors - model)) / step)
+
+
+# ============================================================================
+# Capture lead
+# ============================================================================
+
+def kick(error, kp):
+    """Proportional kick (1/128 LSB) of the tracker for an error in LSB."""
+    return -((error * kp + KICK_ROUND) >> KICK_SHIFT)
+
+
+def tracker_errors(codes, preset, kp, ki):
+    """The tracker's error (LSB) on each comparison, decoded from the code it
+    sent after it. The integrator starts at the preset and takes each error
+    one comparison later, and the kick is the rest of the code."""
+    integrator = preset << INTEG_BITS
+    errors = []
+    for code in codes:
+        if errors:
+            integrator -= errors[-1] * ki
+        rest = code - (integrator >> INTEG_BITS)
+        matches = [error for error in range(-ERROR_SPAN, ERROR_SPAN + 1)
+                   if kick(error, kp) == rest]
+        if len(matches) != 1:
+            raise AgreementError(f"code {code} after {len(errors)} comparisons is no "
+                                 "tracker step from the preset")
+        errors.append(matches[0])
+    return errors
+
+
+def capture_lead(ring_gaps, errors):
+    """Mean of the ring's phase (LSB) between the reference and feedback
+    capture clocks less the error the tracker took from the stamps. A
+    positive lead is a feedback stamp short of the ring's phase."""
+    ring_gaps = np.asarray(ring_gaps, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ring_gaps.size != errors.size or ring_gaps.size < CYCLES:
+        raise AgreementError(f"{ring_gaps.size} ring phases and {errors.size} errors, "
+                             f"{CYCLES} of each needed")
+    if not np.all(np.isfinite(ring_gaps)):
+        raise AgreementError("ring phases are not all finite")
+    return float(np.mean(ring_gaps - errors))
 
 
 def main(argv):

@@ -39,6 +39,7 @@ module orgat_model
   real dco_req_latency_half_periods;   // counted from the one under way at REQ
   real dco_direct_vdd_ps_per_mv;       // tap edge to CLK_OUT, against VDD
   real static_offset_ps;               // CKI path minus CLK_OUT to CKR path
+  real capture_lead_ps;                // feedback stamp short of the ring's phase
 
   // fixed path delays of the model
   localparam real T_REF_NOMINAL = 40000.0;
@@ -207,6 +208,11 @@ module orgat_model
         $display("model: ERROR td_band%0d_ps is not positive", band_index);
         $fatal(1);
       end
+
+    // Only the loop bench's ten-cycle run measures the lead, so a parameter
+    // file without it runs with none, and the runner prints that.
+    if (!$value$plusargs("capture_lead_ps=%f", capture_lead_ps))
+      capture_lead_ps = 0.0;
   end
 
   // ==========================================================================
@@ -359,10 +365,12 @@ module orgat_model
     end
   endfunction
 
-  function automatic longint capture_steps(input real t);
+  // The feedback bank is given the lead, so its stamp falls that far short
+  // of the ring's phase at CKR, as the transistor banks do on average.
+  function automatic longint capture_steps(input real t, input real lead_ps);
     real phase;
     ring_advance(t);
-    phase = ring_anchor_phase;
+    phase = ring_anchor_phase - lead_ps / stage_last_ps;
     if (noise_capture_ps > 0.0)
       phase = phase + noise_capture_ps / stage_last_ps * gauss();
     capture_steps = longint'($floor(phase));
@@ -380,7 +388,7 @@ module orgat_model
   end
 
   always @(posedge cki) begin
-    ref_steps = capture_steps($realtime);
+    ref_steps = capture_steps($realtime, 0.0);
     refq  <= #(T_CQ) bank_word(ref_steps);
     reftg <= #(T_CQ) ~reftg;
   end
@@ -389,7 +397,7 @@ module orgat_model
 
   always @(posedge ckr) begin
     if (!feedback_stopped) begin
-      fb_steps = capture_steps($realtime);
+      fb_steps = capture_steps($realtime, capture_lead_ps);
       fbq  <= #(T_CQ) bank_word(fb_steps);
       fbtg <= #(T_CQ) ~fbtg;
     end

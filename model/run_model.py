@@ -30,6 +30,9 @@ REQUIRED_KEYS = [
     "dco_direct_vdd_ps_per_mv", "static_offset_ps",
 ]
 
+# Measured by the loop bench's ten-cycle run alone, so a file may leave it out
+OPTIONAL_KEYS = {"capture_lead_ps": 0.0}
+
 N_VALUES        = [4, 5, 6, 7, 8]
 FALLBACK_PHASES = [i / 8 for i in range(8)]
 FALLBACK_SIGNS  = [1, -1]
@@ -53,6 +56,12 @@ class NotLocked(FigureError):
 # Parameters
 # ============================================================================
 
+def number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FigureError(f"{path}: {key} is not a number ({value!r})")
+    return float(value)
+
+
 def load_params(path):
     """Parameter file as a dict of floats, every required key present."""
     try:
@@ -66,17 +75,25 @@ def load_params(path):
         raise FigureError(f"{path} has no " + ", ".join(missing))
     params = {}
     for key in REQUIRED_KEYS:
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise FigureError(f"{path}: {key} is not a number ({value!r})")
-        params[key] = float(value)
+        params[key] = number(path, key, data[key])
+    params["measured"] = [key for key in OPTIONAL_KEYS if key in data]
+    for key, default in OPTIONAL_KEYS.items():
+        params[key] = number(path, key, data.get(key, default))
     params["corner"] = str(data.get("corner", "unnamed"))
     params["source"] = Path(path).name
     return params
 
 
 def plusargs(params):
-    return [f"+{key}={params[key]:.9g}" for key in REQUIRED_KEYS]
+    return [f"+{key}={params[key]:.9g}" for key in REQUIRED_KEYS + list(OPTIONAL_KEYS)]
+
+
+def unmeasured_note(params):
+    missing = [key for key in OPTIONAL_KEYS if key not in params["measured"]]
+    if not missing:
+        return []
+    return [f"# not in {params['source']}, so set to " + ", ".join(
+        f"{key} {OPTIONAL_KEYS[key]:g}" for key in missing)]
 
 
 # ============================================================================
@@ -393,7 +410,7 @@ def figures(params, folder, cases, rtl=RTL):
     model = Model(params, folder, rtl)
     model.compile()
     lines = [f"# model figures at corner {params['corner']}, real-number model with the "
-             f"parameters of {params['source']}"]
+             f"parameters of {params['source']}"] + unmeasured_note(params)
     if "fallback" in cases:
         results = [fallback_figure(model, n_value) for n_value in N_VALUES]
         lines.append("# fallback_lock_us for N = " + ", ".join(map(str, N_VALUES)))
@@ -437,7 +454,10 @@ def main(argv=None):
             errors = ten_cycle_errors(params, folder, args.rtl, float(td_ps), int(preset),
                                       float(lag_ps), int(n_value))
             print(f"# ten-cycle model run at corner {params['corner']}: t_d {float(td_ps):g} ps, "
-                  f"preset {int(preset) / 128:.4f}, lag {float(lag_ps):g} ps, N {n_value}")
+                  f"preset {int(preset) / 128:.4f}, lag {float(lag_ps):g} ps, N {n_value}, "
+                  f"capture lead {params['capture_lead_ps']:g} ps")
+            for line in unmeasured_note(params):
+                print(line)
             print("\n".join(f"model_ten_error_ps = {error:.1f}" for error in errors))
             return 0
         cases = set(args.cases.split(","))

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop  # noqa: E402
 import loop_agreement  # noqa: E402
+import measure  # noqa: E402
 import run_model  # noqa: E402
 from loop import BenchError  # noqa: E402
 from loop_agreement import AgreementError  # noqa: E402
@@ -147,7 +148,7 @@ CORNER = {"name": "tt", "vdd": 1.2}
 RING = [{"td": td * PS, "vring": 0.8563, "current": current * 1e-6}
         for td, current in ((70.19, 446.8), (90.51, 441.5), (116.57, 435.1), (138.35, 430.9))]
 OFFSET = -41.4 * PS
-DCO = {"latency": 3, "error_min": -0.31, "error_max": 0.27}
+DCO = {"latency": 3, "error_min": -0.31, "error_max": 0.27, "capture_lead": 47.3 * PS}
 
 
 def test_model_parameters(tmp_path):
@@ -160,6 +161,7 @@ def test_model_parameters(tmp_path):
     assert parameters["dco_req_latency_half_periods"] == 3
     assert parameters["dco_half_error_min_lsb"] == -0.31
     assert parameters["zout_ohm"] == 0.0 and parameters["ring_s_pct_per_mv"] == 0.0
+    assert parameters["capture_lead_ps"] == pytest.approx(47.3)
 
     # the model runner takes the file whole
     path = tmp_path / "model_params.json"
@@ -167,6 +169,7 @@ def test_model_parameters(tmp_path):
     loaded = run_model.load_params(path)
     assert loaded["corner"] == "tt"
     assert loaded["td_band1_ps"] == pytest.approx(90.51)
+    assert loaded["capture_lead_ps"] == pytest.approx(47.3)
 
 
 def test_model_parameters_need_every_fit():
@@ -174,6 +177,9 @@ def test_model_parameters_need_every_fit():
         loop.model_parameters(CORNER, RING[:1] + [{}] + RING[2:], 0, OFFSET, DCO)
     with pytest.raises(KeyError):
         loop.model_parameters(CORNER, RING, 0, OFFSET, {"latency": 2})
+    with pytest.raises(KeyError):
+        loop.model_parameters(CORNER, RING, 0, OFFSET,
+                              {"latency": 2, "error_min": -0.31, "error_max": 0.27})
 
 
 def typed_parameters():
@@ -210,3 +216,166 @@ def test_model_run_failure_is_reported(tmp_path):
     parameters["td_band0_ps"] = -1.0
     with pytest.raises(BenchError):
         loop.model_ten_errors(tmp_path, parameters, 60.1 * PS, 5325, 300 * PS, 8)
+
+
+@pytest.mark.parametrize("lead_ps", [60.1, -60.1])
+def test_model_takes_the_capture_lead(tmp_path, lead_ps):
+    # A lead of one whole step takes exactly one LSB off every error the
+    # tracker sees, so its first kick is 2/128 smaller, while CKR still lands
+    # at the lag.
+    plain = typed_parameters()
+    leading = dict(plain, capture_lead_ps=lead_ps)
+    errors_plain = loop.model_ten_errors(tmp_path / "plain", plain, 60.1 * PS, 5325, 300 * PS, 8)
+    errors_lead = loop.model_ten_errors(tmp_path / "lead", leading, 60.1 * PS, 5325, 300 * PS, 8)
+    assert errors_lead[0] == pytest.approx(errors_plain[0], abs=1.0)
+    codes_plain = loop.model_codes((tmp_path / "plain" / "model_ten" / "ten_n8.log").read_text())
+    codes_lead = loop.model_codes((tmp_path / "lead" / "model_ten" / "ten_n8.log").read_text())
+    assert (codes_lead[0] - codes_plain[0]) * np.sign(lead_ps) == 2
+
+
+# =============================================================================
+# Capture lead
+# =============================================================================
+
+# codes after the ten comparisons of the tt ten-cycle run, from the preset
+# 35 + 93/128, with the N = 8 gains KP 33 and KI 49
+TT_CODES = [4565, 4564, 4568, 4570, 4571, 4571, 4567, 4571, 4571, 4571]
+TT_ERRORS = [4, 4, 2, 1, 0, 0, 2, 0, 0, 0]
+
+
+def codes_of(errors, preset, kp, ki):
+    integrator, codes = preset << 9, []
+    for index, error in enumerate(errors):
+        if index:
+            integrator -= errors[index - 1] * ki
+        codes.append((integrator >> 9) + loop_agreement.kick(error, kp))
+    return codes
+
+
+def test_kick():
+    assert [loop_agreement.kick(error, 33) for error in (-2, -1, 0, 1, 2, 5)] == \
+        [4, 2, 0, -2, -4, -10]
+
+
+def test_tracker_errors_known_answer():
+    assert loop_agreement.tracker_errors(TT_CODES, 4573, 33, 49) == TT_ERRORS
+    # twice the gain reads the same codes as half the errors, or not at all
+    with pytest.raises(AgreementError):
+        loop_agreement.tracker_errors(TT_CODES, 4573, 66, 49)
+
+
+def test_tracker_errors_either_sign():
+    errors = [-3, 5, -1, 0, 2, -2, 1, -4, 3, 0]
+    for sign in (1, -1):
+        wanted = [sign * error for error in errors]
+        codes = codes_of(wanted, 4573, 62, 98)
+        assert loop_agreement.tracker_errors(codes, 4573, 62, 98) == wanted
+
+
+def test_tracker_errors_refuse_a_code_no_step_gives():
+    codes = list(TT_CODES)
+    codes[3] -= 1
+    with pytest.raises(AgreementError):
+        loop_agreement.tracker_errors(codes, 4573, 33, 49)
+    with pytest.raises(AgreementError):
+        loop_agreement.tracker_errors([4573 - 200], 4573, 33, 49)
+
+
+def test_capture_lead_known_answer():
+    errors = np.array(TT_ERRORS, dtype=float)
+    assert loop_agreement.capture_lead(errors + 0.7, errors) == pytest.approx(0.7)
+    assert loop_agreement.capture_lead(errors - 0.3, errors) == pytest.approx(-0.3)
+    gaps = [4.38, 3.91, 2.37, 1.62, 1.26, 1.14, 2.11, 1.19, 1.05, 0.73]
+    assert loop_agreement.capture_lead(gaps, TT_ERRORS) == pytest.approx(0.676)
+
+
+def test_capture_lead_refuses_bad_inputs():
+    errors = np.zeros(10)
+    with pytest.raises(AgreementError):
+        loop_agreement.capture_lead(np.zeros(9), errors)
+    with pytest.raises(AgreementError):
+        loop_agreement.capture_lead(np.zeros(9), np.zeros(9))
+    with pytest.raises(AgreementError):
+        loop_agreement.capture_lead(np.append(np.zeros(9), np.nan), errors)
+
+
+# ---- Ring phase and codes in a run ---------------------------------------------
+
+RAMP = 20 * PS
+COMPARE = 45 * NS
+T_REF = 40 * NS
+
+
+def square(times, edges_at, high_first=False):
+    """A 0 to 1.2 V wave with linear ramps centred on the given edges."""
+    points_t, points_v = [0.0], [1.2 if high_first else 0.0]
+    level = high_first
+    for moment in edges_at:
+        points_t += [moment - RAMP / 2, moment + RAMP / 2]
+        points_v += [1.2 if level else 0.0, 0.0 if level else 1.2]
+        level = not level
+    return np.interp(times, points_t, points_v)
+
+
+def level_wave(times, changes, values):
+    """A code bit that takes each value from its change time on."""
+    wave = np.full(times.shape, 1.2 * values[0])
+    for moment, value in zip(changes, values[1:]):
+        wave[times >= moment] = 1.2 * value
+    return wave
+
+
+def run_waves(lag_steps, codes, preset=4573):
+    """Ten cycles with CKR lag_steps ring steps behind CKI and the given
+    codes on HI and HF after each falling CKI edge."""
+    stop = COMPARE + 10.5 * T_REF
+    times = np.arange(0.0, stop, 5 * PS)
+    ref = COMPARE + T_REF * np.arange(-1, 11)
+    cki = ref + 180 * PS
+    ckr = cki + np.asarray(lag_steps, dtype=float) * TD
+    p0 = 0.5 * NS + 16 * TD * np.arange(int(stop / (16 * TD)))
+    waves = measure.Waveforms({"time": times,
+             "v(ref_clk)": square(times, np.sort(np.concatenate([ref, ref + T_REF / 2]))),
+             "v(cki)": square(times, np.sort(np.concatenate([cki, cki + T_REF / 2]))),
+             "v(xtop.ckr)": square(times, np.sort(np.concatenate([ckr, ckr + 2 * NS]))),
+             "v(xtop.p0)": square(times, np.sort(np.concatenate([p0, p0 + 8 * TD])))})
+    changes = ref[1:11] + T_REF / 2 + 300 * PS
+    for bit in range(8):
+        waves[f"v(hi{bit})"] = level_wave(times, changes,
+                                          [(code >> 7 >> bit) & 1 for code in [preset] + codes])
+    for bit in range(7):
+        waves[f"v(hf{bit})"] = level_wave(times, changes,
+                                          [(code >> bit) & 1 for code in [preset] + codes])
+    return waves
+
+
+def test_ring_gaps_known_answer():
+    plan = {"compare": COMPARE}
+    for lag in (2.5, -1.25):
+        waves = run_waves(np.full(12, lag), TT_CODES)
+        assert loop.ring_gaps(waves, 1.2, plan) == pytest.approx(np.full(10, lag), abs=0.02)
+
+
+def test_ring_gaps_refuse_a_lost_feedback_edge():
+    waves = run_waves(np.full(12, 2.5), TT_CODES)
+    times = waves["time"]
+    waves["v(xtop.ckr)"][times > COMPARE + 3 * T_REF] = 0.0
+    with pytest.raises(BenchError):
+        loop.ring_gaps(waves, 1.2, {"compare": COMPARE})
+    waves["v(xtop.ckr)"] = np.zeros_like(times)
+    with pytest.raises(measure.MeasureError):
+        loop.ring_gaps(waves, 1.2, {"compare": COMPARE})
+
+
+def test_measured_capture_lead(monkeypatch):
+    monkeypatch.setattr(loop, "log", lambda text: None)
+    lags = np.array([np.nan] + [error + 0.6 for error in TT_ERRORS] + [np.nan])
+    waves = run_waves(np.nan_to_num(lags, nan=1.0), TT_CODES)
+    start = {"n": 8, "code": 4573, "td": TD}
+    plan = {"compare": COMPARE}
+    assert loop.sent_codes(waves, 1.2, plan) == TT_CODES
+    assert loop.measured_capture_lead(waves, 1.2, plan, start) == pytest.approx(0.6 * TD,
+                                                                               abs=0.02 * TD)
+    # the same run read with another N's gains does not decode
+    with pytest.raises(BenchError):
+        loop.measured_capture_lead(waves, 1.2, plan, dict(start, n=4))

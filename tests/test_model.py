@@ -3,6 +3,7 @@
 # =============================================================================
 
 import cmath
+import json
 import math
 import pathlib
 import subprocess
@@ -235,7 +236,24 @@ def test_params_load_and_pass_as_plusargs():
     assert params["td_band1_ps"] == 77.5
     arguments = run_model.plusargs(params)
     assert "+td_band1_ps=77.5" in arguments
-    assert len(arguments) == len(run_model.REQUIRED_KEYS)
+    assert "+capture_lead_ps=0" in arguments
+    assert len(arguments) == len(run_model.REQUIRED_KEYS) + len(run_model.OPTIONAL_KEYS)
+    assert run_model.unmeasured_note(params) == [
+        "# not in model_params_tt.json, so set to capture_lead_ps 0"]
+
+
+def test_capture_lead_from_the_file(tmp_path):
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    path = tmp_path / "lead.json"
+    path.write_text(json.dumps(dict(data, capture_lead_ps=-47.3)))
+    params = run_model.load_params(path)
+    assert params["capture_lead_ps"] == -47.3
+    assert "+capture_lead_ps=-47.3" in run_model.plusargs(params)
+    assert run_model.unmeasured_note(params) == []
+    for value in ("47 ps", None, float("nan"), True):
+        path.write_text(json.dumps(dict(data, capture_lead_ps=value)))
+        with pytest.raises(FigureError):
+            run_model.load_params(path)
 
 
 @pytest.mark.parametrize("name", ["model_params_missing.json", "model_params_garbled.json",
