@@ -552,6 +552,29 @@ run.
    the bridge and d_cosim latency, so the behavioural ring starts late by
    the difference, which moves every tap and counter alike.
 
+   The settling run at tt was also made by hand at N = 4, 5 and 7 with the
+   present gain table and the same 2 ns start lag (loop bench with
+   ``--n``, about 65 min each). The table gives the figures.
+
+   ====== ============= ================ ======================================
+   N      LOCK          Error after lock First errors (ps)
+   ====== ============= ================ ======================================
+   4      edge 4, held  42.9 ps          1978, 1915, 5993, -36, -29
+   5      edge 9, held  141.4 ps         1979, 1916, -4534, 738, 675, 471, 338
+   7      edge 4, held  58.9 ps          1995, 1932, -2623, -19, -13
+   ====== ============= ================ ======================================
+
+   At N = 5 the one-shot shift left 738 ps, which the tracker took five
+   more cycles to remove, as the shift count's neglect of the DCO's latency
+   predicts (6.5). In the same run the bench's check of the behavioural
+   blocks found counter B stepping from 0x06 to 0x13 over laps 537 to 539
+   of 577, with one lap missing its output edges, and the run was failed.
+   The reference edge at 605 ns falls in that stretch, and whether its
+   stamp was read from the faulty counter has not been checked. The Icarus
+   outputs of d_cosim can arrive out of order when an edge cuts a step,
+   which is why the bench sets the d_cosim latency longer than the largest
+   step, and the cause here has not been traced.
+
    The ten-cycle deck holds 2736 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1119.7 ps against 1123.0 ps
    in the ring fit and gave the start code 35.7266 against 35.6172. The
@@ -621,7 +644,7 @@ run.
    passives at ff it lowers VRING by 38 mV, so band 0 runs at 85.1 ps and
    no band fits (CAL_FAIL). The reference must follow the passives less
    closely before these crossings are met. The settling runs at tt for
-   N = 4 and N = 6 locked at edge 4 with 42.9 and 57.4 ps after lock.
+   other N are in 6.6.
 
 7 Open items
 ------------
