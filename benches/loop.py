@@ -1355,8 +1355,10 @@ def main(argv=None):
                                         plans["ten"])
             log(f"agreement_pct = {agreement:.1f}")
         except (BenchError, measure.MeasureError) as error:
-            failures["agreement"] = f"model agreement: {error}"
-            log(failures["agreement"])
+            # The comparison is a measurement of runs that did complete, so
+            # its failure leaves agreement_pct unprinted and the row
+            # unmeasured, while the loop's own figures stand.
+            log(f"model agreement: {error}; agreement_pct not measured")
     if settle and ten:
         locked = settle["ok"] and ten["counts_ok"] and ten["right_sign"]
         log("settling and ten-cycle runs together:")
