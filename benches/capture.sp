@@ -23,7 +23,12 @@
 .param tck0   = {t0 + lap + 0.5*td}
 .param tckper = {17.25*td}
 
-vdd    VDD  0  {vdd}
+* The run starts from zero on every node with the supply ramping (uic).
+* Some mismatch samples at ss and -40 C leave no DC operating point
+* (singular matrix at PSP noise nodes of the lap counters), and ngspice's
+* transient fallback then fails at the first time point.
+.param tup    = 200p
+vdd    VDD  0  pwl(0 0 {tup} {vdd})
 vss    VSS  0  0
 
 * ---- Start and reset -------------------------------------------------------
@@ -31,7 +36,7 @@ vss    VSS  0  0
 * RSTN rises about 2 t_d ahead of the first CA edge at the pins, the short
 * end of the ring's START-to-P0 delay. The 25 ps offset above covers the
 * slower CA driver, and the bench prints the gap it got.
-vrst   rstin  0  pwl(0 {vdd} {trst-tedge/2} {vdd} {trst+tedge/2} 0)
+vrst   rstin  0  pwl(0 0 {tup} {vdd} {trst-tedge/2} {vdd} {trst+tedge/2} 0)
 xrst   RSTN   rstin  VDD VSS  sg13g2_inv_1
 crst   RSTN   VSS  3f
 
@@ -204,7 +209,8 @@ clqftg  tgf   VSS  3f
 * ---- Analysis --------------------------------------------------------------
 
 .option klu method=trap
-.tran 5p 15.8n 0 20p
+.tran 5p 15.8n 0 20p uic
+.csparam vsup = {vdd}
 
 .control
 set num_threads=1
@@ -213,7 +219,7 @@ run
 * Skew is the worst gap between the 50 % crossings of the two banks' CKD
 * nets over all edges. Both are timed from the same source edge, so the
 * figure holds the kit-buffer paths as well as the banks' own buffers.
-let vhalf = 0.5 * mean(v(vdd))
+let vhalf = 0.5 * vsup
 let edges = 14
 let k = 1
 let worst = -1

@@ -49,6 +49,7 @@ T_START        = 20e-12
 DVDD           = 0.01
 R_GUESS        = 2000.0
 R_OPEN         = 1e12
+VRING_LOW      = 0.5
 WORKERS        = 2
 
 # The regulator's operating point under a resistor is not its state under
@@ -58,6 +59,14 @@ WORKERS        = 2
 WARM_TIME      = 50e-9
 WARM_KEEP      = 3 * 16 * 90e-12
 PRE_LAPS       = 12
+
+# Every transient starts with all nodes but these held at the last
+# operating point, with its own state over it. The unpowered logic at ss
+# and -40 C leaves ngspice no operating point of its own (singular matrix
+# at floating pass-gate and PSP noise nodes), and its fallback, a 10 us
+# transient from zero, ends with the regulator still starting.
+HELD_OUT         = {"vdd", "vdda", "vddb", "vss", "start", "band0", "band1"}
+HELD_OUT_BUFFERS = {"xbst", "xbb0", "xbb1"}
 
 
 class SweepError(RuntimeError):
@@ -423,13 +432,50 @@ def regulator_nodes(waves):
     return state
 
 
+def held_nodes(waves):
+    """Every node of an operating point that a transient may start from.
+
+    Sources, supplies, device-internal and thermal nodes are left out, and so
+    are START and the band bits with their buffers, which differ between the
+    runs that start from one operating point."""
+    held = {}
+    for name, values in waves.items():
+        node = name[2:-1] if name.lower().startswith("v(") else ""
+        lower = node.lower()
+        if (not node or "#" in lower or lower.startswith("n.") or lower.endswith(".dt")
+                or lower.endswith("_src") or lower in HELD_OUT
+                or lower.split(".")[0] in HELD_OUT_BUFFERS):
+            continue
+        held[node] = float(values[0])
+    if "vring" not in {node.lower() for node in held} or len(held) < 2:
+        raise SweepError("the operating point holds no nodes to start from")
+    return held
+
+
+def start_state(setup, band, state):
+    """Nodes a transient starts from: the last operating point, with the
+    given state over it. The band capacitors' switch nodes are left out when
+    the band differs from that of the operating point."""
+    base, base_band = setup.get("held", ({}, band))
+    merged = {node: value for node, value in base.items()
+              if band == base_band or not node.lower().startswith("xring.xb")}
+    merged.update(state)
+    return merged
+
+
 def regulator_state(setup, band, load, tag):
     """Regulator at its operating point under a resistor, the ring held."""
     parameters = base_parameters(band, 1e-9, mode=0, r_hold=load)
     run = Run(setup["folder"], f"op_{tag}", setup["header"], setup["netlist"], parameters)
     waves = run.run()
     setup["walls"].append(run.wall)
-    return regulator_nodes(waves)
+    setup["held"] = (held_nodes(waves), band)
+    state = regulator_nodes(waves)
+    vring = next(value for node, value in state.items() if node.lower() == "vring")
+    if not VRING_LOW < vring < setup["vdd"]:
+        raise SweepError(f"the regulator's operating point has VRING {vring:.4f} V, see "
+                         f"{run.folder}")
+    return state
 
 
 def warm_state(setup, band, state, tag):
@@ -438,7 +484,7 @@ def warm_state(setup, band, state, tag):
     parameters = base_parameters(band, T_START + WARM_TIME, mode=2)
     parameters["t_keep"] = T_START + WARM_TIME - WARM_KEEP
     run = Run(setup["folder"], f"warm_{tag}", setup["header"], setup["netlist"],
-              parameters, state)
+              parameters, start_state(setup, band, state))
     waves = run.run()
     setup["walls"].append(run.wall)
     snapshot = {}
@@ -457,7 +503,7 @@ def ring_run(setup, band, state, laps_time, tag):
     """t_d, mean VRING and ring current from the warm state, DCO in reset."""
     stop = T_START + PRE_LAPS * laps_time
     run = Run(setup["folder"], f"td_{tag}", setup["header"], setup["netlist"],
-              base_parameters(band, stop), state)
+              base_parameters(band, stop), start_state(setup, band, state))
     waves = run.run()
     setup["walls"].append(run.wall)
     return ring_figures(waves, setup["vdd"], 1)
@@ -522,6 +568,7 @@ def settled_band(setup):
     state = regulator_state(setup, band, load, f"b{band}_load")
     snapshot, ring = warm_state(setup, band, state, f"b{band}_load")
     ring = ring_run(setup, band, snapshot, 16 * ring["td"], f"b{band}")
+    snapshot = start_state(setup, band, snapshot)
     log(f"band {band} measured: t_d {ring['td'] * 1e12:.3f} ps, C {T_REF / ring['td']:.2f}, "
         f"VRING {ring['vring']:.4f} V (span {ring['vring_span'] * 1e3:.2f} mV), ring "
         f"{ring['current'] * 1e3:.4f} mA against {ring['vring'] / load * 1e3:.4f} mA in the "

@@ -82,6 +82,10 @@ R_RING_GUESS   = 2200.0
 VRING_GUESS    = 1.0
 VRING_LOW      = 0.5
 
+# nodes of the delay deck driven by sources, never held by .ic
+DRIVEN = ({"vdd", "vdda", "vddb", "vss", "bs0", "bs1"} | {f"hi{bit}" for bit in range(8)}
+          | {f"hf{bit}" for bit in range(7)} | {f"n{bit}" for bit in range(4)})
+
 # regulator settled from a supply ramp: 2 us ramp, 100 us run, which covers
 # seven of the reference filter's slowest time constants (12.9 us)
 LDO_RAMP       = 2e-6
@@ -417,10 +421,44 @@ def delay_fit(corner, ring, band, state, n):
     stop = t_drstn + 32 * td + 5 * (hi + 1) * td + 1e-9
     values = {"vdd_start": 0.0, "t_start": 0.5e-9, "t_drstn": t_drstn, "t_edge": t_edge,
               **bits("band", band, 2), **bits("hi", hi, 8), **bits("hf", hf, 7), **bits("n", n, 4)}
+
+    # The unpowered logic at ss and -40 C leaves the deck no operating point
+    # of its own, so the fit starts with every node held at one taken first
+    # with 1 TOhm shunts and the regulator held at its own operating point.
+    ic = state_lines(state, [("xldo", "VRING")], "ic")
+    first = Run(corner, "delay_op", "loop_delay.sp", "delay_op.raw",
+                parameter_lines(corner, {**values, "op_only": 1}, stop), ic)
+    point = first.run()
+    if "transient op started" in first.log_text().lower():
+        raise BenchError(f"the delay deck's operating point fell back to a transient, "
+                         f"see {first.folder}")
+    vring = float(point["v(VRING)"][0])
+    if abs(vring - state["vring"]) > 0.01:
+        raise BenchError(f"the delay deck's operating point has VRING {vring:.4f} V against "
+                         f"{state['vring']:.4f} V in the regulator's own")
+    held = held_lines(point, state)
     run = Run(corner, "delay_fit", "loop_delay.sp", "delay_fit.raw",
-              parameter_lines(corner, values, stop),
-              state_lines(state, [("xldo", "VRING")], "ic"))
+              parameter_lines(corner, {**values, "op_only": 0}, stop), held + ic)
     return delay_figures(run.run(), vdd, td, code, t_edge)
+
+
+def held_lines(waves, state):
+    """.ic lines for every node of an operating point that no source drives
+    and the regulator's state does not give."""
+    given = {"vring"} | {f"xldo.{node}".lower() for node in state["nodes"]}
+    values = []
+    for key, trace in waves.items():
+        lower = key.lower()
+        if not lower.startswith("v(") or "#" in lower:
+            continue
+        node = lower[2:-1]
+        if (node in given or node.startswith("n.") or node.endswith(".dt")
+                or node.endswith("_src") or node in DRIVEN):
+            continue
+        values.append(f"v({node})={float(trace[0]):.6f}")
+    if len(values) < 2:
+        raise BenchError("the delay deck's operating point holds no nodes to start from")
+    return [".ic " + " ".join(values[start:start + 6]) for start in range(0, len(values), 6)]
 
 
 def delay_figures(waves, vdd, td, code, t_edge=1e-9):

@@ -108,9 +108,22 @@ cw_b7       B7       VSS  {tap_load - 1f}
 cw_cki      CKI      VSS  {8f}
 cw_ckr      CKR      VSS  {8f}
 
+.csparam op_only = {op_only}
+
+* op_only gives the operating point that the fit starts from, as the first
+* point of a 1 ps run with the regulator held by .ic and 1 TOhm from every
+* node to ground, so that the unpowered logic leaves no singular matrix.
+* The fit holds every node at that point by .ic and has no shunts.
 .control
 set num_threads=1
 set rndseed=1
+if op_only = 1
+  option rshunt=1e12
+  save all
+  tran 1p 1p
+  write delay_op.raw
+  quit
+end
 save v(START) v(DRSTN) v(REF_CLK) v(CKI) v(P0) v(P8) v(CA) v(A1) v(CKO) v(CLK_OUT) v(CKF) v(CKR)
 tran $&t_step $&t_stop 0 $&t_step
 write delay_fit.raw

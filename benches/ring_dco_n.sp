@@ -5,8 +5,7 @@ Orgat ring and DCO at the H of one N
 
 * Run from a folder that holds corner.spice (kit models, .temp, vdd, kit
 * cells and leaf cells) and ring_dco_n.param (code, band, timeline and the
-* state of the running ring and regulator), both written by
-* benches/dco_sweep.py.
+* node voltages the run starts from), both written by benches/dco_sweep.py.
 .include corner.spice
 .include ../spice/ldo.sp
 .include ../spice/ring.sp
@@ -170,10 +169,18 @@ cwhf6  HF6    VSS  3f
 * mode 0 is the regulator's operating point under rhold with the ring held
 * and the logic unpowered. mode 2 starts the ring from that state and keeps
 * every node from t_keep on, and its last point starts the measured runs
-* (mode 1).
+* (mode 1). Both start with every node but the sources and the START and
+* band inputs held by .ic, at the operating point with the run's own state
+* over it, so the unpowered logic leaves no transient without a starting
+* point.
+
+* The operating point alone takes 1 TOhm from every node to ground, because
+* the unpowered logic at ss and -40 C otherwise leaves a singular matrix. It
+* moves VRING by about 7 uV at tt, and no transient sees it.
 .control
 set num_threads=1
 if mode = 0
+  option rshunt=1e12
   save all
   op
   write ring_dco_n.raw

@@ -342,6 +342,36 @@ def test_run_without_its_vectors_fails():
         dco_sweep.analyse(waves, step, 1.2)
 
 
+def test_held_nodes_leave_out_sources_and_the_band_inputs():
+    waves = dco_sweep.measure.Waveforms(**{
+        "v(vring)": np.array([0.959]), "v(xldo.pg)": np.array([0.673]),
+        "v(start)": np.array([0.0]), "v(xbst.net1)": np.array([1.14]),
+        "v(band1)": np.array([0.0]), "v(xbb0.net1)": np.array([1.14]),
+        "v(hi2_src)": np.array([1.14]), "v(vdda)": np.array([1.14]),
+        "v(cko)": np.array([2e-5]), "v(xring.xb3.x0)": np.array([0.2]),
+        "v(xldo.xrs.dt)": np.array([0.0]), "i(vsense)": np.array([1e-9]),
+        "v(n.xdco.xtd1.xmn1.nsg13_lv_nmos#noi)": np.array([0.0])})
+    held = dco_sweep.held_nodes(waves)
+    assert held == {"vring": 0.959, "xldo.pg": 0.673, "cko": 2e-5, "xring.xb3.x0": 0.2}
+
+
+def test_held_nodes_need_vring():
+    waves = dco_sweep.measure.Waveforms(**{"v(xldo.pg)": np.array([0.673]),
+                                           "v(cko)": np.array([0.0])})
+    with pytest.raises(SweepError):
+        dco_sweep.held_nodes(waves)
+
+
+def test_start_state_puts_the_run_state_over_the_operating_point():
+    setup = {"held": ({"vring": 0.95, "cko": 0.0, "xring.xb3.x0": 0.2, "xring.n4": 0.9}, 0)}
+    same = dco_sweep.start_state(setup, 0, {"vring": 0.96, "xldo.pg": 0.67})
+    assert same == {"vring": 0.96, "cko": 0.0, "xring.xb3.x0": 0.2, "xring.n4": 0.9,
+                    "xldo.pg": 0.67}
+    other = dco_sweep.start_state(setup, 2, {"vring": 0.96})
+    assert "xring.xb3.x0" not in other and other["xring.n4"] == 0.9 and other["vring"] == 0.96
+    assert dco_sweep.start_state({}, 1, {"vring": 0.96}) == {"vring": 0.96}
+
+
 # ---- Whole run ----------------------------------------------------------------
 
 def square(t, rises, falls, low, high, ramp=20e-12):

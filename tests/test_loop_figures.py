@@ -422,3 +422,28 @@ def test_saved_plan(tmp_path):
     (tmp_path / "loop_param.sp").write_text(".param t_r3 = 4.5e-8x\n")
     with pytest.raises(BenchError):
         loop.saved_plan(tmp_path, 8)
+
+
+def test_held_lines_leave_out_sources_and_the_regulator():
+    state = {"vring": 0.9591, "nodes": {"nb": 0.412, "pg": 0.67}}
+    waves = measure.Waveforms(**{
+        "v(VRING)": np.array([0.95]), "v(xldo.nb)": np.array([0.41]),
+        "v(xldo.PG)": np.array([0.66]), "v(cko)": np.array([1.5e-5]),
+        "v(xdco.xmx10.net1)": np.array([-2e-6]), "v(hi3)": np.array([1.14]),
+        "v(start_src)": np.array([0.0]), "v(vdda)": np.array([1.14]),
+        "v(xldo.xrf.dt)": np.array([0.0]), "i(vdd)": np.array([1e-3]),
+        "v(n.xring.xt1.xmn2.nsg13_lv_nmos#noi)": np.array([0.0]),
+        "v(xring.n4)": np.array([0.95])})
+    text = " ".join(loop.held_lines(waves, state))
+    assert "v(cko)=0.000015" in text
+    assert "v(xdco.xmx10.net1)=-0.000002" in text
+    assert "v(xring.n4)=0.950000" in text
+    for absent in ("vring", "xldo", "hi3", "start_src", "vdda", "#noi", "i(vdd"):
+        assert absent not in text
+
+
+def test_held_lines_need_nodes():
+    state = {"vring": 0.9591, "nodes": {"nb": 0.412}}
+    waves = measure.Waveforms(**{"v(VRING)": np.array([0.95]), "v(vdd)": np.array([0.0])})
+    with pytest.raises(BenchError):
+        loop.held_lines(waves, state)
