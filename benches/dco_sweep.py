@@ -398,9 +398,12 @@ class Run:
         self.wall = time.monotonic() - self.started
         self.log_file.close()
         text = (self.folder / "ring_dco_n.log").read_text(errors="replace")
+        # A transient operating point starts from zero and ignores .ic, so
+        # its state is never the one the run was given.
         errors = [line for line in text.splitlines()
                   if line.lower().startswith("error") or "timestep too small" in line.lower()
-                  or "simulation(s) aborted" in line.lower()]
+                  or "simulation(s) aborted" in line.lower()
+                  or "transient op started" in line.lower()]
         if code != 0 or errors or not self.raw.is_file():
             detail = "; ".join(errors[:3]) or f"exit {code}"
             raise SweepError(f"{self.name} failed ({detail}), see {self.folder}")
