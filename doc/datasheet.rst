@@ -333,7 +333,7 @@ run.
    each corner (schematic).
 
    =============================== ========== ========== ==========
-   Figure                          tt         ss_hot     ff_cold
+   Figure                             tt         ss_hot     ff_cold
    =============================== ========== ========== ==========
    N reached (of 5)                5          5          5
    Frequency error, N = 4 (%)      -0.052     +0.002     -0.018
@@ -574,8 +574,11 @@ run.
    revision, whose blocks are those of this one. The first two are ss MOS
    at 1.14 V and -40 C with wcs passives, and ff MOS at 1.14 V and 125 C
    with bcs passives. The passive crossings are ss MOS with bcs passives at
-   1.14 V and 125 C, and ff MOS with wcs passives at 1.26 V and -40 C. The
-   table gives the figures (schematic, and model where it says so).
+   1.14 V and 125 C, and ff MOS with wcs passives at 1.26 V and -40 C. At
+   ss, -40 C the DCO sweep, the loop bench's fits and settling run and
+   the capture bench were run again on this revision, after the change of
+   operating points in section 7.10 of the design failures. The table
+   gives the figures (schematic, and model where it says so).
 
    =============================== ============ ============ ============ ============
    Figure                          ss, -40 C    ff, 125 C    ss, bcs      ff, wcs
@@ -587,27 +590,103 @@ run.
    Rejection at 2 MHz (dB)         -32.0        -38.9        -23.9        -41.2
    Line regulation (V/V)           0.032        0.032        0.065        0.022
    Ring TIE, 2 MHz ripple (ps)     76.4         26.9         118.7        34.1
-   Capture skew, 10 samples (ps)   27.4, one    15.5         not run      not run
-                                   sample fails
-   N reached (of 5)                no figure    5            not run      no band
-   Fallback lock (us, model)       no figure    9.4 to 22.3  not run      not run
-   Bandwidth (MHz, model)          no figure    1.80 to 1.94 not run      not run
-   Ripple TIE (ps, model)          no figure    57.6         not run      not run
-   Settling run, N = 8             no figure    edge 4,      not run      not run
-                                                88.5 ps
+   Capture skew, 10 samples (ps)   27.4         15.5         not run      not run
+   N reached (of 5)                5            5            not run      no band
+   DCO half-period error (LSB)     -2.67, +2.59 -0.96, +0.88 not run      not run
+   Lost, extra toggles             0, 0         0, 0         not run      not run
+   Fallback lock (us, model)       not run      9.4 to 22.3  not run      not run
+   Bandwidth (MHz, model)          not run      1.80 to 1.94 not run      not run
+   Ripple TIE (ps, model)          not run      57.6         not run      not run
+   Settling run, N = 8             edge 7,      edge 4,      not run      not run
+                                   102.8 ps     88.5 ps
    =============================== ============ ============ ============ ============
 
-   At ss, -40 C, 1.14 V the regulator and ring run, but the DC operating
-   points of the DCO sweep's warm-up, the loop bench's delay fit and one
-   capture sample do not converge, and ngspice's transient fallback leaves
-   the regulator off (VRING 0.05 V), so those benches give no figures. At
-   ff, 125 C, 1.14 V every row is met except fallback lock, which misses
-   12 us at N = 4, 5 and 8. With bcs passives at ss the reference lifts
-   VRING by 83 mV, which puts the pass device into triode, and with wcs
-   passives at ff it lowers VRING by 38 mV, so band 0 runs at 85.1 ps and
-   no band fits (CAL_FAIL). The reference must follow the passives less
-   closely before these crossings are met. The settling runs at tt for
-   N = 4 and N = 6 locked at edge 4 with 42.9 and 57.4 ps after lock.
+   At ss, -40 C the DCO sweep (run dco_ss_cold_lowv, one worker, 2807 s)
+   settled in band 0 with t_d = 67.73 ps, C = 590.6 and VRING 0.9594 V.
+   Every N was reached, with frequency errors of -0.0002, +0.061, -0.075,
+   -0.058 and -0.036 % for N = 4 to 8, known to 0.18 %. The half periods
+   were off their code by -2.67 to +2.59 LSB, more than twice the
+   -1.11 to +0.97 LSB at tt, the request latency was 4 half periods and
+   all 16 selects were used. From tap node to CLK_OUT the path took
+   1198 ps against 839 ps at tt. The loop bench's fits (run
+   loop_ss_cold_lowv_n8) gave band 0 with t_d = 67.68 ps, C = 591.0 and
+   308.5 ps from START to P0, and the delay fit gave code 36+120/128,
+   437.9 ps from tap to CKO, 337.4 ps from CKO to CKF, 257.6 ps from CKF
+   to CKR, 162.8 ps from CA to the counter outputs, 417.8/430.1 ps from
+   REF_CLK to CKI and a static offset of -59.2 ps. In the settling run
+   (N = 8, 3576 s) every port error stayed within 150 ps
+   from edge 6, LOCK rose at edge 7 (425.7 ns) and held to the end, and
+   the error after lock was 102.8 ps (limits 10 cycles and 150 ps). The
+   capture bench (run capture_ss_cold_s10, ``signoff sim`` at ss_hot with
+   the temperature at -40 C, 10 mismatch samples) gave a figure for every
+   sample. Sample 1, which had failed, gives a skew of 13.8 ps, and the
+   others agree with the earlier run within 0.02 ps. The skew is 0.88 to
+   27.4 ps, the worst in sample 9 (limit 40 ps), and RSTN rises 89.0 to
+   97.3 ps ahead of CA. The model was not run at this crossing.
+
+   The same benches were run at tt to check that the change of operating
+   points leaves their figures alone. The delay fit (run loop_tt_n8) gave
+   every figure of the CI run to the printed digit. Capture samples 1 and
+   2 gave skews of 10.52 and 2.84 ps against 10.522 and 2.84 ps, and
+   93.665 and 92.279 ps from RSTN to CA against 93.674 and 92.294 ps. The
+   DCO sweep (run dco_tt, one worker, 3045 s) gave t_d = 70.201 ps against
+   70.200 ps, N reached 5, frequency errors within 0.003 % of the CI run's
+   at N = 4, 5, 6 and 8, half-period errors of -1.108 to +0.970 LSB against
+   -1.127 to +0.984 LSB, and supply slopes of -1.609 and -0.615 ps/mV
+   against -1.592 and -0.607 ps/mV. At N = 7 the code C/2N lies within
+   0.001 LSB of a rounding step, so the code came out one fraction step
+   lower (40.6953) and the error was -0.007 % against -0.024 %. The small
+   differences come from the unpowered logic, which is now held at the
+   operating point at t = 0 instead of being solved with the run's own
+   inputs.
+
+   At ff, 125 C, 1.14 V every row is met except fallback lock, which
+   misses 12 us at N = 4, 5 and 8. The settling runs at tt for N = 4 and
+   N = 6 locked at edge 4 with 42.9 and 57.4 ps after lock.
+
+   With bcs passives at ss the reference lifts VRING by 83 mV, which puts
+   the pass device into triode, and with wcs passives at ff it lowers
+   VRING by 38 mV, so band 0 runs at 85.1 ps and no band fits (CAL_FAIL).
+   The cause is the bias core, whose NMOS pair runs in strong inversion
+   (about 250 mV of overdrive at ss_hot), so its current goes as about
+   R^-1.5 rather than 1/R. In the regulator's own operating point (2 kOhm
+   load, schematic) from wcs to bcs passives at ss, 125 C the core current
+   rises from 11.9 to 16.3 uA, the drop across RR by 16 mV and the NMOS
+   diode by 20 mV, and the divider multiplies the 36 mV on VF by 2.33.
+   A core in weak inversion would give a current of n V_T ln 8 / RS, so
+   the drop across RR would be a ratio of like resistors and only the
+   diode's logarithm of the current would remain. This was tried by hand
+   on a copy of the regulator whose NMOS devices sized from MNA (MNA, MNB,
+   MNK2, MNT and MNSU) are eight times wider, with RS shortened to 15 um
+   to keep the core current, RR lengthened to 26 um to keep the spread
+   between ss_hot and ff_cold, and R1 shortened to 35.7 um to put VRING
+   back at tt. Its regulator-and-ring runs (runs cand_tt to
+   cand_ff_cold_rc_wcs, schematic) are compared with the present ones in
+   the next table.
+
+   ================================== ========== ========== ========== ========== ========== ========== ==========
+   Figure                             tt         ss_hot     ff_cold    ss, -40 C  ff, 125 C  ss, bcs    ff, wcs
+   ================================== ========== ========== ========== ========== ========== ========== ==========
+   VRING (V), present                 0.856      0.935      0.791      0.959      0.798      1.018      0.753
+   VRING (V), wider core              0.853      0.909      0.788      0.950      0.735      0.958      0.765
+   C band 0, present                  571        600        559        593        720        742        470
+   C band 0, wider core               566        556        551        573        587        640        497
+   Pass margin (mV), present          227        55.9       373        86.4       187.7      -30.8      411.3
+   Pass margin (mV), wider core       230        82.7       376        95.8       253        31.5       399
+   Line regulation (V/V), present     0.029      0.042      0.023      0.032      0.032      0.065      0.022
+   Line regulation (V/V), wider core  0.027      0.050      0.022      0.032      0.073      0.051      0.021
+   ================================== ========== ========== ========== ========== ========== ========== ==========
+
+   The wider core cuts the passives' share of VRING from +83 and -38 mV
+   to +49 and -23 mV, but it was not taken into the design. Its line
+   regulation at ss_hot (0.0501 V/V) and at ff, 125 C (0.073 V/V) is over
+   the regulator's 0.05 V/V budget, it leaves C only 12 and 7 counts above the window at ss_hot and
+   ff_cold, the wcs crossing still fits no band (C = 497), and the bcs
+   crossing keeps 31.5 mV of pass margin against 50 mV. Of the 22 mV left
+   on VF from wcs to bcs at ss, 125 C, 15 mV come from the NMOS diode,
+   which still sees the whole core current. With ff_cold 15 counts above
+   the window, the wcs crossing can only fit a band once the passives move
+   VRING by less than about 6 mV there, so the diode's share must go too.
 
 7 Open items
 ------------

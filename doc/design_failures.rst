@@ -417,3 +417,21 @@ were on schematics with junction areas and estimated wire loads.
    now taken from the model's own band 0 delay, 1 % inside each end of the
    window.
 
+7.10 Operating points at ss, -40 C, 1.14 V
+   At ss, -40 C and 1.14 V with wcs passives the DC operating points of
+   the DCO sweep's regulator run, the loop bench's delay fit and capture
+   sample 1 did not converge. The logic on its unpowered supply, and in
+   the capture bench the lap counters, leave floating pass-gate nodes and
+   PSP noise nodes that make the matrix singular once gmin stepping ends.
+   ngspice then fell back to a transient from zero (10 us). In the DCO
+   sweep and the delay fit that is shorter than the regulator's start-up,
+   so it ended with the core running and VRING at 0.05 V, and in the
+   capture sample it failed at the first time point. The DCO sweep's
+   regulator operating point now has 1 TOhm from every node to ground
+   (7 uV on VRING at tt), and its transients start with every node held
+   by .ic at that point, so their own operating point is fixed. The delay
+   fit takes its starting point the same way, with the regulator held at
+   its own operating point. A run whose operating point falls back to a
+   transient now fails. The capture bench starts from zero on every node
+   and ramps its supply from 0 V (uic). The figures at tt and at the
+   crossing are in section 6.7 of the datasheet.
