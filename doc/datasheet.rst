@@ -614,7 +614,7 @@ run.
    1.14 V and 125 C, and ff MOS with wcs passives at 1.26 V and -40 C. At
    ss, -40 C the DCO sweep, the loop bench's fits and settling run and
    the capture bench were run again on this revision, after the change of
-   operating points in section 7.10 of the design failures. The table
+   operating points in section 7.11 of the design failures. The table
    gives the figures (schematic, and model where it says so).
 
    =============================== ============ ============ ============ ============
