@@ -225,6 +225,38 @@ were on schematics with junction areas and estimated wire loads.
    tap paths must be matched in the DCO to close the fallback row. This is
    open.
 
+4.9 Slow even taps in the DCO, a fix tried and not taken
+   Probes of the ring-and-DCO deck (N = 5, 30 ns from the blocks bench's
+   warm state, every node saved) placed most of the pattern of 4.8 in the
+   DCO's tap buffers. An even tap is driven by one small inverter in the
+   ring and rises in about 210 ps at ss_hot (10 to 90 %), against 65 ps
+   for an odd tap (155 and 60 ps at tt). Each inverter after it starts
+   late, by 31 ps in the first tap buffer, 26 ps in the second and 16 ps
+   in the restoring inverter after the second mux level. From P to CKP an
+   even tap took 752 ps and an odd tap 668 ps at ss_hot, and 506 and
+   484 ps at tt. Taps 0 and 10 were another 30 to 40 ps late, because each
+   also clocks an arm flop.
+
+   A DCO with the even taps' first buffer skewed low (0.8 um n, 0.2 um p),
+   the arm flops clocked through two inv1 behind TD0 and TD10, and wider
+   restoring inverters after the second level (1.2 um p, 0.4 um n) was run
+   by N from the warm states of the whole CI run of 6c2aaf3 (1139 devices
+   against 1131). It lost no toggle. At ss_hot the tap error fell from
+   2.1 to 3.3 LSB to 0.8 to 1.5 LSB, but at tt it stayed near 1.2 LSB and
+   at ff_cold it grew from 0.9 to 1.3 LSB to 1.2 to 1.7 LSB, because the
+   ring's own even taps lead the odd ones by about 30 ps at tt and 60 ps at
+   ff_cold at P, which the slow even path of the present DCO partly
+   cancels. With -0.96 to +1.20 LSB of half-period error at ss_hot the
+   model's fallback case still held no lock within 60 us at any N. The
+   first version, without the wider restoring inverters, lost 8 toggles at
+   N = 7 at ss_hot. There the select change reaches the first mux level
+   about 175 ps after TD14 falls, the earlier even edge cut tap 14's low
+   phase at MUXO from 233 to 169 ps, and it did not toggle. That fire has
+   little margin in the present DCO too. The whole ring-and-DCO sweep was
+   not run on the final version, so it was not taken. The even and odd
+   taps must be matched at their source, in the ring's tap buffers, and
+   the DCO's path after them kept equal for both.
+
 5 Controller
 ------------
 
