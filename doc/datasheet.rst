@@ -408,14 +408,14 @@ run.
    Fallback lock, N = 6 (us)       60.0       60.0       60.0
    Fallback lock, N = 7 (us)       27.9       60.0       60.0
    Fallback lock, N = 8 (us)       27.9       60.0       20.7
-   Bandwidth, N = 4 (MHz)          1.753      1.664      1.772
+   Bandwidth, N = 4 (MHz)          1.752      1.664      1.772
    Bandwidth, N = 5 (MHz)          1.761      1.827      1.761
-   Bandwidth, N = 6 (MHz)          1.747      1.772      1.699
-   Bandwidth, N = 7 (MHz)          1.758      1.889      1.787
-   Bandwidth, N = 8 (MHz)          1.710      1.689      1.708
+   Bandwidth, N = 6 (MHz)          1.746      1.772      1.698
+   Bandwidth, N = 7 (MHz)          1.757      1.889      1.787
+   Bandwidth, N = 8 (MHz)          1.708      1.689      1.709
    Peaking, worst over N (dB)      1.30       1.29       1.24
-   Ripple TIE at N = 8 (ps)        82.8       60.9       60.6
-   TIE without ripple (ps p-p)     238.3      374.2      195.5
+   Ripple TIE at N = 8 (ps)        82.6       60.9       61.3
+   TIE without ripple (ps p-p)     237.1      374.5      197.9
    Runs with a failed assertion    48         80         50
    =============================== ========== ========== ==========
 
@@ -534,14 +534,14 @@ run.
    ============================== ============== ============== ==============
    LOCK in the settling run       edge 4, held   edge 4, held   edge 4, held
    Largest error after lock (ps)  36.0           97.9           98.9
-   Settling run wall time (s)     3619           3193           3400
+   Settling run wall time (s)     3484           3181           3380
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
-   Static error (ps)              85.8
+   Static error (ps)              84.3
    Period jitter (ps p-p)         180.3
    Power (mW)                     3.36
-   Model agreement (%)            48.3
+   Model agreement (%)            32.1
    ============================== ============== ============== ==============
 
    In every settling run the first two port errors carry the 2 ns start
@@ -579,8 +579,8 @@ run.
    cells). Its pre-run at tt measured a lap of 1119.7 ps against 1123.0 ps
    in the ring fit and gave the start code 35.7266 against 35.6172. The
    first comparison saw CKR 300 ps late and moved the code to 35.6641, and
-   the port errors of the ten cycles were 304, 270, 166, 111, 89, 74, 148,
-   79, 75 and 50 ps. The static error is the mean of cycles 5 to 10 at tt
+   the port errors of the ten cycles were 304, 270, 166, 111, 89, 72, 147,
+   77, 73 and 48 ps. The static error is the mean of cycles 5 to 10 at tt
    on the schematic ring (the specification's row is stated at ss_hot on
    the extracted ring). The period jitter covers every output period after
    the first comparison of a noiseless run, so it holds the dither, the
@@ -588,7 +588,7 @@ run.
    mean supply power of the transistors (2.80 mW) plus an estimate of the
    controller's (0.56 mW, from its synthesised netlist of 14029 cells on
    the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   The ten-cycle pre-run and run took 5120 s together, so the run is made
+   The ten-cycle pre-run and run took 4994 s together, so the run is made
    at tt only. The lock transient at tt is in doc/lock_transient.png.
 
    After the ten-cycle run the bench runs the model's ten-cycle case from
@@ -596,14 +596,22 @@ run.
    lap in the deck, the ring fit's t_d of every band, VRING and current,
    and the half periods of the run's own CKO edges (-0.39 to +0.57 LSB off a
    whole step). The static offset (-3.0 ps) is taken from the run's first
-   comparison. The bench does not measure the DCO's request latency, so
-   the model is run at 2, 3 and 4 half periods and the worst is taken. The
-   model's errors were 304, 295, 182, 106, 98, -15, 13, -63, -72 and
-   -44 ps at a latency of 4, so the agreement is 48.3 % of the 304 ps
-   step. The model moved the code to 35.6484 at the first correction
-   against 35.6641 on transistors, and it has no source of the +86 ps
-   static error of the transistor loop, while it places CLK_OUT on whole
-   taps (70 ps, 23 % of the step).
+   comparison. The feedback stamps of the transistor run fall short of the
+   ring's phase between CKI and CKR, which the bench measures from the
+   run's own waveforms: the tracker's errors, decoded from the codes on HI
+   and HF, were 4, 4, 2, 1, 0, 0, 2, 0, 0 and 0 LSB against a ring phase of
+   4.38 to 0.71 LSB, a capture lead of 0.658 LSB (46.1 ps), and the
+   model's feedback capture takes the ring's phase less that lead (Design
+   failures, section 7.10). The bench does not measure the DCO's request
+   latency, so the model is run at 2, 3 and 4 half periods and the worst
+   is taken. The model's errors were 304, 295, 182, 106, 98, 125, 49, 40,
+   68 and -8 ps at every latency, and the first correction moved the code
+   to 35.6641 on both, so the agreement is 32.1 % of the 304 ps step. The
+   largest difference is at cycle 7, where the transistor loop moved 75 ps
+   late with its code held. No single lead reproduces all ten errors,
+   because the feedback capture samples near a tap edge, where each stamp
+   turns on the select-dependent error of the CLK_OUT edge and on the tap
+   INL, which the model carries only as an even and odd error.
 
 6.7 Crossings
    The shortest bench of each block was run once by hand, outside CI, at

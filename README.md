@@ -38,6 +38,7 @@ section named in the last column.
 | t_d, band 0 | 66.7 to 71.6 ps over the corners | blocks bench, regulator-and-ring run | 44.4 to 73.5 ps in the chosen band | 6.1 |
 | Rejection at 2 MHz | -32.0 to -39.1 dB, corners and crossings | blocks bench, regulator-and-ring run | | 6.1 |
 | Ring TIE, 10 mV at 2 MHz | 76.4 ps worst (ss, -40 C, 1.14 V, by hand) | blocks bench, regulator-and-ring run | budget 95 ps | 6.1 |
+| Stamp sweep at t_d = 44.4 ps | no stamp error at ss_hot and at ss, -40 C, 1.14 V (nominal sample, by hand) | capture bench | | 6.2 |
 | Pass margin | 55.9 mV worst (ss_hot) | blocks bench, regulator-and-ring run | budget 50 mV | 6.1 |
 | Regulator start from EN | about 305 us at ss, -40 C | hand run | SETTLE, 96 us | 6.1 |
 | N reached | 5 of 5 at every corner | blocks bench, ring-and-DCO runs | 5 | 6.3 |
@@ -45,15 +46,15 @@ section named in the last column.
 | Fallback lock from 10 % | no lock held within 60 us at most N (20.7 us at N = 8, ff_cold) | model, blocks bench | 12 us | 6.4 |
 | Bandwidth | 1.66 to 1.89 MHz over every N and corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
 | Peaking | 1.30 dB worst | model, blocks bench | 2 dB | 6.4 |
-| Ripple TIE | 82.8 ps worst (tt) | model, blocks bench | 150 ps | 6.4 |
+| Ripple TIE | 82.6 ps worst (tt) | model, blocks bench | 150 ps | 6.4 |
 | Logic bench | 730 failed checks in 57 of 70 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
-| Capture skew, 10 mismatch samples | 17.4 ps worst at tt | capture bench | 40 ps | 6.2 |
-| Lock cycles | 4 at every corner | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
+| Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 | loop bench, settling run | 10 (stretch 7) | 6.6 |
 | Largest error after lock | 36.0 ps (tt), 97.9 ps (ss_hot), 98.9 ps (ff_cold) | loop bench, settling run | 150 ps | 6.6 |
-| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 304 to 50 ps | loop bench, ten-cycle run | | 6.6 |
-| Model against transistors, phase step | 48.3 % at tt, largest cycle-by-cycle difference over the first error | loop bench, ten-cycle run and model | 20 % | 6.6 |
-| Static error, REF_CLK to CLK_OUT | 85.8 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps`) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
+| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 304 to 48 ps | loop bench, ten-cycle run | | 6.6 |
+| Model against transistors, phase step | 32.1 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (46.1 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
+| Static error, REF_CLK to CLK_OUT | 84.3 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps`) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
 | Period jitter, peak-to-peak | 180.3 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
 | Power at 200 MHz | 3.36 mW at tt (2.80 mW transistors, 0.56 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2736 transistors | loop bench | budget 2000 | 6.6 |
@@ -92,18 +93,18 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of 6c2aaf3, on a clean clone with
-an empty HOME, took about 130 min, of which the sign-off took 7762 s,
-and ended SIGNOFF OPEN with every failing row on the pending list and both
-faults caught. The sign-off's rows took 90 min (5400 s) and the faults
-39 min after them, because each fault runs the blocks or logic bench
-again. That is over the 95 min budget and over the 120 min at which CI
-stops. The loop bench at tt sets the first part: its settling run took
-3619 s and its ten-cycle pre-run and run 5120 s, side by side. The
-settling decks at ss_hot and ff_cold, unchanged but for the gain table,
-took 3193 and 3400 s against 1918 and 2122 s in the previous whole run,
-which took 83 min, so the machine ran about 1.6 times slower in this one.
-The specification's aim is 30 min. The ten-cycle deck has to come down to
-its budget before the run can be made at every corner, and CI time is
-listed in `signoff/pending`. The commits after that run change only the
+On this 8-core machine a whole `.ci/run` of 6d485d4, on a clean clone with
+an empty HOME, took 5708 s (95 min) and ended SIGNOFF OPEN with every
+failing row on the pending list and both faults caught. The sign-off's
+rows took 5265 s and the faults 395 s after them. The loop bench at tt
+sets the length: after about 4 min of fits, its ten-cycle pre-run and run
+took 4994 s, beside a settling run of 3484 s. The ten-cycle run went at
+about 12.6 s per simulated ns while the blocks benches ran beside it, and
+at 7.3 s per ns alone. The blocks benches took 45 to 65 min a corner and
+the settling runs at ss_hot and ff_cold 3181 and 3380 s. The regulator
+fault is now judged by the regulator-and-ring runs at tt against the
+regulator's own budgets, which cut the faults from 39 min to under 7. The
+run is at the 95 min budget, so CI time stays listed in `signoff/pending`
+until the ten-cycle deck comes down to its 2000-device budget. The
+specification's aim is 30 min. The commits after that run change only the
 documents and the pending list.
