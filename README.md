@@ -100,7 +100,7 @@ rows took 5265 s and the faults 395 s after them. The loop bench at tt
 sets the length: after about 4 min of fits, its ten-cycle pre-run and run
 took 4994 s, beside a settling run of 3484 s. The ten-cycle run went at
 about 12.6 s per simulated ns while the blocks benches ran beside it, and
-at 7.3 s per ns alone. The blocks benches took 45 to 65 min a corner and
+at 7.3 s per ns alone. The blocks benches took 50 to 54 min a corner and
 the settling runs at ss_hot and ff_cold 3181 and 3380 s. The regulator
 fault is now judged by the regulator-and-ring runs at tt against the
 regulator's own budgets, which cut the faults from 39 min to under 7. The
