@@ -441,15 +441,9 @@ def held_nodes(waves):
     Sources, supplies, device-internal and thermal nodes are left out, and so
     are START and the band bits with their buffers, which differ between the
     runs that start from one operating point."""
-    held = {}
-    for name, values in waves.items():
-        node = name[2:-1] if name.lower().startswith("v(") else ""
-        lower = node.lower()
-        if (not node or "#" in lower or lower.startswith("n.") or lower.endswith(".dt")
-                or lower.endswith("_src") or lower in HELD_OUT
-                or lower.split(".")[0] in HELD_OUT_BUFFERS):
-            continue
-        held[node] = float(values[0])
+    held = {node: value for node, value in measure.circuit_nodes(waves).items()
+            if node.lower() not in HELD_OUT
+            and node.lower().split(".")[0] not in HELD_OUT_BUFFERS}
     if "vring" not in {node.lower() for node in held} or len(held) < 2:
         raise SweepError("the operating point holds no nodes to start from")
     return held

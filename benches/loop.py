@@ -442,16 +442,9 @@ def held_lines(waves, state):
     """.ic lines for every node of an operating point that no source drives
     and the regulator's state does not give."""
     given = {"vring"} | {f"xldo.{node}".lower() for node in state["nodes"]}
-    values = []
-    for key, trace in waves.items():
-        lower = key.lower()
-        if not lower.startswith("v(") or "#" in lower:
-            continue
-        node = lower[2:-1]
-        if (node in given or node.startswith("n.") or node.endswith(".dt")
-                or node.endswith("_src") or node in DRIVEN):
-            continue
-        values.append(f"v({node})={float(trace[0]):.6f}")
+    values = [f"v({node.lower()})={value:.6f}"
+              for node, value in measure.circuit_nodes(waves).items()
+              if node.lower() not in given | DRIVEN]
     if len(values) < 2:
         raise BenchError("the delay deck's operating point holds no nodes to start from")
     return [".ic " + " ".join(values[start:start + 6]) for start in range(0, len(values), 6)]

@@ -281,6 +281,22 @@ def read_wrdata(path, names=None):
 # Edges
 # =============================================================================
 
+def circuit_nodes(waves):
+    """Node voltages at the first point of a run, keyed by node name as
+    saved, without device-internal, noise, thermal and source nodes."""
+    nodes = {}
+    for name, values in waves.items():
+        if not name.lower().startswith("v("):
+            continue
+        node = name[2:-1]
+        lower = node.lower()
+        if ("#" in lower or lower.startswith("n.") or lower.endswith(".dt")
+                or lower.endswith("_src")):
+            continue
+        nodes[node] = float(values[0])
+    return nodes
+
+
 def crossings(t, v, level, edge="rise"):
     """Times at which v passes level, found by linear interpolation.
 

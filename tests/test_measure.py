@@ -418,3 +418,18 @@ def test_worst_refuses_empty_and_nan():
         measure.worst([1.0, float("nan")])
     with pytest.raises(MeasureError, match="not numeric"):
         measure.worst(["high", 1.0])
+
+
+# ---- Operating-point nodes ----------------------------------------------------
+
+def test_circuit_nodes_keep_circuit_nodes_only():
+    waves = measure.Waveforms(**{
+        "v(VRING)": np.array([0.95, 0.2]), "v(xdco.net1)": np.array([-2e-6]),
+        "v(start_src)": np.array([0.0]), "v(xldo.xrf.dt)": np.array([0.0]),
+        "v(n.xring.xt1.xmn2.nsg13_lv_nmos#noi)": np.array([0.0]),
+        "i(vdd)": np.array([1e-3])})
+    assert measure.circuit_nodes(waves) == {"VRING": 0.95, "xdco.net1": -2e-6}
+
+
+def test_circuit_nodes_of_no_voltage_are_empty():
+    assert measure.circuit_nodes(measure.Waveforms(**{"i(vdd)": np.array([1e-3])})) == {}
