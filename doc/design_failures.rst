@@ -449,7 +449,7 @@ were on schematics with junction areas and estimated wire loads.
    now taken from the model's own band 0 delay, 1 % inside each end of the
    window.
 
-7.10 Model's feedback stamps without the capture lead
+7.10 Model's feedback stamps without the capture offset
    The ten-cycle run at tt (schematic transistors) settled to a mean of 86
    ps over cycles 5 to 10, while the model from the same start went through
    zero to about -50 ps, which gave 48.3 % agreement. Decoded through the
@@ -462,14 +462,14 @@ were on schematics with junction areas and estimated wire loads.
    first error read 5 LSB instead of 4 and its later corrections pulled
    CLK_OUT early.
 
-   The loop bench now takes this capture lead from the ten-cycle run's own
-   waveforms, and the model's feedback capture takes the ring's phase less
-   the lead. The first correction then agrees (35.7266 to 35.6641 on both),
+   The loop bench now takes this capture offset from the ten-cycle run's
+   own waveforms, and the model's feedback capture takes the ring's phase
+   less the offset. The first correction then agrees (35.7266 to 35.6641 on both),
    and the kept tt run gives 32.6 % at request latencies of 2, 3 and 4 half
-   periods. The blocks bench does not measure the lead, so the model's
+   periods. The blocks bench does not measure the offset, so the model's
    corner figures are made without it.
 
-   No single lead reproduces all ten transistor errors. A sampling point
+   No single offset reproduces all ten transistor errors. A sampling point
    shared by both banks can move the mean by at most half a step, and 0.68
    LSB lies at that end, so the feedback capture is likely to sample close
    to a tap edge. Each feedback stamp then turns on the select-dependent
@@ -478,9 +478,9 @@ were on schematics with junction areas and estimated wire loads.
    which the model carries only as an even and odd tap error. The largest
    remaining difference is 99 ps at cycle 7, where the transistor loop
    moved 74 ps late with its code held. Model runs on the kept run with
-   other leads change only where the lead crosses the even and odd tap
+   other offsets change only where the offset crosses the even and odd tap
    errors: 40 to 76 ps gives the same figure and 7 to 39 ps gives 44.8 %. A
-   lead of 77 to 109 ps gives 17.3 %, but with the tracker's first error at
+   offset of 77 to 109 ps gives 17.3 %, but with the tracker's first error at
    3 LSB against the transistors' 4, so the model keeps the measured mean.
    From tap edge to CLK_OUT the run gives about 252 ps on rising edges
    against the model's 260 ps, and a direct path of 252 or 830 ps moved the

@@ -209,8 +209,8 @@ module orgat_model
         $fatal(1);
       end
 
-    // Only the loop bench's ten-cycle run measures the lead, so a parameter
-    // file without it runs with none, and the runner prints that.
+    // Only the loop bench's ten-cycle run measures this offset, so a
+    // parameter file without it runs with none, and the runner prints that.
     if (!$value$plusargs("capture_lead_ps=%f", capture_lead_ps))
       capture_lead_ps = 0.0;
   end
@@ -365,8 +365,8 @@ module orgat_model
     end
   endfunction
 
-  // The feedback bank is given the lead, so its stamp falls that far short
-  // of the ring's phase at CKR, as the transistor banks do on average.
+  // The feedback bank's stamp falls capture_lead_ps short of the ring's
+  // phase at CKR, as the transistor banks do on average.
   function automatic longint capture_steps(input real t, input real lead_ps);
     real phase;
     ring_advance(t);
