@@ -50,6 +50,10 @@ PHASE_MARGIN_MIN_DEG = 45.0
 LOAD_REG_MAX_MV = 2.0
 LINE_REG_MAX_V_PER_V = 0.05
 
+# The ten-cycle chain of the loop bench at tt sets the length of a whole
+# sign-off run, so this bench and its simulations yield the processor to it.
+NICE_BESIDE_TEN = 10
+
 # The first operating point only has to put VRING within the load
 # regulation of its final value, so any load near the ring's will do.
 RLOAD_START = 2000.0
@@ -332,6 +336,7 @@ def main(argv=None):
     parser.add_argument("--regulator", action="store_true",
                         help="the regulator-and-ring runs alone, checked against their budgets")
     arguments = parser.parse_args(argv)
+    os.nice(NICE_BESIDE_TEN)
     try:
         corner = Corner()
         figures, td, sens, used, regulator, ring = regulator_and_ring(corner)

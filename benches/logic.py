@@ -16,6 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONTROLLER = ["rtl/orgat_pkg.sv", "rtl/orgat_ctrl.sv"]
 MODEL      = ["model/orgat_model.sv"]
 
+# The ten-cycle chain of the loop bench at tt sets the length of a whole
+# sign-off run, so this bench yields the processor to it.
+NICE_BESIDE_TEN = 10
+
 # The controller bench has no corner, so the model runs with one fixed
 # parameter set, typed in from the blocks bench, tt, schematic.
 MODEL_PARAMS = {
@@ -157,6 +161,7 @@ def main():
                         help="run these cases of the controller bench alone and exit 1 "
                              "unless every one passes")
     arguments = parser.parse_args()
+    os.nice(NICE_BESIDE_TEN)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 

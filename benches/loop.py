@@ -42,6 +42,12 @@ LOCK_BOUND     = 150e-12
 # until the deck is cut to its budget, and the rows it feeds at the other
 # corners stay unmeasured and pending.
 TEN_CORNERS    = ("tt",)
+
+# The ring fits, the ten-cycle pre-run and the ten-cycle run follow each
+# other and set the length of a whole sign-off run, so every other run of
+# every bench yields the processor to them.
+NICE_BESIDE_TEN = 10
+
 REF_EDGE       = 100e-12
 CTRL_EDGE      = 50e-12
 MAX_STEP       = 20e-12
@@ -237,11 +243,12 @@ class Run:
         self.process = None
         self.wall = None
 
-    def start(self):
+    def start(self, nice=0):
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         self.log_file = open(self.folder / f"{self.name}.log", "w")
         self.started = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=self.folder,
+        self.process = subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", self.deck],
+                                        cwd=self.folder,
                                         env=environment, stdout=self.log_file,
                                         stderr=subprocess.STDOUT)
         return self
@@ -1288,6 +1295,10 @@ def main(argv=None):
     if arguments.agreement:
         return agreement_from_folder(corner, n)
     corner["dir"].mkdir(parents=True, exist_ok=True)
+    ten_here = arguments.only == "ten" or (arguments.only is None
+                                           and corner["name"] in TEN_CORNERS)
+    if not ten_here:
+        os.nice(NICE_BESIDE_TEN)
     vdd = corner["vdd"]
     log(f"corner {corner['name']}: {vdd} V, {corner['temp']} C, schematic with wire estimates, "
         f"N {n}")
@@ -1305,8 +1316,6 @@ def main(argv=None):
                                         deck_sources(corner, ["ldo", "capture", "iobuf"]))
         log(f"settling run: preset code {plans['settle']['code'] / 128:.4f}, "
             f"{transistors} transistors")
-    ten_here = arguments.only == "ten" or (arguments.only is None
-                                           and corner["name"] in TEN_CORNERS)
     if not ten_here and arguments.only is None:
         log(f"ten-cycle run: not made at {corner['name']}, only at {', '.join(TEN_CORNERS)}")
     if ten_here:
@@ -1325,8 +1334,8 @@ def main(argv=None):
             corner, ring, band, fit, state, n, fit_code, "ten_start", tail=3e-9)
 
     # the settling run and the ten-cycle pre-run side by side, one thread each
-    for run in runs.values():
-        run.start()
+    for name, run in runs.items():
+        run.start(NICE_BESIDE_TEN if name == "settle" and ten_here else 0)
     results, failures = {}, {}
     if "ten_start" in runs:
         try:
