@@ -44,6 +44,11 @@ LOCK_BOUND     = 150e-12
 TEN_CORNERS    = ("tt",)
 REF_EDGE       = 100e-12
 CTRL_EDGE      = 50e-12
+
+# The truncation error control already holds most steps near 20 ps, so a
+# larger maximum step only adds rejected steps. In the first 70 ns of the
+# ten-cycle deck on schematic transistors at tt, 40 ps, 80 ps and no limit
+# took 16 to 19 % more CPU time than 20 ps and moved CLK_OUT by up to 15 ps.
 MAX_STEP       = 20e-12
 BRIDGE         = 1e-12
 POWER_UP       = 200e-12
