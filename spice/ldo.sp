@@ -120,3 +120,28 @@ cwfb   FB   VSS  2f
 cwpg   PG   VSS  5f
 
 .ends ldo
+
+* ---- Start load ------------------------------------------------------------
+
+* Draws about the ring's current from VRING while START is low, so the
+* regulator starts and settles at its loaded operating point and START
+* swaps only the mismatch.
+.subckt ldo_preload START VRING VSS
+
+* The inverter runs on VRING, so MNL's gate sits exactly at VRING while
+* START is low, as the ring's own gates do. START at VDD keeps MPI off.
+* MPI, MNI: minimum size, only drive MNL's gate
+xmpi   GN   START VRING VRING sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmni   GN   START VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* The ring draws the on-current of its own devices at VRING, and VRING is
+* set for one stage delay in every corner, so a pair of minimum-length
+* devices fully on at VRING follows the ring through process and
+* temperature. The NMOS share runs low at ff and the PMOS share high, and
+* 1.23 times more PMOS width than NMOS cancels the two.
+* MNL: 2.05 um, about 0.28 mA at tt
+xmnl   VRING GN   VSS  VSS  sg13_lv_nmos w=2.05u l=0.13u ng=1 m=1 ad=0.697p as=0.697p pd=4.78u ps=4.78u
+* MPL: 2.5 um, about 0.17 mA at tt, and its own switch (gate on START)
+xmpl   VSS  START VRING VRING sg13_lv_pmos w=2.5u  l=0.13u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+
+.ends ldo_preload

@@ -19,6 +19,7 @@
 * ---- Regulator and ring ----------------------------------------------------
 
 xldo   LDO_EN VDDA VRING VSS  ldo
+xpre   START VRING VSS  ldo_preload
 xring  START BAND0 BAND1
 +      P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
 +      CA CB VRING VDD VSS  ring
