@@ -114,6 +114,30 @@ were on schematics with junction areas and estimated wire loads.
    -1.8 V at ss, -40 C. The preload on VRING is now a resistor-like source
    released at START, and the ring's rest state is given as ``.ic``.
 
+2.14 Regulator started with the ring held
+   While START is low the held ring draws no current, so the regulator
+   started from EN with only its divider as load (about 30 uA) and 14 deg
+   of phase margin at ss, -40 C, 1.14 V (17 deg at tt, 19 deg at ff,
+   -40 C). VRING overshot to 1.13 V and came within 1 mV only 319 us after
+   EN, against a SETTLE of 96 us. At START the amplifier's small tail had
+   to slew the pass gate for a 0.46 mA step, so VRING fell to 0.57 V and
+   came back within 1 mV after 66 us, while C was taken again after
+   0.64 us. A start load (``ldo_preload``) now draws about the ring's
+   current from VRING until START turns it off. It is a minimum-length
+   NMOS and PMOS held fully on at VRING. Because VRING is set for one stage
+   delay at every corner, the pair follows the ring within about 2 % over
+   process and temperature, where a kit resistor would add its own 10 %
+   corner. The regulator therefore starts at its loaded operating point
+   (85 to 88 deg of phase margin) and only the mismatch is swapped at
+   START. At ss, -40 C, 1.14 V VRING no longer overshoots and is within
+   1 mV 128 us after EN, of which about 45 us pass before the bias core
+   starts. START moves it by 5.4 mV and it is back within 1 mV after 18 us
+   (24 us with the ring's current 3 % lower). SETTLE now resets to 3840
+   cycles (154 us) and C is taken again 640 cycles (25.6 us) after START.
+   The recovery runs draw the ring's mean current from VRING as a model,
+   fitted to 100 ns of the transistor ring started from the same
+   regulator (``benches/ldo_start.py``, schematic).
+
 3 Lap counters and capture
 --------------------------
 

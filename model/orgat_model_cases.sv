@@ -120,7 +120,7 @@ module orgat_model_cases
     half = T_REF / (2.0 * n_value * model.settled_delay(band_index));
     code = $rtoi(half * (1.0 + 0.1 * sign) * 128.0 + 0.5);
     power_up(1'b1, 1'b1, code);
-    wait_release(settle_cycles() + 200);
+    wait_release(settle_cycles() + START_RECOVER + 200);
     model.ref_phase_step(phase * T_REF);
     model.edge_log = 1'b1;
     $display("model_start %0.3f band %0d code %0.3f", $realtime, band_index, code / 128.0);
@@ -166,7 +166,7 @@ module orgat_model_cases
     integer k;
     model.check_lock = 1'b0;
     power_up(1'b0, 1'b0, 0);
-    wait_release(settle_cycles() + 200);
+    wait_release(settle_cycles() + START_RECOVER + 200);
     wait_cycles(150);
     for (int i = 0; i < SWEEP_COUNT; i++) begin
       k = sweep_k(i);
@@ -184,7 +184,7 @@ module orgat_model_cases
   // TIE of CLK_OUT at N = 8 without and with 10 mV peak to peak of 2 MHz on VDD
   task automatic ripple_case();
     power_up(1'b0, 1'b1, 0);
-    wait_release(settle_cycles() + 200);
+    wait_release(settle_cycles() + START_RECOVER + 200);
     wait_cycles(200);
     $display("model_window quiet 0 0");
     model.out_log = 1'b1;

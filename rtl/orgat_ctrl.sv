@@ -51,7 +51,7 @@ module orgat_ctrl
   //                 15:8    loss-of-lock count (saturates)
   //   4     COUNT   11:0    C                                      read
   //   5     CODE    14:0    {HI, HF}                               read
-  //   6     SETTLE  11:0    regulator wait, reference cycles       2400
+  //   6     SETTLE  11:0    regulator wait, reference cycles       3840
   //                 13:12   band preset                            0
   //                 14      band preset enable                     0
   //                 15      warm start into tracking               0
@@ -79,7 +79,7 @@ module orgat_ctrl
   state_t             state;
   logic [11:0]        settle_count;
   logic [1:0]         meas_age;
-  logic [4:0]         recover_count;
+  logic [9:0]         recover_count;
   logic               first_load;
   logic               fb_armed;
   logic [1:0]         fb_wait;
@@ -537,7 +537,7 @@ module orgat_ctrl
 
   // VRING droops when the ring starts, so the band search and the first
   // acquisition from C wait until it has recovered
-  assign recovered       = (recover_count == 5'(START_RECOVER));
+  assign recovered       = (recover_count == 10'(START_RECOVER));
 
   // H = C / 2N
   assign acquire_product = 26'(count_c) * 26'(recip_2n(load_n));
@@ -808,7 +808,7 @@ module orgat_ctrl
       state          <= ST_OFF;
       settle_count   <= 12'd0;
       meas_age       <= 2'd0;
-      recover_count  <= 5'd0;
+      recover_count  <= 10'd0;
       first_load     <= 1'b1;
       fb_armed       <= 1'b0;
       fb_wait        <= 2'd0;
@@ -862,9 +862,9 @@ module orgat_ctrl
       history_hold   <= load;
 
       if (!start_d || !START)
-        recover_count <= 5'd0;
+        recover_count <= 10'd0;
       else if (!recovered)
-        recover_count <= recover_count + 5'd1;
+        recover_count <= recover_count + 10'd1;
 
       if (state_d == ST_OFF || state_d == ST_BAND) begin
         fb_armed    <= 1'b0;

@@ -50,11 +50,16 @@ package orgat_pkg;
   // feedback watchdog and ring start
   localparam int FB_WAIT        = 4;      // reference cycles without a feedback stamp
   localparam int FB_RESTARTS    = 3;      // restarts before CAL_FAIL
-  localparam int START_RECOVER  = 16;     // cycles after START before C is used
+  // VRING recovers to 1 mV 18 us after START at ss, -40 C (24 us with twice
+  // the start load's mismatch to the ring), so C waits 25.6 us
+  localparam int START_RECOVER  = 640;    // cycles after START before C is used
 
   // register reset values
   localparam logic [3:0]  N_RESET      = 4'd8;
-  localparam logic [11:0] SETTLE_RESET = 12'd2400;   // 7.4 time constants of 12.9 us
+  // VRING settles to 1 mV 128 us (3211 cycles) after EN at ss, -40 C,
+  // 1.14 V, of which about 45 us pass before the bias core starts, so
+  // SETTLE waits 154 us, about 1.2 times that
+  localparam logic [11:0] SETTLE_RESET = 12'd3840;
 
   // ==========================================================================
   // Registers and states

@@ -715,7 +715,7 @@ module ctrl_unit_tb;
     int          start_edge;
     reset_dut(50.0, 50.0, 50.0, 50.0);
     read_reg(REG_SETTLE, value);
-    check(value[11:0] >= 12'd2300, $sformatf("SETTLE resets to %0d, at least 2300", value[11:0]));
+    check(value[11:0] >= 12'd3211, $sformatf("SETTLE resets to %0d, at least 3211", value[11:0]));
     @(posedge start);
     start_edge = edge_count;
     check(start_edge == int'(value[11:0]) + 2,

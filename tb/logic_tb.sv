@@ -840,7 +840,7 @@ module logic_tb;
     expect_reg(REG_COUNT,  16'hffff, 16'h0000, "COUNT");
     expect_reg(REG_SETTLE, 16'hffff, 16'(SETTLE_RESET), "SETTLE");
     expect_reg(REG_PRESET, 16'hffff, 16'h0000, "PRESET");
-    check(SETTLE_RESET >= 2300, $sformatf("SETTLE resets to %0d cycles, at least 2300 needed", SETTLE_RESET));
+    check(SETTLE_RESET >= 3211, $sformatf("SETTLE resets to %0d cycles, at least 3211 needed", SETTLE_RESET));
     check(!LOCK && !CAL_FAIL, "LOCK or CAL_FAIL high after reset");
     while (!ctrl_start && ref_edges < release_edge + SETTLE_MAX)
       wait_edges(1);
