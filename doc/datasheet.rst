@@ -74,7 +74,7 @@ Addr Name    Bits    Field                                          Reset
              15:8    loss-of-lock count (saturates)
 4    COUNT   11:0    C                                              read
 5    CODE    14:0    H, 8 integer and 7 fraction bits               read
-6    SETTLE  11:0    regulator wait in reference cycles             2400
+6    SETTLE  11:0    regulator wait in reference cycles             3840
              13:12   band preset                                    0
              14      band preset enable                             0
              15      warm start into tracking                       0
@@ -94,17 +94,21 @@ settled.
 
 4.1 Start-up
    After RST_N the sequencer enables the regulator and waits SETTLE
-   reference cycles. The reset value of 2400 cycles (96 us) covers seven
-   time constants of the reference filter at its slowest, which need 2204
-   cycles (12.59 us at ss, -40 C with worst-case resistors, from a hand run
-   of the regulator deck on the schematic). The sequencer
-   then raises START. The ring is held in one state while START is low, and
-   after START one pair of wavefronts runs, with P0 the first tap to rise.
-   The lap counters leave reset with START, and the ring is never stopped
-   while the loop runs. VRING droops when the ring starts, so the band
-   search and the first acquisition from C wait 16 reference cycles after
-   START. Note that the regulator's own settling from EN and its recovery
-   from the ring's start take longer than both waits at ss, -40 C (6.1).
+   reference cycles. While START is low a start load draws about the ring's
+   own current from VRING, so the regulator starts at its loaded operating
+   point with 85 to 88 deg of phase margin, where its divider alone gave 14
+   deg. VRING then settles to within 1 mV 128 us after EN at ss, -40 C,
+   1.14 V, of which about 45 us pass before the bias core starts, and 65 us
+   at tt (hand runs of the regulator start bench, schematic). The reset
+   value of 3840 cycles (153.6 us) is about 1.2 times the slowest of these.
+   The sequencer then raises START. The ring is held in one state while
+   START is low, and after START one pair of wavefronts runs, with P0 the
+   first tap to rise. The lap counters leave reset with START, and the ring
+   is never stopped while the loop runs. START turns the start load off as
+   the ring starts, so VRING moves by only 1.8 to 5.4 mV and returns within
+   1 mV after 18 us at ss, -40 C (24 us with the ring's current 3 % off the
+   load's). The band search and the first acquisition from C wait 640
+   reference cycles (25.6 us) after START.
 
 4.2 Band search
    C is measured in band 0 (fastest). While C is above 900 the band steps
@@ -315,13 +319,19 @@ run.
    852 ps, against 35.6 ps on the clean regulator (hand runs of this
    revision, schematic, about 4.5 min each).
 
-   The following are not met or not measured yet. Started from EN, the
-   regulator overshoots to 1.13 V and settles within 1 mV only after about
-   305 us at ss, -40 C, because with only its divider as load the phase
-   margin is 14 deg there (18 deg at ff, -40 C). The 0.5 mA step at START
-   pulls VRING to about 0.37 V at ss, -40 C, and it recovers in about 43 us
-   (with a behavioural ring as load). Both are longer than the waits of
-   4.1. The tap error reaches +-41 ps at ff_cold, and band 0 gives C = 559
+   The start figures of 4.1 come from the regulator start bench, run by
+   hand at ss, -40 C, 1.14 V, at tt and at ff, -40 C. The run from EN is
+   on the schematic. After START the ring is replaced by its mean current,
+   fitted to 100 ns of the transistor ring started from the same regulator
+   at the same corner, which reads the first 100 ns of droop 5 to 16 % low.
+   Without the start load the regulator overshot to 1.126 V from EN and
+   settled after 319 us, and START pulled VRING down by 396 mV, at ss,
+   -40 C. The start load is a PMOS switched by START beside an NMOS whose
+   gate follows VRING, together within -2.1 to +1.8 % of the ring's
+   current over tt, ss, -40 C, ss_hot and ff_cold, and it draws no current
+   after START.
+
+   The tap error reaches +-41 ps at ff_cold, and band 0 gives C = 559
    there, 15 above the lower end of the band window.
 
 6.2 Captures and counters

@@ -280,10 +280,11 @@ configuration is named in the last column.
      - SETTLE covered 4.4 filter time constants, and C was taken before VRING recovered from the
        ring's start.
      - margin
-     - SETTLE resets to 2,400 cycles, and C is taken 16 cycles after START. The new regulator
-       needs about 305 us to settle from EN and about 43 us to recover from the ring's start at
-       ss -40 C, longer than both.
-     - ``regulator-start``, ``ring-start-droop``.
+     - A start load draws about the ring's current from VRING until START, so the regulator
+       starts loaded and START swaps only the mismatch. SETTLE resets to 3,840 cycles (1.2 times
+       the 128 us settling from EN at ss -40 C), and C is taken 640 cycles after START (VRING
+       back within 1 mV after 18 us).
+     - Regulator start bench at ss -40 C 1.14 V, tt and ff -40 C, by hand (datasheet 4.1).
    * - 38
      - The loop bench ran at N = 8 whatever it was told.
      - hides failures

@@ -40,7 +40,7 @@ section named in the last column.
 | Ring TIE, 10 mV at 2 MHz | 76.4 ps worst (ss, -40 C, 1.14 V, by hand) | blocks bench, regulator-and-ring run | budget 95 ps | 6.1 |
 | Stamp sweep at t_d = 44.4 ps | no stamp error at ss_hot and at ss, -40 C, 1.14 V (nominal sample, by hand) | capture bench | | 6.2 |
 | Pass margin | 55.9 mV worst (ss_hot) | blocks bench, regulator-and-ring run | budget 50 mV | 6.1 |
-| Regulator start from EN | about 305 us at ss, -40 C | hand run | SETTLE, 96 us | 6.1 |
+| Regulator start from EN | 128 us at ss, -40 C, 1.14 V (schematic, with the start load) | regulator start bench, by hand | SETTLE, 153.6 us | 4.1, 6.1 |
 | N reached | 5 of 5 at every corner | blocks bench, ring-and-DCO runs | 5 | 6.3 |
 | DCO tap error | -2.9 to +2.1 LSB worst (ss_hot), even and odd selects apart by up to 1.5 LSB | blocks bench, ring-and-DCO runs | | 6.3, 6.4 |
 | Fallback lock from 10 % | no lock held within 60 us at most N (20.7 us at N = 8, ff_cold) | model, blocks bench | 12 us | 6.4 |
