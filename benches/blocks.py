@@ -258,6 +258,7 @@ def model_params(corner, td, sens, band, regulator, ring, dco, iobuf, vdd):
         "dco_half_error_min_lsb":       dco["error_min"],
         "dco_half_error_max_lsb":       dco["error_max"],
         "dco_req_latency_half_periods": dco["latency"],
+        "dco_req_setup_ps":             dco["setup"]["ps"],
         "dco_direct_vdd_ps_per_mv":     dco["direct_slope"],
         "static_offset_ps":             iobuf["static_offset_ps"],
     }

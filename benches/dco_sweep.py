@@ -242,6 +242,54 @@ def first_changed(halves, old, new):
     return int(np.flatnonzero(nearer)[0])
 
 
+def arming_edges(ca, toggles, selects, td):
+    """Lap-clock edge that armed each DCO edge. The selected tap fires 14 +
+    SEL stages after that edge and reaches CKP within the following lap."""
+    ca = checked_edges(ca)
+    toggles = np.asarray(toggles, dtype=float)
+    selects = np.asarray(selects, dtype=float)
+    if toggles.ndim != 1 or toggles.shape != selects.shape or toggles.size == 0:
+        raise SweepError("tap edges and selects differ in length or are empty")
+    if not (np.all(np.isfinite(toggles)) and np.all(np.isfinite(selects))) or not td > 0:
+        raise SweepError("tap edges, selects or t_d are not finite")
+    fired = toggles - (14 + selects) * td
+    index = np.searchsorted(ca, fired, side="right") - 1
+    if np.any(index < 0):
+        raise SweepError("a DCO edge has no lap-clock edge ahead of its tap")
+    gap = (fired - ca[index]) / td
+    if np.any((gap < 1) | (gap > 15)):
+        raise SweepError(f"a tap reached CKP {float(gap[(gap < 1) | (gap > 15)][0]):.1f} t_d "
+                         f"into a lap, so its arming edge is ambiguous")
+    return ca[index]
+
+
+def request_setup(req, arms, halves, old, new):
+    """Time from a REQ toggle to the armings that take the new code, as
+    (held, taken). A half period follows the new code when it lies within half
+    the codes' difference of it. held is the time to the last arming whose half
+    period does not follow it, and taken to the first from which every one does."""
+    arms = np.asarray(arms, dtype=float)
+    halves = np.asarray(halves, dtype=float)
+    if arms.ndim != 1 or arms.shape != halves.shape or arms.size == 0:
+        raise SweepError("arming edges and half periods differ in length or are empty")
+    if not (np.all(np.isfinite(arms)) and np.all(np.isfinite(halves))) or not math.isfinite(req):
+        raise SweepError("REQ, arming edges or half periods hold NaN or infinite values")
+    if np.any(np.diff(arms) <= 0):
+        raise SweepError("arming edges are not in increasing order")
+    if old == new:
+        raise SweepError("the old and new codes are equal")
+    follows = np.abs(halves - new) < 0.5 * abs(new - old)
+    if np.any(follows & (arms <= req)):
+        raise SweepError("a half period armed ahead of REQ took the new code")
+    held = np.flatnonzero(~follows)
+    if held.size == 0:
+        raise SweepError("no half period kept the old code")
+    last = int(held[-1])
+    if last + 1 >= arms.size:
+        raise SweepError("no half period follows the new code to the end")
+    return arms[last] - req, arms[last + 1] - req
+
+
 def supply_slope(delays, supplies, groups):
     """Least-squares slope of delay on supply with one intercept per group."""
     delays = np.asarray(delays, dtype=float)
@@ -286,6 +334,7 @@ def combine(figures):
         "error_min":    float(errors.min()),
         "error_max":    float(errors.max()),
         "latency":      max(one["latency"] for one in runs),
+        "setup":        request_setup_of(runs),
         "lost":         sum(one["faults"][0] for one in runs),
         "extra":        sum(one["faults"][1] for one in runs),
         "selects":      len(set(np.concatenate([one["selects"] for one in runs]).tolist())),
@@ -294,6 +343,17 @@ def combine(figures):
         "direct_slope": grouped_slope(direct, supply, groups) * 1e12 / 1e3,
         "toggle_slope": grouped_slope(toggle, supply, groups) * 1e12 / 1e3,
     }
+
+
+def request_setup_of(runs):
+    """REQ set-up time ahead of an arming edge, midway between the latest
+    arming that kept an old code and the earliest that took a new one."""
+    held = max(one["setup_held"] for one in runs)
+    taken = min(one["setup_taken"] for one in runs)
+    if held >= taken:
+        raise SweepError(f"one run kept its old code at an arming {held * 1e12:.0f} ps after REQ "
+                         f"where another took its new one {taken * 1e12:.0f} ps after it")
+    return {"ps": 0.5 * (held + taken) * 1e12, "held_ps": held * 1e12, "taken_ps": taken * 1e12}
 
 
 def grouped_slope(delays, supplies, groups):
@@ -661,9 +721,20 @@ def run_figures(waves, step, vdd):
     before = out[out <= req[0]]
     if before.size == 0:
         raise SweepError(f"N = {n}: no CLK_OUT edge before the request")
-    halves = np.diff(np.concatenate([before[-1:], after])) / step["td"]
+    starts = np.concatenate([before[-1:], after])
+    halves = np.diff(starts) / step["td"]
     changed = first_changed(halves, step["h_start"], h)
     latency = changed + 1
+    latency_ps = (starts[changed] - req[0]) * 1e12
+
+    # Each half period takes its code at the arming of the edge that starts
+    # it, so the time from REQ to those armings is taken as well.
+    ca = measure.clock_edges(t, waves["v(CA)"], vdd, "rise")
+    taps = np.array([ckp[ckp < edge][-1] if np.any(ckp < edge) else np.nan
+                     for edge in starts[:-1]])
+    arms = arming_edges(ca, taps, bits_at(waves, [f"v(xdco.SEL{bit})" for bit in range(4)],
+                                          np.nan_to_num(taps), vdd), step["td"])
+    held, taken = request_setup(req[0], arms, halves, step["h_start"], h)
 
     # Window from the edge after the first changed one to the end. A lost
     # toggle leaves fewer half periods than planned, and is counted below.
@@ -719,7 +790,8 @@ def run_figures(waves, step, vdd):
             "error_pct": frequency_error_pct(frequency, n), "bound_pct": bound,
             "counted_pct": frequency_error_pct(counted, n),
             "tap_spread": line_spread(edges, td, model),
-            "faults": (lost, extra), "latency": latency, "errors": errors,
+            "faults": (lost, extra), "latency": latency, "latency_ps": latency_ps,
+            "setup_held": held, "setup_taken": taken, "errors": errors,
             "selects": selects, "mismatches": mismatches,
             "direct": direct, "toggle": edges - toggles, "supply": supply,
             "steady": steady, "groups": selects * 2 + rising, "count": edges.size - 1}
@@ -796,7 +868,9 @@ def report(step, one, wall):
         f"{one['td'] * 1e12:.3f} ps, error {one['error_pct']:+.4f} % (within "
         f"{one['bound_pct']:.3f} %; {one['counted_pct']:+.4f} % from the edges alone, "
         f"{one['tap_spread']:.2f} LSB of tap error), lost {one['faults'][0]}, "
-        f"extra {one['faults'][1]}, latency {one['latency']}, accumulator mismatches "
+        f"extra {one['faults'][1]}, latency {one['latency']} ({one['latency_ps']:.0f} ps, "
+        f"armings {one['setup_held'] * 1e12:.0f} ps after REQ kept the old code, "
+        f"{one['setup_taken'] * 1e12:.0f} ps took the new), accumulator mismatches "
         f"{one['mismatches']}, wall {wall:.0f} s")
 
 
@@ -814,6 +888,9 @@ def figure_lines(result):
     lines += [f"dco_half_error_min_lsb = {result['error_min']:.3f}",
               f"dco_half_error_max_lsb = {result['error_max']:.3f}",
               f"dco_req_latency_half_periods = {result['latency']}",
+              f"dco_req_setup_ps = {result['setup']['ps']:.0f}",
+              f"dco_req_setup_held_ps = {result['setup']['held_ps']:.0f}",
+              f"dco_req_setup_taken_ps = {result['setup']['taken_ps']:.0f}",
               f"dco_lost_toggles = {result['lost']}",
               f"dco_extra_toggles = {result['extra']}",
               f"dco_selects_used = {result['selects']}",

@@ -34,6 +34,7 @@ MODEL_PARAMS = {
     "dco_half_error_min_lsb":       -1.127,
     "dco_half_error_max_lsb":       0.984,
     "dco_req_latency_half_periods": 4,
+    "dco_req_setup_ps":             3648,
     "dco_direct_vdd_ps_per_mv":     -1.59,
     "static_offset_ps":             15.63,
 }

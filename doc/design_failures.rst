@@ -363,6 +363,68 @@ were on schematics with junction areas and estimated wire loads.
    controller of 5.10 and in none with the controller as kept (59.1 to
    66.2 ps), so the margin is about 2 LSB. This is open.
 
+5.15 DCO takes HI by time, not by a count of edges
+   The model put a new code on the half period that starts at the third
+   DCO edge after the REQ toggle, whatever the time between them. The
+   transistor DCO takes HI at the arming lap-clock edge of the edge that
+   starts a half period, once REQ has passed its three CAS flops, and it
+   uses HF unlatched. With a count of edges the first half periods of a
+   one-shot shift kept the old H, so one more lengthened half period fitted
+   before the shift ended. At N = 8 that is one offset of 1.9 ns, the
+   overshoot of the logic bench's one-shot cases.
+
+   Eight runs of the ring-and-DCO deck at tt, N = 4, with REQ moved over one
+   half period in steps of 625 ps, show how REQ is taken. CAS lags CA by
+   267 ps, so REQ is sampled by the first CA edge later than about 210 ps
+   ahead of it. REQ1 follows that edge by 370 ps, HIEN opens 635 ps after
+   the next CA edge, and HIL settles only 285 ps ahead of the CA edge after
+   that. Armings up to one lap after the sampling edge keep the old code and
+   armings three laps or more after it take the new one. The arming two
+   laps after it races the HIL path. It gave the old lap count with the new
+   tap in two runs and the whole new code in one, and in the CI run's sweep
+   at tt, N = 7, a half period of 49.3 LSB for codes of 35.6 and 40.7 LSB.
+   The first half period on the new code starts 4.9 to 9.2 ns after REQ, at
+   the second or third DCO edge.
+
+   The ring-and-DCO sweep now finds, in each run, the latest arming after
+   REQ that kept the old code and the earliest from which every one took
+   the new code, and writes the midpoint over its runs as dco_req_setup_ps.
+   From the CI run's sweep files the bounds are 2792 to 4503 ps at tt,
+   2310 to 3453 ps at ss_hot and 1599 to 2211 ps at ff_cold. The eight runs
+   above narrow tt to 2792 to 2907 ps, and both ends are the racing arming.
+   The model takes HI at armings at least dco_req_setup_ps after REQ and HF
+   at the first arming after it. A parameter file without the figure keeps
+   the count of half periods, as the loop bench's model run still does.
+
+   With 3648 ps the logic bench fails 38 of its 70 cases with 351 failed
+   checks, against 57 cases and 730 checks before. The one-shot shift now
+   lands within 250 ps at N = 5 to 8. At N = 4 it still overshoots by one
+   lengthened half period (4.5 ns). D/H is 3.52 there, so 4.26 lengthened
+   half periods fit one reference period and the count is 4 or 5 depending
+   on where the first taking arming falls. With 2850 ps these cases pass,
+   and the bench fails 45 cases with 346 checks, most of them fallback cases
+   with locked errors of 160 to 350 ps. No choice of the offset makes the
+   count independent of the latency, because the armings and both taking
+   edges sit on the lap clock, so this is open (5.10). The one-shot cases
+   acquired from C then keep a sawtooth of 50 to 280 ps without LOCK, as the
+   start-phase cases already did.
+
+   The model's corner cases with the sweep's midpoints (3648, 2882 and
+   1905 ps) and the CI run's other parameters give the figures below. LOCK
+   held through the ripple at ss_hot. Bandwidth falls under 1.5 MHz at tt,
+   N = 6, and at ss_hot, N = 4 and 8, and fallback lock is still over 12 us.
+
+   ==============================  ==============  ==============  ==============
+   Figure (model)                  tt              ss_hot          ff_cold
+   ==============================  ==============  ==============  ==============
+   Fallback lock, N = 4 to 8 (us)  18.7 to 57.3    not held        17.3, then not
+                                                                   held at N = 5
+                                                                   to 8
+   Bandwidth (MHz)                 1.495 to 1.683  1.420 to 1.954  1.606 to 1.688
+   Peaking (dB)                    1.092 to 1.275  0.957 to 1.715  1.013 to 1.197
+   Ripple TIE (ps)                 79.1            73.4            75.5
+   ==============================  ==============  ==============  ==============
+
 6 Input and output buffers
 --------------------------
 

@@ -37,6 +37,7 @@ module orgat_model
   real dco_half_error_min_lsb;         // half period against its code
   real dco_half_error_max_lsb;
   real dco_req_latency_half_periods;   // counted from the one under way at REQ
+  real dco_req_setup_ps;               // REQ ahead of an arming that takes HI
   real dco_direct_vdd_ps_per_mv;       // tap edge to CLK_OUT, against VDD
   real static_offset_ps;               // CKI path minus CLK_OUT to CKR path
   real capture_lead_ps;                // feedback stamp short of the ring's phase
@@ -213,6 +214,15 @@ module orgat_model
     // parameter file without it runs with none, and the runner prints that.
     if (!$value$plusargs("capture_lead_ps=%f", capture_lead_ps))
       capture_lead_ps = 0.0;
+
+    // A file from before the set-up figure leaves it at 0, and the DCO then
+    // takes codes by the older count of half periods.
+    if (!$value$plusargs("dco_req_setup_ps=%f", dco_req_setup_ps))
+      dco_req_setup_ps = 0.0;
+    if (dco_req_setup_ps < 0.0) begin
+      $display("model: ERROR dco_req_setup_ps is negative");
+      $fatal(1);
+    end
   end
 
   // ==========================================================================
@@ -449,9 +459,13 @@ module orgat_model
   // ==========================================================================
 
   // Codes wait in a queue from their REQ toggle until the handshake has
-  // passed, and HI and HF are taken together. A latency of L half periods
-  // puts a code on the half period that starts at the (L - 1)th DCO edge
-  // after the toggle, and never on the one already under way.
+  // passed. Each half period takes its code at the arming lap-clock edge of
+  // the edge that starts it. HI is taken only by armings at least
+  // dco_req_setup_ps after the toggle, while HF is used unlatched and taken
+  // by the first arming after it. Without the set-up figure a latency of L
+  // half periods puts the whole code on the half period that starts at the
+  // (L - 1)th DCO edge after the toggle.
+  real    code_time  [$];
   integer code_edges [$];
   integer code_value [$];
   integer code_n     [$];
@@ -464,6 +478,7 @@ module orgat_model
   integer half_lsb   = 0;          // length of the half period just placed
 
   always @(req) begin
+    code_time.push_back($realtime);
     code_edges.push_back(0);
     code_value.push_back({hi, hf});
     code_n.push_back(n_div);
@@ -483,7 +498,34 @@ module orgat_model
   endfunction
 
   // called at every DCO edge, ahead of placing the next one
-  task automatic take_code();
+  task automatic take_code(input real crossing);
+    if (dco_req_setup_ps > 0.0)
+      take_code_armed(crossing);
+    else
+      take_code_counted();
+  endtask
+
+  // The arming edge is the lap-clock edge 14 to 29 ring steps ahead of the
+  // edge, as the selected tap fires 14 + SEL steps after it.
+  task automatic take_code_armed(input real crossing);
+    real    armed;
+    integer fraction_code;
+    armed = crossing - ($itor(target) - 16.0 * $floor(($itor(target) - 14.0) / 16.0))
+                       * stage_last_ps;
+    fraction_code = code_now % 128;
+    foreach (code_time[i])
+      if (code_time[i] < armed)
+        fraction_code = code_value[i] % 128;
+    while (code_time.size() > 0 && armed - code_time[0] >= dco_req_setup_ps) begin
+      code_now = code_value.pop_front();
+      n_now    = code_n.pop_front();
+      void'(code_time.pop_front());
+      void'(code_edges.pop_front());
+    end
+    code_now = (code_now / 128) * 128 + fraction_code;
+  endtask
+
+  task automatic take_code_counted();
     integer wait_edges;
     wait_edges = $rtoi(dco_req_latency_half_periods) - 1;
     if (wait_edges < 1)
@@ -493,6 +535,7 @@ module orgat_model
     while (code_edges.size() > 0 && code_edges[0] >= wait_edges) begin
       code_now = code_value.pop_front();
       n_now    = code_n.pop_front();
+      void'(code_time.pop_front());
       void'(code_edges.pop_front());
     end
   endtask
@@ -541,6 +584,7 @@ module orgat_model
       // code latch on the first lap edge
       if (!latched) begin
         latched = 1'b1;
+        code_time.delete();
         code_edges.delete();
         code_value.delete();
         code_n.delete();
@@ -556,7 +600,7 @@ module orgat_model
                  cko_level;
 
       // next half period
-      take_code();
+      take_code(crossing);
       period_check(code_now, n_now);
       sum      = fraction + (code_now % 128);
       half_lsb = code_now / 128 + sum / 128;

@@ -30,8 +30,11 @@ REQUIRED_KEYS = [
     "dco_direct_vdd_ps_per_mv", "static_offset_ps",
 ]
 
-# Measured by the loop bench's ten-cycle run alone, so a file may leave it out
-OPTIONAL_KEYS = {"capture_lead_ps": 0.0}
+# The capture lead comes from the loop bench's ten-cycle run alone, and the
+# set-up time is missing from the blocks bench's older files, so a file may
+# leave them out. A set-up time of 0 makes the model's DCO count half periods
+# from REQ instead.
+OPTIONAL_KEYS = {"capture_lead_ps": 0.0, "dco_req_setup_ps": 0.0}
 
 N_VALUES        = [4, 5, 6, 7, 8]
 FALLBACK_PHASES = [i / 8 for i in range(8)]

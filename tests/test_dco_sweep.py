@@ -208,6 +208,86 @@ def test_first_changed_half_period():
         dco_sweep.first_changed(halves[:4], 47.15, 55.02)
 
 
+# ---- Request set-up --------------------------------------------------------
+
+def test_arming_edge_is_the_lap_clock_edge_ahead_of_the_tap():
+    ca = 1e-9 + 16 * TD * np.arange(6)
+    # SEL 3 fires 17 t_d after its arming edge and reaches CKP 9 t_d later
+    toggles = [ca[1] + 26 * TD, ca[3] + 33 * TD]
+    arms = dco_sweep.arming_edges(ca, toggles, [3, 10], TD)
+    assert arms == pytest.approx([ca[1], ca[3]])
+    assert dco_sweep.arming_edges(ca, [ca[2] + 17.5 * TD], [0], TD) == pytest.approx([ca[2]])
+
+
+@pytest.mark.parametrize("toggles, selects", [
+    ([], []),
+    ([2e-9], [3, 4]),
+    ([1e-9 + 16 * TD + 14.5 * TD], [0]),
+    ([1e-9 + 16 * TD + 29.5 * TD], [0]),
+    ([0.5e-9], [0]),
+    ([math.nan], [0]),
+])
+def test_arming_edge_refuses_bad_or_ambiguous_taps(toggles, selects):
+    ca = 1e-9 + 16 * TD * np.arange(6)
+    with pytest.raises(SweepError):
+        dco_sweep.arming_edges(ca, toggles, selects, TD)
+
+
+def test_request_setup_known_answer():
+    # old code 47.5, new 55.0: the arming 2.1 ns after REQ kept the old code
+    # and every one from 3.3 ns on took the new one
+    arms = [-1.0e-9, 0.9e-9, 2.1e-9, 3.3e-9, 4.5e-9]
+    halves = [47.3, 48.1, 47.0, 55.2, 54.6]
+    held, taken = dco_sweep.request_setup(0.0, arms, halves, 47.5, 55.0)
+    assert held == pytest.approx(2.1e-9)
+    assert taken == pytest.approx(3.3e-9)
+    held, taken = dco_sweep.request_setup(0.0, arms, [55.3, 54.8, 55.1, 47.4, 47.8], 55.0, 47.5)
+    assert held == pytest.approx(2.1e-9)
+    assert taken == pytest.approx(3.3e-9)
+
+
+def test_request_setup_counts_a_mixed_half_period_as_held():
+    # a half period far from both codes, as the one armed at the REQ
+    # synchroniser's last lap, is not the new code
+    arms = [-1.0e-9, 0.9e-9, 2.1e-9, 3.3e-9, 4.5e-9]
+    held, taken = dco_sweep.request_setup(0.0, arms, [35.6, 35.9, 49.2, 40.7, 40.6], 35.6, 40.7)
+    assert held == pytest.approx(2.1e-9)
+    assert taken == pytest.approx(3.3e-9)
+
+
+@pytest.mark.parametrize("arms, halves, old, new", [
+    ([], [], 47.5, 55.0),
+    ([1e-9, 2e-9], [47.5], 47.5, 55.0),
+    ([1e-9, 2e-9, 3e-9], [47.5, 55.0, 55.1], 47.5, 47.5),
+    ([1e-9, 3e-9, 2e-9], [47.5, 55.0, 55.1], 47.5, 55.0),
+    ([1e-9, 2e-9, 3e-9], [47.5, 47.6, 47.4], 47.5, 55.0),
+    ([1e-9, 2e-9, 3e-9], [55.1, 55.0, 55.1], 47.5, 55.0),
+    ([-1e-9, 2e-9, 3e-9], [55.1, 47.5, 55.1], 47.5, 55.0),
+    ([1e-9, math.nan, 3e-9], [47.5, 55.0, 55.1], 47.5, 55.0),
+])
+def test_request_setup_refuses_garbled_runs(arms, halves, old, new):
+    with pytest.raises(SweepError):
+        dco_sweep.request_setup(0.0, arms, halves, old, new)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_request_setup_of_the_runs_in_either_order(swap):
+    runs = [{"setup_held": 2.79e-9, "setup_taken": 7.28e-9},
+            {"setup_held": 1.13e-9, "setup_taken": 4.50e-9}]
+    if swap:
+        runs.reverse()
+    setup = dco_sweep.request_setup_of(runs)
+    assert setup["held_ps"] == pytest.approx(2790)
+    assert setup["taken_ps"] == pytest.approx(4500)
+    assert setup["ps"] == pytest.approx(3645)
+
+
+def test_request_setup_of_runs_that_disagree_fails():
+    with pytest.raises(SweepError):
+        dco_sweep.request_setup_of([{"setup_held": 2.79e-9, "setup_taken": 7.28e-9},
+                                    {"setup_held": 1.13e-9, "setup_taken": 2.21e-9}])
+
+
 # ---- Supply sensitivity -------------------------------------------------------
 
 def test_supply_slope_per_group_in_both_step_directions():
@@ -251,6 +331,7 @@ def one_run(n, errors, latency, bound, error_pct=0.0, faults=(0, 0)):
     supply = np.array([1.2, 1.2, 1.21, 1.21])
     delay = 800e-12 - 0.4e-12 / 1e-3 * (supply - 1.2)
     return {"n": n, "errors": np.array(errors), "latency": latency, "bound_pct": bound,
+            "setup_held": 1e-9 * n, "setup_taken": 5e-9 + 1e-9 * n,
             "error_pct": error_pct, "faults": faults, "selects": np.array([n, n + 1]),
             "direct": delay, "toggle": delay / 2, "supply": supply,
             "steady": np.array([True, True, True, True]), "groups": np.zeros(4, dtype=int)}
@@ -400,7 +481,7 @@ def bus(t, changes, bits, vdd):
     return vectors
 
 
-def synthetic_run(late_edge=None, late_lsb=0.0):
+def synthetic_run(late_edge=None, late_lsb=0.0, setup=2.4e-9):
     """A ring-and-DCO run built from the DCO's own rules, with its answers."""
     vdd, td, n = 1.2, TD, 8
     step = dco_sweep.plan(n, td, 0)
@@ -419,21 +500,26 @@ def synthetic_run(late_edge=None, late_lsb=0.0):
         waves[f"v(xring.N{node})"] = square(t, rises, falls, 0.0, 0.95)
     p0 = [base + 16 * m * td + 30e-12 for m in range(laps)]
     waves["v(P0)"] = square(t, p0, [when + 8 * td for when in p0], 0.0, vdd)
+    ca = [base + 16 * m * td + 20e-12 for m in range(laps)]
+    waves["v(CA)"] = square(t, ca, [when + 8 * td for when in ca], 0.0, vdd)
     waves["v(VRING)"] = np.full_like(t, 0.95)
     waves["i(vsense)"] = np.full_like(t, 0.45e-3)
     supply = np.where(t >= parameters["t_step"], vdd + dco_sweep.DVDD, vdd)
     waves["v(VDD)"] = supply
 
-    # DCO edges: start code until the request has passed, then the run's code
+    # DCO edges: start code until the request has passed, then the run's
+    # code. The edge at ring step p is armed by the lap-clock edge of the lap
+    # before its own, and its tap reaches CKP 8.7 t_d into the arming lap.
     req = parameters["t_req"] + 50e-12
     waves["v(REQ)"] = square(t, [req], [], 0.0, vdd)
     codes = [(step["hi"], step["hf"]), (parameters["hi_start"], parameters["hf_start"])]
     position, state, tap = 48, 0, 0
-    ring_times, selects, states, halves = [], [], [], []
+    ring_times, arm_times, selects, states, halves = [], [], [], [], []
     while base + position * td + 1e-9 < parameters["t_stop"]:
         ring_times.append(base + position * td)
+        arm_times.append(ca[position // 16 - 1])
         selects.append(tap)
-        hi, hf = codes[0] if ring_times[-1] > req + 4 * lap else codes[1]
+        hi, hf = codes[0] if arm_times[-1] >= req + setup else codes[1]
         total = state + hf
         state = total % 128
         states.append(state)
@@ -457,13 +543,15 @@ def synthetic_run(late_edge=None, late_lsb=0.0):
     for bit, vector in enumerate(bus(t, [(when - 15 * td, value) for when, value in
                                          zip(ckp, states)], 7, vdd)):
         waves[f"v(xdco.F{bit})"] = vector
-    first_new = int(np.flatnonzero(ring_times > req + 4 * lap)[0])
+    first_new = int(np.flatnonzero(np.array(arm_times) >= req + setup)[0])
     latency = int(np.sum((out > req) & (np.arange(out.size) <= first_new + 1)))
-    return waves, step, latency
+    answers = {"latency": latency, "held": arm_times[first_new - 1] - req,
+               "taken": arm_times[first_new] - req}
+    return waves, step, answers
 
 
 def test_whole_run_known_answers():
-    waves, step, latency = synthetic_run()
+    waves, step, answers = synthetic_run()
     figures = dco_sweep.analyse(waves, step, 1.2)
     h = step["h"]
     assert figures["error_pct"] == pytest.approx(
@@ -471,7 +559,10 @@ def test_whole_run_known_answers():
     assert figures["faults"] == (0, 0)
     assert figures["mismatches"] == 0
     assert np.max(np.abs(figures["errors"])) < 0.05
-    assert figures["latency"] == latency
+    assert figures["latency"] == answers["latency"]
+    assert figures["setup_held"] == pytest.approx(answers["held"], abs=1e-12)
+    assert figures["setup_taken"] == pytest.approx(answers["taken"], abs=1e-12)
+    assert answers["held"] < 2.4e-9 <= answers["taken"]
     assert figures["td"] == pytest.approx(TD, rel=1e-4)
     summary = dco_sweep.combine({8: figures})
     assert summary["direct_slope"] == pytest.approx(-0.5, abs=0.02)

@@ -127,7 +127,9 @@ def test_case_results_misses_a_case_that_printed_nothing():
 # ---- Model parameters -------------------------------------------------------
 
 def test_model_params_are_the_models_keys():
-    assert sorted(logic.MODEL_PARAMS) == sorted(run_model.REQUIRED_KEYS)
+    # the bench's DCO takes codes by the set-up time, not by the older count
+    assert sorted(logic.MODEL_PARAMS) == sorted(run_model.REQUIRED_KEYS + ["dco_req_setup_ps"])
+    assert logic.MODEL_PARAMS["dco_req_setup_ps"] > 0
     plusargs = logic.BENCHES["logic_tb"]["plusargs"]
     for key in run_model.REQUIRED_KEYS:
         assert sum(arg.startswith(f"+{key}=") for arg in plusargs) == 1

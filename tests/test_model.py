@@ -238,8 +238,32 @@ def test_params_load_and_pass_as_plusargs():
     assert "+td_band1_ps=77.5" in arguments
     assert "+capture_lead_ps=0" in arguments
     assert len(arguments) == len(run_model.REQUIRED_KEYS) + len(run_model.OPTIONAL_KEYS)
+    assert "+dco_req_setup_ps=0" in arguments
     assert run_model.unmeasured_note(params) == [
-        "# not in model_params_tt.json, so set to capture_lead_ps 0"]
+        "# not in model_params_tt.json, so set to capture_lead_ps 0, dco_req_setup_ps 0"]
+
+
+def test_request_setup_from_the_file(tmp_path):
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    path = tmp_path / "setup.json"
+    path.write_text(json.dumps(dict(data, dco_req_setup_ps=3130.0)))
+    params = run_model.load_params(path)
+    assert "+dco_req_setup_ps=3130" in run_model.plusargs(params)
+    assert run_model.unmeasured_note(params) == [
+        "# not in setup.json, so set to capture_lead_ps 0"]
+    path.write_text(json.dumps(dict(data, dco_req_setup_ps="3130 ps")))
+    with pytest.raises(FigureError):
+        run_model.load_params(path)
+
+
+def test_model_refuses_a_negative_request_setup(tmp_path):
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    path = tmp_path / "negative.json"
+    path.write_text(json.dumps(dict(data, dco_req_setup_ps=-3130.0)))
+    model = run_model.Model(run_model.load_params(path), tmp_path)
+    model.compile()
+    with pytest.raises(FigureError):
+        model.run("fallback", ["+case=fallback", "+n=8", "+sign=1", "+phase=0.5"])
 
 
 def test_capture_lead_from_the_file(tmp_path):
@@ -249,7 +273,8 @@ def test_capture_lead_from_the_file(tmp_path):
     params = run_model.load_params(path)
     assert params["capture_lead_ps"] == -47.3
     assert "+capture_lead_ps=-47.3" in run_model.plusargs(params)
-    assert run_model.unmeasured_note(params) == []
+    assert run_model.unmeasured_note(params) == [
+        "# not in lead.json, so set to dco_req_setup_ps 0"]
     for value in ("47 ps", None, float("nan"), True):
         path.write_text(json.dumps(dict(data, capture_lead_ps=value)))
         with pytest.raises(FigureError):
