@@ -149,3 +149,22 @@ def test_regulator_missing_figure_fails():
     del figures["phase_margin_deg"]
     with pytest.raises(blocks.BenchError):
         blocks.regulator_misses(figures)
+
+
+# ---- Model parameters ---------------------------------------------------------
+
+def test_model_params_carry_the_request_setup():
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+    regulator = {"psrr_2mhz_db": -38.6, "zout_dc_ohm": 7.6, "line_reg_v_per_v": 0.029,
+                 "op_vring_v": 0.856, "filter_tau_us": 7.9}
+    dco = {"error_min": -1.1, "error_max": 0.97, "latency": 4, "direct_slope": -1.6,
+           "setup": {"ps": 3648.0, "held_ps": 2792.0, "taken_ps": 4503.0}}
+    params = blocks.model_params("tt", [70.0, 90.4, 116.5, 138.5], [0.38] * 4, 0, regulator,
+                                 {"iring_ua_band0": 445.7}, dco, {"static_offset_ps": 15.6}, 1.2)
+    assert params["dco_req_setup_ps"] == 3648.0
+    assert params["dco_req_latency_half_periods"] == 4
+    assert set(run_model.REQUIRED_KEYS) | {"dco_req_setup_ps"} <= set(params)
+    with pytest.raises(KeyError):
+        blocks.model_params("tt", [70.0] * 4, [0.38] * 4, 0, regulator, {"iring_ua_band0": 445.7},
+                            dict(dco, setup={}), {"static_offset_ps": 15.6}, 1.2)

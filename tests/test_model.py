@@ -353,3 +353,35 @@ def test_integrator_assertion_holds_only_with_ki(tmp_path):
     assert held["model_fail_integ"] == 0
     assert moving["model_fail_integ"] == 0
     assert 0 < held["model_integ_checks"] < moving["model_integ_checks"]
+
+
+# ---- DCO request set-up -------------------------------------------------------
+
+def dco_halves(image, tmp_path, setup):
+    params = dict(run_model.load_params(CASES / "model_params_tt.json"), dco_req_setup_ps=setup)
+    result = subprocess.run(["vvp", "-n", str(image)] + run_model.plusargs(params),
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0 and "model_done" in result.stdout, result.stdout + result.stderr
+    old = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("dco_code")]
+    halves = [line.split()[1:] for line in result.stdout.splitlines()
+              if line.startswith("dco_half")]
+    assert len(old) == 1 and len(halves) == 5
+    hi_old, hf_old = map(int, old[0])
+    return [(int(hi) - hi_old, (int(hf) - hf_old) % 128) for _, hi, hf in halves]
+
+
+def test_request_setup_sets_the_first_half_period_on_the_new_code(tmp_path):
+    # H is 2.5 ns at N = 8 and each arming falls 0.84 to 1.74 ns ahead of its
+    # edge, so with REQ 10 ps after an edge a set-up of 2.5 ns puts HI on the
+    # second half period after it and 5 ns on the third. HF is unlatched and
+    # comes with the first. Without the set-up the typed count of 2 half
+    # periods puts both on the first.
+    image = tmp_path / "dco_req.vvp"
+    sources = [ROOT / "rtl/orgat_pkg.sv", ROOT / "rtl/orgat_ctrl.sv", ROOT / "model/orgat_model.sv",
+               CASES / "model_dco_req_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
+                   check=True, capture_output=True)
+    new = (3, 40)
+    assert dco_halves(image, tmp_path, 0.0) == [new] * 5
+    assert dco_halves(image, tmp_path, 2500.0) == [(0, 40)] + [new] * 4
+    assert dco_halves(image, tmp_path, 5000.0) == [(0, 40)] * 2 + [new] * 3
