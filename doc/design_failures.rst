@@ -411,7 +411,9 @@ were on schematics with junction areas and estimated wire loads.
 
    The model's corner cases with the sweep's midpoints (3648, 2882 and
    1905 ps) and the CI run's other parameters give the figures below. LOCK
-   held through the ripple at ss_hot. Bandwidth falls under 1.5 MHz at tt,
+   held through the ripple at ss_hot, also with the ripple started 1, 2, 3,
+   5 and 8 reference cycles later (46.1 to 73.4 ps, against 59.0 to 66.0 ps
+   with the count of half periods). Bandwidth falls under 1.5 MHz at tt,
    N = 6, and at ss_hot, N = 4 and 8, and fallback lock is still over 12 us.
 
    ==============================  ==============  ==============  ==============
