@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import json
 import math
 import pathlib
 import re
@@ -21,11 +22,12 @@ POINTS = 25001
 # falling CKI edge is complete before the next comparison. "split" is the DCO
 # as built: a share of each kick lands before the next comparison and the
 # rest after it, and the integrator acts on the held error, one cycle later
-# than the kick. The share follows from N and the DCO's request latency.
+# than the kick. The share follows from N and from when the DCO takes a new
+# code after REQ.
 LATENCIES = ("one", "split")
 
-# Request latency of the DCO in half periods, counted from the one under way
-# at the REQ toggle, as the controller takes it (DCO_LATENCY in orgat_pkg.sv).
+# Older request rule, a count of half periods from the one under way at the
+# REQ toggle, as the controller's fallback takes it (DCO_LATENCY).
 PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "orgat_pkg.sv"
 
 
@@ -39,6 +41,13 @@ def read_latency(package):
 
 
 DCO_LATENCY = read_latency(PACKAGE)
+
+# Request timing as the model places it. The CKI and CLK_OUT paths are the
+# model's T_IN and T_DIRECT.
+T_REF_PS          = 1e12 / F_REF
+ARM_LEAD          = range(14, 30)     # ring steps from arming edge to DCO edge
+C_WINDOW          = (544, 900)        # C_MIN and C_MAX of the band search
+MODEL_REQ_PATH_PS = 180.0 + 260.0     # REF_CLK to CKI, crossing to CLK_OUT
 
 
 # ---- Gains ------------------------------------------------------------------
@@ -67,6 +76,56 @@ def dco_split(n, latency=DCO_LATENCY):
     if not 2 <= latency <= n + 1:
         raise ValueError(f"a request latency of {latency} half periods is outside 2 to N + 1")
     return (n - latency + 1) / (2 * n)
+
+
+def request_shares(n, stage_ps, setup_ps, req_lag_ps):
+    """Shares of a kick that land before the next comparison with HF and with HI.
+
+    REQ toggles req_lag_ps after the DCO's N-th edge of the cycle. The half
+    period that starts at the k-th edge after it takes HF when its arming
+    lap-clock edge falls after REQ, and HI when that edge falls at least
+    setup_ps after REQ. The arming edge is 14 to 29 ring steps ahead of the
+    DCO edge, each position taken as equally likely, and the N-th edge after
+    REQ is the feedback edge.
+    """
+    if n not in N_RANGE:
+        raise ValueError(f"N = {n} is outside 4 to 8")
+    if not (stage_ps > 0 and setup_ps > 0 and req_lag_ps >= 0):
+        raise ValueError("stage delay and set-up time must be positive, the REQ lag not negative")
+    half_ps = T_REF_PS / (2 * n)
+    if req_lag_ps >= half_ps:
+        raise ValueError(f"a REQ lag of {req_lag_ps} ps is not inside the half period at N = {n}")
+
+    def share(taken_by):
+        waiting = 1.0
+        landed = 0.0
+        for edge in range(1, n + 1):
+            armings = [edge * half_ps - req_lag_ps - lead * stage_ps for lead in ARM_LEAD]
+            taken = sum(1 for armed in armings if taken_by(armed)) / len(armings)
+            landed += waiting * taken * (n - edge)
+            waiting *= 1.0 - taken
+        return landed / (2 * n)
+
+    return share(lambda armed: armed > 0.0), share(lambda armed: armed >= setup_ps)
+
+
+def corner_request(params):
+    """Stage delay, set-up time and REQ lag of a model parameter file.
+
+    The ring runs on the first band whose count C lies in the band window,
+    and REQ on the falling CKI edge follows the N-th DCO edge by the CKI and
+    CLK_OUT paths less the static offset.
+    """
+    try:
+        setup_ps = float(params["dco_req_setup_ps"])
+        offset_ps = float(params["static_offset_ps"])
+        delays = [float(params[f"td_band{band}_ps"]) for band in range(4)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"parameter file lacks a request figure: {error}") from error
+    bands = [td for td in delays if td > 0 and C_WINDOW[0] <= T_REF_PS / td <= C_WINDOW[1]]
+    if not bands:
+        raise ValueError("no band puts C inside the band window")
+    return bands[0], setup_ps, MODEL_REQ_PATH_PS - offset_ps
 
 
 def open_loop(kp, ki2n, latency, zinv, split=0.5):
@@ -150,14 +209,37 @@ def read_table(package):
     return table
 
 
-def table_figures(table, latency=DCO_LATENCY):
-    """Gains, share, bandwidth and peaking of every N of a gain table."""
+def latency_shares(latency=DCO_LATENCY):
+    """Share of every N with a code taken after a count of half periods."""
+    return {n: [dco_split(n, latency)] for n in N_RANGE}
+
+
+def corner_shares(param_files):
+    """HF and HI shares of every N at each corner's parameter file."""
+    shares = {n: [] for n in N_RANGE}
+    for path in param_files:
+        text = pathlib.Path(path).read_text()
+        try:
+            params = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: {error}") from error
+        if not isinstance(params, dict):
+            raise ValueError(f"{path} does not hold one object")
+        request = corner_request(params)
+        for n in N_RANGE:
+            shares[n] += request_shares(n, *request)
+    return shares
+
+
+def table_figures(table, shares):
+    """Gains and, for each share, bandwidth and peaking of every N of a gain table."""
     rows = {}
     for n, fields in table.items():
         kp, ki2n = gains_of_fields(fields["kp_table"], fields["ki_table"], n)
-        share = dco_split(n, latency)
-        bandwidth, peaking = bandwidth_peaking(kp, ki2n, "split", share)
-        rows[n] = (kp, ki2n, share, bandwidth, peaking)
+        if not shares.get(n):
+            raise ValueError(f"no share given for N = {n}")
+        rows[n] = (kp, ki2n, [(share,) + bandwidth_peaking(kp, ki2n, "split", share)
+                              for share in shares[n]])
     return rows
 
 
@@ -174,16 +256,25 @@ def main(argv=None):
     parser.add_argument("--n", type=int, help="N, which sets the share with --dco-latency")
     parser.add_argument("--dco-latency", type=int, default=DCO_LATENCY,
                         help="DCO request latency in half periods")
+    parser.add_argument("--params", nargs="+",
+                        help="model parameter files whose request timing sets the shares")
     args = parser.parse_args(argv)
 
     if args.package:
-        print(f"split latency, DCO request latency {args.dco_latency} half periods")
+        if args.params:
+            print("split latency, HF and HI shares of the DCO's request at "
+                  + ", ".join(pathlib.Path(path).name for path in args.params))
+            shares = corner_shares(args.params)
+        else:
+            print(f"split latency, DCO request latency {args.dco_latency} half periods")
+            shares = latency_shares(args.dco_latency)
         print(f"{'N':>2} {'KP':>4} {'KI':>4} {'Kp':>7} {'2N*Ki':>7} {'share':>6} {'BW MHz':>7}"
               f" {'peak dB':>7}")
         table = read_table(args.package)
-        for n, (kp, ki2n, share, bandwidth, peaking) in table_figures(table, args.dco_latency).items():
-            print(f"{n:>2} {table[n]['kp_table']:>4} {table[n]['ki_table']:>4} {kp:7.4f} {ki2n:7.4f}"
-                  f" {share:6.3f} {bandwidth:7.3f} {peaking:7.2f}")
+        for n, (kp, ki2n, figures) in table_figures(table, shares).items():
+            for share, bandwidth, peaking in figures:
+                print(f"{n:>2} {table[n]['kp_table']:>4} {table[n]['ki_table']:>4} {kp:7.4f}"
+                      f" {ki2n:7.4f} {share:6.3f} {bandwidth:7.3f} {peaking:7.2f}")
     elif args.kp is not None and args.ki2n is not None:
         share = 0.5
         if args.split is not None:

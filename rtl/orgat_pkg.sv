@@ -42,9 +42,10 @@ package orgat_pkg;
   // tracking kick limit, one LSB of H (2N LSB of feedback delay at every N)
   localparam int KICK_LIMIT     = 128;
 
-  // The DCO puts a new code on the half period that starts DCO_LATENCY - 1
-  // edges after REQ. The blocks bench measures 2 to 4 over N and corners,
-  // because the request crosses on the lap clock, so the slowest is taken.
+  // Fallback kick tail only. The DCO puts a new code on the half period that
+  // starts DCO_LATENCY - 1 edges after REQ. The blocks bench measures 2 to 4
+  // over N and corners, because the request crosses on the lap clock, so the
+  // slowest is taken.
   localparam int DCO_LATENCY      = 4;
 
   // feedback watchdog and ring start
@@ -85,32 +86,34 @@ package orgat_pkg;
   // Tracker gains by N
   // ==========================================================================
 
-  // 2N*Ki = 0.012 for every N, and Kp from 0.24 to 0.26, set with the
-  // sampled loop as built for 1.74 to 1.78 MHz and at most 1.47 dB. The DCO
-  // takes a new code on the fourth half period counted from the one under way
-  // at the REQ toggle, so only N - 3 of a kick's 2N half periods land before
-  // the next comparison (1/8 at N = 4, 5/16 at N = 8), and the integrator
-  // acts one cycle later on the held error.
+  // Kp 0.249 to 0.281 and 2N*Ki 0.0121 to 0.0129. The DCO takes HF at the
+  // first arming after the REQ toggle and HI only at armings its set-up
+  // time later, so about N - 1 of a kick's 2N half periods land before the
+  // next comparison with HF and N - 3 to N - 1 with HI, by corner and N. The
+  // sampled loop gives 1.61 to 1.95 MHz over both shares at the three
+  // corners. The entries were then picked from model runs of their
+  // neighbours, because the model's bandwidth moves by up to 0.2 MHz for
+  // one step of a field.
 
   // KP is Kp/(2N) in 2^-11 code units per LSB
   function automatic logic [6:0] kp_table(input logic [3:0] n);
     case (n)
-      4'd4:    kp_table = 7'd62;
+      4'd4:    kp_table = 7'd66;
       4'd5:    kp_table = 7'd51;
       4'd6:    kp_table = 7'd43;
-      4'd7:    kp_table = 7'd38;
-      default: kp_table = 7'd33;
+      4'd7:    kp_table = 7'd40;
+      default: kp_table = 7'd36;
     endcase
   endfunction
 
   // KI is Ki in 2^-16 code units per LSB
   function automatic logic [7:0] ki_table(input logic [3:0] n);
     case (n)
-      4'd4:    ki_table = 8'd98;
+      4'd4:    ki_table = 8'd104;
       4'd5:    ki_table = 8'd79;
-      4'd6:    ki_table = 8'd66;
-      4'd7:    ki_table = 8'd56;
-      default: ki_table = 8'd49;
+      4'd6:    ki_table = 8'd67;
+      4'd7:    ki_table = 8'd58;
+      default: ki_table = 8'd53;
     endcase
   endfunction
 

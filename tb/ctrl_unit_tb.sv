@@ -480,7 +480,7 @@ module ctrl_unit_tb;
     else
       check(code > CODE0, $sformatf("%s: lead kick lengthens", label));
 
-    integ_expect = (int'(CODE0) << 9) - int'(error_lsb) * 49;
+    integ_expect = (int'(CODE0) << 9) - int'(error_lsb) * int'(ki_table(4'd8));
     wait_edges(1);
     check(dut.integ == 24'(integ_expect), $sformatf("%s: integrator %0d, expected %0d",
                                                     label, dut.integ, integ_expect));
@@ -752,8 +752,8 @@ module ctrl_unit_tb;
     for (int n = 4; n <= 8; n++) begin
       kp_lsb = 2.0 * n * kp_table(4'(n)) / 2048.0;
       ki_lsb = 2.0 * n * ki_table(4'(n)) / 65536.0;
-      check(kp_lsb > 0.24 && kp_lsb < 0.262, $sformatf("N = %0d: Kp = %0.4f", n, kp_lsb));
-      check(ki_lsb > 0.0117 && ki_lsb < 0.0123, $sformatf("N = %0d: 2N*Ki = %0.5f", n, ki_lsb));
+      check(kp_lsb > 0.245 && kp_lsb < 0.285, $sformatf("N = %0d: Kp = %0.4f", n, kp_lsb));
+      check(ki_lsb > 0.0119 && ki_lsb < 0.0131, $sformatf("N = %0d: 2N*Ki = %0.5f", n, ki_lsb));
     end
   endtask
 

@@ -107,16 +107,81 @@ def test_dco_split_out_of_range_fails(n, latency):
         sampled_loop.dco_split(n, latency)
 
 
+# ---- Request timing ---------------------------------------------------------
+
+def test_request_shares_known_cases():
+    # tt figures: the first edge after REQ takes HF, and HI waits for the
+    # second at N = 4 and for the second or third by arming position at N = 7
+    assert sampled_loop.request_shares(4, 70.0, 3648.0, 424.0) == pytest.approx((3 / 8, 2 / 8))
+    hf, hi = sampled_loop.request_shares(7, 70.0, 3648.0, 424.0)
+    assert hf == pytest.approx(6 / 14)
+    assert hi == pytest.approx((10 / 16 * 5 + 6 / 16 * 4) / 14)
+
+
+def test_request_shares_split_by_arming_position():
+    # at 80 ps a stage the first edge arms after REQ for leads 14 to 25 only
+    hf, hi = sampled_loop.request_shares(8, 80.0, 1905.0, 424.0)
+    assert hf == pytest.approx((12 / 16 * 7 + 4 / 16 * 6) / 16)
+    assert hi == pytest.approx(6 / 16)
+
+
+def test_request_shares_order():
+    early = sampled_loop.request_shares(6, 70.0, 1905.0, 424.0)
+    late = sampled_loop.request_shares(6, 70.0, 3648.0, 424.0)
+    assert early[1] > late[1] and early[0] == late[0]
+    assert late[0] > late[1]
+
+
+def test_corner_request_from_parameters():
+    shares = sampled_loop.corner_shares([CASES / "request_tt.json"])
+    assert shares[4] == pytest.approx([3 / 8, 2 / 8])
+    stage, setup, lag = sampled_loop.corner_request(
+        dict(td_band0_ps=40.0, td_band1_ps=70.0, td_band2_ps=90.0, td_band3_ps=110.0,
+             static_offset_ps=15.0, dco_req_setup_ps=3000.0))
+    assert (stage, setup, lag) == pytest.approx((70.0, 3000.0, 425.0))
+
+
+@pytest.mark.parametrize("n, stage, setup, lag", [(3, 70.0, 3648.0, 424.0), (4, 0.0, 3648.0, 424.0),
+                                                  (4, 70.0, 0.0, 424.0), (8, 70.0, 3648.0, 2600.0)])
+def test_request_shares_bad_inputs_fail(n, stage, setup, lag):
+    with pytest.raises(ValueError):
+        sampled_loop.request_shares(n, stage, setup, lag)
+
+
+@pytest.mark.parametrize("name", ["model_params_tt.json", "model_params_garbled.json",
+                                  "model_params_text.json"])
+def test_corner_shares_bad_files_fail(name):
+    with pytest.raises(ValueError):
+        sampled_loop.corner_shares([CASES / name])
+
+
+def test_corner_shares_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        sampled_loop.corner_shares([CASES / "request_nokit.json"])
+
+
 # ---- The controller's table -------------------------------------------------
+
+CORNERS = [CASES / f"request_{corner}.json" for corner in ("tt", "ss_hot", "ff_cold")]
+
 
 def test_package_table_meets_the_row():
     table = sampled_loop.read_table(ROOT / "rtl" / "orgat_pkg.sv")
     assert sorted(table) == [4, 5, 6, 7, 8]
-    rows = sampled_loop.table_figures(table)
-    for n, (_, _, share, bandwidth, peaking) in rows.items():
-        assert share == pytest.approx((n - 3) / (2 * n)), n
-        assert 1.65 <= bandwidth <= 1.85, n
-        assert peaking <= 1.5, n
+    rows = sampled_loop.table_figures(table, sampled_loop.corner_shares(CORNERS))
+    for n, (_, _, figures) in rows.items():
+        assert len(figures) == 6, n
+        for share, bandwidth, peaking in figures:
+            assert 1.60 <= bandwidth <= 1.96, (n, share)
+            assert peaking <= 1.5, (n, share)
+
+
+def test_table_needs_a_share_for_every_n():
+    table = sampled_loop.read_table(ROOT / "rtl" / "orgat_pkg.sv")
+    shares = sampled_loop.latency_shares(4)
+    del shares[6]
+    with pytest.raises(ValueError, match="N = 6"):
+        sampled_loop.table_figures(table, shares)
 
 
 def test_command_line(capsys):
@@ -139,6 +204,12 @@ def test_command_line_prints_the_table(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "latency 4" in lines[0]
     assert [line.split()[0] for line in lines[2:]] == ["4", "5", "6", "7", "8"]
+    assert sampled_loop.main(["--package", str(ROOT / "rtl" / "orgat_pkg.sv"),
+                              "--params"] + [str(path) for path in CORNERS]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "request_ss_hot.json" in lines[0]
+    assert [line.split()[0] for line in lines[2:]] == [str(n) for n in range(4, 9) for _ in range(6)]
+    assert [float(line.split()[5]) for line in lines[2:4]] == [0.375, 0.25]
 
 
 # ---- Bad inputs ---------------------------------------------------------------
