@@ -427,6 +427,75 @@ were on schematics with junction areas and estimated wire loads.
    Ripple TIE (ps)                 79.1            73.4            75.5
    ==============================  ==============  ==============  ==============
 
+5.16 Gains set for a count of half periods
+   The gain table of 5.11 took the new code 4 half periods after REQ at
+   every N. With the DCO taking HI and HF by time (5.15) the first arming
+   after REQ takes HF, which leaves N - 1 of a kick's 2N half periods
+   before the next comparison, and HI waits for an arming the set-up time
+   later, which leaves N - 3 to N - 1 by N and corner. Nearly all shares
+   are larger than (N - 3)/2N, so the model's bandwidth fell as low as
+   1.420 MHz (ss_hot, N = 4).
+
+   The sampled loop now finds both shares from the set-up time, the stage
+   delay of the band in use and the lag of REQ behind the N-th DCO edge,
+   with the arming edge 14 to 29 ring steps ahead of the DCO edge at any
+   position alike. The table below gives them for the model's corner
+   parameters. In the model's transfer runs of the old table, logged at
+   every REQ toggle and arming edge, the mean counts agree with it within
+   0.008 of a share.
+
+   ===  ==============  ==============  ==============
+   N    tt HF, HI       ss_hot HF, HI   ff_cold HF, HI
+   ===  ==============  ==============  ==============
+   4    0.375, 0.250    0.375, 0.344    0.375, 0.375
+   5    0.400, 0.300    0.400, 0.300    0.400, 0.362
+   6    0.417, 0.333    0.417, 0.333    0.417, 0.333
+   7    0.429, 0.330    0.429, 0.357    0.429, 0.357
+   8    0.438, 0.312    0.438, 0.359    0.434, 0.375
+   ===  ==============  ==============  ==============
+
+   A kick smaller than the room left in HF lands with the HF share. One
+   that carries into HI gives the half periods between the two armings the
+   new HF on the old HI, about one LSB short each, so the sampled loop is
+   set for both shares. It gives 1.606 to 1.954 MHz and at most 1.37 dB
+   over the six shares of every N with the table below. The model's
+   bandwidth at one N still differs by up to 0.23 MHz between corners, and
+   one step of a field moves it by up to 0.2 MHz (KI 66 to 67 at N = 6
+   took tt from 1.495 to 1.640 MHz), which the sampled loop does not show.
+   The entries were therefore picked among their neighbours by the model's
+   transfer runs at the three corners. The cause of the spread was not
+   isolated.
+
+   The table below gives the model's figures with the new table (corner
+   parameters of the last CI run with the sweep's set-up midpoints, 3648,
+   2882 and 1905 ps).
+
+   ===  ====  ====  ===============  ===============  ===============
+   N    KP    KI    tt MHz, dB       ss_hot MHz, dB   ff_cold MHz, dB
+   ===  ====  ====  ===============  ===============  ===============
+   4    66    104   1.749, 1.15      1.752, 1.18      1.746, 1.19
+   5    51    79    1.652, 1.25      1.878, 1.72      1.688, 1.20
+   6    43    67    1.640, 1.03      1.866, 1.69      1.660, 0.98
+   7    40    58    1.731, 1.05      1.734, 1.17      1.782, 1.05
+   8    36    53    1.816, 1.15      1.797, 1.08      1.791, 1.14
+   ===  ====  ====  ===============  ===============  ===============
+
+   Every figure lies inside 1.5 to 2 MHz with at least 0.12 MHz to spare,
+   and peaking stays under 1.72 dB. At ss_hot, N = 5 and 6, the peaking
+   exceeds the plan's budget of 1.5 dB, as it did with the old table. N = 5
+   keeps its entries, because every step tried moved ss_hot nearer 2 MHz or
+   tt nearer 1.5 MHz. The fallback figures are unchanged.
+   The ripple TIE is 73.4, 58.5 and 74.9 ps, and LOCK held through the
+   ripple at ss_hot with the ripple started 0, 1, 2, 3, 5 and 8 reference
+   cycles later (55.3 to 69.7 ps).
+
+   The logic bench fails 37 of its 70 cases with 364 failed checks, against
+   38 cases and 351 checks with the old table. The AUTORELOCK case now
+   passes. In the MODE case LOCK now stands in fallback with a true error
+   of 171.9 ps, and in the start-phase case at N = 8 with the reference
+   moved 5 ns LOCK rises 16 edges after the release with 192.0 ps of
+   error, where it did not rise before.
+
 6 Input and output buffers
 --------------------------
 
