@@ -230,7 +230,12 @@ def test_model_takes_the_capture_lead(tmp_path, lead_ps):
     assert errors_lead[0] == pytest.approx(errors_plain[0], abs=1.0)
     codes_plain = loop.model_codes((tmp_path / "plain" / "model_ten" / "ten_n8.log").read_text())
     codes_lead = loop.model_codes((tmp_path / "lead" / "model_ten" / "ten_n8.log").read_text())
-    assert (codes_lead[0] - codes_plain[0]) * np.sign(lead_ps) == 2
+    kp = loop.sampled_loop.read_table(loop.sampled_loop.PACKAGE)[8]["kp_table"]
+    first = [int(line.split()[-1]) for line in
+             (tmp_path / "plain" / "model_ten" / "ten_n8.log").read_text().splitlines()
+             if line.startswith("model_edge ")][0]
+    step = ((first * kp + 8) >> 4) - (((first - int(np.sign(lead_ps))) * kp + 8) >> 4)
+    assert codes_lead[0] - codes_plain[0] == step
 
 
 # =============================================================================
@@ -374,6 +379,9 @@ def test_measured_capture_lead(monkeypatch):
     start = {"n": 8, "code": 4573, "td": TD}
     plan = {"compare": COMPARE}
     assert loop.sent_codes(waves, 1.2, plan) == TT_CODES
+    monkeypatch.setattr(loop.sampled_loop, "read_table",
+                        lambda package: {8: {"kp_table": 33, "ki_table": 49},
+                                         4: {"kp_table": 62, "ki_table": 98}})
     assert loop.measured_capture_lead(waves, 1.2, plan, start) == pytest.approx(0.6 * TD,
                                                                                abs=0.02 * TD)
     # the same run read with another N's gains does not decode
