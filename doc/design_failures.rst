@@ -387,6 +387,139 @@ were on schematics with junction areas and estimated wire loads.
    controller of 5.10 and in none with the controller as kept (59.1 to
    66.2 ps), so the margin is about 2 LSB. This is open.
 
+5.15 DCO takes HI by time, not by a count of edges
+   The model put a new code on the half period that starts at the third
+   DCO edge after the REQ toggle, whatever the time between them. The
+   transistor DCO takes HI at the arming lap-clock edge of the edge that
+   starts a half period, once REQ has passed its three CAS flops, and it
+   uses HF unlatched. With a count of edges the first half periods of a
+   one-shot shift kept the old H, so one more lengthened half period fitted
+   before the shift ended. At N = 8 that is one offset of 1.9 ns, the
+   overshoot of the logic bench's one-shot cases.
+
+   Eight runs of the ring-and-DCO deck at tt, N = 4, with REQ moved over one
+   half period in steps of 625 ps, show how REQ is taken. CAS lags CA by
+   267 ps, so REQ is sampled by the first CA edge later than about 210 ps
+   ahead of it. REQ1 follows that edge by 370 ps, HIEN opens 635 ps after
+   the next CA edge, and HIL settles only 285 ps ahead of the CA edge after
+   that. Armings up to one lap after the sampling edge keep the old code and
+   armings three laps or more after it take the new one. The arming two
+   laps after it races the HIL path. It gave the old lap count with the new
+   tap in two runs and the whole new code in one, and in the CI run's sweep
+   at tt, N = 7, a half period of 49.3 LSB for codes of 35.6 and 40.7 LSB.
+   The first half period on the new code starts 4.9 to 9.2 ns after REQ, at
+   the second or third DCO edge.
+
+   The ring-and-DCO sweep now finds, in each run, the latest arming after
+   REQ that kept the old code and the earliest from which every one took
+   the new code, and writes the midpoint over its runs as dco_req_setup_ps.
+   From the CI run's sweep files the bounds are 2792 to 4503 ps at tt,
+   2310 to 3453 ps at ss_hot and 1599 to 2211 ps at ff_cold. The eight runs
+   above narrow tt to 2792 to 2907 ps, and both ends are the racing arming.
+   The model takes HI at armings at least dco_req_setup_ps after REQ and HF
+   at the first arming after it. A parameter file without the figure keeps
+   the count of half periods, as the loop bench's model run still does.
+
+   With 3648 ps the logic bench fails 38 of its 70 cases with 351 failed
+   checks, against 57 cases and 730 checks before. The one-shot shift now
+   lands within 250 ps at N = 5 to 8. At N = 4 it still overshoots by one
+   lengthened half period (4.5 ns). D/H is 3.52 there, so 4.26 lengthened
+   half periods fit one reference period and the count is 4 or 5 depending
+   on where the first taking arming falls. With 2850 ps these cases pass,
+   and the bench fails 45 cases with 346 checks, most of them fallback cases
+   with locked errors of 160 to 350 ps. No choice of the offset makes the
+   count independent of the latency, because the armings and both taking
+   edges sit on the lap clock, so this is open (5.10). The one-shot cases
+   acquired from C then keep a sawtooth of 50 to 280 ps without LOCK, as the
+   start-phase cases already did.
+
+   The model's corner cases with the sweep's midpoints (3648, 2882 and
+   1905 ps) and the CI run's other parameters give the figures below. LOCK
+   held through the ripple at ss_hot, also with the ripple started 1, 2, 3,
+   5 and 8 reference cycles later (46.1 to 73.4 ps, against 59.0 to 66.0 ps
+   with the count of half periods). Bandwidth falls under 1.5 MHz at tt,
+   N = 6, and at ss_hot, N = 4 and 8, and fallback lock is still over 12 us.
+
+   ==============================  ==============  ==============  ==============
+   Figure (model)                  tt              ss_hot          ff_cold
+   ==============================  ==============  ==============  ==============
+   Fallback lock, N = 4 to 8 (us)  18.7 to 57.3    not held        17.3, then not
+                                                                   held at N = 5
+                                                                   to 8
+   Bandwidth (MHz)                 1.495 to 1.683  1.420 to 1.954  1.606 to 1.688
+   Peaking (dB)                    1.092 to 1.275  0.957 to 1.715  1.013 to 1.197
+   Ripple TIE (ps)                 79.1            73.4            75.5
+   ==============================  ==============  ==============  ==============
+
+5.16 Gains set for a count of half periods
+   The gain table of 5.11 took the new code 4 half periods after REQ at
+   every N. With the DCO taking HI and HF by time (5.15) the first arming
+   after REQ takes HF, which leaves N - 1 of a kick's 2N half periods
+   before the next comparison, and HI waits for an arming the set-up time
+   later, which leaves N - 3 to N - 1 by N and corner. Nearly all shares
+   are larger than (N - 3)/2N, so the model's bandwidth fell as low as
+   1.420 MHz (ss_hot, N = 4).
+
+   The sampled loop now finds both shares from the set-up time, the stage
+   delay of the band in use and the lag of REQ behind the N-th DCO edge,
+   with the arming edge 14 to 29 ring steps ahead of the DCO edge at any
+   position alike. The table below gives them for the model's corner
+   parameters. In the model's transfer runs of the old table, logged at
+   every REQ toggle and arming edge, the mean counts agree with it within
+   0.008 of a share.
+
+   ===  ==============  ==============  ==============
+   N    tt HF, HI       ss_hot HF, HI   ff_cold HF, HI
+   ===  ==============  ==============  ==============
+   4    0.375, 0.250    0.375, 0.344    0.375, 0.375
+   5    0.400, 0.300    0.400, 0.300    0.400, 0.362
+   6    0.417, 0.333    0.417, 0.333    0.417, 0.333
+   7    0.429, 0.330    0.429, 0.357    0.429, 0.357
+   8    0.438, 0.312    0.438, 0.359    0.434, 0.375
+   ===  ==============  ==============  ==============
+
+   A kick smaller than the room left in HF lands with the HF share. One
+   that carries into HI gives the half periods between the two armings the
+   new HF on the old HI, about one LSB short each, so the sampled loop is
+   set for both shares. It gives 1.606 to 1.954 MHz and at most 1.37 dB
+   over the six shares of every N with the table below. The model's
+   bandwidth at one N still differs by up to 0.23 MHz between corners, and
+   one step of a field moves it by up to 0.2 MHz (KI 66 to 67 at N = 6
+   took tt from 1.495 to 1.640 MHz), which the sampled loop does not show.
+   The entries were therefore picked among their neighbours by the model's
+   transfer runs at the three corners. The cause of the spread was not
+   isolated.
+
+   The table below gives the model's figures with the new table (corner
+   parameters of the last CI run with the sweep's set-up midpoints, 3648,
+   2882 and 1905 ps).
+
+   ===  ====  ====  ===============  ===============  ===============
+   N    KP    KI    tt MHz, dB       ss_hot MHz, dB   ff_cold MHz, dB
+   ===  ====  ====  ===============  ===============  ===============
+   4    66    104   1.749, 1.15      1.752, 1.18      1.746, 1.19
+   5    51    79    1.652, 1.25      1.878, 1.72      1.688, 1.20
+   6    43    67    1.640, 1.03      1.866, 1.69      1.660, 0.98
+   7    40    58    1.731, 1.05      1.734, 1.17      1.782, 1.05
+   8    36    53    1.816, 1.15      1.797, 1.08      1.791, 1.14
+   ===  ====  ====  ===============  ===============  ===============
+
+   Every figure lies inside 1.5 to 2 MHz with at least 0.12 MHz to spare,
+   and peaking stays under 1.72 dB. At ss_hot, N = 5 and 6, the peaking
+   exceeds the plan's budget of 1.5 dB, as it did with the old table. N = 5
+   keeps its entries, because every step tried moved ss_hot nearer 2 MHz or
+   tt nearer 1.5 MHz. The fallback figures are unchanged.
+   The ripple TIE is 73.4, 58.5 and 74.9 ps, and LOCK held through the
+   ripple at ss_hot with the ripple started 0, 1, 2, 3, 5 and 8 reference
+   cycles later (55.3 to 69.7 ps).
+
+   The logic bench fails 37 of its 70 cases with 364 failed checks, against
+   38 cases and 351 checks with the old table. The AUTORELOCK case now
+   passes. In the MODE case LOCK now stands in fallback with a true error
+   of 171.9 ps, and in the start-phase case at N = 8 with the reference
+   moved 5 ns LOCK rises 16 edges after the release with 192.0 ps of
+   error, where it did not rise before.
+
 6 Input and output buffers
 --------------------------
 
