@@ -52,7 +52,7 @@ module model_dco_req_tb;
     rst_n = 1'b1;
     write_reg(REG_SETTLE, 16'd40);
     write_reg(REG_CTRL, {8'd0, 4'd8, 1'b0, 1'b0, 1'b0, 1'b1});
-    repeat (150) @(posedge ref_clk);
+    repeat (START_RECOVER + 150) @(posedge ref_clk);
     if (!lock) begin
       $display("model: ERROR no LOCK before the request");
       $fatal(1);
