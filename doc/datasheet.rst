@@ -155,27 +155,34 @@ settled.
    half period in tracking is shortened by more than one LSB.
 
    A correction reaches the feedback edge late. The DCO's request crosses a
-   three-flop synchroniser on the lap clock and a latch that opens for the
-   next lap, so a new code takes effect 2 to 4 half periods after the
-   request (blocks bench, ring-and-DCO runs), and fbdiv takes M only at a
-   reload after its own synchroniser. A kick of 2N LSB at 1 LSB a half
-   period needs all 2N half periods, so with a latency of 4 half periods
-   only N - 3 of them land before the next comparison. The gains are set
-   for that split. The table gives them with the bandwidth and peaking of
-   the sampled loop (model/sampled_loop.py, Python) at a latency of 4.
+   three-flop synchroniser on the lap clock, HF is used unlatched and is
+   taken by the first arming after the request, and HI is taken only by
+   armings a set-up time after it (3648, 2882 and 1905 ps at tt, ss_hot and
+   ff_cold in the ring-and-DCO runs of the last whole CI run, re-analysed).
+   fbdiv takes M only at a reload after its own synchroniser. A kick of 2N
+   LSB at 1 LSB a half period needs all 2N half periods, so with HF about
+   N - 1 of them land before the next comparison, and with HI N - 3 to
+   N - 1, by N and corner. The gains are set for both shares. The table
+   gives them with the bandwidth and peaking of the sampled loop
+   (model/sampled_loop.py, Python) over the six shares of tt, ss_hot and
+   ff_cold.
 
-   === ==== ==== ======= ======= ======= ============== ============
-   N   KP   KI   Kp      2N Ki   Share   Bandwidth MHz  Peaking dB
-   === ==== ==== ======= ======= ======= ============== ============
-   4   62   98   0.2422  0.0120  0.125   1.751          1.47
-   5   51   79   0.2490  0.0121  0.200   1.753          1.39
-   6   43   66   0.2520  0.0121  0.250   1.738          1.35
-   7   38   56   0.2598  0.0120  0.286   1.775          1.27
-   8   33   49   0.2578  0.0120  0.312   1.737          1.27
-   === ==== ==== ======= ======= ======= ============== ============
+   === ==== ==== ======= ======= ============== ============
+   N   KP   KI   Kp      2N Ki   Bandwidth MHz  Peaking dB
+   === ==== ==== ======= ======= ============== ============
+   4   66   104  0.2578  0.0127  1.698 to 1.797 1.37
+   5   51   79   0.2490  0.0121  1.606 to 1.674 1.36
+   6   43   67   0.2520  0.0123  1.619 to 1.676 1.34
+   7   40   58   0.2734  0.0124  1.776 to 1.861 1.19
+   8   36   53   0.2812  0.0129  1.838 to 1.954 1.20
+   === ==== ==== ======= ======= ============== ============
 
-   At a latency of 3 the sampled loop gives 1.65 to 1.72 MHz, and at 2 it
-   gives 1.57 to 1.67 MHz, with at most 1.43 dB of peaking.
+   The model's own bandwidth differs from the sampled loop's by up to
+   0.23 MHz between corners at one N, and one step of KP or KI can move it
+   by up to 0.2 MHz, which the sampled loop does not show. Each entry was
+   therefore chosen among its neighbours by the model's transfer runs at
+   all three corners, with the last CI run's parameters. The cause of that
+   spread is not found yet.
 
 4.6 Fallback mode
    With MODE = 1 the one-shot steps are dropped. Each cycle the sign of e

@@ -391,7 +391,10 @@ The review found the following.
        and 5 though inside the specification. Peaking is 1.47 dB at N = 4 against a 1.5 dB
        budget.
      - margin
-     - Left as it is. A latency that no longer varies (row 46) removes it.
+     - The ring-and-DCO sweep now measures the DCO's set-up time for HI, the model takes HF at the
+       first arming and HI a set-up time after the request, and the gains are set for both
+       shares (datasheet 4.5). The sampled loop gives 1.606 to 1.954 MHz and at most 1.37 dB.
+       Peaking in the model reaches 1.72 dB at ss_hot, N = 5, over the 1.5 dB budget.
      - Blocks bench, bandwidth and peaking at every N from the model.
    * - 49
      - The DCO's latency stood in three constants (DCO_WAIT, DCO_LATENCY and the sampled loop's
