@@ -37,6 +37,7 @@ H_HIGH         = 125
 FRACTION       = 128
 TOLERANCE_PCT  = 0.5
 RESOLUTION_PCT = 0.1
+MUX_TAP_OFFSET = 14
 
 # Window length. With each end moved back by its tap error, the ends carry
 # about half an LSB of the ring's own spacing, 0.06 % of 800 LSB.
@@ -623,15 +624,21 @@ def bits_at(waves, names, moments, vdd):
 
 
 def node_edges(waves, select, before, vdd):
-    """Crossing of the ring node behind tap select just before a moment."""
+    """Crossing of the ring node behind mux input select just before a moment.
+
+    Mux input j carries tap (j + 14) mod 16."""
+    if isinstance(select, bool) or not isinstance(select, (int, np.integer)) \
+            or not 0 <= select < 16:
+        raise SweepError(f"select {select!r} is not a mux input from 0 to 15")
+    node = (int(select) + MUX_TAP_OFFSET) % 16
     t = waves["time"]
-    node = waves[f"v(xring.N{select})"]
     level = 0.5 * float(np.interp(before, t, waves["v(VRING)"]))
-    edge = "fall" if select % 2 == 0 else "rise"
-    crossings = measure.crossings(t, node, level, edge)
+    edge = "fall" if node % 2 == 0 else "rise"
+    crossings = measure.crossings(t, waves[f"v(xring.N{node})"], level, edge)
     crossings = crossings[crossings < before]
     if crossings.size == 0:
-        raise SweepError(f"ring node {select} has no {edge} edge before {before:.4g} s")
+        raise SweepError(f"ring node {node} (select {select}) has no {edge} edge "
+                         f"before {before:.4g} s")
     return float(crossings[-1])
 
 

@@ -310,6 +310,48 @@ def test_figure_lines_without_a_band():
     assert dco_sweep.figure_lines({"n_reached": 0, "band": None}) == ["n_reached = 0"]
 
 
+# ---- Ring node behind a select -------------------------------------------------
+
+def node_table(name):
+    """Waveforms of a case table whose first line names the vectors."""
+    lines = (CASES / name).read_text().splitlines()
+    values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    return dco_sweep.measure.Waveforms(zip(lines[0].split(), values.T))
+
+
+@pytest.mark.parametrize("select, before, expected", [
+    (0, 1e-9, 220e-12),
+    (1, 1e-9, 280e-12),
+    (2, 1e-9, 340e-12),
+    (3, 1e-9, 400e-12),
+    (0, 0.3e-9, 220e-12),
+])
+def test_node_is_the_tap_on_the_mux_input(select, before, expected):
+    # main edges: node 14 falls at 220 ps, 15 rises at 280, 0 falls at 340,
+    # 1 rises at 400; the reset edges follow 480 ps later
+    waves = node_table("dco_nodes.txt")
+    assert dco_sweep.node_edges(waves, select, before, 1.2) == pytest.approx(expected, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("select, before", [(0, 0.2e-9), (1, 0.25e-9)])
+def test_node_without_an_edge_before_the_moment_fails(select, before):
+    with pytest.raises(SweepError):
+        dco_sweep.node_edges(node_table("dco_nodes.txt"), select, before, 1.2)
+
+
+@pytest.mark.parametrize("select", [16, -1, 2.0, True, None])
+def test_node_of_an_impossible_select_fails(select):
+    with pytest.raises(SweepError):
+        dco_sweep.node_edges(node_table("dco_nodes.txt"), select, 1e-9, 1.2)
+
+
+@pytest.mark.parametrize("select", [0, 1])
+def test_missing_or_stuck_node_fails(select):
+    waves = node_table("dco_nodes_stuck.txt")
+    with pytest.raises((SweepError, dco_sweep.measure.MeasureError)):
+        dco_sweep.node_edges(waves, select, 1e-9, 1.2)
+
+
 # ---- Missing and garbled inputs -----------------------------------------------
 
 @pytest.mark.parametrize("name", ["dco_garbled_raw.txt", "dco_empty_raw.txt", "dco_missing_raw.txt"])
@@ -439,7 +481,7 @@ def synthetic_run(late_edge=None, late_lsb=0.0):
         states.append(state)
         halves.append(hi + (total >= 128))
         position += halves[-1]
-        tap = position % 16
+        tap = (position - dco_sweep.MUX_TAP_OFFSET) % 16
     ring_times = np.array(ring_times)
     ckp = ring_times + 400e-12
     delay = 380e-12 - 0.5e-12 / 1e-3 * (np.interp(ckp, t, supply) - vdd)
@@ -473,6 +515,7 @@ def test_whole_run_known_answers():
     assert np.max(np.abs(figures["errors"])) < 0.05
     assert figures["latency"] == latency
     assert figures["td"] == pytest.approx(TD, rel=1e-4)
+    assert np.all(np.abs(figures["direct"] - 777.5e-12) < 3e-12)
     summary = dco_sweep.combine({8: figures})
     assert summary["direct_slope"] == pytest.approx(-0.5, abs=0.02)
     assert summary["toggle_slope"] == pytest.approx(-0.5, abs=0.02)
