@@ -45,6 +45,15 @@ C {lab_pin.sym} 120 30 0 0 {name=l9 sig_type=std_logic lab=M}
 C {lab_pin.sym} 80 60 0 0 {name=l10 sig_type=std_logic lab=A}
 C {lab_pin.sym} 120 90 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 60 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 220 140 0 0 {name=C1
+model=cap_cmim
+w=2.1e-6
+l=2.1e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 220 110 0 0 {name=l13 sig_type=std_logic lab=M}
+C {lab_pin.sym} 220 170 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=MP2
 l=0.13u
 w=2.5u
@@ -58,10 +67,10 @@ as=0.85p
 pd=5.68u
 ps=5.68u
 }
-C {lab_pin.sym} 340 -50 0 0 {name=l13 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 300 -80 0 0 {name=l14 sig_type=std_logic lab=M}
-C {lab_pin.sym} 340 -110 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 -80 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 -50 0 0 {name=l15 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 300 -80 0 0 {name=l16 sig_type=std_logic lab=M}
+C {lab_pin.sym} 340 -110 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 -80 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 0 {name=MN2
 l=0.13u
 w=1.2u
@@ -75,14 +84,16 @@ as=0.408p
 pd=3.08u
 ps=3.08u
 }
-C {lab_pin.sym} 340 30 0 0 {name=l17 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 300 60 0 0 {name=l18 sig_type=std_logic lab=M}
-C {lab_pin.sym} 340 90 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 60 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 30 0 0 {name=l19 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 300 60 0 0 {name=l20 sig_type=std_logic lab=M}
+C {lab_pin.sym} 340 90 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 60 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {Sizes
-Odd ring nodes rise with the main edge, so these taps need two
-stages to rise with it as well.
-MP1, MN1: same input width as ring_tap_inv, skewed to the NMOS side
-so the VRING-level input pulls M low cleanly.
-MP2, MN2: sized for the tap load (two flip-flop inputs, one
-transmission gate, 3 fF of wire).} -40 160 0 0 0.25 0.25 {}
+Odd ring nodes rise with the main edge, so these taps take two stages.
+MP1, MN1: same input width as the first stage of ring_tap_inv, skewed to
+the NMOS side so the VRING-level input pulls M low cleanly.
+C1: about 7 fF on M. It delays M by as much as the VRING stage at the
+front of ring_tap_inv, so both parities reach the tap at the same time.
+The match moves by about 4 ps per 0.1 um of side.
+MP2, MN2: sized for the tap load (two flip-flop inputs, one DCO inverter,
+3 fF of wire).} -40 220 0 0 0.25 0.25 {}
