@@ -14,16 +14,16 @@ C {iopin.sym} -200 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=MP1
 l=0.13u
-w=1.1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.374p
-as=0.374p
-pd=2.88u
-ps=2.88u
+ad=0.34p
+as=0.34p
+pd=2.68u
+ps=2.68u
 }
 C {lab_pin.sym} 120 -50 0 0 {name=l5 sig_type=std_logic lab=R}
 C {lab_pin.sym} 80 -80 0 0 {name=l6 sig_type=std_logic lab=A}
@@ -31,16 +31,16 @@ C {lab_pin.sym} 120 -110 0 0 {name=l7 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 120 -80 0 0 {name=l8 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MN1
 l=0.13u
-w=0.4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.136p
-as=0.136p
-pd=1.48u
-ps=1.48u
+ad=0.17p
+as=0.17p
+pd=1.68u
+ps=1.68u
 }
 C {lab_pin.sym} 120 30 0 0 {name=l9 sig_type=std_logic lab=R}
 C {lab_pin.sym} 80 60 0 0 {name=l10 sig_type=std_logic lab=A}
@@ -48,16 +48,16 @@ C {lab_pin.sym} 120 90 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 60 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=MP2
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.136p
-as=0.136p
-pd=1.48u
-ps=1.48u
+ad=0.272p
+as=0.272p
+pd=2.28u
+ps=2.28u
 }
 C {lab_pin.sym} 340 -50 0 0 {name=l13 sig_type=std_logic lab=M}
 C {lab_pin.sym} 300 -80 0 0 {name=l14 sig_type=std_logic lab=R}
@@ -119,7 +119,9 @@ Even ring nodes fall with the main edge, so these taps take three stages.
 MP1, MN1: on VRING, so the stage switches as a ring stage does and its
 delay follows t_d over the corners. The total width equals the input
 stage of ring_tap_buf, so even and odd ring nodes carry the same load.
-MP1 is the wider device because it drives the rising edge.
-MP2, MN2 and MP3, MN3: the two stages of ring_tap_buf, so both parities
-restore the level from a rising VRING-level edge and drive the tap with
-the same output stage.} -40 160 0 0 0.25 0.25 {}
+MP1 drives the main edge and is the wider device.
+MP2, MN2: MN2 pulls M low on the main edge from a VRING-level input, as
+in ring_tap_buf. MP2 is wide enough that the reset edge keeps the tap's
+low phase above 5 t_d at ss_hot.
+MP3, MN3: the output stage of ring_tap_buf, so both parities drive the
+tap with the same edge.} -40 160 0 0 0.25 0.25 {}
