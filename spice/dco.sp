@@ -171,8 +171,10 @@ xsp3    SELB3  SELP3   VDD VSS  inv1
 * ---- Tap buffers -----------------------------------------------------------
 
 * Every tap sees one inv1 gate whatever SEL is, so the capture banks see
-* the same tap timing. The first inverter is lightly loaded because a heavy
-* load makes its delay follow the tap edge rate.
+* the same tap timing. The even taps come from a single weak inverter in
+* the ring and cannot charge the transmission-gate tree on their own. The
+* first inverter is lightly loaded because a heavy load makes its delay
+* follow the tap edge rate, which differs between even and odd taps.
 xtb0   P0    TB0    VDD VSS  inv1
 xtb1   P1    TB1    VDD VSS  inv1
 xtb2   P2    TB2    VDD VSS  inv1
@@ -246,20 +248,13 @@ xckp    CKPB   CKP     VDD VSS  inv1
 * ---- Arm windows and toggle flop -------------------------------------------
 
 * The windows are ARMQ re-timed by P10 (ARM_A, 10 to 26 t_d after the arming
-* edge) and by the next P0 (ARM_B, 16 to 32 t_d). The target tap fires at
-* 14 + SEL t_d and reaches CKP about 7 t_d later, so SEL < 8 falls in ARM_A
-* and SEL >= 8 in ARM_B. ARM_B still closes ahead of the SEL change that
-* follows CAF, so the mux glitch at a new SEL toggles nothing.
-* The arm flops are clocked through their own two inv1 on P0 and P10. On
-* TD0 and TD10 their clock load made taps 0 and 10 reach the multiplexer
-* about 22 ps later than the others at tt.
-xkb0    P0     KB0                 VDD VSS  inv1
-xkd0    KB0    KD0                 VDD VSS  inv1
-xkb10   P10    KB10                VDD VSS  inv1
-xkd10   KB10   KD10                VDD VSS  inv1
-
-xarma   ARMQ   KD10 RSTN  ARM_A  VDD VSS  dffr
-xarmbq  ARMQ   KD0  RSTN  ARM_B  VDD VSS  dffr
+* edge) and by the next P0 (ARM_B, 16 to 32 t_d), both taken from their tap
+* buffers. The target tap fires at 14 + SEL t_d and reaches CKP about 7 t_d
+* later, so SEL < 8 falls in ARM_A and SEL >= 8 in ARM_B. ARM_B still closes
+* ahead of the SEL change that follows CAF, so the mux glitch at a new SEL
+* toggles nothing.
+xarma   ARMQ   TD10 RSTN  ARM_A  VDD VSS  dffr
+xarmbq  ARMQ   TD0  RSTN  ARM_B  VDD VSS  dffr
 
 xarms   ARM_A  ARM_B  SELP3  SELB3  ARMSEL  VDD VSS  tgmux2
 xtgld   CKOQ   ARMSEL  TOGGLE      VDD VSS  xor2

@@ -53,28 +53,24 @@ xb15   BAND0 BAND1 N15  VSS  ring_band
 
 * ---- Tap buffers -----------------------------------------------------------
 
-* Every tap rises with the main edge, so even nodes take three stages and
-* odd nodes two. The first even stage runs from VRING, which keeps its delay
-* in step with t_d, and the odd taps carry a capacitor that matches it.
-* Both then restore the level from a rising VRING-level edge with the same
-* two stages, so the delay and the edge rate at the tap do not depend on
-* the parity.
-xt0    N0   P0   VRING VDD VSS  ring_tap_inv
-xt1    N1   P1         VDD VSS  ring_tap_buf
-xt2    N2   P2   VRING VDD VSS  ring_tap_inv
-xt3    N3   P3         VDD VSS  ring_tap_buf
-xt4    N4   P4   VRING VDD VSS  ring_tap_inv
-xt5    N5   P5         VDD VSS  ring_tap_buf
-xt6    N6   P6   VRING VDD VSS  ring_tap_inv
-xt7    N7   P7         VDD VSS  ring_tap_buf
-xt8    N8   P8   VRING VDD VSS  ring_tap_inv
-xt9    N9   P9         VDD VSS  ring_tap_buf
-xt10   N10  P10  VRING VDD VSS  ring_tap_inv
-xt11   N11  P11        VDD VSS  ring_tap_buf
-xt12   N12  P12  VRING VDD VSS  ring_tap_inv
-xt13   N13  P13        VDD VSS  ring_tap_buf
-xt14   N14  P14  VRING VDD VSS  ring_tap_inv
-xt15   N15  P15        VDD VSS  ring_tap_buf
+* Every tap rises with the main edge, so even nodes take one inverting stage
+* and odd nodes two.
+xt0    N0   P0   VDD VSS  ring_tap_inv
+xt1    N1   P1   VDD VSS  ring_tap_buf
+xt2    N2   P2   VDD VSS  ring_tap_inv
+xt3    N3   P3   VDD VSS  ring_tap_buf
+xt4    N4   P4   VDD VSS  ring_tap_inv
+xt5    N5   P5   VDD VSS  ring_tap_buf
+xt6    N6   P6   VDD VSS  ring_tap_inv
+xt7    N7   P7   VDD VSS  ring_tap_buf
+xt8    N8   P8   VDD VSS  ring_tap_inv
+xt9    N9   P9   VDD VSS  ring_tap_buf
+xt10   N10  P10  VDD VSS  ring_tap_inv
+xt11   N11  P11  VDD VSS  ring_tap_buf
+xt12   N12  P12  VDD VSS  ring_tap_inv
+xt13   N13  P13  VDD VSS  ring_tap_buf
+xt14   N14  P14  VDD VSS  ring_tap_inv
+xt15   N15  P15  VDD VSS  ring_tap_buf
 
 * ---- Counter and DCO copies ------------------------------------------------
 
