@@ -257,6 +257,64 @@ were on schematics with junction areas and estimated wire loads.
    taps must be matched at their source, in the ring's tap buffers, and
    the DCO's path after them kept equal for both.
 
+4.10 Tap buffers matched by parity, a fix tried and not taken
+   The even taps' single inverter runs from VDD on a VRING-level input, so
+   its PMOS is held partly on by VDD - VRING and its delay follows that
+   difference over the corners. The ring tap bench (benches/ring_taps.sp,
+   ideal VRING at the regulator's value of the CI run's regulator-and-ring
+   run, real tap loads, schematic) gives 95, 131 and 66 ps from ring node to
+   tap for even taps at tt, ss_hot and ff_cold, against 121, 118 and 124 ps
+   for odd taps. Even taps rise in 183, 244 and 136 ps (10 to 90 %), odd
+   taps in 55 to 62 ps. From ring node to the output of the DCO's second tap
+   inverter even taps are +10, +64 and -36 ps off the odd ones.
+
+   The buffers tried give both parities a rising VRING-level edge into the
+   same two stages. An even tap starts with an inverter on VRING (1.0 um p,
+   0.5 um n), whose delay follows t_d, then 0.8/1.1 um and 2.5/1.2 um. An
+   odd tap has 0.6/0.9 um and 2.5/1.2 um with a 2 x 2 um MIM capacitor on
+   the inner node, which stands for the even tap's extra stage. The DCO's
+   arm flops were clocked through their own two inv1 on P0 and P10, which
+   cut the extra delay of taps 0 and 10 at the multiplexer from 25 to 2 ps
+   at tt. The ring grows from 130 to 162 transistors and 8 MIM capacitors,
+   the DCO from 1131 to 1139. The tap bench then gave 191 and 187 ps (tt),
+   183 and 185 ps (ss_hot) and 197 and 189 ps (ff_cold) for even and odd
+   taps, rises of 58 to 64 ps against 74 to 80 ps, and -0.2, -4.6 and +4.0
+   ps between the parities at the second tap inverter. In the blocks bench's
+   ring run band 0 got faster (69.27, 66.18 and 70.50 ps) and the ring's
+   current rose by about 42 uA at every corner (543 against 499 uA at
+   ss_hot). A first version with 0.4 um reset-edge devices cut the taps' low
+   phase at ss_hot from 5.0 to 3.8 t_d in hand runs, and the final sizes
+   keep 5.4 t_d.
+
+   The blocks bench with these buffers gave half periods within -0.57 to
+   +0.48 LSB at tt and -1.17 to +1.01 LSB at ss_hot, against -1.11 to +0.97
+   and -2.89 to +2.10 in the CI run, with no lost or extra toggle. At
+   ff_cold the runs at N = 4 to 7 stayed within -0.44 to +0.39 LSB (-0.93 to
+   +0.92 in the CI run), but N = 8 had one extra toggle and the bench
+   stopped there. The ff_cold figures were taken from the runs' saved
+   waveforms with the bench's own figure code. The fallback case of the
+   model still held no lock within 60 us at most N (39 to 60 us at tt, 53 to
+   60 us at ss_hot).
+
+   The matched taps come 180 to 213 ps after their node, against 65 to 142
+   ps before, and CA does not move with them. CA now leads P0 by 6 ps at tt
+   and 72 ps at ff_cold in the ring run, where it trailed by 108 and 78 ps.
+   The windows' clocks therefore moved against the CA edge that changes SEL,
+   by about +50 ps at tt, -20 ps at ss_hot and +110 ps at ff_cold. At
+   ff_cold SEL changed from 8 to 12 about 500 ps after the fire of SEL 8,
+   CKP fell to 0.6 V and rose again, and the toggle flop took that edge,
+   which points to ARM_B still open at the select change. ARM_B was not
+   saved in that run, so this was not traced further. The change was taken
+   back out. It needs the CA and CB copies, and with them the select change,
+   to move with the taps, for example copies built like the matched even
+   tap.
+
+   At ss_hot the tried buffers left the path from tap to CKP varying
+   smoothly with the select (618 ps at SEL 0, 682 ps at SEL 3, 647 ps at SEL
+   15), and falling CLK_OUT edges 20 to 30 ps behind rising ones. Neither
+   comes from the tap buffers, whose delays stayed within 180 to 198 ps, and
+   both show in the CI run's waveforms at ss_hot as well.
+
 5 Controller
 ------------
 
