@@ -714,10 +714,12 @@ def run_figures(waves, step, vdd):
     # Each edge is moved back by its own tap error, the deviation of its
     # delay from the ring node that fired it, so the window's two ends carry
     # only the ring's own spacing. The supply step's few picoseconds are
-    # removed with it.
+    # removed with it. After a lost or extra toggle an edge can carry another
+    # edge's tap, so the edges then keep their own times. Such a run is out
+    # of the count anyway.
     direct = edges - nodes
     tap_error = tap_errors(direct, rising)
-    placed = edges - tap_error
+    placed = edges - tap_error if (lost, extra) == (0, 0) else edges
     frequency = mean_frequency(placed, td, model)
     counted = mean_frequency(edges, td, model)
     spread = line_spread(placed, td, model)

@@ -291,10 +291,12 @@ were on schematics with junction areas and estimated wire loads.
    and -2.89 to +2.10 in the CI run, with no lost or extra toggle. At
    ff_cold the runs at N = 4 to 7 stayed within -0.44 to +0.39 LSB (-0.93 to
    +0.92 in the CI run), but N = 8 had one extra toggle and the bench
-   stopped there. The ff_cold figures were taken from the runs' saved
-   waveforms with the bench's own figure code. The fallback case of the
-   model still held no lock within 60 us at most N (39 to 60 us at tt, 53 to
-   60 us at ss_hot).
+   stopped there, because the extra edge shared the previous edge's tap and
+   the window's tap correction put it ahead of that edge. The figure code
+   now leaves the tap correction out of a run with a lost or extra toggle,
+   and on the saved waveforms it gives n_reached = 4 with one extra toggle
+   and the half periods above. The fallback case of the model still held no
+   lock within 60 us at most N (39 to 60 us at tt, 53 to 60 us at ss_hot).
 
    The matched taps come 180 to 213 ps after their node, against 65 to 142
    ps before, and CA does not move with them. CA now leads P0 by 6 ps at tt

@@ -442,7 +442,7 @@ def bus(t, changes, bits, vdd):
     return vectors
 
 
-def synthetic_run(late_edge=None, late_lsb=0.0):
+def synthetic_run(late_edge=None, late_lsb=0.0, extra_after=None, fall_skew=0.0):
     """A ring-and-DCO run built from the DCO's own rules, with its answers."""
     vdd, td, n = 1.2, TD, 8
     step = dco_sweep.plan(n, td, 0)
@@ -488,6 +488,10 @@ def synthetic_run(late_edge=None, late_lsb=0.0):
     out = ckp + delay
     if late_edge is not None:
         out[late_edge] += late_lsb * td
+    if extra_after is not None:
+        # a toggle with no CKP edge of its own, 9 LSB after an edge
+        out = np.insert(out, extra_after + 1, out[extra_after] + 9 * td)
+    out[1::2] += fall_skew
     edges_up = out[0::2]
     edges_down = out[1::2]
     waves["v(CLK_OUT)"] = square(t, edges_up, edges_down, 0.0, vdd)
@@ -530,3 +534,15 @@ def test_whole_run_sees_a_late_edge_with_its_sign():
     assert late["errors"][worst] == pytest.approx(0.6, abs=0.05)
     assert late["errors"][worst + 1] == pytest.approx(-0.6, abs=0.05)
     assert late["error_pct"] == pytest.approx(clean["error_pct"], abs=0.01)
+
+
+@pytest.mark.parametrize("after", [21, 22])
+def test_whole_run_counts_an_extra_toggle(after):
+    # The extra edge shares the previous edge's CKP and ring node. With
+    # falling edges 20 ps later than rising ones, moving a rising extra edge
+    # back by its tap error puts it ahead of the falling edge before it.
+    waves, step, _ = synthetic_run(extra_after=after, fall_skew=20e-12)
+    figures = dco_sweep.analyse(waves, step, 1.2)
+    assert figures["faults"] == (0, 1)
+    summary = dco_sweep.combine({8: figures})
+    assert summary["extra"] == 1 and summary["n_reached"] == 0
