@@ -37,6 +37,7 @@ H_HIGH         = 125
 FRACTION       = 128
 TOLERANCE_PCT  = 0.5
 RESOLUTION_PCT = 0.1
+MUX_TAP_OFFSET = 14
 
 # Window length. With each end moved back by its tap error, the ends carry
 # about half an LSB of the ring's own spacing, 0.06 % of 800 LSB.
@@ -683,15 +684,21 @@ def bits_at(waves, names, moments, vdd):
 
 
 def node_edges(waves, select, before, vdd):
-    """Crossing of the ring node behind tap select just before a moment."""
+    """Crossing of the ring node behind mux input select just before a moment.
+
+    Mux input j carries tap (j + 14) mod 16."""
+    if isinstance(select, bool) or not isinstance(select, (int, np.integer)) \
+            or not 0 <= select < 16:
+        raise SweepError(f"select {select!r} is not a mux input from 0 to 15")
+    node = (int(select) + MUX_TAP_OFFSET) % 16
     t = waves["time"]
-    node = waves[f"v(xring.N{select})"]
     level = 0.5 * float(np.interp(before, t, waves["v(VRING)"]))
-    edge = "fall" if select % 2 == 0 else "rise"
-    crossings = measure.crossings(t, node, level, edge)
+    edge = "fall" if node % 2 == 0 else "rise"
+    crossings = measure.crossings(t, waves[f"v(xring.N{node})"], level, edge)
     crossings = crossings[crossings < before]
     if crossings.size == 0:
-        raise SweepError(f"ring node {select} has no {edge} edge before {before:.4g} s")
+        raise SweepError(f"ring node {node} (select {select}) has no {edge} edge "
+                         f"before {before:.4g} s")
     return float(crossings[-1])
 
 
@@ -728,13 +735,16 @@ def run_figures(waves, step, vdd):
     latency_ps = (starts[changed] - req[0]) * 1e12
 
     # Each half period takes its code at the arming of the edge that starts
-    # it, so the time from REQ to those armings is taken as well.
+    # it, so the time from REQ to those armings is taken as well. Only the
+    # first three half periods past the change are used, so that a lost or
+    # extra toggle later in the run is counted below instead of stopping here.
+    near = min(halves.size, changed + 4)
     ca = measure.clock_edges(t, waves["v(CA)"], vdd, "rise")
     taps = np.array([ckp[ckp < edge][-1] if np.any(ckp < edge) else np.nan
-                     for edge in starts[:-1]])
+                     for edge in starts[:near]])
     arms = arming_edges(ca, taps, bits_at(waves, [f"v(xdco.SEL{bit})" for bit in range(4)],
                                           np.nan_to_num(taps), vdd), step["td"])
-    held, taken = request_setup(req[0], arms, halves, step["h_start"], h)
+    held, taken = request_setup(req[0], arms, halves[:near], step["h_start"], h)
 
     # Window from the edge after the first changed one to the end. A lost
     # toggle leaves fewer half periods than planned, and is counted below.
@@ -778,10 +788,12 @@ def run_figures(waves, step, vdd):
     # Each edge is moved back by its own tap error, the deviation of its
     # delay from the ring node that fired it, so the window's two ends carry
     # only the ring's own spacing. The supply step's few picoseconds are
-    # removed with it.
+    # removed with it. After a lost or extra toggle an edge can carry another
+    # edge's tap, so the edges then keep their own times. Such a run is out
+    # of the count anyway.
     direct = edges - nodes
     tap_error = tap_errors(direct, rising)
-    placed = edges - tap_error
+    placed = edges - tap_error if (lost, extra) == (0, 0) else edges
     frequency = mean_frequency(placed, td, model)
     counted = mean_frequency(edges, td, model)
     spread = line_spread(placed, td, model)

@@ -391,6 +391,48 @@ def test_figure_lines_without_a_band():
     assert dco_sweep.figure_lines({"n_reached": 0, "band": None}) == ["n_reached = 0"]
 
 
+# ---- Ring node behind a select -------------------------------------------------
+
+def node_table(name):
+    """Waveforms of a case table whose first line names the vectors."""
+    lines = (CASES / name).read_text().splitlines()
+    values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    return dco_sweep.measure.Waveforms(zip(lines[0].split(), values.T))
+
+
+@pytest.mark.parametrize("select, before, expected", [
+    (0, 1e-9, 220e-12),
+    (1, 1e-9, 280e-12),
+    (2, 1e-9, 340e-12),
+    (3, 1e-9, 400e-12),
+    (0, 0.3e-9, 220e-12),
+])
+def test_node_is_the_tap_on_the_mux_input(select, before, expected):
+    # main edges: node 14 falls at 220 ps, 15 rises at 280, 0 falls at 340,
+    # 1 rises at 400; the reset edges follow 480 ps later
+    waves = node_table("dco_nodes.txt")
+    assert dco_sweep.node_edges(waves, select, before, 1.2) == pytest.approx(expected, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("select, before", [(0, 0.2e-9), (1, 0.25e-9)])
+def test_node_without_an_edge_before_the_moment_fails(select, before):
+    with pytest.raises(SweepError):
+        dco_sweep.node_edges(node_table("dco_nodes.txt"), select, before, 1.2)
+
+
+@pytest.mark.parametrize("select", [16, -1, 2.0, True, None])
+def test_node_of_an_impossible_select_fails(select):
+    with pytest.raises(SweepError):
+        dco_sweep.node_edges(node_table("dco_nodes.txt"), select, 1e-9, 1.2)
+
+
+@pytest.mark.parametrize("select", [0, 1])
+def test_missing_or_stuck_node_fails(select):
+    waves = node_table("dco_nodes_stuck.txt")
+    with pytest.raises((SweepError, dco_sweep.measure.MeasureError)):
+        dco_sweep.node_edges(waves, select, 1e-9, 1.2)
+
+
 # ---- Missing and garbled inputs -----------------------------------------------
 
 @pytest.mark.parametrize("name", ["dco_garbled_raw.txt", "dco_empty_raw.txt", "dco_missing_raw.txt"])
@@ -481,7 +523,8 @@ def bus(t, changes, bits, vdd):
     return vectors
 
 
-def synthetic_run(late_edge=None, late_lsb=0.0, setup=2.4e-9):
+def synthetic_run(late_edge=None, late_lsb=0.0, setup=2.4e-9, extra_after=None,
+                  fall_skew=0.0):
     """A ring-and-DCO run built from the DCO's own rules, with its answers."""
     vdd, td, n = 1.2, TD, 8
     step = dco_sweep.plan(n, td, 0)
@@ -509,7 +552,7 @@ def synthetic_run(late_edge=None, late_lsb=0.0, setup=2.4e-9):
 
     # DCO edges: start code until the request has passed, then the run's
     # code. The edge at ring step p is armed by the lap-clock edge of the lap
-    # before its own, and its tap reaches CKP 8.7 t_d into the arming lap.
+    # that holds step p - 14, because mux input j carries tap (j + 14) mod 16.
     req = parameters["t_req"] + 50e-12
     waves["v(REQ)"] = square(t, [req], [], 0.0, vdd)
     codes = [(step["hi"], step["hf"]), (parameters["hi_start"], parameters["hf_start"])]
@@ -517,7 +560,7 @@ def synthetic_run(late_edge=None, late_lsb=0.0, setup=2.4e-9):
     ring_times, arm_times, selects, states, halves = [], [], [], [], []
     while base + position * td + 1e-9 < parameters["t_stop"]:
         ring_times.append(base + position * td)
-        arm_times.append(ca[position // 16 - 1])
+        arm_times.append(ca[(position - dco_sweep.MUX_TAP_OFFSET) // 16])
         selects.append(tap)
         hi, hf = codes[0] if arm_times[-1] >= req + setup else codes[1]
         total = state + hf
@@ -525,13 +568,17 @@ def synthetic_run(late_edge=None, late_lsb=0.0, setup=2.4e-9):
         states.append(state)
         halves.append(hi + (total >= 128))
         position += halves[-1]
-        tap = position % 16
+        tap = (position - dco_sweep.MUX_TAP_OFFSET) % 16
     ring_times = np.array(ring_times)
     ckp = ring_times + 400e-12
     delay = 380e-12 - 0.5e-12 / 1e-3 * (np.interp(ckp, t, supply) - vdd)
     out = ckp + delay
     if late_edge is not None:
         out[late_edge] += late_lsb * td
+    if extra_after is not None:
+        # a toggle with no CKP edge of its own, 9 LSB after an edge
+        out = np.insert(out, extra_after + 1, out[extra_after] + 9 * td)
+    out[1::2] += fall_skew
     edges_up = out[0::2]
     edges_down = out[1::2]
     waves["v(CLK_OUT)"] = square(t, edges_up, edges_down, 0.0, vdd)
@@ -564,6 +611,7 @@ def test_whole_run_known_answers():
     assert figures["setup_taken"] == pytest.approx(answers["taken"], abs=1e-12)
     assert answers["held"] < 2.4e-9 <= answers["taken"]
     assert figures["td"] == pytest.approx(TD, rel=1e-4)
+    assert np.all(np.abs(figures["direct"] - 777.5e-12) < 3e-12)
     summary = dco_sweep.combine({8: figures})
     assert summary["direct_slope"] == pytest.approx(-0.5, abs=0.02)
     assert summary["toggle_slope"] == pytest.approx(-0.5, abs=0.02)
@@ -578,3 +626,15 @@ def test_whole_run_sees_a_late_edge_with_its_sign():
     assert late["errors"][worst] == pytest.approx(0.6, abs=0.05)
     assert late["errors"][worst + 1] == pytest.approx(-0.6, abs=0.05)
     assert late["error_pct"] == pytest.approx(clean["error_pct"], abs=0.01)
+
+
+@pytest.mark.parametrize("after", [21, 22])
+def test_whole_run_counts_an_extra_toggle(after):
+    # The extra edge shares the previous edge's CKP and ring node. With
+    # falling edges 20 ps later than rising ones, moving a rising extra edge
+    # back by its tap error puts it ahead of the falling edge before it.
+    waves, step, _ = synthetic_run(extra_after=after, fall_skew=20e-12)
+    figures = dco_sweep.analyse(waves, step, 1.2)
+    assert figures["faults"] == (0, 1)
+    summary = dco_sweep.combine({8: figures})
+    assert summary["extra"] == 1 and summary["n_reached"] == 0
