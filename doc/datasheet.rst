@@ -486,52 +486,54 @@ run.
 
 6.5 Logic bench and reset test
    The controller's self-checking bench (tb/logic_tb.sv) closes its loops
-   around the model in Icarus and takes about 13 min. It runs the model
-   with the tt parameters of the blocks bench (t_d 70.0 ps, C 571, a DCO
-   latency of 4 half periods and half periods -1.13 to +0.98 LSB off the
-   code), typed into benches/logic.py. It reported 730 failed checks in 57
-   of its 70 cases. The reset test (tb/reset_tb.sv) found no unknown
-   output. The controller's unit bench passes 763 checks. The table lists
-   the cases.
+   around the model in Icarus and takes about 10 to 13 min. It runs the
+   model with the tt parameters of the blocks bench (t_d 70.0 ps, C 571, a
+   set-up of 3648 ps from REQ to an arming that takes HI, and half periods
+   -1.13 to +0.98 LSB off the code), typed into benches/logic.py. In a hand
+   run of this revision it reported 404 failed checks in 39 of its 70
+   cases. The reset test (tb/reset_tb.sv) found no unknown output. The
+   controller's unit bench passes 763 checks. The table lists the cases.
 
    ============================================ ======================================
    Case                                         Result
    ============================================ ======================================
-   One-shot, N = 4 to 8, from C and from PRESET fails, 1.9 to 4.5 ns left after
-                                                the shift
-   Start phases over the reference period       fails at every phase of N = 5 and 8,
-                                                80 ps to 4.6 ns left after the shift
+   One-shot from PRESET, N = 4 to 8             N = 4 to 7 pass, N = 8 leaves 1.98 ns
+                                                after the shift
+   One-shot from C, N = 4 to 8                  N = 5 passes, the others keep 130 to
+                                                180 ps without LOCK or lock late
+   Start phases over the reference period       5 of 16 pass, the others lock late,
+                                                keep up to 170 ps or leave 1 to 1.8 ns
    Fallback from +-10 %, every N                3 of 10 pass, LOCK stands with up to
-                                                283 ps in the others
-   CKR at T_ref/2 +- 200 ps                     2 of 4 pass
-   Change of N (three sequences)                1 of 3 passes, N 7 to 5 locks at edge
-                                                11 with 281 ps
-   Feedback stopped while locked                fails, LOCK falls on the first missing
-                                                edge, then 4 acquisitions and CAL_FAIL
+                                                198 ps in the others
+   CKR at T_ref/2 +- 200 ps                     3 of 4 pass
+   Change of N (three sequences)                2 of 3 pass, N 4 to 5 in 8-7-4-5
+                                                locks at edge 10 with 181 ps
+   Feedback stopped while locked                pass, 4 acquisitions, then CAL_FAIL
    Ring that fits no band                       pass, CAL_FAIL, no CLK_OUT edge
    Ring at the ends of band 0's window          2 of 8 pass
-   60 mV supply step                            fails, 527 and 647 ps while LOCK is
+   60 mV supply step                            fails, 569 and 650 ps while LOCK is
                                                 high
-   Capture skew 60 ps                           fails, 188 to 309 ps while LOCK is high
-   Registers                                    reset values, SETTLE and PRESET pass,
-                                                the other six fail
-   10^5 locked edges with noise                 fails, worst locked error 192 ps
+   Capture skew 60 ps                           fails, 172 to 211 ps while LOCK is high
+   Registers                                    all but MODE pass
+   10^5 locked edges with noise                 pass
    ============================================ ======================================
 
-   With the first ring's typed parameters (a DCO latency of 2 and 0.15 LSB
-   of tap error) the same controller failed 14 of 68 cases. Most of the
-   failures follow from two causes. The shift count 2N - round(D/H) takes
-   no account of the DCO's latency, so the one-shot shift leaves 1.9 to
-   4.5 ns, and the DCO's select-dependent half periods (6.4) hold the
-   fallback loop and the locked errors up to 2 LSB away from the code. A
-   controller that counted the shift from the DCO edge's lead and the
-   latency failed 21 of the 70 cases, and was not kept (Design failures,
-   sections 5.10 and 5.14). The 60 mV step moves the ring by about 3.8 LSB
-   a cycle through the regulator's line sensitivity and CLK_OUT by a
-   further 95 ps through the direct paths, so the first two errors after
-   the step exceed 150 ps before any correction can act. With the fallback
-   sign flipped (the logic fault) the fault's two cases, fallback_slow_n7
-   and fallback_slow_n8, fail, and both pass without it.
+   The model's DCO takes HF at the first arming after a request and HI
+   only at armings the set-up time after it, as the transistor DCO does
+   (Design failures, section 5.15). With a fixed latency of 4 half periods
+   in its place the same bench failed 57 of its cases with 730 checks, most
+   of them in the one-shot shift. The one-shot shift at N = 8 and at the
+   ends of band 0's window still misses by one lengthened half period,
+   because the count 2N - round(D/H) depends on where the first arming
+   that takes the shift code falls. The DCO's select-dependent half
+   periods (6.4) hold the fallback loop and the locked errors up to 2 LSB
+   away from the code. The 60 mV step moves the ring by about 3.8 LSB a
+   cycle through the regulator's line sensitivity and CLK_OUT by a further
+   95 ps through the direct paths, so the first two errors after the step
+   exceed 150 ps before any correction can act. With the fallback sign
+   flipped (the logic fault) the fault's two cases, fallback_fast_n7 and
+   fallback_fast_n8, fail, and both pass without it (hand runs of this
+   revision).
 
 6.6 Closed loop
    The loop bench runs the specification's two-run form at N = 8 on plain
