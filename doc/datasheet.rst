@@ -423,38 +423,44 @@ run.
    Fallback lock, N = 4 (us)       60.0       60.0       60.0
    Fallback lock, N = 5 (us)       60.0       60.0       60.0
    Fallback lock, N = 6 (us)       60.0       60.0       60.0
-   Fallback lock, N = 7 (us)       27.9       60.0       60.0
-   Fallback lock, N = 8 (us)       27.9       60.0       20.7
-   Bandwidth, N = 4 (MHz)          1.752      1.664      1.772
-   Bandwidth, N = 5 (MHz)          1.761      1.827      1.761
-   Bandwidth, N = 6 (MHz)          1.746      1.772      1.698
-   Bandwidth, N = 7 (MHz)          1.757      1.889      1.787
-   Bandwidth, N = 8 (MHz)          1.708      1.689      1.709
-   Peaking, worst over N (dB)      1.30       1.29       1.24
-   Ripple TIE at N = 8 (ps)        82.6       60.9       61.3
-   TIE without ripple (ps p-p)     237.1      374.5      197.9
-   Runs with a failed assertion    48         80         50
+   Fallback lock, N = 7 (us)       60.0       60.0       60.0
+   Fallback lock, N = 8 (us)       7.53       60.0       60.0
+   Bandwidth, N = 4 (MHz)          1.729      1.821      1.725
+   Bandwidth, N = 5 (MHz)          1.667      1.837      1.696
+   Bandwidth, N = 6 (MHz)          1.596      1.835      1.646
+   Bandwidth, N = 7 (MHz)          1.737      1.651      1.764
+   Bandwidth, N = 8 (MHz)          1.958      1.837      1.797
+   Peaking, worst over N (dB)      1.27       1.75       1.17
+   Ripple TIE at N = 8 (ps)        72.1       68.0       73.7
+   TIE without ripple (ps p-p)     204.8      358.0      203.0
+   Runs with a failed assertion    11         80         45
+   DCO set-up for HI (ps)          3648       2882       1905
    =============================== ========== ========== ==========
 
    The bandwidth meets 1.5 to 2 MHz at every N and corner with the gain
-   table of 4.5. The earlier table, set for half of each kick landing
-   before the next comparison, gave up to 2.13 MHz at N = 4. The fallback
-   loop does not hold lock. The CLK_OUT edges of the ring-and-DCO runs sit
-   +40 to +49 ps late on even selects and 57 to 73 ps early on odd selects
-   at ss_hot, and within -36 to +34 ps at tt, against a straight-line fit
-   to the ring. The feedback edge moves to another tap almost every cycle,
-   so the fallback's one-bit sign sees +-0.5 to +-1.5 LSB of this pattern,
-   and overshoot bursts put single edges past 150 ps. The captures do see
-   this error, because CKR comes from CLK_OUT. With the pattern set to
-   zero the model's fallback locked within 6.7 to 11.5 us at tt, so the
-   even and odd tap paths of the DCO must be matched. Every failed
-   assertion is in a fallback run (the lock mean, and at N = 8 the code
-   range, where a 10 % fast start from C = 570 puts H below CODE_MIN). The
-   ripple TIE is the part that repeats with the 2 MHz ripple, and it meets
-   150 ps at every corner. At ss_hot the four errors behind one edge come
-   within about 2 LSB of the sum that drops LOCK, so that in some start
-   states of the loop LOCK falls under the ripple and a new acquisition
-   moves the output (Design failures, section 5.14).
+   table of 4.5, set for the DCO's set-up rule. The model's bandwidth at
+   one N moves by up to 0.2 MHz with small changes of its parameters or of
+   the start sequence (4.5), so the tt figure at N = 8 (1.958 MHz) lies
+   0.14 MHz higher than in the hand runs that chose the table. The
+   fallback loop does not hold lock, except at tt, N = 8. The CLK_OUT
+   edges of the ring-and-DCO runs sit +40 to +49 ps late on even selects
+   and 57 to 73 ps early on odd selects at ss_hot, and within -36 to +34
+   ps at tt, against a straight-line fit to the ring. The feedback edge
+   moves to another tap almost every cycle, so the fallback's one-bit sign
+   sees +-0.5 to +-1.5 LSB of this pattern, and overshoot bursts put
+   single edges past 150 ps. The captures do see this error, because CKR
+   comes from CLK_OUT. With the pattern set to zero the model's fallback
+   locked within 6.7 to 11.5 us at tt (earlier DCO rule), so the even and
+   odd tap paths of the DCO must be matched. A match in the ring's tap
+   buffers halved the pattern at tt and ss_hot but let the DCO's arm
+   window close after a select change at ff_cold, and it was not taken
+   (Design failures, section 4.10). Every failed assertion is in a
+   fallback run (the lock mean, and at N = 8 the code range, where a 10 %
+   fast start from C = 570 puts H below CODE_MIN). The ripple TIE is the
+   part that repeats with the 2 MHz ripple, and it meets 150 ps at every
+   corner. With the set-up rule LOCK held under the ripple at ss_hot in six
+   start states of the loop, where the earlier rule lost it in some
+   (Design failures, sections 5.14 and 5.15).
 
    The model's earlier figures, with the typed tt test parameters of its
    own unit tests (the first ring's figures, with 24 dB of rejection at
@@ -489,9 +495,9 @@ run.
    around the model in Icarus and takes about 10 to 13 min. It runs the
    model with the tt parameters of the blocks bench (t_d 70.0 ps, C 571, a
    set-up of 3648 ps from REQ to an arming that takes HI, and half periods
-   -1.13 to +0.98 LSB off the code), typed into benches/logic.py. In a hand
-   run of this revision it reported 404 failed checks in 39 of its 70
-   cases. The reset test (tb/reset_tb.sv) found no unknown output. The
+   -1.13 to +0.98 LSB off the code), typed into benches/logic.py. In the
+   whole CI run of this revision it reported 404 failed checks in 39 of its
+   70 cases, as in a hand run before it. The reset test (tb/reset_tb.sv) found no unknown output. The
    controller's unit bench passes 763 checks. The table lists the cases.
 
    ============================================ ======================================
@@ -533,7 +539,7 @@ run.
    exceed 150 ps before any correction can act. With the fallback sign
    flipped (the logic fault) the fault's two cases, fallback_fast_n7 and
    fallback_fast_n8, fail, and both pass without it (hand runs of this
-   revision).
+   revision; the CI run's fault stage caught it too).
 
 6.6 Closed loop
    The loop bench runs the specification's two-run form at N = 8 on plain
@@ -553,14 +559,14 @@ run.
    ============================== ============== ============== ==============
    LOCK in the settling run       edge 4, held   edge 4, held   edge 4, held
    Largest error after lock (ps)  36.0           97.9           98.9
-   Settling run wall time (s)     3484           3181           3380
+   Settling run wall time (s)     3030           2709           2934
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
-   Static error (ps)              84.3
-   Period jitter (ps p-p)         180.3
+   Static error (ps)              -46.5
+   Period jitter (ps p-p)         165.1
    Power (mW)                     3.36
-   Model agreement (%)            32.1
+   Model agreement (%)            32.9
    ============================== ============== ============== ==============
 
    In every settling run the first two port errors carry the 2 ns start
@@ -584,53 +590,55 @@ run.
    ====== ============= ================ ======================================
 
    At N = 5 the one-shot shift left 738 ps, which the tracker took five
-   more cycles to remove, as the shift count's neglect of the DCO's latency
-   predicts (6.5). In the same run the bench's check of the behavioural
-   blocks found counter B stepping from 0x06 to 0x13 over laps 537 to 539
-   of 577, with one lap missing its output edges, and the run was failed.
-   The reference edge at 605 ns falls in that stretch, and whether its
-   stamp was read from the faulty counter has not been checked. The Icarus
-   outputs of d_cosim can arrive out of order when an edge cuts a step,
-   which is why the bench sets the d_cosim latency longer than the largest
-   step, and the cause here has not been traced.
+   more cycles to remove (6.5). These hand runs were made before the DCO's
+   set-up rule and the gain table of 4.5. In the same run the bench's check
+   of the behavioural blocks found counter B reading 0x06, 0x06, 0x13 and
+   0x32 over laps 536 to 539 of 577, and the run was failed. The
+   waveforms show that the counter in Icarus advanced on every lap, while
+   the analog copies of its bits 1 and 3 missed the update at 605.28 ns
+   and followed again at the next one, so one co-simulated output update
+   was lost between Icarus and ngspice. The reference edge at 605 ns falls
+   in that lap. Why d_cosim dropped that update has not been traced.
 
-   The ten-cycle deck holds 2736 transistors (72 of them in the bench's kit
-   cells). Its pre-run at tt measured a lap of 1119.7 ps against 1123.0 ps
-   in the ring fit and gave the start code 35.7266 against 35.6172. The
-   first comparison saw CKR 300 ps late and moved the code to 35.6641, and
-   the port errors of the ten cycles were 304, 270, 166, 111, 89, 72, 147,
-   77, 73 and 48 ps. The static error is the mean of cycles 5 to 10 at tt
-   on the schematic ring (the specification's row is stated at ss_hot on
-   the extracted ring). The period jitter covers every output period after
-   the first comparison of a noiseless run, so it holds the dither, the
-   corrections and the tap error, and no random jitter. The power is the
-   mean supply power of the transistors (2.80 mW) plus an estimate of the
-   controller's (0.56 mW, from its synthesised netlist of 14029 cells on
-   the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   The ten-cycle pre-run and run took 4994 s together, so the run is made
+   The ten-cycle deck holds 2740 transistors (72 of them in the bench's kit
+   cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps
+   in the ring fit and gave the start code 35.6094 against 35.6172. The
+   first comparison saw CKR 298 ps late and moved the code to 35.5391, and
+   the port errors of the ten cycles were 295, 243, 96, 39, 32, -49, -44,
+   -68, -71 and -79 ps. The static error is the mean of cycles 5 to 10 at
+   tt on the schematic ring (the specification's row is stated at ss_hot
+   on the extracted ring), and the bench prints its magnitude as
+   static_error_schematic_ps. The period jitter covers every output period
+   after the first comparison of a noiseless run, so it holds the dither,
+   the corrections and the tap error, and no random jitter. The power is
+   the mean supply power of the transistors (2.80 mW) plus an estimate of
+   the controller's (0.56 mW, from its synthesised netlist of 14026 cells
+   on the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
+   The ten-cycle pre-run and run took 4015 s together, so the run is made
    at tt only. The lock transient at tt is in doc/lock_transient.png.
 
    After the ten-cycle run the bench runs the model's ten-cycle case from
    the same start: the same N, preset code and first CKR lag, t_d from the
    lap in the deck, the ring fit's t_d of every band, VRING and current,
-   and the half periods of the run's own CKO edges (-0.39 to +0.57 LSB off a
-   whole step). The static offset (-3.0 ps) is taken from the run's first
+   and the half periods of the run's own CKO edges (-0.37 to +0.58 LSB off a
+   whole step). The static offset (-2.8 ps) is taken from the run's first
    comparison. The feedback stamps of the transistor run fall short of the
    ring's phase between CKI and CKR, which the bench measures from the
    run's own waveforms: the tracker's errors, decoded from the codes on HI
-   and HF, were 4, 4, 2, 1, 0, 0, 2, 0, 0 and 0 LSB against a ring phase of
-   4.38 to 0.71 LSB, a capture lead of 0.658 LSB (46.1 ps), and the
-   model's feedback capture takes the ring's phase less that lead (Design
-   failures, section 7.10). The bench does not measure the DCO's request
-   latency, so the model is run at 2, 3 and 4 half periods and the worst
-   is taken. The model's errors were 304, 295, 182, 106, 98, 125, 49, 40,
-   68 and -8 ps at every latency, and the first correction moved the code
-   to 35.6641 on both, so the agreement is 32.1 % of the 304 ps step. The
-   largest difference is at cycle 7, where the transistor loop moved 75 ps
-   late with its code held. No single lead reproduces all ten errors,
-   because the feedback capture samples near a tap edge, where each stamp
-   turns on the select-dependent error of the CLK_OUT edge and on the tap
-   INL, which the model carries only as an even and odd error.
+   and HF, were 4, 3, 1, 0, 0, -1, -1, -1, -2 and -2 LSB against a ring
+   phase of 4.24 to -1.07 LSB, a capture lead of 0.485 LSB (34.0 ps), and
+   the model's feedback capture takes the ring's phase less that lead
+   (Design failures, section 7.10). The bench does not measure the DCO's
+   request timing, so the model keeps its count of half periods and is run
+   at 2, 3 and 4 half periods, and the worst is taken. The model's errors
+   were 295, 278, 158, 75, 58, -25, -5, 15, -2 and 18 ps at every latency,
+   and the first correction moved the code to 35.5391 on both, so the
+   agreement is 32.9 % of the 295 ps step. The largest difference is 97 ps
+   at cycle 10, where the transistor loop stayed 79 ps early. No single
+   lead reproduces all ten errors, because the feedback capture samples
+   near a tap edge, where each stamp turns on the select-dependent error of
+   the CLK_OUT edge and on the tap INL, which the model carries only as an
+   even and odd error.
 
 6.7 Crossings
    The shortest bench of each block was run once by hand, outside CI, at

@@ -43,21 +43,22 @@ section named in the last column.
 | Regulator start from EN | 128 us at ss, -40 C, 1.14 V (schematic, with the start load) | regulator start bench, by hand | SETTLE, 153.6 us | 4.1, 6.1 |
 | N reached | 5 of 5 at every corner | blocks bench, ring-and-DCO runs | 5 | 6.3 |
 | DCO tap error | -2.9 to +2.1 LSB worst (ss_hot), even and odd selects apart by up to 1.5 LSB | blocks bench, ring-and-DCO runs | | 6.3, 6.4 |
-| Fallback lock from 10 % | no lock held within 60 us at most N (20.7 us at N = 8, ff_cold) | model, blocks bench | 12 us | 6.4 |
-| Bandwidth | 1.66 to 1.89 MHz over every N and corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
-| Peaking | 1.30 dB worst | model, blocks bench | 2 dB | 6.4 |
-| Ripple TIE | 82.6 ps worst (tt) | model, blocks bench | 150 ps | 6.4 |
-| Logic bench | 730 failed checks in 57 of 70 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
+| DCO set-up, REQ to an arming that takes HI | 3648, 2882 and 1905 ps at tt, ss_hot and ff_cold | blocks bench, ring-and-DCO runs | | 4.5 |
+| Fallback lock from 10 % | 7.53 us at tt, N = 8; no lock held within 60 us at the other N and corners | model, blocks bench | 12 us | 6.4 |
+| Bandwidth | 1.60 to 1.96 MHz over every N and corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
+| Peaking | 1.75 dB worst (ss_hot, N = 5) | model, blocks bench | 2 dB | 6.4 |
+| Ripple TIE | 73.7 ps worst (ff_cold) | model, blocks bench | 150 ps | 6.4 |
+| Logic bench | 404 failed checks in 39 of 70 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
-| Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 on the earlier gain table | loop bench, settling run | 10 (stretch 7) | 6.6 |
 | Largest error after lock | 36.0 ps (tt), 97.9 ps (ss_hot), 98.9 ps (ff_cold) | loop bench, settling run | 150 ps | 6.6 |
-| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 304 to 48 ps | loop bench, ten-cycle run | | 6.6 |
-| Model against transistors, phase step | 32.1 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (46.1 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
-| Static error, REF_CLK to CLK_OUT | 84.3 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps`) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
-| Period jitter, peak-to-peak | 180.3 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
+| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
+| Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
+| Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
+| Period jitter, peak-to-peak | 165.1 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
 | Power at 200 MHz | 3.36 mW at tt (2.80 mW transistors, 0.56 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
-| Ten-cycle deck | 2736 transistors | loop bench | budget 2000 | 6.6 |
+| Ten-cycle deck | 2740 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
 made by `benches/plot_lock.py` from the settling run. Every unmet row and
@@ -93,18 +94,17 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of 6d485d4, on a clean clone with
-an empty HOME, took 5708 s (95 min) and ended SIGNOFF OPEN with every
+On this 8-core machine a whole `.ci/run` of 40516ce, on a clean clone with
+an empty HOME, took 4467 s (75 min) and ended SIGNOFF OPEN with every
 failing row on the pending list and both faults caught. The sign-off's
-rows took 5265 s and the faults 395 s after them. The loop bench at tt
-sets the length: after about 4 min of fits, its ten-cycle pre-run and run
-took 4994 s, beside a settling run of 3484 s. The ten-cycle run went at
-about 12.6 s per simulated ns while the blocks benches ran beside it, and
-at 7.3 s per ns alone. The blocks benches took 50 to 54 min a corner and
-the settling runs at ss_hot and ff_cold 3181 and 3380 s. The regulator
-fault is now judged by the regulator-and-ring runs at tt against the
-regulator's own budgets, which cut the faults from 39 min to under 7. The
-run is at the 95 min budget, so CI time stays listed in `signoff/pending`
-until the ten-cycle deck comes down to its 2000-device budget. The
-specification's aim is 30 min. The commits after that run change only the
-documents and the pending list.
+rows took 4203 s and the faults 232 s after them. The loop bench at tt
+sets the length (70 min): after about 8 min of fits, its ten-cycle
+pre-run and run took 4015 s, beside a settling run of 3030 s. Every other
+run of every bench now yields the processor to that chain, so the
+ten-cycle run went at about 8.9 s per simulated ns, against 12.6 s in the
+run before, while the other benches took about as long as before. The
+blocks benches took 42 to 47 min a corner, the settling runs at ss_hot and
+ff_cold 2709 and 2934 s, and the logic bench 15 min. The specification's
+aim is 30 min, and ten-cycle runs at every corner need the deck cut to
+its 2000-device budget, so CI time stays listed in `signoff/pending`. The
+commits after that run change only the documents and the pending list.
