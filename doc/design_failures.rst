@@ -721,3 +721,17 @@ were on schematics with junction areas and estimated wire loads.
    transient now fails. The capture bench starts from zero on every node
    and ramps its supply from 0 V (uic). The figures at tt and at the
    crossing are in section 6.7 of the datasheet.
+
+7.12 Co-simulated counter update lost at N = 5
+   A settling run at tt and N = 5, made by hand, was failed by the
+   bench's check of the behavioural blocks: counter B read 0x06, 0x06, 0x13
+   and 0x32 over laps 536 to 539. In the run's waveforms every P8 edge is
+   in place, and the counter in Icarus advanced on every lap, but the
+   analog copies of B1 and B3 missed the update at 605.28 ns, 73 ps after a
+   reference edge, and followed again at the next update, which toggled
+   the other bits. So one output update of d_cosim was lost between Icarus
+   and ngspice, and the bits were wrong for one lap. The shim cannot take
+   back an update once it has been handed over, and a rejected step at that
+   moment is the likely cause, but this was not traced. The bench's check
+   caught it and failed the run, as it should. Whether the reference stamp
+   of that lap read the wrong word was not checked.
