@@ -106,9 +106,11 @@ settled.
    first tap to rise. The lap counters leave reset with START, and the ring
    is never stopped while the loop runs. START turns the start load off as
    the ring starts, so VRING moves by only 1.8 to 5.4 mV and returns within
-   1 mV after 18 us at ss, -40 C (24 us with the ring's current 3 % off the
-   load's). The band search and the first acquisition from C wait 640
-   reference cycles (25.6 us) after START.
+   1 mV after 18 us at ss, -40 C (24 us with the ring's current a further
+   3 % lower). The band search and the first acquisition from C wait 640
+   reference cycles (25.6 us) after START. With the load's own device
+   mismatch at 3 sigma VRING needs up to 27.3 us there, so the wait is
+   short by a few microseconds (Design review, row 51).
 
 4.2 Band search
    C is measured in band 0 (fastest). While C is above 900 the band steps
@@ -334,9 +336,10 @@ run.
    Without the start load the regulator overshot to 1.126 V from EN and
    settled after 319 us, and START pulled VRING down by 396 mV, at ss,
    -40 C. The start load is a PMOS switched by START beside an NMOS whose
-   gate follows VRING, together within -2.1 to +1.8 % of the ring's
-   current over tt, ss, -40 C, ss_hot and ff_cold, and it draws no current
-   after START.
+   gate follows VRING. In the start bench's own runs it draws 1.9 % more
+   than the ring at tt, 3.1 % more at ss, -40 C, 1.14 V, 0.4 % less at
+   ss_hot, 1.1 % more at ff_cold and 3.4 % less at ff, 125 C, 1.14 V, and
+   with START high it leaks 12.2 nA at ff, 125 C.
 
    The tap error reaches +-41 ps at ff_cold, and band 0 gives C = 559
    there, 15 above the lower end of the band window.

@@ -125,7 +125,7 @@ were on schematics with junction areas and estimated wire loads.
    0.64 us. A start load (``ldo_preload``) now draws about the ring's
    current from VRING until START turns it off. It is a minimum-length
    NMOS and PMOS held fully on at VRING. Because VRING is set for one stage
-   delay at every corner, the pair follows the ring within about 2 % over
+   delay at every corner, the pair follows the ring within about 3 % over
    process and temperature, where a kit resistor would add its own 10 %
    corner. The regulator therefore starts at its loaded operating point
    (85 to 88 deg of phase margin) and only the mismatch is swapped at

@@ -8,7 +8,8 @@ Design review
 The plan was broken by reviewers who had no part in it and saw only the
 specification and the plan. Each finding below was worked as a concrete case,
 and the plan was changed at the cause. No limit of the specification was eased.
-Findings 11 to 16 come from a second reading of the plan. A finding whose test
+Findings 11 to 16 come from a second reading of the plan, and later rows from
+reviews of changes to it. A finding whose test
 or run is not built yet stands in the pending list of the sign-off
 configuration under the key named in the last column.
 
@@ -412,3 +413,17 @@ The review found the following.
      - Kept, and the datasheet describes it. The split latency follows from the DCO's request
        crossing.
      - Documents.
+   * - 51
+     - A start load on VRING breaks the plan's rule that only the ring and its decoupling sit on
+       VRING. Reviewed after the whole CI run of its revision. With the load's own device
+       mismatch (40 samples at ss, -40 C, 1.14 V, sigma 1.97 %, up to +8.2 % against the
+       ring), VRING rises 12.8 mV at START and is back within 1 mV after 26.1 us (652 cycles),
+       and after 27.3 us at +9.7 %, past the 640-cycle wait, so C is taken about 1.2 mV off
+       (0.46 % of C).
+     - margin
+     - A wait of about 720 cycles is proposed and not taken yet. Leakage with START high (12.2 nA
+       at ff, 125 C), the charge of START's edges (at most 0.1 mV) and the other users of VRING
+       showed no fault. The ten-cycle run's start state is taken under the ring's current, which
+       the load now draws before START.
+     - Regulator start bench at ss -40 C 1.14 V with the ring's current scaled by 0.94, by hand
+       (``start-recover-margin``).
