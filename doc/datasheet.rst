@@ -593,15 +593,20 @@ run.
    ====== ============= ================ ======================================
 
    At N = 5 the one-shot shift left 738 ps, which the tracker took five
-   more cycles to remove (6.5). These hand runs were made before the DCO's
-   set-up rule and the gain table of 4.5. In the same run the bench's check
+   more cycles to remove (6.5). The three runs were made on the previous
+   gain table and again on this revision's (settling runs of 2295 to
+   2326 s). Both gave the same errors, lock edges and figures within
+   0.1 ps, because after lock the errors stay within one LSB and the
+   tracker's codes do not change. In the same run the bench's check
    of the behavioural blocks found counter B reading 0x06, 0x06, 0x13 and
    0x32 over laps 536 to 539 of 577, and the run was failed. The
    waveforms show that the counter in Icarus advanced on every lap, while
    the analog copies of its bits 1 and 3 missed the update at 605.28 ns
    and followed again at the next one, so one co-simulated output update
    was lost between Icarus and ngspice. The reference edge at 605 ns falls
-   in that lap. Why d_cosim dropped that update has not been traced.
+   in that lap. The repeat on this revision lost the same update at the
+   same lap, so the loss can be reproduced, but why d_cosim dropped it has
+   not been traced.
 
    The ten-cycle deck holds 2740 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps

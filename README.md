@@ -51,7 +51,7 @@ section named in the last column.
 | Logic bench | 404 failed checks in 39 of 70 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
-| Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 on the earlier gain table | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 | loop bench, settling run | 10 (stretch 7) | 6.6 |
 | Largest error after lock | 36.0 ps (tt), 97.9 ps (ss_hot), 98.9 ps (ff_cold) | loop bench, settling run | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
 | Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
