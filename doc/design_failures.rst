@@ -733,5 +733,7 @@ were on schematics with junction areas and estimated wire loads.
    and ngspice, and the bits were wrong for one lap. The shim cannot take
    back an update once it has been handed over, and a rejected step at that
    moment is the likely cause, but this was not traced. The bench's check
-   caught it and failed the run, as it should. Whether the reference stamp
-   of that lap read the wrong word was not checked.
+   caught it and failed the run, as it should. A repeat with the later gain
+   table lost the same update at the same lap, so the case can be
+   reproduced for tracing. Whether the reference stamp of that lap read
+   the wrong word was not checked.
