@@ -244,8 +244,9 @@ def first_changed(halves, old, new):
 
 
 def arming_edges(ca, toggles, selects, td):
-    """Lap-clock edge that armed each DCO edge. The selected tap fires 14 +
-    SEL stages after that edge and reaches CKP within the following lap."""
+    """Lap-clock edge that armed each DCO edge. The selected tap fires
+    MUX_TAP_OFFSET + SEL stages after that edge and reaches CKP within the
+    following lap."""
     ca = checked_edges(ca)
     toggles = np.asarray(toggles, dtype=float)
     selects = np.asarray(selects, dtype=float)
@@ -253,7 +254,7 @@ def arming_edges(ca, toggles, selects, td):
         raise SweepError("tap edges and selects differ in length or are empty")
     if not (np.all(np.isfinite(toggles)) and np.all(np.isfinite(selects))) or not td > 0:
         raise SweepError("tap edges, selects or t_d are not finite")
-    fired = toggles - (14 + selects) * td
+    fired = toggles - (MUX_TAP_OFFSET + selects) * td
     index = np.searchsorted(ca, fired, side="right") - 1
     if np.any(index < 0):
         raise SweepError("a DCO edge has no lap-clock edge ahead of its tap")

@@ -31,23 +31,33 @@ LATENCIES = ("one", "split")
 PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "orgat_pkg.sv"
 
 
+MODEL = pathlib.Path(__file__).resolve().parent / "orgat_model.sv"
+
+
+def read_localparam(path, name, kind="int"):
+    """A localparam of a SystemVerilog file, as int or real."""
+    text = pathlib.Path(path).read_text()
+    number = r"\d+" if kind == "int" else r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+    match = re.search(rf"localparam {kind} {name}\s*=\s*({number})\s*;", text)
+    if match is None:
+        raise ValueError(f"{path}: no {name}")
+    return int(match.group(1)) if kind == "int" else float(match.group(1))
+
+
 def read_latency(package):
     """DCO_LATENCY of the controller's package."""
-    text = pathlib.Path(package).read_text()
-    match = re.search(r"localparam int DCO_LATENCY\s*=\s*(\d+)\s*;", text)
-    if match is None:
-        raise ValueError(f"{package}: no DCO_LATENCY")
-    return int(match.group(1))
+    return read_localparam(package, "DCO_LATENCY")
 
 
 DCO_LATENCY = read_latency(PACKAGE)
 
-# Request timing as the model places it. The CKI and CLK_OUT paths are the
-# model's T_IN and T_DIRECT.
+# Request timing as the model places it: the band window of the band search,
+# and REF_CLK to CKI plus crossing to CLK_OUT, from their own sources.
 T_REF_PS          = 1e12 / F_REF
 ARM_LEAD          = range(14, 30)     # ring steps from arming edge to DCO edge
-C_WINDOW          = (544, 900)        # C_MIN and C_MAX of the band search
-MODEL_REQ_PATH_PS = 180.0 + 260.0     # REF_CLK to CKI, crossing to CLK_OUT
+C_WINDOW          = (read_localparam(PACKAGE, "C_MIN"), read_localparam(PACKAGE, "C_MAX"))
+MODEL_REQ_PATH_PS = (read_localparam(MODEL, "T_IN", "real")
+                     + read_localparam(MODEL, "T_DIRECT", "real"))
 
 
 # ---- Gains ------------------------------------------------------------------

@@ -268,3 +268,18 @@ def test_latency_missing_from_package_fails(tmp_path):
     package.write_text("package p;\n  localparam int DCO_WAIT = 3;\nendpackage\n")
     with pytest.raises(ValueError):
         sampled_loop.read_latency(package)
+
+
+def test_request_timing_read_from_its_sources(tmp_path):
+    source = tmp_path / "model.sv"
+    source.write_text("module m;\n  localparam real T_IN          = 180.5;   // REF_CLK to CKI\n"
+                      "  localparam int C_MIN = 544;\nendmodule\n")
+    assert sampled_loop.read_localparam(source, "T_IN", "real") == 180.5
+    assert sampled_loop.read_localparam(source, "C_MIN") == 544
+    assert sampled_loop.C_WINDOW == (544, 900)
+    assert sampled_loop.MODEL_REQ_PATH_PS == pytest.approx(440.0)
+    # a real where an int is asked for, and a missing name, both fail
+    with pytest.raises(ValueError):
+        sampled_loop.read_localparam(source, "T_IN")
+    with pytest.raises(ValueError):
+        sampled_loop.read_localparam(source, "T_DIRECT", "real")
