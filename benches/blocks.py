@@ -9,7 +9,7 @@ $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Without those
 variables it runs at tt on build/cells in build/run/blocks. A crossing is
 run by hand with its own header in $SIGNOFF_HEADER. With --regulator it
 makes the regulator-and-ring runs alone and fails when a figure misses the
-regulator's own budget.
+regulator's own budget. The supply bench uses the same runs.
 """
 
 import argparse
@@ -38,6 +38,7 @@ KIT_HEADER_TT = """.lib {models}/cornerMOSlv.lib mos_tt
 
 T_REF_PS = 40000.0
 COUNT_MIN, COUNT_MAX = 544, 900
+BAND0_END_PS = 73.5
 RIPPLE_MV = 10.0
 RIPPLE_HZ = 2e6
 SETTLE_TAUS = 7
@@ -59,6 +60,10 @@ NICE_BESIDE_TEN = 10
 RLOAD_START = 2000.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# ngspice writes "Error: ..." for a failed meas or a missing vector, and the
+# decks write "ERROR ..." for a missing event
+ERROR_LINE = re.compile(r"^\s*error\b|\berror\s*:", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -108,6 +113,13 @@ def regulator_misses(figures):
     return misses
 
 
+def band0_margin_pct(td_ps, end_ps=BAND0_END_PS):
+    """Band 0's distance to the slow end of the t_d window, in % of that end."""
+    if not math.isfinite(td_ps) or td_ps <= 0:
+        raise BenchError(f"band 0 has no positive stage delay ({td_ps!r})")
+    return 100 * (end_ps - td_ps) / end_ps
+
+
 def chosen_band(td_ps):
     """First band, from band 0, whose count C = T_ref / t_d lies in the window."""
     for band, td in enumerate(td_ps):
@@ -137,12 +149,32 @@ def require(values, names, run):
         raise BenchError(f"{run} printed no " + ", ".join(missing))
 
 
+def checked_log(name, text):
+    """Figures of an ngspice log, or BenchError on its first error line."""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise BenchError(f"{name}: {line.strip()}")
+    return parse_figures(text)
+
+
+def model_lines(text):
+    """The model runner's lines, checked for its assertion count.
+
+    A runner that printed no count, or more than one, gives no lines at all,
+    so every model row stays unmeasured instead of reading a zero."""
+    counts = [line for line in text.splitlines()
+              if re.match(r"^\s*model_assertion_runs\s*=", line)]
+    if len(counts) != 1 or not re.fullmatch(r"\s*model_assertion_runs\s*=\s*\d+\s*", counts[0]):
+        raise BenchError(f"the model printed {len(counts)} assertion counts, one needed")
+    return text.rstrip().splitlines()
+
+
 # ============================================================================
 # Decks
 # ============================================================================
 
 class Corner:
-    def __init__(self):
+    def __init__(self, name="blocks"):
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         pdk_root = os.environ.get("PDK_ROOT")
@@ -155,7 +187,7 @@ class Corner:
             self.netlist = Path(netlist).resolve()
         else:
             models = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models"
-            self.folder = ROOT / "build/run/blocks"
+            self.folder = ROOT / "build/run" / name
             self.header = KIT_HEADER_TT.format(models=models)
             self.netlist = ROOT / "build/cells/all.spice"
         if ".param vdd" not in self.header:
@@ -189,10 +221,7 @@ class Corner:
         text = log.read_text(errors="replace")
         if result.returncode != 0:
             raise BenchError(f"ngspice failed ({result.returncode}), see {log}")
-        for line in text.splitlines():
-            if line.startswith("ERROR"):
-                raise BenchError(f"{name}: {line}")
-        return parse_figures(text)
+        return checked_log(name, text)
 
 
 # ============================================================================
@@ -268,19 +297,25 @@ def model_params(corner, td, sens, band, regulator, ring, dco, iobuf, vdd):
     }
 
 
-def model_run(corner, params):
-    """The real-number model's figure cases, or None with the reason logged."""
+def model_run(corner, params, cases=None):
+    """The real-number model's figure lines, or None with the reason logged."""
     path = corner.folder / "model_params.json"
     path.write_text(json.dumps(params, indent=2) + "\n")
+    command = [sys.executable, str(ROOT / "model/run_model.py"), str(path),
+               "--folder", str(corner.folder / "model")]
+    if cases:
+        command += ["--cases", cases]
     start = time.time()
-    result = subprocess.run([sys.executable, str(ROOT / "model/run_model.py"), str(path),
-                             "--folder", str(corner.folder / "model")],
-                            capture_output=True, text=True)
+    result = subprocess.run(command, capture_output=True, text=True)
     corner.wall["model_runner"] = time.time() - start
     if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
         return None
-    return result.stdout
+    try:
+        return model_lines(result.stdout)
+    except BenchError as error:
+        print(result.stdout + f"\n{error}", file=sys.stderr)
+        return None
 
 
 # ============================================================================
@@ -309,6 +344,7 @@ def regulator_and_ring(corner):
     for index in range(4):
         figures[f"td_band{index}_ps"] = td[index]
     figures["band_chosen"] = band
+    figures["band0_margin_pct"] = band0_margin_pct(td[0])
     figures["vring_v"] = regulator["op_vring_v"]
     figures["vring_ring_run_v"] = ring["vring_run_v_band0"]
     figures["iring_band0_ua"] = ring["iring_ua_band0"]
@@ -371,7 +407,7 @@ def main(argv=None):
         # Left unprinted, so the model's rows show as not measured
         print("# real-number model: no figures, see the log above")
     else:
-        print(model.rstrip())
+        print("\n".join(model))
     for name, wall in corner.wall.items():
         print(f"{name}_wall_s = {wall:.0f}")
     return 0

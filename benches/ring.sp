@@ -150,6 +150,8 @@ set vth = "$&vth"
 
 * ---- Bands -----------------------------------------------------------------
 
+* A failed meas keeps the value of the band before, so every measured
+* value is cleared to one it cannot take before its meas and checked after.
 foreach band 0 1 2 3
   let bit1 = floor($band / 2)
   let bit0 = $band - 2 * bit1
@@ -193,17 +195,32 @@ foreach band 0 1 2 3
   echo "td_minus10mv_ps_band$band = $&tdl"
 
   * Mean ring current from the ideal supplies, at the regulator's VRING
+  let ihi = 1
+  let ilo = 1
   meas tran ihi avg i(vrhi) from=$&r3 to=$&r7
   meas tran ilo avg i(vrlo) from=$&r3 to=$&r7
+  if ihi >= 0 or ilo >= 0
+    echo "ERROR sensitivity rings drew no current in band $band"
+    quit 1
+  end
   let iring = -(ihi + ilo) / 2 * 1e6
   echo "iring_ua_band$band = $&iring"
 
   * Regulator and supply
+  let vrmean = -1
+  let vrmax = -1
+  let vrmin = -1
+  let ipass = 0
+  let iddr = 1
   meas tran vrmean avg v(vring) from=$&r3 to=$&r7
   meas tran vrmax max v(vring) from=$&r3 to=$&r7
   meas tran vrmin min v(vring) from=$&r3 to=$&r7
   meas tran ipass avg @n.xldo.xmpp.nsg13_lv_pmos[ids] from=$&r3 to=$&r7
   meas tran iddr avg i(vddr) from=$&r3 to=$&r7
+  if vrmean <= 0 or vrmax <= 0 or vrmin <= 0 or ipass = 0 or iddr >= 0
+    echo "ERROR regulator or supply measures found nothing in band $band"
+    quit 1
+  end
   let vrpp_mv = (vrmax - vrmin) * 1e3
   let ipass_ua = ipass * 1e6
   let iddr_ua = -iddr * 1e6 / 3
@@ -265,7 +282,12 @@ foreach band 0 1 2 3
     let tk = tp[16] + $k * lap / 8 + lap / 32
     let ones = 0
     foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let vk = -10
       meas tran vk find v(p$tap) at=$&tk
+      if vk < -1
+        echo "ERROR tap $tap has no value in lap 5 of band $band"
+        quit 1
+      end
       if vk > $vth
         let ones = ones + 1
       end
@@ -283,16 +305,31 @@ foreach band 0 1 2 3
   * Start-up, band 0 only: P0 must lead every other tap
   if $band = 0
     let first = 1
+    let f0 = -1
     meas tran f0 when v(p0)=$vth rise=1
+    if f0 < 0
+      echo "ERROR tap 0 never rose in band 0"
+      quit 1
+    end
     foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let ft = -1
       meas tran ft when v(p$tap)=$vth rise=1
+      if ft < 0
+        echo "ERROR tap $tap never rose in band 0"
+        quit 1
+      end
       if ft < f0
         let first = 0
       end
     end
     let rest = 0
     foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let vk = -10
       meas tran vk find v(p$tap) at=250p
+      if vk < -1
+        echo "ERROR tap $tap has no value at rest"
+        quit 1
+      end
       if vk > $vth
         let rest = rest + 2^$tap
       end

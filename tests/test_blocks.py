@@ -112,8 +112,92 @@ def test_require_names_the_missing_figure():
 
 
 def test_parse_empty_input():
-    assert blocks.parse_figures("") == {}
-    assert math.isfinite(blocks.ring_tie_ps(0.25, -29.0))
+    values = blocks.parse_figures("")
+    assert values == {}
+    with pytest.raises(BenchError, match="td_ps_band0"):
+        blocks.require(values, ["td_ps_band0"], "ring run")
+
+
+# ---- ngspice errors ----------------------------------------------------------
+
+def test_clean_log_passes():
+    values = blocks.checked_log("ring", (CASES / "blocks_ring_good.log").read_text())
+    assert values["td_ps_band0"] == pytest.approx(66.7346)
+
+
+def test_failed_meas_fails_the_run():
+    # The figure after the failed meas is still printed, so only the error
+    # line shows that the run lost a measure.
+    text = (CASES / "blocks_meas_failed.log").read_text()
+    assert blocks.parse_figures(text)["td_plus10mv_ps_band0"] == pytest.approx(68.1)
+    with pytest.raises(BenchError, match="rh3"):
+        blocks.checked_log("ring", text)
+
+
+def test_error_colon_line_fails_the_run():
+    with pytest.raises(BenchError, match="invalid"):
+        blocks.checked_log("ring", (CASES / "blocks_error_colon.log").read_text())
+
+
+def test_error_lines_in_any_case():
+    for line in ("ERROR ring did not complete 7 laps in band 2", "error: no such vector",
+                 "  Error on line 12", "Error: measure  ihi  avg(AVG) : out of interval"):
+        with pytest.raises(BenchError):
+            blocks.checked_log("ring", f"td_ps_band0 = 66.7\n{line}\n")
+    assert blocks.checked_log("ring", "terror_ps = 3\n") == {"terror_ps": 3.0}
+
+
+# ---- Band 0 margin -------------------------------------------------------------
+
+def test_band0_margin_known_answer():
+    assert blocks.band0_margin_pct(66.7) == pytest.approx(9.2517, abs=1e-3)
+    assert blocks.band0_margin_pct(73.5) == 0.0
+
+
+def test_band0_margin_sign():
+    assert blocks.band0_margin_pct(80.85) == pytest.approx(-10.0)
+    assert blocks.band0_margin_pct(36.75) == pytest.approx(50.0)
+
+
+def test_band0_margin_bad_delay_fails():
+    for td in (0.0, -66.7, math.nan):
+        with pytest.raises(BenchError):
+            blocks.band0_margin_pct(td)
+
+
+# ---- Model assertion count ---------------------------------------------------
+
+def test_model_lines_keep_the_count():
+    lines = blocks.model_lines((CASES / "model_ripple_good.txt").read_text())
+    assert "model_assertion_runs = 0" in lines
+    assert blocks.parse_figures("\n".join(lines))["ripple_tie_ps"] == pytest.approx(72.1)
+
+
+def test_model_without_count_gives_no_lines():
+    with pytest.raises(BenchError, match="0 assertion counts"):
+        blocks.model_lines((CASES / "model_ripple_no_count.txt").read_text())
+
+
+def test_model_garbled_count_gives_no_lines():
+    with pytest.raises(BenchError):
+        blocks.model_lines((CASES / "model_ripple_garbled.txt").read_text())
+    twice = (CASES / "model_ripple_good.txt").read_text() + "model_assertion_runs = 0\n"
+    with pytest.raises(BenchError, match="2 assertion counts"):
+        blocks.model_lines(twice)
+
+
+def test_failed_model_run_prints_no_count(tmp_path, monkeypatch):
+    class Failed:
+        returncode = 1
+        stdout = "model_assertion_runs = 0\n"
+        stderr = "run_model: simulation ripple_n8 failed\n"
+
+    class Folder:
+        folder = tmp_path
+        wall = {}
+
+    monkeypatch.setattr(blocks.subprocess, "run", lambda *args, **kwargs: Failed())
+    assert blocks.model_run(Folder(), {"corner": "tt"}) is None
 
 
 # ---- Regulator budgets -------------------------------------------------------

@@ -248,15 +248,6 @@ TT_CODES = [4565, 4564, 4568, 4570, 4571, 4571, 4567, 4571, 4571, 4571]
 TT_ERRORS = [4, 4, 2, 1, 0, 0, 2, 0, 0, 0]
 
 
-def codes_of(errors, preset, kp, ki):
-    integrator, codes = preset << 9, []
-    for index, error in enumerate(errors):
-        if index:
-            integrator -= errors[index - 1] * ki
-        codes.append((integrator >> 9) + loop_agreement.kick(error, kp))
-    return codes
-
-
 def test_kick():
     assert [loop_agreement.kick(error, 33) for error in (-2, -1, 0, 1, 2, 5)] == \
         [4, 2, 0, -2, -4, -10]
@@ -269,11 +260,17 @@ def test_tracker_errors_known_answer():
         loop_agreement.tracker_errors(TT_CODES, 4573, 66, 49)
 
 
+# Codes worked by hand from the preset 4573 with KP 62 and KI 98: the first
+# is 4573 + 12, because (-3 * 62 + 8) >> 4 is -12, the second 4573 - 19 after
+# the integrator took +294/512, and -4 kicks by 15 where +4 kicks by -16.
+SIGNED_ERRORS = [-3, 5, -1, 0, 2, -2, 1, -4, 3, 0]
+SIGNED_CODES = {1:  [4585, 4554, 4576, 4572, 4564, 4580, 4568, 4587, 4561, 4572],
+                -1: [4561, 4591, 4569, 4573, 4581, 4565, 4577, 4557, 4584, 4573]}
+
+
 def test_tracker_errors_either_sign():
-    errors = [-3, 5, -1, 0, 2, -2, 1, -4, 3, 0]
-    for sign in (1, -1):
-        wanted = [sign * error for error in errors]
-        codes = codes_of(wanted, 4573, 62, 98)
+    for sign, codes in SIGNED_CODES.items():
+        wanted = [sign * error for error in SIGNED_ERRORS]
         assert loop_agreement.tracker_errors(codes, 4573, 62, 98) == wanted
 
 
