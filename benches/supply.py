@@ -41,10 +41,11 @@ MARGIN_HALVES  = 1
 
 # ---- DCO figures the ripple case takes from no run of this bench -----------
 
-# Only the ring-and-DCO sweep of the blocks bench measures the request
-# latency and set-up time. Over the range that sweep gave at the three
-# corners they move the ripple figure by a few picoseconds only, so the
-# bench passes fixed values from inside that range.
+# Only the ring-and-DCO sweep of the blocks bench measures the set-up time
+# of a code request. Over 1905 to 3648 ps, the range it gave at the three
+# corners, the set-up time moved the ripple figure by 4 ps at most, so a
+# fixed value from inside that range is passed. The model uses no request
+# latency once it has a set-up time.
 UNSWEPT_DCO = {"latency": 4, "setup": {"ps": 2800.0}}
 
 
