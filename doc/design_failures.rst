@@ -341,6 +341,55 @@ were on schematics with junction areas and estimated wire loads.
    comes from the tap buffers, whose delays stayed within 180 to 198 ps, and
    both show in the CI run's waveforms at ss_hot as well.
 
+4.11 Tap buffers matched with the lap clocks, a fix tried and not taken
+   Every even tap was built as a stage on VRING (0.8 um p, 0.4 um n) and
+   then two stages on VDD (0.45/0.6 um and 2.5/1.2 um), every odd tap as
+   0.5/0.7 um with a 2.3 x 2.3 um MIM capacitor on its inner node and the
+   same last stage. CA and CB were driven from the inner node M of taps 0
+   and 8 through three stages (0.8/0.5, 2.0/1.0 and 5.0/2.5 um), and the
+   other even taps carried a 1.25 x 1.25 um capacitor on M for the same
+   load. The DCO took one rank of tap inverters with CKP from MUXO through
+   one inverter and the master latch on MUXO, the window flops got their
+   own two inverters on P0 and P10, and the upper select levels took the
+   flop outputs directly. The ring grew by 32 transistors and the DCO
+   shrank by 32. The ring tap bench (ideal VRING) gave 5.1, 6.4 and 10.3 ps
+   between the parities at the DCO's tap inverter at tt, ss_hot and
+   ff_cold, against 13.2, 69.6 and -34.6 ps for the present taps, and the
+   lap clocks trailed P0 by 120, 153 and 100 ps. Band 0 gave 68.14, 65.28
+   and 69.15 ps in the ring-and-DCO sweep, and the ring drew 24 uA more
+   from VRING at every corner (523 uA at ss_hot).
+
+   At tt and ff_cold the half periods stayed within -0.61 to +0.59 LSB
+   (N = 4 and 5) and -0.41 to +0.32 LSB, with no lost or extra toggle. At
+   ss_hot CLK_OUT never toggled. The matched taps shorten the taps' and
+   CA's low phase at ss_hot to about 6.4 t_d (427 ps), because the reset
+   edge passes the weaker devices of every stage. The DCO's lap-clock
+   inverter (inv1 into two inv4) then rose only to 0.8 V in it, CAS stayed
+   between 0.6 and 1.15 V and the reset synchroniser never released. With
+   that inverter made an inv4 the lap clock ran, but the single rank of tap
+   inverters shortened the tap pulse to about 200 ps after the second mux
+   level and MUXO reached only 0.7 V, so CKP never fell. A first version
+   with the copy on the VRING stage's output and a capacitor in the copy
+   drew 52 to 61 uA more from VRING (pass margin not run on it) and lost
+   the lap clock at ss_hot the same way. The
+   change was taken out. The taps' reset edge must keep the low phase at
+   ss_hot, and the mux tree must pass the shortest tap pulse, before the
+   match can be taken.
+
+4.12 Wire estimates on every net lost toggles at ss_hot
+   Every net of the DCO and fbdiv was given 1.5 fF plus 0.2 fF for each
+   gate input it drives (213 nets in the DCO against 9, 51 in fbdiv
+   against 3), on the present ring and DCO. The ring-and-DCO sweep at
+   ss_hot then lost 5 toggles at N = 4 and 4 at N = 5. Every lost toggle
+   is the fire after SEL 3, at SEL 13 to 14, which reaches CKP after ARM_B
+   has closed, the window fault of 4.6. A hand run of the same deck with
+   the estimates and the original lap-clock inverter lost the same
+   toggles, and one with an inv4 as lap-clock inverter and no estimates
+   lost none (half periods -1.27 to +1.94 LSB at N = 4). At tt (N = 4 and
+   5) and ff_cold (N = 4) no toggle was lost, with 1.12, 1.39 and 1.07 LSB
+   of tap error. The estimates and the inverter were taken out. The arm
+   windows need closing margin before the wire estimates can go in.
+
 5 Controller
 ------------
 
