@@ -379,7 +379,8 @@ were on schematics with junction areas and estimated wire loads.
 4.12 Wire estimates on every net lost toggles at ss_hot
    Every net of the DCO and fbdiv was given 1.5 fF plus 0.2 fF for each
    gate input it drives (213 nets in the DCO against 9, 51 in fbdiv
-   against 3), on the present ring and DCO. The ring-and-DCO sweep at
+   against 3), on the present ring and DCO with an inv4 as the DCO's
+   lap-clock inverter (CA to CAB). The ring-and-DCO sweep at
    ss_hot then lost 5 toggles at N = 4 and 4 at N = 5. Every lost toggle
    is the fire after SEL 3, at SEL 13 to 14, which reaches CKP after ARM_B
    has closed, the window fault of 4.6. A hand run of the same deck with
