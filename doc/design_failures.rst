@@ -580,6 +580,49 @@ were on schematics with junction areas and estimated wire loads.
    moved 5 ns LOCK rises 16 edges after the release with 192.0 ps of
    error, where it did not rise before.
 
+5.17 Acquisition from one count of C
+   H came from one count of C, whose +-1 LSB is a frequency error of up to
+   1 LSB a reference cycle. The tracker carried it as a standing
+   proportional error, so the logic bench's one-shot cases from acquisition
+   locked at the 13th to 17th edge or stood at 152 to 170 ps, and the
+   band-end case at N = 4 held 160 to 300 ps for 20 edges. The acquisition
+   now takes C from the sum of eight consecutive counts, kept with three
+   fraction bits, and COUNT reads that sum. The sum starts again on the
+   edge VRING has recovered, so the first acquisition from C releases the
+   DCO on the eighth edge after the band fits, seven edges later than
+   before. The lock windows, the fallback detector and the shift's lap test
+   keep the last single count, which is known two edges after START, so a
+   PRESET start keeps its lock window from the first comparison. With the
+   blocks bench's tt parameters every one-shot case from acquisition locks
+   by the 7th edge (the 10th at N = 8, 5.18) within 112 ps.
+
+5.18 One-shot shift lost a lengthened half period
+   At N = 8 and at the ends of band 0 the shift missed by one lengthened
+   half period, which the DCO's set-up race for HI takes or leaves (5.15),
+   and left 1.9 to 4.5 ns. The controller now checks the first whole error
+   after the shift and makes one more shift from its held copy when it lies
+   outside 4W. The second shift is not checked, and a shift that lands
+   costs no edge. oneshot_preset_n8 now locks at the 10th edge (1877 ps
+   after the first shift, 12 ps after the second), and the band-end
+   one-shot cases lock by the 10th edge within 80 ps. The race itself lies
+   in the DCO.
+
+5.19 LOCK through a supply step
+   LOCK stood through edges of 405 and 569 ps after a 60 mV supply step,
+   because a single error dropped it only outside 4W. It now falls outside
+   2W, and the noise case held 10^5 edges without a fall. The step moves
+   VRING by 1.7 mV through the regulator's line sensitivity (0.029 V/V), a
+   0.66 % frequency step of about 3.8 LSB a reference cycle, and neither
+   way back to lock meets eight edges. The acquisition that AUTORELOCK
+   starts takes C from a sum of counts made before the step and starts with
+   the whole frequency error, so LOCK returned 54 and 61 edges after its
+   falls at N = 8 and 47 and 51 edges at N = 4. The tracker alone
+   (AUTORELOCK clear) held errors of up to 915 ps, which the integrator
+   took about 45 edges to remove, and LOCK returned after 48 and 49 edges
+   at N = 8. A C taken after the step needs counts after it, and one
+   count's +-1 LSB already leaves a standing error beyond W, so this is
+   left to the next regulator (line sensitivity of 0.005 V/V or less).
+
 6 Input and output buffers
 --------------------------
 

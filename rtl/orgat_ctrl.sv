@@ -49,7 +49,7 @@ module orgat_ctrl
   //                 5:2     STATE
   //                 7:6     BAND
   //                 15:8    loss-of-lock count (saturates)
-  //   4     COUNT   11:0    C                                      read
+  //   4     COUNT   14:0    C, 3 fraction bits (sum of 8 counts)   read
   //   5     CODE    14:0    {HI, HF}                               read
   //   6     SETTLE  11:0    regulator wait, reference cycles       3840
   //                 13:12   band preset                            0
@@ -94,6 +94,11 @@ module orgat_ctrl
   logic               error_held;
   logic [11:0]        count_c;
   logic               count_ok;
+  logic [14:0]        count_sum;
+  logic [2:0]         count_index;
+  logic [14:0]        count_avg;
+  logic               avg_ok;
+  logic               avg_recovered;
 
   // loop
   logic [14:0]        code_base;
@@ -119,6 +124,8 @@ module orgat_ctrl
   logic [1:0]         hist_fill;
   logic               history_hold;
   logic [7:0]         loss_count;
+  logic               shift_check;
+  logic               reshift;
 
   localparam logic [1:0] SIGN_NONE = 2'b00;
   localparam logic [1:0] SIGN_LAG  = 2'b01;
@@ -381,6 +388,7 @@ module orgat_ctrl
   logic               sum_ok;
   logic               e_far;
   logic               sum_far;
+  logic               shift_missed;
   logic               lock_rise;
   logic               lock_fall;
 
@@ -392,8 +400,13 @@ module orgat_ctrl
 
   assign in_window = e_good && (22'(abs_e) * 22'(W_E_SCALE) <= 22'(count_c) * 22'(W_C_SCALE));
   assign sum_ok    = 25'(abs_sum) * 25'(S_E_SCALE) + 25'(S_OFFSET) <= 25'(count_c) * 25'(S_C_SCALE);
-  assign e_far     = !e_good || (22'(abs_e) * 22'(F_E_SCALE) > 22'(count_c) * 22'(F_C_SCALE));
+  assign e_far     = !e_good || (22'(abs_e) * 22'(E_FAR_SCALE) > 22'(count_c) * 22'(F_C_SCALE));
   assign sum_far   = 25'(abs_sum) * 25'(F_E_SCALE) > 25'(count_c) * 25'(F_C_SCALE);
+
+  // The first whole error after a shift misses by a whole half period or
+  // more when a lengthened half period is lost to the DCO's set-up race.
+  assign shift_missed = !near_found
+                     || (22'(abs_e) * 22'(F_E_SCALE) > 22'(count_c) * 22'(F_C_SCALE));
 
   assign lock_rise = !LOCK && (hist_fill == 2'd3) && in_window && (&window_hist) && sum_ok;
   assign lock_fall = LOCK && (e_far || ((hist_fill == 2'd3) && sum_far));
@@ -490,7 +503,7 @@ module orgat_ctrl
   logic               use_preset;
   logic [3:0]         load_n;
   logic               load_mode;
-  logic [25:0]        acquire_product;
+  logic [28:0]        acquire_product;
   logic [14:0]        acquire_code;
   logic [17:0]        n_ratio;
   logic [35:0]        scaled_product;
@@ -521,6 +534,8 @@ module orgat_ctrl
   logic [1:0]         sign_last_d;
   logic [1:0]         slip_d;
   logic               e_last_ok_d;
+  logic               shift_check_d;
+  logic               reshift_d;
   logic               history_clear;
   logic               history_push;
   logic [7:0]         loss_count_d;
@@ -539,15 +554,14 @@ module orgat_ctrl
   // acquisition from C wait until it has recovered
   assign recovered       = (recover_count == 10'(START_RECOVER));
 
-  // H = C / 2N
-  assign acquire_product = 26'(count_c) * 26'(recip_2n(load_n));
-  assign acquire_code    = clamp_code(22'(acquire_product >> 9));
+  // H = C / 2N, rounded, from C with three fraction bits
+  assign acquire_product = 29'(count_avg) * 29'(recip_2n(load_n)) + 29'd2048;
+  assign acquire_code    = clamp_code(22'(acquire_product >> 12));
 
-  // A write while locked takes the tracked H times N_old / N_new instead.
-  // C is one count with +-1 LSB of quantisation, which leaves up to 1 LSB
-  // per cycle of frequency error after the shift, and the integrator takes
-  // tens of cycles to remove it. Ten fraction bits of H are kept for the
-  // product, far below the 2^-7 of the code.
+  // A write while locked takes the tracked H times N_old / N_new instead,
+  // because the integrator holds the frequency closer than C does. Ten
+  // fraction bits of H are kept for the product, far below the 2^-7 of the
+  // code.
   assign n_ratio         = 18'({N, 1'b0}) * 18'(recip_2n(load_n));
   assign scaled_product  = 36'(integ[23:6]) * 36'(n_ratio);
   assign integ_scaled    = (load_n == N) ? integ : clamp_integ(26'(scaled_product >> 10));
@@ -574,6 +588,8 @@ module orgat_ctrl
     sign_last_d    = sign_last;
     slip_d         = slip;
     e_last_ok_d    = e_last_ok;
+    shift_check_d  = shift_check;
+    reshift_d      = reshift;
     history_clear  = 1'b0;
     history_push   = 1'b0;
     loss_count_d   = loss_count;
@@ -621,12 +637,14 @@ module orgat_ctrl
 
       ST_SHIFT: begin
         if (error_held) begin
-          code_out_d = clamp_code(22'(code_base) + 22'(shift_offset));
-          m_d        = m_shift;
-          req_toggle = 1'b1;
-          error_drop = 1'b1;
-          shift_made = 1'b1;
-          state_d    = ST_SKIP;
+          code_out_d    = clamp_code(22'(code_base) + 22'(shift_offset));
+          m_d           = m_shift;
+          req_toggle    = 1'b1;
+          error_drop    = 1'b1;
+          shift_made    = 1'b1;
+          shift_check_d = !reshift;
+          reshift_d     = 1'b0;
+          state_d       = ST_SKIP;
         end
       end
 
@@ -639,12 +657,22 @@ module orgat_ctrl
       end
 
       ST_TRACK: begin
-        if (error_held)
-          integ_d = integ_track;
-        history_push = !history_hold;
-        code_base_d = error_held ? track_base : integ_base;
-        code_out_d  = kick_valid ? clamp_code($signed({7'd0, code_base_d}) + kick_code) : code_base_d;
-        req_toggle  = 1'b1;
+        if (shift_check && e_ok && shift_missed) begin
+          // one more shift, from the held copy of this error
+          shift_check_d = 1'b0;
+          reshift_d     = 1'b1;
+          history_clear = 1'b1;
+          state_d       = ST_SHIFT;
+        end else begin
+          if (e_ok)
+            shift_check_d = 1'b0;
+          if (error_held)
+            integ_d = integ_track;
+          history_push = !history_hold;
+          code_base_d = error_held ? track_base : integ_base;
+          code_out_d  = kick_valid ? clamp_code($signed({7'd0, code_base_d}) + kick_code) : code_base_d;
+          req_toggle  = 1'b1;
+        end
       end
 
       ST_FALLBACK: begin
@@ -714,7 +742,8 @@ module orgat_ctrl
     // because a later one may follow a change of N.
     use_preset  = first_load && (preset != 15'd0);
     use_tracked = !use_preset && LOCK && loop_active && restart_req && !(history_push && lock_fall);
-    load        = ctrl_en && load_wanted && (use_preset || (count_ok && (recovered || !first_load)));
+    load        = ctrl_en && load_wanted
+               && (use_preset || use_tracked || (avg_ok && (avg_recovered || !first_load)));
     if (load_wanted && !load)
       state_d = ST_ACQUIRE;
 
@@ -732,6 +761,8 @@ module orgat_ctrl
       history_clear = 1'b1;
       slip_d        = SIGN_NONE;
       e_last_ok_d   = 1'b0;
+      shift_check_d = 1'b0;
+      reshift_d     = 1'b0;
       sign_last_d   = SIGN_NONE;
       kick_size_d   = 8'd1;
       kick_half_d   = 9'sd0;
@@ -821,6 +852,11 @@ module orgat_ctrl
       error_held     <= 1'b0;
       count_c        <= 12'd0;
       count_ok       <= 1'b0;
+      count_sum      <= 15'd0;
+      count_index    <= 3'd0;
+      count_avg      <= 15'd0;
+      avg_ok         <= 1'b0;
+      avg_recovered  <= 1'b0;
       LDO_EN         <= 1'b0;
       START          <= 1'b0;
       BAND           <= 2'd0;
@@ -849,6 +885,8 @@ module orgat_ctrl
       hist_fill      <= 2'd0;
       history_hold   <= 1'b0;
       loss_count     <= 8'd0;
+      shift_check    <= 1'b0;
+      reshift        <= 1'b0;
     end else begin
       state          <= state_d;
       settle_count   <= settle_count_d;
@@ -887,8 +925,12 @@ module orgat_ctrl
 
       // measurement restarts with the ring or a new band
       if ((start_d && !START) || band_d != BAND || !start_d) begin
-        meas_age <= 2'd0;
-        count_ok <= 1'b0;
+        meas_age      <= 2'd0;
+        count_ok      <= 1'b0;
+        count_sum     <= 15'd0;
+        count_index   <= 3'd0;
+        avg_ok        <= 1'b0;
+        avg_recovered <= 1'b0;
       end else begin
         if (START && meas_age != 2'd3)
           meas_age <= meas_age + 2'd1;
@@ -896,26 +938,45 @@ module orgat_ctrl
           count_c  <= c_now;
           count_ok <= 1'b1;
         end
+
+        // Sums of eight consecutive counts. A sum starts again on the edge
+        // VRING recovers, so the first acquisition's C holds no count of the
+        // droop and comes eight counts later.
+        if (!c_now_ok || recover_count == 10'(START_RECOVER - 1)) begin
+          count_sum   <= 15'd0;
+          count_index <= 3'd0;
+        end else if (count_index == 3'((1 << C_SUM_LOG2) - 1)) begin
+          count_avg     <= count_sum + 15'(c_now);
+          avg_ok        <= 1'b1;
+          avg_recovered <= recovered;
+          count_sum     <= 15'd0;
+          count_index   <= 3'd0;
+        end else begin
+          count_sum   <= count_sum + 15'(c_now);
+          count_index <= count_index + 3'd1;
+        end
       end
 
-      LDO_EN     <= ldo_en_d;
-      START      <= start_d;
-      BAND       <= band_d;
-      DRSTN      <= drstn_d;
-      N          <= n_d;
-      M          <= m_d;
-      LOCK       <= lock_d;
-      CAL_FAIL   <= (state_d == ST_CALFAIL);
-      code_base  <= code_base_d;
-      code_out   <= code_out_d;
-      integ      <= integ_d;
-      kick_size  <= kick_size_d;
-      kick_last  <= kick_last_d;
-      kick_half  <= kick_half_d;
-      sign_last  <= sign_last_d;
-      slip       <= slip_d;
-      e_last_ok  <= e_last_ok_d;
-      loss_count <= loss_count_d;
+      LDO_EN      <= ldo_en_d;
+      START       <= start_d;
+      BAND        <= band_d;
+      DRSTN       <= drstn_d;
+      N           <= n_d;
+      M           <= m_d;
+      LOCK        <= lock_d;
+      CAL_FAIL    <= (state_d == ST_CALFAIL);
+      code_base   <= code_base_d;
+      code_out    <= code_out_d;
+      integ       <= integ_d;
+      kick_size   <= kick_size_d;
+      kick_last   <= kick_last_d;
+      kick_half   <= kick_half_d;
+      sign_last   <= sign_last_d;
+      slip        <= slip_d;
+      e_last_ok   <= e_last_ok_d;
+      loss_count  <= loss_count_d;
+      shift_check <= shift_check_d;
+      reshift     <= reshift_d;
 
       // one toggle hands HI, HF, N and M over together
       if (req_toggle)
@@ -949,7 +1010,7 @@ module orgat_ctrl
       REG_LOOP:   REG_RDATA = {loop_override, loop_kp, loop_ki};
       REG_TRIM:   REG_RDATA = 16'(trim);
       REG_STATUS: REG_RDATA = {loss_count, BAND, state, CAL_FAIL, LOCK};
-      REG_COUNT:  REG_RDATA = {4'd0, count_c};
+      REG_COUNT:  REG_RDATA = {1'b0, count_avg};
       REG_CODE:   REG_RDATA = {1'b0, code_out};
       REG_SETTLE: REG_RDATA = {settle_track, settle_band_en, settle_band, settle_cycles};
       default:    REG_RDATA = {1'b0, preset};

@@ -29,8 +29,8 @@ package orgat_pkg;
 
   // Lock windows with t_d = 40 ns / C, reduced to small integers:
   // |e| <= W = 150 ps / t_d is 800 |e| <= 3 C, |sum of four| <=
-  // 4 (110 ps / t_d - 0.5) is 1000 |sum| + 2000 <= 11 C, and a value
-  // outside 4 W is 200 |value| > 3 C.
+  // 4 (110 ps / t_d - 0.5) is 1000 |sum| + 2000 <= 11 C, a value outside
+  // 4 W is 200 |value| > 3 C and one outside 2 W is 400 |value| > 3 C.
   localparam int W_E_SCALE      = 800;
   localparam int W_C_SCALE      = 3;
   localparam int S_E_SCALE      = 1000;
@@ -38,6 +38,10 @@ package orgat_pkg;
   localparam int S_C_SCALE      = 11;
   localparam int F_E_SCALE      = 200;
   localparam int F_C_SCALE      = 3;
+  localparam int E_FAR_SCALE    = 400;
+
+  // counts summed for the acquisition's C, as a power of two
+  localparam int C_SUM_LOG2     = 3;
 
   // tracking kick limit, one LSB of H (2N LSB of feedback delay at every N)
   localparam int KICK_LIMIT     = 128;

@@ -358,15 +358,20 @@ module ctrl_unit_tb;
     check(band == 2'd2, $sformatf("band 1 measured too fast, step to 2 (band %0d)", band));
     check(!drstn, "DCO held during the band search");
     wait_edges(2);
-    c_expect = int'(ref_count - ref_count_last);
     check(!drstn && dut.state == ST_ACQUIRE, "band 2 fits");
+
+    // the count that chose band 2 is the first of the eight summed
+    wait_edges(7);
+    check(!drstn && dut.state == ST_ACQUIRE, "DCO held until eight counts are summed");
     wait_edges(1);
-    check(drstn && band == 2'd2 && edge_count == start_edge + START_RECOVER + 6,
-          "DCO released one edge later");
+    check(drstn && band == 2'd2 && edge_count == start_edge + START_RECOVER + 13,
+          $sformatf("DCO released on the eighth edge after band 2 fits (edge %0d)",
+                    edge_count - start_edge));
     read_reg(REG_COUNT, value);
-    check(value == 16'(c_expect) && c_expect >= 787 && c_expect <= 790,
-          $sformatf("C = %0d, expected %0d", value, c_expect));
-    check(code == 15'((c_expect * 4096) >> 9), $sformatf("H = C/2N, code %0d", code));
+    c_expect = int'(8.0 * T_REF / 50.7 + 0.5);
+    check(value >= 16'(c_expect - 1) && value <= 16'(c_expect + 1),
+          $sformatf("COUNT = %0d, 8 C is %0d", value, c_expect));
+    check(code == 15'((int'(value) * 4096 + 2048) >> 12), $sformatf("H = C/2N, code %0d", code));
     check(!cal_fail, "no CAL_FAIL when a band fits");
   endtask
 
@@ -447,8 +452,24 @@ module ctrl_unit_tb;
     wait_edges(1);
     check(code == CODE0 && m == 3'd0 && req != req_before,
           $sformatf("%s: offset and M removed on the next toggle", label));
+
+    // The open loop keeps the error, so one beyond 4W = 12 LSB is shifted
+    // once more and the second is not checked.
     wait_edges(1);
-    check(dut.state == ST_TRACK, $sformatf("%s: tracking after the skipped errors", label));
+    if (error_lsb >= -12 && error_lsb <= 12) begin
+      check(dut.state == ST_TRACK && !dut.shift_check,
+            $sformatf("%s: tracking from the first whole error", label));
+    end else begin
+      check(dut.state == ST_SHIFT && code == CODE0,
+            $sformatf("%s: first whole error outside 4W shifted again", label));
+      wait_edges(1);
+      check(dut.state == ST_SKIP && code == 15'(code_expect) && m == 3'(m_expect),
+            $sformatf("%s: second shift from the held error (code %0d)", label, code));
+      wait_edges(2);
+      check(dut.state == ST_TRACK, $sformatf("%s: tracking after the second shift", label));
+      wait_edges(3);
+      check(dut.state == ST_TRACK, $sformatf("%s: no third shift", label));
+    end
   endtask
 
   // ==========================================================================
@@ -491,7 +512,7 @@ module ctrl_unit_tb;
   endtask
 
   // At C = 800 the rise needs |e| <= 3 and |sum of four| <= 6.8, and the fall
-  // comes with |e| > 12 or |sum of four| > 12. The offsets below give one
+  // comes with |e| > 6 or |sum of four| > 12. The offsets below give one
   // exact e each, because the ring keeps its phase against CKI.
   task automatic lock_on(input string label, input bit track = 1'b1);
     reset_dut(50.0, 50.0, 50.0, 50.0);
@@ -500,7 +521,12 @@ module ctrl_unit_tb;
     warm_start(2'd2, track, 15'd6400);
     wait_edges(track ? 6 : 10);
     check(lock, $sformatf("%s: LOCK with e = 0", label));
+    while (!dut.avg_ok)
+      wait_edges(1);
   endtask
+
+  bit rise_seen = 1'b0;
+  always @(posedge lock) rise_seen = 1'b1;
 
   task automatic test_lock();
     logic [15:0] value;
@@ -524,7 +550,7 @@ module ctrl_unit_tb;
     wait_edges(1);
     check(lock, "LOCK on the falling edge after the fourth error");
 
-    // e = 4 is outside W and inside 4W: the sum of four passes 12 on the fourth
+    // e = 4 is outside W and inside 2W: the sum of four passes 12 on the fourth
     fb_offset = 210.0;
     wait_edges(3);
     check(lock, "LOCK held while the sum of the last four is within 4W");
@@ -534,15 +560,31 @@ module ctrl_unit_tb;
     check(value[15:8] == 8'd1, "loss of lock counted");
     check(dut.state == ST_TRACK, "relock restarts acquisition (warm start goes to tracking)");
 
-    // TRIM gives three errors of -3 and then one of +13, whose sum of four
-    // is +4, so only the single error is outside 4W
+    // TRIM gives single errors of +6 and +7 among zeros, so only the single
+    // error passes 2W
     lock_on("single");
-    write_reg(REG_TRIM, -16'sd3);
+    write_reg(REG_TRIM, 16'sd6);
+    write_reg(REG_TRIM, 16'sd0);
+    check(lock, "LOCK held with one error of 2W");
     wait_edges(2);
-    write_reg(REG_TRIM, 16'sd13);
-    check(lock, "LOCK held with a sum of -9 and errors of -3");
-    wait_edges(1);
-    check(!lock, "LOCK falls on one error outside 4W");
+    write_reg(REG_TRIM, 16'sd7);
+    write_reg(REG_TRIM, 16'sd0);
+    check(!lock, "LOCK falls on one error outside 2W");
+
+    // three errors in W and one outside never raise LOCK
+    lock_on("pattern");
+    write_reg(REG_TRIM, 16'sd7);
+    write_reg(REG_TRIM, 16'sd0);
+    check(!lock, "pattern: LOCK falls on the error of 7");
+    rise_seen = 1'b0;
+    repeat (6) begin
+      wait_edges(2);
+      write_reg(REG_TRIM, 16'sd4);
+      write_reg(REG_TRIM, 16'sd0);
+    end
+    check(!rise_seen, "pattern: no LOCK with one error of 4 in every four");
+    wait_edges(5);
+    check(lock, "pattern: LOCK after four errors in W");
 
     // 3 ns is beyond three laps
     lock_on("far");
@@ -576,17 +618,21 @@ module ctrl_unit_tb;
 
   task automatic test_change_n();
     bit req_before;
+    // TRIM holds e at 20, outside 4W, so LOCK stays low
     reset_dut(50.0, 50.0, 50.0, 50.0);
     fb_offset = 20.0;
     fb_enable = 1'b1;
-    warm_start(2'd2, 1'b0, 15'd6400);
-    wait_edges(4);
+    write_reg(REG_TRIM, 16'sd20);
+    warm_start(2'd2, 1'b0, 15'd6400, 1);
+    while (!dut.avg_ok)
+      wait_edges(1);
+    wait_edges(1);
     req_before = req;
     check(!lock, "N written while LOCK is low");
     write_reg(REG_CTRL, 16'h0075);
     check(n == 4'd7 && req != req_before, "N reaches the output with one REQ toggle");
-    check(code == 15'((int'(dut.count_c) * 4681) >> 9),
-          $sformatf("H = C/2N for the new N (code %0d, C %0d)", code, dut.count_c));
+    check(code == 15'((int'(dut.count_avg) * 4681 + 2048) >> 12),
+          $sformatf("H = C/2N for the new N (code %0d, 8 C %0d)", code, dut.count_avg));
     check(dut.state == ST_SHIFT, "write of N starts acquisition at once");
   endtask
 
@@ -607,7 +653,7 @@ module ctrl_unit_tb;
     check(n == 4'd7 && dut.integ == 24'(integ_expect) && code == 15'(integ_expect >> 9),
           $sformatf("N 8 to 7 while locked: code %0d, expected %0d from the tracked H", code,
                     integ_expect >> 9));
-    check(code != 15'((int'(dut.count_c) * 4681) >> 9), "N 8 to 7 while locked: not C/2N");
+    check(code != 15'((int'(dut.count_avg) * 4681 + 2048) >> 12), "N 8 to 7 while locked: not C/2N");
 
     // RESTART keeps N
     reset_dut(50.0, 50.0, 50.0, 50.0);
@@ -736,10 +782,11 @@ module ctrl_unit_tb;
     wait_edges(START_RECOVER - 2);
     check(!cal_fail && band == 2'd0 && dut.state == ST_ACQUIRE,
           $sformatf("band 0 taken with the recovered C (band %0d, state %0d)", band, dut.state));
+    wait_edges(8);
     read_reg(REG_COUNT, value);
-    check(value >= 16'd554 && value <= 16'd556, $sformatf("recovered C = %0d", value));
-    wait_edges(1);
-    check(drstn && code == 15'((int'(value) * 4096) >> 9), "first acquisition uses the recovered C");
+    check(value >= 16'd4443 && value <= 16'd4445, $sformatf("recovered 8 C = %0d", value));
+    check(drstn && code == 15'((int'(value) * 4096 + 2048) >> 12),
+          "first acquisition uses the recovered C");
   endtask
 
   // ==========================================================================
@@ -836,8 +883,10 @@ module ctrl_unit_tb;
 
     // a stamp after the restart clears the count, and the shift follows
     fb_enable = 1'b1;
+    while (!dut.avg_ok)
+      wait_edges(1);
     wait_edges(1);
-    check(drstn && dut.state == ST_SHIFT, "acquisition loads again");
+    check(drstn && dut.state == ST_SHIFT, "acquisition loads again once C is summed");
     wait_edges(2);
     check(dut.state == ST_SKIP && dut.fb_restarts == 2'd0, "shift made once the feedback returns");
     wait_edges(2);

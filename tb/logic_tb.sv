@@ -67,6 +67,7 @@ module logic_tb;
   wire [6:0] ctrl_hf    = model.hf;
   wire [3:0] ctrl_state = model.ctrl.state;
   wire       ctrl_load  = model.ctrl.load;
+  wire [11:0] ctrl_count = model.ctrl.count_c;
 
   function automatic real true_error();
     return model.true_error_ps;
@@ -330,9 +331,21 @@ module logic_tb;
   // Loads of the code. The controller's CKI lags REF_CLK, so its load
   // decision is stable on the falling REF_CLK edge.
   int loads = 0;
+  int load_edges [$];
   always @(negedge REF_CLK)
-    if (RST_N && ctrl_load)
+    if (RST_N && ctrl_load) begin
       loads++;
+      load_edges.push_back(ref_edges);
+    end
+
+  // DCO resets and CAL_FAIL, by the edge whose falling CKI made them
+  int restart_edges [$];
+  int cal_fail_edge = -1;
+  always @(negedge ctrl_drstn) if (RST_N) restart_edges.push_back(ref_edges);
+  always @(posedge CAL_FAIL) cal_fail_edge = ref_edges;
+
+  int lock_rises = 0;
+  always @(posedge LOCK) lock_rises++;
 
   task automatic wait_edges(input int count);
     repeat (count) @(posedge REF_CLK);
@@ -418,7 +431,7 @@ module logic_tb;
   endfunction
 
   // C and band of the last acquisition at each N
-  int  c_seen [4:8];
+  real c_seen [4:8];
   int  band_seen [4:8];
 
   function automatic bit error_known(input int k);
@@ -450,7 +463,7 @@ module logic_tb;
   // ==========================================================================
 
   real natural_error = 0.0;
-  int  acquired_count;
+  real acquired_count;
   int  acquired_band;
 
   // One-shot lock from the DCO's release: LOCK within ten edges, then every
@@ -465,7 +478,7 @@ module logic_tb;
       return;
     end
     read_reg(REG_COUNT, word);
-    acquired_count = word;
+    acquired_count = word / 8.0;
     read_reg(REG_STATUS, word);
     acquired_band = word[7:6];
     watch = WATCH_EDGE;
@@ -482,7 +495,7 @@ module logic_tb;
     wait_edges(HOLD_EDGES);
     check_errors(lock_rise_edge - 3, ref_edges - 1, "after lock");
     check(LOCK && lock_falls == 0, $sformatf("LOCK fell %0d times after lock", lock_falls));
-    case_note = $sformatf("%s, C %0d, LOCK after edge %0d, worst from edge %0d %0.1f ps, errors from edge 1: %s",
+    case_note = $sformatf("%s, C %0.3f, LOCK after edge %0d, worst from edge %0d %0.1f ps, errors from edge 1: %s",
                           how, acquired_count, lock_edge, lock_edge - 3,
                           worst_error(lock_rise_edge - 3, ref_edges - 1),
                           error_trail(drstn_edge + 1, lock_edge + 2));
@@ -674,6 +687,154 @@ module logic_tb;
     end_case();
   endtask
 
+  // Moves the next reference edge alone by offset_ps, called just after a
+  // rising edge. Two edges pass, and only the first of them is moved.
+  task automatic single_edge_offset(input real offset_ps);
+    #(T_REF / 2);
+    ref_step(offset_ps);
+    wait_edges(1);
+    #(T_REF / 2);
+    ref_step(-offset_ps);
+    wait_edges(1);
+  endtask
+
+  // A single error beyond 2W drops LOCK with AUTORELOCK clear. Then every
+  // fourth edge carries 2W (300 ps), whose sum with three errors in W stays
+  // within the sum window, so only the rule that each of four errors lies
+  // within W keeps LOCK low. The sign alternates, because errors of one sign
+  // would pull the loop's mean error away and bring the others to the edge
+  // of W.
+  task automatic case_lock_rise_rule(input int n);
+    int rises_before;
+    int rises;
+    int edges_left;
+    if (!begin_case($sformatf("lock_rise_three_in_one_out_n%0d", n))) return;
+    lock_at_n(n, 1'b0);
+    write_reg(REG_CTRL, ctrl_word(n, 1'b0, 1'b0, 1'b0));
+    wait_edges(4);
+    watch = WATCH_OFF;
+    single_edge_offset(-450.0);
+    check(!LOCK && lock_falls == 1, $sformatf("LOCK %b after one error of 450 ps", LOCK));
+    watch = WATCH_EDGE;
+    rises_before = lock_rises;
+    wait_edges(2);
+    repeat (6) begin
+      single_edge_offset(-2.0 * LOCK_PS);
+      wait_edges(2);
+      single_edge_offset(2.0 * LOCK_PS);
+      wait_edges(2);
+    end
+    rises = lock_rises - rises_before;
+    check(rises == 0, $sformatf("LOCK rose %0d times with one error of 300 ps in every four", rises));
+    edges_left = 8;
+    while (!LOCK && edges_left > 0) begin
+      wait_edges(1);
+      edges_left--;
+    end
+    #(T_REF / 2 + 1000.0);
+    check(LOCK, "no LOCK within eight edges after the last error of 300 ps");
+    case_note = $sformatf("%0d rises in 48 edges with one error of 300 ps in four, LOCK %0d edges after",
+                          rises, 8 - edges_left);
+    end_case();
+  endtask
+
+  // With no feedback stamp, the DCO is reset FB_WAIT edges after each load,
+  // loaded again on the next edge, and the fourth time-out sets CAL_FAIL.
+  task automatic check_watchdog(input int first_load, inout string note);
+    int expect_load;
+    int expect_reset;
+    if (load_edges.size() < first_load + FB_RESTARTS + 1 || restart_edges.size() < FB_RESTARTS + 1) begin
+      fail($sformatf("%0d loads and %0d DCO resets, expected %0d of each", load_edges.size() - first_load,
+                     restart_edges.size(), FB_RESTARTS + 1));
+      return;
+    end
+    for (int i = 0; i <= FB_RESTARTS; i++) begin
+      expect_load  = load_edges[first_load] + i * (FB_WAIT + 1);
+      expect_reset = expect_load + FB_WAIT;
+      check(load_edges[first_load + i] == expect_load,
+            $sformatf("load %0d at edge %0d, expected %0d", i + 1, load_edges[first_load + i], expect_load));
+      check(restart_edges[i] == expect_reset,
+            $sformatf("DCO reset %0d at edge %0d, expected %0d", i + 1, restart_edges[i], expect_reset));
+    end
+    check(load_edges.size() == first_load + FB_RESTARTS + 1,
+          $sformatf("%0d loads, expected %0d", load_edges.size() - first_load, FB_RESTARTS + 1));
+    check(cal_fail_edge == load_edges[first_load] + FB_RESTARTS * (FB_WAIT + 1) + FB_WAIT,
+          $sformatf("CAL_FAIL at edge %0d, %0d edges after the first load, expected %0d", cal_fail_edge,
+                    cal_fail_edge - load_edges[first_load], FB_RESTARTS * (FB_WAIT + 1) + FB_WAIT));
+    note = {note, $sformatf(", DCO resets %0d %0d %0d %0d and CAL_FAIL %0d edges after the first load",
+                            restart_edges[0] - load_edges[first_load], restart_edges[1] - load_edges[first_load],
+                            restart_edges[2] - load_edges[first_load], restart_edges[3] - load_edges[first_load],
+                            cal_fail_edge - load_edges[first_load])};
+  endtask
+
+  // The ring runs but no feedback edge ever comes after the release
+  task automatic case_watchdog_from_release();
+    int limit;
+    if (!begin_case("watchdog_from_release")) return;
+    power_up(8, 1'b0, 16'd0, 1.0);
+    set_feedback_stopped(1'b1);
+    load_edges.delete();
+    restart_edges.delete();
+    cal_fail_edge = -1;
+    limit = ref_edges + SETTLE_MAX;
+    while (!CAL_FAIL && ref_edges < limit)
+      wait_edges(1);
+    wait_edges(20);
+    check(CAL_FAIL && !ctrl_drstn && !LOCK, "no CAL_FAIL without feedback");
+    case_note = "no feedback after the release";
+    check_watchdog(0, case_note);
+    end_case();
+  endtask
+
+  // The 60 mV step held to the relock requirement. LOCK may fall, but only
+  // after an edge beyond 2W, it must fall on the edge after the first edge
+  // beyond 2W plus one LSB of quantisation, and rise again within eight
+  // edges of its fall. The model's assertions check the half periods.
+  task automatic case_supply_step_relock(input int n);
+    logic [15:0] word;
+    real         td;
+    real         limit_ps;
+    int          first;
+    int          last;
+    int          falls;
+    int          longest;
+    int          j;
+    if (!begin_case($sformatf("supply_step_60mv_relock_n%0d", n))) return;
+    lock_at_n(n, 1'b0);
+    watch = WATCH_OFF;
+    read_reg(REG_COUNT, word);
+    td       = 8.0 * T_REF / word;
+    limit_ps = 2.0 * LOCK_PS + td;
+    first    = ref_edges + 1;
+    set_vdd_step(-60.0);
+    wait_edges(STEP_EDGES);
+    set_vdd_step(0.0);
+    wait_edges(STEP_EDGES);
+    last     = ref_edges - 1;
+    falls    = 0;
+    longest  = 0;
+    for (int k = first; k < last; k++) begin
+      if (lock_at[k % HISTORY] && error_known(k) && abs_real(error_at[k % HISTORY]) > limit_ps
+          && lock_at[(k + 1) % HISTORY])
+        fail($sformatf("LOCK still high after edge %0d with %0.1f ps", k, error_at[k % HISTORY]));
+      if (lock_at[k % HISTORY] && !lock_at[(k + 1) % HISTORY]) begin
+        falls++;
+        j = k + 1;
+        while (j <= last && !lock_at[j % HISTORY])
+          j++;
+        if (j - 1 - k > longest)
+          longest = j - 1 - k;
+        if (j > last)
+          fail($sformatf("LOCK fell after edge %0d and never rose", k));
+        else if (j - 1 - k > RELOCK_LOCK)
+          fail($sformatf("LOCK fell after edge %0d and rose after edge %0d", k, j - 1));
+      end
+    end
+    case_note = $sformatf("%0d falls, longest %0d edges to the rise, worst locked error %0.1f ps",
+                          falls, longest, worst_locked);
+    end_case();
+  endtask
+
   task automatic case_supply_step(input int n);
     if (!begin_case($sformatf("supply_step_60mv_n%0d", n))) return;
     lock_at_n(n, 1'b0);
@@ -703,6 +864,9 @@ module logic_tb;
     set_feedback_stopped(1'b1);
     stop_edge    = ref_edges + 1;
     loads_before = loads;
+    load_edges.delete();
+    restart_edges.delete();
+    cal_fail_edge = -1;
     wait_edges(2);
     #(T_REF / 2 + 1000.0);
     check(!LOCK, "LOCK still high after the second edge without feedback");
@@ -720,6 +884,9 @@ module logic_tb;
     check(CAL_FAIL && !LOCK, "CAL_FAIL or LOCK changed after CAL_FAIL");
     case_note = $sformatf("LOCK fell after edge %0d without feedback, %0d acquisitions, CAL_FAIL after edge %0d",
                           lock_fall_edge - stop_edge + 1, loads_at_fail, fail_edge - stop_edge);
+    check(load_edges.size() > 0 && load_edges[0] == lock_fall_edge,
+          "AUTORELOCK did not load on the edge LOCK fell");
+    check_watchdog(0, case_note);
     end_case();
   endtask
 
@@ -767,8 +934,7 @@ module logic_tb;
     read_reg(REG_STATUS, word);
     check(word[1] == 1'b1 && word[0] == 1'b0, $sformatf("STATUS %h with CAL_FAIL", word));
     case_note = $sformatf("ring scaled by %0.2f, band %0d", scale, word[7:6]);
-    read_reg(REG_COUNT, word);
-    case_note = {case_note, $sformatf(", C %0d", word)};
+    case_note = {case_note, $sformatf(", last count %0d", ctrl_count)};
     end_case();
   endtask
 
@@ -886,10 +1052,10 @@ module logic_tb;
     wait_edges(1);
     read_reg(REG_CODE, code);
     read_reg(REG_COUNT, count);
-    check(abs_real(real'(code) - real'(count) * 128.0 / 12.0) <= 128.0 / 12.0 + 1.0,
-          $sformatf("first CODE %0d from acquisition, C %0d gives %0.1f", code, count,
-                    real'(count) * 128.0 / 12.0));
-    case_note = {case_note, $sformatf(" first code %0d from C %0d", code, count)};
+    check(abs_real(real'(code) - real'(count) * 128.0 / 96.0) <= 1.0,
+          $sformatf("first CODE %0d from acquisition, C %0.3f gives %0.1f", code, count / 8.0,
+                    real'(count) * 128.0 / 96.0));
+    case_note = {case_note, $sformatf(" first code %0d from C %0.3f", code, count / 8.0)};
     end_case();
   endtask
 
@@ -943,7 +1109,7 @@ module logic_tb;
     watch = WATCH_OFF;
     set_lock_assertion(1'b0);
     read_reg(REG_COUNT, word);
-    td = T_REF / word;
+    td = 8.0 * T_REF / word;
     wait_edges(64);
     base = mean_error(ref_edges - 64, ref_edges - 1);
     write_reg(REG_TRIM, 16'd2);
@@ -1052,9 +1218,9 @@ module logic_tb;
     check(word[15:8] == 8'd0, $sformatf("loss-of-lock count %0d, expected 0", word[15:8]));
     count = T_REF / settled_td(ctrl_band);
     read_reg(REG_COUNT, word);
-    check(abs_real(real'(word) - count) <= 2.0,
-          $sformatf("COUNT %0d, the ring gives %0.1f", word, count));
-    case_note = $sformatf("COUNT %0d against %0.1f;", word, count);
+    check(abs_real(word / 8.0 - count) <= 0.5,
+          $sformatf("COUNT %0d (C %0.3f), the ring gives %0.3f", word, word / 8.0, count));
+    case_note = $sformatf("C %0.3f against %0.3f;", word / 8.0, count);
     read_reg(REG_CODE, word);
     check(word[14:0] == {ctrl_hi, ctrl_hf}, $sformatf("CODE %h, DCO code %h", word, {ctrl_hi, ctrl_hf}));
     check(abs_real(real'(word) - count * 128.0 / 16.0) <= 256.0,
@@ -1097,7 +1263,11 @@ module logic_tb;
     case_n_change(5);
     case_supply_step(8);
     case_supply_step(4);
+    case_supply_step_relock(8);
+    case_supply_step_relock(4);
+    case_lock_rise_rule(8);
     case_feedback_stop();
+    case_watchdog_from_release();
     case_capture_skew(1'b0, 60.0);
     case_capture_skew(1'b0, -60.0);
     case_capture_skew(1'b1, 60.0);
