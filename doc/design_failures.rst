@@ -612,16 +612,20 @@ were on schematics with junction areas and estimated wire loads.
    because a single error dropped it only outside 4W. It now falls outside
    2W, and the noise case held 10^5 edges without a fall. The step moves
    VRING by 1.7 mV through the regulator's line sensitivity (0.029 V/V), a
-   0.66 % frequency step of about 3.8 LSB a reference cycle, and neither
-   way back to lock meets eight edges. The acquisition that AUTORELOCK
-   starts takes C from a sum of counts made before the step and starts with
-   the whole frequency error, so LOCK returned 54 and 61 edges after its
+   0.66 % frequency step of about 3.8 LSB a reference cycle, and none of
+   the three ways back to lock that were tried meets eight edges. The
+   acquisition that AUTORELOCK starts takes C from a sum of counts made
+   before the step and starts with the whole frequency error, so LOCK
+   returned 54 and 61 edges after its
    falls at N = 8 and 47 and 51 edges at N = 4. The tracker alone
    (AUTORELOCK clear) held errors of up to 915 ps, which the integrator
    took about 45 edges to remove, and LOCK returned after 48 and 49 edges
-   at N = 8. A C taken after the step needs counts after it, and one
-   count's +-1 LSB already leaves a standing error beyond W, so this is
-   left to the next regulator (line sensitivity of 0.005 V/V or less).
+   at N = 8. Taking H from the last single count, the only one made after
+   the step, brought LOCK back after 21 and 24 edges at N = 8. It was not
+   kept, because that count's +-1 LSB returns on every loss of lock (5.17)
+   and still misses eight edges. A C that meets eight edges needs several
+   counts after the step, so this is left to the next regulator (line
+   sensitivity of 0.005 V/V or less).
 
 6 Input and output buffers
 --------------------------

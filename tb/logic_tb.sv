@@ -59,14 +59,14 @@ module logic_tb;
   // ---- model hooks ----------------------------------------------------------
   // Every reference into the model is in this section.
 
-  wire       ctrl_drstn = model.drstn;
-  wire       ctrl_start = model.start;
-  wire [3:0] ctrl_n     = model.n_div;
-  wire [1:0] ctrl_band  = model.band;
-  wire [7:0] ctrl_hi    = model.hi;
-  wire [6:0] ctrl_hf    = model.hf;
-  wire [3:0] ctrl_state = model.ctrl.state;
-  wire       ctrl_load  = model.ctrl.load;
+  wire        ctrl_drstn = model.drstn;
+  wire        ctrl_start = model.start;
+  wire [3:0]  ctrl_n     = model.n_div;
+  wire [1:0]  ctrl_band  = model.band;
+  wire [7:0]  ctrl_hi    = model.hi;
+  wire [6:0]  ctrl_hf    = model.hf;
+  wire [3:0]  ctrl_state = model.ctrl.state;
+  wire        ctrl_load  = model.ctrl.load;
   wire [11:0] ctrl_count = model.ctrl.count_c;
 
   function automatic real true_error();
