@@ -613,7 +613,7 @@ were on schematics with junction areas and estimated wire loads.
    the time step at every tap event and scrambled counter edges, and a 25 ps
    delay let an input event between two output batches cancel a batch, which
    lost one counter edge and put a stamp one lap off. The ring and counters
-   should leave d_cosim. This is open.
+   have since left d_cosim (7.13).
 
 7.4 Pre-run wrote the wrong file
    The ten-cycle pre-run, which places REF_CLK so that CKR starts 300 ps
@@ -737,3 +737,32 @@ were on schematics with junction areas and estimated wire loads.
    table lost the same update at the same lap, so the case can be
    reproduced for tracing. Whether the reference stamp of that lap read
    the wrong word was not checked.
+
+7.13 Co-simulated updates lost between two output batches
+   The lost updates of 7.3 and 7.12 come from ngspice-45's d_cosim code
+   model, read in its source. After an accepted time step it replays the
+   step's queued input events one by one and steps Icarus to each. An
+   output batch that Icarus makes within the model's delay of the step's
+   end is posted at once, and a second batch in the same call is posted the
+   same way. A code-model call holds one new value for each output, and the
+   posting routine marks every output that its batch leaves alone as
+   unchanged, so the second batch withdraws the first one's changes. The
+   model's own copy of its outputs already holds them, so they are never
+   sent again, and the node keeps its old level until Icarus changes that
+   bit once more. This fits 7.12 exactly: the update to 0x0C (bits 1 and 3)
+   was withdrawn while the captured words were arriving as inputs, and the
+   next update, which moved bits 0, 2 and 4, left 0x13 where 0x19 was due.
+   In the settling run every tap and counter batch came out of Icarus, and
+   at tt each CKO toggle came 2.6 ps ahead of a tap batch (T_OUT 137.8 ps
+   against two stages of 70.19 ps), well within the 25 ps delay. The
+   mechanism was not reproduced in a separate small deck.
+
+   The settling run's ring is now an analog phase integrator with 16 tap
+   sources, and its lap counters are XSPICE flops clocked through the tap
+   bridges, so neither passes through d_cosim. The controller, DCO and
+   fbdiv stay in it, and their outputs (CKO, CKR, RUN and the controller's
+   pins) change far less often. The bench now checks every tap edge, every
+   counter bit lap by lap, and every change of those outputs in the run
+   log against the edge on its node, and fails on any lost or extra one.
+   The DCO and the counters see a tap edge through a bridge, which adds up
+   to one time step (20 ps) of delay to CKO and to the counter outputs.
