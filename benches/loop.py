@@ -560,7 +560,11 @@ def timeline(td, fit, lag, start_path, drstn_path, cycles, tail, shift=0.0):
 # ============================================================================
 
 def settle_run(corner, ring, band, fit, state, n, lag, sensitivity):
-    td = ring[band]["td"]
+    # The ring fit's t_d holds at its own mean VRING, while the deck settles
+    # at the regulator's operating point under the ring's current, 0.3 mV
+    # lower at tt. The preset and the timeline take t_d there, so the run
+    # starts without a frequency error (0.1 % at tt, 40 ps a cycle).
+    td = ring[band]["td"] * math.exp(sensitivity * 1e3 * (state["vring"] - ring[band]["vring"]))
     code = code_of(td, n)
     settle_word = (1 << 14) | (band << 12)
     tap_ramp = ring[band]["ramp"]
@@ -591,6 +595,8 @@ def settle_run(corner, ring, band, fit, state, n, lag, sensitivity):
         "T_OUT": f"{t_out * 1e12:.6g}", "T_CKR": f"{t_ckr * 1e12:.6g}",
         "CTRL_WORD": ctrl_word(n), "SETTLE_WORD": settle_word, "PRESET_WORD": code,
     }
+    log(f"settling run: t_d {td * 1e12:.3f} ps at the regulator's {state['vring']:.4f} V "
+        f"against {ring[band]['td'] * 1e12:.3f} ps at the ring fit's {ring[band]['vring']:.4f} V")
     log(f"settling run: N {n}, start lag {lag * 1e12:.0f} ps, P0 to counter outputs "
         f"{t_cq * 1e12:.1f} ps ({t_cq / td:.2f} t_d), tap ramp {tap_ramp * 1e12:.1f} ps, "
         f"stage delay {sensitivity * 100:+.4f} % a mV of VRING")
@@ -600,9 +606,9 @@ def settle_run(corner, ring, band, fit, state, n, lag, sensitivity):
 
     timing = dict(fit, t_start=t_start + run_path, t_ca=BRIDGE)
     plan = timeline(td, timing, lag, 0.0, BRIDGE, SETTLE_CYCLES, T_REF / (2 * n) + 0.5e-9)
-    values = dict(plan["values"], td_ring=td, ring_k=sensitivity * 1e3,
+    values = dict(plan["values"], td_ring=ring[band]["td"], ring_k=sensitivity * 1e3,
                   vring_fit=ring[band]["vring"], i_ring=ring[band]["current"],
-                  phase_cap=PHASE_CAP, tap_gain=TANH_SPAN * td / tap_ramp,
+                  phase_cap=PHASE_CAP, tap_gain=TANH_SPAN * ring[band]["td"] / tap_ramp,
                   tap_ramp=tap_ramp, t_cq_gate=t_cq_gate, gate_delay=GATE_DELAY,
                   cko_ramp=fit["cko_ramp"], ckr_ramp=fit["ckr_ramp"])
     run = Run(corner, "settle", "settle.sp", "settle.raw",
@@ -1065,8 +1071,8 @@ def settle_figures(waves, vdd, plan, log_text):
     start = first_after(edges(waves, "RUN", vdd), 0)
     low, high = vring_excursion(waves, start)
     result["vring"] = (low, high)
-    log(f"settling run: VRING {low:.6f} to {high:.6f} V from the ring's start to the end, "
-        f"excursion {(high - low) * 1e3:.3f} mV, {plan['vring'] * 1e3 - high * 1e3:+.3f} to "
+    log(f"settling run: VRING {low:.7f} to {high:.7f} V from the ring's start to the end, "
+        f"excursion {(high - low) * 1e6:.3f} uV, {plan['vring'] * 1e3 - high * 1e3:+.3f} to "
         f"{plan['vring'] * 1e3 - low * 1e3:+.3f} mV below the ring fit")
     if max(abs(high - plan["vring"]), abs(low - plan["vring"])) > VRING_MATCH:
         raise BenchError(f"VRING left the ring fit's {plan['vring']:.4f} V by more than "

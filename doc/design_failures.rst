@@ -766,3 +766,15 @@ were on schematics with junction areas and estimated wire loads.
    log against the edge on its node, and fails on any lost or extra one.
    The DCO and the counters see a tap edge through a bridge, which adds up
    to one time step (20 ps) of delay to CKO and to the counter outputs.
+
+7.14 Settling run started with a frequency error
+   The first 32-cycle settling run with the ring on VRING (tt, N = 8, 2 ns
+   lag) locked only at edge 14 with 131.1 ps after lock, against edge 4
+   before. The errors stayed between 71 and 179 ps for 28 cycles. The ring
+   fit's t_d holds at its own mean VRING (0.8563 V), while the deck settles
+   at the regulator's operating point under the same current (0.8560 V),
+   where the ring runs 0.1 % slower, about 40 ps a reference cycle. The
+   preset code still came from the ring fit, so the tracker had to remove
+   that frequency error first. The preset and the timeline now take t_d at
+   the regulator's operating point by the measured sensitivity (70.262 ps
+   against 70.188 ps at tt).
