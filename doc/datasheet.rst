@@ -72,7 +72,7 @@ Addr Name    Bits    Field                                          Reset
              5:2     STATE
              7:6     band
              15:8    loss-of-lock count (saturates)
-4    COUNT   11:0    C                                              read
+4    COUNT   14:0    C, 3 fraction bits (sum of the last 8 counts)  read
 5    CODE    14:0    H, 8 integer and 7 fraction bits               read
 6    SETTLE  11:0    regulator wait in reference cycles             3840
              13:12   band preset                                    0
@@ -87,7 +87,7 @@ for N = 8. A PRESET outside the code range is clamped to it when loaded. STATE
 reads 0 OFF, 1 SETTLE, 2 BAND, 3 ACQUIRE, 4 SHIFT, 5 SKIP, 6 TRACK,
 7 FALLBACK and 8 CALFAIL. The band preset, its enable and the warm start are
 bring-up and simulation aids. With SETTLE = 0 the regulator is taken as
-settled.
+settled. COUNT reads 0 until the first sum of eight counts is complete.
 
 4 Operation
 -----------
@@ -132,6 +132,15 @@ settled.
    the feedback bank's toggle bit changed since the last cycle.
 
 4.4 Acquisition
+   C is the sum of eight consecutive counts, kept with three fraction bits,
+   because one count carries +-1 LSB that the tracker would hold as a
+   standing offset. The sum starts again when VRING has recovered from the
+   ring's start and on a band change, so the DCO is released on the eighth
+   edge after the band fits, and each band step adds two edges. The lock
+   windows, the fallback detector and the shift's lap test use the last
+   single count, which is known two edges after START, so a start from
+   PRESET has its lock window from the first comparison.
+
    H = C/2N (or PRESET on the first acquisition) is loaded and the DCO and
    fbdiv are released. On the next valid phase error e one phase shift is
    applied. A lead L is removed by delaying the feedback by L. A lag L is
@@ -140,7 +149,12 @@ settled.
    one reference cycle, with n = 2N - round(D/H) the number of lengthened
    half periods that fit in that cycle. The next error, which shows only
    part of the shift, is skipped, and the first error that shows the whole
-   shift enters the lock history.
+   shift enters the lock history. That error is checked: if it lies outside
+   +-4W the shift missed, and one more shift is made from it before
+   tracking starts. The second shift is not checked. At N = 8 the first
+   shift from PRESET still misses by about 1.9 ns, because the DCO takes HI
+   only at armings a set-up time after its request (4.9), so LOCK there
+   rises by the tenth edge instead of the seventh.
 
    A write of N, MODE or RESTART while the loop runs starts these steps at
    once. While LOCK is low the new H comes from the stored C. While LOCK is
@@ -205,7 +219,7 @@ settled.
    +-4(110 ps/t_d - 0.5) LSB and each of them within +-W, with t_d = 40 ns/C
    and W = 150 ps/t_d. It rises on the falling CKI edge that takes the
    fourth error. It falls when the sum of four consecutive errors lies
-   outside +-4W, when one error lies outside +-4W (a slip), or when a cycle
+   outside +-4W, when one error lies outside +-2W, or when a cycle
    has no fresh feedback stamp. With AUTORELOCK set a loss of lock starts a
    new acquisition.
 
@@ -546,12 +560,21 @@ run.
 
 6.6 Closed loop
    The loop bench runs the specification's two-run form at N = 8 on plain
-   ngspice decks. The settling run has the behavioural ring, DCO, lap
-   counters and fbdiv (model/loop_behav.sv) fitted to transistor runs of
-   the ring, DCO and divider at the same corner, with the regulator, both
-   captures and iobuf as transistors (851 transistors in the deck) and the
-   controller through d_cosim. It starts from the preset code C/2N with CKR
-   2 ns late and runs 16 reference cycles. The ten-cycle run has every
+   ngspice decks. The settling run has a behavioural ring, DCO, lap
+   counters and fbdiv fitted to transistor runs of the ring, DCO and
+   divider at the same corner, with the regulator, both captures and iobuf
+   as transistors (851 transistors in the deck). The ring is an analog
+   phase integrator on VRING whose stage delay follows VRING with the
+   sensitivity fitted at the corner (-0.354 %/mV at tt) and whose current
+   follows its delay, so the transistor regulator is in the loop. The lap
+   counters are XSPICE flops clocked through the tap bridges. Only the
+   controller, DCO and fbdiv run in d_cosim, because two output batches in
+   one call of d_cosim withdrew the first batch's changes when the ring
+   and counters ran there (Design failures, section 7.13). Every tap, every
+   counter bit and every logic output is checked against the run, and a
+   lost or extra update fails it. The run starts from the preset code C/2N,
+   taken at the regulator's own VRING, with CKR 2 ns late, and runs 32
+   reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
    same deck. The table gives the figures that the whole CI run of this
@@ -582,7 +605,9 @@ run.
 
    The settling run at tt was also made by hand at N = 4, 5 and 7 with the
    present gain table and the same 2 ns start lag (loop bench with
-   ``--n``, about 65 min each). The table gives the figures.
+   ``--n``, about 65 min each), on the previous settling deck, with the
+   ring and counters in d_cosim and 16 cycles, and on the previous
+   controller, which made no second shift. The table gives the figures.
 
    ====== ============= ================ ======================================
    N      LOCK          Error after lock First errors (ps)
@@ -605,8 +630,15 @@ run.
    and followed again at the next one, so one co-simulated output update
    was lost between Icarus and ngspice. The reference edge at 605 ns falls
    in that lap. The repeat on this revision lost the same update at the
-   same lap, so the loss can be reproduced, but why d_cosim dropped it has
-   not been traced.
+   same lap, so the loss could be reproduced. Its cause was then found in
+   d_cosim (Design failures, section 7.13), and the ring and counters left
+   it. On the present deck, before its preset was taken at the
+   regulator's own VRING, the run at N = 5 (32 cycles, 3286 s) locked at
+   edge 11 with 117.0 ps after lock and lost no update over 1145 laps of
+   all 16 taps. The runs by hand on this revision at N = 8 with start lags
+   of +2 ns and +1 ns (16 cycles, about 1360 s each) raised LOCK after edge
+   7 with lock_cycles 4, and held 60.7 and 41.2 ps after lock, with no lost
+   update over 575 laps.
 
    The ten-cycle deck holds 2740 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps

@@ -427,3 +427,177 @@ The review found the following.
        the load now draws before START.
      - Regulator start bench at ss -40 C 1.14 V with the ring's current scaled by 0.94, by hand
        (``start-recover-margin``).
+
+Review of the logic, model and corners work
+-------------------------------------------
+
+The landed logic, model and corners work was read and rerun as at a design
+review: the netlists and the regulator, the controller and its logic bench
+with planted faults, the benches' figure code on known waveforms and garbled
+inputs, and settling runs at other N, start lags and the cold crossing. Rows
+52 to 69 are what did not hold. The figures in the last two columns come from
+the runs named there, made on this revision's schematics or on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 52
+     - Even ring taps have one weak restoring stage and rise in 131 ps at tt against 51 to
+       56 ps for odd taps, so CLK_OUT edges of even and odd selects sit up to 1.5 LSB apart,
+       the fallback's one-bit sign follows that pattern and the model misses the transistors
+       by 32.9 %.
+     - blocks rows
+     - Not fixed. Taps with the same stages and CA and CB taken from taps 0 and 8 gave -0.61 to
+       +0.59 LSB at tt and -0.41 to +0.32 LSB at ff_cold, but shortened the taps' low phase at
+       ss_hot to about 6.4 t_d, where the DCO lost its lap clock and CLK_OUT stopped (design
+       failures 4.11, two versions). Open as ``dco-tap-error``.
+     - Ring-and-DCO sweep, worst select edge error at every corner.
+   * - 53
+     - Acquisition loaded H from one count of C, whose ±1 LSB the tracker carried as a
+       standing offset, so 15 logic-bench cases locked at the 13th to 17th edge or stood at
+       152 to 170 ps.
+     - blocks rows
+     - C is the sum of eight counts with three fraction bits, and H is rounded from it. The
+       DCO is released on the eighth edge after the band fits (design failures 5.17).
+     - Logic bench, one-shot from acquisition at every N: N = 4 to 7 lock at edge 7, N = 8 at
+       edge 10, within 112.1 ps.
+   * - 54
+     - The one-shot shift lands open loop. At N = 8 and at the ends of band 0 it missed by one
+       lengthened half period and left 1 to 4.5 ns.
+     - blocks rows
+     - The first whole error after the shift is checked, and one more shift is made when it
+       lies outside ±4W (design failures 5.18). The DCO's set-up race is not removed at its
+       cause (``shift-latency``).
+     - Logic bench: oneshot_preset_n8 (1877 ps after the first shift, 12 ps after the second,
+       LOCK at edge 10) and the four band-end cases pass. The settling run at the cold
+       crossing was not run again.
+   * - 55
+     - LOCK's single-edge fall at ±4W let it stand through edges of 405 and 569 ps after a
+       60 mV supply step.
+     - margin
+     - LOCK falls on one error outside ±2W.
+     - Logic bench noise case, 10^5 edges, no false fall.
+   * - 56
+     - The plan held a 60 mV supply step in lock, which a line sensitivity of 0.029 V/V
+       cannot do.
+     - plan inconsistent
+     - The held case stays as a listed miss (523.5 ps at N = 8, 665.0 ps at N = 4). A second
+       case holds the step to the specification, and it misses too: LOCK falls on the first
+       edge beyond 2W and rises 54 to 61 edges later at N = 8 and 47 to 51 at N = 4, against
+       eight. Three relock attempts are in design failures 5.19. The next regulator is the
+       fix (``supply-step``).
+     - Logic bench, supply_step_60mv_n8 and _n4, supply_step_60mv_relock_n8 and _n4.
+   * - 57
+     - The regulator holds 0.149 mm² of capacitance and its 64 kHz loop recovers slowly from
+       a load mismatch.
+     - area, margin
+     - The next regulator, after every part of the specification stands (``ldo-area``).
+     - None yet.
+   * - 58
+     - Only 9 of the DCO's and fbdiv's nets had a wire estimate, none on the multiplexer tree,
+       the arm windows or the toggle.
+     - rows unproven
+     - Not fixed. An estimate of 1.5 fF plus 0.2 fF a driven input on all 264 nets lost 4 to 5
+       toggles at ss_hot, because the fires at selects 13 and 14 reach CKP after ARM_B closes
+       (design failures 4.12). The arm windows need their closing margin first
+       (``dco-arm-windows``, ``dco-wire-estimates``).
+     - Ring-and-DCO sweep at every corner.
+   * - 59
+     - The ten-cycle deck holds 2,740 devices, so the ten-cycle run is made at tt only.
+     - blocks rows
+     - Not changed in this revision (``loop-deck-size``).
+     - Loop bench at every corner.
+   * - 60
+     - The co-simulation lost one update of a lap counter at N = 8 with a 1 ns lag and at
+       N = 5, and the bench checked only P0, P8, A, B, CKO and CKR.
+     - hides failures
+     - Cause found in the d_cosim code model of ngspice 45: two output batches posted in one
+       call withdraw the first batch's changes, which are then never sent again (design
+       failures 7.13). The ring is now an analog phase integrator and the counters XSPICE
+       flops, out of d_cosim. Every tap, every counter bit and every logic output is checked
+       against the run.
+     - Loop bench, settling run. By hand at tt: N = 8 with lags +1 and +2 ns and N = 5, no lost
+       or extra update.
+   * - 61
+     - The settling run's ring was a fixed resistor whose delay ignored VRING, and T_CQ was
+       floored to whole t_d.
+     - fidelity
+     - The stage delay follows VRING exponentially with the sensitivity fitted at the corner,
+       and the ring's current follows its delay. T_CQ takes its fitted value, now that the
+       counters are off the tap grid, so it is never early.
+     - Loop bench prints VRING's excursion (0.036 uV at tt, N = 8).
+   * - 62
+     - Staying in lock was shown for 9 edges while the dither's sawtooth still rose.
+     - hides failures
+     - The settling run lasts 32 cycles.
+     - Loop bench.
+   * - 63
+     - lock_cycles and error_after_lock_ps printed when LOCK fell again, and the early-LOCK
+       check was one edge short.
+     - hides failures
+     - Both printed only when LOCK held to the end, with the edge at which the pin rose, and
+       the check compares ``first < settled``.
+     - Unit tests: LOCK on time, one edge early, falling again, never rising.
+   * - 64
+     - blocks.py looked only for lines starting with ERROR, and a failed meas kept its old value.
+     - hides failures
+     - Error lines are matched in any case, and every value of the ring bench's band loop is
+       cleared before its meas and checked after it.
+     - Unit tests on real ngspice logs with a failed meas and with an ``Error:`` line.
+   * - 65
+     - The model's figures printed while its assertions fired, and nothing gated on them.
+     - hides failures
+     - The locked row model_assertions reads blocks.model_assertion_runs, which is taken only
+       when the model prints exactly one count (``orgat:spec:model_assertions``).
+     - Blocks bench at every corner, unit tests.
+   * - 66
+     - The circuit fault was judged by the project's own 95 ps budget, not by the row it moves.
+     - fault not on its row
+     - The supply bench makes the regulator-and-ring runs, a short direct-path run and the
+       model's ripple case at its corner, and the regulator fault fails spec:supply_ripple.
+     - Supply bench by hand: 74.0, 65.4 and 71.1 ps clean at tt, ss_hot and ff_cold; 1058.3,
+       1156.3 and 1163.6 ps with the fault.
+   * - 67
+     - The logic bench could not register planted faults of the lock rule or the watchdog.
+     - hides failures
+     - New cases check the four-error rise and the watchdog's cycle counts. Three planted
+       faults are caught (table below).
+     - Logic bench and controller unit bench on patched copies.
+   * - 68
+     - Four weak tests: a parse test asserted only a finite number, a tracker test built its
+       answer with the function under test, a raises block held two calls, a lock test passed
+       a window with a 400 ps edge.
+     - hides failures
+     - The parse, tracker and lock tests have answers of their own. No raises block with two
+       calls was found in this revision or in the history of the tests.
+     - pytest.
+
+Three controller faults were planted on copies to show that the logic bench
+can register them. The patches are kept with the project's other planted
+faults, and each was run through the whole logic bench (model with the blocks
+bench's tt parameters) and the controller's unit bench. The table gives what
+caught each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Planted fault
+     - Logic bench
+     - Controller unit bench
+   * - LOCK raised on two in-window errors instead of four
+     - lock_rise_three_in_one_out_n8 alone fails: LOCK rose 8 times in 48 edges
+     - test_lock, 2 checks
+   * - Watchdog count never cleared
+     - feedback_stop and watchdog_from_release alone fail: restarts at 4, 6 and 8 edges and
+       CAL_FAIL at 10, where 4, 9, 14 and 19 are due
+     - test_feedback_stops
+   * - Integrator moved with the error's sign
+     - 36 more cases fail, oneshot_acquire_n8 first, with 21 integrator assertions
+     - test_track_sign, 4 checks
