@@ -51,7 +51,18 @@ DVDD           = 0.01
 R_GUESS        = 2000.0
 R_OPEN         = 1e12
 VRING_LOW      = 0.5
+CODE_MIN       = 34 * 128
+CODE_MAX       = 255 * 128 + 127
 WORKERS        = 2
+
+# Shift and kick runs. A shift of 0.4 of a reference period makes a lag
+# drop N/2 counts at N = 4 and 8, and leaves 0.1 of a period between each
+# request and the feedback edges around it. CKR follows the DCO's first
+# edge at fbdiv's first reload, about 360 ps after CLK_OUT at tt.
+SHIFT_DECK     = ROOT / "benches" / "ring_dco_shift.sp"
+SHIFT_SIZE     = 0.40
+FBDIV_FIRST    = 1
+FEEDBACK_DELAY = 400e-12
 
 # The regulator's operating point under a resistor is not its state under
 # the ring's pulsed current, and VRING then settles over about 30 ns (3 mV
@@ -219,6 +230,133 @@ def tap_errors(delays, kinds):
     return errors
 
 
+def ring_scale(times, nodes):
+    """Ring node crossings in order of the stage they mark.
+
+    times and nodes list the main wavefront's crossings, one per stage, as
+    node_edges finds them. The result is indexed by ring step, so that step k
+    of the ring is reached at result[k]."""
+    times = np.asarray(times, dtype=float)
+    nodes = np.asarray(nodes)
+    if times.ndim != 1 or times.shape != nodes.shape or times.size < 17:
+        raise SweepError("ring crossings and nodes differ in length or cover less than a lap")
+    if not np.all(np.isfinite(times)):
+        raise SweepError("ring crossings hold NaN or infinite values")
+    order = np.argsort(times, kind="stable")
+    times, nodes = times[order], nodes[order]
+    steps = (np.diff(nodes) % 16)
+    if np.any(steps != 1) or np.any(np.diff(times) <= 0):
+        where = int(np.flatnonzero((steps != 1) | (np.diff(times) <= 0))[0])
+        raise SweepError(f"the ring's wavefront skips from node {nodes[where]} to "
+                         f"{nodes[where + 1]} at {times[where]:.4g} s")
+    return times
+
+
+def asked_steps(first, hi, states):
+    """Ring step the code asks for at every edge, from the step of the first.
+
+    states are the accumulator ahead of every arming, as in
+    half_period_errors, so a carry shows as a fall between neighbours."""
+    states = np.asarray(states)
+    if states.ndim != 1 or states.size == 0 or hi <= 0:
+        raise SweepError("no accumulator states or no whole part of the code")
+    carry = (states[1:] < states[:-1]).astype(int)
+    return int(first) + np.concatenate([[0], np.cumsum(hi + carry)])
+
+
+def edge_errors(edges, ideal, groups, td):
+    """Error in LSB of every edge against the ring step the code asks for.
+
+    Every edge also passes the path from its ring node to the output, so
+    one delay per group (the supply's side of its step) is taken out: the
+    median of the group. Rising and falling edges share it, so a duty error
+    counts."""
+    edges = np.asarray(edges, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)
+    groups = np.asarray(groups)
+    if not edges.size == ideal.size == groups.size or edges.size == 0:
+        raise SweepError("edges, ideal places and groups differ in length or are empty")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(ideal))) or not td > 0:
+        raise SweepError("edges, ideal places or t_d are not finite")
+    delay = edges - ideal
+    errors = np.empty_like(delay)
+    for group in np.unique(groups):
+        mask = groups == group
+        errors[mask] = delay[mask] - np.median(delay[mask])
+    return errors / td
+
+
+def reciprocal(n):
+    """The controller's 1/n with 16 fraction bits."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 4 <= n <= 16:
+        raise SweepError(f"no reciprocal for {n!r} half periods")
+    return int(round(65536 / int(n)))
+
+
+def shift_code(word, n, kind, size):
+    """Code word, dropped counts and wanted move of the feedback edge (LSB)
+    for one shift or kick, as the controller makes them.
+
+    A lead L delays the feedback by L, spread over the 2N - D/H half periods
+    that one reference period holds. A lag L drops m = ceil(L/P) counts and
+    delays by mP - L. A kick of size K LSB is K/2N on every half period of
+    one reference period."""
+    if n not in N_VALUES or not CODE_MIN <= word <= CODE_MAX:
+        raise SweepError(f"no shift from code word {word!r} at N {n!r}")
+    if kind == "kick":
+        if size == 0 or (size * FRACTION) % (2 * n):
+            raise SweepError(f"a kick of {size!r} LSB is no whole code step at N = {n}")
+        kicked = min(max(word + size * FRACTION // (2 * n), CODE_MIN), CODE_MAX)
+        return kicked, 0, (kicked - word) * 2 * n / FRACTION
+    if kind not in ("lead", "lag") or not isinstance(size, (int, np.integer)) or size <= 0:
+        raise SweepError(f"no {kind!r} shift of {size!r} LSB")
+    wanted = size * FRACTION
+    drop, delay = 0, wanted
+    if kind == "lag":
+        drop = next((m for m in range(1, 5) if m * 2 * word >= wanted), 0)
+        if not 0 < drop <= n // 2:
+            raise SweepError(f"a lag of {size} LSB needs more than N/2 = {n // 2} dropped counts")
+        delay = drop * 2 * word - wanted
+    halves = min(sum(2 * delay >= (2 * j + 1) * word for j in range(8)), n)
+    shifted = min(word + (delay * reciprocal(2 * n - halves) >> 16), CODE_MAX)
+    return shifted, drop, float(size if kind == "lead" else -size)
+
+
+def feedback_pair(ckr, moment, after=2):
+    """The last feedback edge before a moment and the one after edges later."""
+    ckr = checked_edges(ckr)
+    index = int(np.searchsorted(ckr, moment)) - 1
+    if index < 0:
+        raise SweepError(f"no feedback edge before {moment:.4g} s")
+    if index + after >= ckr.size:
+        raise SweepError(f"no feedback edge {after} after the one at {ckr[index]:.4g} s")
+    return float(ckr[index]), float(ckr[index + after])
+
+
+def feedback_error(before, after, cycles, n, h, move):
+    """Error in LSB of a feedback edge against its ideal place.
+
+    before and after are ring steps with the accumulator's fraction added
+    (step + state / 128), so that each lies on the code's straight line. The
+    ideal place is cycles feedback periods of 2N half periods of H on from
+    before, moved by move."""
+    if not all(math.isfinite(value) for value in (before, after, h, move)) or not h > 0:
+        raise SweepError("feedback steps, H or the move are not finite")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles <= 0 or n <= 0:
+        raise SweepError(f"{cycles!r} feedback periods of N {n!r} between the edges")
+    return after - before - cycles * 2 * n * h - move
+
+
+def shortest_half(steps):
+    """Shortest distance in LSB between neighbouring output edges."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size < 2 or not np.all(np.isfinite(steps)):
+        raise SweepError("fewer than two output edges or edges that are not finite")
+    if np.any(np.diff(steps) <= 0):
+        raise SweepError("output edges are not in increasing order")
+    return float(np.diff(steps).min())
+
+
 def frequency_error_pct(frequency, n):
     target = n / T_REF
     return (frequency - target) / target * 100
@@ -340,11 +478,22 @@ def combine(figures):
         "lost":         sum(one["faults"][0] for one in runs),
         "extra":        sum(one["faults"][1] for one in runs),
         "selects":      len(set(np.concatenate([one["selects"] for one in runs]).tolist())),
+        "edge":         worst_edges(runs),
         "bound_pct":    max((one["bound_pct"] for one in runs if tuple(one["faults"]) == (0, 0)),
                             default=None),
         "direct_slope": grouped_slope(direct, supply, groups) * 1e12 / 1e3,
         "toggle_slope": grouped_slope(toggle, supply, groups) * 1e12 / 1e3,
     }
+
+
+def worst_edges(runs):
+    """Worst edge error of either sign over every run, and the selects seen."""
+    errors = np.concatenate([np.asarray(one["edge_errors"], dtype=float) for one in runs])
+    selects = np.concatenate([np.asarray(one["edge_selects"]) for one in runs])
+    if errors.size == 0 or errors.size != selects.size:
+        raise SweepError("no edge was placed against its ring step")
+    return {"min": float(errors.min()), "max": float(errors.max()),
+            "selects": len(set(selects.tolist()))}
 
 
 def request_setup_of(runs):
@@ -426,9 +575,11 @@ def read_run(path):
 class Run:
     """One ngspice process of the deck in its own folder."""
 
-    def __init__(self, folder, name, header_text, netlist, parameters, state=None):
+    def __init__(self, folder, name, header_text, netlist, parameters, state=None, deck=DECK):
         kit = kit_root()
         self.name = name
+        self.deck = pathlib.Path(deck)
+        stem = self.deck.stem
         self.folder = pathlib.Path(folder) / name
         if self.folder.exists():
             shutil.rmtree(self.folder)
@@ -441,16 +592,17 @@ class Run:
                  for key, value in parameters.items()]
         if state:
             lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in state.items()))
-        (self.folder / "ring_dco_n.param").write_text("\n".join(lines) + "\n")
-        self.raw = self.folder / "ring_dco_n.raw"
+        (self.folder / f"{stem}.param").write_text("\n".join(lines) + "\n")
+        self.raw = self.folder / f"{stem}.raw"
+        self.log_path = self.folder / f"{stem}.log"
         self.process = None
         self.wall = None
 
     def start(self):
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        self.log_file = open(self.folder / "ring_dco_n.log", "w")
+        self.log_file = open(self.log_path, "w")
         self.started = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=self.folder,
+        self.process = subprocess.Popen(["ngspice", "-b", str(self.deck)], cwd=self.folder,
                                         env=environment, stdout=self.log_file,
                                         stderr=subprocess.STDOUT)
         return self
@@ -459,7 +611,7 @@ class Run:
         code = self.process.wait()
         self.wall = time.monotonic() - self.started
         self.log_file.close()
-        text = (self.folder / "ring_dco_n.log").read_text(errors="replace")
+        text = self.log_path.read_text(errors="replace")
         # A transient operating point starts from zero and ignores .ic, so
         # its state is never the one the run was given.
         errors = [line for line in text.splitlines()
@@ -703,6 +855,20 @@ def node_edges(waves, select, before, vdd):
     return float(crossings[-1])
 
 
+def ring_steps(waves, start, stop, vdd):
+    """Ring step times from start to stop, from every ring node."""
+    t = waves["time"]
+    level = 0.5 * time_mean(t, waves["v(VRING)"], start, stop)
+    times, nodes = [], []
+    for node in range(16):
+        edge = "fall" if node % 2 == 0 else "rise"
+        found = measure.crossings(t, waves[f"v(xring.N{node})"], level, edge)
+        found = found[(found >= start) & (found <= stop)]
+        times.append(found)
+        nodes.append(np.full(found.size, node))
+    return ring_scale(np.concatenate(times), np.concatenate(nodes))
+
+
 def analyse(waves, step, vdd):
     """Figures of one run at one N."""
     try:
@@ -794,20 +960,177 @@ def run_figures(waves, step, vdd):
     # of the count anyway.
     direct = edges - nodes
     tap_error = tap_errors(direct, rising)
+
+    # Every edge against the ring step the code asks for, counted from the
+    # step that fired the first edge, up to the first lost or extra toggle
+    scale = ring_steps(waves, edges[0] - 3 * 16 * td, edges[-1], vdd)
+    first = int(np.argmin(np.abs(scale - nodes[0])))
+    if abs(scale[first] - nodes[0]) > 0.5 * td:
+        raise SweepError(f"N = {n}: the first edge's ring node is not on the ring's wavefront")
+    kept = np.concatenate([[True], whole]) & steady
+    asked = asked_steps(first, hi, model)[kept]
+    if asked.max() >= scale.size:
+        raise SweepError(f"N = {n}: the code asks for ring step {asked.max()} beyond the run")
+    placed_errors = edge_errors(edges[kept], scale[asked], supply[kept] > vdd + 0.5 * DVDD, td)
     placed = edges - tap_error if (lost, extra) == (0, 0) else edges
     frequency = mean_frequency(placed, td, model)
     counted = mean_frequency(edges, td, model)
     spread = line_spread(placed, td, model)
     bound = spread * td / (placed[-1] - placed[0]) * 100
     return {"n": n, "hi": hi, "hf": hf, "h": h, "td": td, "vring": ring["vring"],
+            "first_rise": float(measure.clock_edges(t, waves["v(CLK_OUT)"], vdd, "rise")[0]),
             "error_pct": frequency_error_pct(frequency, n), "bound_pct": bound,
             "counted_pct": frequency_error_pct(counted, n),
             "tap_spread": line_spread(edges, td, model),
             "faults": (lost, extra), "latency": latency, "latency_ps": latency_ps,
             "setup_held": held, "setup_taken": taken, "errors": errors,
             "selects": selects, "mismatches": mismatches,
+            "edge_errors": placed_errors, "edge_selects": selects[kept],
             "direct": direct, "toggle": edges - toggles, "supply": supply,
             "steady": steady, "groups": selects * 2 + rising, "count": edges.size - 1}
+
+
+# ============================================================================
+# Shift and kick runs
+# ============================================================================
+
+# Three requests a run hold its cost near 250 ns of simulated time. The kick
+# goes down at N = 8, where H is shortest and the safety rule is tightest,
+# and up at N = 4.
+SHIFT_CASES = {4: (("lag", "lag", 1), ("lead", "lead", 1), ("kick_up", "kick", 1)),
+               8: (("lag", "lag", 1), ("lead", "lead", 1), ("kick_down", "kick", -1))}
+SHIFT_SLOTS = 4
+
+
+def shift_plan(n, td, band, first_rise):
+    """Requests of one run at N: its cases of SHIFT_CASES in turn.
+
+    The first feedback edge follows the DCO's first rising edge, which the
+    sweep's runs show, because both decks release the DCO at the same point
+    of the same ring. The reference edge of a shift lies where the shift
+    moves the feedback edge (L before it for a lag, L after it for a lead),
+    and of a kick on the feedback edge. Each request comes half a reference
+    period after that edge, on the controller's falling CKI edge, and the
+    base code returns one reference period later. The next case starts from
+    the feedback edge two periods on, which holds the whole move."""
+    hi, hf = code_of(td, n)
+    word = hi * FRACTION + hf
+    h = word / FRACTION
+    size = int(round(SHIFT_SIZE * T_REF / td))
+    period = 2 * n * h * td
+    lap = 16 * td
+    t_drstn = T_START + 3 * lap
+    if not t_drstn < first_rise < t_drstn + 8 * lap:
+        raise SweepError(f"N = {n}: the DCO's first edge at {first_rise:.4g} s is not within "
+                         f"eight laps of its release")
+    feedback = first_rise + FEEDBACK_DELAY + (FBDIV_FIRST - 1) * 2 * h * td
+    if n not in SHIFT_CASES:
+        raise SweepError(f"no shift cases at N = {n}")
+    cases, slots = [], {}
+    for slot, (name, kind, sign) in enumerate(SHIFT_CASES[n], 1):
+        shifted, drop, move = shift_code(word, n, kind, sign * (2 * n if kind == "kick" else size))
+        t_on = feedback + (0 if kind == "kick" else move * td) + 0.5 * period
+        cases.append({"name": name, "kind": kind, "word": shifted, "drop": drop, "move": move,
+                      "t_on": t_on, "feedback": feedback})
+        slots.update({f"w{slot}": shifted, f"m{slot}": drop, f"t_on{slot}": t_on,
+                      f"t_off{slot}": t_on + T_REF})
+        feedback += 2 * period + move * td
+    stop = feedback + 2 * lap
+    for slot in range(len(SHIFT_CASES[n]) + 1, SHIFT_SLOTS + 1):
+        slots.update({f"w{slot}": word, f"m{slot}": 0, f"t_on{slot}": stop + (2 * slot) * 1e-9,
+                      f"t_off{slot}": stop + (2 * slot + 1) * 1e-9})
+    parameters = {"band": band, "n": n, "wb": word, "t_ramp": T_RAMP, "t_edge": T_EDGE,
+                  "t_drstn": t_drstn, "t_stop": float(stop)}
+    parameters.update({key: float(value) if key.startswith("t_") else value
+                       for key, value in slots.items()})
+    return {"n": n, "hi": hi, "hf": hf, "h": h, "td": td, "size": size, "period": period,
+            "cases": cases, "parameters": parameters}
+
+
+def shift_analyse(waves, plan, vdd):
+    try:
+        return shift_figures(waves, plan, vdd)
+    except measure.MeasureError as error:
+        raise SweepError(f"shift run at N = {plan['n']}: {error}") from None
+
+
+def shift_figures(waves, plan, vdd):
+    """Feedback edge error and shortest half period of every case of a run."""
+    t = waves["time"]
+    n, h, hf = plan["n"], plan["h"], plan["hf"]
+    ckr = measure.clock_edges(t, waves["v(CKR)"], vdd, "rise")
+    cko = measure.clock_edges(t, waves["v(CKO)"], vdd, "rise")
+    ckp = measure.clock_edges(t, waves["v(xdco.CKP)"], vdd, "rise")
+    out = measure.clock_edges(t, waves["v(CLK_OUT)"], vdd, "both")
+    ring = ring_figures(waves, vdd, 0, out[0], t[-1])
+    td = ring["td"]
+    scale = ring_steps(waves, out[0] - 3 * 16 * td, t[-1], vdd)
+    f_bits = [f"v(xdco.F{bit})" for bit in range(7)]
+
+    def steps_at(moments):
+        moments = np.atleast_1d(np.asarray(moments, dtype=float))
+        if moments.min() < scale[0] or moments.max() > scale[-1]:
+            raise SweepError(f"shift run at N = {n}: an edge lies outside the ring's steps")
+        return np.interp(moments, scale, np.arange(scale.size))
+
+    # Ring step of a feedback edge on the code's line. The accumulator ahead
+    # of the arming of the DCO edge behind it is read before the tap edge
+    # of the DCO edge ahead of that one, because the code of the half period
+    # that the edge starts may still be a shifted one. The DCO's first edge
+    # has none ahead of it, and its own reading less the base HF is taken,
+    # as the sweep does, because the base code is in place from reset.
+    def placed(edge):
+        rises = cko[cko < edge]
+        toggles = ckp[ckp < rises[-1]] if rises.size else ckp[:0]
+        if toggles.size == 0:
+            raise SweepError(f"shift run at N = {n}: no DCO edge behind the feedback edge "
+                             f"at {edge:.4g} s")
+        if toggles.size == 1:
+            state = (int(bits_at(waves, f_bits, toggles - 10 * td, vdd)[0]) - hf) % FRACTION
+        else:
+            state = int(bits_at(waves, f_bits, [toggles[-2] - 10 * td], vdd)[0])
+        return float(steps_at(edge)[0]) + state / FRACTION
+
+    floor = math.floor(h) - 1
+    cases = []
+    for case in plan["cases"]:
+        before, after = feedback_pair(ckr, case["t_on"])
+        phase = case["t_on"] - before
+        planned = case["t_on"] - case["feedback"]
+        if abs(phase - planned) > h * td:
+            raise SweepError(f"shift run at N = {n}, {case['name']}: the request came "
+                             f"{phase * 1e9:.2f} ns after a feedback edge, not "
+                             f"{planned * 1e9:.2f} ns as planned")
+        error = feedback_error(placed(before), placed(after), 2, n, h, case["move"])
+        inside = out[(out > before - 2 * h * td) & (out <= after)]
+        shortest = shortest_half(steps_at(inside))
+        cases.append({"name": case["name"], "move": case["move"], "drop": case["drop"],
+                      "error_lsb": error, "error_ps": error * td * 1e12,
+                      "shortest": shortest, "floor": floor, "phase_ps": phase * 1e12})
+    return {"n": n, "h": h, "td": td, "cases": cases}
+
+
+def shift_lines(shifts):
+    """Figure lines of the shift and kick runs."""
+    if not shifts:
+        raise SweepError("no shift run gave figures")
+    lines, errors, margins = [], [], []
+    for n in sorted(shifts):
+        one = shifts[n]
+        if not one["cases"]:
+            raise SweepError(f"the shift run at N = {n} holds no case")
+        lines.append(f"shift_half_floor_n{n}_lsb = {one['cases'][0]['floor']}")
+        for case in one["cases"]:
+            name = f"shift_{case['name']}_n{n}"
+            lines += [f"{name}_ckr_error_ps = {case['error_ps']:.1f}",
+                      f"{name}_ckr_error_lsb = {case['error_lsb']:.3f}",
+                      f"{name}_shortest_half_lsb = {case['shortest']:.3f}"]
+            errors.append(case["error_lsb"])
+            margins.append(case["shortest"] - case["floor"])
+    worst = max(errors, key=abs)
+    lines += [f"shift_ckr_error_worst_lsb = {worst:.3f}",
+              f"shift_half_margin_min_lsb = {min(margins):.3f}"]
+    return lines
 
 
 def header_vdd(header_text):
@@ -832,8 +1155,9 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
     folder.mkdir(parents=True, exist_ok=True)
     if not pathlib.Path(netlist).is_file():
         raise SweepError(f"netlist {netlist} is missing")
-    if not DECK.is_file():
-        raise SweepError(f"deck {DECK} is missing")
+    for deck in (DECK, SHIFT_DECK):
+        if not deck.is_file():
+            raise SweepError(f"deck {deck} is missing")
     setup = {"header": header_text, "netlist": pathlib.Path(netlist).resolve(),
              "folder": folder, "vdd": float(vdd), "walls": []}
     started = time.monotonic()
@@ -848,20 +1172,34 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
     td = ring["td"]
     steps = plan_all(td, band)
 
-    pending = list(steps)
+    # The shift runs wait for the first sweep run, which shows when the
+    # DCO's first edge comes after its release.
+    pending = [("sweep", step) for step in steps]
     running = []
-    figures = {}
+    figures, shifts = {}, {}
+    shift_walls = []
     try:
         while pending or running:
             while pending and len(running) < workers:
-                step = pending.pop(0)
-                running.append((step, Run(folder, f"n{step['n']}", header_text, setup["netlist"],
-                                          step["parameters"], state).start()))
-            step, process = running.pop(0)
+                kind, step = pending.pop(0)
+                name, deck = (f"n{step['n']}", DECK) if kind == "sweep" else \
+                    (f"shift_n{step['n']}", SHIFT_DECK)
+                running.append((kind, step, Run(folder, name, header_text, setup["netlist"],
+                                                step["parameters"], state, deck).start()))
+            kind, step, process = running.pop(0)
             waves = process.wait()
             setup["walls"].append(process.wall)
-            figures[step["n"]] = analyse(waves, step, setup["vdd"])
-            report(step, figures[step["n"]], process.wall)
+            if kind == "sweep":
+                figures[step["n"]] = analyse(waves, step, setup["vdd"])
+                report(step, figures[step["n"]], process.wall)
+                if len(figures) == 1:
+                    first = figures[step["n"]]["first_rise"]
+                    pending[0:0] = [("shift", shift_plan(n, td, band, first))
+                                    for n in sorted(SHIFT_CASES)]
+            else:
+                shift_walls.append(process.wall)
+                shifts[step["n"]] = shift_analyse(waves, step, setup["vdd"])
+                shift_report(shifts[step["n"]], process.wall)
     except BaseException:
         for _, process in running:
             process.process.kill()
@@ -870,8 +1208,17 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
 
     result.update(combine(figures))
     result.update({"td": td, "c": T_REF / td, "wall_s": time.monotonic() - started,
-                   "core_s": sum(setup["walls"])})
+                   "core_s": sum(setup["walls"]), "shifts": shifts,
+                   "shift_core_s": sum(shift_walls)})
     return result
+
+
+def shift_report(one, wall):
+    for case in one["cases"]:
+        log(f"shift run N = {one['n']}, {case['name']}: move {case['move']:+.1f} LSB with "
+            f"{case['drop']} dropped, request {case['phase_ps'] / 1e3:.2f} ns after CKR, CKR "
+            f"error {case['error_ps']:+.1f} ps ({case['error_lsb']:+.3f} LSB), shortest half "
+            f"{case['shortest']:.2f} LSB against {case['floor']}, wall {wall:.0f} s")
 
 
 def report(step, one, wall):
@@ -904,11 +1251,16 @@ def figure_lines(result):
               f"dco_req_setup_ps = {result['setup']['ps']:.0f}",
               f"dco_req_setup_held_ps = {result['setup']['held_ps']:.0f}",
               f"dco_req_setup_taken_ps = {result['setup']['taken_ps']:.0f}",
+              f"dco_edge_error_min_lsb = {result['edge']['min']:.3f}",
+              f"dco_edge_error_max_lsb = {result['edge']['max']:.3f}",
+              f"dco_edge_error_selects = {result['edge']['selects']}",
               f"dco_lost_toggles = {result['lost']}",
               f"dco_extra_toggles = {result['extra']}",
               f"dco_selects_used = {result['selects']}",
               f"dco_direct_vdd_ps_per_mv = {result['direct_slope']:.4f}",
               f"dco_toggle_vdd_ps_per_mv = {result['toggle_slope']:.4f}",
+              *shift_lines(result["shifts"]),
+              f"dco_shift_core_s = {result['shift_core_s']:.0f}",
               f"dco_wall_s = {result['wall_s']:.0f}",
               f"dco_core_s = {result['core_s']:.0f}"]
     return lines

@@ -334,7 +334,8 @@ def one_run(n, errors, latency, bound, error_pct=0.0, faults=(0, 0)):
             "setup_held": 1e-9 * n, "setup_taken": 5e-9 + 1e-9 * n,
             "error_pct": error_pct, "faults": faults, "selects": np.array([n, n + 1]),
             "direct": delay, "toggle": delay / 2, "supply": supply,
-            "steady": np.array([True, True, True, True]), "groups": np.zeros(4, dtype=int)}
+            "steady": np.array([True, True, True, True]), "groups": np.zeros(4, dtype=int),
+            "edge_errors": np.array(errors) / 2, "edge_selects": n + np.arange(len(errors))}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -368,7 +369,7 @@ def test_combine_leaves_runs_with_lost_toggles_out_of_the_bound():
     summary = dco_sweep.combine({5: broken})
     assert summary["bound_pct"] is None
     assert all("bound" not in line for line in dco_sweep.figure_lines(
-        dict(summary, band=0, td=TD, wall_s=1.0, core_s=1.0)))
+        dict(summary, band=0, td=TD, wall_s=1.0, core_s=1.0, shifts=SHIFTS, shift_core_s=1.0)))
 
 
 def test_combine_refuses_nothing():
@@ -638,3 +639,381 @@ def test_whole_run_counts_an_extra_toggle(after):
     assert figures["faults"] == (0, 1)
     summary = dco_sweep.combine({8: figures})
     assert summary["extra"] == 1 and summary["n_reached"] == 0
+
+
+# ---- Edges against the ring steps the code asks for ---------------------------
+
+def test_ring_scale_orders_the_wavefront():
+    times = 1e-9 + TD * np.arange(20)
+    nodes = (np.arange(20) + 5) % 16
+    order = np.random.default_rng(3).permutation(20)
+    scale = dco_sweep.ring_scale(times[order], nodes[order])
+    assert scale == pytest.approx(times)
+
+
+@pytest.mark.parametrize("drop", [0, 7, 20])
+def test_ring_scale_with_a_missing_crossing_fails(drop):
+    times = 1e-9 + TD * np.arange(21)
+    nodes = np.arange(21) % 16
+    keep = np.arange(21) != drop
+    if drop in (0, 20):
+        # an end missing leaves the order whole, and 20 steps are still a lap
+        assert dco_sweep.ring_scale(times[keep], nodes[keep]).size == 20
+        return
+    with pytest.raises(SweepError):
+        dco_sweep.ring_scale(times[keep], nodes[keep])
+
+
+@pytest.mark.parametrize("times, nodes", [
+    (np.arange(10) * TD, np.arange(10)),
+    (np.arange(20) * TD, np.arange(19)),
+    (np.where(np.arange(20) == 4, np.nan, np.arange(20) * TD), np.arange(20) % 16),
+    (np.arange(20) * TD, (2 * np.arange(20)) % 16),
+])
+def test_ring_scale_refuses_garbled_crossings(times, nodes):
+    with pytest.raises(SweepError):
+        dco_sweep.ring_scale(times, nodes)
+
+
+def test_asked_steps_count_the_carries():
+    # HI 3 and HF 40 from 100: a carry on the first arming only
+    assert dco_sweep.asked_steps(7, 3, [100, 12, 52, 92]).tolist() == [7, 11, 14, 17]
+    assert dco_sweep.asked_steps(0, 41, [0]).tolist() == [0]
+    with pytest.raises(SweepError):
+        dco_sweep.asked_steps(0, 41, [])
+    with pytest.raises(SweepError):
+        dco_sweep.asked_steps(0, 0, [1, 2])
+
+
+@pytest.mark.parametrize("late", [0.6, -0.4])
+def test_edge_errors_known_and_signed(late):
+    ideal = 1e-9 + TD * np.array([0, 41, 83, 124, 166])
+    edges = ideal + 800e-12
+    edges[2] += late * TD
+    errors = dco_sweep.edge_errors(edges, ideal, np.zeros(5), TD)
+    assert errors == pytest.approx([0, 0, late, 0, 0], abs=1e-9)
+
+
+def test_edge_errors_take_one_delay_a_group_and_count_the_duty():
+    ideal = 1e-9 + TD * np.arange(8) * 41
+    edges = ideal + 800e-12
+    edges[1::2] += 0.3 * TD
+    edges[4:] += 5e-12
+    errors = dco_sweep.edge_errors(edges, ideal, np.arange(8) >= 4, TD)
+    assert errors == pytest.approx([-0.15, 0.15] * 4, abs=1e-9)
+
+
+@pytest.mark.parametrize("edges, ideal, groups, td", [
+    ([1e-9, 2e-9], [0.2e-9], [0, 0], TD),
+    ([1e-9, math.nan], [0.2e-9, 1.2e-9], [0, 0], TD),
+    ([1e-9, 2e-9], [0.2e-9, 1.2e-9], [0, 0], 0.0),
+    ([], [], [], TD),
+])
+def test_edge_errors_refuse_garbled_input(edges, ideal, groups, td):
+    with pytest.raises(SweepError):
+        dco_sweep.edge_errors(edges, ideal, groups, td)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_edges_in_either_order(swap):
+    runs = [{"edge_errors": np.array([-0.31, 0.12]), "edge_selects": np.array([1, 2])},
+            {"edge_errors": np.array([-0.05, 0.44]), "edge_selects": np.array([2, 9])}]
+    if swap:
+        runs.reverse()
+    assert dco_sweep.worst_edges(runs) == {"min": pytest.approx(-0.31),
+                                           "max": pytest.approx(0.44), "selects": 3}
+
+
+def test_worst_edges_need_edges():
+    with pytest.raises(SweepError):
+        dco_sweep.worst_edges([{"edge_errors": np.array([]), "edge_selects": np.array([])}])
+
+
+def test_whole_run_places_a_late_edge_against_its_ring_step():
+    waves, step, _ = synthetic_run(late_edge=20, late_lsb=0.6)
+    figures = dco_sweep.analyse(waves, step, 1.2)
+    errors = figures["edge_errors"]
+    assert errors.max() == pytest.approx(0.6, abs=0.05)
+    assert np.sort(np.abs(errors))[-2] < 0.05
+    assert figures["edge_selects"].size == errors.size
+
+
+def test_whole_run_counts_the_duty_error_in_the_edge_error():
+    # Falling edges 0.3 LSB late. Ahead of the supply step the group holds as
+    # many of each kind, so its median lies between them, and after it one
+    # more falling edge than rising, so the median is a falling edge's.
+    waves, step, _ = synthetic_run(fall_skew=0.3 * TD)
+    errors = dco_sweep.analyse(waves, step, 1.2)["edge_errors"]
+    assert errors[:12] == pytest.approx([-0.15, 0.15] * 6, abs=0.02)
+    assert errors[12:] == pytest.approx([0.0, -0.3] * 5 + [0.0], abs=0.02)
+
+
+# ---- Shift and kick -----------------------------------------------------------
+
+WORD_8 = 41 * 128 + 85
+WORD_4 = 83 * 128 + 43
+
+
+@pytest.mark.parametrize("word, n, kind, size, expected", [
+    # one LSB on every half period of one reference period
+    (WORD_8, 8, "kick", 16, (WORD_8 + 128, 0, 16.0)),
+    (WORD_8, 8, "kick", -16, (WORD_8 - 128, 0, -16.0)),
+    (WORD_4, 4, "kick", 8, (WORD_4 + 128, 0, 8.0)),
+    # 300 LSB over 16 - 7 half periods: 38400 * 7282 >> 16
+    (WORD_8, 8, "lead", 300, (WORD_8 + 4266, 0, 300.0)),
+    # four counts of 2H dropped and 4264 codes delayed over 15 half periods
+    (WORD_8, 8, "lag", 300, (WORD_8 + 284, 4, -300.0)),
+    # two counts dropped and 4268 codes over 8 half periods
+    (WORD_4, 4, "lag", 300, (WORD_4 + 533, 2, -300.0)),
+])
+def test_shift_code_known_answers(word, n, kind, size, expected):
+    assert dco_sweep.shift_code(word, n, kind, size) == expected
+
+
+@pytest.mark.parametrize("word, n, kind, size", [
+    (WORD_4, 4, "lag", 500),
+    (WORD_8, 6, "kick", 1),
+    (WORD_8, 8, "kick", 0),
+    (WORD_8, 8, "lead", 0),
+    (WORD_8, 8, "lead", -20),
+    (WORD_8, 8, "drift", 20),
+    (WORD_8, 9, "lead", 20),
+    (20 * 128, 8, "lead", 20),
+])
+def test_shift_code_refuses_what_the_controller_cannot_make(word, n, kind, size):
+    with pytest.raises(SweepError):
+        dco_sweep.shift_code(word, n, kind, size)
+
+
+def test_feedback_pair_brackets_the_request():
+    ckr = np.array([1, 41, 81, 121]) * 1e-9
+    assert dco_sweep.feedback_pair(ckr, 61e-9) == (41e-9, 121e-9)
+    assert dco_sweep.feedback_pair(ckr, 21e-9, after=1) == (1e-9, 41e-9)
+    with pytest.raises(SweepError):
+        dco_sweep.feedback_pair(ckr, 0.5e-9)
+    with pytest.raises(SweepError):
+        dco_sweep.feedback_pair(ckr, 101e-9)
+    with pytest.raises(SweepError):
+        dco_sweep.feedback_pair(ckr[::-1], 61e-9)
+
+
+@pytest.mark.parametrize("move, extra", [(300.0, 0.5), (-300.0, -0.25), (16.0, 0.0)])
+def test_feedback_error_known_and_signed(move, extra):
+    before = 10.25
+    after = before + 2 * 2 * 8 * 41.5 + move + extra
+    assert dco_sweep.feedback_error(before, after, 2, 8, 41.5, move) == pytest.approx(extra)
+    # the same edges read as one period or as a move of the other sign miss by a lot
+    assert abs(dco_sweep.feedback_error(before, after, 1, 8, 41.5, move)) > 600
+    if move:
+        assert abs(dco_sweep.feedback_error(before, after, 2, 8, 41.5, -move)) > 30
+
+
+@pytest.mark.parametrize("before, after, cycles, h", [
+    (math.nan, 10.0, 2, 41.5),
+    (1.0, 10.0, 0, 41.5),
+    (1.0, 10.0, 2, 0.0),
+    (1.0, 10.0, 2.5, 41.5),
+])
+def test_feedback_error_refuses_garbled_input(before, after, cycles, h):
+    with pytest.raises(SweepError):
+        dco_sweep.feedback_error(before, after, cycles, 8, h, 0.0)
+
+
+@pytest.mark.parametrize("steps", [[0, 40, 79, 120], [0, 39, 80, 120]])
+def test_shortest_half_in_either_place(steps):
+    assert dco_sweep.shortest_half(steps) == pytest.approx(39)
+
+
+@pytest.mark.parametrize("steps", [[5.0], [0, math.nan, 80], [[0, 40], [80, 120]], [],
+                                   [0, 40, 30]])
+def test_shortest_half_refuses_garbled_input(steps):
+    with pytest.raises(SweepError):
+        dco_sweep.shortest_half(steps)
+
+
+def shift_case(name, error, shortest, floor=40):
+    return {"name": name, "move": 0.0, "drop": 0, "error_lsb": error, "error_ps": error * TD * 1e12,
+            "shortest": shortest, "floor": floor, "phase_ps": 2e4}
+
+
+SHIFTS = {8: {"n": 8, "h": 41.7, "td": TD,
+              "cases": [shift_case("lag", 0.25, 41.0), shift_case("lead", -0.75, 40.5)]}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_shift_lines_pick_the_worst_in_either_order(swap):
+    one = {"n": 4, "h": 83.3, "td": TD,
+           "cases": [shift_case("lag", 0.5, 83.0, 82), shift_case("kick_up", -0.1, 81.6, 82)]}
+    shifts = {8: SHIFTS[8], 4: one}
+    if swap:
+        shifts = {4: one, 8: SHIFTS[8]}
+    lines = dco_sweep.shift_lines(shifts)
+    assert lines[0] == "shift_half_floor_n4_lsb = 82"
+    assert "shift_lag_n4_ckr_error_ps = 30.0" in lines
+    assert "shift_lead_n8_ckr_error_lsb = -0.750" in lines
+    assert "shift_kick_up_n4_shortest_half_lsb = 81.600" in lines
+    assert lines[-2:] == ["shift_ckr_error_worst_lsb = -0.750",
+                          "shift_half_margin_min_lsb = -0.400"]
+
+
+def test_shift_lines_need_runs_and_cases():
+    with pytest.raises(SweepError):
+        dco_sweep.shift_lines({})
+    with pytest.raises(SweepError):
+        dco_sweep.shift_lines({4: {"n": 4, "cases": []}})
+
+
+def test_shift_plan_places_each_request_half_a_period_after_its_reference_edge():
+    plan = dco_sweep.shift_plan(8, TD, 0, 4e-9)
+    parameters = plan["parameters"]
+    period = 2 * 8 * plan["h"] * TD
+    assert plan["size"] == 267
+    assert [case["name"] for case in plan["cases"]] == ["lag", "lead", "kick_down"]
+    feedback = 4e-9 + dco_sweep.FEEDBACK_DELAY
+    for slot, case in enumerate(plan["cases"], 1):
+        assert case["feedback"] == pytest.approx(feedback)
+        lead_in = period / 2 + (case["move"] * TD if case["kind"] != "kick" else 0.0)
+        assert parameters[f"t_on{slot}"] == pytest.approx(feedback + lead_in)
+        assert parameters[f"t_off{slot}"] - parameters[f"t_on{slot}"] == pytest.approx(40e-9)
+        assert parameters[f"w{slot}"] == case["word"] and parameters[f"m{slot}"] == case["drop"]
+        feedback += 2 * period + case["move"] * TD
+    assert parameters["t_stop"] == pytest.approx(feedback + 32 * TD)
+    assert parameters["t_on4"] > parameters["t_stop"] and parameters["w4"] == parameters["wb"]
+    assert parameters["m4"] == 0
+
+
+def test_shift_plan_needs_a_first_edge_near_the_release():
+    with pytest.raises(SweepError):
+        dco_sweep.shift_plan(8, TD, 0, 0.5e-9)
+    with pytest.raises(SweepError):
+        dco_sweep.shift_plan(6, TD, 0, 4e-9)
+
+
+def steps_wave(t, rises, falls, low, high, ramp=20e-12):
+    """A clock that ramps up at each rise and down at each fall."""
+    changes = sorted([(when, 1.0) for when in rises] + [(when, 0.0) for when in falls])
+    points, values, level = [0.0], [0.0], 0.0
+    for when, target in changes:
+        points += [when, when + ramp]
+        values += [level, target]
+        level = target
+    points.append(t[-1] + 1e-9)
+    values.append(level)
+    return low + (high - low) * np.interp(t, points, values)
+
+
+def shift_run(n=8, ckr_late=None, late_lsb=0.0, lost_feedback=None):
+    """A shift run built from the DCO's and fbdiv's own rules, with the true
+    ring step and accumulator state of every feedback edge."""
+    vdd, td = 1.2, TD
+    first_rise = 5e-9
+    plan = dco_sweep.shift_plan(n, td, 0, first_rise)
+    parameters = plan["parameters"]
+    base = 0.2e-9
+    t = np.arange(0, parameters["t_stop"] + 1e-9, 5e-12)
+    laps = int(t[-1] / (16 * td)) + 2
+
+    waves = dco_sweep.measure.Waveforms(time=t)
+    for node in range(16):
+        main = [base + (node + 16 * m) * td for m in range(laps)]
+        reset = [when + 8 * td for when in main]
+        rises, falls = (reset, main) if node % 2 == 0 else (main, reset)
+        waves[f"v(xring.N{node})"] = steps_wave(t, rises, falls, 0.0, 0.95)
+    p0 = [base + 16 * m * td + 30e-12 for m in range(laps)]
+    waves["v(P0)"] = steps_wave(t, p0, [when + 8 * td for when in p0], 0.0, vdd)
+    waves["v(VRING)"] = np.full_like(t, 0.95)
+    waves["i(vsense)"] = np.full_like(t, 0.45e-3)
+
+    # DCO: a code takes effect on the half period that starts three edges
+    # after its request, and the states are the accumulator after each
+    # arming's addition
+    delay = 400e-12
+    step0 = int(round((first_rise - delay - base) / td))
+    toggles = sorted([(parameters[f"t_on{slot}"], parameters[f"w{slot}"], parameters[f"m{slot}"])
+                      for slot in range(1, 5)]
+                     + [(parameters[f"t_off{slot}"], parameters["wb"], 0) for slot in range(1, 5)])
+    position, state = step0, 0
+    times, after_add, words = [], [], []
+    while base + position * td + delay < t[-1]:
+        now = base + position * td + delay
+        times.append(now)
+        pending = [word for when, word, _ in toggles if when < now]
+        word = parameters["wb"] if len(times) < 4 else \
+            ([parameters["wb"]] + [w for when, w, _ in toggles if when < times[-4]])[-1]
+        words.append(word)
+        total = state + word % 128
+        state = total % 128
+        after_add.append(state)
+        position += word // 128 + (total >= 128)
+    times = np.array(times)
+    steps = (times - delay - base) / td
+    ahead = np.concatenate([[0], after_add[:-1]])
+
+    # fbdiv: a reload every N rising edges, shortened by m once at the
+    # first reload two rising edges after its request
+    rises = np.arange(0, times.size, 2)
+    reloads, index, used = [], 0, set()
+    while index < times.size:
+        reloads.append(index)
+        length = n
+        for when, _, drop in toggles:
+            if drop and when not in used and times[index] > when and \
+                    np.sum((times[rises] > when) & (times[rises] <= times[index])) >= 2:
+                length, _ = n - drop, used.add(when)
+        index += 2 * length
+    reloads = np.array(reloads)
+    ckr = times[reloads] + 150e-12
+    if ckr_late is not None:
+        ckr[ckr_late] += late_lsb * td
+    if lost_feedback is not None:
+        ckr = np.delete(ckr, lost_feedback)
+
+    waves["v(CKO)"] = steps_wave(t, times[0::2] + 50e-12, times[1::2] + 50e-12, 0.0, vdd)
+    waves["v(CLK_OUT)"] = steps_wave(t, times[0::2] + 100e-12, times[1::2] + 100e-12, 0.0, vdd)
+    waves["v(xdco.CKP)"] = steps_wave(t, times - 300e-12, times - 300e-12 + 4 * td, 0.0, vdd)
+    waves["v(CKR)"] = steps_wave(t, ckr, ckr + 2e-9, 0.0, vdd)
+    for bit, vector in enumerate(bus(t, [(when - 300e-12 - 15 * td, value) for when, value in
+                                         zip(times, after_add)], 7, vdd)):
+        waves[f"v(xdco.F{bit})"] = vector
+    truth = steps + ahead / 128
+    return waves, plan, {"reloads": reloads, "truth": truth, "words": words, "times": times}
+
+
+def test_whole_shift_run_known_answers():
+    waves, plan, truth = shift_run()
+    figures = dco_sweep.shift_analyse(waves, plan, 1.2)
+    reloads = truth["reloads"]
+    assert [case["name"] for case in figures["cases"]] == ["lag", "lead", "kick_down"]
+    for slot, case in enumerate(figures["cases"]):
+        before = np.flatnonzero(truth["times"][reloads] + 150e-12 < plan["cases"][slot]["t_on"])[-1]
+        expected = (truth["truth"][reloads[before + 2]] - truth["truth"][reloads[before]]
+                    - 4 * 8 * plan["h"] - plan["cases"][slot]["move"])
+        assert case["error_lsb"] == pytest.approx(expected, abs=0.02)
+        assert case["error_ps"] == pytest.approx(expected * TD * 1e12, abs=2)
+        assert case["floor"] == 40
+    # the kick down shortens half periods to H - 1, the lag's drop none
+    assert figures["cases"][2]["shortest"] == pytest.approx(40, abs=0.05)
+    assert figures["cases"][0]["shortest"] == pytest.approx(41, abs=0.05)
+
+
+@pytest.mark.parametrize("late", [0.5, -0.7])
+def test_whole_shift_run_sees_a_late_feedback_edge_with_its_sign(late):
+    waves, plan, truth = shift_run()
+    clean = dco_sweep.shift_analyse(waves, plan, 1.2)["cases"]
+    # the edge after the first case's request by two
+    before = np.flatnonzero(truth["times"][truth["reloads"]] + 150e-12
+                            < plan["cases"][0]["t_on"])[-1]
+    waves, plan, _ = shift_run(ckr_late=before + 2, late_lsb=late)
+    moved = dco_sweep.shift_analyse(waves, plan, 1.2)["cases"]
+    assert moved[0]["error_lsb"] - clean[0]["error_lsb"] == pytest.approx(late, abs=0.02)
+    # that edge starts the second case, so its error shows there with the other sign
+    assert moved[1]["error_lsb"] - clean[1]["error_lsb"] == pytest.approx(-late, abs=0.02)
+
+
+def test_whole_shift_run_with_a_lost_feedback_edge_fails():
+    waves, plan, truth = shift_run()
+    before = np.flatnonzero(truth["times"][truth["reloads"]] + 150e-12
+                            < plan["cases"][0]["t_on"])[-1]
+    waves, plan, _ = shift_run(lost_feedback=before)
+    with pytest.raises(SweepError):
+        dco_sweep.shift_analyse(waves, plan, 1.2)
