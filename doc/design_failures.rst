@@ -341,6 +341,19 @@ were on schematics with junction areas and estimated wire loads.
    comes from the tap buffers, whose delays stayed within 180 to 198 ps, and
    both show in the CI run's waveforms at ss_hot as well.
 
+4.11 Shift runs that missed the feedback edge they measure
+   The first shift runs at tt placed every request half a reference period
+   after a feedback edge. For a lag the controller's falling CKI edge lies L
+   earlier, so the shifted edge came only 2 ns after the base code's
+   request, and one lengthened half period still followed it (3.58 LSB
+   short at N = 4, 1.96 LSB at N = 8, each exactly one offset of the
+   shift). The request now comes half a period after the reference edge,
+   which lies L before the feedback edge for a lag and L after it for a
+   lead. In the same runs fbdiv's reset inputs on DRSTN made DRSTN rise
+   60 ps later than in the sweep's runs, and the DCO's first edge came a
+   lap later than those runs showed. fbdiv now leaves reset from its own
+   buffer.
+
 5 Controller
 ------------
 
