@@ -1017,3 +1017,27 @@ def test_whole_shift_run_with_a_lost_feedback_edge_fails():
     waves, plan, _ = shift_run(lost_feedback=before)
     with pytest.raises(SweepError):
         dco_sweep.shift_analyse(waves, plan, 1.2)
+
+
+@pytest.mark.parametrize("n, expected", [(4, 16384), (7, 9362), (9, 7282), (15, 4369), (16, 4096)])
+def test_reciprocal_is_the_controllers_table(n, expected):
+    assert dco_sweep.reciprocal(n) == expected
+
+
+@pytest.mark.parametrize("n", [3, 17, True, 8.0])
+def test_reciprocal_refuses_other_counts(n):
+    with pytest.raises(SweepError):
+        dco_sweep.reciprocal(n)
+
+
+def test_figure_lines_hold_the_edge_and_shift_figures():
+    summary = dco_sweep.combine({4: one_run(4, [-0.9, 0.3], 3, 0.05),
+                                 5: one_run(5, [0.5, 1.4], 4, 0.02)})
+    lines = dco_sweep.figure_lines(dict(summary, band=0, td=TD, wall_s=10.0, core_s=20.0,
+                                        shifts=SHIFTS, shift_core_s=12.0))
+    assert "dco_edge_error_min_lsb = -0.450" in lines
+    assert "dco_edge_error_max_lsb = 0.700" in lines
+    assert "dco_edge_error_selects = 3" in lines
+    assert "shift_lead_n8_ckr_error_ps = -45.0" in lines
+    assert "shift_half_floor_n8_lsb = 40" in lines
+    assert "dco_shift_core_s = 12" in lines
