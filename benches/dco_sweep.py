@@ -1117,6 +1117,9 @@ def shift_lines(shifts):
     lines, errors, margins = [], [], []
     for n in sorted(shifts):
         one = shifts[n]
+        if "failed" in one:
+            lines.append(f"# shift run at N = {n} gave no figures: {one['failed']}")
+            continue
         if not one["cases"]:
             raise SweepError(f"the shift run at N = {n} holds no case")
         lines.append(f"shift_half_floor_n{n}_lsb = {one['cases'][0]['floor']}")
@@ -1127,9 +1130,10 @@ def shift_lines(shifts):
                       f"{name}_shortest_half_lsb = {case['shortest']:.3f}"]
             errors.append(case["error_lsb"])
             margins.append(case["shortest"] - case["floor"])
-    worst = max(errors, key=abs)
-    lines += [f"shift_ckr_error_worst_lsb = {worst:.3f}",
-              f"shift_half_margin_min_lsb = {min(margins):.3f}"]
+    if not any("failed" in one for one in shifts.values()):
+        worst = max(errors, key=abs)
+        lines += [f"shift_ckr_error_worst_lsb = {worst:.3f}",
+                  f"shift_half_margin_min_lsb = {min(margins):.3f}"]
     return lines
 
 
@@ -1187,6 +1191,9 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
                 running.append((kind, step, Run(folder, name, header_text, setup["netlist"],
                                                 step["parameters"], state, deck).start()))
             kind, step, process = running.pop(0)
+            if kind == "shift":
+                shifts[step["n"]] = shift_outcome(process, step, setup, shift_walls)
+                continue
             waves = process.wait()
             setup["walls"].append(process.wall)
             if kind == "sweep":
@@ -1196,10 +1203,6 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
                     first = figures[step["n"]]["first_rise"]
                     pending[0:0] = [("shift", shift_plan(n, td, band, first))
                                     for n in sorted(SHIFT_CASES)]
-            else:
-                shift_walls.append(process.wall)
-                shifts[step["n"]] = shift_analyse(waves, step, setup["vdd"])
-                shift_report(shifts[step["n"]], process.wall)
     except BaseException:
         for _, process in running:
             process.process.kill()
@@ -1211,6 +1214,28 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
                    "core_s": sum(setup["walls"]), "shifts": shifts,
                    "shift_core_s": sum(shift_walls)})
     return result
+
+
+def shift_outcome(process, step, setup, walls):
+    """Figures of one shift run, or the reason it gave none.
+
+    The shift runs print figures that no row holds, so a failed one is
+    reported in its own line and leaves the sweep's figures standing."""
+    try:
+        waves = process.wait()
+    except SweepError as error:
+        log(f"shift run N = {step['n']}: no figures ({error})")
+        return {"n": step["n"], "failed": str(error)}
+    finally:
+        setup["walls"].append(process.wall)
+        walls.append(process.wall)
+    try:
+        one = shift_analyse(waves, step, setup["vdd"])
+    except SweepError as error:
+        log(f"shift run N = {step['n']}: no figures ({error})")
+        return {"n": step["n"], "failed": str(error)}
+    shift_report(one, process.wall)
+    return one
 
 
 def shift_report(one, wall):

@@ -856,11 +856,23 @@ def test_shift_lines_pick_the_worst_in_either_order(swap):
                           "shift_half_margin_min_lsb = -0.400"]
 
 
-def test_shift_lines_need_runs_and_cases():
-    with pytest.raises(SweepError):
+def test_shift_lines_need_runs():
+    with pytest.raises(SweepError, match="no shift run"):
         dco_sweep.shift_lines({})
-    with pytest.raises(SweepError):
+
+
+def test_shift_lines_need_cases():
+    with pytest.raises(SweepError, match="N = 4 holds no case"):
         dco_sweep.shift_lines({4: {"n": 4, "cases": []}})
+
+
+def test_failed_shift_run_is_named_and_drops_the_worst():
+    shifts = {4: {"n": 4, "failed": "shift_n4 failed (exit 1)"}, 8: SHIFTS[8]}
+    lines = dco_sweep.shift_lines(shifts)
+    assert lines[0] == "# shift run at N = 4 gave no figures: shift_n4 failed (exit 1)"
+    assert "shift_lead_n8_ckr_error_lsb = -0.750" in lines
+    assert not [line for line in lines if line.startswith("shift_ckr_error_worst")]
+    assert not [line for line in lines if line.startswith("shift_half_margin_min")]
 
 
 def test_shift_plan_places_each_request_half_a_period_after_its_reference_edge():
