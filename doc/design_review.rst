@@ -577,6 +577,17 @@ the runs named there, made on this revision's schematics or on the model.
      - The parse, tracker and lock tests have answers of their own. No raises block with two
        calls was found in this revision or in the history of the tests.
      - pytest.
+   * - 69
+     - The one-shot shift and the largest kick had never run on the transistor DCO and fbdiv.
+     - core technique unproven
+     - The ring-and-DCO sweep runs, at N = 4 and 8, a lag (m counts dropped and the rest
+       delayed), a lead and a kick of 2N LSB through the transistor ring, DCO, iobuf and
+       fbdiv with the controller's codes, and prints each CKR error against its ideal place
+       and the shortest half period. At tt the lag misses by one lengthened half period
+       (+8.20 LSB at N = 4, +4.25 LSB at N = 8), kicks by about 1 LSB, and the lead at N = 4
+       gave one half period of 62.79 LSB against a floor of 70 when the code returned
+       (``shift-transistors``, ``dco-code-return``).
+     - Blocks bench at every corner, ring-and-DCO sweep.
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted
