@@ -800,6 +800,41 @@ run.
    the window, the wcs crossing can only fit a band once the passives move
    VRING by less than about 6 mV there, so the diode's share must go too.
 
+6.8 Supply bench
+   The specification's ripple row is judged by a short bench of its own
+   (benches/supply.py), so that a fault in the regulator is caught by the
+   row it moves at every corner. At its corner it makes the blocks bench's
+   regulator-and-ring runs and its iobuf run, then one transistor run of
+   the regulator, ring, DCO and CLK_OUT driver (loaded with sg13g2_buf_8
+   and 100 fF) at a static code of 33 LSB, which moves the select by one
+   tap an edge, so every select is visited. VDD steps by 10 mV after 18
+   measured edges, and the run gives the direct paths' supply sensitivity
+   (ring node to CLK_OUT against VDD) and the tap spread (each select's
+   offset from the edges' straight line). The model's ripple case then
+   runs at N = 8 with these figures. The DCO's request set-up time is not
+   measured by this bench: over the 1905 to 3648 ps that the ring-and-DCO
+   sweep gives at the three corners it moves the ripple figure by 4 ps at
+   most, so 2800 ps is passed. The table gives the figures of hand runs
+   on this revision's blocks with the previous controller (``signoff sim``,
+   schematic and model).
+
+   =============================== ========== ========== ==========
+   Figure                          tt         ss_hot     ff_cold
+   =============================== ========== ========== ==========
+   Ring TIE, 2 MHz (ps)            35.6       39.2       38.8
+   Direct path on VDD (ps/mV)      -1.57      -2.30      -1.03
+   Tap spread (LSB)                0.88       2.19       0.94
+   Ripple TIE at N = 8 (ps, model) 74.0       65.4       71.1
+   With the regulator fault (ps)   1058.3     1156.3     1163.6
+   Wall time, one core (min)       8.3        5.9        7.3
+   =============================== ========== ========== ==========
+
+   The regulator fault (the decoupling's multiplier at 12) takes the
+   rejection at 2 MHz to -11.2 dB at tt and the ring's own TIE to 852 ps.
+   The ripple figure depends strongly on the DCO's tap error: with the
+   tap error of ss_hot at the ring of tt the model gives about 300 ps, so
+   the bench measures the tap spread at its own corner.
+
 7 Open items
 ------------
 
