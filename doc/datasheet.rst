@@ -560,21 +560,12 @@ run.
 
 6.6 Closed loop
    The loop bench runs the specification's two-run form at N = 8 on plain
-   ngspice decks. The settling run has a behavioural ring, DCO, lap
-   counters and fbdiv fitted to transistor runs of the ring, DCO and
-   divider at the same corner, with the regulator, both captures and iobuf
-   as transistors (851 transistors in the deck). The ring is an analog
-   phase integrator on VRING whose stage delay follows VRING with the
-   sensitivity fitted at the corner (-0.354 %/mV at tt) and whose current
-   follows its delay, so the transistor regulator is in the loop. The lap
-   counters are XSPICE flops clocked through the tap bridges. Only the
-   controller, DCO and fbdiv run in d_cosim, because two output batches in
-   one call of d_cosim withdrew the first batch's changes when the ring
-   and counters ran there (Design failures, section 7.13). Every tap, every
-   counter bit and every logic output is checked against the run, and a
-   lost or extra update fails it. The run starts from the preset code C/2N,
-   taken at the regulator's own VRING, with CKR 2 ns late, and runs 32
-   reference cycles. The ten-cycle run has every
+   ngspice decks. The settling run has the behavioural ring, DCO, lap
+   counters and fbdiv (model/loop_behav.sv) fitted to transistor runs of
+   the ring, DCO and divider at the same corner, with the regulator, both
+   captures and iobuf as transistors (851 transistors in the deck) and the
+   controller through d_cosim. It starts from the preset code C/2N with CKR
+   2 ns late and runs 16 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
    same deck. The table gives the figures that the whole CI run of this
@@ -631,14 +622,10 @@ run.
    was lost between Icarus and ngspice. The reference edge at 605 ns falls
    in that lap. The repeat on this revision lost the same update at the
    same lap, so the loss could be reproduced. Its cause was then found in
-   d_cosim (Design failures, section 7.13), and the ring and counters left
-   it. On the present deck, before its preset was taken at the
-   regulator's own VRING, the run at N = 5 (32 cycles, 3286 s) locked at
-   edge 11 with 117.0 ps after lock and lost no update over 1145 laps of
-   all 16 taps. The runs by hand on this revision at N = 8 with start lags
-   of +2 ns and +1 ns (16 cycles, about 1360 s each) raised LOCK after edge
-   7 with lock_cycles 4, and held 60.7 and 41.2 ps after lock, with no lost
-   update over 575 laps.
+   d_cosim (Design failures, section 7.13). A settling deck with the ring
+   and counters out of d_cosim lost no update at tt, but started its
+   counters a lap apart at ss_hot and was not taken (section 7.15), so
+   this settling run still has them in d_cosim.
 
    The ten-cycle deck holds 2740 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps

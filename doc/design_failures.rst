@@ -866,15 +866,13 @@ were on schematics with junction areas and estimated wire loads.
    against two stages of 70.19 ps), well within the 25 ps delay. The
    mechanism was not reproduced in a separate small deck.
 
-   The settling run's ring is now an analog phase integrator with 16 tap
-   sources, and its lap counters are XSPICE flops clocked through the tap
-   bridges, so neither passes through d_cosim. The controller, DCO and
-   fbdiv stay in it, and their outputs (CKO, CKR, RUN and the controller's
-   pins) change far less often. The bench now checks every tap edge, every
-   counter bit lap by lap, and every change of those outputs in the run
-   log against the edge on its node, and fails on any lost or extra one.
-   The DCO and the counters see a tap edge through a bridge, which adds up
-   to one time step (20 ps) of delay to CKO and to the counter outputs.
+   A settling run with the ring as an analog phase integrator with 16 tap
+   sources, whose stage delay followed VRING, and the lap counters as
+   XSPICE flops clocked through the tap bridges, with only the controller,
+   DCO and fbdiv in d_cosim, was built and checked every tap edge, every
+   counter bit lap by lap and every change of the logic's outputs. It lost
+   no update in four runs at tt (N = 8 and 5) and locked at edge 4 with
+   60.7 ps at tt over 32 cycles, but it was not taken, because of 7.15.
 
 7.14 Settling run started with a frequency error
    The first 32-cycle settling run with the ring on VRING (tt, N = 8, 2 ns
@@ -884,6 +882,21 @@ were on schematics with junction areas and estimated wire loads.
    at the regulator's operating point under the same current (0.8560 V),
    where the ring runs 0.1 % slower, about 40 ps a reference cycle. The
    preset code still came from the ring fit, so the tracker had to remove
-   that frequency error first. The preset and the timeline now take t_d at
-   the regulator's operating point by the measured sensitivity (70.262 ps
-   against 70.188 ps at tt).
+   that frequency error first. Taking t_d at the regulator's operating
+   point by the measured sensitivity (70.262 ps against 70.188 ps at tt)
+   cured it in that deck.
+
+7.15 Phase-integrator ring started its counters a lap apart at ss_hot
+   The same deck at ss_hot (N = 8, 32 cycles) never held lock. The
+   reference counts alternated 613, 597 and 581 against the ring's 597.1,
+   because counter B ran one lap ahead of counter A, so every stamp read
+   from A (tap positions 7 to 14) was one lap short. The ring's phase
+   advances with the analog ramp of RUN, and at ss_hot it passed 0.5 of a
+   stage (the first P0 edge, at 0.93 of a stage when RUN crossed its logic
+   threshold, against 0.44 at tt) while the digital RUN still held the
+   counters, so A missed its first clock and B did not. The controller's
+   sum of eight counts was then 2 LSB high, and the relock after LOCK
+   fell loaded H = 37.44 for 37.31, about 130 ps a cycle. The deck was
+   taken back out, and the earlier settling run (ring and counters in
+   d_cosim, 16 cycles) stays in the loop bench until the counters start
+   on the ring's own first edges.

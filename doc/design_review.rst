@@ -519,31 +519,32 @@ the runs named there, made on this revision's schematics or on the model.
      - hides failures
      - Cause found in the d_cosim code model of ngspice 45: two output batches posted in one
        call withdraw the first batch's changes, which are then never sent again (design
-       failures 7.13). The ring is now an analog phase integrator and the counters XSPICE
-       flops, out of d_cosim. Every tap, every counter bit and every logic output is checked
-       against the run.
-     - Loop bench, settling run. By hand at tt: N = 8 with lags +1 and +2 ns and N = 5, no lost
-       or extra update.
+       failures 7.13). A deck with the ring and counters out of d_cosim, checking every tap,
+       counter bit and logic output, lost no update at tt but started its counters a lap
+       apart at ss_hot and never held lock there, so it was not taken (7.15). Open as
+       ``settle-cosim``.
+     - Loop bench, settling run at every corner.
    * - 61
      - The settling run's ring was a fixed resistor whose delay ignored VRING, and T_CQ was
        floored to whole t_d.
      - fidelity
-     - The stage delay follows VRING exponentially with the sensitivity fitted at the corner,
-       and the ring's current follows its delay. T_CQ takes its fitted value, now that the
-       counters are off the tap grid, so it is never early.
-     - Loop bench prints VRING's excursion (0.036 uV at tt, N = 8).
+     - Built in the deck of row 60 (stage delay exponential in VRING with the sensitivity
+       fitted at the corner, current following delay, T_CQ at its fitted value) and taken out
+       with it. Open as ``settle-regulator``.
+     - Loop bench, VRING's excursion.
    * - 62
      - Staying in lock was shown for 9 edges while the dither's sawtooth still rose.
      - hides failures
-     - The settling run lasts 32 cycles.
+     - The deck of row 60 ran 32 cycles (tt, N = 8: LOCK at edge 4, 60.7 ps after lock, in
+       2960 s) and was taken out with it. Open as ``settle-cycles``.
      - Loop bench.
    * - 63
      - lock_cycles and error_after_lock_ps printed when LOCK fell again, and the early-LOCK
        check was one edge short.
      - hides failures
-     - Both printed only when LOCK held to the end, with the edge at which the pin rose, and
-       the check compares ``first < settled``.
-     - Unit tests: LOCK on time, one edge early, falling again, never rising.
+     - Written with the deck of row 60 and taken out with it, because the bench code and the
+       deck changed together. Open as ``settle-lock-print``.
+     - Unit tests with LOCK on time, one edge early, falling again and never rising.
    * - 64
      - blocks.py looked only for lines starting with ERROR, and a failed meas kept its old value.
      - hides failures
@@ -574,8 +575,8 @@ the runs named there, made on this revision's schematics or on the model.
        answer with the function under test, a raises block held two calls, a lock test passed
        a window with a 400 ps edge.
      - hides failures
-     - The parse, tracker and lock tests have answers of their own. No raises block with two
-       calls was found in this revision or in the history of the tests.
+     - The parse and tracker tests have answers of their own, and a raises block of the
+       shift figures that held two calls is split in two. The lock test is open with row 63.
      - pytest.
    * - 69
      - The one-shot shift and the largest kick had never run on the transistor DCO and fbdiv.
