@@ -787,6 +787,19 @@ run.
    the window, the wcs crossing can only fit a band once the passives move
    VRING by less than about 6 mV there, so the diode's share must go too.
 
+   The ring-and-DCO sweep with its new figures was run again by hand on
+   this revision at ss, -40 C, 1.14 V with wcs passives (two workers,
+   2262 s). Band 0 gave t_d = 67.73 ps and every N was reached, with
+   frequency errors of -0.022, +0.070, -0.062, -0.060 and -0.042 % for
+   N = 4 to 8, no lost or extra toggle and a set-up for HI of 2205 ps.
+   Against the ring step that its code asks for, every CLK_OUT edge lay
+   within -1.26 to +2.13 LSB over 16 selects, against -0.32 to +0.75 LSB
+   at tt. The shift runs missed their feedback edge by +9.10 LSB (lag) and
+   +0.26 LSB (lead) at N = 4 and by +7.26 LSB (lag) and -1.32 LSB (lead) at
+   N = 8. The kick of +2N at N = 4 missed by -1.65 LSB, and the kick of
+   -2N at N = 8 by +17.05 LSB, with a shortest half period of 34.49 LSB
+   against a floor of 35.
+
 6.8 Supply bench
    The specification's ripple row is judged by a short bench of its own
    (benches/supply.py), so that a fault in the regulator is caught by the
