@@ -430,7 +430,8 @@ run.
    assertions check lock against the true error, period safety and the code
    range. The blocks bench runs it with the parameters it measures at the
    same corner. The table gives the model's figures from the blocks bench
-   in the whole CI run of this revision. A fallback figure of
+   in the whole CI run of 910d16b, with the controller that takes C from
+   eight counts (4.4). A fallback figure of
    about 60 us is the length of a run in which the loop did not hold lock,
    so the true lock time is longer.
 
@@ -441,16 +442,15 @@ run.
    Fallback lock, N = 5 (us)       60.0       60.0       60.0
    Fallback lock, N = 6 (us)       60.0       60.0       60.0
    Fallback lock, N = 7 (us)       60.0       60.0       60.0
-   Fallback lock, N = 8 (us)       7.53       60.0       60.0
-   Bandwidth, N = 4 (MHz)          1.729      1.821      1.725
-   Bandwidth, N = 5 (MHz)          1.667      1.837      1.696
-   Bandwidth, N = 6 (MHz)          1.596      1.835      1.646
-   Bandwidth, N = 7 (MHz)          1.737      1.651      1.764
-   Bandwidth, N = 8 (MHz)          1.958      1.837      1.797
-   Peaking, worst over N (dB)      1.27       1.75       1.17
-   Ripple TIE at N = 8 (ps)        72.1       68.0       73.7
-   TIE without ripple (ps p-p)     204.8      358.0      203.0
-   Runs with a failed assertion    11         80         45
+   Fallback lock, N = 8 (us)       48.2       60.0       60.0
+   Bandwidth, N = 4 (MHz)          1.597      1.808      1.730
+   Bandwidth, N = 5 (MHz)          1.623      1.859      1.618
+   Bandwidth, N = 6 (MHz)          1.584      1.946      1.663
+   Bandwidth, N = 7 (MHz)          1.887      1.792      1.740
+   Bandwidth, N = 8 (MHz)          1.917      1.757      1.845
+   Peaking, worst over N (dB)      1.22       1.80       1.20
+   Ripple TIE at N = 8 (ps)        79.6       74.2       75.7
+   Runs with a failed assertion    16         80         42
    DCO set-up for HI (ps)          3648       2882       1905
    =============================== ========== ========== ==========
 
@@ -509,13 +509,21 @@ run.
 
 6.5 Logic bench and reset test
    The controller's self-checking bench (tb/logic_tb.sv) closes its loops
-   around the model in Icarus and takes about 10 to 13 min. It runs the
-   model with the tt parameters of the blocks bench (t_d 70.0 ps, C 571, a
+   around the model in Icarus and takes about 11 min. It runs the model
+   with the tt parameters of the blocks bench (t_d 70.0 ps, C 571, a
    set-up of 3648 ps from REQ to an arming that takes HI, and half periods
    -1.13 to +0.98 LSB off the code), typed into benches/logic.py. In the
-   whole CI run of this revision it reported 404 failed checks in 39 of its
-   70 cases, as in a hand run before it. The reset test (tb/reset_tb.sv) found no unknown output. The
-   controller's unit bench passes 763 checks. The table lists the cases.
+   whole CI run of 910d16b it reported 498 failed checks in 28 of its 74
+   cases, as in a hand run before it. The reset test (tb/reset_tb.sv)
+   found no unknown output, and the controller's unit bench passes 776
+   checks. The one-shot cases from acquisition lock at edge 7 for N = 4
+   to 7 and at edge 10 for N = 8 within 112.1 ps, oneshot_preset_n8 makes
+   its second shift (1877 ps after the first, 12 ps after the second) and
+   locks at edge 10, and the four band-end one-shot cases lock by edge 10
+   within 80 ps. The case with three in-window errors and one outside
+   never raises LOCK, and the watchdog cases reset the DCO 4, 9, 14 and
+   19 edges after the first load and set CAL_FAIL at 19. The table lists
+   the results of the earlier revision, whose cases the bench still holds.
 
    ============================================ ======================================
    Case                                         Result

@@ -43,12 +43,16 @@ section named in the last column.
 | Regulator start from EN | 128 us at ss, -40 C, 1.14 V (schematic, with the start load) | regulator start bench, by hand | SETTLE, 153.6 us | 4.1, 6.1 |
 | N reached | 5 of 5 at every corner | blocks bench, ring-and-DCO runs | 5 | 6.3 |
 | DCO tap error | -2.9 to +2.1 LSB worst (ss_hot), even and odd selects apart by up to 1.5 LSB | blocks bench, ring-and-DCO runs | | 6.3, 6.4 |
+| CLK_OUT edge against its ring step, every select | -0.32 to +0.75 LSB (tt), -1.68 to +1.66 LSB (ss_hot), -0.65 to +0.74 LSB (ff_cold) | blocks bench, ring-and-DCO runs | target +-0.5 LSB | 6.3 |
+| Shift and kick on transistors, CKR error | lag +8.20 to +18.77 LSB, lead -8.03 to +0.19 LSB, kick -1.43 to +1.30 LSB over N = 4 and 8 and the corners | blocks bench, shift runs | | 6.3 |
+| Band 0 margin to 73.5 ps | 4.74 % (tt), 9.31 % (ss_hot), 2.61 % (ff_cold) | blocks bench, regulator-and-ring run | 10 % wanted before the ring is drawn | 6.1 |
 | DCO set-up, REQ to an arming that takes HI | 3648, 2882 and 1905 ps at tt, ss_hot and ff_cold | blocks bench, ring-and-DCO runs | | 4.5 |
-| Fallback lock from 10 % | 7.53 us at tt, N = 8; no lock held within 60 us at the other N and corners | model, blocks bench | 12 us | 6.4 |
-| Bandwidth | 1.60 to 1.96 MHz over every N and corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
-| Peaking | 1.75 dB worst (ss_hot, N = 5) | model, blocks bench | 2 dB | 6.4 |
-| Ripple TIE | 73.7 ps worst (ff_cold) | model, blocks bench | 150 ps | 6.4 |
-| Logic bench | 404 failed checks in 39 of 70 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
+| Fallback lock from 10 % | 48.2 us at tt, N = 8; no lock held within 60 us at the other N and corners | model, blocks bench | 12 us | 6.4 |
+| Model runs with a failed assertion | 16 (tt), 80 (ss_hot), 42 (ff_cold), all in fallback | model, blocks bench | 0 | 6.4 |
+| Bandwidth | 1.58 to 1.95 MHz over every N and corner | model, blocks bench | 1.5 to 2 MHz | 6.4 |
+| Peaking | 1.80 dB worst (ss_hot, N = 5) | model, blocks bench | 2 dB | 6.4 |
+| Ripple TIE | 77.2 ps (tt), 74.7 ps (ss_hot), 75.8 ps (ff_cold); 1058 to 1164 ps with the regulator fault (by hand) | supply bench, model with the bench's regulator, ring and direct-path runs | 150 ps | 6.8 |
+| Logic bench | 498 failed checks in 28 of 74 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
 | Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 | loop bench, settling run | 10 (stretch 7) | 6.6 |
@@ -57,7 +61,7 @@ section named in the last column.
 | Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
 | Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
 | Period jitter, peak-to-peak | 165.1 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.36 mW at tt (2.80 mW transistors, 0.56 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Power at 200 MHz | 3.40 mW at tt (transistors plus the controller's estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2740 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
@@ -94,17 +98,16 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of 40516ce, on a clean clone with
-an empty HOME, took 4467 s (75 min) and ended SIGNOFF OPEN with every
+On this 8-core machine a whole `.ci/run` of 910d16b, on a clean clone with
+an empty HOME, took 4480 s (75 min) and ended SIGNOFF OPEN with every
 failing row on the pending list and both faults caught. The sign-off's
-rows took 4203 s and the faults 232 s after them. The loop bench at tt
-sets the length (70 min): after about 8 min of fits, its ten-cycle
-pre-run and run took 4015 s, beside a settling run of 3030 s. Every other
-run of every bench now yields the processor to that chain, so the
-ten-cycle run went at about 8.9 s per simulated ns, against 12.6 s in the
-run before, while the other benches took about as long as before. The
-blocks benches took 42 to 47 min a corner, the settling runs at ss_hot and
-ff_cold 2709 and 2934 s, and the logic bench 15 min. The specification's
-aim is 30 min, and ten-cycle runs at every corner need the deck cut to
-its 2000-device budget, so CI time stays listed in `signoff/pending`. The
-commits after that run change only the documents and the pending list.
+rows took 4036 s and the faults 418 s after them. The loop bench at tt
+sets the length: its ten-cycle pre-run and run run beside a settling run
+of 3273 s, while every other run yields the processor to that chain. The
+blocks benches' ring-and-DCO sweeps took 2816 to 3442 s a corner, about
+45 min of CPU of it in the new shift runs, the supply bench 7 to 10 min a
+corner, and the logic bench about 12 min. The regulator fault reruns the
+supply bench at every corner. The specification's aim is 30 min, and
+ten-cycle runs at every corner need the deck cut to its 2000-device
+budget, so CI time stays listed in `signoff/pending`. The commits after
+that run change only the documents and the pending list.
