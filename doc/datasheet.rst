@@ -523,30 +523,34 @@ run.
    within 80 ps. The case with three in-window errors and one outside
    never raises LOCK, and the watchdog cases reset the DCO 4, 9, 14 and
    19 edges after the first load and set CAL_FAIL at 19. The table lists
-   the results of the earlier revision, whose cases the bench still holds.
+   the cases and their results in that run.
 
    ============================================ ======================================
    Case                                         Result
    ============================================ ======================================
-   One-shot from PRESET, N = 4 to 8             N = 4 to 7 pass, N = 8 leaves 1.98 ns
-                                                after the shift
-   One-shot from C, N = 4 to 8                  N = 5 passes, the others keep 130 to
-                                                180 ps without LOCK or lock late
-   Start phases over the reference period       5 of 16 pass, the others lock late,
-                                                keep up to 170 ps or leave 1 to 1.8 ns
+   One-shot from PRESET, N = 4 to 8             pass, N = 8 after a second shift
+   One-shot from C, N = 4 to 8                  pass
+   Start phases over the reference period       9 of 16 pass, the others raise LOCK
+                                                with 146 to 174 ps among its errors
    Fallback from +-10 %, every N                3 of 10 pass, LOCK stands with up to
                                                 198 ps in the others
    CKR at T_ref/2 +- 200 ps                     3 of 4 pass
-   Change of N (three sequences)                2 of 3 pass, N 4 to 5 in 8-7-4-5
-                                                locks at edge 10 with 181 ps
-   Feedback stopped while locked                pass, 4 acquisitions, then CAL_FAIL
+   Change of N (three sequences)                2 of 3 pass, N 7 to 5 in 4-6-7-5-6-8
+                                                locks at edge 10 with 212 ps
+   Lock rule, three in-window errors and one    pass
+   outside
+   Feedback stopped while locked                pass, restarts at 4, 9, 14 and 19
+                                                edges, then CAL_FAIL
+   No feedback after the release                pass, same counts
    Ring that fits no band                       pass, CAL_FAIL, no CLK_OUT edge
-   Ring at the ends of band 0's window          2 of 8 pass
-   60 mV supply step                            fails, 569 and 650 ps while LOCK is
-                                                high
-   Capture skew 60 ps                           fails, 172 to 211 ps while LOCK is high
-   Registers                                    all but MODE pass
-   10^5 locked edges with noise                 pass
+   Ring at the ends of band 0's window          6 of 8 pass (every one-shot case)
+   60 mV supply step held in lock               fails, 524 and 665 ps while LOCK is
+                                                high (listed miss)
+   60 mV supply step, fall and relock           fails, LOCK rises 61 and 51 edges
+                                                after its fall, against eight
+   Capture skew 60 ps                           fails, 158 to 241 ps while LOCK is high
+   Registers                                    pass
+   10^5 locked edges with noise                 pass, no false fall at 2W
    ============================================ ======================================
 
    The model's DCO takes HF at the first arming after a request and HI
@@ -556,7 +560,8 @@ run.
    of them in the one-shot shift. The one-shot shift at N = 8 and at the
    ends of band 0's window still misses by one lengthened half period,
    because the count 2N - round(D/H) depends on where the first arming
-   that takes the shift code falls. The DCO's select-dependent half
+   that takes the shift code falls, so those cases lock after the second
+   shift of 4.4. The DCO's select-dependent half
    periods (6.4) hold the fallback loop and the locked errors up to 2 LSB
    away from the code. The 60 mV step moves the ring by about 3.8 LSB a
    cycle through the regulator's line sensitivity and CLK_OUT by a further
@@ -576,21 +581,21 @@ run.
    2 ns late and runs 16 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
-   same deck. The table gives the figures that the whole CI run of this
-   revision printed.
+   same deck. The table gives the figures that the whole CI run of
+   910d16b printed.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
    LOCK in the settling run       edge 4, held   edge 4, held   edge 4, held
    Largest error after lock (ps)  36.0           97.9           98.9
-   Settling run wall time (s)     3030           2709           2934
+   Settling run wall time (s)     3273           2877           3133
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
    Static error (ps)              -46.5
    Period jitter (ps p-p)         165.1
-   Power (mW)                     3.36
+   Power (mW)                     3.40
    Model agreement (%)            32.9
    ============================== ============== ============== ==============
 
@@ -647,9 +652,9 @@ run.
    after the first comparison of a noiseless run, so it holds the dither,
    the corrections and the tap error, and no random jitter. The power is
    the mean supply power of the transistors (2.80 mW) plus an estimate of
-   the controller's (0.56 mW, from its synthesised netlist of 14026 cells
+   the controller's (0.60 mW, from its synthesised netlist of 14480 cells
    on the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   The ten-cycle pre-run and run took 4015 s together, so the run is made
+   The ten-cycle pre-run and run took 3803 s together, so the run is made
    at tt only. The lock transient at tt is in doc/lock_transient.png.
 
    After the ten-cycle run the bench runs the model's ten-cycle case from

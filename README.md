@@ -61,7 +61,7 @@ section named in the last column.
 | Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
 | Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
 | Period jitter, peak-to-peak | 165.1 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.40 mW at tt (transistors plus the controller's estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Power at 200 MHz | 3.40 mW at tt (2.80 mW transistors, 0.60 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2740 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
