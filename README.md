@@ -102,7 +102,7 @@ On this 8-core machine a whole `.ci/run` of 910d16b, on a clean clone with
 an empty HOME, took 4480 s (75 min) and ended SIGNOFF OPEN with every
 failing row on the pending list and both faults caught. The sign-off's
 rows took 4036 s and the faults 418 s after them. The loop bench at tt
-sets the length: its ten-cycle pre-run and run run beside a settling run
+sets the length: its ten-cycle pre-run and run (3803 s) go beside a settling run
 of 3273 s, while every other run yields the processor to that chain. The
 blocks benches' ring-and-DCO sweeps took 2816 to 3442 s a corner, about
 45 min of CPU of it in the new shift runs, the supply bench 7 to 10 min a
