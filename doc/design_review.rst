@@ -585,7 +585,7 @@ the runs named there, made on this revision's schematics or on the model.
        delayed), a lead and a kick of 2N LSB through the transistor ring, DCO, iobuf and
        fbdiv with the controller's codes, and prints each CKR error against its ideal place
        and the shortest half period. At tt the lag misses by one lengthened half period
-       (+8.20 LSB at N = 4, +4.25 LSB at N = 8), kicks by about 1 LSB, and the lead at N = 4
+       (+8.20 LSB at N = 4, +4.25 LSB at N = 8), kicks by about 1 LSB, and a lead at N = 4
        gave one half period of 62.79 LSB against a floor of 70 when the code returned
        (``shift-transistors``, ``dco-code-return``).
      - Blocks bench at every corner, ring-and-DCO sweep.
