@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -1034,6 +1035,22 @@ def test_whole_shift_run_with_a_lost_feedback_edge_fails():
 @pytest.mark.parametrize("n, expected", [(4, 16384), (7, 9362), (9, 7282), (15, 4369), (16, 4096)])
 def test_reciprocal_is_the_controllers_table(n, expected):
     assert dco_sweep.reciprocal(n) == expected
+
+
+def test_reciprocal_and_code_range_match_the_package():
+    text = (ROOT / "rtl" / "orgat_pkg.sv").read_text()
+    body = text[text.index("function automatic logic [14:0] recip_n"):]
+    body = body[:body.index("endfunction")]
+    table = {int(n): int(value) for n, value in re.findall(r"5'd(\d+):\s*recip_n = 15'd(\d+);", body)}
+    table[16] = int(re.search(r"default:\s*recip_n = 15'd(\d+);", body).group(1))
+    assert sorted(table) == list(range(4, 17))
+    for n, value in table.items():
+        assert dco_sweep.reciprocal(n) == value
+    for name in ("CODE_MIN", "CODE_MAX"):
+        found = re.search(rf"localparam int {name}\s*=\s*(\d+) \* 128(?: \+ (\d+))?;", text)
+        assert found is not None, name
+        value = int(found.group(1)) * 128 + int(found.group(2) or 0)
+        assert getattr(dco_sweep, name) == value
 
 
 @pytest.mark.parametrize("n", [3, 17, True, 8.0])
