@@ -31,7 +31,7 @@ T_REF          = 40e-9
 C_LOW          = 544
 C_HIGH         = 900
 ONE_SHOT_LIMIT = 10
-SETTLE_CYCLES  = ONE_SHOT_LIMIT + 6
+SETTLE_CYCLES  = 32
 TEN_CYCLES     = 10
 SETTLE_LAG     = 2e-9
 TEN_LAG        = 300e-12
@@ -63,6 +63,22 @@ POWER_UP       = 200e-12
 # placed directly and no step is cut back. At 1 ps every tap edge cuts a step
 # and the outputs of ngspice-45's Icarus shim arrive out of order.
 COSIM_DELAY    = 25e-12
+
+# Settling run's behavioural ring: phase integrator capacitance, the tanh
+# gain that gives a tap the ring fit's 20 to 80 % slope (2 atanh(0.6) over
+# 0.6 of the ramp, in eighths of pi), the XSPICE gate delay of the lap
+# counters, and the VRING step of the sensitivity fit
+PHASE_CAP      = 1e-15
+TANH_SPAN      = 2 * math.atanh(0.6) * 8 / math.pi / 0.6
+GATE_DELAY     = 1e-12
+RING_SHIFT     = 0.01
+
+# A change of the logic's output reaches its node within the d_cosim delay
+# and the bridge ramp, plus a kit inverter on the controller's pins. Output
+# changes are checked once the controller is out of reset.
+OUTPUT_SLACK   = 100e-12
+LOG_START      = 1e-9
+VRING_MATCH    = 0.01
 
 # The regulator's loop crosses over near 64 kHz, so over a 450 ns run its
 # pass device only gives the current of its starting point, and the rest
@@ -543,56 +559,91 @@ def timeline(td, fit, lag, start_path, drstn_path, cycles, tail, shift=0.0):
 # Settling run
 # ============================================================================
 
-def settle_run(corner, ring, band, fit, state, n, lag):
-    td = ring[band]["td"]
+def settle_run(corner, ring, band, fit, state, n, lag, sensitivity):
+    # The ring fit's t_d holds at its own mean VRING, while the deck settles
+    # at the regulator's operating point under the ring's current, 0.3 mV
+    # lower at tt. The preset and the timeline take t_d there, so the run
+    # starts without a frequency error (0.1 % at tt, 40 ps a cycle).
+    td = ring[band]["td"] * math.exp(sensitivity * 1e3 * (state["vring"] - ring[band]["vring"]))
     code = code_of(td, n)
     settle_word = (1 << 14) | (band << 12)
+    tap_ramp = ring[band]["ramp"]
 
-    # Tap ramps are a whole number of t_d, so every ramp ends where another
-    # tap's starts, and the counter outputs are moved back onto the same grid.
-    # This halves the breakpoints that set the run time.
-    tap_ramp = max(1, round(ring[band]["ramp"] / td)) * td
-    latency = COSIM_DELAY + tap_ramp / 2
-    t_cq = max(1, math.floor((ring[band]["t_ca"] + fit["t_cq"]) / td)) * td
-    t_out = fit["t_out"] + tap_ramp / 2 - fit["cko_ramp"] / 2
+    # The bridges from the analog taps into the logic add BRIDGE and up to
+    # one time step (MAX_STEP), never less, so CKO and the counters lag
+    # their fitted delays by at most a step.
+    t_cq = ring[band]["t_ca"] + fit["t_cq"]
+    t_cq_gate = t_cq - BRIDGE - GATE_DELAY - tap_ramp / 2
+    t_out = fit["t_out"] - BRIDGE - COSIM_DELAY - fit["cko_ramp"] / 2
     t_ckr = fit["t_ckr"] - BRIDGE - COSIM_DELAY - fit["ckr_ramp"] / 2
-    if min(t_out, t_ckr) < 0:
+    if min(t_out, t_ckr, t_cq_gate) < 0:
         raise BenchError("a fitted delay is shorter than the bridges in front of it")
 
-    # At ff_cold the ring's START to P0 delay is shorter than the bridge and
-    # d_cosim latency, so the behavioural ring starts late by the difference.
-    # That moves every tap and counter alike, which the loop measures away.
-    t_start = ring[band]["t_start"] - BRIDGE - latency
+    # RUN leaves the logic through d_cosim and a bridge, and the phase starts
+    # at the midpoint of its ramp, half a stage before P0 crosses. Where the
+    # ring's START to P0 delay is shorter than that path (ff_cold), the ring
+    # starts late by the difference. That moves every tap and counter alike,
+    # which the loop measures away.
+    run_path = BRIDGE + COSIM_DELAY + CTRL_EDGE / 2 + td / 2
+    t_start = ring[band]["t_start"] - run_path
     if t_start < 0:
         log(f"settling run: START to P0 {ring[band]['t_start'] * 1e12:.1f} ps is shorter than "
-            f"the bridges, so the behavioural ring starts {-t_start * 1e12:.1f} ps late")
+            f"the path to the ring, so the behavioural ring starts {-t_start * 1e12:.1f} ps late")
         t_start = 0.0
     model = {
-        "TD0": f"{ring[0]['td'] * 1e12:.6g}", "TD1": f"{ring[1]['td'] * 1e12:.6g}",
-        "TD2": f"{ring[2]['td'] * 1e12:.6g}", "TD3": f"{ring[3]['td'] * 1e12:.6g}",
-        "T_START": f"{t_start * 1e12:.6g}", "T_CA": 0, "T_CQ": f"{t_cq * 1e12:.6g}",
-        "FIRST_ARM": fit["first_arm"], "T_OUT": f"{t_out * 1e12:.6g}",
-        "T_CKR": f"{t_ckr * 1e12:.6g}",
+        "T_START": f"{t_start * 1e12:.6g}", "FIRST_ARM": fit["first_arm"],
+        "T_OUT": f"{t_out * 1e12:.6g}", "T_CKR": f"{t_ckr * 1e12:.6g}",
         "CTRL_WORD": ctrl_word(n), "SETTLE_WORD": settle_word, "PRESET_WORD": code,
     }
+    log(f"settling run: t_d {td * 1e12:.3f} ps at the regulator's {state['vring']:.4f} V "
+        f"against {ring[band]['td'] * 1e12:.3f} ps at the ring fit's {ring[band]['vring']:.4f} V")
     log(f"settling run: N {n}, start lag {lag * 1e12:.0f} ps, P0 to counter outputs "
-        f"{(ring[band]['t_ca'] + fit['t_cq']) / td:.2f} t_d on transistors, "
-        f"{t_cq / td:.0f} t_d in the model")
+        f"{t_cq * 1e12:.1f} ps ({t_cq / td:.2f} t_d), tap ramp {tap_ramp * 1e12:.1f} ps, "
+        f"stage delay {sensitivity * 100:+.4f} % a mV of VRING")
     log("settling run: model delays (ps) " + ", ".join(
-        f"{key} {value}" for key, value in model.items() if key.startswith("T")))
+        f"{key} {value}" for key, value in model.items() if key.startswith("T"))
+        + f", counter flops {t_cq_gate * 1e12:.1f}")
 
-    # CA is the P0 event in the model, ahead of P0 at the captures by the latency
-    timing = dict(fit, t_start=ring[band]["t_start"], t_ca=-latency)
-    plan = timeline(td, timing, lag, BRIDGE, BRIDGE, SETTLE_CYCLES, T_REF / (2 * n) + 0.5e-9)
-    resistance = ring[band]["vring"] / ring[band]["current"]
-    values = dict(plan["values"], r_ring=resistance, tap_ramp=tap_ramp,
+    timing = dict(fit, t_start=t_start + run_path, t_ca=BRIDGE)
+    plan = timeline(td, timing, lag, 0.0, BRIDGE, SETTLE_CYCLES, T_REF / (2 * n) + 0.5e-9)
+    values = dict(plan["values"], td_ring=ring[band]["td"], ring_k=sensitivity * 1e3,
+                  vring_fit=ring[band]["vring"], i_ring=ring[band]["current"],
+                  phase_cap=PHASE_CAP, tap_gain=TANH_SPAN * ring[band]["td"] / tap_ramp,
+                  tap_ramp=tap_ramp, t_cq_gate=t_cq_gate, gate_delay=GATE_DELAY,
                   cko_ramp=fit["cko_ramp"], ckr_ramp=fit["ckr_ramp"])
     run = Run(corner, "settle", "settle.sp", "settle.raw",
               parameter_lines(corner, values, plan["stop"]),
               state_lines(state, [("xldo", "VRING")], "nodeset"))
     compile_top(run.folder, "orgat_settle", model)
-    plan.update(code=code, td=td, tap_ramp=tap_ramp, n=n, t_cq=t_cq)
+    plan.update(code=code, td=td, tap_ramp=tap_ramp, n=n, t_cq=t_cq, vring=ring[band]["vring"])
     return run, plan
+
+
+def ring_sensitivity(corner, state, ring, band):
+    """Relative change of the stage delay a volt of VRING, from a second
+    ring fit started with VRING RING_SHIFT higher. The regulator's loop is
+    far slower than the fit, so VRING stays near its start, and the fit's
+    own mean VRING is taken."""
+    shifted = dict(state, vring=state["vring"] + RING_SHIFT)
+    moved, _ = ring_fit(corner, shifted, name="ring_shift")
+    sensitivity = stage_sensitivity(ring[band], moved[band])
+    log(f"ring sensitivity: t_d {ring[band]['td'] * 1e12:.3f} ps at {ring[band]['vring']:.4f} V, "
+        f"{moved[band]['td'] * 1e12:.3f} ps at {moved[band]['vring']:.4f} V, "
+        f"{sensitivity * 100:+.4f} % a mV")
+    return sensitivity
+
+
+def stage_sensitivity(base, moved, least_step=RING_SHIFT / 4):
+    """Relative change of t_d a mV of VRING between two ring fits. A ring
+    must slow as VRING falls, and by less than 1 % a mV."""
+    step = (moved["vring"] - base["vring"]) * 1e3
+    if not abs(step) >= least_step * 1e3:
+        raise BenchError(f"the ring fits lie {step:.3f} mV apart, too close for a sensitivity")
+    sensitivity = (moved["td"] / base["td"] - 1) / step
+    if not -0.01 < sensitivity < 0:
+        raise BenchError(f"ring sensitivity {sensitivity * 100:+.4f} % a mV is not a ring that "
+                         "slows as VRING falls")
+    return sensitivity
 
 
 # ============================================================================
@@ -713,9 +764,10 @@ def lock_figures(ref, errors, lock_rises, lock_falls, lock_final, bound=LOCK_BOU
     """Lock edge, error after lock and the port check, from the comparison
     edges, the port error at each of them and LOCK's crossings.
 
-    LOCK is judged against the first edge after which every port error stays
-    within bound, which is the last edge outside it. A LOCK that rose before
-    that edge, fell again or is low at the end fails.
+    LOCK is judged against the first edge from which every port error stays
+    within bound. A LOCK whose four errors start before that edge, that fell
+    again or that is low at the end fails. lock_edge is the last reference
+    edge (counted from 1) ahead of the LOCK pin's rise.
     """
     ref = np.asarray(ref, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -733,12 +785,29 @@ def lock_figures(ref, errors, lock_rises, lock_falls, lock_final, bound=LOCK_BOU
         raise BenchError(f"LOCK rose at {lock_time:.4g} s, before four comparisons")
     first = int(before[-1]) - LOCK_EDGES
     falls = np.asarray(lock_falls, dtype=float)
-    result.update(rose=True, lock_time=lock_time, first=first, lock_cycles=first + 1,
+    result.update(rose=True, lock_time=lock_time, lock_edge=int(before[-1]) + 1, first=first,
+                  lock_cycles=first + 1,
                   error_after_lock=float(np.max(np.abs(errors[first:]))),
                   held=bool(falls[falls > lock_time].size == 0 and lock_final))
-    result["early"] = settled is None or (settled > 0 and lock_time < ref[settled - 1])
+    result["early"] = settled is None or first < settled
     result["ok"] = result["held"] and not result["early"]
     return result
+
+
+def lock_lines(result):
+    """The settling run's lock figures as printed. lock_cycles and
+    error_after_lock_ps stand only for a LOCK that held to the end."""
+    if not result["rose"]:
+        return ["settling run: LOCK never rose, so lock_cycles and error_after_lock_ps "
+                "are not given"]
+    lines = [f"settling run: LOCK pin rose at {result['lock_time'] * 1e9:.3f} ns, after "
+             f"reference edge {result['lock_edge']}, first of its four errors at edge "
+             f"{result['lock_cycles']}"]
+    if not result["held"]:
+        return lines + ["settling run: LOCK fell again or is low at the end, so lock_cycles "
+                        "and error_after_lock_ps are not given"]
+    return lines + [f"lock_cycles = {result['lock_cycles']}",
+                    f"error_after_lock_ps = {result['error_after_lock'] * 1e12:.1f}"]
 
 
 def lfsr_next(word):
@@ -760,6 +829,18 @@ def counter_problems(words, name):
             problems.append(f"counter {name} read {words[index]:#04x} after "
                             f"{words[index - 1]:#04x} at lap {index}")
     return problems
+
+
+def counter_start_problems(words, name, start=0x01):
+    """A counter word taken after the clock's first edge that is not one
+    step on from the word it holds while the ring is stopped: a counter that
+    missed the first edge, or took one more, stands a lap off the other."""
+    if not words:
+        return [f"counter {name} has no word after the ring's first lap"]
+    if words[0] != lfsr_next(start):
+        return [f"counter {name} read {words[0]:#04x} after its first clock edge, "
+                f"{lfsr_next(start):#04x} expected"]
+    return []
 
 
 def half_period_problems(cko, td, codes, n):
@@ -816,18 +897,138 @@ def word_at(waves, names, moments, vdd):
     return [int(word) for word in words]
 
 
+def tap_problems(rises, falls, td, tolerance=0.25):
+    """Ring taps against the fitted stage delay. Taken in time order, every
+    rising edge must belong to the tap after the last one, one t_d later,
+    and every falling edge must sit where the tap eight ahead rises."""
+    events = sorted((float(moment), tap) for tap, times in enumerate(rises) for moment in times)
+    if len(events) < 2:
+        return [f"{len(events)} rising tap edges"]
+    problems = []
+    for (before, tap_before), (after, tap) in zip(events, events[1:]):
+        if tap != (tap_before + 1) % 16 or abs((after - before) / td - 1) > tolerance:
+            problems.append(f"P{tap} rose at {after * 1e9:.3f} ns, {(after - before) / td:.2f} "
+                            f"t_d after P{tap_before}")
+    rising = [np.asarray(times, dtype=float) for times in rises]
+    for tap, times in enumerate(falls):
+        partner = rising[(tap + 8) % 16]
+        for moment in np.asarray(times, dtype=float):
+            if partner.size == 0 or np.min(np.abs(partner - moment)) > tolerance * td:
+                problems.append(f"P{tap} fell at {moment * 1e9:.3f} ns without P{(tap + 8) % 16} "
+                                "rising")
+    for tap, times in enumerate(rising):
+        partner = np.asarray(falls[(tap + 8) % 16], dtype=float)
+        for moment in times:
+            if moment > events[0][0] + 8 * td and (
+                    partner.size == 0 or np.min(np.abs(partner - moment)) > tolerance * td):
+                problems.append(f"P{tap} rose at {moment * 1e9:.3f} ns without "
+                                f"P{(tap + 8) % 16} falling")
+    return problems
+
+
+def counter_bit_problems(words, samples, bit_edges, name):
+    """Edges of each counter bit between the lap samples against the change
+    of the sampled word, so a lost, extra or late update on any bit fails."""
+    problems = []
+    for bit, times in enumerate(bit_edges):
+        times = np.asarray(times, dtype=float)
+        for index in range(1, len(words)):
+            count = int(np.sum((times > samples[index - 1]) & (times <= samples[index])))
+            expected = (words[index - 1] ^ words[index]) >> bit & 1
+            if count != expected:
+                problems.append(f"{name}{bit} changed {count} times in lap {index}, "
+                                f"{expected} expected, before {samples[index] * 1e9:.3f} ns")
+    return problems
+
+
+LOGGED_PINS = {"CKO": "CKO", "CKR": "CKR", "LOCK": "LOCK", "CAL_FAIL": "CAL_FAIL",
+               "LDO_EN": "LDO_EN", "RUN": "RUN"}
+
+
+def logged_changes(text, names=tuple(LOGGED_PINS)):
+    """Changes of the logic's outputs to the deck, from the run log: for
+    each name a list of (time in s, level). Unknown levels are left out."""
+    changes = {name: [] for name in names}
+    for line in text.splitlines():
+        # ngspice's progress lines carry no line break of their own
+        if "loop:" not in line:
+            continue
+        fields = line[line.index("loop:"):].split()
+        if len(fields) < 4 or fields[3] not in changes:
+            continue
+        if len(fields) != 5 or fields[2] != "ps":
+            raise BenchError(f"unreadable output line: {line.strip()}")
+        if fields[4].lower() in ("x", "z"):
+            continue
+        try:
+            changes[fields[3]].append((float(fields[1]) * 1e-12, int(fields[4])))
+        except ValueError:
+            raise BenchError(f"unreadable output line: {line.strip()}") from None
+    return changes
+
+
+def output_problems(name, changes, rises, falls, latency, start=0.0):
+    """Edges of a node driven by the logic through d_cosim against the
+    changes the logic made: each change must reach the node within latency,
+    with the right direction, and the node has no other edge after start."""
+    level, expected = None, []
+    for moment, value in changes:
+        if value != level and level is not None and moment > start:
+            expected.append((moment, value))
+        level = value
+    seen = sorted([(float(moment), 1) for moment in rises if moment > start]
+                  + [(float(moment), 0) for moment in falls if moment > start])
+    problems = []
+    for moment, value in expected:
+        match = [edge for edge in seen if edge[1] == value and moment <= edge[0] <= moment + latency]
+        if not match:
+            problems.append(f"{name} change to {value} at {moment * 1e9:.3f} ns never reached "
+                            "its node")
+        else:
+            seen.remove(match[0])
+    problems += [f"{name} {'rose' if value else 'fell'} at {moment * 1e9:.3f} ns with no change "
+                 "of the logic" for moment, value in seen]
+    return problems
+
+
+def counter_clocks(waves, vdd):
+    """Rising edges of P0 and P8 as the lap counters see them. Their
+    bridges switch at half the supply with no hysteresis, and a parked tap
+    need not sit below the edge finder's low level (P0 parks at 36 % of the
+    supply at ss_hot, where its ramp spans four stages), so the edges are
+    taken at the bridges' own level."""
+    return tuple(measure.crossings(waves["time"], waves[f"v(P{tap})"], vdd / 2, "rise")
+                 for tap in (0, 8))
+
+
 def behavioural_problems(waves, vdd, plan, log_text):
     """Edges of the behavioural ring, counters, DCO and divider against
-    their fitted periods."""
+    their fitted periods, and every output of the logic against its log."""
     td, n = plan["td"], plan["n"]
-    p0 = edges(waves, "P0", vdd)
-    p8 = edges(waves, "P8", vdd)
-    problems = lap_problems(p0, td)
+    rises = [edges(waves, f"P{tap}", vdd) for tap in range(16)]
+    falls = [edges(waves, f"P{tap}", vdd, "fall") for tap in range(16)]
+    p0, p8 = counter_clocks(waves, vdd)
+    problems = tap_problems(rises, falls, td)
+    problems += lap_problems(p0, td)
     settle = plan["t_cq"] + plan["tap_ramp"] + td
-    problems += counter_problems(word_at(waves, [f"A{bit}" for bit in range(8)],
-                                        p0[:-1] + settle, vdd), "A")
-    problems += counter_problems(word_at(waves, [f"B{bit}" for bit in range(8)],
-                                        p8[:-1] + settle, vdd), "B")
+    for name, clock in (("A", p0), ("B", p8)):
+        samples = clock[:-1] + settle
+        names = [f"{name}{bit}" for bit in range(8)]
+        words = word_at(waves, names, samples, vdd)
+        problems += counter_start_problems(words, name)
+        problems += counter_problems(words, name)
+        bit_edges = [edges(waves, bit_name, vdd, "both") for bit_name in names]
+        problems += counter_bit_problems(words, samples, bit_edges, name)
+
+    changes = logged_changes(log_text)
+    latency = COSIM_DELAY + max(plan["tap_ramp"], CTRL_EDGE) + OUTPUT_SLACK
+    for name, node in LOGGED_PINS.items():
+        # a pin may never move (CAL_FAIL), so its crossings may be none
+        level = waves[f"v({node})"]
+        problems += output_problems(
+            name, changes[name], measure.crossings(waves["time"], level, vdd / 2, "rise"),
+            measure.crossings(waves["time"], level, vdd / 2, "fall"), latency, LOG_START)
+
     codes = codes_from_log(log_text) + [plan["code"] / 128]
     cko = edges(waves, "CKO", vdd, "both")
     cko_rise = edges(waves, "CKO", vdd)
@@ -837,9 +1038,21 @@ def behavioural_problems(waves, vdd, plan, log_text):
     else:
         problems += half_period_problems(cko, td, codes, n)
         problems += divider_problems(cko_rise, ckr_rise, n)
-    log(f"settling run: {p0.size} ring laps, {cko_rise.size} CKO and {ckr_rise.size} CKR "
-        f"periods checked, codes {min(codes):.3f} to {max(codes):.3f}")
+    log(f"settling run: {p0.size} ring laps on all 16 taps, both counters bit by bit, "
+        f"{cko_rise.size} CKO and {ckr_rise.size} CKR periods checked, "
+        + ", ".join(f"{len(changes[name])} {name}" for name in LOGGED_PINS)
+        + f" changes of the logic matched to their nodes, codes {min(codes):.3f} to "
+        f"{max(codes):.3f}")
     return problems
+
+
+def vring_excursion(waves, start):
+    """Lowest and highest VRING from start to the end of the run."""
+    t, v = waves["time"], waves["v(VRING)"]
+    window = v[t >= start]
+    if window.size < 2:
+        raise BenchError("no VRING samples after the ring started")
+    return float(np.min(window)), float(np.max(window))
 
 
 def comparison_edges(waves, vdd, plan, count):
@@ -874,12 +1087,19 @@ def settle_figures(waves, vdd, plan, log_text):
     settled = result["settled"]
     log("settling run: every port error within 150 ps from edge "
         + (str(settled + 1) if settled is not None else "none"))
-    if not result["rose"]:
-        log("settling run: LOCK never rose")
-    else:
-        log(f"settling run: LOCK rose at {result['lock_time'] * 1e9:.2f} ns, first of its "
-            f"four errors at edge {result['lock_cycles']}, held to the end: {result['held']}, "
+    if result["rose"]:
+        log(f"settling run: LOCK held to the end: {result['held']}, its four errors start "
             f"before the port errors settled: {result['early']}")
+
+    start = first_after(edges(waves, "RUN", vdd), 0)
+    low, high = vring_excursion(waves, start)
+    result["vring"] = (low, high)
+    log(f"settling run: VRING {low:.7f} to {high:.7f} V from the ring's start to the end, "
+        f"excursion {(high - low) * 1e6:.3f} uV, {plan['vring'] * 1e3 - high * 1e3:+.3f} to "
+        f"{plan['vring'] * 1e3 - low * 1e3:+.3f} mV below the ring fit")
+    if max(abs(high - plan["vring"]), abs(low - plan["vring"])) > VRING_MATCH:
+        raise BenchError(f"VRING left the ring fit's {plan['vring']:.4f} V by more than "
+                         f"{VRING_MATCH * 1e3:.0f} mV")
 
     problems = behavioural_problems(waves, vdd, plan, log_text)
     for problem in problems[:10]:
@@ -1315,8 +1535,9 @@ def main(argv=None):
     # runs
     runs, plans = {}, {}
     if arguments.only in (None, "settle"):
+        sensitivity = ring_sensitivity(corner, state, ring, band)
         runs["settle"], plans["settle"] = settle_run(corner, ring, band, fit, state, n,
-                                                     settle_lag)
+                                                     settle_lag, sensitivity)
         transistors = count_transistors(deck_lines("settle.sp"),
                                         deck_sources(corner, ["ldo", "capture", "iobuf"]))
         log(f"settling run: preset code {plans['settle']['code'] / 128:.4f}, "
@@ -1378,9 +1599,8 @@ def main(argv=None):
                                 runs["settle"].log_text())
         log("settling run (behavioural ring, DCO, counters and fbdiv; schematic regulator, "
             "captures and iobuf):")
-        if settle["lock_cycles"] is not None:
-            log(f"lock_cycles = {settle['lock_cycles']}")
-            log(f"error_after_lock_ps = {settle['error_after_lock'] * 1e12:.1f}")
+        for line in lock_lines(settle):
+            log(line)
         log(f"settle_wall_s = {runs['settle'].wall:.0f}")
     if "ten" in results:
         ten = ten_figures(results["ten"], vdd, plans["ten"])

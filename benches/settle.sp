@@ -17,8 +17,6 @@
 * and the controller's LDO_EN only drives its own load.
 xldo  VDDA  VDDA  VRING  VSS  ldo
 .include ldo_state.sp
-* plain resistor drawing the behavioural ring's fitted current
-rring  VRING  VSS  {r_ring}
 
 * ---- Captures and iobuf ------------------------------------------------------
 
@@ -153,13 +151,86 @@ cg_cki      CKI      VSS  {pin_load + 5f}
 cg_ckf      CKF      VSS  {pin_load + 5f}
 cg_rst_n    RST_N    VSS  {pin_load + 5f}
 
-* ---- Controller and behavioural blocks ---------------------------------------
+* ---- Ring ---------------------------------------------------------------------
+
+* Phase of the ring's main edge in stages (1 V a stage). It advances at 1/t_d
+* once RUN rises, with t_d following VRING by the sensitivity of the ring fit.
+* The exponential keeps t_d positive at every VRING the operating point may
+* try. The integrator takes RUN's ramp, so the phase starts at its midpoint.
+* RUN is 0 V while the logic has not yet driven it (run_edge below): at the
+* bridge's usual half supply the phase crept for 3 ns before START rose.
+bphase  0      phase  I = {phase_cap / td_ring} * v(RUN) / {vsup}
++ * exp({-ring_k} * (v(VRING) - {vring_fit}))
+cphase  phase  0      {phase_cap}
+rphase  phase  0      1e15
+
+* Tap k rises where the phase passes k + 0.5 and falls eight stages later.
+* At zero phase the taps hold the parked state, P8 to P15 high.
+bp0   P0   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 0.5))))
+bp1   P1   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 1.5))))
+bp2   P2   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 2.5))))
+bp3   P3   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 3.5))))
+bp4   P4   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 4.5))))
+bp5   P5   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 5.5))))
+bp6   P6   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 6.5))))
+bp7   P7   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 7.5))))
+bp8   P8   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 8.5))))
+bp9   P9   VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 9.5))))
+bp10  P10  VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 10.5))))
+bp11  P11  VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 11.5))))
+bp12  P12  VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 12.5))))
+bp13  P13  VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 13.5))))
+bp14  P14  VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 14.5))))
+bp15  P15  VSS  V = {vsup / 2} * (1 + tanh({tap_gain} * sin({pi / 8} * (v(phase) - 15.5))))
+
+* The ring's mean current follows its stage delay.
+bring   VRING  VSS    I = {i_ring} * exp({-ring_k} * (v(VRING) - {vring_fit}))
+
+* ---- Lap counters ---------------------------------------------------------------
+
+* Two 8-bit LFSR counters in XSPICE logic, clocked by P0 and P8 through the
+* same bridges that feed the DCO. Both hold 0x01 while RUN is low. The hold
+* is taken from the RUN node that starts the phase, so the counters and the
+* ring start on the same crossing; from the logic's own RUN, counter A missed
+* the first P0 edge at ss_hot.
+.model lap_flop   d_dff       clk_delay={t_cq_gate} set_delay={gate_delay} reset_delay={gate_delay}
++ rise_delay={gate_delay} fall_delay={gate_delay} ic=0
+.model lap_first  d_dff       clk_delay={t_cq_gate} set_delay={gate_delay} reset_delay={gate_delay}
++ rise_delay={gate_delay} fall_delay={gate_delay} ic=1
+.model lap_xor    d_xor       rise_delay={gate_delay} fall_delay={gate_delay}
+.model lap_inv    d_inverter  rise_delay={gate_delay} fall_delay={gate_delay}
+
+arun_d  [RUN]  [d_run_ring]  to_logic
+ahold   d_run_ring  d_hold  lap_inv
+
+axa  [d_a7 d_a5 d_a4 d_a3]  d_a_in  lap_xor
+aa0   d_a_in  d_p0  d_hold  NULL    d_a0  NULL  lap_first
+aa1   d_a0     d_p0  NULL    d_hold  d_a1  NULL  lap_flop
+aa2   d_a1     d_p0  NULL    d_hold  d_a2  NULL  lap_flop
+aa3   d_a2     d_p0  NULL    d_hold  d_a3  NULL  lap_flop
+aa4   d_a3     d_p0  NULL    d_hold  d_a4  NULL  lap_flop
+aa5   d_a4     d_p0  NULL    d_hold  d_a5  NULL  lap_flop
+aa6   d_a5     d_p0  NULL    d_hold  d_a6  NULL  lap_flop
+aa7   d_a6     d_p0  NULL    d_hold  d_a7  NULL  lap_flop
+
+axb  [d_b7 d_b5 d_b4 d_b3]  d_b_in  lap_xor
+ab0   d_b_in  d_p8  d_hold  NULL    d_b0  NULL  lap_first
+ab1   d_b0     d_p8  NULL    d_hold  d_b1  NULL  lap_flop
+ab2   d_b1     d_p8  NULL    d_hold  d_b2  NULL  lap_flop
+ab3   d_b2     d_p8  NULL    d_hold  d_b3  NULL  lap_flop
+ab4   d_b3     d_p8  NULL    d_hold  d_b4  NULL  lap_flop
+ab5   d_b4     d_p8  NULL    d_hold  d_b5  NULL  lap_flop
+ab6   d_b5     d_p8  NULL    d_hold  d_b6  NULL  lap_flop
+ab7   d_b6     d_p8  NULL    d_hold  d_b7  NULL  lap_flop
+
+* ---- Controller, DCO and fbdiv ------------------------------------------------
 
 .model to_logic   adc_bridge  in_low={vsup / 2} in_high={vsup / 2} rise_delay={bridge} fall_delay={bridge}
 .model tap_edge   dac_bridge  out_low=0 out_high={vsup} out_undef={vsup / 2} t_rise={tap_ramp} t_fall={tap_ramp}
 .model cko_edge   dac_bridge  out_low=0 out_high={vsup} out_undef={vsup / 2} t_rise={cko_ramp} t_fall={cko_ramp}
 .model ckr_edge   dac_bridge  out_low=0 out_high={vsup} out_undef={vsup / 2} t_rise={ckr_ramp} t_fall={ckr_ramp}
 .model ctrl_edge  dac_bridge  out_low=0 out_high={vsup} out_undef={vsup / 2} t_rise={ctrl_edge} t_fall={ctrl_edge}
+.model run_edge   dac_bridge  out_low=0 out_high={vsup} out_undef=0 t_rise={ctrl_edge} t_fall={ctrl_edge}
 .model loop_logic d_cosim     simulation="ivlng" sim_args=["loop.vvp"] delay={cosim_delay}
 
 ain  [RST_N CKI CKF RTG FTG RQ31 RQ30 RQ29 RQ28 RQ27
@@ -176,21 +247,18 @@ ain  [RST_N CKI CKF RTG FTG RQ31 RQ30 RQ29 RQ28 RQ27
 + d_fq28 d_fq27 d_fq26 d_fq25 d_fq24 d_fq23 d_fq22 d_fq21 d_fq20 d_fq19
 + d_fq18 d_fq17 d_fq16 d_fq15 d_fq14 d_fq13 d_fq12 d_fq11 d_fq10 d_fq9
 + d_fq8 d_fq7 d_fq6 d_fq5 d_fq4 d_fq3 d_fq2 d_fq1 d_fq0]  to_logic
+atap [P15 P14 P13 P12 P11 P10 P9 P8 P7 P6 P5 P4 P3 P2 P1 P0]
++ [d_p15 d_p14 d_p13 d_p12 d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0]  to_logic
 alogic  [d_rst_n d_cki d_ckf d_rtg d_ftg d_rq31 d_rq30 d_rq29 d_rq28 d_rq27
 + d_rq26 d_rq25 d_rq24 d_rq23 d_rq22 d_rq21 d_rq20 d_rq19 d_rq18 d_rq17
 + d_rq16 d_rq15 d_rq14 d_rq13 d_rq12 d_rq11 d_rq10 d_rq9 d_rq8 d_rq7
 + d_rq6 d_rq5 d_rq4 d_rq3 d_rq2 d_rq1 d_rq0 d_fq31 d_fq30 d_fq29
 + d_fq28 d_fq27 d_fq26 d_fq25 d_fq24 d_fq23 d_fq22 d_fq21 d_fq20 d_fq19
 + d_fq18 d_fq17 d_fq16 d_fq15 d_fq14 d_fq13 d_fq12 d_fq11 d_fq10 d_fq9
-+ d_fq8 d_fq7 d_fq6 d_fq5 d_fq4 d_fq3 d_fq2 d_fq1 d_fq0]
-+ [d_p15 d_p14 d_p13 d_p12 d_p11 d_p10 d_p9 d_p8 d_p7 d_p6
-+ d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_b7 d_b6 d_b5 d_b4
-+ d_b3 d_b2 d_b1 d_b0 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2
-+ d_a1 d_a0 d_cko d_ckr d_ldo_en_b d_lock_b d_cal_fail_b]  loop_logic
-atap  [d_p15 d_p14 d_p13 d_p12 d_p11 d_p10 d_p9 d_p8
-+ d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0]
-+ [P15 P14 P13 P12 P11 P10 P9 P8
-+ P7 P6 P5 P4 P3 P2 P1 P0]  tap_edge
++ d_fq8 d_fq7 d_fq6 d_fq5 d_fq4 d_fq3 d_fq2 d_fq1 d_fq0 d_p15
++ d_p14 d_p13 d_p12 d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5
++ d_p4 d_p3 d_p2 d_p1 d_p0]
++ [d_cko d_ckr d_ldo_en_b d_lock_b d_cal_fail_b d_run]  loop_logic
 alap  [d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
 + d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0]
 + [B7 B6 B5 B4 B3 B2 B1 B0
@@ -198,6 +266,7 @@ alap  [d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
 acko  [d_cko]  [CKO]  cko_edge
 ackr  [d_ckr]  [CKR]  ckr_edge
 actl  [d_ldo_en_b d_lock_b d_cal_fail_b]  [ldo_en_b lock_b cal_fail_b]  ctrl_edge
+arun  [d_run]  [RUN]  run_edge
 
 * controller outputs through kit inverters
 xinv_ldo_en    LDO_EN    ldo_en_b    VDDB  VSS  sg13g2_inv_1
@@ -212,7 +281,10 @@ ck_cal_fail CAL_FAIL VSS  {pin_load}
 set num_threads=1
 set rndseed=1
 save v(REF_CLK) v(CKI) v(CKR) v(CKO) v(CKF) v(CLK_OUT) v(LOCK) v(CAL_FAIL) v(VRING)
-save v(P0) v(P8) v(A0) v(A1) v(A2) v(A3) v(A4) v(A5) v(A6) v(A7)
+save v(LDO_EN) v(RUN) v(phase)
+save v(P0) v(P1) v(P2) v(P3) v(P4) v(P5) v(P6) v(P7)
+save v(P8) v(P9) v(P10) v(P11) v(P12) v(P13) v(P14) v(P15)
+save v(A0) v(A1) v(A2) v(A3) v(A4) v(A5) v(A6) v(A7)
 save v(B0) v(B1) v(B2) v(B3) v(B4) v(B5) v(B6) v(B7)
 tran $&t_step $&t_stop 0 $&t_step
 write settle.raw

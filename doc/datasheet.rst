@@ -573,23 +573,37 @@ run.
 
 6.6 Closed loop
    The loop bench runs the specification's two-run form at N = 8 on plain
-   ngspice decks. The settling run has the behavioural ring, DCO, lap
-   counters and fbdiv (model/loop_behav.sv) fitted to transistor runs of
-   the ring, DCO and divider at the same corner, with the regulator, both
-   captures and iobuf as transistors (851 transistors in the deck) and the
-   controller through d_cosim. It starts from the preset code C/2N with CKR
-   2 ns late and runs 16 reference cycles. The ten-cycle run has every
+   ngspice decks. The settling run has a behavioural ring, DCO, lap
+   counters and fbdiv fitted to transistor runs of the ring, DCO and
+   divider at the same corner, with the regulator, both captures and iobuf
+   as transistors (851 transistors in the deck). The ring is an analog
+   phase integrator on VRING whose stage delay follows VRING with the
+   sensitivity fitted at the corner (-0.354 %/mV at tt) and whose current
+   follows its delay, so the transistor regulator is in the loop. The lap
+   counters are XSPICE flops clocked through the tap bridges and released
+   by the same RUN crossing that starts the phase. Only the controller,
+   DCO and fbdiv run in d_cosim, because two output batches in one call of
+   d_cosim withdrew the first batch's changes when the ring and counters
+   ran there (Design failures, section 7.13). Every tap, every counter bit
+   from its first word and every logic output is checked against the run,
+   and a lost or extra update fails it. The run starts from the preset
+   code C/2N, taken at the regulator's own VRING, with CKR 2 ns late, and
+   runs 32 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
-   same deck. The table gives the figures that the whole CI run of
-   910d16b printed.
+   same deck. The table gives the settling runs of this revision, made by
+   hand with the loop bench's code (five runs at once on 8 cores), and the
+   ten-cycle figures that the whole CI run of 910d16b printed.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
-   LOCK in the settling run       edge 4, held   edge 4, held   edge 4, held
-   Largest error after lock (ps)  36.0           97.9           98.9
-   Settling run wall time (s)     3273           2877           3133
+   LOCK pin in the settling run   after edge 7,  after edge 7,  after edge 10,
+                                  held           held           held
+   lock_cycles (reference cycles) 4              4              7
+   Largest error after lock (ps)  41.1           96.3           74.8
+   VRING excursion (uV)           0.075          0.054          0.062
+   Settling run wall time (s)     2880           2609           3125
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
@@ -600,18 +614,26 @@ run.
    ============================== ============== ============== ==============
 
    In every settling run the first two port errors carry the 2 ns start
-   lag, the third falls within the one-shot shift, and from the fourth edge
-   every error stays within the figure above. At tt the errors from the
-   fourth edge were -36, -29, -22, -15, -8, -1, 7, 14, 21, 29, 36, -27 and
-   -20 ps. At ff_cold the ring's START-to-P0 delay (92 ps) is shorter than
-   the bridge and d_cosim latency, so the behavioural ring starts late by
-   the difference, which moves every tap and counter alike.
+   lag and the third falls within the one-shot shift. At tt and ss_hot
+   every error from the fourth edge stays within the figure above; at tt
+   the errors from the fourth edge were -35, 14, -7, -36, 26, -8, -32, 27,
+   -3, -23, 37 ps and on within 41 ps to the 32nd. At ff_cold the shift
+   left -278 ps, and the errors ran -227, -109 and -55 ps before they
+   stayed within 75 ps from the sixth edge, so the four errors behind LOCK
+   start at edge 7. The ring's START-to-P0 delay at ff_cold (92.6 ps) now
+   covers the bridge, d_cosim and half-stage path to the phase (87 ps), so
+   the behavioural ring starts on time at every corner.
 
    The settling run at tt was also made by hand at N = 4, 5 and 7 with the
    present gain table and the same 2 ns start lag (loop bench with
    ``--n``, about 65 min each), on the previous settling deck, with the
    ring and counters in d_cosim and 16 cycles, and on the previous
    controller, which made no second shift. The table gives the figures.
+   On this revision's deck and controller the run at N = 5 (32 cycles,
+   2781 s by hand) gave the errors 1998, 1982, -4571, 734 and 726 ps, made
+   the second shift after edge 5 (4433 ps at edge 6, while it ran), and
+   then stayed within 71.0 ps from edge 7, with
+   LOCK after edge 10 (lock_cycles 7), and lost no update over 1145 laps.
 
    ====== ============= ================ ======================================
    N      LOCK          Error after lock First errors (ps)
@@ -635,10 +657,12 @@ run.
    was lost between Icarus and ngspice. The reference edge at 605 ns falls
    in that lap. The repeat on this revision lost the same update at the
    same lap, so the loss could be reproduced. Its cause was then found in
-   d_cosim (Design failures, section 7.13). A settling deck with the ring
-   and counters out of d_cosim lost no update at tt, but started its
-   counters a lap apart at ss_hot and was not taken (section 7.15), so
-   this settling run still has them in d_cosim.
+   d_cosim (Design failures, section 7.13), and the ring and counters left
+   it. A first deck without them started its counters a lap apart at
+   ss_hot (section 7.15); with its start mended, the runs by hand on this
+   revision at N = 8 with start lags of +2 ns and +1 ns (32 cycles, 2880
+   and 2973 s) raised LOCK after edge 7 with lock_cycles 4 and held 41.1
+   and 69.0 ps after lock, with no lost update over 1144 laps.
 
    The ten-cycle deck holds 2740 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps

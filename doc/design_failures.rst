@@ -872,7 +872,8 @@ were on schematics with junction areas and estimated wire loads.
    DCO and fbdiv in d_cosim, was built and checked every tap edge, every
    counter bit lap by lap and every change of the logic's outputs. It lost
    no update in four runs at tt (N = 8 and 5) and locked at edge 4 with
-   60.7 ps at tt over 32 cycles, but it was not taken, because of 7.15.
+   60.7 ps at tt over 32 cycles. It was first taken back out because of
+   7.15, and is taken with the start mended there.
 
 7.14 Settling run started with a frequency error
    The first 32-cycle settling run with the ring on VRING (tt, N = 8, 2 ns
@@ -890,13 +891,39 @@ were on schematics with junction areas and estimated wire loads.
    The same deck at ss_hot (N = 8, 32 cycles) never held lock. The
    reference counts alternated 613, 597 and 581 against the ring's 597.1,
    because counter B ran one lap ahead of counter A, so every stamp read
-   from A (tap positions 7 to 14) was one lap short. The ring's phase
-   advances with the analog ramp of RUN, and at ss_hot it passed 0.5 of a
-   stage (the first P0 edge, at 0.93 of a stage when RUN crossed its logic
-   threshold, against 0.44 at tt) while the digital RUN still held the
-   counters, so A missed its first clock and B did not. The controller's
-   sum of eight counts was then 2 LSB high, and the relock after LOCK
-   fell loaded H = 37.44 for 37.31, about 130 ps a cycle. The deck was
-   taken back out, and the earlier settling run (ring and counters in
-   d_cosim, 16 cycles) stays in the loop bench until the counters start
-   on the ring's own first edges.
+   from A (tap positions 7 to 14) was one lap short. The controller's sum
+   of eight counts was then 2 LSB high, and the relock after LOCK fell
+   loaded H = 37.44 for 37.31, about 130 ps a cycle. The deck was first
+   taken back out.
+
+   Cause, from a two-cycle run of the same deck at ss_hot: RUN sat at half
+   the supply from 25 ps to 3.11 ns, where START rose. The logic drives
+   RUN through a delay of T_START (111 ps at ss_hot), so RUN is unknown
+   until then, and the bridge puts an unknown at half the supply. Its
+   change from unknown to 0 never reached the node, and the bench's check
+   of the logic's outputs starts at 1 ns. The phase integrator crept at a
+   fraction of its rate over those 3 ns, and P0 rose at 0.106 ns, while
+   the counters were held by the logic's own RUN, still unknown. Counter
+   A missed that edge, and B, whose first rising edge comes eight stages
+   later, did not.
+
+   Fix: RUN's bridge puts 0 V for an unknown, and the counters' hold is
+   taken from the RUN node that drives the phase, through the same kind of
+   bridge as the taps, so the counters are released at the crossing that
+   starts the ring (phase 0.10 of a stage at RUN's midpoint at ss_hot,
+   0.4 of a stage before P0 rises). The bench now checks that each
+   counter's word after its first clock edge is one step on from 0x01, so
+   a counter that misses or gains the first edge fails the run (unit test
+   on lap words). The two-cycle run then stepped A at the first P0 edge
+   and B at the first P8 edge.
+
+   The first 32-cycle run at ss_hot with the fix held lock, but the bench
+   failed it with counter A reading 0x04 after its first clock edge. The
+   counter was right: the bench's edge finder counts an edge only from
+   below 30 % of the supply, and the parked P0 sits at 36 % at ss_hot,
+   where the tap ramp spans four stages, so the check missed the first P0
+   edge and sampled a lap late. The check now takes the counters' clocks
+   at half the supply with no hysteresis, as their bridges do (unit test
+   with a tap parked at 0.41 V). By hand on this revision (N = 8, 2 ns
+   lag) the runs then held lock at tt, ss_hot and ff_cold with no lost or
+   extra update (Datasheet, section 6.6).

@@ -304,8 +304,8 @@ configuration is named in the last column.
    * - 41
      - The settling run ended one to four edges after LOCK rose.
      - hides failures
-     - The settling run lasts 16 reference cycles, and staying in lock is judged on the port
-       errors.
+     - The settling run lasts 32 reference cycles (16 when this row was closed), and staying
+       in lock is judged on the port errors.
      - Loop bench, settling run.
 
 The write of N while locked (row 23) changed the architecture, and it was
@@ -519,32 +519,33 @@ the runs named there, made on this revision's schematics or on the model.
      - hides failures
      - Cause found in the d_cosim code model of ngspice 45: two output batches posted in one
        call withdraw the first batch's changes, which are then never sent again (design
-       failures 7.13). A deck with the ring and counters out of d_cosim, checking every tap,
-       counter bit and logic output, lost no update at tt but started its counters a lap
-       apart at ss_hot and never held lock there, so it was not taken (7.15). Open as
-       ``settle-cosim``.
-     - Loop bench, settling run at every corner.
+       failures 7.13). The ring is now an analog phase integrator and the counters XSPICE
+       flops, out of d_cosim. RUN is 0 V until the logic drives it, and the counters'
+       hold is taken from the RUN node that starts the phase, so both counters start on the
+       ring's first edges (7.15). Every tap, every counter bit from its first word and every
+       logic output is checked against the run.
+     - Loop bench, settling run at every corner. By hand at tt: N = 8 with lags +1 and +2 ns
+       and N = 5, no lost or extra update over 1144 and 1145 laps (LOCK after edge 7 with 69.0 and 41.1 ps, and after edge 10 with 71.0 ps).
    * - 61
      - The settling run's ring was a fixed resistor whose delay ignored VRING, and T_CQ was
        floored to whole t_d.
      - fidelity
-     - Built in the deck of row 60 (stage delay exponential in VRING with the sensitivity
-       fitted at the corner, current following delay, T_CQ at its fitted value) and taken out
-       with it. Open as ``settle-regulator``.
-     - Loop bench, VRING's excursion.
+     - The stage delay follows VRING exponentially with the sensitivity fitted at the corner,
+       and the ring's current follows its delay. T_CQ takes its fitted value, now that the
+       counters are off the tap grid, so it is never early.
+     - Loop bench prints VRING's excursion (0.075, 0.054 and 0.062 uV at tt, ss_hot and ff_cold, N = 8, by hand).
    * - 62
      - Staying in lock was shown for 9 edges while the dither's sawtooth still rose.
      - hides failures
-     - The deck of row 60 ran 32 cycles (tt, N = 8: LOCK at edge 4, 60.7 ps after lock, in
-       2960 s) and was taken out with it. Open as ``settle-cycles``.
+     - The settling run lasts 32 cycles.
      - Loop bench.
    * - 63
      - lock_cycles and error_after_lock_ps printed when LOCK fell again, and the early-LOCK
        check was one edge short.
      - hides failures
-     - Written with the deck of row 60 and taken out with it, because the bench code and the
-       deck changed together. Open as ``settle-lock-print``.
-     - Unit tests with LOCK on time, one edge early, falling again and never rising.
+     - Both printed only when LOCK held to the end, with the edge at which the pin rose, and
+       the check compares ``first < settled``.
+     - Unit tests: LOCK on time, one edge early, falling again, never rising.
    * - 64
      - blocks.py looked only for lines starting with ERROR, and a failed meas kept its old value.
      - hides failures
@@ -575,8 +576,8 @@ the runs named there, made on this revision's schematics or on the model.
        answer with the function under test, a raises block held two calls, a lock test passed
        a window with a 400 ps edge.
      - hides failures
-     - The parse and tracker tests have answers of their own, and a raises block of the
-       shift figures that held two calls is split in two. The lock test is open with row 63.
+     - The parse, tracker and lock tests have answers of their own, and a raises block of the
+       shift figures that held two calls is split in two.
      - pytest.
    * - 69
      - The one-shot shift and the largest kick had never run on the transistor DCO and fbdiv.

@@ -1,6 +1,6 @@
 `default_nettype none
 // ============================================================================
-// loop_behav.sv            Behavioural ring, counters, DCO and fbdiv
+// loop_behav.sv            Behavioural ring, DCO and fbdiv
 // ============================================================================
 
 `timescale 1ps/1fs
@@ -52,35 +52,6 @@ module orgat_ring_behav #(
 
     assign #(T_CA) CA = P[0];
     assign #(T_CA) CB = P[8];
-endmodule
-
-// ---- Lap counters ----------------------------------------------------------
-
-module orgat_lapcount_behav #(
-    parameter real T_CQ = 60.0
-) (
-    input            CA,
-    input            CB,
-    input            RSTN,
-    output reg [7:0] A,
-    output reg [7:0] B
-);
-    function automatic [7:0] lfsr_next(input [7:0] q);
-        lfsr_next = {q[6:0], q[7] ^ q[5] ^ q[4] ^ q[3]};
-    endfunction
-
-    initial begin
-        A = 8'h01;
-        B = 8'h01;
-    end
-
-    always @(negedge RSTN) begin
-        A <= #(T_CQ) 8'h01;
-        B <= #(T_CQ) 8'h01;
-    end
-
-    always @(posedge CA) if (RSTN) A <= #(T_CQ) lfsr_next(A);
-    always @(posedge CB) if (RSTN) B <= #(T_CQ) lfsr_next(B);
 endmodule
 
 // ---- DCO -------------------------------------------------------------------
@@ -283,13 +254,7 @@ endmodule
 // ---- Settling run ----------------------------------------------------------
 
 module orgat_settle #(
-    parameter real    TD0         = 47.0,
-    parameter real    TD1         = 61.0,
-    parameter real    TD2         = 79.0,
-    parameter real    TD3         = 103.0,
     parameter real    T_START     = 60.0,
-    parameter real    T_CA        = 0.0,
-    parameter real    T_CQ        = 60.0,
     parameter integer FIRST_ARM   = 2,
     parameter real    T_OUT       = 80.0,
     parameter real    T_CKR       = 60.0,
@@ -300,9 +265,8 @@ module orgat_settle #(
     input  [4:0]  ctl_in,
     input  [31:0] ref_bank,
     input  [31:0] fb_bank,
-    output [15:0] taps,
-    output [15:0] laps,
-    output [4:0]  ctl_out
+    input  [15:0] taps,
+    output [5:0]  ctl_out
 );
     wire        RST_N, CKI, CKF, REFTG, FBTG;
     wire        REG_WE;
@@ -315,15 +279,20 @@ module orgat_settle #(
     wire [6:0]  HF;
     wire [3:0]  N;
     wire [2:0]  M;
-    wire        CA, CB, CKO, CKR;
-    wire [7:0]  A, B;
+    wire        CA, CB, CKO, CKR, RUN;
 
     assign {RST_N, CKI, CKF, REFTG, FBTG} = ctl_in;
 
+    // The ring and its lap counters are analog and XSPICE parts of the deck.
+    // RUN starts the ring's phase, and CA and CB are taps P0 and P8. RUN is
+    // low while START is still unknown, so the phase stays parked.
+    assign #(T_START) RUN = (START === 1'b1);
+    assign CA = taps[0];
+    assign CB = taps[8];
+
     // Controller outputs leave inverted, and a kit inverter in the deck
     // restores them.
-    assign laps    = {B, A};
-    assign ctl_out = {CKO, CKR, ~LDO_EN, ~LOCK, ~CAL_FAIL};
+    assign ctl_out = {CKO, CKR, ~LDO_EN, ~LOCK, ~CAL_FAIL, RUN};
 
     orgat_reg_writer #(
         .ADDR0 (3'd6), .DATA0 (SETTLE_WORD),
@@ -358,17 +327,6 @@ module orgat_settle #(
         .REG_RDATA (REG_RDATA)
     );
 
-    orgat_ring_behav #(
-        .TD0 (TD0), .TD1 (TD1), .TD2 (TD2), .TD3 (TD3),
-        .T_START (T_START), .T_CA (T_CA)
-    ) ring (
-        .START (START), .BAND (BAND), .P (taps), .CA (CA), .CB (CB)
-    );
-
-    orgat_lapcount_behav #(.T_CQ (T_CQ)) lapcount (
-        .CA (CA), .CB (CB), .RSTN (START), .A (A), .B (B)
-    );
-
     orgat_dco_behav #(.FIRST_ARM (FIRST_ARM), .T_OUT (T_OUT)) dco (
         .P (taps), .CA (CA), .CB (CB), .HI (HI), .HF (HF),
         .REQ (REQ), .RSTN (DRSTN), .CKO (CKO)
@@ -378,10 +336,15 @@ module orgat_settle #(
         .CKF (CKF), .N (N), .M (M), .REQ (REQ), .RSTN (DRSTN), .CKR (CKR)
     );
 
-    // run log
+    // run log, with every output the deck receives, for the bench's check
+    // that each change reaches its node
     always @(REQ)      $display("loop: %0.0f ps REQ HI %0d HF %0d N %0d M %0d", $realtime, HI, HF, N, M);
     always @(LOCK)     $display("loop: %0.0f ps LOCK %0d", $realtime, LOCK);
     always @(CAL_FAIL) $display("loop: %0.0f ps CAL_FAIL %0d", $realtime, CAL_FAIL);
+    always @(LDO_EN)   $display("loop: %0.0f ps LDO_EN %0d", $realtime, LDO_EN);
+    always @(RUN)      $display("loop: %0.0f ps RUN %0d", $realtime, RUN);
+    always @(CKO)      $display("loop: %0.0f ps CKO %0d", $realtime, CKO);
+    always @(CKR)      $display("loop: %0.0f ps CKR %0d", $realtime, CKR);
 endmodule
 
 // ---- Ten-cycle transistor run ----------------------------------------------

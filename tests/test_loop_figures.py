@@ -57,14 +57,22 @@ def test_first_of_four_counts():
     assert result["error_after_lock"] == pytest.approx(240 * PS)
 
 
+def test_lock_edge():
+    # LOCK rises after reference edge 7 when its four errors start at edge 4
+    ref, errors = comparison(SETTLING)
+    result = loop.lock_figures(ref, errors, lock_after(ref, 3), [], True)
+    assert result["lock_edge"] == 7
+    assert result["lock_time"] == pytest.approx(ref[6] + T / 2 + 0.2 * NS)
+
+
 def test_lock_one_edge_early():
-    # LOCK one edge early takes in the 300 ps of edge 3, which the error
-    # after lock shows, while the port errors had settled before it rose
+    # LOCK one edge early takes in the 300 ps of edge 3, so it fails
     ref, errors = comparison(SETTLING)
     result = loop.lock_figures(ref, errors, lock_after(ref, 2), [], True)
-    assert result["lock_cycles"] == 3
+    assert result["settled"] == 3
+    assert result["lock_cycles"] == 3 and result["lock_edge"] == 6
     assert result["error_after_lock"] == pytest.approx(300 * PS)
-    assert not result["early"]
+    assert result["early"] and not result["ok"]
 
 
 def test_lock_one_edge_late():
@@ -84,11 +92,16 @@ def test_lock_before_the_port_errors_settle_fails():
     assert result["settled"] == bad + 1
     assert result["error_after_lock"] == pytest.approx(400 * PS)
     assert result["early"] and not result["ok"]
-    # one edge later LOCK rises after that edge, so the port check passes,
-    # and the 400 ps is still among the errors after lock
+    # one edge later the 400 ps edge is still among LOCK's four, so it fails
     late = loop.lock_figures(ref, errors, lock_after(ref, 4), [], True)
-    assert not late["early"] and late["ok"]
+    assert late["lock_cycles"] == 5
     assert late["error_after_lock"] == pytest.approx(400 * PS)
+    assert late["early"] and not late["ok"]
+    # four errors from the edge after it pass, with the 20 ps that follow
+    clear = loop.lock_figures(ref, errors, lock_after(ref, bad + 1), [], True)
+    assert clear["lock_cycles"] == bad + 2
+    assert clear["error_after_lock"] == pytest.approx(20 * PS)
+    assert not clear["early"] and clear["ok"]
 
 
 def test_error_after_lock_either_order():
@@ -116,6 +129,39 @@ def test_lock_falling_or_low_at_the_end_fails():
     # a fall before the rise is the reset level, not a loss of lock
     before = loop.lock_figures(ref, errors, rise, [1 * NS], True)
     assert before["held"] and before["ok"]
+
+
+def test_lock_lines_on_time():
+    ref, errors = comparison(SETTLING)
+    lines = loop.lock_lines(loop.lock_figures(ref, errors, lock_after(ref, 3), [], True))
+    assert "after reference edge 7" in lines[0] and "at edge 4" in lines[0]
+    assert lines[1:] == ["lock_cycles = 4", "error_after_lock_ps = 120.0"]
+
+
+def test_lock_lines_after_a_fall():
+    # LOCK rose at edge 7 and fell two cycles later: the rise is printed,
+    # the figures are not
+    ref, errors = comparison(SETTLING)
+    rise = lock_after(ref, 3)
+    result = loop.lock_figures(ref, errors, rise, [rise[0] + 2 * T], True)
+    lines = loop.lock_lines(result)
+    assert "after reference edge 7" in lines[0]
+    assert len(lines) == 2 and "not given" in lines[1]
+    assert not any(line.startswith(("lock_cycles", "error_after_lock")) for line in lines)
+
+
+def test_lock_lines_one_edge_early():
+    # an early LOCK that holds prints its figures, and the row judges them
+    ref, errors = comparison(SETTLING)
+    lines = loop.lock_lines(loop.lock_figures(ref, errors, lock_after(ref, 2), [], True))
+    assert "after reference edge 6" in lines[0]
+    assert lines[1:] == ["lock_cycles = 3", "error_after_lock_ps = 300.0"]
+
+
+def test_lock_lines_without_lock():
+    ref, errors = comparison(SETTLING)
+    lines = loop.lock_lines(loop.lock_figures(ref, errors, [], [], False))
+    assert len(lines) == 1 and "never rose" in lines[0]
 
 
 def test_no_lock():
@@ -155,6 +201,162 @@ def lfsr_words(count, start=1):
     return words
 
 
+def ring_edges(laps, start=1 * NS):
+    """Rising and falling edges of the 16 taps for the given laps."""
+    rises = [start + tap * TD + 16 * TD * np.arange(laps) for tap in range(16)]
+    falls = [rises[(tap + 8) % 16] for tap in range(16)]
+    return rises, falls
+
+
+def test_taps():
+    rises, falls = ring_edges(20)
+    assert loop.tap_problems(rises, falls, TD) == []
+
+
+def test_tap_rise_lost_or_extra():
+    rises, falls = ring_edges(20)
+    lost = [np.delete(times, 7) if tap == 5 else times for tap, times in enumerate(rises)]
+    problems = loop.tap_problems(lost, falls, TD)
+    assert any("P6 rose" in problem and "2.00 t_d after P4" in problem for problem in problems)
+    extra = [np.sort(np.append(times, times[3] + 0.5 * TD)) if tap == 11 else times
+             for tap, times in enumerate(rises)]
+    assert any("0.50 t_d after P11" in problem for problem in loop.tap_problems(extra, falls, TD))
+
+
+def test_tap_fall_lost_or_moved():
+    rises, falls = ring_edges(20)
+    lost = [np.delete(times, 9) if tap == 2 else times for tap, times in enumerate(falls)]
+    problems = loop.tap_problems(rises, lost, TD)
+    assert len(problems) == 1 and problems[0].startswith("P10 rose") and "P2 falling" in problems[0]
+    moved = [times + (0.4 * TD if tap == 13 else 0) for tap, times in enumerate(falls)]
+    problems = loop.tap_problems(rises, moved, TD)
+    assert all("P13 fell" in problem or "P5 rose" in problem for problem in problems)
+    assert sum("P13 fell" in problem for problem in problems) == 20
+
+
+def test_taps_swapped():
+    rises, falls = ring_edges(4)
+    rises[3], rises[4] = rises[4], rises[3]
+    problems = loop.tap_problems(rises, falls, TD)
+    assert any("P4 rose" in problem and "after P2" in problem for problem in problems)
+
+
+def counter_run(words, lap=16 * TD, delay=3 * TD):
+    """Bit edges of a counter that takes each word delay after its clock,
+    and the lap samples between."""
+    clocks = 1 * NS + lap * np.arange(len(words))
+    bit_edges = [[] for _ in range(8)]
+    for index in range(1, len(words)):
+        for bit in range(8):
+            if (words[index - 1] ^ words[index]) >> bit & 1:
+                bit_edges[bit].append(clocks[index] + delay)
+    return clocks + delay + TD, bit_edges
+
+
+def test_counter_bits():
+    words = lfsr_words(30)
+    samples, bit_edges = counter_run(words)
+    assert loop.counter_bit_problems(words, samples, bit_edges, "A") == []
+
+
+def test_counter_bit_update_lost():
+    # as on B in design failures 7.12: bits 1 and 3 miss the update to 0x0C
+    # and show it one lap late
+    words = [0x03, 0x06, 0x0C, 0x19, 0x32, 0x64]
+    samples, bit_edges = counter_run(words)
+    for bit in (1, 3):
+        bit_edges[bit] = [moment + 16 * TD if samples[1] < moment <= samples[2] else moment
+                          for moment in bit_edges[bit]]
+    problems = loop.counter_bit_problems(words, samples, bit_edges, "B")
+    assert [problem.split(", before")[0] for problem in problems] == [
+        "B1 changed 0 times in lap 2, 1 expected", "B1 changed 1 times in lap 3, 0 expected",
+        "B3 changed 0 times in lap 2, 1 expected", "B3 changed 1 times in lap 3, 0 expected"]
+
+
+def test_counter_bit_glitch():
+    words = lfsr_words(12)
+    samples, bit_edges = counter_run(words)
+    bit_edges[6] = sorted(bit_edges[6] + [samples[4] + 2 * TD, samples[4] + 3 * TD])
+    problems = loop.counter_bit_problems(words, samples, bit_edges, "A")
+    assert len(problems) == 1 and problems[0].startswith("A6 changed 2 times in lap 5")
+
+
+def test_logged_changes():
+    changes = loop.logged_changes((CASES / "loop_settle_outputs_log.txt").read_text())
+    assert changes["CKO"] == [(0.0, 0), (pytest.approx(47014.0 * PS), 1),
+                              (pytest.approx(49522.0 * PS), 0)]
+    assert changes["LOCK"] == [(0.0, 0), (pytest.approx(365327.0 * PS), 1)]
+    assert changes["RUN"] == [(0.0, 0), (pytest.approx(2478.0 * PS), 1)]
+    assert changes["CAL_FAIL"] == [(0.0, 0)]
+
+
+def test_logged_changes_garbled():
+    with pytest.raises(BenchError):
+        loop.logged_changes((CASES / "loop_settle_outputs_garbled.txt").read_text())
+
+
+LATENCY = 150 * PS
+
+
+def test_output_changes_reach_their_node():
+    changes = [(0.0, 0), (10 * NS, 1), (12 * NS, 0), (14 * NS, 1)]
+    rises = [10 * NS + 40 * PS, 14 * NS + 40 * PS]
+    falls = [12 * NS + 45 * PS]
+    assert loop.output_problems("CKO", changes, rises, falls, LATENCY, 1 * NS) == []
+
+
+def test_output_change_lost():
+    changes = [(0.0, 0), (10 * NS, 1), (12 * NS, 0), (14 * NS, 1)]
+    problems = loop.output_problems("CKO", changes, [10 * NS + 40 * PS], [12 * NS + 45 * PS],
+                                    LATENCY, 1 * NS)
+    assert problems == ["CKO change to 1 at 14.000 ns never reached its node"]
+
+
+def test_output_change_late_wrong_or_extra():
+    changes = [(0.0, 0), (10 * NS, 1), (12 * NS, 0)]
+    late = loop.output_problems("CKR", changes, [10 * NS + 400 * PS], [12 * NS + 45 * PS],
+                                LATENCY, 1 * NS)
+    assert len(late) == 2 and "never reached" in late[0] and "rose at 10.400" in late[1]
+    wrong = loop.output_problems("CKR", changes, [10 * NS + 40 * PS, 12 * NS + 45 * PS], [],
+                                 LATENCY, 1 * NS)
+    assert len(wrong) == 2 and "change to 0 at 12.000" in wrong[0]
+    extra = loop.output_problems("LOCK", changes, [10 * NS + 40 * PS, 20 * NS],
+                                 [12 * NS + 45 * PS, 19 * NS], LATENCY, 1 * NS)
+    assert extra == ["LOCK fell at 19.000 ns with no change of the logic",
+                     "LOCK rose at 20.000 ns with no change of the logic"]
+
+
+def test_vring_excursion():
+    t = np.linspace(0, 100 * NS, 1001)
+    v = 0.856 + 0.002 * np.sin(t / (5 * NS)) * (t > 20 * NS) - 0.01 * (t < 10 * NS)
+    low, high = loop.vring_excursion({"time": t, "v(VRING)": v}, 20 * NS)
+    assert low == pytest.approx(0.854, abs=2e-5) and high == pytest.approx(0.858, abs=2e-5)
+    with pytest.raises(BenchError):
+        loop.vring_excursion({"time": t, "v(VRING)": v}, 200 * NS)
+
+
+def test_stage_sensitivity():
+    # the tt ring fits: 70.19 ps at 0.8563 V and 65.42 ps at 0.8761 V
+    base = {"td": 70.19 * PS, "vring": 0.8563}
+    moved = {"td": 65.42 * PS, "vring": 0.8761}
+    assert loop.stage_sensitivity(base, moved) == pytest.approx(-0.003432, abs=2e-6)
+    assert loop.stage_sensitivity(moved, base) == pytest.approx(-0.003682, abs=2e-6)
+    lower = {"td": 75.60 * PS, "vring": 0.8365}
+    assert loop.stage_sensitivity(base, lower) == pytest.approx(-0.003892, abs=2e-6)
+
+
+def test_stage_sensitivity_refused():
+    base = {"td": 70.19 * PS, "vring": 0.8563}
+    with pytest.raises(BenchError):
+        loop.stage_sensitivity(base, {"td": 70.0 * PS, "vring": 0.8565})
+    with pytest.raises(BenchError):
+        loop.stage_sensitivity(base, {"td": 72.0 * PS, "vring": 0.8763})
+    with pytest.raises(BenchError):
+        loop.stage_sensitivity(base, {"td": float("nan"), "vring": 0.8763})
+    with pytest.raises(BenchError):
+        loop.stage_sensitivity(base, {"td": 65.0 * PS, "vring": float("nan")})
+
+
 def test_lfsr_sequence():
     words = lfsr_words(300)
     # x^8 + x^6 + x^5 + x^4 + 1 is maximal: 255 states, then the start again
@@ -171,6 +373,39 @@ def test_counter_words():
     assert loop.counter_problems(words, "A") == []
     assert len(loop.counter_problems(words[:10] + words[11:], "A")) == 1
     assert len(loop.counter_problems(words[:10] + [words[9]] + words[10:], "B")) == 1
+
+
+def test_counter_start():
+    # the word after the first edge is one step on from the held 0x01
+    words = lfsr_words(30)[1:]
+    assert loop.counter_start_problems(words, "A") == []
+    # a counter that missed the first edge (ss_hot, failure note 7.15)
+    missed = loop.counter_start_problems(lfsr_words(30), "A")
+    assert len(missed) == 1 and "0x01" in missed[0] and "0x02 expected" in missed[0]
+    # one that took an extra edge, on counter B
+    extra = loop.counter_start_problems(lfsr_words(30)[2:], "B")
+    assert len(extra) == 1 and "counter B read 0x04" in extra[0]
+    assert loop.counter_start_problems([], "A") == ["counter A has no word after the ring's "
+                                                    "first lap"]
+
+
+def test_counter_clocks_from_a_parked_level():
+    # P0 parks at 0.41 V of 1.14 V, as at ss_hot, rises at 3.0 ns, falls
+    # to 0 V at 3.5 ns and rises again at 4.0 ns; P8 parks high, falls at
+    # 3.0 ns and rises at 3.5 ns
+    t = np.linspace(0, 5 * NS, 5001)
+    p0 = np.where(t > 3 * NS, 1.14, 0.41)
+    p0 = np.where((t > 3.5 * NS) & (t < 4 * NS), 0.0, p0)
+    p8 = np.where((t > 3 * NS) & (t < 3.5 * NS), 0.0, 0.73)
+    p8 = np.where(t > 3.5 * NS, 1.14, p8)
+    waves = {"time": t, "v(P0)": p0, "v(P8)": p8}
+    clock_a, clock_b = loop.counter_clocks(waves, 1.14)
+    assert np.allclose(clock_a, [3 * NS, 4 * NS], atol=2e-12)
+    assert np.allclose(clock_b, [3.5 * NS], atol=2e-12)
+    # the edge finder with its hysteresis misses the first P0 edge
+    assert loop.edges(waves, "P0", 1.14).size == 1
+    with pytest.raises(KeyError):
+        loop.counter_clocks({"time": t, "v(P0)": p0}, 1.14)
 
 
 def test_half_periods():

@@ -55,8 +55,8 @@ section named in the last column.
 | Logic bench | 498 failed checks in 28 of 74 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
-| Lock cycles | 4 at every corner (N = 8); at tt by hand 4, 9 and 4 at N = 4, 5 and 7 | loop bench, settling run | 10 (stretch 7) | 6.6 |
-| Largest error after lock | 36.0 ps (tt), 97.9 ps (ss_hot), 98.9 ps (ff_cold) | loop bench, settling run | 150 ps | 6.6 |
+| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8, 32-cycle settling runs by hand; at tt by hand 7 at N = 5 on this revision, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Largest error after lock | 41.1 ps (tt), 96.3 ps (ss_hot), 74.8 ps (ff_cold), same runs | loop bench, settling run | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
 | Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
 | Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
