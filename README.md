@@ -55,8 +55,8 @@ section named in the last column.
 | Logic bench | 498 failed checks in 28 of 74 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
-| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8, 32-cycle settling runs by hand; at tt by hand 7 at N = 5 on this revision, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
-| Largest error after lock | 41.1 ps (tt), 96.3 ps (ss_hot), 74.8 ps (ff_cold), same runs | loop bench, settling run | 150 ps | 6.6 |
+| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8 (whole CI run of 13d4a97); at tt by hand 7 at N = 5 on the same deck, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Largest error after lock | 41.1 ps (tt), 96.3 ps (ss_hot), 74.8 ps (ff_cold), same run | loop bench, settling run | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
 | Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
 | Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
@@ -98,16 +98,18 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of 910d16b, on a clean clone with
-an empty HOME, took 4480 s (75 min) and ended SIGNOFF OPEN with every
+On this 8-core machine a whole `.ci/run` of 13d4a97, on a clean clone with
+an empty HOME, took 4833 s (81 min) and ended SIGNOFF OPEN with every
 failing row on the pending list and both faults caught. The sign-off's
-rows took 4036 s and the faults 418 s after them. The loop bench at tt
-sets the length: its ten-cycle pre-run and run (3803 s) go beside a settling run
-of 3273 s, while every other run yields the processor to that chain. The
-blocks benches' ring-and-DCO sweeps took 2816 to 3442 s a corner, about
-45 min of CPU of it in the new shift runs, the supply bench 7 to 10 min a
-corner, and the logic bench about 12 min. The regulator fault reruns the
-supply bench at every corner. The specification's aim is 30 min, and
-ten-cycle runs at every corner need the deck cut to its 2000-device
-budget, so CI time stays listed in `signoff/pending`. The commits after
-that run change only the documents and the pending list.
+rows took 4414 s and the faults 384 s after them. The loop bench at tt
+sets the length: its 32-cycle settling run (4096 s) goes beside the
+ten-cycle pre-run and run (4023 s, from the runs' own file times), and the
+settling runs at ss_hot and ff_cold took 3719 and 4210 s. Every settling
+run yields the processor to the ten-cycle chain, and so shares it with the
+blocks benches' ring-and-DCO sweeps, whose shift runs take about 45 min of
+CPU a corner. The supply bench takes 7 to 10 min a corner and the logic
+bench about 12 min. The regulator fault reruns the supply bench at every
+corner. The specification's aim is 30 min, and ten-cycle runs at every
+corner need the deck cut to its 2000-device budget, so CI time stays
+listed in `signoff/pending`. The commits after that run change only the
+documents and the pending list.
