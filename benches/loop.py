@@ -991,23 +991,23 @@ def output_problems(name, changes, rises, falls, latency, start=0.0):
     return problems
 
 
-def counter_clocks(waves, vdd):
-    """Rising edges of P0 and P8 as the lap counters see them. Their
-    bridges switch at half the supply with no hysteresis, and a parked tap
-    need not sit below the edge finder's low level (P0 parks at 36 % of the
-    supply at ss_hot, where its ramp spans four stages), so the edges are
-    taken at the bridges' own level."""
-    return tuple(measure.crossings(waves["time"], waves[f"v(P{tap})"], vdd / 2, "rise")
-                 for tap in (0, 8))
+def tap_edges(waves, vdd, edge):
+    """Edges of the 16 taps as the logic and the lap counters see them.
+    Their bridges switch at half the supply with no hysteresis, and a parked
+    tap need not sit outside the edge finder's levels (P0 parks at 36 % of
+    the supply at ss_hot, where its ramp spans four stages), so the edges
+    are taken at the bridges' own level."""
+    return [measure.crossings(waves["time"], waves[f"v(P{tap})"], vdd / 2, edge)
+            for tap in range(16)]
 
 
 def behavioural_problems(waves, vdd, plan, log_text):
     """Edges of the behavioural ring, counters, DCO and divider against
     their fitted periods, and every output of the logic against its log."""
     td, n = plan["td"], plan["n"]
-    rises = [edges(waves, f"P{tap}", vdd) for tap in range(16)]
-    falls = [edges(waves, f"P{tap}", vdd, "fall") for tap in range(16)]
-    p0, p8 = counter_clocks(waves, vdd)
+    rises = tap_edges(waves, vdd, "rise")
+    falls = tap_edges(waves, vdd, "fall")
+    p0, p8 = rises[0], rises[8]
     problems = tap_problems(rises, falls, td)
     problems += lap_problems(p0, td)
     settle = plan["t_cq"] + plan["tap_ramp"] + td

@@ -922,8 +922,9 @@ were on schematics with junction areas and estimated wire loads.
    counter was right: the bench's edge finder counts an edge only from
    below 30 % of the supply, and the parked P0 sits at 36 % at ss_hot,
    where the tap ramp spans four stages, so the check missed the first P0
-   edge and sampled a lap late. The check now takes the counters' clocks
-   at half the supply with no hysteresis, as their bridges do (unit test
-   with a tap parked at 0.41 V). By hand on this revision (N = 8, 2 ns
+   edge and sampled a lap late. The check now takes every tap's edges at
+   half the supply with no hysteresis, as the bridges into the counters
+   and the logic do (unit test with a tap parked at 0.41 V), and the saved
+   runs of this revision pass it. By hand on this revision (N = 8, 2 ns
    lag) the runs then held lock at tt, ss_hot and ff_cold with no lost or
    extra update (Datasheet, section 6.6).

@@ -389,7 +389,7 @@ def test_counter_start():
                                                     "first lap"]
 
 
-def test_counter_clocks_from_a_parked_level():
+def test_tap_edges_from_a_parked_level():
     # P0 parks at 0.41 V of 1.14 V, as at ss_hot, rises at 3.0 ns, falls
     # to 0 V at 3.5 ns and rises again at 4.0 ns; P8 parks high, falls at
     # 3.0 ns and rises at 3.5 ns
@@ -399,13 +399,18 @@ def test_counter_clocks_from_a_parked_level():
     p8 = np.where((t > 3 * NS) & (t < 3.5 * NS), 0.0, 0.73)
     p8 = np.where(t > 3.5 * NS, 1.14, p8)
     waves = {"time": t, "v(P0)": p0, "v(P8)": p8}
-    clock_a, clock_b = loop.counter_clocks(waves, 1.14)
-    assert np.allclose(clock_a, [3 * NS, 4 * NS], atol=2e-12)
-    assert np.allclose(clock_b, [3.5 * NS], atol=2e-12)
+    waves.update({f"v(P{tap})": np.zeros_like(t) for tap in range(16) if tap not in (0, 8)})
+    rises = loop.tap_edges(waves, 1.14, "rise")
+    falls = loop.tap_edges(waves, 1.14, "fall")
+    assert np.allclose(rises[0], [3 * NS, 4 * NS], atol=2e-12)
+    assert np.allclose(rises[8], [3.5 * NS], atol=2e-12)
+    assert np.allclose(falls[0], [3.5 * NS], atol=2e-12)
+    assert np.allclose(falls[8], [3 * NS], atol=2e-12)
+    assert all(rises[tap].size == 0 for tap in range(16) if tap not in (0, 8))
     # the edge finder with its hysteresis misses the first P0 edge
     assert loop.edges(waves, "P0", 1.14).size == 1
     with pytest.raises(KeyError):
-        loop.counter_clocks({"time": t, "v(P0)": p0}, 1.14)
+        loop.tap_edges({"time": t, "v(P0)": p0}, 1.14, "rise")
 
 
 def test_half_periods():
