@@ -285,7 +285,8 @@ module orgat_settle #(
 
     // The ring and its lap counters are analog and XSPICE parts of the deck.
     // RUN starts the ring's phase, and CA and CB are taps P0 and P8. RUN is
-    // low while START is still unknown, so the phase stays parked.
+    // unknown for its first T_START, and the deck's bridge holds it at 0 V
+    // until then, so the phase stays parked.
     assign #(T_START) RUN = (START === 1'b1);
     assign CA = taps[0];
     assign CB = taps[8];
