@@ -591,8 +591,8 @@ run.
    runs 32 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
-   same deck. The table gives the figures that the whole CI run of 13d4a97
-   printed. The settling runs made by hand on the same deck (five runs at
+   same deck. The table gives the figures that the whole CI run of f26a762
+   printed (the run of 13d4a97 gave the same figures). The settling runs made by hand on the same deck (five runs at
    once on 8 cores) gave the same figures in 2880, 2609 and 3125 s.
 
    ============================== ============== ============== ==============
@@ -603,7 +603,7 @@ run.
    lock_cycles (reference cycles) 4              4              7
    Largest error after lock (ps)  41.1           96.3           74.8
    VRING excursion (uV)           0.075          0.054          0.062
-   Settling run wall time (s)     4096           3719           4210
+   Settling run wall time (s)     4249           3924           4398
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
@@ -678,10 +678,11 @@ run.
    the mean supply power of the transistors (2.80 mW) plus an estimate of
    the controller's (0.60 mW, from its synthesised netlist of 14480 cells
    on the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   In the whole CI run of 13d4a97 the ten-cycle pre-run and run took 4023 s
-   together by their output files' times, so the run is made at tt only.
-   The bench printed ten_wall_s = 4096, because it takes a run's wall time
-   when it collects the run, after the settling run has ended. The lock
+   In the whole CI run of f26a762 the ten-cycle pre-run and run took 4258 s
+   together, so the run is made at tt only. In the run of 13d4a97 they took
+   4023 s by their output files' times, while the bench printed ten_wall_s
+   = 4096, because it takes a run's wall time when it collects the run,
+   after the settling run has ended. The lock
    transient at tt, from the settling run of that CI run, is in
    doc/lock_transient.png. Its LOCK pin reads high for the first 77 ps,
    before the logic drives it, and then stays low until it rises after

@@ -55,7 +55,7 @@ section named in the last column.
 | Logic bench | 498 failed checks in 28 of 74 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
-| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8 (whole CI run of 13d4a97); at tt by hand 7 at N = 5 on the same deck, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8 (whole CI runs of 13d4a97 and f26a762); at tt by hand 7 at N = 5 on the same deck, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
 | Largest error after lock | 41.1 ps (tt), 96.3 ps (ss_hot), 74.8 ps (ff_cold), same run | loop bench, settling run | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
 | Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
@@ -98,13 +98,14 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of 13d4a97, on a clean clone with
-an empty HOME, took 4833 s (81 min) and ended SIGNOFF OPEN with every
+On this 8-core machine a whole `.ci/run` of f26a762, on a clean clone with
+an empty HOME, took 5076 s (85 min) and ended SIGNOFF OPEN with every
 failing row on the pending list and both faults caught. The sign-off's
-rows took 4414 s and the faults 384 s after them. The loop bench at tt
-sets the length: its 32-cycle settling run (4096 s) goes beside the
-ten-cycle pre-run and run (4023 s, from the runs' own file times), and the
-settling runs at ss_hot and ff_cold took 3719 and 4210 s. Every settling
+rows took 4589 s and the faults 450 s after them. The loop bench at tt
+sets the length: its 32-cycle settling run (4249 s) goes beside the
+ten-cycle pre-run and run (4258 s), and the settling runs at ss_hot and
+ff_cold took 3924 and 4398 s. The run of 13d4a97 before it took 4833 s
+with the same figures. Every settling
 run yields the processor to the ten-cycle chain, and so shares it with the
 blocks benches' ring-and-DCO sweeps, whose shift runs take about 45 min of
 CPU a corner. The supply bench takes 7 to 10 min a corner and the logic
