@@ -11,6 +11,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 
@@ -605,11 +606,20 @@ class Run:
         self.process = subprocess.Popen(["ngspice", "-b", str(self.deck)], cwd=self.folder,
                                         env=environment, stdout=self.log_file,
                                         stderr=subprocess.STDOUT)
+
+        # Runs are collected in the order they started, so each run's end
+        # is stamped by a watcher of its own, not when it is collected.
+        self.watcher = threading.Thread(target=self.watch, daemon=True)
+        self.watcher.start()
         return self
 
-    def wait(self):
-        code = self.process.wait()
+    def watch(self):
+        self.code = self.process.wait()
         self.wall = time.monotonic() - self.started
+
+    def wait(self):
+        self.watcher.join()
+        code = self.code
         self.log_file.close()
         text = self.log_path.read_text(errors="replace")
         # A transient operating point starts from zero and ignores .ic, so

@@ -11,6 +11,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -272,11 +273,20 @@ class Run:
                                         cwd=self.folder,
                                         env=environment, stdout=self.log_file,
                                         stderr=subprocess.STDOUT)
+
+        # The runs are collected in a fixed order, so each run's end is
+        # stamped by a watcher of its own, not when it is collected.
+        self.watcher = threading.Thread(target=self.watch, daemon=True)
+        self.watcher.start()
         return self
 
-    def wait(self):
-        code = self.process.wait()
+    def watch(self):
+        self.code = self.process.wait()
         self.wall = time.monotonic() - self.started
+
+    def wait(self):
+        self.watcher.join()
+        code = self.code
         self.log_file.close()
         text = self.log_text()
         errors = [line for line in text.splitlines()

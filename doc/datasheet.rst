@@ -678,11 +678,12 @@ run.
    the mean supply power of the transistors (2.80 mW) plus an estimate of
    the controller's (0.60 mW, from its synthesised netlist of 14480 cells
    on the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   In the whole CI run of f26a762 the ten-cycle pre-run and run took 4258 s
-   together, so the run is made at tt only. In the run of 13d4a97 they took
-   4023 s by their output files' times, while the bench printed ten_wall_s
-   = 4096, because it takes a run's wall time when it collects the run,
-   after the settling run has ended. The lock
+   In the whole CI run of f26a762 the bench printed ten_wall_s = 4258 for
+   the ten-cycle pre-run and run, so the run is made at tt only. Up to that
+   revision the bench took a run's wall time when it collected the run,
+   after the settling run had ended, so that figure can be high (in the run
+   of 13d4a97 it printed 4096 s where the output files' times give 4023 s).
+   Each run's end is now stamped when its process exits. The lock
    transient at tt, from the settling run of that CI run, is in
    doc/lock_transient.png. Its LOCK pin reads high for the first 77 ps,
    before the logic drives it, and then stays low until it rises after

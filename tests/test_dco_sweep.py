@@ -1070,3 +1070,36 @@ def test_figure_lines_hold_the_edge_and_shift_figures():
     assert "shift_lead_n8_ckr_error_ps = -45.0" in lines
     assert "shift_half_floor_n8_lsb = 40" in lines
     assert "dco_shift_core_s = 12" in lines
+
+
+# =============================================================================
+# Wall time of each run
+# =============================================================================
+
+def fake_run(folder, name, seconds):
+    run = object.__new__(dco_sweep.Run)
+    run.folder = folder
+    run.name = name
+    run.deck = f"{seconds}"
+    run.raw = folder / f"{name}.raw"
+    run.log_path = folder / f"{name}.log"
+    return run
+
+
+def test_wall_time_is_stamped_when_the_run_ends(tmp_path, monkeypatch):
+    real = dco_sweep.subprocess.Popen
+
+    def sleeper(arguments, **options):
+        seconds = arguments[-1]
+        return real([sys.executable, "-c", f"import time; time.sleep({seconds})"], **options)
+
+    monkeypatch.setattr(dco_sweep.subprocess, "Popen", sleeper)
+    long, short = fake_run(tmp_path, "long", 1.5), fake_run(tmp_path, "short", 0.0)
+    long.start(), short.start()
+
+    # Neither run writes its raw file, so both must fail when collected.
+    for run in (long, short):
+        with pytest.raises(SweepError):
+            run.wait()
+    assert long.wall >= 1.5
+    assert short.wall < long.wall / 2

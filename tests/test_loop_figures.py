@@ -687,3 +687,35 @@ def test_held_lines_need_nodes():
     waves = measure.Waveforms(**{"v(VRING)": np.array([0.95]), "v(vdd)": np.array([0.0])})
     with pytest.raises(BenchError):
         loop.held_lines(waves, state)
+
+
+# =============================================================================
+# Wall time of each run
+# =============================================================================
+
+def fake_run(folder, name, seconds):
+    run = object.__new__(loop.Run)
+    run.folder = folder
+    run.name = name
+    run.deck = f"{seconds}"
+    run.raw = folder / f"{name}.raw"
+    return run
+
+
+def test_wall_time_is_stamped_when_the_run_ends(tmp_path, monkeypatch):
+    real = loop.subprocess.Popen
+
+    def sleeper(arguments, **options):
+        seconds = arguments[-1]
+        return real([sys.executable, "-c", f"import time; time.sleep({seconds})"], **options)
+
+    monkeypatch.setattr(loop.subprocess, "Popen", sleeper)
+    long, short = fake_run(tmp_path, "long", 1.5), fake_run(tmp_path, "short", 0.0)
+    long.start(), short.start()
+
+    # Neither run writes its raw file, so both must fail when collected.
+    for run in (long, short):
+        with pytest.raises(BenchError):
+            run.wait()
+    assert long.wall >= 1.5
+    assert short.wall < long.wall / 2
