@@ -591,6 +591,145 @@ the runs named there, made on this revision's schematics or on the model.
        (``shift-transistors``, ``dco-code-return``).
      - Blocks bench at every corner, ring-and-DCO sweep.
 
+Review of the loop-deck cuts
+----------------------------
+
+The ten-cycle deck held 2,740 devices (dco 1,131, captures 391 a bank,
+lapcount 256, fbdiv 314, ring 130) against the budget of 2,000. The proposed
+cuts that change the architecture were read against the plan by a reviewer
+who had no part in them, and each was worked as a concrete case at the
+corners and at the ends of the band window. This review read the netlists,
+the controller and the plan and made no runs, so every device figure below
+is a count. Rows 70 to 82 give the verdicts, and the last column names the
+test that must pass before a cut is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 70
+     - One lap counter shared by both banks, each bank's counter flops clocked by the first
+       P8 edge after its clock through the icg cell, plus a flag flop (about -194). If the
+       enable is not settled half a lap ahead of P8, or the flag flips near its sampling
+       edge, a stamp is off by a whole lap (16 LSB).
+     - blocks rows
+     - Accepted with conditions: the enable is synchronised on a lap-clock copy at least half
+       a lap ahead of P8; the flag is the lap-parity bit taken with the taps, and its flip
+       lies at least one t_d inside its settled window at 44.4 and 73.5 ps at every corner
+       and crossing; the icg is clocked from a freed CB copy; the bank's toggle follows the
+       gated edge; the counter flops hold for 40 ns with the clock low.
+     - Capture bench with the edge swept in 1 ps steps over ±30 ps around the flip, mismatch
+       samples, a 40 ns hold at ff 125 °C, encoder unit tests (``loop-deck-size``).
+   * - 71
+     - Pulsed-latch capture banks of about 6 devices a bit (about -230) hold their sample
+       dynamically over a reference period, and the pulse width adds to the skew budget.
+     - blocks rows
+     - Accepted only as the last cut: dynamic hold over 40 ns at ff 125 °C 1.26 V or
+       keepers, pulse-width mismatch inside the 40 ps skew budget, and the bubble rule
+       worked again.
+     - Capture bench at ff 125 °C 1.26 V with a 40 ns hold (``loop-deck-size``).
+   * - 72
+     - A 5-bit DCO fraction with the controller dithering the two low bits at 25 MHz (about
+       -50) wanders by about 35 ps at N = 8, which leaves about 19 ps of margin on the
+       96.3 ps after lock at ss_hot, and puts the peaking at 1.80 dB against 2 dB.
+     - loop rows
+     - Accepted with conditions: the model carries the dither exactly and the gains are set
+       again from the sampled loop.
+     - Model bandwidth and peaking at every N, settling run at ss_hot (``loop-deck-size``).
+   * - 73
+     - Voltage bands from taps of the regulator's divider instead of 32 band switches
+       (about -28) leave the PMOS of the even taps' VDD inverter held on, open gaps between
+       band ratios cold, raise the ring's supply sensitivity, and make a band step wait for
+       VRING to settle.
+     - ripple and band rows
+     - Rejected.
+     - None.
+   * - 74
+     - fbdiv counting N - m supplied by the controller in 3 bits, without the subtractor
+       (about -132). A count taken while the request toggle is unsettled drops the wrong
+       number of CKF edges, and a count of 2 at N = 4 leaves the CKR flop little time.
+     - loop rows
+     - Accepted with conditions: N - 1 or N - m - 1 is selected only at reload after the
+       synchronised toggle, for exactly one count, with its hold length shown; the REQ
+       timing case at N = 4 and the CKR rule for counts of 2 are worked.
+     - Shift runs at N = 4 to 8 at every corner, logic bench (``loop-deck-size``).
+   * - 75
+     - 7-bit maximal LFSR lap counters (x^7 + x^6 + 1), stamps modulo 2,032 (about -64),
+       alias below t_d = 19.7 ps only, but every constant derived from the 12-bit stamp must
+       follow, or the error wraps at the wrong place.
+     - loop rows
+     - Accepted if STAMP_MOD, LAP_LAST, the lap-index table, near_error and the stamp width
+       all derive from one constant.
+     - Controller unit bench and stamp unit tests across the wrap (``loop-deck-size``).
+   * - 76
+     - A 3-bit DCO lap counter loaded from HI[6:4] (about -85) holds H only below 128, but
+       HI reaches 148 to 164 at N = 5, C = 897 after the one-shot offset and 187.5 at
+       N = 4 (row 45).
+     - loop rows
+     - Rejected as written. Four lap bits are kept, and the tap carry may delay the arm by
+       one lap (about -44).
+     - Ring-and-DCO runs at the H of every N (``dco-cuts``).
+   * - 77
+     - HI and HF in one register loaded at the arming edge, with a request flag synchronised
+       on CAS (about +90). If an adder reads the register's input, or the flag is taken
+       from one flop, a new fraction meets an old integer again.
+     - loop rows
+     - Accepted with conditions: the adders read only register outputs, at least two CAS
+       flops precede the flag, the register loads every lap while RN is low, and the
+       two-share rule and the gain table are derived again.
+     - Ring-and-DCO H step across an integer with REQ swept, period jitter at ss_hot, first
+       half period against the preset, model bandwidth and peaking, shift runs
+       (``dco-h-edge``).
+   * - 78
+     - CKP gated through the icg cell with the select's arm as enable, windows about 4.5 t_d
+       each side of their fires. CKP lags its tap by 7 t_d at tt and 10 t_d at ss_hot, so
+       a window placed from the tap alone closes early at ss_hot.
+     - blocks rows
+     - Accepted with conditions: the window is centred on the measured CKP arrival, a select
+       change is retimed from a tap outside every open window, the window flops own
+       buffered tap copies, and every net carries its wire estimate.
+     - Sweep of every select, band and corner printing open, close and glitch margins in
+       t_d at H = CODE_MIN to 40, with lost and extra toggles (``dco-arm-windows``).
+   * - 79
+     - The plan's edge-order flop pair was not designed. Two flops that each sample the
+       other clock are metastable when CKI and CKR arrive together, and the fallback's wrap
+       rule on e_last and C/4 still decides a slip from stamps near ±T_ref/2.
+     - fallback rows
+     - A tri-state PFD (U set by CKI, D set by CKR, reset through a delay). D's state is
+       taken at the CKI rise with the reference word and U's at the CKR rise with the
+       feedback word. The fallback error saturates at ±C/2 with that sign, and a
+       disagreement with the stamps beyond C/4 is a slip, in place of the wrap rule.
+     - Logic cases with CKR at T_ref/2 ± 200 ps and both signs of 10 %, a capture sweep
+       through 0 and ±T_ref/2, fallback_lock_us (``edge-order``).
+   * - 80
+     - One rank of tap buffers with CKP and CKPB swapped at the toggle latches (about -32)
+       failed twice (design failures, sections 4.7 and 4.11).
+     - blocks rows
+     - Rejected.
+     - None.
+   * - 81
+     - DCO state flops (F, T, SEL, REQ) as 9-device TSPC without reset, refreshed every
+       half period (about -69), leave the DCO's state unknown when RN is released.
+     - loop rows
+     - Rejected.
+     - None.
+   * - 82
+     - The sum of the accepted cuts, counted: A1 with B2 about -280, B1 -120, A3 -84,
+       16-device adders -64, icg for F, T and H -20, the tap carry's arm -44, bank flops
+       without an output inverter -104, and +141 for rows 77 to 79, give about 2,165
+       devices, and a ten-cycle run of about 79 min at ff_cold against 75.
+     - CI time
+     - The accepted set is built first and the ff_cold ten-cycle run is timed. Only if it
+       exceeds 75 min are pulsed latches (about -108), a 3-bit lap counter with a code
+       range below 128 and the shift remainder carried (about -38), and F without reset
+       (about -25) taken up, for about 1,994.
+     - Ten-cycle run's wall time at every corner (``loop-deck-size``).
+
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted
 faults, and each was run through the whole logic bench (model with the blocks
