@@ -408,6 +408,16 @@ def main(argv=None):
         print("# real-number model: no figures, see the log above")
     else:
         print("\n".join(model))
+
+    # Random-jitter estimate, which takes the loop's request timing from model_params.json
+    sys.path.insert(0, str(ROOT / "model"))
+    import jitter
+    try:
+        print("\n".join(jitter.run(corner, used, figures["vring_v"],
+                                   ring[f"iring_ua_band{used}"] * 1e-6, td[used], sens[used], vdd)))
+    except (jitter.JitterError, BenchError, OSError, ValueError) as error:
+        print(f"blocks: jitter: {error}", file=sys.stderr)
+        return 1
     for name, wall in corner.wall.items():
         print(f"{name}_wall_s = {wall:.0f}")
     return 0
