@@ -75,53 +75,54 @@ ccb    CB  VSS 25f
 
 * ---- Kicks -----------------------------------------------------------------
 
-* Triangles of half width kw and area q into the stage nodes. A kick whose
-* centre lies past tstop is never reached.
+* Triangles of half width kw and area q into the stage nodes. Odd slots
+* kick with the opposite sign, so the lag that the kicks build up stays
+* within one shift. A kick whose centre lies past tstop is never reached.
 ika    0  xring.N5  PWL(0 0
 + {ka0 - kw} 0 {ka0} {qa / kw} {ka0 + kw} 0
-+ {ka1 - kw} 0 {ka1} {qa / kw} {ka1 + kw} 0
++ {ka1 - kw} 0 {ka1} {-qa / kw} {ka1 + kw} 0
 + {ka2 - kw} 0 {ka2} {qa / kw} {ka2 + kw} 0
-+ {ka3 - kw} 0 {ka3} {qa / kw} {ka3 + kw} 0
++ {ka3 - kw} 0 {ka3} {-qa / kw} {ka3 + kw} 0
 + {ka4 - kw} 0 {ka4} {qa / kw} {ka4 + kw} 0
-+ {ka5 - kw} 0 {ka5} {qa / kw} {ka5 + kw} 0
++ {ka5 - kw} 0 {ka5} {-qa / kw} {ka5 + kw} 0
 + {ka6 - kw} 0 {ka6} {qa / kw} {ka6 + kw} 0
-+ {ka7 - kw} 0 {ka7} {qa / kw} {ka7 + kw} 0
++ {ka7 - kw} 0 {ka7} {-qa / kw} {ka7 + kw} 0
 + {ka8 - kw} 0 {ka8} {qa / kw} {ka8 + kw} 0
-+ {ka9 - kw} 0 {ka9} {qa / kw} {ka9 + kw} 0
++ {ka9 - kw} 0 {ka9} {-qa / kw} {ka9 + kw} 0
 + {ka10 - kw} 0 {ka10} {qa / kw} {ka10 + kw} 0
-+ {ka11 - kw} 0 {ka11} {qa / kw} {ka11 + kw} 0
++ {ka11 - kw} 0 {ka11} {-qa / kw} {ka11 + kw} 0
 + {ka12 - kw} 0 {ka12} {qa / kw} {ka12 + kw} 0
-+ {ka13 - kw} 0 {ka13} {qa / kw} {ka13 + kw} 0)
++ {ka13 - kw} 0 {ka13} {-qa / kw} {ka13 + kw} 0)
 ikb    0  xring.N6  PWL(0 0
 + {kb0 - kw} 0 {kb0} {qb / kw} {kb0 + kw} 0
-+ {kb1 - kw} 0 {kb1} {qb / kw} {kb1 + kw} 0
++ {kb1 - kw} 0 {kb1} {-qb / kw} {kb1 + kw} 0
 + {kb2 - kw} 0 {kb2} {qb / kw} {kb2 + kw} 0
-+ {kb3 - kw} 0 {kb3} {qb / kw} {kb3 + kw} 0
++ {kb3 - kw} 0 {kb3} {-qb / kw} {kb3 + kw} 0
 + {kb4 - kw} 0 {kb4} {qb / kw} {kb4 + kw} 0
-+ {kb5 - kw} 0 {kb5} {qb / kw} {kb5 + kw} 0
++ {kb5 - kw} 0 {kb5} {-qb / kw} {kb5 + kw} 0
 + {kb6 - kw} 0 {kb6} {qb / kw} {kb6 + kw} 0
-+ {kb7 - kw} 0 {kb7} {qb / kw} {kb7 + kw} 0
++ {kb7 - kw} 0 {kb7} {-qb / kw} {kb7 + kw} 0
 + {kb8 - kw} 0 {kb8} {qb / kw} {kb8 + kw} 0
-+ {kb9 - kw} 0 {kb9} {qb / kw} {kb9 + kw} 0
++ {kb9 - kw} 0 {kb9} {-qb / kw} {kb9 + kw} 0
 + {kb10 - kw} 0 {kb10} {qb / kw} {kb10 + kw} 0
-+ {kb11 - kw} 0 {kb11} {qb / kw} {kb11 + kw} 0
++ {kb11 - kw} 0 {kb11} {-qb / kw} {kb11 + kw} 0
 + {kb12 - kw} 0 {kb12} {qb / kw} {kb12 + kw} 0
-+ {kb13 - kw} 0 {kb13} {qb / kw} {kb13 + kw} 0)
++ {kb13 - kw} 0 {kb13} {-qb / kw} {kb13 + kw} 0)
 ikc    0  xring.N0  PWL(0 0
 + {kc0 - kw} 0 {kc0} {qc / kw} {kc0 + kw} 0
-+ {kc1 - kw} 0 {kc1} {qc / kw} {kc1 + kw} 0
++ {kc1 - kw} 0 {kc1} {-qc / kw} {kc1 + kw} 0
 + {kc2 - kw} 0 {kc2} {qc / kw} {kc2 + kw} 0
-+ {kc3 - kw} 0 {kc3} {qc / kw} {kc3 + kw} 0
++ {kc3 - kw} 0 {kc3} {-qc / kw} {kc3 + kw} 0
 + {kc4 - kw} 0 {kc4} {qc / kw} {kc4 + kw} 0
-+ {kc5 - kw} 0 {kc5} {qc / kw} {kc5 + kw} 0
++ {kc5 - kw} 0 {kc5} {-qc / kw} {kc5 + kw} 0
 + {kc6 - kw} 0 {kc6} {qc / kw} {kc6 + kw} 0
-+ {kc7 - kw} 0 {kc7} {qc / kw} {kc7 + kw} 0
++ {kc7 - kw} 0 {kc7} {-qc / kw} {kc7 + kw} 0
 + {kc8 - kw} 0 {kc8} {qc / kw} {kc8 + kw} 0
-+ {kc9 - kw} 0 {kc9} {qc / kw} {kc9 + kw} 0
++ {kc9 - kw} 0 {kc9} {-qc / kw} {kc9 + kw} 0
 + {kc10 - kw} 0 {kc10} {qc / kw} {kc10 + kw} 0
-+ {kc11 - kw} 0 {kc11} {qc / kw} {kc11 + kw} 0
++ {kc11 - kw} 0 {kc11} {-qc / kw} {kc11 + kw} 0
 + {kc12 - kw} 0 {kc12} {qc / kw} {kc12 + kw} 0
-+ {kc13 - kw} 0 {kc13} {qc / kw} {kc13 + kw} 0)
++ {kc13 - kw} 0 {kc13} {-qc / kw} {kc13 + kw} 0)
 
 .ic v(VRING)={vring_op}
 .ic v(xring.N0)={vring_op} v(xring.N1)=0 v(xring.N2)={vring_op} v(xring.N3)=0 v(xring.N4)={vring_op} v(xring.N5)=0 v(xring.N6)={vring_op} v(xring.N7)=0

@@ -37,12 +37,13 @@ F_OUT = N_OUT * F_REF
 BAND_LOW, BAND_HIGH = 10e3, 12.5e6
 STAGES = 16
 
-# Kicks and noise bias points sit at even phases of a lap, counted from
-# each node's own main-edge crossing. The sensitivity turned out broad
-# (about 3 stage delays either side), while the noise current peaks during
-# the node's own transition, so the noise is sampled more densely and the
-# sensitivity interpolated onto it.
-KICK_PHASES = 14
+# Kicks sit at these offsets from their node's main-edge crossing, in stage
+# delays. The sensitivity is large within about 1.5 stage delays of the
+# crossing, and the start node also has a broad tail from the trim, so the
+# offsets are dense near the crossing and sparse over the rest of the lap.
+# The noise current peaks during the node's own transition, so the noise
+# is taken at even phases, more densely, and the sensitivity interpolated.
+KICK_OFFSETS = (-3.0, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 5.0, 8.0, 11.0)
 NOISE_PHASES = 48
 
 # One node of each kind is kicked. Every other node borrows the sensitivity
@@ -61,11 +62,21 @@ HALVING_FLOOR = 0.3          # of the largest shift, smaller kicks not compared
 
 NOISE_FREQS = (1e5, 1e6, 1e7)
 NOISE_FIT_TOLERANCE = 0.25   # middle point against the white plus 1/f fit
+NOISE_FLOOR = 1e-27          # A^2/Hz, below which a device's fit is not checked
+
+# Buffer stages of the buffer bench, by the instance that holds each. An
+# even tap has one stage and an odd tap two, and the worse path is taken.
+BUFFER_STAGES = {"xtapi": "tapi", "xtapb1": "tapb1", "xtapb2": "tapb2",
+                 "xioa": "out1", "xiob": "out2", "xioc": "ref1", "xiod": "ref2"}
+BUFFER_PATHS = {"tap_even": ("tapi",), "tap_odd": ("tapb1", "tapb2"),
+                "clk_out": ("out1", "out2"), "reference": ("ref1", "ref2")}
 
 # Fallback: the sign moves the period by half an LSB and the kick by one
 # LSB of delay each cycle. With the error dithered uniformly over +-A LSB
 # the mean of the sign is e / A, so the one-bit loop is taken as linear
-# with Kp = 1 / A and 2N Ki = 0.5 / A.
+# with Kp = 1 / A and 2N Ki = 0.5 / A. A = 2 LSB is the sum of the kick's
+# +-1 LSB, the step's +-0.5 LSB and the DCO's own dither of about +-0.7 LSB,
+# rounded down; the linear loop is unstable below about A = 1.5.
 FALLBACK_KICK_LSB = 1.0
 FALLBACK_STEP_LSB = 0.5
 FALLBACK_DITHER_LSB = 2.0
@@ -135,20 +146,21 @@ def main_phase(p0_rises, node_time, node_value, level, node, lap_index):
     return (inside[0] - start) / (end - start)
 
 
-def kick_plan(p0_rises, phases, kicks_of=KICKED, count=KICK_PHASES,
+def kick_plan(p0_rises, phases, kicks_of=KICKED, offsets=KICK_OFFSETS,
               first=FIRST_KICK_LAP, spacing=KICK_SPACING_LAPS):
-    """Kick times by kind at even phases from its node's crossing, one kick a lap."""
+    """Kick times by kind at offsets from its node's crossing, one kick a lap."""
     plan = {}
     index = 0
     for kind in kicks_of:
         rows = []
-        for j in range(count):
+        for offset in offsets:
             lap_index = first + spacing * index
             if lap_index + spacing >= len(p0_rises):
                 raise JitterError(f"the reference run has no lap {lap_index + spacing}")
-            phase = (phases[kind] + j / count) % 1.0
             length = p0_rises[lap_index + 1] - p0_rises[lap_index]
-            rows.append({"phase": j / count, "lap": lap_index,
+            relative = (offset / STAGES) % 1.0
+            phase = (phases[kind] + relative) % 1.0
+            rows.append({"phase": relative, "lap": lap_index, "sign": -1.0 if len(rows) % 2 else 1.0,
                          "time": p0_rises[lap_index] + phase * length, "length": length})
             index += 1
         plan[kind] = rows
@@ -196,9 +208,11 @@ def check_halving(ratios, tolerance=HALVING_TOLERANCE):
 
 
 def sensitivity(rows, charge):
-    """Phases from the node's crossing (as the kicked ring saw them) and h in s/C."""
+    """Phases from the node's crossing (as the kicked ring saw them) and h in s/C.
+
+    Odd kicks of the deck carry the opposite charge."""
     phase = np.array([(row["phase"] - row["lag"] / row["length"]) % 1.0 for row in rows])
-    values = np.array([row["shift"] / charge for row in rows])
+    values = np.array([row["shift"] / (charge * row.get("sign", 1.0)) for row in rows])
     order = np.argsort(phase)
     return phase[order], values[order]
 
@@ -259,13 +273,19 @@ def read_noise_raw(path):
 def white_flicker(freq, density, tolerance=NOISE_FIT_TOLERANCE):
     """One-sided white level (A^2/Hz) and flicker K (A^2) of S = W + K / f.
 
-    Fitted on the lowest and highest point, checked on the one between."""
+    Fitted on the lowest and highest point, checked on the one between.
+    A spectrum that rises over all three points gives its highest point as
+    white, an upper bound."""
     freq = np.asarray(freq, float)
     power = np.asarray(density, float) ** 2
     if freq.size != 3 or not np.all(np.isfinite(power)) or np.any(power < 0):
         raise JitterError("a noise spectrum needs three finite points")
     f1, f2, f3 = freq
     s1, s2, s3 = power
+    # A device that reaches the node only through an internal node of a
+    # stack rises with frequency; it is taken as white at its highest point
+    if s1 < s2 < s3:
+        return float(s3), 0.0
     flicker = (s1 - s3) / (1 / f1 - 1 / f3)
     white = s3 - flicker / f3
     if flicker < 0 or white < 0:
@@ -273,7 +293,7 @@ def white_flicker(freq, density, tolerance=NOISE_FIT_TOLERANCE):
             return 0.0, 0.0
         flicker, white = max(flicker, 0.0), max(white, 0.0)
     expected = white + flicker / f2
-    if expected > 0 and abs(s2 - expected) > tolerance * expected and s2 > 1e-40:
+    if max(expected, s2) > NOISE_FLOOR and abs(s2 - expected) > tolerance * expected:
         raise JitterError(f"noise at {f2:g} Hz is {s2:.3g}, the white plus 1/f fit gives {expected:.3g}")
     return white, flicker
 
@@ -360,17 +380,70 @@ def phase_noise_dbc(freq, psd_tau, f_out=F_OUT):
     return 10 * np.log10((2 * math.pi * f_out) ** 2 * np.asarray(psd_tau) / 2)
 
 
+def buffer_stage(current, cap, white, flicker, swing):
+    """Edge jitter variance (s^2) and flicker coefficient (s^2) of one stage.
+
+    The stage's own current I slews its node C over half the swing in
+    t_w = C V / 2I. White noise collected in that window moves the crossing
+    by its charge over I, so the variance is S_w t_w / 2I^2. Flicker moves
+    I slowly, and with it the delay by t_w dI / I, so S_tau = (t_w / I)^2 K / f."""
+    if current <= 0 or cap <= 0 or swing <= 0:
+        raise JitterError("a buffer stage needs a positive current, capacitance and swing")
+    window = cap * swing / (2 * current)
+    return white * window / (2 * current ** 2), (window / current) ** 2 * flicker
+
+
+def buffer_noise(devices, freq):
+    """White and flicker sums of every buffer stage from one noise raw file."""
+    sums = {stage: [0.0, 0.0] for stage in BUFFER_STAGES.values()}
+    for name, density in devices.items():
+        stage = BUFFER_STAGES.get(name.split(".")[0])
+        if stage is None:
+            continue
+        white, flicker = white_flicker(freq, density)
+        sums[stage][0] += white
+        sums[stage][1] += flicker
+    empty = [stage for stage, (white, _) in sums.items() if white <= 0]
+    if empty:
+        raise JitterError("no noise for buffer stages " + ", ".join(empty))
+    return sums
+
+
+def buffer_paths(values, sums, swing):
+    """(variance, flicker coefficient) of every path, from the bench's figures."""
+    stages = {}
+    for stage, (white, flicker) in sums.items():
+        current = figure_of(values, f"buffer_current_{stage}", "buffer run")
+        cap = figure_of(values, f"buffer_cap_{stage}", "buffer run")
+        stages[stage] = buffer_stage(current, cap, white, flicker, swing)
+    return {path: tuple(sum(stages[stage][i] for stage in members) for i in range(2))
+            for path, members in BUFFER_PATHS.items()}
+
+
+def worse_tap(paths):
+    """The tap path with the larger variance over the band."""
+    return max((paths["tap_even"], paths["tap_odd"]), key=lambda row: row[0] + row[1] * 1e-7)
+
+
+def edge_psd(freq, variance, flicker, rate):
+    """Timing spectrum of independent edges at rate plus a flicker term."""
+    freq = np.asarray(freq, float)
+    return variance / (rate / 2) + flicker / freq
+
+
 # ============================================================================
 # Loop
 # ============================================================================
 
-def error_transfer(freq, kp, ki2n, share, f_ref=F_REF):
-    """|1 / (1 + G)|^2 of the sampled loop, from the ring's phase to the output's."""
+def error_transfer(freq, kp, ki2n, share, f_ref=F_REF, reference=False):
+    """|1 / (1 + G)|^2 of the sampled loop, from the ring's phase to the output's.
+
+    With reference set, |G / (1 + G)|^2 from the reference's phase instead."""
     if not sampled_loop.is_stable(kp, ki2n, "split", share):
         raise JitterError(f"the loop is unstable at Kp = {kp:.4g}, 2N Ki = {ki2n:.4g}, share {share:.3f}")
     zinv = np.exp(-2j * math.pi * np.asarray(freq, float) / f_ref)
     gain = sampled_loop.open_loop(kp, ki2n, "split", zinv, share)
-    return np.abs(1.0 / (1.0 + gain)) ** 2
+    return np.abs((gain if reference else 1.0) / (1.0 + gain)) ** 2
 
 
 def integrate_ps(freq, psd, transfer=None, low=BAND_LOW, high=BAND_HIGH):
@@ -401,12 +474,17 @@ def fallback_gains(dither_lsb=FALLBACK_DITHER_LSB):
     return FALLBACK_KICK_LSB / dither_lsb, FALLBACK_STEP_LSB / dither_lsb
 
 
-def worst_jitter(freq, sources, kp, ki2n, shares):
-    """Total rms and each source's rms at the share that gives the larger total."""
+def worst_jitter(freq, sources, kp, ki2n, shares, reference=()):
+    """Total rms and each source's rms at the share that gives the larger total.
+
+    Sources named in reference reach the output through the loop's
+    reference transfer, every other through its error transfer."""
     best = None
     for share in shares:
         transfer = error_transfer(freq, kp, ki2n, share)
-        parts = {name: integrate_ps(freq, psd, transfer) for name, psd in sources.items()}
+        passed = error_transfer(freq, kp, ki2n, share, reference=True)
+        parts = {name: integrate_ps(freq, psd, passed if name in reference else transfer)
+                 for name, psd in sources.items()}
         total = math.sqrt(sum(value ** 2 for value in parts.values()))
         if best is None or total > best[0]:
             best = (total, parts, share)
@@ -436,8 +514,8 @@ def kick_params(base, plan, charges, tstop, far=1.0):
     return params
 
 
-def p0_rises(folder, vdd):
-    time, columns = read_wrdata(folder / "kick.txt", ["v(p0)"])
+def p0_rises(path, vdd):
+    time, columns = read_wrdata(path, ["v(p0)"])
     rises = crossings(time, columns["v(p0)"], vdd / 2, True)
     if rises.size < FIRST_KICK_LAP + 2:
         raise JitterError("P0 rose too few times")
@@ -447,7 +525,7 @@ def p0_rises(folder, vdd):
 def run_kicks(corner, band, vring, iload, td_ps, vdd):
     """Reference, full-charge and half-charge kick runs; sensitivities and bias."""
     lap_guess = STAGES * td_ps * 1e-12
-    kicks = len(KICKED) * KICK_PHASES
+    kicks = len(KICKED) * len(KICK_OFFSETS)
     base = {"vring_op": vring, "iload": iload, "band0": band & 1, "band1": band >> 1}
     tstop = 1e-9 + (FIRST_KICK_LAP + KICK_SPACING_LAPS * kicks + 3) * lap_guess
 
@@ -470,7 +548,8 @@ def run_kicks(corner, band, vring, iload, td_ps, vdd):
     corner.deck("jitter_kick", "* Orgat ring kick bench, full charge", ["ldo", "ring"],
                 kick_params(base, plan, charges, tstop), "jitter_kick.sp")
     corner.run("jitter_kick")
-    full = kick_shifts(rises, p0_rises(corner.folder, vdd), plan)
+    (corner.folder / "kick.txt").replace(corner.folder / "kick_full.txt")
+    full = kick_shifts(rises, p0_rises(corner.folder / "kick_full.txt", vdd), plan)
 
     # Half charge on the first kind only, so the run stops after its kicks
     first = next(iter(KICKED))
@@ -478,7 +557,8 @@ def run_kicks(corner, band, vring, iload, td_ps, vdd):
     corner.deck("jitter_half", "* Orgat ring kick bench, half charge", ["ldo", "ring"],
                 kick_params(base, plan, {first: KICK_CHARGE / 2}, half_stop), "jitter_kick.sp")
     corner.run("jitter_half")
-    half = kick_shifts(rises, p0_rises(corner.folder, vdd), {first: plan[first]})
+    (corner.folder / "kick.txt").replace(corner.folder / "kick_half.txt")
+    half = kick_shifts(rises, p0_rises(corner.folder / "kick_half.txt", vdd), {first: plan[first]})
     ratios = halving_ratios(full[first], half[first])
     worst_ratio = check_halving(ratios)
 
@@ -524,6 +604,16 @@ def run_ldo_noise(corner, vring, iload):
     return freq, spectra
 
 
+def run_buffers(corner, vring, vdd):
+    corner.deck("jitter_buffers", "* Orgat buffer noise bench", ["ring", "iobuf"],
+                {"vr": vring}, "jitter_buffers.sp")
+    values = corner.run("jitter_buffers")
+    freq, devices = read_noise_raw(corner.folder / "buffers_noise.raw")
+    if freq.size != len(NOISE_FREQS) or not np.allclose(freq, NOISE_FREQS, rtol=1e-6):
+        raise JitterError(f"the buffer noise is not at {NOISE_FREQS}")
+    return buffer_paths(values, buffer_noise(devices, freq), vdd)
+
+
 def read_spectrum(path):
     """Frequency and onoise_spectrum of an ascii noise raw file."""
     path = pathlib.Path(path)
@@ -559,7 +649,8 @@ def estimate(corner, band, vring, iload, td_ps, sens_pct_per_mv, vdd, params):
     noise = run_noise(corner, kicks["bias"])
     white, flicker, by_stage = ring_coefficients(kicks["isf"], noise)
     ldo_freq, ldo_density = run_ldo_noise(corner, vring, iload)
-    return figures(white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, params, kicks, td_ps)
+    buffers = run_buffers(corner, vring, vdd)
+    return figures(white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, params, buffers, kicks)
 
 
 def shares_of(params, n=N_OUT):
@@ -570,18 +661,29 @@ def shares_of(params, n=N_OUT):
     return sampled_loop.request_shares(n, *request)
 
 
-def figures(white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, params, kicks=None, td_ps=None):
-    freq = band_grid()
-    sources = {
+def spectra(freq, white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, buffers):
+    """Timing-error spectrum of every source, one-sided, in s^2/Hz."""
+    return {
         "ring_white": ring_psd(freq, white, 0.0),
         "ring_flicker": ring_psd(freq, 0.0, flicker),
         "supply": supply_psd(freq, ldo_freq, ldo_density, sens_pct_per_mv),
+        "tap_buffer": edge_psd(freq, *worse_tap(buffers), F_OUT),
+        "clk_out": edge_psd(freq, *buffers["clk_out"], F_OUT),
+        "reference_buffer": edge_psd(freq, *buffers["reference"], F_REF),
     }
+
+
+REFERENCE_SIDE = ("reference_buffer",)
+
+
+def figures(white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, params, buffers, kicks=None):
+    freq = band_grid()
+    sources = spectra(freq, white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, buffers)
     shares = shares_of(params)
     kp, ki2n = tracking_gains()
-    total, parts, share = worst_jitter(freq, sources, kp, ki2n, shares)
+    total, parts, share = worst_jitter(freq, sources, kp, ki2n, shares, REFERENCE_SIDE)
     kp_fb, ki2n_fb = fallback_gains()
-    total_fb, parts_fb, share_fb = worst_jitter(freq, sources, kp_fb, ki2n_fb, shares)
+    total_fb, parts_fb, share_fb = worst_jitter(freq, sources, kp_fb, ki2n_fb, shares, REFERENCE_SIDE)
     free = {name: integrate_ps(freq, psd) for name, psd in sources.items()}
 
     lines = ["# random jitter (estimate from .noise and simulated ring sensitivity, schematic)"]
@@ -607,7 +709,17 @@ def figures(white, flicker, ldo_freq, ldo_density, sens_pct_per_mv, params, kick
     for name, value in free.items():
         lines.append(f"rj_free_{name}_ps = {value:.6g}")
 
+    for path, (variance, coefficient) in buffers.items():
+        lines.append(f"buffer_{path}_edge_ps = {1e12 * math.sqrt(variance):.6g}")
+    if kicks is not None:
+        for kind, rows in kicks["shifts"].items():
+            lines.append(f"# kicks on N{KICKED[kind]}, offset in stage delays and shift in ps: "
+                         + " ".join(f"{offset:g}:{row['shift'] * 1e12:.3f}"
+                                    for offset, row in zip(KICK_OFFSETS, rows)))
+        lines.append("# half-charge shifts on N5: "
+                     + " ".join(f"{row['shift'] * 1e12:.3f}" for row in kicks["half"][next(iter(KICKED))]))
     record = {"white": white, "flicker": flicker, "sens_pct_per_mv": sens_pct_per_mv,
+              "buffers": {path: list(row) for path, row in buffers.items()},
               "ldo_freq": list(map(float, ldo_freq)), "ldo_density": list(map(float, ldo_density)),
               "kp": kp, "ki2n": ki2n, "share": share, "kp_fallback": kp_fb,
               "ki2n_fallback": ki2n_fb, "share_fallback": share_fb, "lines": lines}
@@ -635,25 +747,25 @@ def plot(record_path, image_path):
     import matplotlib.pyplot as plt
 
     record = json.loads(pathlib.Path(record_path).read_text())
-    freq = np.geomspace(1e3, 1e8, 801)
-    sources = {
-        "ring, white": ring_psd(freq, record["white"], 0.0),
-        "ring, flicker": ring_psd(freq, 0.0, record["flicker"]),
-        "regulator (VRING)": supply_psd(freq, record["ldo_freq"], record["ldo_density"],
-                                        record["sens_pct_per_mv"]),
-    }
-    transfer = error_transfer(np.minimum(freq, F_REF / 2), record["kp"], record["ki2n"], record["share"])
+    freq = np.geomspace(1e3, F_REF / 2, 801)
+    buffers = {path: tuple(row) for path, row in record["buffers"].items()}
+    sources = spectra(freq, record["white"], record["flicker"], record["ldo_freq"],
+                      record["ldo_density"], record["sens_pct_per_mv"], buffers)
+    transfer = error_transfer(freq, record["kp"], record["ki2n"], record["share"])
+    passed = error_transfer(freq, record["kp"], record["ki2n"], record["share"], reference=True)
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    total = np.zeros_like(freq)
     for name, psd in sources.items():
-        line, = axis.semilogx(freq, phase_noise_dbc(freq, psd), lw=1, ls="--")
-        axis.semilogx(freq, phase_noise_dbc(freq, psd * transfer), lw=1.5, color=line.get_color(),
-                      label=name)
-    total = sum(sources.values())
-    axis.semilogx(freq, phase_noise_dbc(freq, total * transfer), lw=2, color="k", label="total, tracking")
-    axis.axvspan(BAND_LOW, BAND_HIGH, color="0.92", zorder=0)
+        shaped = psd * (passed if name in REFERENCE_SIDE else transfer)
+        total += shaped
+        line, = axis.semilogx(freq, phase_noise_dbc(freq, shaped), lw=1.5, label=name.replace("_", " "))
+        if name not in REFERENCE_SIDE:
+            axis.semilogx(freq, phase_noise_dbc(freq, psd), lw=0.8, ls="--", color=line.get_color())
+    axis.semilogx(freq, phase_noise_dbc(freq, total), lw=2, color="k", label="total, tracking")
+    axis.axvspan(BAND_LOW, BAND_HIGH, color="0.94", zorder=0)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at 200 MHz (dBc/Hz)")
-    axis.set_title("Phase noise estimate, free ring dashed, tracking solid")
+    axis.set_title("Phase noise estimate at 200 MHz, free-running dashed, in tracking solid", fontsize=9)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -121,7 +121,60 @@ def test_white_flicker_fit():
     assert jitter.stage_of_device("xb6.xms0") == 6
 
 
+def test_rising_spectrum_is_white_bound():
+    freq = np.array([1e5, 1e6, 1e7])
+    density = np.sqrt([1e-30, 1e-28, 1e-26])
+    assert jitter.white_flicker(freq, density) == pytest.approx((1e-26, 0.0))
+
+
+def test_buffer_stage_known_answer():
+    # 100 uA slews 10 fF over 0.6 V in 60 ps; 1e-23 A^2/Hz gives
+    # 1e-23 * 60e-12 / (2 * 1e-8) = 3e-26 s^2
+    variance, coefficient = jitter.buffer_stage(100e-6, 10e-15, 1e-23, 1e-18, 1.2)
+    assert variance == pytest.approx(3e-26, rel=1e-9)
+    assert coefficient == pytest.approx((60e-12 / 100e-6) ** 2 * 1e-18, rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.buffer_stage(0.0, 10e-15, 1e-23, 0.0, 1.2)
+
+
+def test_edge_spectrum_integrates_to_variance():
+    freq = np.linspace(1.0, 100e6, 10001)
+    psd = jitter.edge_psd(freq, 4e-24, 0.0, 200e6)
+    assert np.trapezoid(psd, freq) == pytest.approx(4e-24, rel=1e-6)
+
+
+def test_reference_side_takes_closed_loop():
+    freq = jitter.band_grid(2001)
+    low = 1e-12 / freq ** 3
+    flat = {"reference_buffer": low, "other": low}
+    kp, ki2n = jitter.tracking_gains()
+    _, parts, _ = jitter.worst_jitter(freq, flat, kp, ki2n, [0.3], reference=("reference_buffer",))
+    # well below the 1.8 MHz bandwidth the reference passes and the ring's error is cancelled
+    assert parts["reference_buffer"] > parts["other"]
+    assert parts["reference_buffer"] == pytest.approx(
+        1e12 * math.sqrt(np.trapezoid(low * jitter.error_transfer(freq, kp, ki2n, 0.3, reference=True), freq)))
+
+
+def test_buffer_figures_missing_fail():
+    sums = {stage: [1e-23, 0.0] for stage in jitter.BUFFER_STAGES.values()}
+    values = {f"buffer_current_{stage}": 1e-4 for stage in sums}
+    values.update({f"buffer_cap_{stage}": 1e-14 for stage in sums})
+    paths = jitter.buffer_paths(values, sums, 1.2)
+    assert paths["tap_odd"][0] == pytest.approx(2 * paths["tap_even"][0])
+    del values["buffer_cap_out2"]
+    with pytest.raises(JitterError):
+        jitter.buffer_paths(values, sums, 1.2)
+    with pytest.raises(JitterError):
+        jitter.buffer_noise({"xtapi.xmp": np.ones(3)}, np.array(jitter.NOISE_FREQS))
+
+
 # ---- Worst of two -----------------------------------------------------------
+
+def test_worse_tap_either_order():
+    small, large = (1e-26, 0.0), (4e-26, 0.0)
+    assert jitter.worse_tap({"tap_even": small, "tap_odd": large}) == large
+    assert jitter.worse_tap({"tap_even": large, "tap_odd": small}) == large
+
 
 def test_halving_worst_either_order():
     full = [{"shift": 1.0}, {"shift": 2.0}]
