@@ -928,3 +928,24 @@ were on schematics with junction areas and estimated wire loads.
    runs of this revision pass it. By hand on this revision (N = 8, 2 ns
    lag) the runs then held lock at tt, ss_hot and ff_cold with no lost or
    extra update (Datasheet, section 6.6).
+
+8 Random-jitter estimate
+------------------------
+
+8.1 Kick window narrower than the sensitivity
+   The first kick bench placed ten kicks on each node within one stage
+   delay of its main and reset crossings, taking the sensitivity as zero
+   outside. The shifts at the window's ends were still 75 % (one stage
+   early) and 46 % (one stage late) of the peak, so the integral would have
+   been cut short. Fourteen kicks a node now run from 3 stage delays before
+   the crossing to 11 after it, dense near the crossing, and the lap wraps.
+   The start node keeps a broad tail of the opposite sign from the trim.
+
+8.2 Half-charge kicks landed at another phase
+   With every kick of one sign the kicked ring fell behind the reference
+   by the sum of the earlier shifts (up to 40 ps), and the half-charge run
+   by half as much, so a kick of the two runs met the node 20 ps apart on
+   its steepest stretch. One kick then gave 0.656 of its full-charge shift,
+   and the linearity check failed. The deck now alternates the sign of the
+   kicks, which keeps the lag within one shift, and the sensitivity is
+   taken at the phase that the kicked ring itself was at.

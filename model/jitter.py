@@ -4,16 +4,9 @@
 # ============================================================================
 """Random jitter at 200 MHz from the ring's impulse sensitivity and noise.
 
-An estimate, never a measured jitter: ngspice has no periodic noise
-analysis and its devices are silent in a transient. Charge kicks in one
-ring transient give the impulse sensitivity of each kind of stage node,
-.noise at the transient's bias points gives every device's white and
-flicker current into its node, and .noise of the regulator gives VRING.
-The timing-error spectrum is shaped by the sampled loop's error transfer
-and integrated from 10 kHz to 12.5 MHz.
-
-Run by the blocks bench after its model. By hand, --plot redraws the phase
-noise of a run folder's jitter.json.
+An estimate from .noise and simulated sensitivities, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The
+blocks bench runs it after its model; --plot draws a run's phase noise.
 """
 
 import argparse
@@ -585,11 +578,11 @@ def bias_points(time, waves, start, end, phases, band, count=NOISE_PHASES):
 
 
 def run_noise(corner, bias):
+    """One noise run a phase. They share a deck name, so a failed run leaves its own deck and log."""
     paths = []
     for index, values in enumerate(bias):
-        name = f"jitter_noise{index}"
-        corner.deck(name, "* Orgat ring stage noise bench", ["ring"], values, "jitter_noise.sp")
-        figure_of(corner.run(name), "noise_points", name)
+        corner.deck("jitter_noise", "* Orgat ring stage noise bench", ["ring"], values, "jitter_noise.sp")
+        figure_of(corner.run("jitter_noise"), "noise_points", f"noise run {index}")
         path = corner.folder / f"noise{index}.raw"
         (corner.folder / "noise.raw").replace(path)
         paths.append(path)
@@ -741,7 +734,7 @@ def run(corner, band, vring, iload, td_ps, sens_pct_per_mv, vdd):
 # Plot
 # ============================================================================
 
-def plot(record_path, image_path):
+def plot(record_path, image_path, caption="estimate from .noise and simulated sensitivity"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -768,7 +761,8 @@ def plot(record_path, image_path):
     axis.set_title("Phase noise estimate at 200 MHz, free-running dashed, in tracking solid", fontsize=9)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.005, f"model/jitter.py --plot, {caption}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(image_path)
 
 
@@ -776,9 +770,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--plot", nargs=2, metavar=("JITTER_JSON", "PNG"),
                         help="draw the phase noise of a run's jitter.json")
+    parser.add_argument("--caption", default="estimate from .noise and simulated sensitivity",
+                        help="the run the plot comes from, printed under it")
     arguments = parser.parse_args(argv)
     if arguments.plot:
-        plot(*arguments.plot)
+        plot(*arguments.plot, caption=arguments.caption)
         return 0
     parser.error("the estimate is run by the blocks bench; give --plot by hand")
 
