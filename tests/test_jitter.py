@@ -106,6 +106,28 @@ def test_kick_shift_sign_and_lag():
     assert h[1] == pytest.approx(1.2e3)
 
 
+def test_kick_plan_places_offsets():
+    rises = np.arange(40) * 1e-9
+    plan = jitter.kick_plan(rises, {"a": 0.25}, kicks_of={"a": 5}, offsets=(-4.0, 0.0, 8.0))
+    rows = plan["a"]
+    assert [row["lap"] for row in rows] == [4, 6, 8]
+    assert [row["time"] for row in rows] == pytest.approx([4.0e-9, 6.25e-9, 8.75e-9])
+    assert [row["sign"] for row in rows] == [1.0, -1.0, 1.0]
+    with pytest.raises(JitterError):
+        jitter.kick_plan(rises[:8], {"a": 0.25}, kicks_of={"a": 5}, offsets=(0.0, 1.0))
+
+
+def test_main_phase_direction():
+    time = np.linspace(0, 2e-9, 2001)
+    rises = np.array([0.0, 1e-9, 2e-9])
+    # a node high until 0.3 ns, low until 0.7 ns, high again: it falls at 0.3
+    node = np.where((time % 1e-9 >= 0.3e-9) & (time % 1e-9 < 0.7e-9), 0.0, 1.0)
+    assert jitter.main_phase(rises, time, node, 0.5, 6, 0) == pytest.approx(0.3, abs=2e-3)
+    assert jitter.main_phase(rises, time, node, 0.5, 5, 0) == pytest.approx(0.7, abs=2e-3)
+    with pytest.raises(JitterError):
+        jitter.main_phase(rises, time, np.ones_like(time), 0.5, 6, 0)
+
+
 def test_sensitivity_wraps_over_the_lap():
     isf = (np.array([0.0, 0.5]), np.array([2.0, 4.0]))
     assert jitter.sensitivity_at(isf, [0.75, 0.25, 1.25]) == pytest.approx([3.0, 3.0, 3.0])
