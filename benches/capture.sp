@@ -98,15 +98,15 @@ cp15  P15   VSS  6f
 * ---- Lap counters ----------------------------------------------------------
 
 * CA and CB are separate copies of P0 and P8, as on the ring. Each carries
-* eight counter clock inputs and needs a driver as strong as a buf_8.
+* seven counter clock inputs and needs a driver as strong as a buf_8.
 vca    cas  0  pulse(0 {vdd} {t0-tedge/2} {tedge} {tedge} {8*td-tedge} {lap})
 vcb    cbs  0  pulse(0 {vdd} {t0+8*td-tedge/2} {tedge} {tedge} {8*td-tedge} {lap})
 xca    CA   cas  VDD VSS  sg13g2_buf_8
 xcb    CB   cbs  VDD VSS  sg13g2_buf_8
 
 xlap   CA CB RSTN
-+      A0 A1 A2 A3 A4 A5 A6 A7
-+      B0 B1 B2 B3 B4 B5 B6 B7
++      A0 A1 A2 A3 A4 A5 A6
++      B0 B1 B2 B3 B4 B5 B6
 +      VDD VSS  lapcount
 
 * ---- Clock paths -----------------------------------------------------------
@@ -123,18 +123,18 @@ cckf   CKF   VSS  3f
 
 xref  CKR
 +      P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
-+      A0 A1 A2 A3 A4 A5 A6 A7
-+      B0 B1 B2 B3 B4 B5 B6 B7
++      A0 A1 A2 A3 A4 A5 A6
++      B0 B1 B2 B3 B4 B5 B6
 +      qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7 qr8 qr9 qr10 qr11 qr12 qr13 qr14 qr15
-+      qr16 qr17 qr18 qr19 qr20 qr21 qr22 qr23 qr24 qr25 qr26 qr27 qr28 qr29 qr30 qr31
++      qr16 qr17 qr18 qr19 qr20 qr21 qr22 qr23 qr24 qr25 qr26 qr27 qr28 qr29
 +      tgr VDD VSS  capture
 
 xfb  CKF
 +      P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
-+      A0 A1 A2 A3 A4 A5 A6 A7
-+      B0 B1 B2 B3 B4 B5 B6 B7
++      A0 A1 A2 A3 A4 A5 A6
++      B0 B1 B2 B3 B4 B5 B6
 +      qf0 qf1 qf2 qf3 qf4 qf5 qf6 qf7 qf8 qf9 qf10 qf11 qf12 qf13 qf14 qf15
-+      qf16 qf17 qf18 qf19 qf20 qf21 qf22 qf23 qf24 qf25 qf26 qf27 qf28 qf29 qf30 qf31
++      qf16 qf17 qf18 qf19 qf20 qf21 qf22 qf23 qf24 qf25 qf26 qf27 qf28 qf29
 +      tgf VDD VSS  capture
 
 * controller input gates, one kit gate each
@@ -168,8 +168,6 @@ clqr26  qr26   VSS  3f
 clqr27  qr27   VSS  3f
 clqr28  qr28   VSS  3f
 clqr29  qr29   VSS  3f
-clqr30  qr30   VSS  3f
-clqr31  qr31   VSS  3f
 clqrtg  tgr   VSS  3f
 
 clqf0   qf0    VSS  3f
@@ -202,8 +200,6 @@ clqf26  qf26   VSS  3f
 clqf27  qf27   VSS  3f
 clqf28  qf28   VSS  3f
 clqf29  qf29   VSS  3f
-clqf30  qf30   VSS  3f
-clqf31  qf31   VSS  3f
 clqftg  tgf   VSS  3f
 
 * ---- Analysis --------------------------------------------------------------
@@ -256,7 +252,7 @@ echo "rst_to_ca_ps = $&rst_to_ca_ps"
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
-wrdata capture_words.txt v(xref.ckd) v(xfb.ckd) v(qr0) v(qr1) v(qr2) v(qr3) v(qr4) v(qr5) v(qr6) v(qr7) v(qr8) v(qr9) v(qr10) v(qr11) v(qr12) v(qr13) v(qr14) v(qr15) v(qr16) v(qr17) v(qr18) v(qr19) v(qr20) v(qr21) v(qr22) v(qr23) v(qr24) v(qr25) v(qr26) v(qr27) v(qr28) v(qr29) v(qr30) v(qr31) v(qf0) v(qf1) v(qf2) v(qf3) v(qf4) v(qf5) v(qf6) v(qf7) v(qf8) v(qf9) v(qf10) v(qf11) v(qf12) v(qf13) v(qf14) v(qf15) v(qf16) v(qf17) v(qf18) v(qf19) v(qf20) v(qf21) v(qf22) v(qf23) v(qf24) v(qf25) v(qf26) v(qf27) v(qf28) v(qf29) v(qf30) v(qf31) v(ckr) v(tgr) v(ca) v(cb) v(p0) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
+wrdata capture_words.txt v(xref.ckd) v(xfb.ckd) v(qr0) v(qr1) v(qr2) v(qr3) v(qr4) v(qr5) v(qr6) v(qr7) v(qr8) v(qr9) v(qr10) v(qr11) v(qr12) v(qr13) v(qr14) v(qr15) v(qr16) v(qr17) v(qr18) v(qr19) v(qr20) v(qr21) v(qr22) v(qr23) v(qr24) v(qr25) v(qr26) v(qr27) v(qr28) v(qr29) v(qf0) v(qf1) v(qf2) v(qf3) v(qf4) v(qf5) v(qf6) v(qf7) v(qf8) v(qf9) v(qf10) v(qf11) v(qf12) v(qf13) v(qf14) v(qf15) v(qf16) v(qf17) v(qf18) v(qf19) v(qf20) v(qf21) v(qf22) v(qf23) v(qf24) v(qf25) v(qf26) v(qf27) v(qf28) v(qf29) v(ckr) v(tgr) v(ca) v(cb) v(p0) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
 .endc
 
 .end

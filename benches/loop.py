@@ -820,8 +820,11 @@ def lock_lines(result):
                     f"error_after_lock_ps = {result['error_after_lock'] * 1e12:.1f}"]
 
 
+LAP_BITS = 7
+
+
 def lfsr_next(word):
-    return ((word << 1) & 0xFF) | ((word >> 7 ^ word >> 5 ^ word >> 4 ^ word >> 3) & 1)
+    return ((word << 1) & 0x7F) | ((word >> 6 ^ word >> 5) & 1)
 
 
 def lap_problems(p0, td, tolerance=0.25):
@@ -1023,7 +1026,7 @@ def behavioural_problems(waves, vdd, plan, log_text):
     settle = plan["t_cq"] + plan["tap_ramp"] + td
     for name, clock in (("A", p0), ("B", p8)):
         samples = clock[:-1] + settle
-        names = [f"{name}{bit}" for bit in range(8)]
+        names = [f"{name}{bit}" for bit in range(LAP_BITS)]
         words = word_at(waves, names, samples, vdd)
         problems += counter_start_problems(words, name)
         problems += counter_problems(words, name)

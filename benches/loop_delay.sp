@@ -54,8 +54,8 @@ xring  START  BS0  BS1
 + P8 P9 P10 P11 P12 P13 P14 P15
 + CA CB VRING VDD VSS  ring
 xlap  CA  CB  START
-+ A0 A1 A2 A3 A4 A5 A6 A7
-+ B0 B1 B2 B3 B4 B5 B6 B7
++ A0 A1 A2 A3 A4 A5 A6
++ B0 B1 B2 B3 B4 B5 B6
 + VDD VSS  lapcount
 xdco  P0 P1 P2 P3 P4 P5 P6 P7
 + P8 P9 P10 P11 P12 P13 P14 P15
@@ -95,7 +95,6 @@ cw_a3       A3       VSS  {tap_load - 1f}
 cw_a4       A4       VSS  {tap_load - 1f}
 cw_a5       A5       VSS  {tap_load - 1f}
 cw_a6       A6       VSS  {tap_load - 1f}
-cw_a7       A7       VSS  {tap_load - 1f}
 cw_b0       B0       VSS  {tap_load - 1f}
 cw_b1       B1       VSS  {tap_load - 1f}
 cw_b2       B2       VSS  {tap_load - 1f}
@@ -103,7 +102,6 @@ cw_b3       B3       VSS  {tap_load - 1f}
 cw_b4       B4       VSS  {tap_load - 1f}
 cw_b5       B5       VSS  {tap_load - 1f}
 cw_b6       B6       VSS  {tap_load - 1f}
-cw_b7       B7       VSS  {tap_load - 1f}
 * capture clock buffer and wire
 cw_cki      CKI      VSS  {8f}
 cw_ckr      CKR      VSS  {8f}

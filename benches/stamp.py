@@ -9,15 +9,18 @@ import sys
 TAPS = 16
 MIN_RUN = 4
 LAP_SPLIT = 7
-LAPS = 255
+LAP_BITS = 7
+LAPS = 2 ** LAP_BITS - 1
 STAMPS = 16 * LAPS
+WORD_BITS = TAPS + 2 * LAP_BITS
 
 
 # ---- Lap counter -----------------------------------------------------------
 
 def lfsr_next(state):
-    feedback = ((state >> 7) ^ (state >> 5) ^ (state >> 4) ^ (state >> 3)) & 1
-    return ((state << 1) & 0xFF) | feedback
+    """One step of q <= {q[5:0], q6 ^ q5} (x^7 + x^6 + 1)."""
+    feedback = ((state >> 6) ^ (state >> 5)) & 1
+    return ((state << 1) & (2 ** LAP_BITS - 1)) | feedback
 
 
 def _lap_table():
@@ -75,16 +78,16 @@ def _word(bits):
 
 
 def decode(q_bits):
-    """Stamp (16 * lap + position) from Q0..Q31 of one capture bank."""
+    """Stamp (16 * lap + position) from the Q bits of one capture bank."""
     bits = list(q_bits)
-    if len(bits) != 32:
-        raise ValueError(f"capture word has {len(bits)} bits, not 32")
+    if len(bits) != WORD_BITS:
+        raise ValueError(f"capture word has {len(bits)} bits, not {WORD_BITS}")
     if any(bit not in (0, 1) for bit in bits):
         raise ValueError("capture word holds a value other than 0 or 1")
 
     position = tap_position(bits[0:16])
-    lap_a = lap_index(_word(bits[16:24]))
-    lap_b = lap_index(_word(bits[24:32]))
+    lap_a = lap_index(_word(bits[TAPS:TAPS + LAP_BITS]))
+    lap_b = lap_index(_word(bits[TAPS + LAP_BITS:WORD_BITS]))
 
     # Counter A turns over up to 6.7 t_d after position 0 and counter B as
     # much after 8, so each is read only in the half lap where it is settled.
@@ -98,7 +101,7 @@ def decode(q_bits):
 
 
 def difference(later, earlier):
-    """Signed stamp difference, wrapped to -2040..2039."""
+    """Signed stamp difference, wrapped to -1016..1015."""
     return (later - earlier + STAMPS // 2) % STAMPS - STAMPS // 2
 
 
@@ -173,7 +176,7 @@ def settle_times(columns, clock, outputs, window):
 
 def sample_bank(columns, clock, prefix):
     """Capture words one per rising clock edge, read halfway to the next edge."""
-    names = [f"v({prefix}{i})" for i in range(32)]
+    names = [f"v({prefix}{i})" for i in range(WORD_BITS)]
     missing = [name for name in [clock] + names if name not in columns]
     if missing:
         raise ValueError(f"missing columns: {' '.join(missing)}")
@@ -242,8 +245,8 @@ def main(argv=None):
     bank_gap = max(abs(difference(r, f)) for r, f in zip(stamps["ref"], stamps["fb"]))
     period = banks["ref"][1][0] - banks["ref"][0][0]
     lap = 16 * period / args.lsb_per_edge
-    settle_a = settle_times(columns, "v(ca)", [f"v(a{i})" for i in range(8)], 0.5 * lap)
-    settle_b = settle_times(columns, "v(cb)", [f"v(b{i})" for i in range(8)], 0.5 * lap)
+    settle_a = settle_times(columns, "v(ca)", [f"v(a{i})" for i in range(LAP_BITS)], 0.5 * lap)
+    settle_b = settle_times(columns, "v(cb)", [f"v(b{i})" for i in range(LAP_BITS)], 0.5 * lap)
     ckq = settle_times(columns, "v(ckr)", ["v(tgr)"], period)
 
     print(f"counter_settle_ps = {1e12 * max(settle_a + settle_b):.1f}")

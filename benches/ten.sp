@@ -29,11 +29,11 @@ xtop  REF_CLK  CLK_OUT  VDDA
 + RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7
 + RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15
 + RQ16 RQ17 RQ18 RQ19 RQ20 RQ21 RQ22 RQ23
-+ RQ24 RQ25 RQ26 RQ27 RQ28 RQ29 RQ30 RQ31
++ RQ24 RQ25 RQ26 RQ27 RQ28 RQ29
 + FQ0 FQ1 FQ2 FQ3 FQ4 FQ5 FQ6 FQ7
 + FQ8 FQ9 FQ10 FQ11 FQ12 FQ13 FQ14 FQ15
 + FQ16 FQ17 FQ18 FQ19 FQ20 FQ21 FQ22 FQ23
-+ FQ24 FQ25 FQ26 FQ27 FQ28 FQ29 FQ30 FQ31
++ FQ24 FQ25 FQ26 FQ27 FQ28 FQ29
 + VDDA VDD VSS  orgat_top
 .include ldo_state.sp
 xtree  TREE  CLK_OUT  VDDB  VSS  sg13g2_buf_8
@@ -102,8 +102,6 @@ cg_rq26     RQ26     VSS  {pin_load + 5f}
 cg_rq27     RQ27     VSS  {pin_load + 5f}
 cg_rq28     RQ28     VSS  {pin_load + 5f}
 cg_rq29     RQ29     VSS  {pin_load + 5f}
-cg_rq30     RQ30     VSS  {pin_load + 5f}
-cg_rq31     RQ31     VSS  {pin_load + 5f}
 cg_fq0      FQ0      VSS  {pin_load + 5f}
 cg_fq1      FQ1      VSS  {pin_load + 5f}
 cg_fq2      FQ2      VSS  {pin_load + 5f}
@@ -134,8 +132,6 @@ cg_fq26     FQ26     VSS  {pin_load + 5f}
 cg_fq27     FQ27     VSS  {pin_load + 5f}
 cg_fq28     FQ28     VSS  {pin_load + 5f}
 cg_fq29     FQ29     VSS  {pin_load + 5f}
-cg_fq30     FQ30     VSS  {pin_load + 5f}
-cg_fq31     FQ31     VSS  {pin_load + 5f}
 cg_rtg      RTG      VSS  {pin_load + 5f}
 cg_ftg      FTG      VSS  {pin_load + 5f}
 cg_cki      CKI      VSS  {pin_load + 5f}
@@ -151,24 +147,24 @@ ck_cal_fail CAL_FAIL VSS  {pin_load}
 .model ctrl_edge  dac_bridge  out_low=0 out_high={vsup} out_undef={vsup / 2} t_rise={ctrl_edge} t_fall={ctrl_edge}
 .model loop_logic d_cosim     simulation="ivlng" sim_args=["loop.vvp"] delay={cosim_delay}
 
-ain  [RST_N CKI RTG FTG RQ31 RQ30 RQ29 RQ28 RQ27 RQ26
+ain  [RST_N CKI RTG FTG RQ29 RQ28 RQ27 RQ26
 + RQ25 RQ24 RQ23 RQ22 RQ21 RQ20 RQ19 RQ18 RQ17 RQ16
 + RQ15 RQ14 RQ13 RQ12 RQ11 RQ10 RQ9 RQ8 RQ7 RQ6
-+ RQ5 RQ4 RQ3 RQ2 RQ1 RQ0 FQ31 FQ30 FQ29 FQ28
++ RQ5 RQ4 RQ3 RQ2 RQ1 RQ0 FQ29 FQ28
 + FQ27 FQ26 FQ25 FQ24 FQ23 FQ22 FQ21 FQ20 FQ19 FQ18
 + FQ17 FQ16 FQ15 FQ14 FQ13 FQ12 FQ11 FQ10 FQ9 FQ8
 + FQ7 FQ6 FQ5 FQ4 FQ3 FQ2 FQ1 FQ0]
-+ [d_rst_n d_cki d_rtg d_ftg d_rq31 d_rq30 d_rq29 d_rq28 d_rq27 d_rq26
++ [d_rst_n d_cki d_rtg d_ftg d_rq29 d_rq28 d_rq27 d_rq26
 + d_rq25 d_rq24 d_rq23 d_rq22 d_rq21 d_rq20 d_rq19 d_rq18 d_rq17 d_rq16
 + d_rq15 d_rq14 d_rq13 d_rq12 d_rq11 d_rq10 d_rq9 d_rq8 d_rq7 d_rq6
-+ d_rq5 d_rq4 d_rq3 d_rq2 d_rq1 d_rq0 d_fq31 d_fq30 d_fq29 d_fq28
++ d_rq5 d_rq4 d_rq3 d_rq2 d_rq1 d_rq0 d_fq29 d_fq28
 + d_fq27 d_fq26 d_fq25 d_fq24 d_fq23 d_fq22 d_fq21 d_fq20 d_fq19 d_fq18
 + d_fq17 d_fq16 d_fq15 d_fq14 d_fq13 d_fq12 d_fq11 d_fq10 d_fq9 d_fq8
 + d_fq7 d_fq6 d_fq5 d_fq4 d_fq3 d_fq2 d_fq1 d_fq0]  to_logic
-alogic  [d_rst_n d_cki d_rtg d_ftg d_rq31 d_rq30 d_rq29 d_rq28 d_rq27 d_rq26
+alogic  [d_rst_n d_cki d_rtg d_ftg d_rq29 d_rq28 d_rq27 d_rq26
 + d_rq25 d_rq24 d_rq23 d_rq22 d_rq21 d_rq20 d_rq19 d_rq18 d_rq17 d_rq16
 + d_rq15 d_rq14 d_rq13 d_rq12 d_rq11 d_rq10 d_rq9 d_rq8 d_rq7 d_rq6
-+ d_rq5 d_rq4 d_rq3 d_rq2 d_rq1 d_rq0 d_fq31 d_fq30 d_fq29 d_fq28
++ d_rq5 d_rq4 d_rq3 d_rq2 d_rq1 d_rq0 d_fq29 d_fq28
 + d_fq27 d_fq26 d_fq25 d_fq24 d_fq23 d_fq22 d_fq21 d_fq20 d_fq19 d_fq18
 + d_fq17 d_fq16 d_fq15 d_fq14 d_fq13 d_fq12 d_fq11 d_fq10 d_fq9 d_fq8
 + d_fq7 d_fq6 d_fq5 d_fq4 d_fq3 d_fq2 d_fq1 d_fq0]

@@ -263,8 +263,8 @@ module orgat_settle #(
     parameter [15:0]  PRESET_WORD = 16'h0000
 ) (
     input  [4:0]  ctl_in,
-    input  [31:0] ref_bank,
-    input  [31:0] fb_bank,
+    input  [orgat_pkg::BANK_BITS-1:0] ref_bank,
+    input  [orgat_pkg::BANK_BITS-1:0] fb_bank,
     input  [15:0] taps,
     output [5:0]  ctl_out
 );
@@ -356,8 +356,8 @@ module orgat_ten #(
     parameter [15:0] PRESET_WORD = 16'h0000
 ) (
     input  [3:0]  ctl_in,
-    input  [31:0] ref_bank,
-    input  [31:0] fb_bank,
+    input  [orgat_pkg::BANK_BITS-1:0] ref_bank,
+    input  [orgat_pkg::BANK_BITS-1:0] fb_bank,
     output [29:0] ctl_out
 );
     wire        RST_N, CKI, REFTG, FBTG;

@@ -132,9 +132,9 @@ module orgat_model
   // ==========================================================================
 
   logic        cki;
-  logic [31:0] refq;
+  logic [BANK_BITS-1:0] refq;
   logic        reftg;
-  logic [31:0] fbq;
+  logic [BANK_BITS-1:0] fbq;
   logic        fbtg;
   wire         ldo_en;
   wire         start;
@@ -346,24 +346,27 @@ module orgat_model
   // Captures
   // ==========================================================================
 
-  logic [7:0] lfsr_states [255];
+  logic [LAP_BITS-1:0] lfsr_states [LAPS];
 
   initial begin
-    lfsr_states[0] = 8'h01;
-    for (int i = 1; i < 255; i++)
+    lfsr_states[0] = 1;
+    for (int i = 1; i < LAPS; i++)
       lfsr_states[i] = lfsr_next(lfsr_states[i - 1]);
   end
+
+  // both counters at reset and the ring parked with P8 to P15 high
+  localparam logic [BANK_BITS-1:0] BANK_PARKED = {LAP_BITS'(1), LAP_BITS'(1), 16'hff00};
 
   // Bank word {B, A, P} after k ring steps. Step k puts the main edge at tap
   // k mod 16, counter A has seen every step at tap 0 and B every step at
   // tap 8, and both are taken as settled.
-  function automatic logic [31:0] bank_word(input longint k);
+  function automatic logic [BANK_BITS-1:0] bank_word(input longint k);
     logic [15:0] taps;
     int          position;
     longint      count_a;
     longint      count_b;
     if (!ring_running || k < 0) begin
-      bank_word = {8'h01, 8'h01, 16'hff00};
+      bank_word = BANK_PARKED;
     end else begin
       position = int'(k % 16);
       taps     = 16'h0;
@@ -371,7 +374,7 @@ module orgat_model
         taps[(position - j + 16) % 16] = 1'b1;
       count_a   = k / 16 + 1;
       count_b   = (k + 8) / 16;
-      bank_word = {lfsr_states[count_b % 255], lfsr_states[count_a % 255], taps};
+      bank_word = {lfsr_states[count_b % LAPS], lfsr_states[count_a % LAPS], taps};
     end
   endfunction
 
@@ -391,8 +394,8 @@ module orgat_model
 
   initial begin
     cki   = 1'b0;
-    refq  = {8'h01, 8'h01, 16'hff00};
-    fbq   = {8'h01, 8'h01, 16'hff00};
+    refq  = BANK_PARKED;
+    fbq   = BANK_PARKED;
     reftg = 1'b0;
     fbtg  = 1'b0;
   end
@@ -732,11 +735,11 @@ module orgat_model
                found, best, locked, e_ctrl);
   end
 
-  function automatic logic [11:0] refq_stamp();
+  function automatic logic [STAMP_BITS-1:0] refq_stamp();
     refq_stamp = stamp_of(refq);
   endfunction
 
-  function automatic logic [11:0] fbq_stamp();
+  function automatic logic [STAMP_BITS-1:0] fbq_stamp();
     fbq_stamp = stamp_of(fbq);
   endfunction
 

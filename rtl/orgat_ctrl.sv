@@ -9,9 +9,9 @@ module orgat_ctrl
 (
   input  logic        RST_N,
   input  logic        CKI,
-  input  logic [31:0] REFQ,
+  input  logic [BANK_BITS-1:0] REFQ,
   input  logic        REFTG,
-  input  logic [31:0] FBQ,
+  input  logic [BANK_BITS-1:0] FBQ,
   input  logic        FBTG,
   input  logic        REG_WE,
   input  logic [2:0]  REG_ADDR,
@@ -89,8 +89,8 @@ module orgat_ctrl
   logic               ref_tg_last;
   logic               fb_tg_last;
   logic               ref_fresh_last;
-  logic [11:0]        ref_stamp_last;
-  logic [11:0]        fb_stamp_last;
+  logic [STAMP_BITS-1:0] ref_stamp_last;
+  logic [STAMP_BITS-1:0] fb_stamp_last;
   logic               error_held;
   logic [11:0]        count_c;
   logic               count_ok;
@@ -190,12 +190,12 @@ module orgat_ctrl
   // too late for the full stamp arithmetic, so every other use takes the
   // stamps held from the edge before.
 
-  logic [11:0]        ref_stamp;
-  logic [11:0]        fb_stamp;
+  logic [STAMP_BITS-1:0] ref_stamp;
+  logic [STAMP_BITS-1:0] fb_stamp;
   logic               ref_fresh;
   logic               fb_fresh;
   logic               e_ok;
-  logic [11:0]        c_now;
+  logic [STAMP_BITS-1:0] c_now;
   logic               c_now_ok;
   logic               near_found;
   logic signed [7:0]  e_near;
@@ -847,8 +847,8 @@ module orgat_ctrl
       ref_tg_last    <= 1'b0;
       fb_tg_last     <= 1'b0;
       ref_fresh_last <= 1'b0;
-      ref_stamp_last <= 12'd0;
-      fb_stamp_last  <= 12'd0;
+      ref_stamp_last <= '0;
+      fb_stamp_last  <= '0;
       error_held     <= 1'b0;
       count_c        <= 12'd0;
       count_ok       <= 1'b0;

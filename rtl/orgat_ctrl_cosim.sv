@@ -9,8 +9,8 @@
 // d_cosim lists the ports in declaration order, each with its MSB first.
 module orgat_ctrl_cosim (
   input  logic [23:0] control,
-  input  logic [31:0] ref_bank,
-  input  logic [31:0] fb_bank,
+  input  logic [orgat_pkg::BANK_BITS-1:0] ref_bank,
+  input  logic [orgat_pkg::BANK_BITS-1:0] fb_bank,
   output logic [29:0] loop_out,
   output logic [15:0] reg_rdata
 );

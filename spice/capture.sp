@@ -4,17 +4,17 @@
 
 .subckt capture CK
 + P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
-+ A0 A1 A2 A3 A4 A5 A6 A7
-+ B0 B1 B2 B3 B4 B5 B6 B7
++ A0 A1 A2 A3 A4 A5 A6
++ B0 B1 B2 B3 B4 B5 B6
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31
++ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29
 + TG VDD VSS
 
 * ---- Clock buffer ----------------------------------------------------------
 
 * Both banks must see the same CK-to-CKD delay, so the buffer is part of the
-* bank. It tapers by about 3.5 a stage into the 33 flop clock inputs (about
-* 200 fF), because a slow CKD edge turns device mismatch into skew between
+* bank. It tapers by about 3.5 a stage into the 31 flop clock inputs (about
+* 190 fF), because a slow CKD edge turns device mismatch into skew between
 * the banks.
 xck0   CK    CK1   VDD VSS  inv1
 xck1   CK1   CK2   VDD VSS  inv4
@@ -58,18 +58,16 @@ xq19  A3    CKD  Q19   VDD VSS  dff
 xq20  A4    CKD  Q20   VDD VSS  dff
 xq21  A5    CKD  Q21   VDD VSS  dff
 xq22  A6    CKD  Q22   VDD VSS  dff
-xq23  A7    CKD  Q23   VDD VSS  dff
 
 * ---- Counter B flops -------------------------------------------------------
 
-xq24  B0    CKD  Q24   VDD VSS  dff
-xq25  B1    CKD  Q25   VDD VSS  dff
-xq26  B2    CKD  Q26   VDD VSS  dff
-xq27  B3    CKD  Q27   VDD VSS  dff
-xq28  B4    CKD  Q28   VDD VSS  dff
-xq29  B5    CKD  Q29   VDD VSS  dff
-xq30  B6    CKD  Q30   VDD VSS  dff
-xq31  B7    CKD  Q31   VDD VSS  dff
+xq23  B0    CKD  Q23   VDD VSS  dff
+xq24  B1    CKD  Q24   VDD VSS  dff
+xq25  B2    CKD  Q25   VDD VSS  dff
+xq26  B3    CKD  Q26   VDD VSS  dff
+xq27  B4    CKD  Q27   VDD VSS  dff
+xq28  B5    CKD  Q28   VDD VSS  dff
+xq29  B6    CKD  Q29   VDD VSS  dff
 
 * ---- Stamp toggle ----------------------------------------------------------
 
@@ -78,7 +76,7 @@ xtgn   TG    TGN        VDD VSS  inv1
 
 * ---- Wire estimates --------------------------------------------------------
 
-* clock spine over 33 flops, and the taper's own run
+* clock spine over 31 flops, and the taper's own run
 cckd   CKD   VSS  10f
 cck3   CK3   VSS  2f
 
@@ -113,8 +111,6 @@ cq26   Q26   VSS  5f
 cq27   Q27   VSS  5f
 cq28   Q28   VSS  5f
 cq29   Q29   VSS  5f
-cq30   Q30   VSS  5f
-cq31   Q31   VSS  5f
 ctg    TG    VSS  5f
 
 .ends capture

@@ -1,10 +1,10 @@
 * ============================================================================
-* lapcount.sp            Two 8-bit LFSR lap counters
+* lapcount.sp            Two 7-bit LFSR lap counters
 * ============================================================================
 
 .subckt lapcount CA CB RSTN
-+ A0 A1 A2 A3 A4 A5 A6 A7
-+ B0 B1 B2 B3 B4 B5 B6 B7
++ A0 A1 A2 A3 A4 A5 A6
++ B0 B1 B2 B3 B4 B5 B6
 + VDD VSS
 
 * ---- Reset buffer ----------------------------------------------------------
@@ -25,12 +25,9 @@ xa3    A2    CA RST  A3  VDD VSS  cap_dffr
 xa4    A3    CA RST  A4  VDD VSS  cap_dffr
 xa5    A4    CA RST  A5  VDD VSS  cap_dffr
 xa6    A5    CA RST  A6  VDD VSS  cap_dffr
-xa7    A6    CA RST  A7  VDD VSS  cap_dffr
 
-* feedback q7^q5^q4^q3
-xfa75  A7   A5   FA75  VDD VSS  xor2
-xfa43  A4   A3   FA43  VDD VSS  xor2
-xfa    FA75 FA43 FA    VDD VSS  xor2
+* feedback q6^q5
+xfa    A6   A5   FA    VDD VSS  xor2
 
 * ---- Counter B (CB) --------------------------------------------------------
 
@@ -41,12 +38,9 @@ xb3    B2    CB RST  B3  VDD VSS  cap_dffr
 xb4    B3    CB RST  B4  VDD VSS  cap_dffr
 xb5    B4    CB RST  B5  VDD VSS  cap_dffr
 xb6    B5    CB RST  B6  VDD VSS  cap_dffr
-xb7    B6    CB RST  B7  VDD VSS  cap_dffr
 
-* feedback q7^q5^q4^q3
-xfb75  B7   B5   FB75  VDD VSS  xor2
-xfb43  B4   B3   FB43  VDD VSS  xor2
-xfb    FB75 FB43 FB    VDD VSS  xor2
+* feedback q6^q5
+xfb    B6   B5   FB    VDD VSS  xor2
 
 * ---- Wire estimates --------------------------------------------------------
 
@@ -58,7 +52,6 @@ ca3    A3  VSS  4f
 ca4    A4  VSS  4f
 ca5    A5  VSS  4f
 ca6    A6  VSS  4f
-ca7    A7  VSS  4f
 cb0    B0  VSS  4f
 cb1    B1  VSS  4f
 cb2    B2  VSS  4f
@@ -66,7 +59,6 @@ cb3    B3  VSS  4f
 cb4    B4  VSS  4f
 cb5    B5  VSS  4f
 cb6    B6  VSS  4f
-cb7    B7  VSS  4f
 
 * clock spines and reset net
 cca    CA    VSS  3f
@@ -75,10 +67,6 @@ crst   RST   VSS  4f
 
 * local feedback nets
 cfa    FA    VSS  1f
-cfa75  FA75  VSS  1f
-cfa43  FA43  VSS  1f
 cfb    FB    VSS  1f
-cfb75  FB75  VSS  1f
-cfb43  FB43  VSS  1f
 
 .ends lapcount

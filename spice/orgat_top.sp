@@ -9,9 +9,9 @@
 + REQ N0 N1 N2 N3 M0 M1 M2
 + CKI RTG FTG
 + RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7 RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15
-+ RQ16 RQ17 RQ18 RQ19 RQ20 RQ21 RQ22 RQ23 RQ24 RQ25 RQ26 RQ27 RQ28 RQ29 RQ30 RQ31
++ RQ16 RQ17 RQ18 RQ19 RQ20 RQ21 RQ22 RQ23 RQ24 RQ25 RQ26 RQ27 RQ28 RQ29
 + FQ0 FQ1 FQ2 FQ3 FQ4 FQ5 FQ6 FQ7 FQ8 FQ9 FQ10 FQ11 FQ12 FQ13 FQ14 FQ15
-+ FQ16 FQ17 FQ18 FQ19 FQ20 FQ21 FQ22 FQ23 FQ24 FQ25 FQ26 FQ27 FQ28 FQ29 FQ30 FQ31
++ FQ16 FQ17 FQ18 FQ19 FQ20 FQ21 FQ22 FQ23 FQ24 FQ25 FQ26 FQ27 FQ28 FQ29
 + VDDA VDD VSS
 
 * VDDA is the regulator's supply pin, tied to VDD at the tile.
@@ -27,22 +27,22 @@ xring  START BAND0 BAND1
 * ---- Lap counters ----------------------------------------------------------
 
 xlap   CA CB START
-+      A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7
++      A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6
 +      VDD VSS  lapcount
 
 * ---- Capture banks ---------------------------------------------------------
 
 xcapr  CKI
 +      P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
-+      A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7
++      A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6
 +      RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7 RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15
-+      RQ16 RQ17 RQ18 RQ19 RQ20 RQ21 RQ22 RQ23 RQ24 RQ25 RQ26 RQ27 RQ28 RQ29 RQ30 RQ31
++      RQ16 RQ17 RQ18 RQ19 RQ20 RQ21 RQ22 RQ23 RQ24 RQ25 RQ26 RQ27 RQ28 RQ29
 +      RTG VDD VSS  capture
 xcapf  CKR
 +      P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
-+      A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7
++      A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6
 +      FQ0 FQ1 FQ2 FQ3 FQ4 FQ5 FQ6 FQ7 FQ8 FQ9 FQ10 FQ11 FQ12 FQ13 FQ14 FQ15
-+      FQ16 FQ17 FQ18 FQ19 FQ20 FQ21 FQ22 FQ23 FQ24 FQ25 FQ26 FQ27 FQ28 FQ29 FQ30 FQ31
++      FQ16 FQ17 FQ18 FQ19 FQ20 FQ21 FQ22 FQ23 FQ24 FQ25 FQ26 FQ27 FQ28 FQ29
 +      FTG VDD VSS  capture
 
 * ---- DCO, divider and clock buffers ------------------------------------------
@@ -79,7 +79,6 @@ cwa3   A3   VSS  3f
 cwa4   A4   VSS  3f
 cwa5   A5   VSS  3f
 cwa6   A6   VSS  3f
-cwa7   A7   VSS  3f
 cwb0   B0   VSS  3f
 cwb1   B1   VSS  3f
 cwb2   B2   VSS  3f
@@ -87,7 +86,6 @@ cwb3   B3   VSS  3f
 cwb4   B4   VSS  3f
 cwb5   B5   VSS  3f
 cwb6   B6   VSS  3f
-cwb7   B7   VSS  3f
 cwca   CA   VSS  3f
 cwcb   CB   VSS  3f
 

@@ -10,15 +10,18 @@ module ctrl_unit_tb;
   localparam realtime T_REF  = 40000.0;
   localparam realtime T_CLKQ = 150.0;
 
+  // both counters at their reset state, ring stopped
+  localparam logic [BANK_BITS-1:0] BANK_IDLE = {7'h01, 7'h01, 16'h0000};
+
   // ==========================================================================
   // DUT
   // ==========================================================================
 
   logic        rst_n;
   logic        cki   = 1'b0;
-  logic [31:0] refq  = 32'd0;
+  logic [BANK_BITS-1:0] refq = '0;
   logic        reftg = 1'b0;
-  logic [31:0] fbq   = 32'd0;
+  logic [BANK_BITS-1:0] fbq  = '0;
   logic        fbtg  = 1'b0;
   logic        reg_we    = 1'b0;
   logic [2:0]  reg_addr  = 3'd0;
@@ -69,7 +72,7 @@ module ctrl_unit_tb;
   // Ring, lap counters and captures
   // ==========================================================================
 
-  logic [7:0] lfsr_at [0:254];
+  logic [LAP_BITS-1:0] lfsr_at [0:LAP_LAST];
   real        td [0:3];
   bit         ring_on   = 1'b0;
   real        ring_base = 0.0;
@@ -77,10 +80,9 @@ module ctrl_unit_tb;
   logic [1:0] ring_band = 2'd0;
 
   initial begin
-    lfsr_at[0] = 8'h01;
-    for (int i = 1; i < 255; i++)
-      lfsr_at[i] = {lfsr_at[i - 1][6:0],
-                    lfsr_at[i - 1][7] ^ lfsr_at[i - 1][5] ^ lfsr_at[i - 1][4] ^ lfsr_at[i - 1][3]};
+    lfsr_at[0] = 7'h01;
+    for (int i = 1; i < LAPS; i++)
+      lfsr_at[i] = {lfsr_at[i - 1][5:0], lfsr_at[i - 1][6] ^ lfsr_at[i - 1][5]};
   end
 
   // A start droop slows the ring by droop_factor for droop_time after START.
@@ -98,26 +100,28 @@ module ctrl_unit_tb;
                            + (run - droop_time) / td[ring_band]));
   endfunction
 
-  // Bank word for the ring count n. The stamp it encodes is (n + 16) mod 4080
-  // because counter A steps on the first rise of P0. old_a and old_b give a
-  // counter that has not yet stepped where the encoder must not read it.
-  function automatic logic [31:0] bank_of(input longint count, input bit old_a, input bit old_b);
-    int          position;
-    int          lap;
-    logic [15:0] taps;
-    logic [7:0]  a;
-    logic [7:0]  b;
+  // Bank word for the ring count n. The stamp it encodes is (n + 16) mod
+  // STAMP_MOD because counter A steps on the first rise of P0. old_a and
+  // old_b give a counter that has not yet stepped where the encoder must not
+  // read it.
+  function automatic logic [BANK_BITS-1:0] bank_of(input longint count, input bit old_a,
+                                                   input bit old_b);
+    int                  position;
+    int                  lap;
+    logic [15:0]         taps;
+    logic [LAP_BITS-1:0] a;
+    logic [LAP_BITS-1:0] b;
     position = int'(count % 16);
-    lap      = int'((count / 16 + 1) % 255);
+    lap      = int'((count / 16 + 1) % LAPS);
     taps     = 16'd0;
     for (int k = 0; k < 8; k++)
       taps[(position - k + 16) % 16] = 1'b1;
     a = lfsr_at[lap];
     if (old_a && position < 7)
-      a = lfsr_at[(lap + 254) % 255];
-    b = (position >= 8) ? lfsr_at[lap] : lfsr_at[(lap + 254) % 255];
+      a = lfsr_at[(lap + LAP_LAST) % LAPS];
+    b = (position >= 8) ? lfsr_at[lap] : lfsr_at[(lap + LAP_LAST) % LAPS];
     if (old_b && position >= 8 && position < 15)
-      b = lfsr_at[(lap + 254) % 255];
+      b = lfsr_at[(lap + LAP_LAST) % LAPS];
     return {b, a, taps};
   endfunction
 
@@ -150,7 +154,7 @@ module ctrl_unit_tb;
     ref_count_last = ref_count;
     ref_count      = ring_count($realtime);
     #(T_CLKQ);
-    refq  = ring_on ? bank_of(ref_count, 1'b0, 1'b0) : 32'h0101_0000;
+    refq  = ring_on ? bank_of(ref_count, 1'b0, 1'b0) : BANK_IDLE;
     reftg = ~reftg;
   end
 
@@ -236,8 +240,8 @@ module ctrl_unit_tb;
   // ==========================================================================
 
   task automatic test_encoder();
-    int laps [5] = '{0, 1, 100, 253, 254};
-    logic [31:0]        word;
+    int laps [5] = '{0, 1, 60, 125, 126};
+    logic [BANK_BITS-1:0] word;
     int                 got;
     int                 expect_stamp;
     logic [8:0]         near;
@@ -245,7 +249,7 @@ module ctrl_unit_tb;
 
     foreach (laps[i]) begin
       for (int position = 0; position < 16; position++) begin
-        longint count = longint'(laps[i]) * 16 + position - 16 + 4080;
+        longint count = longint'(laps[i]) * 16 + position - 16 + STAMP_MOD;
         expect_stamp = stamp_expected(count);
         for (int variant = 0; variant < 3; variant++) begin
           word = bank_of(count, variant == 1, variant == 2);
@@ -258,7 +262,7 @@ module ctrl_unit_tb;
     end
 
     // the shallow near error agrees with the stamp difference within 3 laps
-    for (int base = 4000; base < 4200; base += 13) begin
+    for (int base = 1950; base < 2150; base += 13) begin
       for (int delta = -47; delta <= 47; delta += 5) begin
         near = near_error(bank_of(base + delta, 1'b0, 1'b1), bank_of(base, 1'b1, 1'b0));
         full = stamp_wrap(stamp_of(bank_of(base + delta, 1'b0, 1'b0)),
@@ -268,7 +272,7 @@ module ctrl_unit_tb;
                         base, delta, $signed(near[7:0]), full));
       end
     end
-    near = near_error(bank_of(4200, 1'b0, 1'b0), bank_of(4000, 1'b0, 1'b0));
+    near = near_error(bank_of(2150, 1'b0, 1'b0), bank_of(1950, 1'b0, 1'b0));
     check(!near[8], "near error not found beyond three laps");
 
     // run lengths of 7 and 9 keep the leading end
@@ -285,14 +289,33 @@ module ctrl_unit_tb;
     got = tap_position(16'b0000_0010_1111_1100);
     check(got == 7 || got == 8, "bubble behind the leading end moves it at most 1 LSB");
 
+    // counter sequence and stamp constants
+    check(LAPS == 127 && LAP_LAST == 126 && STAMP_MOD == 2032 && STAMP_HALF == 1016
+          && STAMP_BITS == 11 && BANK_BITS == 30, "stamp constants for 7-bit counters");
+    check(lfsr_next(7'h01) == 7'h02 && lfsr_next(7'h20) == 7'h41 && lfsr_next(7'h41) == 7'h03,
+          "counter steps q <= {q[5:0], q6 ^ q5}");
+    check(lfsr_at[6] == 7'h41 && lfsr_at[7] == 7'h03, "counter states 6 and 7");
+    check(lfsr_next(lfsr_at[LAP_LAST]) == 7'h01, "counter returns to 7'h01 after 127 laps");
+    for (int i = 1; i < LAPS; i++)
+      check(lfsr_at[i] != 7'h01, $sformatf("counter back at 7'h01 after %0d laps", i));
+    for (int i = 0; i < LAPS; i++)
+      check(lap_index(lfsr_at[i]) == 7'(i), $sformatf("lap index of state %0d", i));
+
     // wrap of the stamp count
-    check(stamp_of(bank_of(4079 - 16, 1'b0, 1'b0)) == 12'd4079, "last stamp 4079");
-    check(stamp_of(bank_of(4080 - 16, 1'b0, 1'b0)) == 12'd0, "stamp wraps to 0");
-    check(stamp_diff(12'd5, 12'd4075) == 12'd10, "difference across the wrap");
-    check(stamp_wrap(12'd10, 12'd4070) == 13'sd20, "signed difference +20 across the wrap");
-    check(stamp_wrap(12'd4070, 12'd10) == -13'sd20, "signed difference -20 across the wrap");
-    check(stamp_wrap(12'd2100, 12'd0) == -13'sd1980, "signed difference wraps at 2040");
-    check(stamp_wrap(12'd2039, 12'd0) == 13'sd2039, "signed difference below 2040 kept");
+    check(stamp_of(bank_of(2031 - 16, 1'b0, 1'b0)) == 11'd2031, "last stamp 2031");
+    check(stamp_of(bank_of(2032 - 16, 1'b0, 1'b0)) == 11'd0, "stamp wraps to 0");
+    check(stamp_of(bank_of(2032 - 16 + 3, 1'b0, 1'b0)) == 11'd3, "stamp 3 after the wrap");
+    check(stamp_of(bank_of(2032 + 126 * 16 - 16 + 2, 1'b0, 1'b0)) == 11'd2018,
+          "position 2 in the last lap reads B + 1 without wrapping");
+    check(stamp_of(bank_of(2032 - 16 + 2, 1'b0, 1'b0)) == 11'd2,
+          "position 2 in lap 0 reads B + 1 through the wrap");
+    check(stamp_diff(11'd5, 11'd2027) == 11'd10, "difference across the wrap");
+    check(stamp_diff(11'd2027, 11'd5) == 11'd2022, "difference up to the wrap");
+    check(stamp_wrap(11'd10, 11'd2022) == 13'sd20, "signed difference +20 across the wrap");
+    check(stamp_wrap(11'd2022, 11'd10) == -13'sd20, "signed difference -20 across the wrap");
+    check(stamp_wrap(11'd1100, 11'd0) == -13'sd932, "signed difference wraps at 1016");
+    check(stamp_wrap(11'd1016, 11'd0) == -13'sd1016, "signed difference of exactly 1016");
+    check(stamp_wrap(11'd1015, 11'd0) == 13'sd1015, "signed difference below 1016 kept");
   endtask
 
   // ==========================================================================
@@ -309,8 +332,8 @@ module ctrl_unit_tb;
   // reset is still unknown. The captures stay unknown through the reset.
   task automatic test_reset();
     td = '{50.0, 50.0, 50.0, 50.0};
-    refq  = 32'hxxxx_xxxx;
-    fbq   = 32'hxxxx_xxxx;
+    refq  = 'x;
+    fbq   = 'x;
     reftg = 1'bx;
     fbtg  = 1'bx;
     #1;
@@ -319,8 +342,8 @@ module ctrl_unit_tb;
     watch_x = 1'b1;
     check(!$isunknown(outs), "outputs known as soon as RST_N falls");
     #(T_REF * 1.8);
-    refq  = 32'h0101_0000;
-    fbq   = 32'h0101_0000;
+    refq  = BANK_IDLE;
+    fbq   = BANK_IDLE;
     reftg = 1'b0;
     fbtg  = 1'b0;
     check(!ldo_en && !start && !drstn && !lock && !cal_fail && n == 4'd8 && m == 3'd0,

@@ -17,9 +17,9 @@ module reset_tb;
 
   logic        rst_n;
   logic        cki;
-  logic [31:0] refq;
+  logic [BANK_BITS-1:0] refq;
   logic        reftg;
-  logic [31:0] fbq;
+  logic [BANK_BITS-1:0] fbq;
   logic        fbtg;
   logic        reg_we;
   logic [2:0]  reg_addr;
@@ -102,25 +102,25 @@ module reset_tb;
   // Known stimulus
   // ==========================================================================
 
-  logic [7:0] lfsr_at [0:254];
+  logic [LAP_BITS-1:0] lfsr_at [0:LAP_LAST];
 
   initial begin
-    lfsr_at[0] = 8'h01;
-    for (int i = 1; i < 255; i++)
+    lfsr_at[0] = 1;
+    for (int i = 1; i < LAPS; i++)
       lfsr_at[i] = lfsr_next(lfsr_at[i - 1]);
   end
 
   // Bank word of a free-running ring at count k, both counters settled
-  function automatic logic [31:0] bank_of(input int count);
+  function automatic logic [BANK_BITS-1:0] bank_of(input int count);
     int          position;
     int          lap;
     logic [15:0] taps;
     position = count % 16;
-    lap      = (count / 16 + 1) % 255;
+    lap      = (count / 16 + 1) % LAPS;
     taps     = '0;
     for (int k = 0; k < 8; k++)
       taps[(position - k + 16) % 16] = 1'b1;
-    return {(position >= 8) ? lfsr_at[lap] : lfsr_at[(lap + 254) % 255], lfsr_at[lap], taps};
+    return {(position >= 8) ? lfsr_at[lap] : lfsr_at[(lap + LAP_LAST) % LAPS], lfsr_at[lap], taps};
   endfunction
 
   // ==========================================================================

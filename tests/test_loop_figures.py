@@ -359,13 +359,13 @@ def test_stage_sensitivity_refused():
 
 def test_lfsr_sequence():
     words = lfsr_words(300)
-    # x^8 + x^6 + x^5 + x^4 + 1 is maximal: 255 states, then the start again
-    assert len(set(words[:255])) == 255
-    assert words[255] == words[0]
-    assert words[:4] == [0x01, 0x02, 0x04, 0x08]
-    assert loop.lfsr_next(0x80) == 0x01
-    assert loop.lfsr_next(0x28) == 0x50
-    assert loop.lfsr_next(0xA8) == 0x51
+    # x^7 + x^6 + 1 is maximal: 127 states, then the start again
+    assert len(set(words[:127])) == 127
+    assert words[127] == words[0]
+    assert words[:8] == [0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x41, 0x03]
+    assert loop.lfsr_next(0x40) == 0x01
+    assert loop.lfsr_next(0x28) == 0x51
+    assert loop.lfsr_next(0x68) == 0x50
 
 
 def test_counter_words():

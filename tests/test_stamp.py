@@ -3,18 +3,20 @@
 # ============================================================================
 
 import pathlib
+import re
 import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import stamp  # noqa: E402
 
 
 # ---- Helpers ---------------------------------------------------------------
 
 STATES = [0x01]
-for _ in range(254):
+for _ in range(126):
     STATES.append(stamp.lfsr_next(STATES[-1]))
 
 
@@ -43,7 +45,7 @@ def word(lap, position, a_turned=True, b_turned=False, taps=None):
     else:
         a, b = lap, lap
     taps = run(position) if taps is None else taps
-    return taps + bits(STATES[a % 255], 8) + bits(STATES[b % 255], 8)
+    return taps + bits(STATES[a % 127], 7) + bits(STATES[b % 127], 7)
 
 
 def write_words(path, header, rows):
@@ -54,16 +56,30 @@ def write_words(path, header, rows):
 # ---- Lap counter -----------------------------------------------------------
 
 def test_lfsr_known_states():
-    assert STATES[:6] == [0x01, 0x02, 0x04, 0x08, 0x11, 0x23]
-    assert stamp.lfsr_next(0x80) == 0x01
+    assert STATES[:9] == [0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x41, 0x03, 0x06]
+    assert stamp.lfsr_next(0x40) == 0x01
+    assert stamp.lfsr_next(0x60) == 0x40
 
 
 def test_lfsr_period_and_index():
-    assert len(set(STATES)) == 255
+    assert len(set(STATES)) == 127
     assert stamp.lfsr_next(STATES[-1]) == 0x01
     assert stamp.lap_index(0x01) == 0
     assert stamp.lap_index(0x02) == 1
-    assert stamp.lap_index(0x11) == 4
+    assert stamp.lap_index(0x41) == 6
+    assert stamp.lap_index(0x03) == 7
+    assert stamp.STAMPS == 2032
+
+
+def test_lap_table_matches_controller_package():
+    # The controller decodes the same counter, so its generated table and
+    # counter width must agree with this one entry for entry.
+    text = (ROOT / "rtl" / "orgat_pkg.sv").read_text()
+    width = re.search(r"localparam\s+int\s+LAP_BITS\s*=\s*(\d+)\s*;", text)
+    assert width and int(width.group(1)) == stamp.LAP_BITS
+    table = {int(state, 16): int(index) for state, index in
+             re.findall(r"\d+'h([0-9a-f]+):\s+lap_index = \d+'d(\d+);", text)}
+    assert table == stamp.LAP_INDEX
 
 
 def test_lock_up_state_raises():
@@ -89,17 +105,17 @@ def test_counter_in_transition_is_ignored(position):
 
 def test_counter_a_read_in_middle_window():
     good = word(50, 9)
-    wrong_a = good[:16] + bits(STATES[51], 8) + good[24:]
+    wrong_a = good[:16] + bits(STATES[51], 7) + good[23:]
     assert stamp.decode(wrong_a) == 16 * 51 + 9
 
 
 def test_counter_b_read_near_wrap():
     good = word(50, 15)
-    wrong_b = good[:24] + bits(STATES[49], 8)
+    wrong_b = good[:23] + bits(STATES[49], 7)
     assert stamp.decode(wrong_b) == 16 * 49 + 15
     early = word(50, 2)
     assert stamp.decode(early) == 16 * 50 + 2
-    wrong_early = early[:24] + bits(STATES[50], 8)
+    wrong_early = early[:23] + bits(STATES[50], 7)
     assert stamp.decode(wrong_early) == 16 * 51 + 2
 
 
@@ -107,22 +123,29 @@ def test_counter_b_read_near_wrap():
 
 def test_rises_one_lsb_per_tap_over_every_stamp():
     previous = stamp.decode(word(0, 0))
-    for step in range(1, 4080 + 40):
+    for step in range(1, 2032 + 40):
         current = stamp.decode(word(step // 16, step % 16))
         assert stamp.difference(current, previous) == 1
         previous = current
 
 
 def test_counter_wrap_gives_stamp_zero():
-    assert stamp.decode(word(254, 15)) == 4079
-    assert stamp.decode(word(255, 0)) == 0
+    assert stamp.decode(word(126, 15)) == 2031
+    assert stamp.decode(word(127, 0)) == 0
+    assert stamp.decode(word(127, 2)) == 2
 
 
 def test_difference_is_signed_both_orders():
-    assert stamp.difference(5, 4075) == 10
-    assert stamp.difference(4075, 5) == -10
-    assert stamp.difference(2000, 100) == 1900
-    assert stamp.difference(100, 2000) == -1900
+    assert stamp.difference(5, 2027) == 10
+    assert stamp.difference(2027, 5) == -10
+    assert stamp.difference(1000, 100) == 900
+    assert stamp.difference(100, 1000) == -900
+
+
+def test_difference_wraps_at_half_the_stamps():
+    assert stamp.difference(1015, 0) == 1015
+    assert stamp.difference(1016, 0) == -1016
+    assert stamp.difference(1100, 0) == -932
 
 
 # ---- Bubbles and tap edges -------------------------------------------------
@@ -144,7 +167,7 @@ def test_tap_edge_samples():
 
 # ---- Garbled input ---------------------------------------------------------
 
-@pytest.mark.parametrize("length", [0, 16, 31, 33])
+@pytest.mark.parametrize("length", [0, 16, 29, 31, 32])
 def test_wrong_length_raises(length):
     with pytest.raises(ValueError):
         stamp.decode([0] * length)
@@ -160,7 +183,7 @@ def test_wrong_length_raises(length):
 ])
 def test_impossible_tap_code_raises(taps):
     with pytest.raises(ValueError):
-        stamp.decode(taps + bits(0x02, 8) + bits(0x01, 8))
+        stamp.decode(taps + bits(0x02, 7) + bits(0x01, 7))
 
 
 def test_two_bubbles_raise():
@@ -179,7 +202,7 @@ def test_non_binary_bit_raises():
 
 
 def test_stopped_counter_raises():
-    bad = word(3, 6)[:16] + [0] * 16
+    bad = word(3, 6)[:16] + [0] * 14
     with pytest.raises(ValueError):
         stamp.decode(bad)
 
@@ -204,7 +227,7 @@ def test_sweep_catches_lost_lap_and_double_step():
 
 
 def test_sweep_across_stamp_wrap():
-    assert stamp.check_sweep([4070, 7, 24], 17.25, 254) == 0
+    assert stamp.check_sweep([2022, 7, 24], 17.25, 126) == 0
 
 
 # ---- Waveform reading ------------------------------------------------------
@@ -212,7 +235,7 @@ def test_sweep_across_stamp_wrap():
 def bench_file(path, words, period=1e-9, swing=1.2):
     """Two banks clocked together, each word held from its edge on."""
     header = ["time", "v(xref.ckd)", "v(xfb.ckd)"] + \
-        [f"v(qr{i})" for i in range(32)] + [f"v(qf{i})" for i in range(32)]
+        [f"v(qr{i})" for i in range(30)] + [f"v(qf{i})" for i in range(30)]
     rows = []
     for k, bits_now in enumerate(words):
         start = k * period
