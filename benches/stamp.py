@@ -175,7 +175,8 @@ def settle_times(columns, clock, outputs, window):
 
 
 def sample_bank(columns, clock, prefix):
-    """Capture words one per rising clock edge, read halfway to the next edge."""
+    """Capture words one per rising clock edge, read halfway to the next edge.
+    The bank's outputs are active low, so each bit is inverted as it is read."""
     names = [f"v({prefix}{i})" for i in range(WORD_BITS)]
     missing = [name for name in [clock] + names if name not in columns]
     if missing:
@@ -193,7 +194,7 @@ def sample_bank(columns, clock, prefix):
         when = edge + 0.5 * period
         if when > time[-1]:
             break
-        words.append((edge, [int(value_at(time, columns[name], when) > threshold)
+        words.append((edge, [int(value_at(time, columns[name], when) < threshold)
                              for name in names]))
     return words
 

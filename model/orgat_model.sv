@@ -359,7 +359,7 @@ module orgat_model
 
   // Bank word {B, A, P} after k ring steps. Step k puts the main edge at tap
   // k mod 16, counter A has seen every step at tap 0 and B every step at
-  // tap 8, and both are taken as settled.
+  // tap 8, and both are taken as settled. The banks deliver it inverted.
   function automatic logic [BANK_BITS-1:0] bank_word(input longint k);
     logic [15:0] taps;
     int          position;
@@ -394,15 +394,15 @@ module orgat_model
 
   initial begin
     cki   = 1'b0;
-    refq  = BANK_PARKED;
-    fbq   = BANK_PARKED;
+    refq  = ~BANK_PARKED;
+    fbq   = ~BANK_PARKED;
     reftg = 1'b0;
     fbtg  = 1'b0;
   end
 
   always @(posedge cki) begin
     ref_steps = capture_steps($realtime, 0.0);
-    refq  <= #(T_CQ) bank_word(ref_steps);
+    refq  <= #(T_CQ) ~bank_word(ref_steps);
     reftg <= #(T_CQ) ~reftg;
   end
 
@@ -411,7 +411,7 @@ module orgat_model
   always @(posedge ckr) begin
     if (!feedback_stopped) begin
       fb_steps = capture_steps($realtime, capture_lead_ps);
-      fbq  <= #(T_CQ) bank_word(fb_steps);
+      fbq  <= #(T_CQ) ~bank_word(fb_steps);
       fbtg <= #(T_CQ) ~fbtg;
     end
   end
@@ -736,11 +736,11 @@ module orgat_model
   end
 
   function automatic logic [STAMP_BITS-1:0] refq_stamp();
-    refq_stamp = stamp_of(refq);
+    refq_stamp = stamp_of(~refq);
   endfunction
 
   function automatic logic [STAMP_BITS-1:0] fbq_stamp();
-    fbq_stamp = stamp_of(fbq);
+    fbq_stamp = stamp_of(~fbq);
   endfunction
 
   // ==========================================================================

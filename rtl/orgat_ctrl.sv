@@ -200,8 +200,9 @@ module orgat_ctrl
   logic               near_found;
   logic signed [7:0]  e_near;
 
-  assign ref_stamp = stamp_of(REFQ);
-  assign fb_stamp  = stamp_of(FBQ);
+  // The capture flops have no output inverter, so both words arrive inverted
+  assign ref_stamp = stamp_of(~REFQ);
+  assign fb_stamp  = stamp_of(~FBQ);
   assign ref_fresh = REFTG ^ ref_tg_last;
   assign fb_fresh  = FBTG ^ fb_tg_last;
 
@@ -214,7 +215,7 @@ module orgat_ctrl
   assign c_now    = stamp_diff(ref_stamp, ref_stamp_last);
   assign c_now_ok = ref_fresh & ref_fresh_last & START & (meas_age != 2'd0);
 
-  assign {near_found, e_near} = near_error(FBQ, REFQ);
+  assign {near_found, e_near} = near_error(~FBQ, ~REFQ);
 
   // ---- held error -----------------------------------------------------------
   logic signed [13:0] e_sum;

@@ -10,7 +10,8 @@ module ctrl_unit_tb;
   localparam realtime T_REF  = 40000.0;
   localparam realtime T_CLKQ = 150.0;
 
-  // both counters at their reset state, ring stopped
+  // Both counters at their reset state and the ring stopped. The banks
+  // deliver every word inverted.
   localparam logic [BANK_BITS-1:0] BANK_IDLE = {7'h01, 7'h01, 16'h0000};
 
   // ==========================================================================
@@ -154,7 +155,7 @@ module ctrl_unit_tb;
     ref_count_last = ref_count;
     ref_count      = ring_count($realtime);
     #(T_CLKQ);
-    refq  = ring_on ? bank_of(ref_count, 1'b0, 1'b0) : BANK_IDLE;
+    refq  = ~(ring_on ? bank_of(ref_count, 1'b0, 1'b0) : BANK_IDLE);
     reftg = ~reftg;
   end
 
@@ -173,7 +174,7 @@ module ctrl_unit_tb;
         #(T_REF + fb_offset);
       fb_count = ring_count($realtime);
       #(T_CLKQ);
-      fbq  = bank_of(fb_count, 1'b0, 1'b0);
+      fbq  = ~bank_of(fb_count, 1'b0, 1'b0);
       fbtg = ~fbtg;
       fb_edges++;
     end
@@ -342,8 +343,8 @@ module ctrl_unit_tb;
     watch_x = 1'b1;
     check(!$isunknown(outs), "outputs known as soon as RST_N falls");
     #(T_REF * 1.8);
-    refq  = BANK_IDLE;
-    fbq   = BANK_IDLE;
+    refq  = ~BANK_IDLE;
+    fbq   = ~BANK_IDLE;
     reftg = 1'b0;
     fbtg  = 1'b0;
     check(!ldo_en && !start && !drstn && !lock && !cal_fail && n == 4'd8 && m == 3'd0,

@@ -110,7 +110,8 @@ module reset_tb;
       lfsr_at[i] = lfsr_next(lfsr_at[i - 1]);
   end
 
-  // Bank word of a free-running ring at count k, both counters settled
+  // Bank word of a free-running ring at count k, both counters settled. The
+  // banks deliver it inverted.
   function automatic logic [BANK_BITS-1:0] bank_of(input int count);
     int          position;
     int          lap;
@@ -149,9 +150,9 @@ module reset_tb;
 
     // Known inputs, then release half a period before a falling edge
     cki       = 1'b1;
-    refq      = bank_of(0);
+    refq      = ~bank_of(0);
     reftg     = 1'b0;
-    fbq       = bank_of(0);
+    fbq       = ~bank_of(0);
     fbtg      = 1'b0;
     reg_we    = 1'b0;
     reg_addr  = REG_STATUS;
@@ -185,10 +186,10 @@ module reset_tb;
       #(T_REF / 8);
       if (start) begin
         ring_count = ring_count + C_RING;
-        refq       = bank_of(ring_count);
+        refq       = ~bank_of(ring_count);
         reftg      = ~reftg;
         if (drstn) begin
-          fbq  = bank_of(ring_count + 3);
+          fbq  = ~bank_of(ring_count + 3);
           fbtg = ~fbtg;
         end
       end

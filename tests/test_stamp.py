@@ -233,7 +233,7 @@ def test_sweep_across_stamp_wrap():
 # ---- Waveform reading ------------------------------------------------------
 
 def bench_file(path, words, period=1e-9, swing=1.2):
-    """Two banks clocked together, each word held from its edge on."""
+    """Two banks clocked together, each word held inverted from its edge on."""
     header = ["time", "v(xref.ckd)", "v(xfb.ckd)"] + \
         [f"v(qr{i})" for i in range(30)] + [f"v(qf{i})" for i in range(30)]
     rows = []
@@ -242,8 +242,9 @@ def bench_file(path, words, period=1e-9, swing=1.2):
         for share, clock in ((0.0, 0.0), (0.1, swing), (0.5, swing), (0.6, 0.0)):
             t = start + share * period + 0.2e-9
             held = words[k - 1] if share == 0.0 and k else bits_now
-            rows.append([t, clock, clock] + [swing * b for b in held] * 2)
-    rows.append([len(words) * period + 0.2e-9, 0.0, 0.0] + [swing * b for b in words[-1]] * 2)
+            rows.append([t, clock, clock] + [swing * (1 - b) for b in held] * 2)
+    rows.append([len(words) * period + 0.2e-9, 0.0, 0.0]
+                + [swing * (1 - b) for b in words[-1]] * 2)
     write_words(path, header, rows)
 
 
