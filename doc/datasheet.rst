@@ -120,10 +120,13 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
    RESTART in CALFAIL starts the band search again.
 
 4.3 Time stamps
-   A stamp is 16 laps plus the tap position, modulo 4080. The tap position
-   is the leading end of the run of ones in the 16 captured taps. The lap
-   comes from one of two 8-bit LFSR lap counters, one clocked by stage 0 and
-   one by stage 8. Counter A is taken for tap positions 7 to 14, counter B
+   A stamp is 16 laps plus the tap position, modulo 2032 (11 bits), so a
+   count aliases only below t_d = 19.7 ps. The tap position is the leading
+   end of the run of ones in the 16 captured taps. The lap comes from one of
+   two 7-bit LFSR lap counters (x^7 + x^6 + 1), one clocked by stage 0 and
+   one by stage 8. The bank's data flops have no output inverter, so the
+   controller reads both words inverted. Counter A is taken for tap
+   positions 7 to 14, counter B
    for 15, and counter B plus one for 0 to 6, so a counter is never read
    while it changes. On the previous ring the loop bench's fits put counter
    A's outputs 2.6 (ff_cold), 3.7 (tt) and 4.7 t_d (ss_hot, 298 ps) after
@@ -259,8 +262,9 @@ ldo          23         cascoded beta-multiplier reference, 2 MOhm and 4 pF filt
                         error amplifier, 170 pF gate capacitor, 2 mm pass device,
                         1.4 nF MOS decoupling
 ring         130        16 stages, 2-bit MIM band, tap buffers, CA and CB copies
-lapcount     256        two 8-bit LFSR lap counters
-capture      391        33 TSPC flops and a tapered clock buffer, used twice
+lapcount     192        two 7-bit LFSR lap counters
+capture      309        30 TSPC flops without an output inverter, a toggle flop and
+                        a tapered clock buffer, used twice
 dco          1131       lap down-counter, tap adder, fraction accumulator, 16:1 mux
 fbdiv        314        divide by N with M dropped counts
 iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer replica
@@ -292,9 +296,9 @@ iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer repl
 
 Every figure in this section comes from schematics with junction areas and
 estimated wire loads, or from the real-number model where it says so.
-Nothing is extracted. The jitter script is not built yet, so no random
-jitter figure is given, and the period jitter below is that of a noiseless
-run.
+Nothing is extracted. Random jitter is an estimate from .noise and
+simulated ring sensitivities (section 6.9), and the period jitter in
+section 6.6 is that of a noiseless run.
 
 6.1 Ring and regulator
    The blocks bench runs the regulator-and-ring decks on the schematic. The
@@ -359,11 +363,31 @@ run.
    there, 15 above the lower end of the band window.
 
 6.2 Captures and counters
-   The capture bench sweeps one edge over a lap into both banks. The skew
-   between the two banks' internal clocks over 10 mismatch samples at tt was
-   1.4 to 17.4 ps (limit 40 ps) in the CI run of this revision, as in the
-   earlier ones, because the bench drives the banks from its own sources. The
-   counters settle 101 ps after their clock at tt and 143 ps at ss. At ss
+   The capture bench sweeps one edge over a lap into both banks. The table
+   gives its figures over 10 mismatch samples for the banks of this
+   revision, with 7-bit counters and data flops without an output inverter
+   (hand runs of the capture bench, ``signoff sim``, schematic). No stamp
+   was wrong in any sample.
+
+   ================================ ========== ========== ==========
+   Figure                           tt         ss_hot     ff_cold
+   ================================ ========== ========== ==========
+   Skew between banks (ps)          1.07 to    0.37 to    1.40 to
+                                    13.83      21.34      9.48
+   Counter outputs after clock (ps) 93 to 98   132 to 137 71 to 74
+   ================================ ========== ========== ==========
+
+   The skew stays well inside the 40 ps limit because the bench drives both
+   banks from its own sources. At ss_hot with t_d = 44.4 ps two samples gave
+   18 edges without a stamp error, and counter A settled 133 ps (3.0 t_d)
+   after its clock. One data flop at ff, 125 C, 1.26 V held its output for
+   40 ns with the clock low, moving by 31 mV on the low side and 15 mV on
+   the high side (by hand). Some data bits still move after the bank's
+   toggle bit while the clock is high, up to 142 ps at tt. These are tap
+   flops that sample on a tap edge, and the controller reads the words
+   half a reference period later. On the earlier banks with 8-bit counters
+   the skew at tt was 1.4 to 17.4 ps and the counters settled 101 ps after
+   their clock at tt and 143 ps at ss. At ss
    with t_d = 44.4 ps the stamp sweep failed at positions 4 and 12 with the
    earlier counter windows. With those of 4.3 the sweep was repeated at the
    fastest allowed t_d (44.4 ps, C = 900) on the nominal sample by hand
@@ -879,6 +903,51 @@ run.
    The ripple figure depends strongly on the DCO's tap error: with the
    tap error of ss_hot at the ring of tt the model gives about 300 ps, so
    the bench measures the tap spread at its own corner.
+
+6.9 Random jitter
+   Random jitter is an estimate, because ngspice has no periodic noise
+   analysis and its devices are silent in a transient. The jitter script
+   (model/jitter.py) takes the ring's impulse sensitivity from 42 kicks of
+   +-1 fC on three stage nodes in one transient of the ring on its
+   regulator (halving the charge halved the shift within 1.7 %), and each
+   device's white and flicker noise from .noise runs of every stage held at
+   48 bias points over one lap. The regulator's output noise enters through
+   the ring's measured delay sensitivity to VRING, and the tap buffers, the
+   CLK_OUT driver and the reference input buffer add their own terms. The
+   phase noise is scaled to 200 MHz, shaped by the sampled tracking loop's
+   error transfer at N = 8 (the reference buffer's term by its closed-loop
+   transfer), and integrated from 10 kHz to 12.5 MHz. The reference source
+   itself is taken as noiseless. In fallback the one-bit loop is linearised
+   for a dither of +-2 LSB (Kp = 1/2 and 2N Ki = 1/4), whose peak of about
+   27 dB near 4 MHz sets most of that figure. The table gives hand runs of
+   the script on this revision (schematic and estimate, run folders
+   build/run/jitter_CORNER). The blocks bench now runs it at every corner.
+
+   ================================ ========== ========== ==========
+   rms jitter at 200 MHz (ps)       tt         ss_hot     ff_cold
+   ================================ ========== ========== ==========
+   Ring, white noise                4.33       4.18       4.33
+   Ring, flicker noise              9.03       9.54       8.26
+   Regulator (VRING)                15.50      12.27      17.54
+   Tap buffer                       0.25       0.40       0.08
+   CLK_OUT driver                   0.04       0.06       0.02
+   Reference input buffer           0.11       0.20       0.07
+   Tracking, total                  18.45      16.10      19.87
+   Fallback, total                  22.00      17.74      15.57
+   ================================ ========== ========== ==========
+
+   The limit is 30 ps at tt (stretch 22 ps), and the budget gave the ring
+   15 ps, the regulator and reference 10 ps and the buffers 5 ps. The
+   regulator's share is over its line: its output noise from about 30 to
+   300 kHz comes from the error amplifier's load mirror and the filter
+   resistor, the ring's sensitivity of 0.38 % a mV multiplies it, and the
+   loop's error transfer is still rising there. The estimate takes each
+   stage's noise as quasi-static at its bias point, each device's flicker
+   noise as fully correlated over a cycle, and the sampled loop's transfer
+   as continuous. The DCO's multiplexer, toggle flop and fbdiv are not in
+   the buffer term. The phase noise by source at tt is plotted in
+   doc/random_jitter.png, drawn by ``model/jitter.py --plot`` from the tt
+   run.
 
 7 Open items
 ------------

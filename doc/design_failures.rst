@@ -172,6 +172,14 @@ were on schematics with junction areas and estimated wire loads.
    at ss with the shortest allowed t_d of 44 ps. The settling run at ss_hot
    then locked from the fifth reference edge.
 
+3.6 Edge-order pair moved the settled error
+   A tri-state edge-order pair on CKI and CKR, with its bits sampled at
+   both edges, read every order right in its own run at every corner. In
+   the settling run at tt with the pair in the deck the port error after
+   lock stood at +69 to +136 ps, against -35 to +41 ps in the same run
+   without it (hand runs, schematic). The cause is not traced, and the pair
+   was left out of this revision.
+
 4 DCO and divider
 -----------------
 

@@ -26,7 +26,8 @@ REF_CLK --> iobuf --- CKI -----------+----------> capture (ref) ----------> orga
 
 The figures below come from schematics with junction areas and estimated
 wire loads, or from the real-number model where the run says so. Nothing
-is extracted yet, and the random-jitter script is not built. Unless a cell
+is extracted yet, and random jitter is an estimate from .noise and
+simulated ring sensitivities. Unless a cell
 says otherwise, every figure was printed by the whole CI run of this
 revision (`signoff run signoff/orgat.toml`). The crossings were run by
 hand. Each figure, with its run and conditions, is in the datasheet
@@ -54,7 +55,8 @@ section named in the last column.
 | Ripple TIE | 77.2 ps (tt), 74.7 ps (ss_hot), 75.8 ps (ff_cold); 1058 to 1164 ps with the regulator fault (by hand) | supply bench, model with the bench's regulator, ring and direct-path runs | 150 ps | 6.8 |
 | Logic bench | 498 failed checks in 28 of 74 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
-| Capture skew, 10 mismatch samples | 17.3 ps worst at tt | capture bench | 40 ps | 6.2 |
+| Capture skew, 10 mismatch samples | 13.83 ps (tt), 21.34 ps (ss_hot), 9.48 ps (ff_cold), worst, by hand on this revision's banks | capture bench | 40 ps | 6.2 |
+| Random jitter at 200 MHz, tracking | 18.45 ps (tt), 16.10 ps (ss_hot), 19.87 ps (ff_cold), estimate, by hand; fallback 22.0 ps at tt | jitter script in the blocks bench | 30 ps at tt (stretch 22 ps) | 6.9 |
 | Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8 (whole CI runs of 13d4a97 and f26a762); at tt by hand 7 at N = 5 on the same deck, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
 | Largest error after lock | 41.1 ps (tt), 96.3 ps (ss_hot), 74.8 ps (ff_cold), same run | loop bench, settling run | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
@@ -62,7 +64,7 @@ section named in the last column.
 | Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
 | Period jitter, peak-to-peak | 165.1 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
 | Power at 200 MHz | 3.40 mW at tt (2.80 mW transistors, 0.60 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
-| Ten-cycle deck | 2740 transistors | loop bench | budget 2000 | 6.6 |
+| Ten-cycle deck | 2512 transistors, counted (2740 before the 7-bit counters and the capture flops without an inverter) | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
 made by `benches/plot_lock.py` from the settling run. Every unmet row and
