@@ -615,9 +615,11 @@ section 6.6 is that of a noiseless run.
    runs 32 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
-   same deck. The table gives the figures that the whole CI run of f26a762
-   printed (the run of 13d4a97 gave the same figures). The settling runs made by hand on the same deck (five runs at
-   once on 8 cores) gave the same figures in 2880, 2609 and 3125 s.
+   same deck. The table gives the figures that the whole CI run of f97e020
+   printed, on the 7-bit counters and the capture flops without an output
+   inverter. The runs of f26a762 and 13d4a97, on the earlier banks, gave the
+   same figures at tt and 96.3 and 74.8 ps after lock at ss_hot and
+   ff_cold, and the error sequences below come from them.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
@@ -625,16 +627,16 @@ section 6.6 is that of a noiseless run.
    LOCK pin in the settling run   after edge 7,  after edge 7,  after edge 10,
                                   held           held           held
    lock_cycles (reference cycles) 4              4              7
-   Largest error after lock (ps)  41.1           96.3           74.8
-   VRING excursion (uV)           0.075          0.054          0.062
-   Settling run wall time (s)     4249           3924           4398
+   Largest error after lock (ps)  41.1           53.1           76.9
+   VRING excursion (uV)           0.137          0.055          0.005
+   Settling run wall time (s)     1792           1654           1896
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
-   Static error (ps)              -46.5
-   Period jitter (ps p-p)         165.1
-   Power (mW)                     3.40
-   Model agreement (%)            32.9
+   Static error (ps)              -46.7
+   Period jitter (ps p-p)         163.8
+   Power (mW)                     3.29
+   Model agreement (%)            35.1
    ============================== ============== ============== ==============
 
    In every settling run the first two port errors carry the 2 ns start
@@ -688,26 +690,26 @@ section 6.6 is that of a noiseless run.
    and 2973 s) raised LOCK after edge 7 with lock_cycles 4 and held 41.1
    and 69.0 ps after lock, with no lost update over 1144 laps.
 
-   The ten-cycle deck holds 2740 transistors (72 of them in the bench's kit
+   The ten-cycle deck holds 2512 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps
    in the ring fit and gave the start code 35.6094 against 35.6172. The
-   first comparison saw CKR 298 ps late and moved the code to 35.5391, and
-   the port errors of the ten cycles were 295, 243, 96, 39, 32, -49, -44,
-   -68, -71 and -79 ps. The static error is the mean of cycles 5 to 10 at
+   first comparison saw CKR 299 ps late and moved the code to 35.5391, and
+   the port errors of the ten cycles were 296, 243, 97, 40, 33, -48, -44,
+   -69, -72 and -79 ps (whole CI run of f97e020). The static error is the mean of cycles 5 to 10 at
    tt on the schematic ring (the specification's row is stated at ss_hot
    on the extracted ring), and the bench prints its magnitude as
    static_error_schematic_ps. The period jitter covers every output period
    after the first comparison of a noiseless run, so it holds the dither,
    the corrections and the tap error, and no random jitter. The power is
-   the mean supply power of the transistors (2.80 mW) plus an estimate of
-   the controller's (0.60 mW, from its synthesised netlist of 14480 cells
+   the mean supply power of the transistors (2.72 mW) plus an estimate of
+   the controller's (0.57 mW, from its synthesised netlist of 13725 cells
    on the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   In the whole CI run of f26a762 the bench printed ten_wall_s = 4258 for
-   the ten-cycle pre-run and run, so the run is made at tt only. Up to that
-   revision the bench took a run's wall time when it collected the run,
-   after the settling run had ended, so that figure can be high (in the run
-   of 13d4a97 it printed 4096 s where the output files' times give 4023 s).
-   Each run's end is now stamped when its process exits. The lock
+   In the whole CI run of f97e020 the bench printed ten_wall_s = 2168 for
+   the ten-cycle pre-run and run of the 2512-device deck, stamped when each
+   process exits. In the run of f26a762, on 2740 devices, it printed 4258 s,
+   but up to that revision the bench took a run's wall time when it
+   collected the run, after the settling run had ended, so that figure can
+   be high. The ten-cycle run is still made at tt only. The lock
    transient at tt, from the settling run of that CI run, is in
    doc/lock_transient.png. Its LOCK pin reads high for the first 77 ps,
    before the logic drives it, and then stays low until it rises after
@@ -717,19 +719,19 @@ section 6.6 is that of a noiseless run.
    the same start: the same N, preset code and first CKR lag, t_d from the
    lap in the deck, the ring fit's t_d of every band, VRING and current,
    and the half periods of the run's own CKO edges (-0.37 to +0.58 LSB off a
-   whole step). The static offset (-2.8 ps) is taken from the run's first
+   whole step). The static offset (-3.8 ps) is taken from the run's first
    comparison. The feedback stamps of the transistor run fall short of the
    ring's phase between CKI and CKR, which the bench measures from the
    run's own waveforms: the tracker's errors, decoded from the codes on HI
    and HF, were 4, 3, 1, 0, 0, -1, -1, -1, -2 and -2 LSB against a ring
-   phase of 4.24 to -1.07 LSB, a capture lead of 0.485 LSB (34.0 ps), and
+   phase of 4.27 to -1.10 LSB, a capture lead of 0.488 LSB (34.3 ps), and
    the model's feedback capture takes the ring's phase less that lead
    (Design failures, section 7.10). The bench does not measure the DCO's
    request timing, so the model keeps its count of half periods and is run
    at 2, 3 and 4 half periods, and the worst is taken. The model's errors
-   were 295, 278, 158, 75, 58, -25, -5, 15, -2 and 18 ps at every latency,
+   were 296, 280, 160, 77, 61, -22, -1, 20, 4 and 25 ps at every latency,
    and the first correction moved the code to 35.5391 on both, so the
-   agreement is 32.9 % of the 295 ps step. The largest difference is 97 ps
+   agreement is 35.1 % of the 296 ps step. The largest difference is 104 ps
    at cycle 10, where the transistor loop stayed 79 ps early. No single
    lead reproduces all ten errors, because the feedback capture samples
    near a tap edge, where each stamp turns on the select-dependent error of

@@ -55,16 +55,16 @@ section named in the last column.
 | Ripple TIE | 77.2 ps (tt), 74.7 ps (ss_hot), 75.8 ps (ff_cold); 1058 to 1164 ps with the regulator fault (by hand) | supply bench, model with the bench's regulator, ring and direct-path runs | 150 ps | 6.8 |
 | Logic bench | 498 failed checks in 28 of 74 cases, with the blocks bench's tt parameters in the model | logic bench | 0 | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
-| Capture skew, 10 mismatch samples | 13.83 ps (tt), 21.34 ps (ss_hot), 9.48 ps (ff_cold), worst, by hand on this revision's banks | capture bench | 40 ps | 6.2 |
-| Random jitter at 200 MHz, tracking | 18.45 ps (tt), 16.10 ps (ss_hot), 19.87 ps (ff_cold), estimate, by hand; fallback 22.0 ps at tt | jitter script in the blocks bench | 30 ps at tt (stretch 22 ps) | 6.9 |
-| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8 (whole CI runs of 13d4a97 and f26a762); at tt by hand 7 at N = 5 on the same deck, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
-| Largest error after lock | 41.1 ps (tt), 96.3 ps (ss_hot), 74.8 ps (ff_cold), same run | loop bench, settling run | 150 ps | 6.6 |
-| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 295 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
-| Model against transistors, phase step | 32.9 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.0 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
-| Static error, REF_CLK to CLK_OUT | -46.5 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.5) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
-| Period jitter, peak-to-peak | 165.1 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.40 mW at tt (2.80 mW transistors, 0.60 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
-| Ten-cycle deck | 2512 transistors, counted (2740 before the 7-bit counters and the capture flops without an inverter) | loop bench | budget 2000 | 6.6 |
+| Capture skew, 10 mismatch samples | 13.83 ps worst at tt; 21.34 ps (ss_hot) and 9.48 ps (ff_cold) by hand | capture bench | 40 ps | 6.2 |
+| Random jitter at 200 MHz, tracking | 18.45 ps (tt), 16.10 ps (ss_hot), 19.87 ps (ff_cold), estimate; fallback 22.0 ps at tt | jitter script in the blocks bench | 30 ps at tt (stretch 22 ps) | 6.9 |
+| Lock cycles | 4 (tt), 4 (ss_hot), 7 (ff_cold) at N = 8; at tt by hand 7 at N = 5 on the same deck, 4 and 4 at N = 4 and 7 on the previous deck | loop bench, settling run | 10 (stretch 7) | 6.6 |
+| Largest error after lock | 41.1 ps (tt), 53.1 ps (ss_hot), 76.9 ps (ff_cold), same run | loop bench, settling run | 150 ps | 6.6 |
+| Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 296 ps falling to -79 ps | loop bench, ten-cycle run | | 6.6 |
+| Model against transistors, phase step | 35.1 % at tt, largest cycle-by-cycle difference over the first error, with the capture lead (34.3 ps) measured in the run | loop bench, ten-cycle run and model | 20 % | 6.6 |
+| Static error, REF_CLK to CLK_OUT | -46.7 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 46.7) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
+| Period jitter, peak-to-peak | 163.8 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
+| Power at 200 MHz | 3.29 mW at tt (2.72 mW transistors, 0.58 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Ten-cycle deck | 2512 transistors (2740 before the 7-bit counters and the capture flops without an inverter) | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
 made by `benches/plot_lock.py` from the settling run. Every unmet row and
@@ -100,19 +100,17 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of f26a762, on a clean clone with
-an empty HOME, took 5076 s (85 min) and ended SIGNOFF OPEN with every
+On this 8-core machine a whole `.ci/run` of f97e020, on a clean clone with
+an empty HOME, took 2924 s (49 min) and ended SIGNOFF OPEN with every
 failing row on the pending list and both faults caught. The sign-off's
-rows took 4589 s and the faults 450 s after them. The loop bench at tt
-sets the length: its 32-cycle settling run (4249 s) goes beside the
-ten-cycle pre-run and run (4258 s), and the settling runs at ss_hot and
-ff_cold took 3924 and 4398 s. The run of 13d4a97 before it took 4833 s
-with the same figures. Every settling
-run yields the processor to the ten-cycle chain, and so shares it with the
-blocks benches' ring-and-DCO sweeps, whose shift runs take about 45 min of
-CPU a corner. The supply bench takes 7 to 10 min a corner and the logic
-bench about 12 min. The regulator fault reruns the supply bench at every
-corner. The specification's aim is 30 min, and ten-cycle runs at every
-corner need the deck cut to its 2000-device budget, so CI time stays
-listed in `signoff/pending`. The commits after that run change only the
-documents and the pending list.
+rows took 2678 s and the faults 223 s after them. The blocks bench at
+ff_cold ends last: its ring-and-DCO runs take 27 to 33 min a corner and the
+jitter runs about 6 min. The loop bench at tt took 44 min, with its
+32-cycle settling run (1792 s) beside the ten-cycle pre-run and run
+(2168 s); the settling runs at ss_hot and ff_cold took 1654 and 1896 s.
+The run of f26a762 before it took 5076 s with a deck of 2740 devices. The
+supply bench takes 7 to 10 min a corner and the logic bench about 12 min.
+The regulator fault reruns the supply bench at every corner. The
+specification's aim is 30 min, and the ten-cycle run is still made at tt
+alone, so CI time stays listed in `signoff/pending`. The commits after
+that run change only the documents and the pending list.
