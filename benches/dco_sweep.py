@@ -176,6 +176,61 @@ def toggle_faults(halves, h):
     return lost, extra + pieces
 
 
+def lap_clock_levels(t, v, ca_rises, vdd):
+    """Highest low level and lowest high level of a lap clock, lap by lap.
+
+    Each lap runs from one rising CA edge to the next, moved by the lap
+    clock's median delay behind CA at half supply, so that it holds one
+    high and one low phase of the lap clock. A lap clock that never crosses
+    half supply is taken with no delay. It must reach both rails in every
+    lap, or the flops it clocks are left half driven."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise SweepError("lap clock times and values differ in length or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise SweepError("the lap clock holds NaN or infinite values, or its time runs back")
+    if not vdd > 0:
+        raise SweepError(f"vdd {vdd!r} is not positive")
+    ca = checked_edges(ca_rises, 3)
+    if ca[0] < t[0] or ca[-1] > t[-1]:
+        raise SweepError("CA edges lie outside the lap clock's waveform")
+    rises = measure.crossings(t, v, vdd / 2, "rise")
+    lags = [rises[rises >= edge][0] - edge for edge in ca[:-1] if np.any(rises >= edge)]
+    lag = float(np.median(lags)) if lags else 0.0
+    lows, highs = [], []
+    for start, stop in zip(ca[:-1] + lag, ca[1:] + lag):
+        inside = (t >= start) & (t < min(stop, t[-1]))
+        if not np.any(inside):
+            raise SweepError(f"no lap clock point in the lap from {start:.4g} s")
+        lows.append(v[inside].min())
+        highs.append(v[inside].max())
+    return float(max(lows)), float(min(highs))
+
+
+def counted_faults(faults, missing):
+    """Lost and extra toggles of a run with the CLK_OUT edges missing from
+    its window. A toggle lost inside the window shows in both counts, and a
+    DCO that stops shows only in the missing edges."""
+    lost, extra = faults
+    if missing < 0 or lost < 0 or extra < 0:
+        raise SweepError(f"toggle counts {faults!r} and missing edges {missing!r} must not be negative")
+    return max(int(lost), int(missing)), int(extra)
+
+
+def edge_shortfall(edges, start, stop, half):
+    """CLK_OUT edges missing from a window against the half period asked.
+
+    A window of length L holds at least floor(L / half) edges of a DCO that
+    keeps every toggle, so only a count below that is a loss."""
+    edges = np.asarray(edges, dtype=float)
+    if not (half > 0 and stop > start) or not np.all(np.isfinite(edges)):
+        raise SweepError("the edge window or half period is not positive, or edges are not finite")
+    count = int(np.sum((edges >= start) & (edges <= stop)))
+    expected = int(math.floor((stop - start) / half))
+    return max(expected - count, 0), count, expected
+
+
 def half_period_errors(edges, td, hi, states):
     """Half-period errors in LSB against the code.
 
@@ -485,6 +540,14 @@ def combine(figures):
         "direct_slope": grouped_slope(direct, supply, groups) * 1e12 / 1e3,
         "toggle_slope": grouped_slope(toggle, supply, groups) * 1e12 / 1e3,
     }
+
+
+def lap_clocks(clocks):
+    """Worst lap clock levels over every run."""
+    if not clocks:
+        raise SweepError("no run gave its lap clock")
+    return {"cas_low": max(one["cas_low"] for one in clocks.values()),
+            "cas_high": min(one["cas_high"] for one in clocks.values())}
 
 
 def worst_edges(runs):
@@ -815,7 +878,7 @@ def plan(n, td, band, count=None):
                        "t_drstn": t_drstn, "t_req": t_req,
                        "t_step": settle + 0.5 * count * h * td})
     return {"n": n, "hi": hi, "hf": hf, "h": h, "h_start": h_start, "count": count,
-            "td": td, "parameters": parameters}
+            "td": td, "settle": settle, "parameters": parameters}
 
 
 def plan_all(td, band):
@@ -877,6 +940,29 @@ def ring_steps(waves, start, stop, vdd):
         times.append(found)
         nodes.append(np.full(found.size, node))
     return ring_scale(np.concatenate(times), np.concatenate(nodes))
+
+
+def lap_clock_run(waves, step, vdd, slack=0.01):
+    """Lap clock levels and CLK_OUT edges against the code, over the run's
+    window from the settled code to its end. Half periods up to slack longer
+    than the code's still count whole."""
+    t = waves["time"]
+    start, stop = step["settle"], step["parameters"]["t_stop"]
+    try:
+        ca = measure.clock_edges(t, waves["v(CA)"], vdd, "rise")
+    except measure.MeasureError as error:
+        raise SweepError(f"N = {step['n']}: CA: {error}") from None
+    ca = ca[(ca >= start) & (ca <= stop)]
+    low, high = lap_clock_levels(t, waves["v(xdco.CAS)"], ca, vdd)
+    try:
+        out = measure.clock_edges(t, waves["v(CLK_OUT)"], vdd, "both")
+    except measure.MeasureError:
+        out = np.array([])
+    missing, count, expected = edge_shortfall(out, start, stop,
+                                              step["h"] * step["td"] * (1 + slack))
+    return {"cas_low": low, "cas_high": high, "missing": missing, "edges": count,
+            "expected": expected,
+            "first_rise": float(out[0]) if out.size else None}
 
 
 def analyse(waves, step, vdd):
@@ -1175,6 +1261,7 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
     setup = {"header": header_text, "netlist": pathlib.Path(netlist).resolve(),
              "folder": folder, "vdd": float(vdd), "walls": []}
     started = time.monotonic()
+    shifts_planned = False
 
     band, counts, state, ring = settled_band(setup)
     result = {"counts": counts, "band": band}
@@ -1190,7 +1277,7 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
     # DCO's first edge comes after its release.
     pending = [("sweep", step) for step in steps]
     running = []
-    figures, shifts = {}, {}
+    figures, shifts, clocks = {}, {}, {}
     shift_walls = []
     try:
         while pending or running:
@@ -1207,10 +1294,22 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
             waves = process.wait()
             setup["walls"].append(process.wall)
             if kind == "sweep":
-                figures[step["n"]] = analyse(waves, step, setup["vdd"])
-                report(step, figures[step["n"]], process.wall)
-                if len(figures) == 1:
-                    first = figures[step["n"]]["first_rise"]
+                # A run that loses its edges leaves that N unreached, with
+                # its shortfall counted, and the other runs stand.
+                clock = clocks[step["n"]] = lap_clock_run(waves, step, setup["vdd"])
+                log(f"N = {step['n']}: lap clock CAS from {clock['cas_low']:.3f} to "
+                    f"{clock['cas_high']:.3f} V, {clock['edges']} CLK_OUT edges where the "
+                    f"code asks at least {clock['expected']}")
+                try:
+                    one = analyse(waves, step, setup["vdd"])
+                    one["faults"] = counted_faults(one["faults"], clock["missing"])
+                    figures[step["n"]] = one
+                    report(step, one, process.wall)
+                except SweepError as error:
+                    log(f"N = {step['n']}: no figures ({error}), not reached")
+                first = clock["first_rise"]
+                if not shifts_planned and first is not None:
+                    shifts_planned = True
                     pending[0:0] = [("shift", shift_plan(n, td, band, first))
                                     for n in sorted(SHIFT_CASES)]
     except BaseException:
@@ -1219,7 +1318,14 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
             process.process.wait()
         raise
 
-    result.update(combine(figures))
+    result.update(lap_clocks(clocks))
+    if figures:
+        result.update(combine(figures))
+    else:
+        result["n_reached"] = 0
+    stopped = [clocks[n]["missing"] for n in clocks if n not in figures]
+    result["stopped"] = len(stopped)
+    result["lost"] = result.get("lost", 0) + sum(stopped)
     result.update({"td": td, "c": T_REF / td, "wall_s": time.monotonic() - started,
                    "core_s": sum(setup["walls"]), "shifts": shifts,
                    "shift_core_s": sum(shift_walls)})
@@ -1273,7 +1379,13 @@ def report(step, one, wall):
 def figure_lines(result):
     """Figure lines of a result, 'name = number' each."""
     lines = [f"n_reached = {result['n_reached']}"]
+    if "cas_low" in result:
+        lines += [f"dco_cas_low_v = {result['cas_low']:.3f}",
+                  f"dco_cas_high_v = {result['cas_high']:.3f}",
+                  f"dco_stopped_runs = {result['stopped']}"]
     if "per_n" not in result:
+        if "lost" in result:
+            lines.append(f"dco_lost_toggles = {result['lost']}")
         return lines
     lines.append(f"dco_band = {result['band']}")
     for n, one in result["per_n"].items():

@@ -9,6 +9,7 @@ Orgat ring and DCO at the H of one N
 .include corner.spice
 .include ../spice/ldo.sp
 .include ../spice/ring.sp
+.include ../spice/lapcount.sp
 .include ../spice/dco.sp
 .include ../spice/iobuf.sp
 .include ring_dco_n.param
@@ -134,9 +135,27 @@ cwp13  P13  VSS  7f
 cwp14  P14  VSS  7f
 cwp15  P15  VSS  7f
 
-* lap counter clocks and wire
-cwca   CA   VSS  25f
-cwcb   CB   VSS  25f
+* lap counters on CA and CB, released by START as in orgat_top, with
+* their outputs into two capture banks and wire
+xlap   CA CB START
++      A0 A1 A2 A3 A4 A5 A6 B0 B1 B2 B3 B4 B5 B6
++      VDD VSS  lapcount
+cwca   CA   VSS  3f
+cwcb   CB   VSS  3f
+cwa0   A0   VSS  5f
+cwa1   A1   VSS  5f
+cwa2   A2   VSS  5f
+cwa3   A3   VSS  5f
+cwa4   A4   VSS  5f
+cwa5   A5   VSS  5f
+cwa6   A6   VSS  5f
+cwb0   B0   VSS  5f
+cwb1   B1   VSS  5f
+cwb2   B2   VSS  5f
+cwb3   B3   VSS  5f
+cwb4   B4   VSS  5f
+cwb5   B5   VSS  5f
+cwb6   B6   VSS  5f
 
 * capture and divider clock buffers and wire
 cwcki  CKI  VSS  8f
@@ -191,7 +210,7 @@ if mode = 2
   write ring_dco_n.raw
 end
 if mode = 1
-  save v(VRING) i(vsense) v(START) v(DRSTN) v(REQ) v(CA) v(CKO) v(CLK_OUT) v(VDD)
+  save v(VRING) i(vsense) v(START) v(DRSTN) v(REQ) v(CA) v(CKO) v(CLK_OUT) v(VDD) v(xdco.CAS)
   save v(P0) v(P1) v(P2) v(P3) v(P4) v(P5) v(P6) v(P7)
   save v(P8) v(P9) v(P10) v(P11) v(P12) v(P13) v(P14) v(P15)
   save v(xring.N0) v(xring.N1) v(xring.N2) v(xring.N3) v(xring.N4) v(xring.N5)

@@ -642,6 +642,141 @@ def test_whole_run_counts_an_extra_toggle(after):
     assert summary["extra"] == 1 and summary["n_reached"] == 0
 
 
+# ---- Lap clock and edge count -------------------------------------------------
+
+LAP = 16 * TD
+
+
+def lap_clock(low_in_lap=None, low=0.4, high_in_lap=None, high=0.9, laps=6, vdd=1.2):
+    """CA and a lap clock CAS that follows it 100 ps late with 20 ps ramps,
+    with one lap's low or high phase held off its rail."""
+    t = np.arange(0, laps * LAP, 1e-12)
+    ca = np.array([m * LAP for m in range(laps)])
+    times, levels = [0.0], [0.0]
+    for m in range(laps):
+        top = high if m == high_in_lap else vdd
+        bottom = low if m == low_in_lap else 0.0
+        rise = m * LAP + 100e-12
+        times += [rise, rise + 20e-12, rise + 8 * TD, rise + 8 * TD + 20e-12]
+        levels += [levels[-1], top, top, bottom]
+    return t, np.interp(t, times, levels), ca
+
+
+def test_lap_clock_levels_of_a_clean_clock():
+    t, cas, ca = lap_clock()
+    low, high = dco_sweep.lap_clock_levels(t, cas, ca, 1.2)
+    assert low == pytest.approx(0.0, abs=1e-9)
+    assert high == pytest.approx(1.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("lap", [1, 3])
+def test_lap_clock_levels_take_the_worst_lap(lap):
+    # a lap that stops at 0.4 V low and another that reaches only 0.9 V high,
+    # in either order
+    other = 4 - lap
+    t, cas, ca = lap_clock(low_in_lap=lap, high_in_lap=other)
+    low, high = dco_sweep.lap_clock_levels(t, cas, ca, 1.2)
+    assert low == pytest.approx(0.4, abs=1e-6)
+    assert high == pytest.approx(0.9, abs=1e-6)
+    t, cas, ca = lap_clock(low_in_lap=lap, low=0.2)
+    assert dco_sweep.lap_clock_levels(t, cas, ca, 1.2)[0] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_lap_clock_levels_refuse_garbled_input():
+    t, cas, ca = lap_clock()
+    with pytest.raises(SweepError):
+        dco_sweep.lap_clock_levels(t, cas[:-1], ca, 1.2)
+    with pytest.raises(SweepError):
+        dco_sweep.lap_clock_levels(t, np.where(t > 2 * LAP, np.nan, cas), ca, 1.2)
+    with pytest.raises(SweepError):
+        dco_sweep.lap_clock_levels(t, cas, ca[:2], 1.2)
+    with pytest.raises(SweepError):
+        dco_sweep.lap_clock_levels(t, cas, ca[::-1], 1.2)
+    with pytest.raises(SweepError):
+        dco_sweep.lap_clock_levels(t, cas, ca + 2 * LAP, 1.2)
+
+
+def test_edge_shortfall_counts_lost_edges():
+    half = 40 * TD
+    edges = 1e-9 + half * np.arange(30)
+    assert dco_sweep.edge_shortfall(edges, 1e-9, 1e-9 + 20.5 * half, half) == (0, 21, 20)
+    assert dco_sweep.edge_shortfall(np.delete(edges, [5, 9]), 1e-9, 1e-9 + 20.5 * half,
+                                    half) == (1, 19, 20)
+    # a DCO that stops after two edges
+    assert dco_sweep.edge_shortfall(edges[:2], 1e-9, 1e-9 + 20.5 * half, half) == (18, 2, 20)
+    assert dco_sweep.edge_shortfall([], 1e-9, 1e-9 + 20.5 * half, half) == (20, 0, 20)
+
+
+def test_edge_shortfall_refuses_garbled_input():
+    with pytest.raises(SweepError):
+        dco_sweep.edge_shortfall([1e-9], 1e-9, 1e-9, 1e-9)
+    with pytest.raises(SweepError):
+        dco_sweep.edge_shortfall([1e-9], 1e-9, 2e-9, 0.0)
+    with pytest.raises(SweepError):
+        dco_sweep.edge_shortfall([np.nan], 1e-9, 2e-9, 1e-10)
+
+
+def with_lap_clock(waves, vdd=1.2):
+    """The synthetic run's CA as the DCO's lap clock, 100 ps later."""
+    t = waves["time"]
+    waves["v(xdco.CAS)"] = np.interp(t - 100e-12, t, waves["v(CA)"], left=0.0)
+    return waves
+
+
+def test_lap_clock_run_of_a_whole_run():
+    waves, step, _ = synthetic_run()
+    clock = dco_sweep.lap_clock_run(with_lap_clock(waves), step, 1.2)
+    assert clock["missing"] == 0
+    assert clock["edges"] >= clock["expected"] > 10
+    assert clock["cas_low"] == pytest.approx(0.0, abs=1e-6)
+    assert clock["cas_high"] == pytest.approx(1.2, abs=1e-6)
+    assert clock["first_rise"] is not None
+
+
+def test_lap_clock_run_of_a_dco_that_stops():
+    waves, step, _ = synthetic_run()
+    whole = dco_sweep.lap_clock_run(with_lap_clock(waves), step, 1.2)
+    t = waves["time"]
+    stop = step["settle"] + 5.2 * step["h"] * TD
+    waves["v(CLK_OUT)"] = np.where(t > stop, waves["v(CLK_OUT)"][np.searchsorted(t, stop)],
+                                   waves["v(CLK_OUT)"])
+    stopped = dco_sweep.lap_clock_run(waves, step, 1.2)
+    assert stopped["expected"] == whole["expected"]
+    assert stopped["edges"] in (5, 6)
+    assert stopped["missing"] == whole["expected"] - stopped["edges"]
+
+    # The edges that are there look whole, so only the count shows the stop.
+    figures = dco_sweep.analyse(waves, step, 1.2)
+    assert figures["faults"] == (0, 0)
+    assert dco_sweep.counted_faults(figures["faults"], stopped["missing"]) == \
+        (stopped["missing"], 0)
+
+
+def test_counted_faults_count_a_lost_toggle_once():
+    assert dco_sweep.counted_faults((0, 0), 0) == (0, 0)
+    assert dco_sweep.counted_faults((1, 0), 1) == (1, 0)
+    assert dco_sweep.counted_faults((0, 1), 14) == (14, 1)
+    assert dco_sweep.counted_faults((3, 0), 2) == (3, 0)
+    with pytest.raises(SweepError):
+        dco_sweep.counted_faults((0, 0), -1)
+
+
+def test_lap_clocks_take_the_worst_run_in_either_order():
+    first = {"cas_low": 0.36, "cas_high": 1.10}
+    second = {"cas_low": 0.01, "cas_high": 1.14}
+    for clocks in ({4: first, 8: second}, {4: second, 8: first}):
+        assert dco_sweep.lap_clocks(clocks) == {"cas_low": 0.36, "cas_high": 1.10}
+    with pytest.raises(SweepError):
+        dco_sweep.lap_clocks({})
+
+
+def test_figure_lines_of_a_sweep_whose_runs_all_stopped():
+    lines = dco_sweep.figure_lines({"n_reached": 0, "band": 0, "cas_low": 0.41,
+                                    "cas_high": 1.15, "stopped": 5, "lost": 90})
+    assert lines == ["n_reached = 0", "dco_cas_low_v = 0.410", "dco_cas_high_v = 1.150",
+                     "dco_stopped_runs = 5", "dco_lost_toggles = 90"]
+
+
 # ---- Edges against the ring steps the code asks for ---------------------------
 
 def test_ring_scale_orders_the_wavefront():
