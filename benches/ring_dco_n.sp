@@ -195,11 +195,13 @@ cwhf6  HF6    VSS  3f
 
 * The operating point alone takes 1 TOhm from every node to ground, because
 * the unpowered logic at ss and -40 C otherwise leaves a singular matrix. It
-* moves VRING by about 7 uV at tt, and no transient sees it.
+* moves VRING by about 7 uV at tt, and no transient sees it. It also uses the
+* sparse solver, because with the lap counters on CA the stepping with KLU
+* ended singular at ss, -40 C, 1.14 V.
 .control
 set num_threads=1
 if mode = 0
-  option rshunt=1e12
+  option rshunt=1e12 sparse
   save all
   op
   write ring_dco_n.raw

@@ -398,6 +398,7 @@ were on schematics with junction areas and estimated wire loads.
    5) and ff_cold (N = 4) no toggle was lost, with 1.12, 1.39 and 1.07 LSB
    of tap error. The estimates and the inverter were taken out. The arm
    windows need closing margin before the wire estimates can go in.
+
 4.13 Shift runs that missed the feedback edge they measure
    The first shift runs at tt placed every request half a reference period
    after a feedback edge. For a lag the controller's falling CKI edge lies L
@@ -410,6 +411,38 @@ were on schematics with junction areas and estimated wire loads.
    60 ps later than in the sweep's runs, and the DCO's first edge came a
    lap later than those runs showed. fbdiv now leaves reset from its own
    buffer.
+
+4.14 Lap clock short of its rails at ss_hot
+   In orgat_top at ss_hot the DCO stopped after its first half period. The
+   lap clock CAS, which clocks 20 flops, swung only between 0.40 and
+   1.15 V, the ARM register missed a set, and the lap counter ran past its
+   reload. CAB, the inverter from CA to both clock branches, was an inv1
+   driving two inv4 (about 20 um of gate), so CAB and CAS followed CA by
+   342 and 467 ps at ss_hot (median of both edges), while CA is low for
+   only 482 ps of its 1070 ps lap. The lap counters' clock inputs on CA
+   slow CA's edges and took what margin was left. The ring-and-DCO runs
+   had a 25 fF capacitor on CA in their place, and the ten-cycle run is
+   made at tt only, so no bench showed it.
+
+   Hand runs of the ring, DCO, lap counters and iobuf, with VRING held at
+   the regulator's value and the code of N = 8 (40 ns), gave with the old
+   DCO a CAS low level of 0.361 V and two lost toggles at ss_hot, and
+   0.321 V with none lost at ss, -40 C, 1.14 V. A second inv1 from CA for
+   CAS alone, which left CAB to the CAF branch, brought CAS to its rails
+   but still lost a toggle at ss_hot. There SEL changed from 11 to 0 about
+   450 ps after CA, too late for the fire of select 0, so the slow CAF
+   branch had a margin fault of its own. CAB is now an inv4. CAF and CAS
+   then follow CA by 118 and 170 ps at ss_hot, and SEL changes about
+   150 ps earlier. The ring-and-DCO runs now carry the lap counters on CA
+   and CB, print CAS's worst levels and count CLK_OUT edges against the
+   code. In those runs (dco_sweep.py by hand) the old DCO at ss_hot lost
+   3 edges at N = 7 with CAS low at 0.33 V, and the new one kept every
+   edge at tt, ss_hot, ff_cold and ss, -40 C, 1.14 V, with CAS within
+   16 mV of both rails. Its operating point at ss, -40 C needed the sparse
+   solver, because KLU's stepping ended singular with the lap counters in
+   the deck. The ten-cycle run at ss_hot (loop.py --only ten by hand) then
+   gave 8 CLK_OUT edges and a feedback edge in every cycle, and a first
+   correction of the right sign.
 
 5 Controller
 ------------

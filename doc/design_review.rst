@@ -729,6 +729,11 @@ test that must pass before a cut is kept.
        range below 128 and the shift remainder carried (about -38), and F without reset
        (about -25) taken up, for about 1,994.
      - Ten-cycle run's wall time at every corner (``loop-deck-size``).
+   * - 83
+     - With the lap counters on CA, CAS stayed between 0.40 and 1.15 V at ss_hot and the DCO stopped.
+     - Blocks lock at ss_hot
+     - CAB made an inv4.
+     - Ring-and-DCO runs with the lap counters, rows lap_clock_low and lap_clock_high.
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted

@@ -11,11 +11,12 @@
 
 * ---- Lap clock -------------------------------------------------------------
 
-* The ring sees one inv1 on CA. ARMQ and SEL get their own light clock
-* branch (CAF). ARMQ must reach the P10 flop within 10 t_d, and the tgate
-* tree needs most of the 14 t_d before the earliest fire to settle after a
-* SEL change.
-xcab    CA      CAB                VDD VSS  inv1
+* CAB drives both clock branches, about 20 um of gate, so it is an inv4
+* and CAS, which clocks 20 flops, reaches both rails at ss_hot. ARMQ and SEL
+* get their own light branch (CAF). ARMQ must reach the
+* P10 flop within 10 t_d, and the tgate tree needs most of the 14 t_d before
+* the earliest fire to settle after a SEL change.
+xcab    CA      CAB                VDD VSS  inv4
 xcaf    CAB     CAF                VDD VSS  inv4
 xcas    CAB     CAS                VDD VSS  inv4
 
