@@ -562,12 +562,25 @@ def worst_edges(runs):
 
 def request_setup_of(runs):
     """REQ set-up time ahead of an arming edge, midway between the latest
-    arming that kept an old code and the earliest that took a new one."""
+    arming that kept an old code and the earliest that took a new one.
+
+    The arming two laps after REQ's sampling edge races the HI latches, so
+    it can keep the old code in one run and take the new one in another.
+    Such an overlap of up to one lap gives the middle of the racing band,
+    and a wider one fails."""
     held = max(one["setup_held"] for one in runs)
     taken = min(one["setup_taken"] for one in runs)
-    if held >= taken:
+    lap = 16 * min(one["td"] for one in runs)
+    if not lap > 0:
+        raise SweepError(f"a run's t_d {lap / 16!r} is not positive")
+    if held - taken > lap:
         raise SweepError(f"one run kept its old code at an arming {held * 1e12:.0f} ps after REQ "
-                         f"where another took its new one {taken * 1e12:.0f} ps after it")
+                         f"where another took its new one {taken * 1e12:.0f} ps after it, more "
+                         f"than a lap ({lap * 1e12:.0f} ps) apart")
+    if held >= taken:
+        log(f"armings from {taken * 1e12:.0f} to {held * 1e12:.0f} ps after REQ took the new "
+            "code in one run and kept the old one in another; the set-up is the middle of "
+            "that band")
     return {"ps": 0.5 * (held + taken) * 1e12, "held_ps": held * 1e12, "taken_ps": taken * 1e12}
 
 

@@ -273,8 +273,8 @@ def test_request_setup_refuses_garbled_runs(arms, halves, old, new):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_request_setup_of_the_runs_in_either_order(swap):
-    runs = [{"setup_held": 2.79e-9, "setup_taken": 7.28e-9},
-            {"setup_held": 1.13e-9, "setup_taken": 4.50e-9}]
+    runs = [{"setup_held": 2.79e-9, "setup_taken": 7.28e-9, "td": 70e-12},
+            {"setup_held": 1.13e-9, "setup_taken": 4.50e-9, "td": 70e-12}]
     if swap:
         runs.reverse()
     setup = dco_sweep.request_setup_of(runs)
@@ -283,10 +283,26 @@ def test_request_setup_of_the_runs_in_either_order(swap):
     assert setup["ps"] == pytest.approx(3645)
 
 
-def test_request_setup_of_runs_that_disagree_fails():
+@pytest.mark.parametrize("swap", [False, True])
+def test_request_setup_of_runs_that_race_gives_the_middle_of_the_band(swap):
+    # one run kept its old code 2704 ps after REQ, another took its new one
+    # 2294 ps after it, less than a lap of 1124 ps apart
+    runs = [{"setup_held": 2.704e-9, "setup_taken": 7.198e-9, "td": 70.25e-12},
+            {"setup_held": 0.047e-9, "setup_taken": 2.294e-9, "td": 70.23e-12}]
+    if swap:
+        runs.reverse()
+    setup = dco_sweep.request_setup_of(runs)
+    assert setup["held_ps"] == pytest.approx(2704)
+    assert setup["taken_ps"] == pytest.approx(2294)
+    assert setup["ps"] == pytest.approx(2499)
+
+
+def test_request_setup_of_runs_that_disagree_by_more_than_a_lap_fails():
     with pytest.raises(SweepError):
-        dco_sweep.request_setup_of([{"setup_held": 2.79e-9, "setup_taken": 7.28e-9},
-                                    {"setup_held": 1.13e-9, "setup_taken": 2.21e-9}])
+        dco_sweep.request_setup_of([{"setup_held": 3.79e-9, "setup_taken": 7.28e-9, "td": 70e-12},
+                                    {"setup_held": 1.13e-9, "setup_taken": 2.21e-9, "td": 70e-12}])
+    with pytest.raises(SweepError):
+        dco_sweep.request_setup_of([{"setup_held": 1.13e-9, "setup_taken": 2.21e-9, "td": 0.0}])
 
 
 # ---- Supply sensitivity -------------------------------------------------------
@@ -331,7 +347,7 @@ def test_supply_slope_needs_a_group_at_two_supplies():
 def one_run(n, errors, latency, bound, error_pct=0.0, faults=(0, 0)):
     supply = np.array([1.2, 1.2, 1.21, 1.21])
     delay = 800e-12 - 0.4e-12 / 1e-3 * (supply - 1.2)
-    return {"n": n, "errors": np.array(errors), "latency": latency, "bound_pct": bound,
+    return {"n": n, "td": TD, "errors": np.array(errors), "latency": latency, "bound_pct": bound,
             "setup_held": 1e-9 * n, "setup_taken": 5e-9 + 1e-9 * n,
             "error_pct": error_pct, "faults": faults, "selects": np.array([n, n + 1]),
             "direct": delay, "toggle": delay / 2, "supply": supply,
