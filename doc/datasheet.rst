@@ -766,7 +766,8 @@ section 6.6 is that of a noiseless run.
    Lost, extra toggles             0, 0         0, 0         not run      not run
    Fallback lock (us, model)       not run      9.4 to 22.3  not run      not run
    Bandwidth (MHz, model)          not run      1.80 to 1.94 not run      not run
-   Ripple TIE (ps, model)          not run      57.6         not run      not run
+   Ripple TIE (ps, model)          fails (over  57.6         not run      not run
+                                   150)
    Settling run, N = 8             edge 7,      edge 4,      not run      not run
                                    102.8 ps     88.5 ps
    =============================== ============ ============ ============ ============
@@ -792,7 +793,8 @@ section 6.6 is that of a noiseless run.
    sample. Sample 1, which had failed, gives a skew of 13.8 ps, and the
    others agree with the earlier run within 0.02 ps. The skew is 0.88 to
    27.4 ps, the worst in sample 9 (limit 40 ps), and RSTN rises 89.0 to
-   97.3 ps ahead of CA. The model was not run at this crossing.
+   97.3 ps ahead of CA. Of the model's rows only the ripple row was run
+   at this crossing, and it fails (over 150 ps).
 
    The same benches were run at tt to check that the change of operating
    points leaves their figures alone. The delay fit (run loop_tt_n8) gave

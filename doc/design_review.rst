@@ -734,6 +734,11 @@ test that must pass before a cut is kept.
      - Blocks lock at ss_hot
      - CAB made an inv4.
      - Ring-and-DCO runs with the lap counters, rows lap_clock_low and lap_clock_high.
+   * - 84
+     - The model's ripple row at ss, -40 C, 1.14 V was given as not run, where the supply bench there misses 150 ps.
+     - Documents only
+     - Crossing table and pending list say that it fails.
+     - Pending ``supply-ripple-cold``.
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted
