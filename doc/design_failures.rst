@@ -438,11 +438,25 @@ were on schematics with junction areas and estimated wire loads.
    code. In those runs (dco_sweep.py by hand) the old DCO at ss_hot lost
    3 edges at N = 7 with CAS low at 0.33 V, and the new one kept every
    edge at tt, ss_hot, ff_cold and ss, -40 C, 1.14 V, with CAS within
-   16 mV of both rails. Its operating point at ss, -40 C needed the sparse
-   solver, because KLU's stepping ended singular with the lap counters in
-   the deck. The ten-cycle run at ss_hot (loop.py --only ten by hand) then
-   gave 8 CLK_OUT edges and a feedback edge in every cycle, and a first
-   correction of the right sign.
+   16 mV of ground and at VDD or above, as in the whole CI run of de7d9b4.
+   Its operating point at ss, -40 C needed the sparse solver, because
+   KLU's stepping ended singular with the lap counters in the deck. The
+   ten-cycle run at ss_hot (loop.py --only ten by hand) then gave 8
+   CLK_OUT edges and a feedback edge in every cycle, and a first
+   correction of the right sign, but the port errors went from 296 to
+   1291 ps after that correction and ended at -347 ps, so one half period
+   came about 1 ns late there, as in the shift runs at ss_hot, and the
+   period jitter was 1277.1 ps. That miss is not mended here.
+
+   The earlier CAS moves REQ's sampling edge, and with it the arming two
+   laps later that races the HI latches (5.15). At tt one run kept its old
+   code at an arming 2704 ps after REQ where another took its new one
+   2294 ps after it, and the sweep stopped there. An overlap of up to a
+   lap now gives the middle of the band as the set-up (2499 ps at tt). In
+   the same sweep the kick of +2N at N = 4 missed its feedback edge by
+   -17.24 LSB, with one half period of 55.5 LSB against a floor of 70,
+   where the earlier DCO missed by -1.43 to +1.30 LSB. That the kick's
+   request met the racing arming was not traced.
 
 5 Controller
 ------------
