@@ -550,6 +550,20 @@ def lap_clocks(clocks):
             "cas_high": min(one["cas_high"] for one in clocks.values())}
 
 
+def sweep_summary(figures, clocks):
+    """Sweep figures from the runs that gave figures and the lap clocks of
+    every run. A run without figures is not reached, and its missing edges
+    count as lost toggles."""
+    result = lap_clocks(clocks)
+    if set(figures) - set(clocks):
+        raise SweepError("a run gave figures but no lap clock")
+    result.update(combine(figures) if figures else {"n_reached": 0, "lost": 0})
+    stopped = [clocks[n]["missing"] for n in clocks if n not in figures]
+    result["stopped"] = len(stopped)
+    result["lost"] += sum(stopped)
+    return result
+
+
 def worst_edges(runs):
     """Worst edge error of either sign over every run, and the selects seen."""
     errors = np.concatenate([np.asarray(one["edge_errors"], dtype=float) for one in runs])
@@ -974,8 +988,7 @@ def lap_clock_run(waves, step, vdd, slack=0.01):
     missing, count, expected = edge_shortfall(out, start, stop,
                                               step["h"] * step["td"] * (1 + slack))
     return {"cas_low": low, "cas_high": high, "missing": missing, "edges": count,
-            "expected": expected,
-            "first_rise": float(out[0]) if out.size else None}
+            "expected": expected}
 
 
 def analyse(waves, step, vdd):
@@ -1318,27 +1331,19 @@ def run(header_text, netlist, folder, vdd=None, workers=WORKERS):
                     one["faults"] = counted_faults(one["faults"], clock["missing"])
                     figures[step["n"]] = one
                     report(step, one, process.wall)
+                    if not shifts_planned:
+                        shifts_planned = True
+                        pending[0:0] = [("shift", shift_plan(n, td, band, one["first_rise"]))
+                                        for n in sorted(SHIFT_CASES)]
                 except SweepError as error:
                     log(f"N = {step['n']}: no figures ({error}), not reached")
-                first = clock["first_rise"]
-                if not shifts_planned and first is not None:
-                    shifts_planned = True
-                    pending[0:0] = [("shift", shift_plan(n, td, band, first))
-                                    for n in sorted(SHIFT_CASES)]
     except BaseException:
         for _, process in running:
             process.process.kill()
             process.process.wait()
         raise
 
-    result.update(lap_clocks(clocks))
-    if figures:
-        result.update(combine(figures))
-    else:
-        result["n_reached"] = 0
-    stopped = [clocks[n]["missing"] for n in clocks if n not in figures]
-    result["stopped"] = len(stopped)
-    result["lost"] = result.get("lost", 0) + sum(stopped)
+    result.update(sweep_summary(figures, clocks))
     result.update({"td": td, "c": T_REF / td, "wall_s": time.monotonic() - started,
                    "core_s": sum(setup["walls"]), "shifts": shifts,
                    "shift_core_s": sum(shift_walls)})

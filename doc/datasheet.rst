@@ -461,8 +461,8 @@ section 6.6 is that of a noiseless run.
    =============================== ========== ========== ==========
 
    A lag misses by about one lengthened half period more than the
-   controller's count. The lead and the kick at tt, N = 4 carry one half
-   period of 55.5 to 63.8 LSB against a floor of 70, where the select
+   controller's count. The phase lead and the kick at tt, N = 4 carry one
+   half period of 55.5 to 63.8 LSB against a floor of 70, where the select
    stepped back instead of advancing, a cause not traced.
 
    With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)

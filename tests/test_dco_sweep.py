@@ -271,30 +271,23 @@ def test_request_setup_refuses_garbled_runs(arms, halves, old, new):
         dco_sweep.request_setup(0.0, arms, halves, old, new)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_request_setup_of_the_runs_in_either_order(swap):
-    runs = [{"setup_held": 2.79e-9, "setup_taken": 7.28e-9, "td": 70e-12},
-            {"setup_held": 1.13e-9, "setup_taken": 4.50e-9, "td": 70e-12}]
-    if swap:
-        runs.reverse()
-    setup = dco_sweep.request_setup_of(runs)
-    assert setup["held_ps"] == pytest.approx(2790)
-    assert setup["taken_ps"] == pytest.approx(4500)
-    assert setup["ps"] == pytest.approx(3645)
+# The second pair races: one run kept its old code 2704 ps after REQ and
+# another took its new one 2294 ps after it, less than a lap of 1124 ps apart.
+SETUP_CASES = [
+    ([(2.79e-9, 7.28e-9), (1.13e-9, 4.50e-9)], (2790, 4500, 3645)),
+    ([(2.704e-9, 7.198e-9), (0.047e-9, 2.294e-9)], (2704, 2294, 2499)),
+]
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_request_setup_of_runs_that_race_gives_the_middle_of_the_band(swap):
-    # one run kept its old code 2704 ps after REQ, another took its new one
-    # 2294 ps after it, less than a lap of 1124 ps apart
-    runs = [{"setup_held": 2.704e-9, "setup_taken": 7.198e-9, "td": 70.25e-12},
-            {"setup_held": 0.047e-9, "setup_taken": 2.294e-9, "td": 70.23e-12}]
+@pytest.mark.parametrize("pairs, answer", SETUP_CASES)
+def test_request_setup_of_the_runs_in_either_order(pairs, answer, swap):
+    runs = [{"setup_held": held, "setup_taken": taken, "td": 70.25e-12}
+            for held, taken in pairs]
     if swap:
         runs.reverse()
     setup = dco_sweep.request_setup_of(runs)
-    assert setup["held_ps"] == pytest.approx(2704)
-    assert setup["taken_ps"] == pytest.approx(2294)
-    assert setup["ps"] == pytest.approx(2499)
+    assert (setup["held_ps"], setup["taken_ps"], setup["ps"]) == pytest.approx(answer)
 
 
 def test_request_setup_of_runs_that_disagree_by_more_than_a_lap_fails():
@@ -746,7 +739,6 @@ def test_lap_clock_run_of_a_whole_run():
     assert clock["edges"] >= clock["expected"] > 10
     assert clock["cas_low"] == pytest.approx(0.0, abs=1e-6)
     assert clock["cas_high"] == pytest.approx(1.2, abs=1e-6)
-    assert clock["first_rise"] is not None
 
 
 def test_lap_clock_run_of_a_dco_that_stops():
@@ -784,6 +776,23 @@ def test_lap_clocks_take_the_worst_run_in_either_order():
         assert dco_sweep.lap_clocks(clocks) == {"cas_low": 0.36, "cas_high": 1.10}
     with pytest.raises(SweepError):
         dco_sweep.lap_clocks({})
+
+
+@pytest.mark.parametrize("order", [(4, 5), (5, 4)])
+def test_sweep_summary_counts_a_stopped_run_as_unreached_and_lost(order):
+    whole = one_run(4, [0.1, -0.2], 1, 0.05)
+    clocks = {4: {"cas_low": 0.01, "cas_high": 1.19, "missing": 0},
+              5: {"cas_low": 0.41, "cas_high": 1.15, "missing": 14}}
+    summary = dco_sweep.sweep_summary({4: whole}, {n: clocks[n] for n in order})
+    assert summary["n_reached"] == 1 and summary["reached"] == [4]
+    assert summary["stopped"] == 1 and summary["lost"] == 14
+    assert summary["cas_low"] == 0.41 and summary["cas_high"] == 1.15
+    summary = dco_sweep.sweep_summary({}, clocks)
+    assert summary["n_reached"] == 0 and summary["stopped"] == 2 and summary["lost"] == 14
+    with pytest.raises(SweepError):
+        dco_sweep.sweep_summary({4: whole}, {})
+    with pytest.raises(SweepError):
+        dco_sweep.sweep_summary({4: whole}, {5: clocks[5]})
 
 
 def test_figure_lines_of_a_sweep_whose_runs_all_stopped():
