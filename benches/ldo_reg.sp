@@ -25,6 +25,10 @@ rload  VRING VSS {rload}
 * Test current for the output impedance, off in every other run
 iout   VSS  VRING dc 0
 
+* A hint for the operating point only: at ss, -40 C, 1.14 V the search
+* otherwise ends with the pass device off and the amplifier's output high.
+.nodeset v(VRING)=0.9
+
 .option method=trap
 
 .control

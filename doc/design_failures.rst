@@ -138,6 +138,34 @@ were on schematics with junction areas and estimated wire loads.
    fitted to 100 ns of the transistor ring started from the same
    regulator (``benches/ldo_start.py``, schematic).
 
+2.15 Band 0 below the window under mismatch
+   With the kit's mismatch models, band 0's count C fell below the band
+   window's lower end of 544 in 4 of 10 samples at ff_cold (522.8 to
+   584.2) and in 2 of 10 at tt (536.9 to 591.8), so the band search would
+   end in CAL_FAIL with CLK_OUT stopped (band bench, ``signoff sim`` with
+   10 samples, schematic). At ff_cold band 0 stood only 15 counts (2.6 %)
+   above 544, and C had a spread of 23 counts (20 samples by hand), nearly
+   all from VRING (9.5 mV). Over 40 regulator operating points at ff_cold
+   the reference VR gave 9.1 mV of that, mostly from the core current
+   (MNA against MNB) and the diode MNV, the amplifier's offset 4.2 mV and
+   the divider 3.0 mV. VRING also tracked the process about twice as
+   strongly as the ring needs, and was only 9 mV higher cold than hot at
+   tt, so ff_cold was the slowest corner in band 0 and ss_hot the fastest,
+   with ss_hot's pass margin (56 mV) leaving no room to raise VRING there.
+   The core, the reference copy, the diode and RR are now four units each
+   at the old current density, the amplifier's pair and mirror and the
+   divider have four times the area, 7 % of RS is rsil, whose
+   +3100 ppm/K lowers the core current hot, and the divider gives
+   2.36 VF. VRING is now 30 mV higher cold than hot at tt, the spread is
+   4.9 to 5.3 mV of VRING and 10.7 to 14.7 counts (20 samples by hand
+   at each corner), and band 0 gives C from 572.5 to 624.3 over the 10
+   samples at every corner. A resistor across the diode, tried first, cut
+   the process tracking by only 6 to 15 % and lowered VRING cold, which
+   left ff_cold at C = 481 and below, so it was not taken. The node
+   between the two parts of RS carries a 2 fF wire estimate, because an
+   ``.ic`` on a node joined only by the kit's resistors made KLU abort the
+   ring-and-DCO runs with "out of memory".
+
 3 Lap counters and capture
 --------------------------
 

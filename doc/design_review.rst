@@ -739,6 +739,11 @@ test that must pass before a cut is kept.
      - Documents only
      - Crossing table and pending list say that it fails.
      - Pending ``supply-ripple-cold``.
+   * - 85
+     - With mismatch, band 0 fell below C = 544 at ff_cold in 4 of 10 samples, so CAL_FAIL.
+     - Start at ff_cold
+     - Reference and amplifier at four times the area, rsil in the core, divider 2.36.
+     - Band bench, 10 samples a corner, row band0_count_mismatch.
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted

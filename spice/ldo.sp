@@ -6,22 +6,29 @@
 
 * ---- Bias core -------------------------------------------------------------
 
-* Beta multiplier, about 9 uA at tt (6 uA at -40 C, 16 uA at 125 C).
+* Beta multiplier, about 36 uA at tt. The offset of MNA against MNB sets
+* the spread of the core current, and so of VR's PTAT share: four units of
+* each keep the current density and halve the offset.
 * MPD, MPC: wide and 2 um long, so the diode needs little headroom at 1.14 V
-xmpd   PB   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpc   NB   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-* MNA, MNB: 1:8 in weak inversion, ~0.38 V on NB
-xmna   NB   NB   VSS  VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmnb   NBC  NB   RS   VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* RS: about 13 kOhm, sets the PTAT current
-xrs    RS   VSS  VSS  rppd w=0.5u l=25u m=1 b=0
+xmpd   PB   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpc   NB   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* MNA, MNB: 1:8 in weak inversion, ~0.38 V on NB, four units each for matching
+xmna   NB   NB   VSS  VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnb   NBC  NB   RS   VSS  sg13_lv_nmos w=4u  l=2u   ng=1 m=32 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* RS: about 3.3 kOhm, sets the PTAT current. The rsil part (7 %, at
+* +3100 ppm/K against rppd's +170) lowers the current hot, so VRING is
+* about 30 mV higher cold than hot and band 0 keeps its margin at the fast
+* cold corner as well as at the slow hot one.
+xrs    RS   RS2  VSS  rppd w=2u l=23u m=1 b=0
+xrs2   RS2  VSS  VSS  rsil w=2u l=65u m=1 b=0
 
 * MNC holds the drain of MNB about 0.35 V, whatever VDD does. Without it
 * the drain of MNB follows PB and the core current moves by about 70 %
 * per volt of VDD at 125 C.
-* MNC: wide for a low gate-source voltage, so MNB keeps its headroom
-xmnc   PB   VCAS NBC  VSS  sg13_lv_nmos w=10u l=0.5u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* MPK: core copy into two diodes, ~0.7 V on VCAS
+* MNC: wide for a low gate-source voltage, so MNB keeps its headroom; four
+* units for the core's four
+xmnc   PB   VCAS NBC  VSS  sg13_lv_nmos w=10u l=0.5u ng=1 m=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* MPK: a quarter of the core into two diodes, ~0.65 V on VCAS
 xmpk   VCAS PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 * MNK1: wide, keeps VCAS low enough for MNC to stay saturated at ss hot
 xmnk1  VCAS VCAS VK   VSS  sg13_lv_nmos w=16u l=1u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -45,16 +52,19 @@ xmnst  PB   SU   VSS  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1 m=1 ad=0.102p as=0.10
 
 * ---- Reference -------------------------------------------------------------
 
-* The PTAT core current drops across RR and a weak-inversion diode. The
-* diode's slope wins slightly, so VR is about 13 mV higher at -40 C than
-* at 125 C, and VRING about 25 mV. The diode also tracks the process, so
-* VRING is highest at ss, where the ring is slowest.
-* MPE: core copy, 9 uA
-xmpe   VR   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-* RR: about 10 kOhm, sets the PTAT share of VR (~0.37 V at tt)
-xrr    VR   VX   VSS  rppd w=0.5u l=20u m=1 b=0
-* MNV: W/L 20 for weak inversion and a negative temperature slope
-xmnv   VX   VX   VSS  VSS  sg13_lv_nmos w=10u l=0.5u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* The core current drops across RR and a weak-inversion diode. The
+* diode's slope and the core's rsil part win over the PTAT share, so at tt
+* VR is about 15 mV higher at -40 C than at 125 C, and VRING about 30 mV.
+* The diode also tracks the process, so VRING is highest at ss, where the
+* ring is slowest.
+* MPE, RR and MNV are four units each at the current density of one, so
+* VR (~0.37 V at tt) is that of one unit with half its offset.
+* MPE: core copy, 36 uA
+xmpe   VR   PB   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=1 m=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* RR: about 2.5 kOhm, sets the PTAT share of VR
+xrr    VR   VX   VSS  rppd w=2u l=20u m=1 b=0
+* MNV: W/L 20 a unit for weak inversion and a negative temperature slope
+xmnv   VX   VX   VSS  VSS  sg13_lv_nmos w=10u l=0.5u ng=1 m=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * ---- Reference filter ------------------------------------------------------
 
@@ -70,12 +80,13 @@ xcf    VF   VSS  cap_cmim w=51.5e-6 l=51.5e-6 m=1
 * inversion from a small tail.
 * MNT: 0.15 of the core, ~1.4 uA tail at tt
 xmnt   TAIL NB   VSS  VSS  sg13_lv_nmos w=0.6u l=2u  ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* MN1, MN2: wide for a low gate-source voltage, 1 um for matching
-xmn1   PD1  FBA  TAIL VSS  sg13_lv_nmos w=10u l=1u   ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xmn2   PG   VF   TAIL VSS  sg13_lv_nmos w=10u l=1u   ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* MPL1, MPL2: mirror load on VDD, 1 um for output resistance at PG
-xmpl1  PD1  PD1  VDD  VDD  sg13_lv_pmos w=4u  l=1u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpl2  PG   PD1  VDD  VDD  sg13_lv_pmos w=4u  l=1u   ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* MN1, MN2: wide for a low gate-source voltage, 40 um2 each for matching
+xmn1   PD1  FBA  TAIL VSS  sg13_lv_nmos w=20u l=2u   ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmn2   PG   VF   TAIL VSS  sg13_lv_nmos w=20u l=2u   ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* MPL1, MPL2: mirror load on VDD, 2 um long for output resistance at PG and
+* 16 um2 each for matching
+xmpl1  PD1  PD1  VDD  VDD  sg13_lv_pmos w=8u  l=2u   ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpl2  PG   PD1  VDD  VDD  sg13_lv_pmos w=8u  l=2u   ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * MPOFF: minimum size, holds the pass device off
 xmpoff PG   EN   VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
@@ -102,9 +113,10 @@ xmpp   VRING PG  VDD  VDD  sg13_lv_pmos w=10u l=0.25u ng=1 m=200 ad=3.4p as=3.4p
 
 * ---- Feedback divider ------------------------------------------------------
 
-* R1 about 21 kOhm, R2 about 16 kOhm, VRING = 2.33 VF, ~24 uA
-xr1    VRING FB  VSS  rppd w=0.5u l=40u m=1 b=0
-xr2    FB   VSS  VSS  rppd w=0.5u l=30u m=1 b=0
+* R1 about 21 kOhm, R2 about 16 kOhm, VRING = 2.36 VF, ~24 uA; 1 um wide
+* for matching
+xr1    VRING FB  VSS  rppd w=1u l=81.8u m=1 b=0
+xr2    FB   VSS  VSS  rppd w=1u l=60u m=1 b=0
 
 * ---- Decoupling ------------------------------------------------------------
 
@@ -116,6 +128,7 @@ xcd    VSS  VRING VSS VSS sg13_lv_nmos w=10u l=10u  ng=1 m=1200 ad=3.4p as=3.4p 
 * ---- Wire estimates --------------------------------------------------------
 
 cwvf   VF   VSS  2f
+cwrs   RS2  VSS  2f
 cwfb   FB   VSS  2f
 cwpg   PG   VSS  5f
 
