@@ -344,14 +344,15 @@ def edge_errors(edges, ideal, groups, td):
 
 def reciprocal(n):
     """The controller's 1/n with 16 fraction bits."""
-    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 4 <= n <= 16:
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 3 <= n <= 16:
         raise SweepError(f"no reciprocal for {n!r} half periods")
     return int(round(65536 / int(n)))
 
 
 def shift_code(word, n, kind, size):
     """Code word, dropped counts and wanted move of the feedback edge (LSB)
-    for one shift or kick, as the controller makes them.
+    for one shift or kick, with the controller's rounded count of half
+    periods, which it takes when no count of drops gives an exact one.
 
     A lead L delays the feedback by L, spread over the 2N - D/H half periods
     that one reference period holds. A lag L drops m = ceil(L/P) counts and

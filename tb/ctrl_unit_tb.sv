@@ -427,14 +427,80 @@ module ctrl_unit_tb;
   // One-shot phase shift
   // ==========================================================================
 
+  // Shift code and drops at N = 8, C = 800 for an error in LSB: the first
+  // count of drops whose reference period holds an exact count of
+  // lengthened half periods, else the least drop with a rounded count, or
+  // for a lag the shortening where its offset is smaller.
+  task automatic shift_expect(input longint error_lsb, input longint h,
+                              output int code_expect, output longint m_expect);
+    longint c_code;
+    longint l_code;
+    longint d;
+    longint q;
+    longint n;
+    longint r;
+    longint m_round;
+    longint d_round;
+    longint halves;
+    longint round_offset;
+    longint short_offset;
+    bit     lag;
+    bit     found;
+
+    c_code = 800 * 128;
+    lag    = error_lsb > 0;
+    l_code = (lag ? error_lsb : -error_lsb) * 128;
+    found  = 1'b0;
+    for (int c = 0; c <= 5 && !found; c++) begin
+      if (c == 5) begin
+        if (!lag || c_code <= l_code) continue;
+        d = c_code - l_code;
+      end else begin
+        if (lag && (c == 0 || c * 2 * h < l_code)) continue;
+        d = lag ? c * 2 * h - l_code : c * 2 * h + l_code;
+        if (c > 0 && 2 * d > c_code) continue;
+      end
+      q = d / h;
+      if (q > 15) q = 15;
+      n = 16 - q;
+      r = d - q * h;
+      if (q == 0 || q + 3 > 16 || d > n * (255 * 128 + 127 - h)) continue;
+      if (r * (n - 1) + 512 * n > q * h) continue;
+      found       = 1'b1;
+      m_expect    = (c == 5) ? 0 : c;
+      code_expect = int'(h + ((d * longint'($rtoi(65536.0 / n + 0.5))) >>> 16));
+    end
+    if (found) return;
+
+    if (lag) begin
+      m_round = (l_code + 2 * h - 1) / (2 * h);
+      d_round = m_round * 2 * h - l_code;
+    end else begin
+      m_round = 0;
+      d_round = l_code;
+    end
+    halves = 0;
+    for (int j = 0; j < 8; j++)
+      if (2 * d_round >= (2 * j + 1) * h) halves = j + 1;
+    round_offset = (d_round * longint'($rtoi(65536.0 / (16 - halves) + 0.5))) >>> 16;
+    halves = 0;
+    for (int j = 0; j < 16; j++)
+      if (4 * l_code >= (2 * j + 1) * h) halves = j + 1;
+    short_offset = (l_code * longint'($rtoi(131072.0 / (32 + halves) + 0.5))) >>> 16;
+    if (lag && 32 + halves <= 34 && h >= 34 * 128 + 256 + short_offset
+        && short_offset < round_offset) begin
+      m_expect    = 0;
+      code_expect = int'(h - short_offset);
+    end else begin
+      m_expect    = m_round;
+      code_expect = int'(h + round_offset);
+    end
+  endtask
+
   task automatic test_shift(input realtime offset, input string label);
     localparam logic [14:0] CODE0 = 15'd6400;   // H = 50, P = 100 LSB at C = 800
     longint error_lsb;
-    longint l_code;
     longint m_expect;
-    longint d_expect;
-    int     halves;
-    int     n_halves;
     int     code_expect;
     bit     req_before;
 
@@ -448,19 +514,7 @@ module ctrl_unit_tb;
     @(negedge cki);
     #1;
     error_lsb = fb_count - ref_count;
-    if (error_lsb < 0) begin
-      m_expect = 0;
-      d_expect = -error_lsb * 128;
-    end else begin
-      l_code   = error_lsb * 128;
-      m_expect = (l_code + 2 * CODE0 - 1) / (2 * CODE0);
-      d_expect = m_expect * 2 * CODE0 - l_code;
-    end
-    halves = 0;
-    for (int j = 0; j < 8; j++)
-      if (2 * d_expect >= (2 * j + 1) * CODE0) halves = j + 1;
-    n_halves    = 16 - ((halves > 8) ? 8 : halves);
-    code_expect = CODE0 + int'((d_expect * longint'($rtoi(65536.0 / n_halves + 0.5))) >>> 16);
+    shift_expect(error_lsb, CODE0, code_expect, m_expect);
     check((offset < 0) == (error_lsb < 0), $sformatf("%s: sign of e (%0d)", label, error_lsb));
     check(code == CODE0 && m == 3'd0, $sformatf("%s: nothing applied on the measuring edge", label));
 

@@ -162,7 +162,7 @@ module logic_tb;
   string case_note      = "";
 
   // +only=NAME runs that case alone, beside the acquisitions that measure C
-  // and the preset start at N = 8 that measures the natural start error.
+  // and the preset starts that measure the natural start error at each N.
   // +trace=NAME adds the model's edge log to it.
   string only  = "";
   string trace = "";
@@ -174,7 +174,7 @@ module logic_tb;
 
   function automatic bit begin_case(input string name);
     if (only != "" && name != only && name.substr(0, 14) != "oneshot_acquire"
-        && name != "oneshot_preset_n8")
+        && name.substr(0, 13) != "oneshot_preset")
       return 1'b0;
     case_name      = name;
     case_failures  = 0;
@@ -463,6 +463,7 @@ module logic_tb;
   // ==========================================================================
 
   real natural_error = 0.0;
+  real natural_at [4:8];
   real acquired_count;
   int  acquired_band;
 
@@ -551,8 +552,24 @@ module logic_tb;
     preset = ideal_code(n, 1.0);
     power_up(n, 1'b0, 16'(preset), 1.0);
     oneshot_lock(n, $sformatf("preset %0d", preset));
+    natural_at[n] = error_at[(drstn_edge + 1) % HISTORY];
     if (n == 8)
-      natural_error = error_at[(drstn_edge + 1) % HISTORY];
+      natural_error = natural_at[n];
+    end_case();
+  endtask
+
+  // One-shot from the preset with the first comparison 2 ns late or early
+  task automatic case_start_error(input int n, input real target);
+    if (!begin_case($sformatf("oneshot_%s_2ns_n%0d", pick(target > 0.0, "lag", "lead"), n))) return;
+    phase_offset = natural_at[n] - target;
+    while (phase_offset < 0.0) phase_offset += T_REF;
+    while (phase_offset >= T_REF) phase_offset -= T_REF;
+    quiet_reset();
+    power_up(n, 1'b0, 16'(ideal_code(n, 1.0)), 1.0);
+    oneshot_lock(n, $sformatf("start error %0.0f ps", target));
+    phase_offset = 0.0;
+    check(error_known(drstn_edge + 1) && abs_real(error_at[(drstn_edge + 1) % HISTORY] - target) < 400.0,
+          $sformatf("first true error %0.0f ps, wanted %0.0f ps", error_at[(drstn_edge + 1) % HISTORY], target));
     end_case();
   endtask
 
@@ -1241,6 +1258,10 @@ module logic_tb;
       case_oneshot_acquire(n);
     for (int n = 4; n <= 8; n++)
       case_oneshot_preset(n);
+    for (int n = 4; n <= 8; n++) begin
+      case_start_error(n, 2000.0);
+      case_start_error(n, -2000.0);
+    end
     for (int k = 0; k < START_PHASES; k++)
       case_start_phase(8, k);
     for (int k = 0; k < START_PHASES; k++)

@@ -1203,7 +1203,7 @@ def test_reciprocal_and_code_range_match_the_package():
     body = body[:body.index("endfunction")]
     table = {int(n): int(value) for n, value in re.findall(r"5'd(\d+):\s*recip_n = 15'd(\d+);", body)}
     table[16] = int(re.search(r"default:\s*recip_n = 15'd(\d+);", body).group(1))
-    assert sorted(table) == list(range(4, 17))
+    assert sorted(table) == list(range(3, 17))
     for n, value in table.items():
         assert dco_sweep.reciprocal(n) == value
     for name in ("CODE_MIN", "CODE_MAX"):
@@ -1213,7 +1213,7 @@ def test_reciprocal_and_code_range_match_the_package():
         assert getattr(dco_sweep, name) == value
 
 
-@pytest.mark.parametrize("n", [3, 17, True, 8.0])
+@pytest.mark.parametrize("n", [2, 17, True, 8.0])
 def test_reciprocal_refuses_other_counts(n):
     with pytest.raises(SweepError):
         dco_sweep.reciprocal(n)
