@@ -476,21 +476,18 @@ module orgat_ctrl
   // DCO's edges fall against the request, and a wrong count misses by a
   // whole offset D/n (19 LSB at N = 4 for a 2 ns lag). With q = floor(D/H),
   // n = 2N - q and r = D - q H the period holds exactly n wherever the edges
-  // fall if r <= D/n, that is r (n - 1) <= q H. Each count of drops c up to
-  // N/2 is tried, with D = c P - L for a lag and c P + L for a lead, and for
-  // a lag also D = C - L on the next reference edge. The first that meets
-  // the condition with SHIFT_MARGIN to spare is taken. A delay with drops is
-  // held to half a reference period, because longer ones lost their drops
-  // in the model (2 drops and 22 ns at N = 4).
-  //
-  // If none meets it, the least drop is taken with n = 2N - round(D/H), or,
-  // for a lag where the offset is smaller, n = 2N + L/H half periods, with
-  // L/H rounded to a half, are shortened by L/n.
+  // fall if r <= D/n, that is r (n - 1) <= q H, and the removal may come up
+  // to r later or (q H - r (n - 1)) / n earlier than the offset's start.
+  // Each count of drops c up to N/2 is tried, with D = c P - L for a lag and
+  // c P + L for a lead, and for a lag also D = C - L on the next reference
+  // edge. The first with SHIFT_MARGIN to spare on both sides is taken. A
+  // delay with drops is held to half a reference period, because longer
+  // ones lost their drops in the model (2 drops and 22 ns at N = 4). If
+  // none qualifies, the least drop is taken with n = 2N - round(D/H).
   localparam int      SHIFT_MARGIN = 4 * 128;
-  localparam int      SHORT_MARGIN = 2 * 128;
 
-  logic [4:0]         d_halves;
-  logic [5:0]         n_round;
+  logic [3:0]         d_halves;
+  logic [4:0]         n_round;
   logic [33:0]        round_product;
   logic [14:0]        round_offset;
   logic [2:0]         m_exact;
@@ -499,31 +496,20 @@ module orgat_ctrl
   logic               exact_found;
   logic [33:0]        exact_product;
   logic [14:0]        exact_offset;
-  logic [4:0]         l_halves;
-  logic [5:0]         n_short;
-  logic [33:0]        short_product;
-  logic [14:0]        short_offset;
-  logic               short_ok;
-  logic               use_short;
-  logic signed [15:0] shift_delta;
+  logic [14:0]        shift_offset;
   logic [2:0]         m_taken;
 
-  // round(D / H) in whole half periods, round(2 L / H) in half steps
   always_comb begin
-    d_halves = 5'd0;
-    l_halves = 5'd0;
-    for (int j = 0; j < 16; j++) begin
-      if (j < 8 && {d_shift, 1'b0} >= 20'((2 * j + 1) * code_base))
-        d_halves = 5'(j + 1);
-      if ({l_code, 2'b0} >= 20'((2 * j + 1) * code_base))
-        l_halves = 5'(j + 1);
-    end
-    if (d_halves > 5'(N))
-      d_halves = 5'(N);
+    d_halves = 4'd0;
+    for (int j = 0; j < 8; j++)
+      if ({d_shift, 1'b0} >= 20'((2 * j + 1) * code_base))
+        d_halves = 4'(j + 1);
+    if (d_halves > N)
+      d_halves = N;
   end
 
-  assign n_round       = {1'b0, N, 1'b0} - 6'(d_halves);
-  assign round_product = 34'(d_shift) * 34'(recip_n(n_round[4:0]));
+  assign n_round       = {N, 1'b0} - 5'(d_halves);
+  assign round_product = 34'(d_shift) * 34'(recip_n(n_round));
   assign round_offset  = (round_product[33:16] > 18'h7fff) ? 15'h7fff : round_product[30:16];
 
   always_comb begin
@@ -546,7 +532,6 @@ module orgat_ctrl
         valid = (c <= m_max) && (!lag || c >= 1)
              && (!lag || 20'(c * {1'b0, p1}) >= 20'(l_code));
         d_try = lag ? 20'(c * {1'b0, p1}) - 20'(l_code) : 20'(c * {1'b0, p1}) + 20'(l_code);
-        // a drop must reach fbdiv before the delay moves its next load
         valid = valid && (c == 0 || {d_try, 1'b0} <= {1'b0, count_c, 7'd0});
       end
 
@@ -561,6 +546,7 @@ module orgat_ctrl
       // lengthened code must stay within CODE_MAX
       valid = valid && (q_try != 4'd0) && ({1'b0, q_try} + 5'd3 <= {N, 1'b0})
             && (24'(d_try) <= 24'(n_try) * 24'(CODE_MAX - code_base))
+            && (r_try >= 20'(SHIFT_MARGIN))
             && (24'(r_try) * 24'(n_try - 5'd1) + 24'(SHIFT_MARGIN) * 24'(n_try)
                 <= 24'(q_try) * 24'(code_base));
       if (valid) begin
@@ -574,18 +560,8 @@ module orgat_ctrl
 
   assign exact_product = 34'(d_exact) * 34'(recip_n(n_exact));
   assign exact_offset  = (exact_product[33:16] > 18'h7fff) ? 15'h7fff : exact_product[30:16];
-
-  assign n_short       = {N, 2'b0} + 6'(l_halves);
-  assign short_product = 34'(l_code) * 34'(recip_n2(n_short));
-  assign short_offset  = short_product[30:16];
-  assign short_ok      = lag && (n_short <= 6'd34) && (short_product[33:31] == 3'd0)
-                      && (17'(code_base) >= 17'(CODE_MIN) + 17'(SHORT_MARGIN) + 17'(short_offset));
-  assign use_short     = !exact_found && short_ok && (short_offset < round_offset);
-
-  assign shift_delta   = use_short   ? -$signed({1'b0, short_offset})
-                       : exact_found ? $signed({1'b0, exact_offset})
-                       :               $signed({1'b0, round_offset});
-  assign m_taken       = use_short ? 3'd0 : exact_found ? m_exact : m_shift;
+  assign shift_offset  = exact_found ? exact_offset : round_offset;
+  assign m_taken       = exact_found ? m_exact : m_shift;
 
   // ==========================================================================
   // Sequencer and loop
@@ -735,7 +711,7 @@ module orgat_ctrl
 
       ST_SHIFT: begin
         if (error_held) begin
-          code_out_d    = clamp_code($signed({7'd0, code_base}) + 22'(shift_delta));
+          code_out_d    = clamp_code(22'(code_base) + 22'(shift_offset));
           m_d           = m_taken;
           req_toggle    = 1'b1;
           error_drop    = 1'b1;

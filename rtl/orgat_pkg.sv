@@ -176,40 +176,6 @@ package orgat_pkg;
     endcase
   endfunction
 
-  // 2^17 / n2 for a shift spread over n2 / 2 half periods, n2 = 8 .. 34
-  function automatic logic [14:0] recip_n2(input logic [5:0] n2);
-    case (n2)
-      6'd8:      recip_n2 = 15'd16384;
-      6'd9:      recip_n2 = 15'd14564;
-      6'd10:     recip_n2 = 15'd13107;
-      6'd11:     recip_n2 = 15'd11916;
-      6'd12:     recip_n2 = 15'd10923;
-      6'd13:     recip_n2 = 15'd10082;
-      6'd14:     recip_n2 = 15'd9362;
-      6'd15:     recip_n2 = 15'd8738;
-      6'd16:     recip_n2 = 15'd8192;
-      6'd17:     recip_n2 = 15'd7710;
-      6'd18:     recip_n2 = 15'd7282;
-      6'd19:     recip_n2 = 15'd6899;
-      6'd20:     recip_n2 = 15'd6554;
-      6'd21:     recip_n2 = 15'd6242;
-      6'd22:     recip_n2 = 15'd5958;
-      6'd23:     recip_n2 = 15'd5699;
-      6'd24:     recip_n2 = 15'd5461;
-      6'd25:     recip_n2 = 15'd5243;
-      6'd26:     recip_n2 = 15'd5041;
-      6'd27:     recip_n2 = 15'd4855;
-      6'd28:     recip_n2 = 15'd4681;
-      6'd29:     recip_n2 = 15'd4520;
-      6'd30:     recip_n2 = 15'd4369;
-      6'd31:     recip_n2 = 15'd4228;
-      6'd32:     recip_n2 = 15'd4096;
-      6'd33:     recip_n2 = 15'd3972;
-      6'd34:     recip_n2 = 15'd3855;
-      default: recip_n2 = 15'd3855;
-    endcase
-  endfunction
-
   // ==========================================================================
   // Stamp encoder
   // ==========================================================================

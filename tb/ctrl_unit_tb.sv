@@ -429,8 +429,7 @@ module ctrl_unit_tb;
 
   // Shift code and drops at N = 8, C = 800 for an error in LSB: the first
   // count of drops whose reference period holds an exact count of
-  // lengthened half periods, else the least drop with a rounded count, or
-  // for a lag the shortening where its offset is smaller.
+  // lengthened half periods, else the least drop with a rounded count.
   task automatic shift_expect(input longint error_lsb, input longint h,
                               output int code_expect, output longint m_expect);
     longint c_code;
@@ -443,7 +442,6 @@ module ctrl_unit_tb;
     longint d_round;
     longint halves;
     longint round_offset;
-    longint short_offset;
     bit     lag;
     bit     found;
 
@@ -465,7 +463,7 @@ module ctrl_unit_tb;
       n = 16 - q;
       r = d - q * h;
       if (q == 0 || q + 3 > 16 || d > n * (255 * 128 + 127 - h)) continue;
-      if (r * (n - 1) + 512 * n > q * h) continue;
+      if (r < 512 || r * (n - 1) + 512 * n > q * h) continue;
       found       = 1'b1;
       m_expect    = (c == 5) ? 0 : c;
       code_expect = int'(h + ((d * longint'($rtoi(65536.0 / n + 0.5))) >>> 16));
@@ -483,18 +481,8 @@ module ctrl_unit_tb;
     for (int j = 0; j < 8; j++)
       if (2 * d_round >= (2 * j + 1) * h) halves = j + 1;
     round_offset = (d_round * longint'($rtoi(65536.0 / (16 - halves) + 0.5))) >>> 16;
-    halves = 0;
-    for (int j = 0; j < 16; j++)
-      if (4 * l_code >= (2 * j + 1) * h) halves = j + 1;
-    short_offset = (l_code * longint'($rtoi(131072.0 / (32 + halves) + 0.5))) >>> 16;
-    if (lag && 32 + halves <= 34 && h >= 34 * 128 + 256 + short_offset
-        && short_offset < round_offset) begin
-      m_expect    = 0;
-      code_expect = int'(h - short_offset);
-    end else begin
-      m_expect    = m_round;
-      code_expect = int'(h + round_offset);
-    end
+    m_expect    = m_round;
+    code_expect = int'(h + round_offset);
   endtask
 
   task automatic test_shift(input realtime offset, input string label);
