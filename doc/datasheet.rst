@@ -97,17 +97,19 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
    reference cycles. While START is low a start load draws about the ring's
    own current from VRING, so the regulator starts at its loaded operating
    point with 85 to 88 deg of phase margin, where its divider alone gave 14
-   deg. VRING then settles to within 1 mV 128 us after EN at ss, -40 C,
-   1.14 V, of which about 45 us pass before the bias core starts, and 65 us
-   at tt (hand runs of the regulator start bench, schematic). The reset
-   value of 3840 cycles (153.6 us) is about 1.2 times the slowest of these.
+   deg. VRING then settles to within 1 mV 124.7 us (3118 cycles) after EN
+   at ss, -40 C, 1.14 V (hand run of the regulator start bench on the
+   present regulator, schematic). On the earlier regulator it took 128 us
+   there, of which about 45 us passed before the bias core started, and
+   65 us at tt. The reset value of 3840 cycles (153.6 us) is about 1.2
+   times the slowest of these.
    The sequencer then raises START. The ring is held in one state while
    START is low, and after START one pair of wavefronts runs, with P0 the
    first tap to rise. The lap counters leave reset with START, and the ring
    is never stopped while the loop runs. START turns the start load off as
    the ring starts, so VRING moves by only 1.8 to 5.4 mV and returns within
    1 mV after 18 us at ss, -40 C (24 us with the ring's current a further
-   3 % lower). The band search and the first acquisition from C wait 640
+   3 % lower; hand runs on the earlier regulator). The band search and the first acquisition from C wait 640
    reference cycles (25.6 us) after START. With the load's own device
    mismatch at 3 sigma VRING needs up to 27.3 us there, so the wait is
    short by a few microseconds (Design review, row 51).
@@ -146,18 +148,25 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
 
    H = C/2N (or PRESET on the first acquisition) is loaded and the DCO and
    fbdiv are released. On the next valid phase error e one phase shift is
-   applied. A lead L is removed by delaying the feedback by L. A lag L is
-   removed by dropping m = ceil(L/P) counts in fbdiv once (P = 2H, m <= N/2)
-   and delaying by mP - L. A delay D is applied as an offset of D/n on H for
-   one reference cycle, with n = 2N - round(D/H) the number of lengthened
-   half periods that fit in that cycle. The next error, which shows only
+   applied. It delays the feedback by D = cP + L for a lead L and
+   D = cP - L for a lag L, with c counts dropped in fbdiv once (P = 2H,
+   c <= N/2), or for a lag by D = C - L onto the next reference edge. D is
+   applied as an offset of D/n on H for one reference cycle. With
+   q = floor(D/H), n = 2N - q and r = D - qH, that cycle holds exactly n
+   lengthened half periods wherever the DCO's edges fall when
+   r (n - 1) <= qH, so the controller takes the first c (the next edge
+   last) that meets this with 4 LSB to spare on both sides, and with drops
+   only for D up to half a reference period. Where none does, it takes the
+   least c with n = 2N - round(D/H), and the cycle then holds n or n + 1.
+   The shift only lengthens half periods. The next error, which shows only
    part of the shift, is skipped, and the first error that shows the whole
    shift enters the lock history. That error is checked: if it lies outside
    +-4W the shift missed, and one more shift is made from it before
    tracking starts. The second shift is not checked. At N = 8 the first
    shift from PRESET still misses by about 1.9 ns, because the DCO takes HI
    only at armings a set-up time after its request (4.9), so LOCK there
-   rises by the tenth edge instead of the seventh.
+   rises by the tenth edge instead of the seventh. A 2 ns lag at N = 5 has
+   no exact count and also needs the second shift (6.5).
 
    A write of N, MODE or RESTART while the loop runs starts these steps at
    once. While LOCK is low the new H comes from the stored C. While LOCK is
@@ -176,8 +185,8 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
    A correction reaches the feedback edge late. The DCO's request crosses a
    three-flop synchroniser on the lap clock, HF is used unlatched and is
    taken by the first arming after the request, and HI is taken only by
-   armings a set-up time after it (2499, 2970 and 1935 ps at tt, ss_hot and
-   ff_cold in the ring-and-DCO runs of the last whole CI run, and 3648,
+   armings a set-up time after it (1909, 2417 and 1058 ps at tt, ss_hot and
+   ff_cold in the ring-and-DCO runs of the whole CI run of 58c6c52, and 3648,
    2882 and 1905 ps before the lap clock's inverter became an inv4, when
    the gains below were set).
    fbdiv takes M only at a reload after its own synchroniser. A kick of 2N
@@ -276,11 +285,17 @@ iobuf        28         input buffer, fbdiv replica, CLK_OUT driver, buffer repl
 ============ ========== ==============================================================
 
 5.1 Regulator
-   A cascoded beta multiplier gives the core current, and the drain of its
-   degenerated NMOS is held near 0.35 V, so the current does not follow
-   VDD. The reference is that current through a resistor and a
-   weak-inversion diode, about 25 mV higher cold than hot at ss, filtered
-   to a 20 kHz corner. The error amplifier is an NMOS pair with a PMOS
+   A cascoded beta multiplier gives the core current (about 36 uA at tt),
+   and the drain of its degenerated NMOS is held near 0.35 V, so the
+   current does not follow VDD. Its resistor is 7 % rsil, whose
+   temperature coefficient lowers the current hot. The reference is that
+   current through a resistor and a weak-inversion diode, which puts VRING
+   about 30 mV higher cold than hot at tt, filtered to a 20 kHz corner,
+   and the divider sets VRING to 2.36 times the reference. The core, the
+   reference, the amplifier's pair and mirror and the divider are four
+   times the area that their currents need, so that the mismatch of VRING
+   stays near 5 mV (one sigma) and band 0 stays in the band window over
+   mismatch (6.1). The error amplifier is an NMOS pair with a PMOS
    mirror load on VDD, so its output PG is a high-impedance node and the
    pass gate is held relative to VDD. A 170 pF MOS capacitor from PG to VDD
    sets the dominant pole (unity gain at 40 to 90 kHz). The pass device is
@@ -307,49 +322,48 @@ section 6.6 is that of a noiseless run.
 
 6.1 Ring and regulator
    The blocks bench runs the regulator-and-ring decks on the schematic. The
-   corners were run with ``signoff sim`` on this revision, and the
-   crossings by hand with the same decks. The table gives the figures.
+   corners come from the whole CI run of 58c6c52, and the crossings from
+   the same decks by hand (blocks.py --regulator with the crossing's
+   header). The table gives the figures.
 
    ============================== ========== ========== ========== ========== ==========
    Figure                         tt         ss_hot     ff_cold    ss -40 C   ff 125 C
                                                                    1.14 V     1.14 V
    ============================== ========== ========== ========== ========== ==========
-   t_d band 0 (ps)                70.0       66.7       71.6       67.5       55.6
-   t_d band 1 (ps)                90.4       84.1       90.8       87.3       68.4
-   t_d band 2 (ps)                116.5      109.8      114.5      115.6      85.2
-   t_d band 3 (ps)                138.5      133.5      134.1      140.1      100.3
-   Band chosen, C                 0, 571     0, 600     0, 559     0, 593     0, 720
-   VRING (V)                      0.856      0.935      0.791      0.959      0.798
-   Ring current, band 0 (uA)      446        499        415        510        535
-   Tap error, band 0 (ps)         -28.6      -12.1      -41.7      -14.2      -21.6
-                                  +26.9      +9.9       +40.5      +11.6      +20.5
-   Pass margin (mV)               227        55.9       373        86.4       187.7
-   Phase margin (deg)             54.0       60.8       50.4       69.7       60.3
-   Rejection at 2 MHz (dB)        -38.7      -35.5      -39.1      -32.0      -38.9
-   Ring sensitivity (%/mV)        0.383      0.292      0.441      0.382      0.297
-   Load regulation (mV)           0.12       0.06       0.10       0.09       0.03
-   Line regulation (V/V)          0.029      0.042      0.023      0.032      0.032
-   VRING step, 60 mV VDD (mV)     1.66       2.36       1.34       1.83       1.40
-   Ring TIE, 2 MHz ripple (ps)    35.6       39.2       38.8       76.4       26.9
+   t_d band 0 (ps)                67.3       67.6       66.7       63.5       56.4
+   t_d band 1 (ps)                86.7       85.5       84.5       81.5       69.4
+   t_d band 2 (ps)                111.6      111.7      106.4      107.7      86.5
+   t_d band 3 (ps)                132.8      135.7      124.7      130.9      101.8
+   Band chosen, C                 0, 595     0, 592     0, 600     0, 630     0, 710
+   Band 0 margin to 73.5 ps (%)   8.49       8.00       9.25       13.6       23.3
+   VRING (V)                      0.867      0.930      0.807      0.976      0.794
+   Ring current, band 0 (uA)      470        489        455        552        525
+   Tap error, band 0 (ps)         -26.1      -13.0      -37.0      -10.9      -22.4
+                                  +24.5      +10.8      +35.8      +8.4       +21.3
+   Pass margin (mV)               215        61.1       355        68.6       192
+   Phase margin (deg)             55.0       60.5       51.5       71.9       59.9
+   Rejection at 2 MHz (dB)        -38.1      -35.9      -38.3      -30.6      -39.1
+   Ring sensitivity (%/mV)        0.371      0.296      0.421      0.364      0.301
+   Load regulation (mV)           0.10       0.03       0.09       0.06       0.02
+   Line regulation (V/V)          0.030      0.041      0.024      0.033      0.035
+   VRING step, 60 mV VDD (mV)     1.70       2.26       1.39       1.87       1.70
+   Ring TIE, 2 MHz ripple (ps)    36.8       37.7       40.9       85.4       26.5
    ============================== ========== ========== ========== ========== ==========
 
    The pass margin is the pass device's drain-source voltage above the kit
-   model's saturation voltage at the corner's VDD. At 1.14 V it is 168 mV
-   at tt and 254 mV at ff, -40 C (hand operating-point runs). Load
+   model's saturation voltage at the corner's VDD. Load
    regulation is taken from band 3 to band 0, and the VRING step is read
    after the reference filter has settled. The ring TIE is the ring's own
    time interval error for a 10 mV peak-to-peak ripple at 2 MHz, from the
-   rejection and the ring sensitivity. The bands step by 1.23 to 1.29
+   rejection and the ring sensitivity. The bands step by 1.17 to 1.31
    times. The regulator and ring runs take about 2.2 to 2.5 min a corner.
 
    With ``--regulator`` the blocks bench makes these runs alone and fails
    when a figure misses one of the regulator's own budgets: 95 ps of ring
    TIE, 50 mV of pass margin, 45 deg of phase margin, 2 mV of load
    regulation and 0.05 V/V of line regulation. The sign-off's circuit
-   fault is judged this way at tt. With the decoupling placed at m = 12 in
-   place of 1200 the rejection falls to -11.2 dB and the ring TIE rises to
-   852 ps, against 35.6 ps on the clean regulator (hand runs of this
-   revision, schematic, about 4.5 min each).
+   fault, the decoupling placed at m = 12 in place of 1200, is judged on
+   the supply bench's ripple row (6.8).
 
    The start figures of 4.1 come from the regulator start bench, run by
    hand at ss, -40 C, 1.14 V, at tt and at ff, -40 C. The run from EN is
@@ -364,8 +378,20 @@ section 6.6 is that of a noiseless run.
    ss_hot, 1.1 % more at ff_cold and 3.4 % less at ff, 125 C, 1.14 V, and
    with START high it leaks 12.2 nA at ff, 125 C.
 
-   The tap error reaches +-41 ps at ff_cold, and band 0 gives C = 559
-   there, 15 above the lower end of the band window.
+   The band bench runs the regulator, its start load and the ring as
+   orgat_top places them, in band 0, once for each of 10 fixed-seed
+   mismatch samples at each corner, and band.py takes t_d from P0's laps 7
+   to 17 ns after START. The table gives its figures (whole CI run of
+   58c6c52, schematic, sigma over the 10 samples with n - 1). The
+   window's lower end is C = 544.
+
+   ============================== ============== ============== ==============
+   Figure                         tt             ss_hot         ff_cold
+   ============================== ============== ============== ==============
+   C, band 0, 10 samples          573.9 to 615.2 572.5 to 607.3 577.0 to 624.3
+   C, mean and sigma              592.9, 13.2    588.4, 11.2    599.0, 14.9
+   VRING sigma (mV)               5.00           5.28           4.94
+   ============================== ============== ============== ==============
 
 6.2 Captures and counters
    The capture bench sweeps one edge over a lap into both banks. The table
@@ -408,31 +434,31 @@ section 6.6 is that of a noiseless run.
    counts 14 to 23 half periods, enough to use every tap select over the
    five runs, and counts its CLK_OUT edges against the code, so a DCO that
    stops leaves its N unreached. The lap clock CAS must reach both rails in
-   every lap. The table gives the figures of the whole CI run of de7d9b4 at
+   every lap. The table gives the figures of the whole CI run of 58c6c52 at
    each corner (schematic).
 
    =============================== ========== ========== ==========
    Figure                             tt         ss_hot     ff_cold
    =============================== ========== ========== ==========
    N reached (of 5)                5          5          5
-   Frequency error, N = 4 (%)      +0.025     +0.045     -0.023
-   Frequency error, N = 5 (%)      -0.011     +0.009     -0.025
-   Frequency error, N = 6 (%)      -0.003     -0.018     -0.016
-   Frequency error, N = 7 (%)      -0.011     -0.057     -0.033
-   Frequency error, N = 8 (%)      -0.023     -0.023     -0.034
-   Half period against code (LSB)  -1.16      -2.66      -0.92
-                                   +0.91      +2.15      +1.04
-   Edge against its ring step      -0.36      -1.64      -0.67
-   (LSB)                           +0.80      +1.87      +0.73
+   Frequency error, N = 4 (%)      -0.006     +0.002     -0.026
+   Frequency error, N = 5 (%)      +0.012     +0.096     +0.001
+   Frequency error, N = 6 (%)      -0.044     +0.011     -0.041
+   Frequency error, N = 7 (%)      -0.014     -0.048     -0.009
+   Frequency error, N = 8 (%)      -0.027     -0.029     +0.003
+   Half period against code (LSB)  -1.13      -2.52      -0.88
+                                   +0.96      +2.36      +0.86
+   Edge against its ring step      -0.31      -1.53      -0.59
+   (LSB)                           +0.92      +1.41      +0.61
    Lost or extra toggles           0          0          0
-   Lap clock CAS low (V)           -0.010     -0.011     -0.007
+   Lap clock CAS low (V)           -0.010     -0.012     -0.006
    Lap clock CAS high (V)          1.214      1.156      1.270
    Selects used                    16         16         16
-   Request latency (half periods)  4          4          4
-   Set-up for HI (ps)              2499       2970       1935
-   CLK_OUT delay on VDD (ps/mV)    -1.75      -2.14      -0.90
+   Request latency (half periods)  4          4          3
+   Set-up for HI (ps)              1909       2417       1058
+   CLK_OUT delay on VDD (ps/mV)    -1.63      -2.06      -1.02
    Static offset, iobuf (ps)       +15.6      +21.5      +11.7
-   Wall time, DCO runs (s)         1794       1634       1945
+   Wall time, DCO runs (s)         2516       2369       2724
    =============================== ========== ========== ==========
 
    The frequency is counted in half periods, with each end edge moved back
@@ -443,7 +469,9 @@ section 6.6 is that of a noiseless run.
    static offset comes from the iobuf run with fbdiv replaced by one toggle
    flop, so fbdiv's eight-flop load on CKF is not in it. Where the
    armings of two runs race for HI (section 4.14 of the design failures),
-   the set-up is the middle of the racing band, 2294 to 2704 ps at tt.
+   the set-up is the middle of the band between the latest arming that
+   kept the old code and the earliest that took the new, 1187 to 2632 ps
+   at tt, 1687 to 3147 ps at ss_hot and -67 to 2183 ps at ff_cold.
 
    The shift runs add fbdiv and make a lag, a lead and a kick at N = 4 and
    8 from the controller's own code words. The table gives the error of
@@ -452,18 +480,21 @@ section 6.6 is that of a noiseless run.
    =============================== ========== ========== ==========
    Case                            tt         ss_hot     ff_cold
    =============================== ========== ========== ==========
-   Lag, N = 4                      +8.19      +9.31      +8.18
-   Lead, N = 4                     -8.04      -1.39      +0.17
-   Kick of +2N, N = 4              -17.24     +1.67      +0.47
-   Lag, N = 8                      +4.06      +18.76     +3.90
-   Lead, N = 8                     -0.25      +1.48      +0.56
-   Kick of -2N, N = 8              +0.02      +0.13      +2.91
+   Lag, N = 4                      -0.07      +7.61      +0.26
+   Lead, N = 4                     +1.02      +0.07      -0.49
+   Kick of +2N, N = 4              -0.32      -0.23      +0.32
+   Lag, N = 8                      +0.20      +2.48      +0.12
+   Lead, N = 8                     +2.64      +1.96      +0.62
+   Kick of -2N, N = 8              +2.99      -0.63      -1.44
    =============================== ========== ========== ==========
 
-   A lag misses by about one lengthened half period more than the
-   controller's count. The phase lead and the kick at tt, N = 4 carry one
-   half period of 55.5 to 63.8 LSB against a floor of 70, where the select
-   stepped back instead of advancing, a cause not traced.
+   At tt and ff_cold the lag lands within 0.26 LSB, because the
+   controller's shift now holds a count of half periods that is exact
+   wherever the DCO's edges fall (4.4). At ss_hot the lag at N = 4 still
+   misses by 7.61 LSB, about a tenth of a half period, not traced. The
+   kick of +2N at tt, N = 4 carries one half period of 67.7 LSB against a
+   floor of 73, and at ss_hot the lag and lead at N = 8 one of 33.9 LSB
+   against 35.
 
    With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)
    every half period was HI or HI + 1 within 0.22 LSB at N = 4 and 8, and the
@@ -488,8 +519,7 @@ section 6.6 is that of a noiseless run.
    assertions check lock against the true error, period safety and the code
    range. The blocks bench runs it with the parameters it measures at the
    same corner. The table gives the model's figures from the blocks bench
-   in the whole CI run of de7d9b4, with the controller that takes C from
-   eight counts (4.4). A fallback figure of
+   in the whole CI run of 58c6c52. A fallback figure of
    about 60 us is the length of a run in which the loop did not hold lock,
    so the true lock time is longer.
 
@@ -500,24 +530,30 @@ section 6.6 is that of a noiseless run.
    Fallback lock, N = 5 (us)       60.0       60.0       60.0
    Fallback lock, N = 6 (us)       60.0       60.0       60.0
    Fallback lock, N = 7 (us)       60.0       60.0       60.0
-   Fallback lock, N = 8 (us)       60.0       60.0       60.0
-   Bandwidth, N = 4 (MHz)          1.628      1.809      1.732
-   Bandwidth, N = 5 (MHz)          1.644      1.863      1.661
-   Bandwidth, N = 6 (MHz)          1.584      1.948      1.665
-   Bandwidth, N = 7 (MHz)          1.886      1.791      1.740
-   Bandwidth, N = 8 (MHz)          1.916      1.757      1.845
-   Peaking, worst over N (dB)      1.22       1.81       1.21
-   Ripple TIE at N = 8 (ps)        80.1       71.4       76.4
-   Runs with a failed assertion    14         79         43
-   DCO set-up for HI (ps)          2499       2970       1935
+   Fallback lock, N = 8 (us)       60.0       60.0       16.5
+   Bandwidth, N = 4 (MHz)          1.625      1.648      1.621
+   Bandwidth, N = 5 (MHz)          1.597      1.513      1.674
+   Bandwidth, N = 6 (MHz)          1.590      1.450      1.598
+   Bandwidth, N = 7 (MHz)          1.754      1.805      1.746
+   Bandwidth, N = 8 (MHz)          1.835      2.335      1.814
+   Peaking, worst over N (dB)      1.17       1.50       1.23
+   Ripple TIE at N = 8 (ps)        73.2       183.2      66.9
+   Runs with a failed assertion    29         81         9
+   DCO set-up for HI (ps)          1909       2417       1058
    =============================== ========== ========== ==========
 
-   The bandwidth meets 1.5 to 2 MHz at every N and corner with the gain
-   table of 4.5, set for the DCO's set-up rule. The model's bandwidth at
-   one N moves by up to 0.2 MHz with small changes of its parameters or of
-   the start sequence (4.5), so the tt figure at N = 8 (1.916 MHz) lies
-   0.10 MHz higher than in the hand runs that chose the table. The
-   fallback loop does not hold lock at any N or corner. The CLK_OUT
+   The bandwidth misses 1.5 to 2 MHz at ss_hot, N = 6 and 8. The figure
+   is not a smooth function of the parameters: with every other figure
+   of the run held and t_d moved by -2, -1, +1 and +2 %, the spread that
+   mismatch gives C (6.1), the model gave 1.470 to 1.984 MHz at ss_hot,
+   1.629 to 2.037 MHz at tt and 1.614 to 2.026 MHz at ff_cold, and
+   rounding t_d at tt from 67.2591 to 67.259 ps moved N = 8 from 1.835 to
+   1.729 MHz. Windows four times longer left the spread as it was, so it
+   is the quantised loop's gain that moves, not the measurement (hand
+   runs of the model's runner on the CI run's parameters). The gain table
+   of 4.5 does not hold the bandwidth within its limits over that spread.
+   The fallback loop holds lock within 60 us only at ff_cold, N = 8
+   (16.5 us, against 12 us). The CLK_OUT
    edges of the ring-and-DCO runs sit +40 to +49 ps late on even selects
    and 57 to 73 ps early on odd selects at ss_hot, and within -36 to +34
    ps at tt, against a straight-line fit to the ring. The feedback edge
@@ -532,10 +568,9 @@ section 6.6 is that of a noiseless run.
    (Design failures, section 4.10). Every failed assertion is in a
    fallback run (the lock mean, and at N = 8 the code range, where a 10 %
    fast start from C = 570 puts H below CODE_MIN). The ripple TIE is the
-   part that repeats with the 2 MHz ripple, and it meets 150 ps at every
-   corner, but not at the ss, -40 C, 1.14 V crossing (section 6.7). With the set-up rule LOCK held under the ripple at ss_hot in six
-   start states of the loop, where the earlier rule lost it in some
-   (Design failures, sections 5.14 and 5.15).
+   part that repeats with the 2 MHz ripple. Here it is taken with the
+   blocks bench's own DCO figures; the supply bench's figure, which the
+   specification's row takes, is in 6.8.
 
    The model's earlier figures, with the typed tt test parameters of its
    own unit tests (the first ring's figures, with 24 dB of rejection at
@@ -571,20 +606,29 @@ section 6.6 is that of a noiseless run.
    with tt parameters of the blocks bench (t_d 70.0 ps, C 571, a set-up of
    3648 ps from REQ to an arming that takes HI, and half periods -1.13 to
    +0.98 LSB off the code), typed into benches/logic.py before the DCO's
-   lap-clock inverter became an inv4. The blocks bench now gives 2499 ps
-   and -1.16 to +0.91 LSB at tt. With those figures a hand run of the
-   bench reported 422 failed checks in 27 cases, and fallback_fast_n7,
-   one of the two cases that the logic fault is judged on, failed on the
-   clean controller, so the typed figures were kept. In the
-   whole CI run of de7d9b4 it reported 498 failed checks in 28 of its 74
-   cases, as in a hand run before it. The reset test (tb/reset_tb.sv)
+   lap-clock inverter became an inv4. The blocks bench now gives t_d
+   67.3 ps, 1909 ps and -1.13 to +0.96 LSB at tt (whole CI run of
+   58c6c52). With the figures of an earlier run (2499 ps, -1.16 to
+   +0.91 LSB) a hand run of the bench reported 422 failed checks in 27
+   cases, and fallback_fast_n7, one of the two cases that the logic fault
+   is judged on, failed on the clean controller, so the typed figures
+   were kept. In the
+   whole CI run of 58c6c52 it reported 520 failed checks in 28 of its 84
+   cases. The reset test (tb/reset_tb.sv)
    found no unknown output, and the controller's unit bench passes 1038
-   checks. The one-shot cases from acquisition lock at edge 7 for N = 4
-   to 7 and at edge 10 for N = 8 within 112.1 ps, oneshot_preset_n8 makes
-   its second shift (1877 ps after the first, 12 ps after the second) and
-   locks at edge 10, and the four band-end one-shot cases lock by edge 10
-   within 80 ps. The case with three in-window errors and one outside
-   never raises LOCK, and the watchdog cases reset the DCO 4, 9, 14 and
+   checks. The one-shot cases from acquisition lock after edge 7 for N = 4
+   to 7 and after edge 10 for N = 8 within 112.1 ps, oneshot_preset_n8
+   makes its second shift (1877 ps after the first) and locks after edge
+   10, and the four band-end one-shot cases lock after edge 7 within
+   83.7 ps. From the preset with the feedback 2 ns late or early at the
+   first comparison, the cases at N = 4 to 8 lock after edge 8, but the
+   2 ns lead at N = 8 after edge 10 (189 and 238 ps left by its shift,
+   which the tracker removes) and the 2 ns lag at N = 5 after edge 11
+   (688 ps left, second shift), which fails; the 2 ns lag at N = 4 lands
+   at -12 ps. The case with three in-window errors and one outside
+   never raises LOCK and now fails one lock-mean assertion (182.2 ps),
+   on the mean of four errors that holds the injected 450 ps error while
+   LOCK still stands. The watchdog cases reset the DCO 4, 9, 14 and
    19 edges after the first load and set CAL_FAIL at 19. The table lists
    the cases and their results in that run.
 
@@ -593,15 +637,18 @@ section 6.6 is that of a noiseless run.
    ============================================ ======================================
    One-shot from PRESET, N = 4 to 8             pass, N = 8 after a second shift
    One-shot from C, N = 4 to 8                  pass
-   Start phases over the reference period       9 of 16 pass, the others raise LOCK
-                                                with 146 to 174 ps among its errors
+   One-shot from PRESET, 2 ns late or early,    9 of 10 pass, the 2 ns lag at N = 5
+   N = 4 to 8                                   locks after edge 11
+   Start phases over the reference period       10 of 16 pass, the others raise LOCK
+                                                with 151 to 169 ps among its errors,
+                                                or after edge 11
    Fallback from +-10 %, every N                3 of 10 pass, LOCK stands with up to
                                                 198 ps in the others
    CKR at T_ref/2 +- 200 ps                     3 of 4 pass
    Change of N (three sequences)                2 of 3 pass, N 7 to 5 in 4-6-7-5-6-8
                                                 locks at edge 10 with 212 ps
-   Lock rule, three in-window errors and one    pass
-   outside
+   Lock rule, three in-window errors and one    fails, LOCK never rises, but one
+   outside                                      lock-mean assertion fires (182.2 ps)
    Feedback stopped while locked                pass, restarts at 4, 9, 14 and 19
                                                 edges, then CAL_FAIL
    No feedback after the release                pass, same counts
@@ -609,10 +656,11 @@ section 6.6 is that of a noiseless run.
    Ring at the ends of band 0's window          6 of 8 pass (every one-shot case)
    60 mV supply step held in lock               fails, 524 and 665 ps while LOCK is
                                                 high (listed miss)
-   60 mV supply step, fall and relock           fails, LOCK rises 61 and 51 edges
+   60 mV supply step, fall and relock           fails, LOCK rises 54 and 51 edges
                                                 after its fall, against eight
    Capture skew 60 ps                           fails, 158 to 241 ps while LOCK is high
-   Registers                                    pass
+   Registers                                    8 of 9 pass, MODE 0 after MODE 1
+                                                holds LOCK with 174.7 ps
    10^5 locked edges with noise                 pass, no false fall at 2W
    ============================================ ======================================
 
@@ -620,11 +668,9 @@ section 6.6 is that of a noiseless run.
    only at armings the set-up time after it, as the transistor DCO does
    (Design failures, section 5.15). With a fixed latency of 4 half periods
    in its place the same bench failed 57 of its cases with 730 checks, most
-   of them in the one-shot shift. The one-shot shift at N = 8 and at the
-   ends of band 0's window still misses by one lengthened half period,
-   because the count 2N - round(D/H) depends on where the first arming
-   that takes the shift code falls, so those cases lock after the second
-   shift of 4.4. The DCO's select-dependent half
+   of them in the one-shot shift. The one-shot shift from PRESET at N = 8
+   has no exact count of half periods (4.4) and still misses by one
+   lengthened half period, so that case locks after the second shift. The DCO's select-dependent half
    periods (6.4) hold the fallback loop and the locked errors up to 2 LSB
    away from the code. The 60 mV step moves the ring by about 3.8 LSB a
    cycle through the regulator's line sensitivity and CLK_OUT by a further
@@ -639,9 +685,9 @@ section 6.6 is that of a noiseless run.
    ngspice decks. The settling run has a behavioural ring, DCO, lap
    counters and fbdiv fitted to transistor runs of the ring, DCO and
    divider at the same corner, with the regulator, both captures and iobuf
-   as transistors (851 transistors in the deck). The ring is an analog
+   as transistors (687 transistors in the deck). The ring is an analog
    phase integrator on VRING whose stage delay follows VRING with the
-   sensitivity fitted at the corner (-0.354 %/mV at tt) and whose current
+   sensitivity fitted at the corner (-0.344 %/mV at tt) and whose current
    follows its delay, so the transistor regulator is in the loop. The lap
    counters are XSPICE flops clocked through the tap bridges and released
    by the same RUN crossing that starts the phase. Only the controller,
@@ -654,161 +700,120 @@ section 6.6 is that of a noiseless run.
    runs 32 reference cycles. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
-   same deck. The table gives the figures that the whole CI run of de7d9b4
-   printed, with the lap counters on CA as the DCO's load and its lap-clock
-   inverter an inv4. The ten-cycle run at ss_hot was made by hand on the
-   same revision (loop.py --only ten).
+   same deck. The loop4 bench makes the settling run again at N = 4,
+   where a reference period holds the fewest half periods to carry the
+   one-shot shift. The table gives the figures that the whole CI run of
+   58c6c52 printed (schematic blocks as above). The ten-cycle run is made
+   at tt only.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
-   LOCK pin in the settling run   after edge 7,  after edge 7,  after edge 10,
+   LOCK pin, N = 8                after edge 7,  after edge 7,  after edge 7,
                                   held           held           held
-   lock_cycles (reference cycles) 4              4              7
-   Largest error after lock (ps)  41.2           79.7           79.5
-   VRING excursion (uV)           0.138          0.055          0.005
-   Settling run wall time (s)     1611           1489           1695
-   Ten-cycle run                  8 edges every  8 edges every  not made
-                                  cycle, right   cycle, right
-                                  sign           sign (by hand)
-   Static error (ps)              -29.9          -67.3
-   Period jitter (ps p-p)         163.4          1277.1
-   Power (mW)                     3.33           3.19
-   Model agreement (%)            29.8           361.9
+   lock_cycles, N = 8             4              4              4
+   Error after lock, N = 8 (ps)   81.8           107.5          32.0
+   LOCK pin, N = 4                after edge 7,  after edge 7,  after edge 7,
+                                  held           held           held
+   lock_cycles, N = 4             4              4              4
+   Error after lock, N = 4 (ps)   42.0           113.2          72.8
+   VRING excursion (uV)           0.026          0.032          0.111
+   Settling run, N = 8 (s)        2284           2002           2390
+   Settling run, N = 4 (s)        1786           1446           1362
+   Ten-cycle run                  8 edges every  not made       not made
+                                  cycle, right
+                                  sign
+   Static error (ps)              -227.3
+   Period jitter (ps p-p)         766.7
+   Power (mW)                     3.86
+   Model agreement (%)            181.2
    ============================== ============== ============== ==============
 
-   In every settling run the first two port errors carry the 2 ns start
-   lag and the third falls within the one-shot shift. At tt and ss_hot
-   every error from the fourth edge stays within the figure above; at tt
-   the errors from the fourth edge were -35, 23, -2, -36, 29, -7, -24, 19,
-   -6, -24, 38 ps and on within 41 ps to the 32nd. At ff_cold the shift
-   left -294 ps, and the errors ran -226, -106, -65 and -80 ps before they
-   stayed within 80 ps, so the four errors behind LOCK start at edge 7. The ring's START-to-P0 delay at ff_cold (92.6 ps) now
-   covers the bridge, d_cosim and half-stage path to the phase (87 ps), so
-   the behavioural ring starts on time at every corner.
-
-   The settling run at tt was also made by hand at N = 4, 5 and 7 with the
-   present gain table and the same 2 ns start lag (loop bench with
-   ``--n``, about 65 min each), on the previous settling deck, with the
-   ring and counters in d_cosim and 16 cycles, and on the previous
-   controller, which made no second shift. The table gives the figures.
-   On this revision's deck and controller the run at N = 5 (32 cycles,
-   2781 s by hand) gave the errors 1998, 1982, -4571, 734 and 726 ps, made
-   the second shift after edge 5 (4433 ps at edge 6, while it ran), and
-   then stayed within 71.0 ps from edge 7, with
-   LOCK after edge 10 (lock_cycles 7), and lost no update over 1145 laps.
-
-   ====== ============= ================ ======================================
-   N      LOCK          Error after lock First errors (ps)
-   ====== ============= ================ ======================================
-   4      edge 4, held  42.9 ps          1978, 1915, 5993, -36, -29
-   5      edge 9, held  141.4 ps         1979, 1916, -4534, 738, 675, 471, 338
-   7      edge 4, held  58.9 ps          1995, 1932, -2623, -19, -13
-   ====== ============= ================ ======================================
-
-   At N = 5 the one-shot shift left 738 ps, which the tracker took five
-   more cycles to remove (6.5). The three runs were made on the previous
-   gain table and again on this revision's (settling runs of 2295 to
-   2326 s). Both gave the same errors, lock edges and figures within
-   0.1 ps, because after lock the errors stay within one LSB and the
-   tracker's codes do not change. In the same run the bench's check
-   of the behavioural blocks found counter B reading 0x06, 0x06, 0x13 and
-   0x32 over laps 536 to 539 of 577, and the run was failed. The
-   waveforms show that the counter in Icarus advanced on every lap, while
-   the analog copies of its bits 1 and 3 missed the update at 605.28 ns
-   and followed again at the next one, so one co-simulated output update
-   was lost between Icarus and ngspice. The reference edge at 605 ns falls
-   in that lap. The repeat on this revision lost the same update at the
-   same lap, so the loss could be reproduced. Its cause was then found in
-   d_cosim (Design failures, section 7.13), and the ring and counters left
-   it. A first deck without them started its counters a lap apart at
-   ss_hot (section 7.15); with its start mended, the runs by hand on this
-   revision at N = 8 with start lags of +2 ns and +1 ns (32 cycles, 2880
-   and 2973 s) raised LOCK after edge 7 with lock_cycles 4 and held 41.1
-   and 69.0 ps after lock, with no lost update over 1144 laps.
+   Every settling run starts from the preset with CKR 2 ns late. At N = 8
+   the first two port errors carry the lag and the third falls within the
+   one-shot shift, and from the fourth edge every error stays within
+   150 ps: at tt 46, 82, 56, 38, 9, -15, -36 ps and on within 82 ps to the
+   32nd edge. At N = 4 the errors were 2001, 1967 and -4404 ps, then -36,
+   26, 4, 38, 17 ps and on within 42 ps at tt, and within 113.2 ps
+   (ss_hot) and 72.8 ps (ff_cold) from the fourth edge; the shift's code
+   reached 127.5 LSB at tt and 128.4 LSB at ff_cold. No run lost or added
+   an update, over 1184 to 1203 ring laps. The ring's START-to-P0 delay at
+   ff_cold (90.7 ps) covers the bridge, d_cosim and half-stage path to the
+   phase (87 ps), so the behavioural ring starts on time at every corner.
+   N = 5, 6 and 7 are not run on transistors in this revision; the logic
+   bench's model runs every N (6.5).
 
    The ten-cycle deck holds 2512 transistors (72 of them in the bench's kit
-   cells). Its pre-run at tt measured a lap of 1123.4 ps against 1123.0 ps
-   in the ring fit and gave the start code 35.6094 against 35.6172. The
-   first comparison saw CKR 302 ps late and moved the code to 35.5391, and
-   the port errors of the ten cycles were 297, 246, 98, 41, 34, 26, -40,
-   -63, -65 and -72 ps (whole CI run of de7d9b4). At ss_hot by hand the
-   first comparison saw CKR 303 ps late and moved the code from 37.3203 to
-   37.2500, every cycle held 8 CLK_OUT edges and a feedback edge, and the
-   port errors were 296, 1291, 1060, 554, 318, 49, -2, -251, -171 and
-   -347 ps. The first correction moved one half period about 1 ns late,
-   the miss of the shift runs at ss_hot (section 6.3), so the period
-   jitter there is 1277.1 ps against the 300 ps limit. The static error is the mean of cycles 5 to 10 at
-   tt on the schematic ring (the specification's row is stated at ss_hot
-   on the extracted ring), and the bench prints its magnitude as
+   cells). Its pre-run at tt measured a lap of 1079.6 ps against 1079.3 ps
+   in the ring fit and gave the start code 37.0469 against 37.0625. The
+   first comparison saw CKR 301 ps late and moved the code to 36.9766,
+   across an integer, and the port errors of the ten cycles were 297, 781,
+   630, 413, 185, -45, -405, -420, -386 and -292 ps (whole CI run of
+   58c6c52). The ring phase between CKI and CKR, from the run's own
+   waveforms, went from 4.47 to 11.61 LSB at the second edge: the DCO took
+   the new HF (125/128) with the old HI (37) for several half periods, a
+   whole LSB each, because HF reaches it unlatched while HI waits for its
+   latch (dco-h-edge in the pending list). Every cycle held 8 CLK_OUT
+   edges and a feedback edge. The static error is the mean of cycles 5 to
+   10 at tt on the schematic ring (the specification's row is stated at
+   ss_hot on the extracted ring), and the bench prints its magnitude as
    static_error_schematic_ps. The period jitter covers every output period
    after the first comparison of a noiseless run, so it holds the dither,
-   the corrections and the tap error, and no random jitter. The power is
-   the mean supply power of the transistors (2.75 mW) plus an estimate of
-   the controller's (0.58 mW, from its synthesised netlist of 13725 cells
-   on the kit's typical Liberty with an activity of 0.15 and 4 fF a cell).
-   In the whole CI run of de7d9b4 the bench printed ten_wall_s = 2145 for
-   the ten-cycle pre-run and run of the 2512-device deck, stamped when each
-   process exits, and the run at ss_hot by hand took 2336 s. In the run of f26a762, on 2740 devices, it printed 4258 s,
-   but up to that revision the bench took a run's wall time when it
-   collected the run, after the settling run had ended, so that figure can
-   be high. The ten-cycle run is still made at tt only. The lock
-   transient at tt, from the settling run of that CI run, is in
-   doc/lock_transient.png. Its LOCK pin reads high for the first 77 ps,
-   before the logic drives it, and then stays low until it rises after
-   edge 7.
+   the corrections and the tap error, and no random jitter; here it holds
+   the step across the integer. The power is the mean supply power of the
+   transistors (2.955 mW) plus an estimate of the controller's (0.905 mW,
+   from its synthesised netlist of 25935 cells on the kit's typical
+   Liberty with an activity of 0.15 and 4 fF a cell). The bench printed
+   ten_wall_s = 2719 for the ten-cycle pre-run and run. The lock transient
+   in doc/lock_transient.png is drawn by benches/plot_lock.py from the
+   settling run at tt of the same CI run. Its LOCK pin reads high at the
+   start, before the logic drives it, and then stays low until it rises
+   after edge 7.
 
    After the ten-cycle run the bench runs the model's ten-cycle case from
    the same start: the same N, preset code and first CKR lag, t_d from the
    lap in the deck, the ring fit's t_d of every band, VRING and current,
-   and the half periods of the run's own CKO edges (-0.37 to +0.56 LSB off a
-   whole step). The static offset (-4.7 ps) is taken from the run's first
-   comparison. The feedback stamps of the transistor run fall short of the
-   ring's phase between CKI and CKR, which the bench measures from the
-   run's own waveforms: the tracker's errors, decoded from the codes on HI
-   and HF, were 4, 3, 1, 0, 0, 0, -1, -1, -2 and -2 LSB against a ring
-   phase of 4.30 to -0.99 LSB, a capture lead of 0.536 LSB (37.6 ps), and
-   the model's feedback capture takes the ring's phase less that lead
-   (Design failures, section 7.10). The bench does not measure the DCO's
-   request timing, so the model keeps its count of half periods and is run
-   at 2, 3 and 4 half periods, and the worst is taken. The model's errors
-   were 297, 279, 159, 76, 58, -25, -5, 15, -3 and 17 ps at every latency,
-   and the first correction moved the code to 35.5391 on both, so the
-   agreement is 29.8 % of the 297 ps step. The largest difference is 89 ps
-   at cycle 10, where the transistor loop stayed 72 ps early. At ss_hot
-   by hand the same comparison gave 361.9 %, because the model does not
-   carry the transistor DCO's late half period at the first correction.
-   No single lead reproduces all ten errors, because the feedback capture samples
-   near a tap edge, where each stamp turns on the select-dependent error of
-   the CLK_OUT edge and on the tap INL, which the model carries only as an
-   even and odd error.
+   and the half periods of the run's own CKO edges (-0.38 to +0.46 LSB off
+   a whole step). The static offset (-4.2 ps) is taken from the run's
+   first comparison, and the capture lead (9.7 ps) from the run's own
+   stamps (Design failures, section 7.10). The bench does not measure the
+   DCO's request timing, so the model keeps its count of half periods and
+   is run at 2, 3 and 4 half periods, and the worst is taken. In that
+   count the model takes HI and HF together, so it does not carry the
+   step across the integer: its errors were 297, 243, 149, 95, 41, -14,
+   -29, -83, -42 and -57 ps at every latency, and the agreement is 181.2 %
+   of the 297 ps step, its largest difference at cycle 2.
 
 6.7 Crossings
    The shortest bench of each block was run once by hand, outside CI, at
-   the crossings that the specification's ranges allow, on the previous
-   revision, whose blocks are those of this one. The first two are ss MOS
-   at 1.14 V and -40 C with wcs passives, and ff MOS at 1.14 V and 125 C
-   with bcs passives. The passive crossings are ss MOS with bcs passives at
-   1.14 V and 125 C, and ff MOS with wcs passives at 1.26 V and -40 C. At
-   ss, -40 C the DCO sweep, the loop bench's fits and settling run and
-   the capture bench were run again on this revision, after the change of
-   operating points in section 7.11 of the design failures. The DCO sweep
-   at ss, -40 C was run once more on the DCO whose lap-clock inverter is
-   an inv4 (section 4.14 of the design failures), and its rows in the
-   first column come from that run. The other runs and the ff, 125 C
-   column were made with the earlier inv1 there. The table gives the
-   figures (schematic, and model where it says so).
+   the crossings that the specification's ranges allow. The first two are
+   ss MOS at 1.14 V and -40 C with wcs passives, and ff MOS at 1.14 V and
+   125 C with bcs passives. The passive crossings are ss MOS with bcs
+   passives at 1.14 V and 125 C, and ff MOS with wcs passives at 1.26 V
+   and -40 C. The regulator-and-ring rows, from t_d to the ring's TIE,
+   come from runs of the present regulator (blocks.py --regulator by hand
+   with the crossing's header). The other rows come from runs of the
+   earlier regulator and controller, whose VRING was 17 mV lower at ss,
+   -40 C (0.959 V) and 4 mV higher at ff, 125 C (0.798 V), and were not
+   run again. At
+   ss, -40 C the DCO sweep, the loop bench's fits and settling run and the
+   capture bench were run after the change of operating points in
+   section 7.11 of the design failures, the DCO sweep on the DCO whose
+   lap-clock inverter is an inv4 (section 4.14 of the design failures).
+   The ff, 125 C column's other rows were made with the earlier inv1
+   there. The table gives the figures (schematic, and model where it says
+   so).
 
    =============================== ============ ============ ============ ============
    Figure                          ss, -40 C    ff, 125 C    ss, bcs      ff, wcs
                                    1.14 V       1.14 V       passives     passives
    =============================== ============ ============ ============ ============
-   t_d band 0 (ps), C              67.5, 593    55.6, 720    53.9, 742    85.1, 470
-   VRING (V)                       0.959        0.798        1.018        0.753
-   Pass margin (mV)                86.4         187.7        -30.8        411.3
-   Rejection at 2 MHz (dB)         -32.0        -38.9        -23.9        -41.2
-   Line regulation (V/V)           0.032        0.032        0.065        0.022
-   Ring TIE, 2 MHz ripple (ps)     76.4         26.9         118.7        34.1
+   t_d band 0 (ps), C              63.5, 630    56.4, 710    54.0, 740    79.6, 503
+   VRING (V)                       0.976        0.794        1.017        0.767
+   Pass margin (mV)                68.6         192.3        -29.9        396.9
+   Rejection at 2 MHz (dB)         -30.6        -39.1        -24.1        -40.5
+   Line regulation (V/V)           0.033        0.035        0.061        0.022
+   Ring TIE, 2 MHz ripple (ps)     85.4         26.5         116.6        35.6
    Capture skew, 10 samples (ps)   27.4         15.5         not run      not run
    N reached (of 5)                5            5            not run      no band
    DCO half-period error (LSB)     -2.62, +2.48 -0.96, +0.88 not run      not run
@@ -863,53 +868,17 @@ section 6.6 is that of a noiseless run.
    operating point at t = 0 instead of being solved with the run's own
    inputs.
 
-   At ff, 125 C, 1.14 V every row is met except fallback lock, which
-   misses 12 us at N = 4, 5 and 8. The settling runs at tt for other N
-   are in 6.6.
+   At ff, 125 C, 1.14 V every row of the earlier runs is met except
+   fallback lock, which misses 12 us at N = 4, 5 and 8. The settling runs
+   at N = 4 are in 6.6.
 
-   With bcs passives at ss the reference lifts VRING by 83 mV, which puts
-   the pass device into triode, and with wcs passives at ff it lowers
-   VRING by 38 mV, so band 0 runs at 85.1 ps and no band fits (CAL_FAIL).
-   The cause is the bias core, whose NMOS pair runs in strong inversion
-   (about 250 mV of overdrive at ss_hot), so its current goes as about
-   R^-1.5 rather than 1/R. In the regulator's own operating point (2 kOhm
-   load, schematic) from wcs to bcs passives at ss, 125 C the core current
-   rises from 11.9 to 16.3 uA, the drop across RR by 16 mV and the NMOS
-   diode by 20 mV, and the divider multiplies the 36 mV on VF by 2.33.
-   A core in weak inversion would give a current of n V_T ln 8 / RS, so
-   the drop across RR would be a ratio of like resistors and only the
-   diode's logarithm of the current would remain. This was tried by hand
-   on a copy of the regulator whose NMOS devices sized from MNA (MNA, MNB,
-   MNK2, MNT and MNSU) are eight times wider, with RS shortened to 15 um
-   to keep the core current, RR lengthened to 26 um to keep the spread
-   between ss_hot and ff_cold, and R1 shortened to 35.7 um to put VRING
-   back at tt. Its regulator-and-ring runs (runs cand_tt to
-   cand_ff_cold_rc_wcs, schematic) are compared with the present ones in
-   the next table.
-
-   ================================== ========== ========== ========== ========== ========== ========== ==========
-   Figure                             tt         ss_hot     ff_cold    ss, -40 C  ff, 125 C  ss, bcs    ff, wcs
-   ================================== ========== ========== ========== ========== ========== ========== ==========
-   VRING (V), present                 0.856      0.935      0.791      0.959      0.798      1.018      0.753
-   VRING (V), wider core              0.853      0.909      0.788      0.950      0.735      0.958      0.765
-   C band 0, present                  571        600        559        593        720        742        470
-   C band 0, wider core               566        556        551        573        587        640        497
-   Pass margin (mV), present          227        55.9       373        86.4       187.7      -30.8      411.3
-   Pass margin (mV), wider core       230        82.7       376        95.8       253        31.5       399
-   Line regulation (V/V), present     0.029      0.042      0.023      0.032      0.032      0.065      0.022
-   Line regulation (V/V), wider core  0.027      0.050      0.022      0.032      0.073      0.051      0.021
-   ================================== ========== ========== ========== ========== ========== ========== ==========
-
-   The wider core cuts the passives' share of VRING from +83 and -38 mV
-   to +49 and -23 mV, but it was not taken into the design. Its line
-   regulation at ss_hot (0.0501 V/V) and at ff, 125 C (0.073 V/V) is over
-   the regulator's 0.05 V/V budget, it leaves C only 12 and 7 counts
-   above the window at ss_hot and ff_cold, the wcs crossing still fits no band (C = 497), and the bcs
-   crossing keeps 31.5 mV of pass margin against 50 mV. Of the 22 mV left
-   on VF from wcs to bcs at ss, 125 C, 15 mV come from the NMOS diode,
-   which still sees the whole core current. With ff_cold 15 counts above
-   the window, the wcs crossing can only fit a band once the passives move
-   VRING by less than about 6 mV there, so the diode's share must go too.
+   With bcs passives at ss the reference lifts VRING by 87 mV over
+   ss_hot, which puts the pass device into triode, and with wcs passives
+   at ff it lowers VRING by 40 mV under ff_cold, so band 0 runs at
+   79.6 ps and no band fits (CAL_FAIL). The cause is the bias core, whose
+   NMOS pair runs in strong inversion, so its current goes as about
+   R^-1.5 rather than 1/R, and the divider multiplies what that moves on
+   VF by 2.36 (Design failures, section 2.16).
 
    The ring-and-DCO sweep with the lap counters on CA and CB was run by
    hand on this revision at ss, -40 C, 1.14 V with wcs passives (run
@@ -941,25 +910,36 @@ section 6.6 is that of a noiseless run.
    measured by this bench: over the 1905 to 3648 ps that the ring-and-DCO
    sweep gave at the three corners before the lap clock's inverter became
    an inv4 it moved the ripple figure by 4 ps at most, so 2800 ps is
-   passed. The table gives the figures of the whole CI run of de7d9b4
+   passed. The table gives the figures of the whole CI run of 58c6c52
    (schematic and model), and the fault's from the same run's fault stage.
 
    =============================== ========== ========== ==========
    Figure                          tt         ss_hot     ff_cold
    =============================== ========== ========== ==========
-   Ring TIE, 2 MHz (ps)            35.6       39.2       38.8
-   Direct path on VDD (ps/mV)      -1.60      -2.31      -1.01
-   Tap spread (LSB)                0.88       2.25       0.94
-   Ripple TIE at N = 8 (ps, model) 77.2       65.9       75.9
-   With the regulator fault (ps)   1059.7     1103.3     1171.0
-   Wall time of its runs (min)     3.8        3.3        6.0
+   Ring TIE, 2 MHz (ps)            36.8       37.7       40.9
+   Direct path on VDD (ps/mV)      -1.59      -2.30      -1.00
+   Tap spread (LSB)                0.89       2.11       0.88
+   Ripple TIE at N = 8 (ps, model) 70.3       273.7      66.8
+   TIE without ripple (ps, model)  184.3      451.2      199.2
+   With the regulator fault (ps)   1033.5     1015.1     1258.0
+   Wall time of its runs (min)     5.5        4.9        7.0
    =============================== ========== ========== ==========
 
-   The regulator fault (the decoupling's multiplier at 12) takes the
-   rejection at 2 MHz to -11.2 dB at tt and the ring's own TIE to 852 ps.
-   The ripple figure depends strongly on the DCO's tap error: with the
-   tap error of ss_hot at the ring of tt the model gives about 300 ps, so
-   the bench measures the tap spread at its own corner.
+   The ripple row fails at ss_hot. There the model's lock-mean assertion
+   fired 7 times, already in the window without ripple, where H at N = 8
+   is 36.97 LSB, next to an integer: each step of the code across it
+   takes the new HF with the old HI for a few half periods (dco-h-edge in
+   the pending list). The figure moves with t_d: with every other figure
+   held, t_d moved by -2 to +2 % gave 84.6 to 114.8 ps at ss_hot, 60.2 to
+   79.0 ps at tt and 57.2 to 121.4 ps at ff_cold, and a model that takes
+   HF with HI gave 162.0 ps at ss_hot's own t_d (hand runs of the model's
+   runner on the CI run's parameters). The regulator fault (the
+   decoupling's multiplier at 12) takes the rejection at 2 MHz to -9.5 to
+   -11.2 dB and the ring's own TIE to 816 to 913 ps, but the fault cannot
+   be judged while the row fails without it. The ripple figure also
+   depends on the DCO's tap error: with the tap error of ss_hot at the
+   ring of tt the model gave about 300 ps, so the bench measures the tap
+   spread at its own corner.
 
 6.9 Random jitter
    Random jitter is an estimate, because ngspice has no periodic noise
@@ -978,26 +958,26 @@ section 6.6 is that of a noiseless run.
    for a dither of +-2 LSB (Kp = 1/2 and 2N Ki = 1/4), whose peak of about
    27 dB near 4 MHz sets most of that figure. The blocks bench runs the
    script at every corner, and the table gives the whole CI run of
-   de7d9b4 (schematic and estimate).
+   58c6c52 (schematic and estimate).
 
    ================================ ========== ========== ==========
    rms jitter at 200 MHz (ps)       tt         ss_hot     ff_cold
    ================================ ========== ========== ==========
-   Ring, white noise                4.28       4.18       4.33
-   Ring, flicker noise              8.96       9.54       8.26
-   Regulator (VRING)                15.49      12.27      17.54
-   Tap buffer                       0.25       0.40       0.08
+   Ring, white noise                4.10       4.22       4.03
+   Ring, flicker noise              8.85       9.56       8.07
+   Regulator (VRING)                13.43      10.84      15.28
+   Tap buffer                       0.25       0.40       0.07
    CLK_OUT driver                   0.03       0.06       0.02
    Reference input buffer           0.11       0.20       0.07
-   Tracking, total                  18.40      16.10      19.87
-   Fallback, total                  16.24      18.04      15.57
+   Tracking, total                  16.60      15.07      17.74
+   Fallback, total                  15.87      16.82      14.52
    ================================ ========== ========== ==========
 
    The limit is 30 ps at tt (stretch 22 ps), and the budget gave the ring
    15 ps, the regulator and reference 10 ps and the buffers 5 ps. The
    regulator's share is over its line: its output noise from about 30 to
    300 kHz comes from the error amplifier's load mirror and the filter
-   resistor, the ring's sensitivity of 0.38 % a mV multiplies it, and the
+   resistor, the ring's sensitivity of 0.37 % a mV at tt multiplies it, and the
    loop's error transfer is still rising there. The estimate takes each
    stage's noise as quasi-static at its bias point, each device's flicker
    noise as fully correlated over a cycle, and the sampled loop's transfer

@@ -159,12 +159,31 @@ were on schematics with junction areas and estimated wire loads.
    2.36 VF. VRING is now 30 mV higher cold than hot at tt, the spread is
    4.9 to 5.3 mV of VRING and 10.7 to 14.7 counts (20 samples by hand
    at each corner), and band 0 gives C from 572.5 to 624.3 over the 10
-   samples at every corner. A resistor across the diode, tried first, cut
-   the process tracking by only 6 to 15 % and lowered VRING cold, which
-   left ff_cold at C = 481 and below, so it was not taken. The node
-   between the two parts of RS carries a 2 fF wire estimate, because an
+   samples at every corner. At the crossing of ff MOS with wcs passives,
+   where no band fits, band 0 moved from C 470 to 503 (VRING 0.753 to
+   0.767 V, blocks.py --regulator by hand). A resistor across the diode,
+   tried first, cut the process tracking by only 6 to 15 % and lowered
+   VRING cold, which left ff_cold at C = 481 and below, so it was not
+   taken. The node between the two parts of RS carries a 2 fF wire
+   estimate, because an
    ``.ic`` on a node joined only by the kit's resistors made KLU abort the
    ring-and-DCO runs with "out of memory".
+
+2.16 No band with wcs passives at ff
+   With ff MOS and wcs passives at -40 C and 1.26 V the reference lowers
+   VRING to 0.767 V, band 0 runs at 79.6 ps (C 503) and no band fits, and
+   with bcs passives at ss, 125 C it lifts VRING to 1.017 V, which puts
+   the pass device 29.9 mV into triode (blocks.py --regulator by hand,
+   schematic). The bias core's NMOS pair runs in strong inversion, so its
+   current goes as about R^-1.5 rather than 1/R, and the drops on RR and
+   the diode follow the resistor corner. A core whose NMOS devices were
+   eight times wider, with RS, RR and R1 resized to keep the current, the
+   spread and VRING, cut the passives' share of VRING from +83 and -38 mV
+   to +49 and -23 mV on the earlier regulator, but its line regulation at
+   ss_hot (0.0501 V/V) and at ff, 125 C (0.073 V/V) missed the
+   regulator's 0.05 V/V budget and the wcs crossing still fit no band
+   (C = 497), so it was not taken. Of what remained on VF, most came from
+   the diode, which still sees the whole core current. Not mended.
 
 3 Lap counters and capture
 --------------------------
@@ -771,6 +790,59 @@ were on schematics with junction areas and estimated wire loads.
    and still misses eight edges. A C that meets eight edges needs several
    counts after the step, so this is left to the next regulator (line
    sensitivity of 0.005 V/V or less).
+
+5.20 One-shot shift counted one half period short at N = 4
+   From the preset with the feedback 2 ns late at N = 4, the error came
+   inside 150 ps only at the 14th reference edge, and both shifts landed
+   about 1.39 ns late (logic bench, model with tt parameters, errors 2050,
+   1951, 1997, 5963, 1392, ... from edge 1). The shift's offset lasts one
+   reference period, and the offset and its removal reach the DCO with the
+   same latency, so the period held 6 or 7 lengthened half periods by where
+   the DCO's edges fell, while the controller divided D by 6. A wrong count
+   misses by a whole offset D/n, about 19 LSB at N = 4 and 3 LSB at N = 8.
+   The controller now picks, among the counts of drops up to N/2 and the
+   next reference edge, a delay D for which a reference period holds
+   exactly n = 2N - floor(D/H) lengthened half periods wherever the edges
+   fall, which holds when r (n - 1) <= floor(D/H) H with r = D - floor(D/H) H,
+   and asks for 4 LSB to spare on both sides. Where none does, it takes the
+   rounded count as before. The N = 4 lag now lands at -12 ps and locks
+   after edge 8, and nine of the ten cases with 2 ns either way at N = 4 to
+   8 pass. Shortening the half periods of a lag where no count is exact
+   made the N = 5 lag pass too, but it breaks period safety and was
+   removed, so oneshot_lag_2ns_n5 still needs its second shift and locks
+   after edge 11. Drops with delays beyond half a reference period lost
+   their drops in the model (2 drops and 22 ns at N = 4), so such delays
+   are only taken without drops. In the whole logic bench reg_mode
+   (174.7 ps after MODE 0) and lock_rise_three_in_one_out_n8 (one
+   lock-mean assertion) now fail, and start_phase_n8_3 passes. In the
+   whole CI run of 58c6c52 the lag of the shift runs through the
+   transistor DCO landed within -0.07 to +0.26 LSB at tt and ff_cold
+   (+8.19 and +8.18 LSB before at N = 4), but missed by +7.61 LSB at
+   ss_hot, N = 4, and the settling run at N = 4 from a 2 ns lag locked
+   with lock_cycles 4 at every corner. The candidate logic took the
+   controller from 13,725 to 25,935 synthesised cells.
+
+5.21 Bandwidth and ripple rows lost at ss_hot with the regulator of 2.15
+   With the regulator of section 2.15, band 0 at ss_hot moved from 66.7 to
+   67.6 ps, and in the whole CI run of 58c6c52 the model's bandwidth at
+   ss_hot came out at 2.335 MHz for N = 8 and 1.450 MHz for N = 6
+   (limits 1.5 to 2 MHz), and the supply bench's ripple figure at 273.7 ps
+   (limit 150 ps), rows that had held there. With every other parameter
+   of that run held and t_d moved by -2 to +2 %, the spread that mismatch
+   gives C, the bandwidth ran from 1.470 to 1.984 MHz at ss_hot and up to
+   2.037 and 2.026 MHz at tt and ff_cold, and the ripple figure from 57.2
+   to 121.4 ps over the three corners; rounding t_d at tt from 67.2591 to
+   67.259 ps moved N = 8 from 1.835 to 1.729 MHz, and windows four times
+   longer did not narrow the spread (hand runs of the model's runner on
+   the CI run's parameters). The quantised loop's gain moves with where
+   the code falls between integers, so both rows held before by chance
+   at one t_d. At ss_hot H at N = 8 is 36.97 LSB, and a code step across
+   the integer takes the new HF with the old HI for a few half periods;
+   a model that takes HF with HI gave 162.0 ps and 2.107 MHz there, still
+   over. The tt ten-cycle run shows the same step on transistors (port
+   error 297, then 781 ps). Not mended: the fix needs HF latched with HI
+   in the DCO (pending dco-h-edge) and a gain table that holds the
+   bandwidth over the spread of t_d, and both rows stay open.
 
 6 Input and output buffers
 --------------------------

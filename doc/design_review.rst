@@ -744,6 +744,54 @@ test that must pass before a cut is kept.
      - Start at ff_cold
      - Reference and amplifier at four times the area, rsil in the core, divider 2.36.
      - Band bench, 10 samples a corner, row band0_count_mismatch.
+   * - 86
+     - At N = 4 a 2 ns lag took edge 14 to settle: the shift's reference period held 7
+       lengthened half periods where the controller counted 6.
+     - One-shot at N = 4
+     - A delay whose count is exact wherever the DCO's edges fall.
+     - Logic cases oneshot_lag/lead_2ns_n4 to n8, rows oneshot_lock_n4 and stays_locked_n4.
+
+The exact count of row 86 changed the lag rule of the architecture (more
+drops than the least, and a lag taken on the next reference edge), so it
+was reviewed before it was kept, by reading the controller and modelling
+its selection in a script, without simulation. The review found the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 87
+     - A lag shortened over 2N + L/H half periods, where no count was exact, broke period
+       safety (a phase shift only lengthens periods), down to H - 8.9 LSB at N = 4.
+     - architecture
+     - Shortening removed.
+     - oneshot_lag_2ns_n5 fails again, LOCK after edge 11.
+   * - 88
+     - The exact window had slack only on the early side. The removal may come up to r later,
+       and r went down to 0.06 LSB.
+     - margin
+     - r of at least 4 LSB is required too.
+     - Controller unit bench.
+   * - 89
+     - With the model's arming rule the removal's latency moves with the select, so some exact
+       choices still miss a whole offset in 2 to 5 % of request phases, and a set-up
+       difference of 1.9 to 3.0 ns leaves few of them exact.
+     - margin
+     - Not made.
+     - A sweep of request phases in the logic bench, not built (pending ``shift-exact-margin``).
+   * - 90
+     - Shift codes of 128 LSB and above now occur at every N, against the DCO cuts, and the
+       candidate logic was estimated at 8,000 to 10,000 cells; synthesised in the next CI run
+       it took the controller from 13,725 to 25,935 cells.
+     - area
+     - Not made.
+     - Loop bench's synthesis; flow not built (pending ``shift-exact-margin``).
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted
