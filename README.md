@@ -116,6 +116,6 @@ at every corner. The specification's aim is 30 min, and the ten-cycle run
 is still made at tt alone, so CI time stays listed in `signoff/pending`.
 A second whole run of the same revision, with only the pending list
 brought up to date, ended SIGNOFF OPEN with every figure the same but
-took 5211 s (87 min): its benches ran 10 to 25 % longer (settling runs of
+took 5211 s (87 min): its benches ran 11 to 44 % longer (settling runs of
 2410 to 2789 s at N = 8 and 1762 to 2040 s at N = 4, ten-cycle 3099 s),
 which leaves only 8 min of the 95 min kept for a whole run.
