@@ -542,16 +542,11 @@ section 6.6 is that of a noiseless run.
    DCO set-up for HI (ps)          1909       2417       1058
    =============================== ========== ========== ==========
 
-   The bandwidth misses 1.5 to 2 MHz at ss_hot, N = 6 and 8. The figure
-   is not a smooth function of the parameters: with every other figure
-   of the run held and t_d moved by -2, -1, +1 and +2 %, the spread that
-   mismatch gives C (6.1), the model gave 1.470 to 1.984 MHz at ss_hot,
-   1.629 to 2.037 MHz at tt and 1.614 to 2.026 MHz at ff_cold, and
-   rounding t_d at tt from 67.2591 to 67.259 ps moved N = 8 from 1.835 to
-   1.729 MHz. Windows four times longer left the spread as it was, so it
-   is the quantised loop's gain that moves, not the measurement (hand
-   runs of the model's runner on the CI run's parameters). The gain table
-   of 4.5 does not hold the bandwidth within its limits over that spread.
+   The bandwidth misses 1.5 to 2 MHz at ss_hot, N = 6 and 8. It is not a
+   smooth function of t_d: over the +-2 % of t_d that mismatch gives C
+   (6.1) it spans 1.47 to 2.04 MHz
+   across the corners, so the gain table of 4.5 does not hold it within
+   its limits (Design failures, section 5.21).
    The fallback loop holds lock within 60 us only at ff_cold, N = 8
    (16.5 us, against 12 us). The CLK_OUT
    edges of the ring-and-DCO runs sit +40 to +49 ps late on even selects
@@ -925,18 +920,14 @@ section 6.6 is that of a noiseless run.
    Wall time of its runs (min)     5.5        4.9        7.0
    =============================== ========== ========== ==========
 
-   The ripple row fails at ss_hot. There the model's lock-mean assertion
-   fired 7 times, already in the window without ripple, where H at N = 8
-   is 36.97 LSB, next to an integer: each step of the code across it
-   takes the new HF with the old HI for a few half periods (dco-h-edge in
-   the pending list). The figure moves with t_d: with every other figure
-   held, t_d moved by -2 to +2 % gave 84.6 to 114.8 ps at ss_hot, 60.2 to
-   79.0 ps at tt and 57.2 to 121.4 ps at ff_cold, and a model that takes
-   HF with HI gave 162.0 ps at ss_hot's own t_d (hand runs of the model's
-   runner on the CI run's parameters). The regulator fault (the
-   decoupling's multiplier at 12) takes the rejection at 2 MHz to -9.5 to
-   -11.2 dB and the ring's own TIE to 816 to 913 ps, but the fault cannot
-   be judged while the row fails without it. The ripple figure also
+   The ripple row fails at ss_hot, where the model's lock-mean assertion
+   fired 7 times, already in the window without ripple. The figure moves
+   with t_d, from 57 to 121 ps over +-2 % of t_d at the three corners,
+   and with where H falls between integers (Design failures, section
+   5.21). The regulator fault (the decoupling's multiplier at 12) takes
+   the rejection at 2 MHz to -9.5 to -11.2 dB and the ring's own TIE to
+   816 to 913 ps, but the fault cannot be judged while the row fails
+   without it. The ripple figure also
    depends on the DCO's tap error: with the tap error of ss_hot at the
    ring of tt the model gave about 300 ps, so the bench measures the tap
    spread at its own corner.
