@@ -536,30 +536,42 @@ def delay_figures(waves, vdd, td, code, t_edge=1e-9):
 # Reference timeline
 # ============================================================================
 
-def timeline(td, fit, lag, start_path, drstn_path, cycles, tail, shift=0.0):
+def timeline(td, fit, lag, start_path, drstn_path, cycles, tail, shift=0.0, regular=False):
     """Reference edges that put the first feedback edge lag behind the
-    reference at the captures. START moves by up to a lap to set the ring
-    phase, and DRSTN sits 0.3 lap after a CA edge so the DCO arms FIRST_ARM
-    CA edges later. A lag is taken modulo the reference period, so DRSTN
-    always falls in the cycle before the comparison, and that cycle is
-    stretched when the comparison is too close to R2 for it. A measured
-    start error is removed by shift."""
+    reference at the captures. DRSTN sits 0.3 lap after a CA edge so the DCO
+    arms FIRST_ARM CA edges later. A lag is taken modulo the reference
+    period, so DRSTN always falls in the cycle before the comparison. A
+    measured start error is removed by shift.
+
+    By default START moves by up to a lap to set the ring phase, R2 comes
+    early and the cycle from R2 to the comparison is at least a reference
+    period, stretched when the comparison is too close to R2. With regular,
+    the reference keeps its 40 ns grid from START to DRSTN, as a start with
+    SETTLE 0 sees it: the cycle that START opens is lengthened by less than
+    a lap to set the ring phase, R2 comes half a period before DRSTN, and
+    the comparison alone is moved to give the lag, so the cycle from R2 to
+    it is T_REF/2 plus the time from DRSTN to the comparison."""
     lap = 16 * td
     to_ckr = 8 * td - fit["t_ca"] + fit["t_out"] + fit["cko_to_ckf"] + fit["t_ckr"]
     to_drstn = (fit["first_arm"] - 0.3) * lap + fit["ref_fall"] + drstn_path
+    to_ca = fit["ref_fall"] + start_path + fit["t_start"] + fit["t_ca"]
 
     # DRSTN's falling reference edge relative to the comparison edge
     offset = fit["ref_rise"] + lag + shift - to_ckr - to_drstn
     offset = (offset + 0.25e-9) % T_REF - T_REF - 0.25e-9
-    compare = max(T_R2 + T_REF, T_R2 + 1e-9 - offset)
-    f2 = compare + offset
-    arm = f2 + to_drstn
-
-    to_ca = fit["ref_fall"] + start_path + fit["t_start"] + fit["t_ca"]
-    f1 = T_F1 + (arm - (T_F1 + to_ca)) % lap
+    if regular:
+        f2 = T_F1 + T_REF + lap
+        f1 = f2 - T_REF - (to_ca - T_REF - to_drstn) % lap
+        r2 = f2 - T_REF / 2
+        compare = f2 - offset
+    else:
+        r2 = T_R2
+        compare = max(T_R2 + T_REF, T_R2 + 1e-9 - offset)
+        f2 = compare + offset
+        f1 = T_F1 + (f2 + to_drstn - (T_F1 + to_ca)) % lap
     stop = compare + (cycles - 1) * T_REF + tail
     values = {"t_rst": T_RST, "t_r0": T_R0, "t_f0": T_F0, "t_r1": T_R1, "t_f1": f1,
-              "t_r2": T_R2, "t_f2": f2, "t_r3": compare, "t_ref": T_REF}
+              "t_r2": r2, "t_f2": f2, "t_r3": compare, "t_ref": T_REF}
     log(f"timeline: START edge {f1 * 1e9:.3f} ns, DRSTN edge {f2 * 1e9:.3f} ns, "
         f"first comparison {compare * 1e9:.3f} ns, stop {stop * 1e9:.3f} ns")
     return {"values": values, "compare": compare, "stop": stop}
@@ -615,7 +627,8 @@ def settle_run(corner, ring, band, fit, state, n, lag, sensitivity):
         + f", counter flops {t_cq_gate * 1e12:.1f}")
 
     timing = dict(fit, t_start=t_start + run_path, t_ca=BRIDGE)
-    plan = timeline(td, timing, lag, 0.0, BRIDGE, SETTLE_CYCLES, T_REF / (2 * n) + 0.5e-9)
+    plan = timeline(td, timing, lag, 0.0, BRIDGE, SETTLE_CYCLES, T_REF / (2 * n) + 0.5e-9,
+                    regular=True)
     values = dict(plan["values"], td_ring=ring[band]["td"], ring_k=sensitivity * 1e3,
                   vring_fit=ring[band]["vring"], i_ring=ring[band]["current"],
                   phase_cap=PHASE_CAP, tap_gain=TANH_SPAN * ring[band]["td"] / tap_ramp,
@@ -902,6 +915,50 @@ def codes_from_log(text):
     return codes
 
 
+def shift_from_log(text):
+    """The first one-shot shift in the run log: the time of the rising CKI
+    edge before it (s), the C and the held error (LSB) the controller
+    computed it from, and the code (HI + HF/128) and M of the first request
+    after it. None when the log holds no shift."""
+    shift = None
+    for line in text.splitlines():
+        if "loop:" not in line:
+            continue
+        fields = line[line.index("loop:"):].split()
+        if len(fields) > 3 and fields[3] == "SHIFT" and shift is None:
+            if len(fields) != 8 or fields[2] != "ps" or fields[4] != "C" or fields[6] != "E":
+                raise BenchError(f"unreadable shift line: {line.strip()}")
+            try:
+                shift = {"time": float(fields[1]) * 1e-12, "count": int(fields[5]),
+                         "error": int(fields[7])}
+            except ValueError:
+                raise BenchError(f"unreadable shift line: {line.strip()}") from None
+        elif (shift is not None and "code" not in shift and len(fields) > 3
+              and fields[3] == "REQ"):
+            try:
+                when = float(fields[1]) * 1e-12
+                hi = int(fields[fields.index("HI") + 1])
+                hf = int(fields[fields.index("HF") + 1])
+                m = int(fields[fields.index("M") + 1])
+            except (ValueError, IndexError):
+                raise BenchError(f"unreadable request line: {line.strip()}") from None
+            if when > shift["time"]:
+                shift.update(code=hi + hf / 128, m=m, request=when)
+    if shift is not None and "code" not in shift:
+        raise BenchError("the log holds a shift but no request after it")
+    return shift
+
+
+def shift_landing(shift, ref, errors):
+    """Port error at the second comparison after the shift's request, the
+    first that holds the whole shift (the one between holds part of it)."""
+    ref = np.asarray(ref, dtype=float)
+    after = np.flatnonzero(ref > shift["request"])
+    if after.size < 2 or after[1] >= len(errors):
+        raise BenchError("the run ends before the second comparison after the shift")
+    return int(after[1]) + 1, float(errors[after[1]])
+
+
 def word_at(waves, names, moments, vdd):
     t = waves["time"]
     words = np.zeros(len(moments), dtype=int)
@@ -1092,6 +1149,22 @@ def settle_figures(waves, vdd, plan, log_text):
         % (first_feedback_error(waves, vdd, plan, "CKR") * 1e12))
     log("settling run: error REF_CLK vs CLK_OUT by cycle (ps) "
         + " ".join(f"{value * 1e12:.0f}" for value in errors))
+
+    shift = shift_from_log(log_text)
+    if shift is None:
+        log("settling run: the controller made no one-shot shift, so shift_landing_ps is not "
+            "given")
+    else:
+        edge, landing = shift_landing(shift, ref, errors)
+        log(f"settling run: shift requested at {shift['request'] * 1e9:.3f} ns from C "
+            f"{shift['count']} and a held error of {shift['error']} LSB: code "
+            f"{shift['code']:.4f}, M {shift['m']}, port error {landing * 1e12:.0f} ps at "
+            f"edge {edge}, the first that holds the whole shift")
+        log(f"shift_count = {shift['count']}")
+        log(f"shift_error_lsb = {shift['error']}")
+        log(f"shift_code_lsb = {shift['code']:.4f}")
+        log(f"shift_m = {shift['m']}")
+        log(f"shift_landing_ps = {abs(landing) * 1e12:.1f}")
 
     lock = waves["v(LOCK)"]
     rises = measure.crossings(waves["time"], lock, vdd / 2, "rise")

@@ -142,13 +142,19 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
    standing offset. The sum starts again when VRING has recovered from the
    ring's start and on a band change, so the DCO is released on the eighth
    edge after the band fits, and each band step adds two edges. The lock
-   windows, the fallback detector and the shift's lap test use the last
-   single count, which is known two edges after START, so a start from
-   PRESET has its lock window from the first comparison.
+   windows, the fallback detector and the one-shot shift use the last
+   single count that lies within 4 LSB of the count before it, so a
+   reference cycle cut short or lengthened by a phase step is never taken
+   on its own. Such a count is known three edges after START. Until then
+   the lock windows and the fallback detector take the period 2NH of the
+   loaded code.
 
    H = C/2N (or PRESET on the first acquisition) is loaded and the DCO and
-   fbdiv are released. On the next valid phase error e one phase shift is
-   applied. It delays the feedback by D = cP + L for a lead L and
+   fbdiv are released. On the next valid phase error e with such a count
+   one phase shift is applied. From PRESET the shift is therefore made on
+   the third edge after the release, or later where the counts after START
+   disagree. With no such count after eight errors tracking starts without
+   a shift. It delays the feedback by D = cP + L for a lead L and
    D = cP - L for a lag L, with c counts dropped in fbdiv once (P = 2H,
    c <= N/2), or for a lag by D = C - L onto the next reference edge. D is
    applied as an offset of D/n on H for one reference cycle. With

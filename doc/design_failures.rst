@@ -844,6 +844,34 @@ were on schematics with junction areas and estimated wire loads.
    in the DCO (pending dco-h-edge) and a gain table that holds the
    bandwidth over the spread of t_d, and both rows stay open.
 
+5.22 One-shot shift took a short reference cycle as C
+   A start from PRESET with SETTLE 0 releases the DCO one edge after
+   START. With the reference on its grid through both edges and only the
+   first comparison's rising edge moved to give a 2 ns lag, the cycle
+   counted before that comparison holds about half a period. The
+   controller took every count as C, so at N = 8 its shift used that
+   count (332 against 589 at ss_hot) and took the lag onto the next
+   reference edge with no drop, a delay of about 300 LSB where 560 were
+   needed. In the settling run at ss_hot with this reference (hand run,
+   behavioural ring and DCO, schematic regulator, captures and iobuf) the
+   shift wrote code 74.80 LSB with M = 0, the port error at the first
+   comparison holding the whole shift was -2356 ps (taken against the
+   nearest CLK_OUT edge), and LOCK never rose in 32 cycles. At tt the
+   short count (326) made no such case exact, one drop was taken and the
+   run locked with lock_cycles 4. The earlier settling run placed its
+   DRSTN edge late in a whole cycle instead, so it never showed the fault.
+   Fix: a count serves as C only within 4 LSB of the count before it, and
+   the shift waits for such a C (up to eight errors, then tracking starts
+   without a shift). In the same hand runs the shift then came two edges
+   later, from C 589 (ss_hot) and 592 (tt) with M = 3, landed within 50
+   and 3 ps, and gave lock_cycles 6 at both. A first version also took a
+   count that matched the loaded code's period 2NH, one edge sooner. The
+   review of the change (Design review, row 91) showed that a preset off
+   by as much as a phase step would let a stepped count through, so that
+   rule was dropped, and that C stayed zero until two counts agreed, so a
+   fallback start took its first sign change for a slip. The detectors now
+   take 2NH until then.
+
 6 Input and output buffers
 --------------------------
 

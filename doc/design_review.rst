@@ -792,6 +792,12 @@ following.
      - area
      - Not made.
      - Loop bench's synthesis; flow not built (pending ``shift-exact-margin``).
+   * - 91
+     - C came from a start's half reference cycle (332 for 589). The fix's first version took
+       a count matching 2NH and left fallback with C = 0.
+     - one-shot
+     - C from two counts within 4 LSB.
+     - Rows shift_landing, shift_landing_n4.
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted

@@ -346,6 +346,13 @@ module orgat_settle #(
     always @(RUN)      $display("loop: %0.0f ps RUN %0d", $realtime, RUN);
     always @(CKO)      $display("loop: %0.0f ps CKO %0d", $realtime, CKO);
     always @(CKR)      $display("loop: %0.0f ps CKR %0d", $realtime, CKR);
+
+    // The one-shot shift with the C and held error it is computed from. The
+    // controller decides on the falling CKI edge from its own registers, so
+    // the decision stands from the rising edge before it.
+    always @(posedge CKI)
+      if (RST_N === 1'b1 && ctrl.shift_made === 1'b1)
+        $display("loop: %0.0f ps SHIFT C %0d E %0d", $realtime, ctrl.count_c, ctrl.e_held);
 endmodule
 
 // ---- Ten-cycle transistor run ----------------------------------------------

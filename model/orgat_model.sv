@@ -55,6 +55,8 @@ module orgat_model
 
   real    ref_freq_error   = 0.0;    // fractional, + is a faster reference
   real    ref_phase_ps     = 0.0;    // + delays REF_CLK
+  real    ref_advance_ps   = 0.0;    // + makes REF_CLK early
+  real    ref_advance_due  = 0.0;    // added to it at the next falling edge
   real    pm_amplitude_ps  = 0.0;
   real    pm_frequency_hz  = 0.0;
   real    pm_start_ps      = 0.0;
@@ -80,6 +82,13 @@ module orgat_model
 
   task automatic ref_phase_step(input real step_ps);
     ref_phase_ps = ref_phase_ps + step_ps;
+  endtask
+
+  // A phase step reaches the next edge only up to a quarter period early.
+  // An advance is taken at the falling edge instead, so it can move the next
+  // rising edge up to half a period and every later one with it.
+  task automatic ref_advance_next(input real advance_ps);
+    ref_advance_due = ref_advance_due + advance_ps;
   endtask
 
   task automatic ref_phase_modulation(input real amplitude_ps, input real frequency_hz);
@@ -434,13 +443,13 @@ module orgat_model
     #1;
     forever begin
       ref_period = T_REF_NOMINAL / (1.0 + ref_freq_error);
-      if (ref_nominal - 0.25 * ref_period > $realtime)
-        #(ref_nominal - 0.25 * ref_period - $realtime);
+      if (ref_nominal - ref_advance_ps - 0.25 * ref_period > $realtime)
+        #(ref_nominal - ref_advance_ps - 0.25 * ref_period - $realtime);
       offset = ref_phase_ps;
       if (pm_amplitude_ps != 0.0)
         offset = offset + pm_amplitude_ps
                * $sin(2.0 * PI * pm_frequency_hz * (ref_nominal - pm_start_ps) * 1.0e-12);
-      rise_at = ref_nominal + offset;
+      rise_at = ref_nominal + offset - ref_advance_ps;
       if (noise_ref_ps > 0.0)
         rise_at = rise_at + noise_ref_ps * gauss();
       if (rise_at < $realtime + 1.0)
@@ -453,7 +462,9 @@ module orgat_model
       #(0.5 * ref_period);
       REF_CLK = 1'b0;
       cki <= #(T_IN) 1'b0;
-      ref_nominal = ref_nominal + ref_period;
+      ref_nominal     = ref_nominal + ref_period;
+      ref_advance_ps  = ref_advance_ps + ref_advance_due;
+      ref_advance_due = 0.0;
     end
   end
 

@@ -94,6 +94,9 @@ module orgat_ctrl
   logic               error_held;
   logic [11:0]        count_c;
   logic               count_ok;
+  logic [11:0]        count_last;
+  logic               count_last_ok;
+  logic [$clog2(SHIFT_WAIT)-1:0] shift_wait;
   logic [14:0]        count_sum;
   logic [2:0]         count_index;
   logic [14:0]        count_avg;
@@ -214,6 +217,17 @@ module orgat_ctrl
   // C needs two captures taken after the ring started in its present band
   assign c_now    = stamp_diff(ref_stamp, ref_stamp_last);
   assign c_now_ok = ref_fresh & ref_fresh_last & START & (meas_age != 2'd0);
+
+  // C is the latest count that agrees with the count before it. Until one
+  // does, the lock windows and the fallback detector take the period 2N H of
+  // the loaded code, because a C of zero makes every sign change a slip.
+  logic [19:0]        code_period;
+  logic [11:0]        c_step;
+  logic               c_agrees;
+
+  assign code_period = 20'(code_base) * 20'({N, 1'b0}) + 20'd64;
+  assign c_step      = (c_now > count_last) ? c_now - count_last : count_last - c_now;
+  assign c_agrees    = c_now_ok && count_last_ok && (c_step <= 12'(C_AGREE));
 
   assign {near_found, e_near} = near_error(~FBQ, ~REFQ);
 
@@ -484,7 +498,7 @@ module orgat_ctrl
   // delay with drops is held to half a reference period, because longer
   // ones lost their drops in the model (2 drops and 22 ns at N = 4). If
   // none qualifies, the least drop is taken with n = 2N - round(D/H).
-  localparam int      SHIFT_MARGIN = 4 * 128;
+  localparam int      SHIFT_MARGIN = C_AGREE << CODE_FRAC;
 
   logic [3:0]         d_halves;
   logic [4:0]         n_round;
@@ -709,8 +723,14 @@ module orgat_ctrl
 
       ST_ACQUIRE: load_wanted = 1'b1;
 
+      // The shift waits for a C that two whole counts agree on. Without one
+      // after SHIFT_WAIT errors, tracking starts from the loaded code.
       ST_SHIFT: begin
-        if (error_held) begin
+        if (error_held && !count_ok && shift_wait == ($bits(shift_wait))'(SHIFT_WAIT - 1)) begin
+          shift_check_d = 1'b0;
+          reshift_d     = 1'b0;
+          state_d       = ST_TRACK;
+        end else if (error_held && count_ok) begin
           code_out_d    = clamp_code(22'(code_base) + 22'(shift_offset));
           m_d           = m_taken;
           req_toggle    = 1'b1;
@@ -926,6 +946,9 @@ module orgat_ctrl
       error_held     <= 1'b0;
       count_c        <= 12'd0;
       count_ok       <= 1'b0;
+      count_last     <= 12'd0;
+      count_last_ok  <= 1'b0;
+      shift_wait     <= '0;
       count_sum      <= 15'd0;
       count_index    <= 3'd0;
       count_avg      <= 15'd0;
@@ -973,6 +996,11 @@ module orgat_ctrl
       error_held     <= e_ok && !error_drop;
       history_hold   <= load;
 
+      if (load || state_d != ST_SHIFT)
+        shift_wait <= '0;
+      else if (state == ST_SHIFT && error_held && !count_ok)
+        shift_wait <= shift_wait + 1'b1;
+
       if (!start_d || !START)
         recover_count <= 10'd0;
       else if (!recovered)
@@ -1001,6 +1029,7 @@ module orgat_ctrl
       if ((start_d && !START) || band_d != BAND || !start_d) begin
         meas_age      <= 2'd0;
         count_ok      <= 1'b0;
+        count_last_ok <= 1'b0;
         count_sum     <= 15'd0;
         count_index   <= 3'd0;
         avg_ok        <= 1'b0;
@@ -1008,9 +1037,13 @@ module orgat_ctrl
       end else begin
         if (START && meas_age != 2'd3)
           meas_age <= meas_age + 2'd1;
-        if (c_now_ok) begin
+        count_last    <= c_now;
+        count_last_ok <= c_now_ok;
+        if (c_agrees) begin
           count_c  <= c_now;
           count_ok <= 1'b1;
+        end else if (!count_ok) begin
+          count_c  <= code_period[18:7];
         end
 
         // Sums of eight consecutive counts. A sum starts again on the edge

@@ -47,6 +47,14 @@ package orgat_pkg;
   // counts summed for the acquisition's C, as a power of two
   localparam int C_SUM_LOG2     = 3;
 
+  // A count is taken as C only within C_AGREE LSB of the count before it,
+  // so a reference cycle cut short or lengthened by a phase step serves as
+  // C only if the next cycle is changed alike. The one-shot shift keeps the
+  // same margin each side of its window. It waits for a C for SHIFT_WAIT of
+  // its errors, then tracking starts without a shift.
+  localparam int C_AGREE        = 4;
+  localparam int SHIFT_WAIT     = 8;
+
   // tracking kick limit, one LSB of H (2N LSB of feedback delay at every N)
   localparam int KICK_LIMIT     = 128;
 

@@ -147,13 +147,17 @@ module ctrl_unit_tb;
     ring_band = band;
   end
 
-  // reference capture on CKI
+  // Reference capture on CKI. A wobble adds ref_wobble to every other
+  // capture, so consecutive counts differ by twice that.
   longint ref_count;
   longint ref_count_last;
+  int     ref_wobble = 0;
+  bit     wobble_odd = 1'b0;
 
   always @(posedge cki) begin
     ref_count_last = ref_count;
-    ref_count      = ring_count($realtime);
+    wobble_odd     = !wobble_odd;
+    ref_count      = ring_count($realtime) + (wobble_odd ? ref_wobble : 0);
     #(T_CLKQ);
     refq  = ~(ring_on ? bank_of(ref_count, 1'b0, 1'b0) : BANK_IDLE);
     reftg = ~reftg;
@@ -208,6 +212,7 @@ module ctrl_unit_tb;
     td[0] = td0; td[1] = td1; td[2] = td2; td[3] = td3;
     droop_factor = 1.0;
     droop_time   = 0.0;
+    ref_wobble   = 0;
     fb_enable = 1'b0;
     fb_edges  = 0;
     rst_n     = 1'b0;
@@ -497,10 +502,16 @@ module ctrl_unit_tb;
     fb_enable = 1'b1;
     warm_start(2'd2, 1'b0, CODE0);
 
-    // first valid error, applied on the edge after
+    // First valid error, applied on the edge after. C is confirmed by the
+    // second count on edge 5, so the shift is made on edge 6 for an error
+    // measured on edge 4 or 5.
     wait (fb_edges == 1);
     @(negedge cki);
     #1;
+    while (!dut.count_ok && edge_count < 8) begin
+      check(code == CODE0 && m == 3'd0, $sformatf("%s: nothing applied before C", label));
+      wait_edges(1);
+    end
     error_lsb = fb_count - ref_count;
     shift_expect(error_lsb, CODE0, code_expect, m_expect);
     check((offset < 0) == (error_lsb < 0), $sformatf("%s: sign of e (%0d)", label, error_lsb));
@@ -508,6 +519,7 @@ module ctrl_unit_tb;
 
     req_before = req;
     wait_edges(1);
+    check(edge_count == 6, $sformatf("%s: shift on edge %0d, expected 6", label, edge_count));
     check(code == 15'(code_expect), $sformatf("%s: e %0d, code %0d, expected %0d",
                                               label, error_lsb, code, code_expect));
     check(m == 3'(m_expect), $sformatf("%s: M %0d, expected %0d", label, m, m_expect));
@@ -959,6 +971,80 @@ module ctrl_unit_tb;
     check(dut.state == ST_TRACK && !cal_fail, "tracking after the shift");
   endtask
 
+  // A droop over the first counted cycle leaves about 575 counts against 800.
+  // The second count (800) disagrees with it, and the third confirms the
+  // second, so the shift waits from edge 5 to edge 7 and is computed from 800.
+  task automatic test_shift_short_count();
+    localparam logic [14:0] CODE0 = 15'd6400;
+    longint m_expect;
+    int     code_expect;
+
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    droop_factor = 1.6;
+    droop_time   = 1.25 * T_REF;
+    fb_offset    = 2010.0;
+    fb_enable    = 1'b1;
+    warm_start(2'd2, 1'b0, CODE0);
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    check(!dut.count_ok, $sformatf("short count: %0d not taken as C", dut.count_last));
+    repeat (2) begin
+      wait_edges(1);
+      check(dut.state == ST_SHIFT && code == CODE0 && m == 3'd0,
+            $sformatf("short count: no shift on edge %0d before a confirmed C", edge_count));
+    end
+    shift_expect(fb_count - ref_count, CODE0, code_expect, m_expect);
+    wait_edges(1);
+    check(edge_count == 7 && dut.count_c == 12'd800 && code == 15'(code_expect)
+          && m == 3'(m_expect),
+          $sformatf("short count: shift from C %0d, code %0d M %0d, expected code %0d M %0d",
+                    dut.count_c, code, m, code_expect, m_expect));
+  endtask
+
+  // Consecutive counts 60 apart never give a C, so the shift is dropped on
+  // the eighth held error and tracking starts.
+  task automatic test_shift_without_count();
+    int held;
+    int shifts;
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    ref_wobble = 30;
+    fb_offset  = 2010.0;
+    fb_enable  = 1'b1;
+    warm_start(2'd2, 1'b0, 15'd6400);
+    held   = 0;
+    shifts = 0;
+    while (dut.state == ST_SHIFT && held < 2 * SHIFT_WAIT) begin
+      @(posedge cki);
+      if (dut.error_held) held++;
+      if (dut.shift_made) shifts++;
+      @(negedge cki);
+      #1;
+    end
+    check(dut.state == ST_TRACK && held == SHIFT_WAIT && shifts == 0 && !dut.count_ok
+          && code == 15'd6400 && m == 3'd0,
+          $sformatf("no C: state %0d after %0d held errors, %0d shifts, code %0d",
+                    dut.state, held, shifts, code));
+  endtask
+
+  // Until two counts agree the detectors take C from the loaded code, here
+  // 49 LSB at N = 8 (784) against the ring's 800
+  task automatic test_stand_in_count();
+    reset_dut(50.0, 50.0, 50.0, 50.0);
+    fb_offset = 610.0;
+    fb_enable = 1'b1;
+    write_reg(REG_CTRL, 16'h0087);
+    warm_start(2'd2, 1'b0, 15'd6272, 1);
+    wait (fb_edges == 1);
+    @(negedge cki);
+    #1;
+    check(!dut.count_ok && dut.count_c == 12'd784,
+          $sformatf("stand-in C %0d from the code before two counts agree", dut.count_c));
+    wait_edges(1);
+    check(dut.count_ok && dut.count_c == 12'd800,
+          $sformatf("C %0d once two counts agree", dut.count_c));
+  endtask
+
   // Feedback lost right after a shift: the watchdog armed by the shift fires
   task automatic test_lost_after_shift();
     reset_dut(50.0, 50.0, 50.0, 50.0);
@@ -1010,6 +1096,9 @@ module ctrl_unit_tb;
     test_shift(-510.0, "lead 10 LSB");
     test_shift(2010.0, "lag 40 LSB");
     test_shift(15010.0, "lag 300 LSB");
+    test_shift_short_count();
+    test_shift_without_count();
+    test_stand_in_count();
     test_track_sign(310.0, "tracking lag");
     test_track_sign(-310.0, "tracking lead");
     test_lock();

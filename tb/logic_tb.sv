@@ -69,6 +69,10 @@ module logic_tb;
   wire        ctrl_load  = model.ctrl.load;
   wire [11:0] ctrl_count = model.ctrl.count_c;
 
+  wire               ctrl_shift   = model.ctrl.shift_made;
+  wire signed [12:0] ctrl_e_held  = model.ctrl.e_held;
+  wire [2:0]         ctrl_m_taken = model.ctrl.m_taken;
+
   function automatic real true_error();
     return model.true_error_ps;
   endfunction
@@ -89,10 +93,13 @@ module logic_tb;
   task automatic model_defaults();
     model.ring_scale       = 1.0;
     model.ring_stalled     = 1'b0;
+    model.vring_preset     = 1'b0;
     model.capture_skew_ps  = 0.0;
     model.feedback_stopped = 1'b0;
     model.check_lock       = 1'b1;
     model.ref_phase_ps     = 0.0;
+    model.ref_advance_ps   = 0.0;
+    model.ref_advance_due  = 0.0;
     model.set_ref_freq_error(0.0);
     model.ref_phase_modulation(0.0, 0.0);
     model.set_vdd(model.vdd_v);
@@ -102,6 +109,11 @@ module logic_tb;
 
   task automatic set_ring_scale(input real scale);
     model.ring_scale = scale;
+  endtask
+
+  // VRING at its settled value from the regulator's enable on
+  task automatic set_vring_settled(input bit settled);
+    model.vring_preset = settled;
   endtask
 
   task automatic set_capture_skew(input real skew_ps);
@@ -119,6 +131,11 @@ module logic_tb;
   // A positive step delays every later reference edge
   task automatic ref_step(input real step_ps);
     model.ref_phase_step(step_ps);
+  endtask
+
+  // Every rising edge after the next falling one comes earlier by advance_ps
+  task automatic ref_advance(input real advance_ps);
+    model.ref_advance_next(advance_ps);
   endtask
 
   function automatic void set_edge_log(input bit enable);
@@ -324,7 +341,8 @@ module logic_tb;
   // Sequences
   // ==========================================================================
 
-  realtime phase_offset = 0.0;
+  realtime phase_offset    = 0.0;
+  realtime release_advance = 0.0;
 
   always @(posedge ctrl_drstn) drstn_edge = ref_edges;
 
@@ -384,15 +402,18 @@ module logic_tb;
 
   // A start offset is stepped in after the rising edge before the load, so
   // the load itself keeps its time and the first comparison sees the offset.
+  // An advance set there moves the edges after the load's falling edge.
   task automatic wait_release();
     int limit;
     limit = ref_edges + SETTLE_MAX;
     while (!ctrl_drstn && !CAL_FAIL && ref_edges < limit) begin
       wait_edges(1);
-      if (phase_offset != 0.0) begin
+      if (phase_offset != 0.0 || release_advance != 0.0) begin
         #(T_REF / 4);
-        if (ctrl_load)
+        if (ctrl_load && phase_offset != 0.0)
           ref_step(phase_offset);
+        if (ctrl_load && release_advance != 0.0)
+          ref_advance(release_advance);
       end
     end
   endtask
@@ -581,6 +602,91 @@ module logic_tb;
     phase_offset = T_REF * index / START_PHASES;
     oneshot_lock(n, $sformatf("reference moved %0.1f ns", phase_offset / 1000.0));
     phase_offset = 0.0;
+    end_case();
+  endtask
+
+  // First one-shot shift of a start, sampled where the loads are. The code
+  // is read a quarter period later, once the controller has taken it.
+  int          shift_edge  = -1;
+  int          shift_count = 0;
+  int          shift_error = 0;
+  int          shift_m     = 0;
+  logic [14:0] shift_code  = 15'd0;
+
+  always @(negedge REF_CLK)
+    if (RST_N && ctrl_shift && shift_edge < 0) begin
+      shift_edge  = ref_edges;
+      shift_count = ctrl_count;
+      shift_error = ctrl_e_held;
+      shift_m     = ctrl_m_taken;
+      #(T_REF / 4);
+      shift_code  = {ctrl_hi, ctrl_hf};
+    end
+
+  // Preset start with SETTLE 0 and the band preset, so START follows the
+  // write by one edge and the release by two. VRING is taken as settled,
+  // because a few cycles after the regulator's enable the ring would still
+  // run near its 0.3 V floor and give no feedback edge at the first
+  // comparison.
+  localparam logic [15:0] SETTLE_NOW = 16'h4000;
+
+  task automatic settle0_start(input int n);
+    quiet_reset();
+    set_vring_settled(1'b1);
+    power_up(n, 1'b0, 16'(ideal_code(n, 1.0)), 1.0);
+    write_reg(REG_SETTLE, SETTLE_NOW);
+    shift_edge = -1;
+  endtask
+
+  // SETTLE 0 start with the first comparison lag_lsb late. The reference is
+  // advanced on the release, so the cycle that ends at that comparison is
+  // about half a period long and its count must not serve as the shift's C.
+  task automatic case_settle0_lag(input int n, input int lag_lsb);
+    real   target;
+    real   natural;
+    real   advance;
+    int    whole_edge;
+    string shift_note;
+    if (!begin_case($sformatf("oneshot_settle0_lag%0dlsb_n%0d", lag_lsb, n))) return;
+    target = lag_lsb * settled_td(0);
+
+    // natural first error, from the same start without the advance
+    settle0_start(n);
+    wait_release();
+    wait_edges(2);
+    if (!ctrl_drstn || !error_known(drstn_edge + 1)) begin
+      fail("no first true error from the start without the advance");
+      end_case();
+      return;
+    end
+    natural = error_at[(drstn_edge + 1) % HISTORY];
+    advance = target - natural;
+    while (advance < 0.0) advance += T_REF;
+    while (advance >= T_REF) advance -= T_REF;
+    if (advance >= T_REF / 2) begin
+      fail($sformatf("advance of %0.0f ps beyond half a period", advance));
+      end_case();
+      return;
+    end
+
+    settle0_start(n);
+    release_advance = advance;
+    oneshot_lock(n, $sformatf("natural %0.0f ps, advance %0.0f ps", natural, advance));
+    release_advance = 0.0;
+    check(error_known(drstn_edge + 1) && abs_real(error_at[(drstn_edge + 1) % HISTORY] - target) < 400.0,
+          $sformatf("first true error %0.0f ps, wanted %0.0f ps", error_at[(drstn_edge + 1) % HISTORY], target));
+
+    if (shift_edge < 0) begin
+      shift_note = "no shift";
+    end else begin
+      whole_edge = shift_edge + 2;
+      shift_note = $sformatf("shift after edge %0d: C %0d, held error %0d, code %0d, M %0d, error at edge %0d %s ps",
+                             shift_edge - drstn_edge, shift_count, shift_error, shift_code, shift_m,
+                             whole_edge - drstn_edge,
+                             pick(error_known(whole_edge), $sformatf("%0d", int'(error_at[whole_edge % HISTORY])),
+                                  "none"));
+    end
+    case_note = {case_note, ", ", shift_note};
     end_case();
   endtask
 
@@ -1262,6 +1368,9 @@ module logic_tb;
       case_start_error(n, 2000.0);
       case_start_error(n, -2000.0);
     end
+    for (int n = 8; n >= 4; n -= 4)
+      for (int lag = 28; lag <= 31; lag++)
+        case_settle0_lag(n, lag);
     for (int k = 0; k < START_PHASES; k++)
       case_start_phase(8, k);
     for (int k = 0; k < START_PHASES; k++)

@@ -452,6 +452,43 @@ def test_codes_from_garbled_log():
         loop.codes_from_log((CASES / "loop_garbled_log.txt").read_text())
 
 
+def test_shift_from_log():
+    # the first shift and the request after it, not the later ones
+    shift = loop.shift_from_log((CASES / "loop_shift_log.txt").read_text())
+    assert shift["count"] == 318 and shift["error"] == 30
+    assert shift["time"] == pytest.approx(64 * NS)
+    assert shift["request"] == pytest.approx(84 * NS)
+    assert shift["code"] == pytest.approx(69 + 20 / 128) and shift["m"] == 0
+
+
+def test_shift_from_log_without_shift():
+    assert loop.shift_from_log((CASES / "loop_settle_log.txt").read_text()) is None
+
+
+@pytest.mark.parametrize("name", ["loop_shift_garbled_log.txt", "loop_shift_no_request_log.txt",
+                                  "loop_shift_request_garbled_log.txt"])
+def test_shift_from_log_refused(name):
+    with pytest.raises(BenchError):
+        loop.shift_from_log((CASES / name).read_text())
+
+
+def test_shift_landing_takes_the_second_comparison():
+    ref = 43.5 * NS + 40 * NS * np.arange(8)
+    errors = np.array([1983, 2049, 17183, -150, 60, 20, -10, 5]) * PS
+    shift = {"request": 84 * NS}
+    # comparisons at 83.5 and 123.5 ns lie before and after the request, so
+    # the first after it (123.5) holds part and the second (163.5) all
+    assert loop.shift_landing(shift, ref, errors) == (4, pytest.approx(-150 * PS))
+    shift = {"request": 83 * NS}
+    assert loop.shift_landing(shift, ref, errors) == (3, pytest.approx(17183 * PS))
+
+
+def test_shift_landing_past_the_end():
+    ref = 43.5 * NS + 40 * NS * np.arange(3)
+    with pytest.raises(BenchError):
+        loop.shift_landing({"request": 84 * NS}, ref, np.zeros(3))
+
+
 # =============================================================================
 # Timeline over the reference period
 # =============================================================================
@@ -481,6 +518,35 @@ def test_every_start_phase(lag_ns):
     assert values["t_f1"] + 0.2 * NS < values["t_r2"]
     lag = first_feedback(plan, td) - (plan["compare"] + FIT["ref_rise"])
     assert loop.wrapped_lag(lag - lag_ns * NS) == pytest.approx(0, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("lag_ns", [-20, -13.3, -5, -1, 0, 0.3, 2, 2.6, 3, 4, 11.7, 19.9])
+def test_regular_start(lag_ns):
+    td = 59.5 * PS
+    plan = loop.timeline(td, FIT, lag_ns * NS, loop.BRIDGE, loop.BRIDGE, 16, 3 * NS,
+                         regular=True)
+    values = plan["values"]
+    # START's cycle is the grid lengthened by less than a lap, R2 sits half
+    # a period before DRSTN, and only the comparison moves
+    assert 0 <= values["t_f2"] - values["t_f1"] - loop.T_REF < 16 * td
+    assert values["t_f2"] - values["t_r2"] == pytest.approx(loop.T_REF / 2)
+    assert loop.T_F1 <= values["t_f1"] and values["t_r1"] < values["t_f1"]
+    assert values["t_f2"] + 0.25 * NS < plan["compare"] <= values["t_f2"] + loop.T_REF + 0.25 * NS
+    lag = first_feedback(plan, td) - (plan["compare"] + FIT["ref_rise"])
+    assert loop.wrapped_lag(lag - lag_ns * NS) == pytest.approx(0, abs=0.05 * PS)
+
+
+def test_regular_start_shortens_the_counted_cycle():
+    # CA edge to CKR 8 t_d + 60 + 237 + 248 + 88 = 1109 ps, DRSTN edge to the
+    # arming 1.7 laps + 316 + 1 = 1935.4 ps, so a 2 ns lag seen through the
+    # 307 ps input path puts the comparison 307 + 2000 - 1109 - 1935.4 =
+    # -737.4 ps, that is 737.4 ps after DRSTN, and the cycle from R2 holds
+    # 20.7374 ns
+    plan = loop.timeline(59.5 * PS, FIT, 2 * NS, loop.BRIDGE, loop.BRIDGE, 16, 3 * NS,
+                         regular=True)
+    values = plan["values"]
+    assert plan["compare"] - values["t_f2"] == pytest.approx(0.7374 * NS, abs=0.1 * PS)
+    assert plan["compare"] - values["t_r2"] == pytest.approx(20.7374 * NS, abs=0.1 * PS)
 
 
 def test_default_lag_keeps_the_grid():
