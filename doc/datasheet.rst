@@ -192,7 +192,7 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
    three-flop synchroniser on the lap clock, HF is used unlatched and is
    taken by the first arming after the request, and HI is taken only by
    armings a set-up time after it (1909, 2417 and 1058 ps at tt, ss_hot and
-   ff_cold in the ring-and-DCO runs of the whole CI run of 58c6c52, and 3648,
+   ff_cold in the ring-and-DCO runs of the whole CI run of de79daa, and 3648,
    2882 and 1905 ps before the lap clock's inverter became an inv4, when
    the gains below were set).
    fbdiv takes M only at a reload after its own synchroniser. A kick of 2N
@@ -328,7 +328,7 @@ section 6.6 is that of a noiseless run.
 
 6.1 Ring and regulator
    The blocks bench runs the regulator-and-ring decks on the schematic. The
-   corners come from the whole CI run of 58c6c52, and the crossings from
+   corners come from the whole CI run of de79daa, and the crossings from
    the same decks by hand (blocks.py --regulator with the crossing's
    header). The table gives the figures.
 
@@ -388,7 +388,7 @@ section 6.6 is that of a noiseless run.
    orgat_top places them, in band 0, once for each of 10 fixed-seed
    mismatch samples at each corner, and band.py takes t_d from P0's laps 7
    to 17 ns after START. The table gives its figures (whole CI run of
-   58c6c52, schematic, sigma over the 10 samples with n - 1). The
+   de79daa, schematic, sigma over the 10 samples with n - 1). The
    window's lower end is C = 544.
 
    ============================== ============== ============== ==============
@@ -440,7 +440,7 @@ section 6.6 is that of a noiseless run.
    counts 14 to 23 half periods, enough to use every tap select over the
    five runs, and counts its CLK_OUT edges against the code, so a DCO that
    stops leaves its N unreached. The lap clock CAS must reach both rails in
-   every lap. The table gives the figures of the whole CI run of 58c6c52 at
+   every lap. The table gives the figures of the whole CI run of de79daa at
    each corner (schematic).
 
    =============================== ========== ========== ==========
@@ -525,7 +525,7 @@ section 6.6 is that of a noiseless run.
    assertions check lock against the true error, period safety and the code
    range. The blocks bench runs it with the parameters it measures at the
    same corner. The table gives the model's figures from the blocks bench
-   in the whole CI run of 58c6c52. A fallback figure of
+   in the whole CI run of de79daa. A fallback figure of
    about 60 us is the length of a run in which the loop did not hold lock,
    so the true lock time is longer.
 
@@ -609,14 +609,14 @@ section 6.6 is that of a noiseless run.
    +0.98 LSB off the code), typed into benches/logic.py before the DCO's
    lap-clock inverter became an inv4. The blocks bench now gives t_d
    67.3 ps, 1909 ps and -1.13 to +0.96 LSB at tt (whole CI run of
-   58c6c52). With the figures of an earlier run (2499 ps, -1.16 to
+   de79daa). With the figures of an earlier run (2499 ps, -1.16 to
    +0.91 LSB) a hand run of the bench reported 422 failed checks in 27
    cases, and fallback_fast_n7, one of the two cases that the logic fault
    is judged on, failed on the clean controller, so the typed figures
    were kept. In the
-   whole CI run of 58c6c52 it reported 520 failed checks in 28 of its 84
+   whole CI run of de79daa it reported 520 failed checks in 28 of its 92
    cases. The reset test (tb/reset_tb.sv)
-   found no unknown output, and the controller's unit bench passes 1038
+   found no unknown output, and the controller's unit bench passes 1056
    checks. The one-shot cases from acquisition lock after edge 7 for N = 4
    to 7 and after edge 10 for N = 8 within 112.1 ps, oneshot_preset_n8
    makes its second shift (1877 ps after the first) and locks after edge
@@ -626,7 +626,10 @@ section 6.6 is that of a noiseless run.
    2 ns lead at N = 8 after edge 10 (189 and 238 ps left by its shift,
    which the tracker removes) and the 2 ns lag at N = 5 after edge 11
    (688 ps left, second shift), which fails; the 2 ns lag at N = 4 lands
-   at -12 ps. The case with three in-window errors and one outside
+   at -12 ps. From the preset with SETTLE 0 and the first comparison 28 to
+   31 LSB late after a cycle of about half a period, the cases at N = 8
+   and 4 take C 571 from the two counts after that cycle, shift after the
+   fourth edge and lock after edge 9 within 138.2 ps. The case with three in-window errors and one outside
    never raises LOCK and now fails one lock-mean assertion (182.2 ps),
    on the mean of four errors that holds the injected 450 ps error while
    LOCK still stands. The watchdog cases reset the DCO 4, 9, 14 and
@@ -640,6 +643,8 @@ section 6.6 is that of a noiseless run.
    One-shot from C, N = 4 to 8                  pass
    One-shot from PRESET, 2 ns late or early,    9 of 10 pass, the 2 ns lag at N = 5
    N = 4 to 8                                   locks after edge 11
+   One-shot from PRESET with SETTLE 0, 28 to    8 of 8 pass, LOCK after edge 9
+   31 LSB late after a half cycle, N = 4 and 8
    Start phases over the reference period       10 of 16 pass, the others raise LOCK
                                                 with 151 to 169 ps among its errors,
                                                 or after edge 11
@@ -697,48 +702,58 @@ section 6.6 is that of a noiseless run.
    ran there (Design failures, section 7.13). Every tap, every counter bit
    from its first word and every logic output is checked against the run,
    and a lost or extra update fails it. The run starts from the preset
-   code C/2N, taken at the regulator's own VRING, with CKR 2 ns late, and
-   runs 32 reference cycles. The ten-cycle run has every
+   code C/2N, taken at the regulator's own VRING, with SETTLE 0, so the DCO
+   is released one edge after START, and runs 32 reference cycles. The
+   reference keeps its 40 ns grid through START and the release, and only
+   the first comparison's rising edge is moved to put CKR 2 ns late, so
+   the cycle counted before it holds about half a period. The ten-cycle run has every
    analog block as transistors and starts in tracking with CKR about 300 ps
    late. Its preset is taken from the lap time measured in a pre-run of the
    same deck. The loop4 bench makes the settling run again at N = 4,
    where a reference period holds the fewest half periods to carry the
    one-shot shift. The table gives the figures that the whole CI run of
-   58c6c52 printed (schematic blocks as above). The ten-cycle run is made
+   de79daa printed (schematic blocks as above). The ten-cycle run is made
    at tt only.
 
    ============================== ============== ============== ==============
    Figure                         tt             ss_hot         ff_cold
    ============================== ============== ============== ==============
-   LOCK pin, N = 8                after edge 7,  after edge 7,  after edge 7,
+   Shift, N = 8: C, code (LSB), M 592, 54.58, 3  589, 54.32, 3  597, 54.98, 3
+   Shift landing, N = 8 (ps)      3              50             -53
+   LOCK pin, N = 8                after edge 9,  after edge 9,  after edge 9,
                                   held           held           held
-   lock_cycles, N = 8             4              4              4
-   Error after lock, N = 8 (ps)   81.8           107.5          32.0
-   LOCK pin, N = 4                after edge 7,  after edge 7,  after edge 7,
+   lock_cycles, N = 8             6              6              6
+   Error after lock, N = 8 (ps)   53.8           108.2          64.7
+   Shift, N = 4: C, code (LSB), M 592, 127.47, 2 589, 126.87, 2 597, 128.45, 2
+   Shift landing, N = 4 (ps)      -16            61             -53
+   LOCK pin, N = 4                after edge 9,  after edge 9,  after edge 9,
                                   held           held           held
-   lock_cycles, N = 4             4              4              4
-   Error after lock, N = 4 (ps)   42.0           113.2          72.8
+   lock_cycles, N = 4             6              6              6
+   Error after lock, N = 4 (ps)   42.6           101.9          73.8
    VRING excursion (uV)           0.026          0.032          0.111
-   Settling run, N = 8 (s)        2284           2002           2390
-   Settling run, N = 4 (s)        1786           1446           1362
+   Settling run, N = 8 (s)        2192           1961           2344
+   Settling run, N = 4 (s)        1889           1629           1523
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
    Static error (ps)              -227.3
    Period jitter (ps p-p)         766.7
-   Power (mW)                     3.86
+   Power (mW)                     3.89
    Model agreement (%)            181.2
    ============================== ============== ============== ==============
 
-   Every settling run starts from the preset with CKR 2 ns late. At N = 8
-   the first two port errors carry the lag and the third falls within the
-   one-shot shift, and from the fourth edge every error stays within
-   150 ps: at tt 46, 82, 56, 38, 9, -15, -36 ps and on within 82 ps to the
-   32nd edge. At N = 4 the errors were 2001, 1967 and -4404 ps, then -36,
-   26, 4, 38, 17 ps and on within 42 ps at tt, and within 113.2 ps
-   (ss_hot) and 72.8 ps (ff_cold) from the fourth edge; the shift's code
-   reached 127.5 LSB at tt and 128.4 LSB at ff_cold. No run lost or added
-   an update, over 1184 to 1203 ring laps. The ring's START-to-P0 delay at
+   Every settling run starts from the preset with SETTLE 0 and CKR 2 ns
+   late (held errors of 28 to 30 LSB), after a counted cycle of about half
+   a period. The first count after START is that short cycle, so the shift
+   waits until two whole counts agree, on the fourth edge after the
+   release, and the first four port errors carry the lag. The fifth falls
+   within the shift, and from the sixth edge every error stays within
+   150 ps: at N = 8 and tt 2001, 1967, 1944, 1993 and 2913 ps, then 3, 30,
+   9, 2, 43 ps and on within 54 ps to the 32nd edge. At N = 4 and tt the fifth error was
+   -4380 ps, then -16, -20, 25 ps and on within 43 ps. The shift's
+   landing is the port error at the sixth edge, taken against the nearest
+   CLK_OUT edge. No run lost or added an update, over 1183 to 1201 ring
+   laps. The ring's START-to-P0 delay at
    ff_cold (90.7 ps) covers the bridge, d_cosim and half-stage path to the
    phase (87 ps), so the behavioural ring starts on time at every corner.
    N = 5, 6 and 7 are not run on transistors in this revision; the logic
@@ -750,7 +765,7 @@ section 6.6 is that of a noiseless run.
    first comparison saw CKR 301 ps late and moved the code to 36.9766,
    across an integer, and the port errors of the ten cycles were 297, 781,
    630, 413, 185, -45, -405, -420, -386 and -292 ps (whole CI run of
-   58c6c52). The ring phase between CKI and CKR, from the run's own
+   de79daa). The ring phase between CKI and CKR, from the run's own
    waveforms, went from 4.47 to 11.61 LSB at the second edge: the DCO took
    the new HF (125/128) with the old HI (37) for several half periods, a
    whole LSB each, because HF reaches it unlatched while HI waits for its
@@ -762,14 +777,14 @@ section 6.6 is that of a noiseless run.
    after the first comparison of a noiseless run, so it holds the dither,
    the corrections and the tap error, and no random jitter; here it holds
    the step across the integer. The power is the mean supply power of the
-   transistors (2.955 mW) plus an estimate of the controller's (0.905 mW,
-   from its synthesised netlist of 25935 cells on the kit's typical
+   transistors (2.955 mW) plus an estimate of the controller's (0.936 mW,
+   from its synthesised netlist of 26639 cells on the kit's typical
    Liberty with an activity of 0.15 and 4 fF a cell). The bench printed
-   ten_wall_s = 2719 for the ten-cycle pre-run and run. The lock transient
+   ten_wall_s = 2621 for the ten-cycle pre-run and run. The lock transient
    in doc/lock_transient.png is drawn by benches/plot_lock.py from the
    settling run at tt of the same CI run. Its LOCK pin reads high at the
    start, before the logic drives it, and then stays low until it rises
-   after edge 7.
+   after edge 9.
 
    After the ten-cycle run the bench runs the model's ten-cycle case from
    the same start: the same N, preset code and first CKR lag, t_d from the
@@ -911,7 +926,7 @@ section 6.6 is that of a noiseless run.
    measured by this bench: over the 1905 to 3648 ps that the ring-and-DCO
    sweep gave at the three corners before the lap clock's inverter became
    an inv4 it moved the ripple figure by 4 ps at most, so 2800 ps is
-   passed. The table gives the figures of the whole CI run of 58c6c52
+   passed. The table gives the figures of the whole CI run of de79daa
    (schematic and model), and the fault's from the same run's fault stage.
 
    =============================== ========== ========== ==========
@@ -955,7 +970,7 @@ section 6.6 is that of a noiseless run.
    for a dither of +-2 LSB (Kp = 1/2 and 2N Ki = 1/4), whose peak of about
    27 dB near 4 MHz sets most of that figure. The blocks bench runs the
    script at every corner, and the table gives the whole CI run of
-   58c6c52 (schematic and estimate).
+   de79daa (schematic and estimate).
 
    ================================ ========== ========== ==========
    rms jitter at 200 MHz (ps)       tt         ss_hot     ff_cold

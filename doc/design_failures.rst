@@ -862,9 +862,10 @@ were on schematics with junction areas and estimated wire loads.
    DRSTN edge late in a whole cycle instead, so it never showed the fault.
    Fix: a count serves as C only within 4 LSB of the count before it, and
    the shift waits for such a C (up to eight errors, then tracking starts
-   without a shift). In the same hand runs the shift then came two edges
-   later, from C 589 (ss_hot) and 592 (tt) with M = 3, landed within 50
-   and 3 ps, and gave lock_cycles 6 at both. A first version also took a
+   without a shift). In the whole CI run of de79daa the shift came two
+   edges later, from C 592, 589 and 597 (tt, ss_hot, ff_cold), landed
+   within 61 ps at N = 8 and N = 4, and lock_cycles was 6 in every run,
+   within the stretch limit of 7. A first version also took a
    count that matched the loaded code's period 2NH, one edge sooner. The
    review of the change (Design review, row 91) showed that a preset off
    by as much as a phase step would let a stepped count through, so that

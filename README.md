@@ -28,7 +28,7 @@ The figures below come from schematics with junction areas and estimated
 wire loads, or from the real-number model where the run says so. Nothing
 is extracted yet, and random jitter is an estimate from .noise and
 simulated ring sensitivities. Unless a cell
-says otherwise, every figure was printed by the whole CI run of 58c6c52
+says otherwise, every figure was printed by the whole CI run of de79daa
 (`signoff run signoff/orgat.toml`); the commits after it change only the
 documents, the lock transient plot and the pending list. The crossings
 were run by hand. Each figure, with its run and conditions, is in the datasheet
@@ -55,18 +55,20 @@ section named in the last column.
 | Bandwidth | 1.59 to 1.84 MHz (tt), 1.45 to 2.34 MHz (ss_hot, fails), 1.60 to 1.81 MHz (ff_cold); 1.47 to 2.04 MHz with t_d moved by +-2 % (by hand) | model, blocks bench | 1.5 to 2 MHz | 6.4 |
 | Peaking | 1.50 dB worst (ss_hot) | model, blocks bench | 2 dB | 6.4 |
 | Ripple TIE | 70.3 ps (tt), 273.7 ps (ss_hot, fails), 66.8 ps (ff_cold); 1015 to 1258 ps with the regulator fault (fault stage) | supply bench, model with the bench's regulator, ring and direct-path runs | 150 ps | 6.8 |
-| Logic bench | 520 failed checks in 28 of 84 cases, with the blocks bench's earlier tt parameters in the model | logic bench | 0 | 6.5 |
+| Logic bench | 520 failed checks in 28 of 92 cases, with the blocks bench's earlier tt parameters in the model | logic bench | 0 | 6.5 |
 | One-shot from PRESET with 2 ns late or early, N = 4 to 8 | 9 of 10 lock by edge 10; the 2 ns lag at N = 5 after edge 11 | logic bench | 10 cycles | 6.5 |
+| One-shot from PRESET with SETTLE 0, 28 to 31 LSB late after a half cycle, N = 4 and 8 | 8 of 8 lock after edge 9, shift from C 571 | logic bench | 10 cycles | 6.5 |
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 13.83 ps worst at tt | capture bench | 40 ps | 6.2 |
 | Random jitter at 200 MHz, tracking | 16.60 ps (tt), 15.07 ps (ss_hot), 17.74 ps (ff_cold), estimate; fallback 15.87 ps at tt | jitter script in the blocks bench | 30 ps at tt (stretch 22 ps) | 6.9 |
-| Lock cycles from PRESET with CKR 2 ns late | 4 at every corner at N = 8 and at N = 4 | loop and loop4 benches, settling runs | 10 (stretch 7) | 6.6 |
-| Largest error after lock | N = 8: 81.8 ps (tt), 107.5 ps (ss_hot), 32.0 ps (ff_cold); N = 4: 42.0, 113.2 and 72.8 ps | loop and loop4 benches, settling runs | 150 ps | 6.6 |
+| Lock cycles from PRESET with SETTLE 0 and CKR 2 ns late | 6 at every corner at N = 8 and at N = 4 | loop and loop4 benches, settling runs | 10 (stretch 7) | 6.6 |
+| One-shot shift, error where it is whole | N = 8: 3.3 ps (tt), 49.8 ps (ss_hot), 53.1 ps (ff_cold); N = 4: 16.2, 61.1 and 53.1 ps | loop and loop4 benches, settling runs | 600 ps (4W) | 6.6 |
+| Largest error after lock | N = 8: 53.8 ps (tt), 108.2 ps (ss_hot), 64.7 ps (ff_cold); N = 4: 42.6, 101.9 and 73.8 ps | loop and loop4 benches, settling runs | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 297 ps, then 781 ps from a code step across an integer, ending at -292 ps | loop bench, ten-cycle run | | 6.6 |
 | Model against transistors, phase step | 181.2 % at tt, largest cycle-by-cycle difference over the first error | loop bench, ten-cycle run and model | 20 % | 6.6 |
 | Static error, REF_CLK to CLK_OUT | -227.3 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 227.3) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
 | Period jitter, peak-to-peak | 766.7 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.86 mW at tt (2.96 mW transistors, 0.90 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Power at 200 MHz | 3.89 mW at tt (2.96 mW transistors, 0.94 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2512 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
@@ -103,19 +105,17 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of 58c6c52, on a clean clone with
-an empty HOME, took 4040 s (67 min). The sign-off's rows took 3704 s and
-the faults 311 s after them. The loop bench at tt ends last, with its
-32-cycle settling run (2284 s) beside the ten-cycle pre-run and run
-(2719 s); the settling runs at N = 8 at ss_hot and ff_cold took 2002 and
-2390 s, and the loop4 bench's settling runs at N = 4 1362 to 1786 s. The
-blocks bench's ring-and-DCO runs take 39 to 45 min a corner and its
-jitter runs about 6 min. The supply bench takes 5 to 7 min a corner and
-the logic bench about 11 min. The regulator fault reruns the supply bench
-at every corner. The specification's aim is 30 min, and the ten-cycle run
-is still made at tt alone, so CI time stays listed in `signoff/pending`.
-A second whole run of the same revision, with only the pending list
-brought up to date, ended SIGNOFF OPEN with every figure the same but
-took 5211 s (87 min): its benches ran 11 to 44 % longer (settling runs of
-2410 to 2789 s at N = 8 and 1762 to 2040 s at N = 4, ten-cycle 3099 s),
-which leaves only 8 min of the 95 min kept for a whole run.
+On this 8-core machine a whole `.ci/run` of de79daa, on a clean clone with
+an empty HOME, took 4223 s (70 min). The sign-off's rows took 3904 s and
+the faults 296 s after them. The loop bench at tt ends last, with its
+32-cycle settling run (2192 s) beside the ten-cycle pre-run and run
+(2621 s); the settling runs at N = 8 at ss_hot and ff_cold took 1961 and
+2344 s, and the loop4 bench's settling runs at N = 4 1523 to 1889 s. The
+blocks bench takes 53 to 59 min a corner, most of it the ring-and-DCO
+runs. The supply bench takes 4 to 6 min a corner and the logic bench
+about 10 min. The regulator fault reruns the supply bench at every
+corner. The specification's aim is 30 min, and the ten-cycle run is
+still made at tt alone, so CI time stays listed in `signoff/pending`.
+Whole runs of one revision vary: two runs of 58c6c52 took 67 and 87 min
+with the same figures, and one of 07bb8dc 98 min, over the 95 min kept
+for a whole run.
