@@ -894,38 +894,47 @@ def divider_problems(cko_rise, ckr_rise, n):
     return problems
 
 
+def requests_from_log(text):
+    """Requests the controller sent, from the run log: time (s), code
+    (HI + HF/128) and M of each, in order."""
+    requests = []
+    for line in text.splitlines():
+        if "loop:" not in line:
+            continue
+        fields = line[line.index("loop:"):].split()
+        if len(fields) < 4 or fields[3] != "REQ":
+            continue
+        try:
+            when = float(fields[1]) * 1e-12
+            hi, hf, m = (fields[fields.index(name) + 1] for name in ("HI", "HF", "M"))
+        except (ValueError, IndexError):
+            raise BenchError(f"unreadable request line: {line.strip()}") from None
+        # the controller's outputs are unknown until its reset
+        if hi.lower() == "x" and hf.lower() == "x":
+            continue
+        try:
+            requests.append({"time": when, "code": int(hi) + int(hf) / 128, "m": int(m)})
+        except ValueError:
+            raise BenchError(f"unreadable request line: {line.strip()}") from None
+    return requests
+
+
 def codes_from_log(text):
     """Codes (HI + HF/128) the controller sent, from the run log."""
-    codes = []
-    for line in text.splitlines():
-        fields = line.split()
-        if "REQ" in fields and "HI" in fields and "HF" in fields:
-            try:
-                hi = fields[fields.index("HI") + 1]
-                hf = fields[fields.index("HF") + 1]
-            except IndexError:
-                raise BenchError(f"unreadable request line: {line.strip()}") from None
-            # the controller's outputs are unknown until its reset
-            if hi.lower() == "x" and hf.lower() == "x":
-                continue
-            try:
-                codes.append(int(hi) + int(hf) / 128)
-            except ValueError:
-                raise BenchError(f"unreadable request line: {line.strip()}") from None
-    return codes
+    return [request["code"] for request in requests_from_log(text)]
 
 
 def shift_from_log(text):
     """The first one-shot shift in the run log: the time of the rising CKI
     edge before it (s), the C and the held error (LSB) the controller
-    computed it from, and the code (HI + HF/128) and M of the first request
-    after it. None when the log holds no shift."""
+    computed it from, and the code and M of the first request after it.
+    None when the log holds no shift."""
     shift = None
     for line in text.splitlines():
         if "loop:" not in line:
             continue
         fields = line[line.index("loop:"):].split()
-        if len(fields) > 3 and fields[3] == "SHIFT" and shift is None:
+        if len(fields) > 3 and fields[3] == "SHIFT":
             if len(fields) != 8 or fields[2] != "ps" or fields[4] != "C" or fields[6] != "E":
                 raise BenchError(f"unreadable shift line: {line.strip()}")
             try:
@@ -933,19 +942,13 @@ def shift_from_log(text):
                          "error": int(fields[7])}
             except ValueError:
                 raise BenchError(f"unreadable shift line: {line.strip()}") from None
-        elif (shift is not None and "code" not in shift and len(fields) > 3
-              and fields[3] == "REQ"):
-            try:
-                when = float(fields[1]) * 1e-12
-                hi = int(fields[fields.index("HI") + 1])
-                hf = int(fields[fields.index("HF") + 1])
-                m = int(fields[fields.index("M") + 1])
-            except (ValueError, IndexError):
-                raise BenchError(f"unreadable request line: {line.strip()}") from None
-            if when > shift["time"]:
-                shift.update(code=hi + hf / 128, m=m, request=when)
-    if shift is not None and "code" not in shift:
+            break
+    if shift is None:
+        return None
+    later = [request for request in requests_from_log(text) if request["time"] > shift["time"]]
+    if not later:
         raise BenchError("the log holds a shift but no request after it")
+    shift.update(code=later[0]["code"], m=later[0]["m"], request=later[0]["time"])
     return shift
 
 

@@ -726,11 +726,13 @@ module orgat_ctrl
       // The shift waits for a C that two whole counts agree on. Without one
       // after SHIFT_WAIT errors, tracking starts from the loaded code.
       ST_SHIFT: begin
-        if (error_held && !count_ok && shift_wait == ($bits(shift_wait))'(SHIFT_WAIT - 1)) begin
-          shift_check_d = 1'b0;
-          reshift_d     = 1'b0;
-          state_d       = ST_TRACK;
-        end else if (error_held && count_ok) begin
+        if (error_held && !count_ok) begin
+          if (shift_wait == ($bits(shift_wait))'(SHIFT_WAIT - 1)) begin
+            shift_check_d = 1'b0;
+            reshift_d     = 1'b0;
+            state_d       = ST_TRACK;
+          end
+        end else if (error_held) begin
           code_out_d    = clamp_code(22'(code_base) + 22'(shift_offset));
           m_d           = m_taken;
           req_toggle    = 1'b1;
