@@ -192,7 +192,7 @@ settled. COUNT reads 0 until the first sum of eight counts is complete.
    three-flop synchroniser on the lap clock, HF is used unlatched and is
    taken by the first arming after the request, and HI is taken only by
    armings a set-up time after it (1909, 2417 and 1058 ps at tt, ss_hot and
-   ff_cold in the ring-and-DCO runs of the whole CI run of de79daa, and 3648,
+   ff_cold in the ring-and-DCO runs of the whole CI run of 01b3ae2, and 3648,
    2882 and 1905 ps before the lap clock's inverter became an inv4, when
    the gains below were set).
    fbdiv takes M only at a reload after its own synchroniser. A kick of 2N
@@ -328,7 +328,7 @@ section 6.6 is that of a noiseless run.
 
 6.1 Ring and regulator
    The blocks bench runs the regulator-and-ring decks on the schematic. The
-   corners come from the whole CI run of de79daa, and the crossings from
+   corners come from the whole CI run of 01b3ae2, and the crossings from
    the same decks by hand (blocks.py --regulator with the crossing's
    header). The table gives the figures.
 
@@ -388,7 +388,7 @@ section 6.6 is that of a noiseless run.
    orgat_top places them, in band 0, once for each of 10 fixed-seed
    mismatch samples at each corner, and band.py takes t_d from P0's laps 7
    to 17 ns after START. The table gives its figures (whole CI run of
-   de79daa, schematic, sigma over the 10 samples with n - 1). The
+   01b3ae2, schematic, sigma over the 10 samples with n - 1). The
    window's lower end is C = 544.
 
    ============================== ============== ============== ==============
@@ -440,7 +440,7 @@ section 6.6 is that of a noiseless run.
    counts 14 to 23 half periods, enough to use every tap select over the
    five runs, and counts its CLK_OUT edges against the code, so a DCO that
    stops leaves its N unreached. The lap clock CAS must reach both rails in
-   every lap. The table gives the figures of the whole CI run of de79daa at
+   every lap. The table gives the figures of the whole CI run of 01b3ae2 at
    each corner (schematic).
 
    =============================== ========== ========== ==========
@@ -525,7 +525,7 @@ section 6.6 is that of a noiseless run.
    assertions check lock against the true error, period safety and the code
    range. The blocks bench runs it with the parameters it measures at the
    same corner. The table gives the model's figures from the blocks bench
-   in the whole CI run of de79daa. A fallback figure of
+   in the whole CI run of 01b3ae2. A fallback figure of
    about 60 us is the length of a run in which the loop did not hold lock,
    so the true lock time is longer.
 
@@ -609,12 +609,12 @@ section 6.6 is that of a noiseless run.
    +0.98 LSB off the code), typed into benches/logic.py before the DCO's
    lap-clock inverter became an inv4. The blocks bench now gives t_d
    67.3 ps, 1909 ps and -1.13 to +0.96 LSB at tt (whole CI run of
-   de79daa). With the figures of an earlier run (2499 ps, -1.16 to
+   01b3ae2). With the figures of an earlier run (2499 ps, -1.16 to
    +0.91 LSB) a hand run of the bench reported 422 failed checks in 27
    cases, and fallback_fast_n7, one of the two cases that the logic fault
    is judged on, failed on the clean controller, so the typed figures
    were kept. In the
-   whole CI run of de79daa it reported 520 failed checks in 28 of its 92
+   whole CI run of 01b3ae2 it reported 520 failed checks in 28 of its 92
    cases. The reset test (tb/reset_tb.sv)
    found no unknown output, and the controller's unit bench passes 1056
    checks. The one-shot cases from acquisition lock after edge 7 for N = 4
@@ -712,7 +712,7 @@ section 6.6 is that of a noiseless run.
    same deck. The loop4 bench makes the settling run again at N = 4,
    where a reference period holds the fewest half periods to carry the
    one-shot shift. The table gives the figures that the whole CI run of
-   de79daa printed (schematic blocks as above). The ten-cycle run is made
+   01b3ae2 printed (schematic blocks as above). The ten-cycle run is made
    at tt only.
 
    ============================== ============== ============== ==============
@@ -731,8 +731,8 @@ section 6.6 is that of a noiseless run.
    lock_cycles, N = 4             6              6              6
    Error after lock, N = 4 (ps)   42.6           101.9          73.8
    VRING excursion (uV)           0.026          0.032          0.111
-   Settling run, N = 8 (s)        2192           1961           2344
-   Settling run, N = 4 (s)        1889           1629           1523
+   Settling run, N = 8 (s)        2633           2366           2760
+   Settling run, N = 4 (s)        2093           1811           1553
    Ten-cycle run                  8 edges every  not made       not made
                                   cycle, right
                                   sign
@@ -765,7 +765,7 @@ section 6.6 is that of a noiseless run.
    first comparison saw CKR 301 ps late and moved the code to 36.9766,
    across an integer, and the port errors of the ten cycles were 297, 781,
    630, 413, 185, -45, -405, -420, -386 and -292 ps (whole CI run of
-   de79daa). The ring phase between CKI and CKR, from the run's own
+   01b3ae2). The ring phase between CKI and CKR, from the run's own
    waveforms, went from 4.47 to 11.61 LSB at the second edge: the DCO took
    the new HF (125/128) with the old HI (37) for several half periods, a
    whole LSB each, because HF reaches it unlatched while HI waits for its
@@ -777,10 +777,10 @@ section 6.6 is that of a noiseless run.
    after the first comparison of a noiseless run, so it holds the dither,
    the corrections and the tap error, and no random jitter; here it holds
    the step across the integer. The power is the mean supply power of the
-   transistors (2.955 mW) plus an estimate of the controller's (0.936 mW,
-   from its synthesised netlist of 26639 cells on the kit's typical
+   transistors (2.955 mW) plus an estimate of the controller's (0.932 mW,
+   from its synthesised netlist of 26587 cells on the kit's typical
    Liberty with an activity of 0.15 and 4 fF a cell). The bench printed
-   ten_wall_s = 2621 for the ten-cycle pre-run and run. The lock transient
+   ten_wall_s = 3078 for the ten-cycle pre-run and run. The lock transient
    in doc/lock_transient.png is drawn by benches/plot_lock.py from the
    settling run at tt of the same CI run. Its LOCK pin reads high at the
    start, before the logic drives it, and then stays low until it rises
@@ -926,7 +926,7 @@ section 6.6 is that of a noiseless run.
    measured by this bench: over the 1905 to 3648 ps that the ring-and-DCO
    sweep gave at the three corners before the lap clock's inverter became
    an inv4 it moved the ripple figure by 4 ps at most, so 2800 ps is
-   passed. The table gives the figures of the whole CI run of de79daa
+   passed. The table gives the figures of the whole CI run of 01b3ae2
    (schematic and model), and the fault's from the same run's fault stage.
 
    =============================== ========== ========== ==========
@@ -970,7 +970,7 @@ section 6.6 is that of a noiseless run.
    for a dither of +-2 LSB (Kp = 1/2 and 2N Ki = 1/4), whose peak of about
    27 dB near 4 MHz sets most of that figure. The blocks bench runs the
    script at every corner, and the table gives the whole CI run of
-   de79daa (schematic and estimate).
+   01b3ae2 (schematic and estimate).
 
    ================================ ========== ========== ==========
    rms jitter at 200 MHz (ps)       tt         ss_hot     ff_cold

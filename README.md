@@ -28,7 +28,7 @@ The figures below come from schematics with junction areas and estimated
 wire loads, or from the real-number model where the run says so. Nothing
 is extracted yet, and random jitter is an estimate from .noise and
 simulated ring sensitivities. Unless a cell
-says otherwise, every figure was printed by the whole CI run of de79daa
+says otherwise, every figure was printed by the whole CI run of 01b3ae2
 (`signoff run signoff/orgat.toml`); the commits after it change only the
 documents, the lock transient plot and the pending list. The crossings
 were run by hand. Each figure, with its run and conditions, is in the datasheet
@@ -68,7 +68,7 @@ section named in the last column.
 | Model against transistors, phase step | 181.2 % at tt, largest cycle-by-cycle difference over the first error | loop bench, ten-cycle run and model | 20 % | 6.6 |
 | Static error, REF_CLK to CLK_OUT | -227.3 ps at tt, mean of cycles 5 to 10 (`static_error_schematic_ps` prints 227.3) | loop bench, ten-cycle run | 120 ps at ss_hot on the extracted ring | 6.6 |
 | Period jitter, peak-to-peak | 766.7 ps at tt (noiseless run) | loop bench, ten-cycle run | 300 ps at ss_hot | 6.6 |
-| Power at 200 MHz | 3.89 mW at tt (2.96 mW transistors, 0.94 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
+| Power at 200 MHz | 3.89 mW at tt (2.96 mW transistors, 0.93 mW controller estimate) | loop bench, ten-cycle run | 18 mW | 6.6 |
 | Ten-cycle deck | 2512 transistors | loop bench | budget 2000 | 6.6 |
 
 The lock transient at tt is [doc/lock_transient.png](doc/lock_transient.png),
@@ -105,17 +105,18 @@ matplotlib, and the IHP SG13G2 kit.
 
 ## CI time
 
-On this 8-core machine a whole `.ci/run` of de79daa, on a clean clone with
-an empty HOME, took 4223 s (70 min). The sign-off's rows took 3904 s and
-the faults 296 s after them. The loop bench at tt ends last, with its
-32-cycle settling run (2192 s) beside the ten-cycle pre-run and run
-(2621 s); the settling runs at N = 8 at ss_hot and ff_cold took 1961 and
-2344 s, and the loop4 bench's settling runs at N = 4 1523 to 1889 s. The
-blocks bench takes 53 to 59 min a corner, most of it the ring-and-DCO
-runs. The supply bench takes 4 to 6 min a corner and the logic bench
-about 10 min. The regulator fault reruns the supply bench at every
+On this 8-core machine a whole `.ci/run` of 01b3ae2, on a clean clone with
+an empty HOME, took 4702 s (78 min). The sign-off's rows took 4355 s and
+the faults 322 s after them. The loop bench at tt ends last, with its
+32-cycle settling run (2633 s) beside the ten-cycle pre-run and run
+(3078 s); the settling runs at N = 8 at ss_hot and ff_cold took 2366 and
+2760 s, and the loop4 bench's settling runs at N = 4 1553 to 2093 s. The
+blocks bench takes 60 to 65 min a corner, most of it the ring-and-DCO
+runs. The supply bench takes 4 to 8 min a corner and the logic bench
+about 11 min. The regulator fault reruns the supply bench at every
 corner. The specification's aim is 30 min, and the ten-cycle run is
 still made at tt alone, so CI time stays listed in `signoff/pending`.
-Whole runs of one revision vary: two runs of 58c6c52 took 67 and 87 min
-with the same figures, and one of 07bb8dc 98 min, over the 95 min kept
-for a whole run.
+Whole runs vary: two runs of 58c6c52 took 67 and 87 min with the same
+figures, one of 07bb8dc 98 min, over the 95 min kept for a whole run, and
+one of de79daa, which differs from 01b3ae2 only in how two parts of the
+code are written, 70 min.
