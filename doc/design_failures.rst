@@ -873,6 +873,30 @@ were on schematics with junction areas and estimated wire loads.
    fallback start took its first sign change for a slip. The detectors now
    take 2NH until then.
 
+5.23 One-shot shift from the preset a lengthened half period late on transistors
+   The settling runs (5.22) land the shift within 61 ps, but their DCO is
+   behavioural and takes the shifted code at the half periods that the
+   controller counts. A hand run of the whole top on transistors
+   (orgat_top on the schematic, the controller of 01b3ae2 at its ports,
+   N = 8, from the preset with SETTLE 0 and CKR 2 ns late, to the eleventh
+   edge after the release; not a bench, not in CI) took C within one LSB
+   of the settling runs' and the same M = 3. At tt the first shift landed
+   about one offset late, so the second shift, made because the first
+   whole error lay outside 4W, brought lock. At ss_hot the first shift
+   missed in the same way and the second missed too, and LOCK did not
+   rise by the eleventh edge. At ff_cold the first shift landed, and the
+   errors from the sixth edge lay close to the 150 ps limit, some just
+   over it. Cause, not traced on that run's waveforms: each miss matches
+   one lengthened half period more than the shift's count of half
+   periods, which the pending entries shift-latency, shift-exact-margin
+   and dco-h-edge describe as depending on where the request falls
+   against the DCO's armings (HI is taken at armings a set-up time after
+   REQ, HF at the first). The blocks bench's shift runs land within
+   0.26 LSB at tt and ff_cold, but only for their own words (a lag of 0.4
+   of a reference period with M = N/2) and their request placement, and
+   the ten-cycle run starts in tracking, so no bench made this start. Not
+   fixed: the row lock_every_corner is written as failing at ss_hot.
+
 6 Input and output buffers
 --------------------------
 

@@ -798,6 +798,12 @@ following.
      - one-shot
      - C from two counts within 4 LSB.
      - Rows shift_landing, shift_landing_n4.
+   * - 92
+     - From the preset on the whole top on transistors, the N = 8 shift of a 2 ns lag landed
+       one lengthened half period late at tt and ss_hot; ss_hot did not lock.
+     - one-shot
+     - Not made.
+     - Hand run, no bench (``lock_every_corner``).
 
 Three controller faults were planted on copies to show that the logic bench
 can register them. The patches are kept with the project's other planted

@@ -61,7 +61,7 @@ section named in the last column.
 | Reset test | 0 unknown outputs | logic bench, reset test | 0 | 6.5 |
 | Capture skew, 10 mismatch samples | 13.83 ps worst at tt | capture bench | 40 ps | 6.2 |
 | Random jitter at 200 MHz, tracking | 16.60 ps (tt), 15.07 ps (ss_hot), 17.74 ps (ff_cold), estimate; fallback 15.87 ps at tt | jitter script in the blocks bench | 30 ps at tt (stretch 22 ps) | 6.9 |
-| Lock cycles from PRESET with SETTLE 0 and CKR 2 ns late | 6 at every corner at N = 8 and at N = 4 | loop and loop4 benches, settling runs | 10 (stretch 7) | 6.6 |
+| Lock cycles from PRESET with SETTLE 0 and CKR 2 ns late | 6 at every corner at N = 8 and at N = 4 (settling runs); on the whole top on transistors the N = 8 start fails at ss_hot (neither shift lands, no lock by the eleventh edge), and at tt its first shift lands a lengthened half period late, so lock comes only after the second shift (hand run) | loop and loop4 benches, settling runs; hand run of the whole top | 10 (stretch 7) | 6.6 |
 | One-shot shift, error where it is whole | N = 8: 3.3 ps (tt), 49.8 ps (ss_hot), 53.1 ps (ff_cold); N = 4: 16.2, 61.1 and 53.1 ps | loop and loop4 benches, settling runs | 600 ps (4W) | 6.6 |
 | Largest error after lock | N = 8: 53.8 ps (tt), 108.2 ps (ss_hot), 64.7 ps (ff_cold); N = 4: 42.6, 101.9 and 73.8 ps | loop and loop4 benches, settling runs | 150 ps | 6.6 |
 | Ten-cycle run at tt | 8 edges in every cycle, first correction of the right sign, 297 ps, then 781 ps from a code step across an integer, ending at -292 ps | loop bench, ten-cycle run | | 6.6 |
