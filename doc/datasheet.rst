@@ -496,12 +496,11 @@ section 6.6 is that of a noiseless run.
 
    At tt and ff_cold the lag of these runs, 0.4 of a reference period
    with M = N/2 from the base code C/2N, lands within 0.26 LSB with the
-   controller's count of half periods (4.4). From the preset on the whole
-   top a 2 ns lag with M = 3 at N = 8 missed by about one offset at tt and
-   ss_hot (6.6). At ss_hot the lag at N = 4 still misses by 7.61 LSB,
-   about a tenth of a half period, not traced. The kick of +2N at tt,
-   N = 4 carries one half period of 67.7 LSB against a floor of 73, and at
-   ss_hot the lag and lead at N = 8 one of 33.9 LSB against 35.
+   controller's count of half periods (4.4); the start from the preset on
+   the whole top is in 6.6. At ss_hot the lag at N = 4 still misses by
+   7.61 LSB, about a tenth of a half period, not traced. The kick of +2N
+   at tt, N = 4 carries one half period of 67.7 LSB against a floor of 73,
+   and at ss_hot the lag and lead at N = 8 one of 33.9 LSB against 35.
 
    With 16 tap phases at t_d = 60 ps from kit buffers (benches/dco.sp, tt)
    every half period was HI or HI + 1 within 0.22 LSB at N = 4 and 8, and the
@@ -762,16 +761,13 @@ section 6.6 is that of a noiseless run.
 
    The settling runs' ring and DCO are behavioural. On the whole top on
    transistors (orgat_top on the schematic with the controller of 01b3ae2
-   at its ports, N = 8, the same start from the preset with SETTLE 0 and
-   CKR 2 ns late, run to the eleventh edge after the release; a hand run
-   outside the benches, not in CI) the start fails at ss_hot: neither the
-   shift nor the second shift that follows it lands, and LOCK does not
-   rise by the eleventh edge. At tt the first shift lands a lengthened
-   half period late, so lock comes only after the second shift, and at
-   ff_cold the errors from the sixth edge lie close to the 150 ps limit,
-   some just over it. The misses at tt and ss_hot are about one offset,
-   one lengthened half period more than the count of half periods that
-   the shift takes (Design failures, section 5.23).
+   at its ports, the settling runs' start at N = 8, to the eleventh edge
+   after the release; a hand run outside the benches, not in CI) the
+   start fails at ss_hot: neither the shift nor the second shift lands,
+   and LOCK does not rise by the eleventh edge. At tt the first shift
+   lands a lengthened half period late, so lock comes only after the
+   second shift; at ff_cold the errors from the sixth edge lie close to
+   150 ps, some just over it (Design failures, section 5.23).
 
    The ten-cycle deck holds 2512 transistors (72 of them in the bench's kit
    cells). Its pre-run at tt measured a lap of 1079.6 ps against 1079.3 ps
